@@ -1,0 +1,56 @@
+# ugant build and test
+
+CELLS := CKINV2 TAP
+MAGIC_RC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC = magic -dnull -noconsole -rcfile $(MAGIC_RC)
+
+CELL_LEFS := $(CELLS:%=build/lef/%.lef)
+CELL_GDS := $(CELLS:%=build/gds/%.gds)
+NETLISTS := $(CELLS:%=build/extracted/%.spice)
+
+.PHONY: all views check access tests signoff-central signoff-whole test update clean kit
+
+all: views
+
+views: kit $(CELL_GDS) build/lef/ugant.lef $(NETLISTS)
+
+kit:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	@test -r "$(MAGIC_RC)" || { echo "no IHP SG13G2 Magic setup under PDK_ROOT"; exit 1; }
+
+# Layout views from Magic
+build/gds/%.gds build/lef/%.lef &: mag/%.mag scripts/layout_views.tcl
+	CELLS=$* $(MAGIC) scripts/layout_views.tcl
+
+build/lef/ugant.lef: lef/ugant_site.lef $(CELL_LEFS) scripts/merge_lef.tcl
+	tclsh scripts/merge_lef.tcl $@ lef/ugant_site.lef $(CELL_LEFS)
+
+# Netlists for simulation, the ones signoff simulates
+$(NETLISTS) &: $(CELLS:%=mag/%.mag) $(CELLS:%=cdl/%.cdl)
+	signoff extract signoff/ugant.toml
+
+# Project checks and tests
+check: access tests
+
+access: build/lef/ugant.lef
+	tclsh scripts/access.tcl build/lef/ugant.lef
+
+tests:
+	tclsh tests/all.tcl
+
+# Sign-off, central cells first
+signoff-central:
+	signoff run signoff/central.toml
+
+signoff-whole:
+	signoff run signoff/ugant.toml
+
+test:
+	tclsh scripts/steps.tcl
+
+# Copy rebuilt views over the committed ones
+update: views
+	cp build/lef/*.lef lef/
+
+clean:
+	rm -rf build

@@ -1,0 +1,244 @@
+Design review findings
+======================
+
+This table follows the findings of the design review of the ugant plan and the
+cases found in a second reading of the plan. Each row gives the fix and the test
+or run that covers it, or the part of the library that must be built before that
+test or run can exist. The numbers in the failing cases come from trial device
+sizes, and each covering run therefore repeats its case on the drawn and extracted cell.
+
+You can read the Status column as follows.
+
+covered
+   The named test or run exists in this project and passes.
+
+open
+   The fix is in the ugant architecture, but the covering test or run does not
+   exist yet. The status names the part of the library that brings it. Where
+   part of the test already runs, the test column says which part.
+
+paper
+   The point is shown on paper only.
+
+Findings of the design review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 13 6 26 22 22 10
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run
+     - Status
+   * - 1
+     - ANTN is slowest cold, but only a hot slow corner was locked.
+     - high
+     - ANTN_AO21 in its slowest pass state into 10 fF evaluates in 0.54 ns at
+       ss 125 C, 1.15 ns at ss 25 C and 2.51 ns at ss -40 C (ANTN_BUF 1.78 ns
+       at -40 C against 0.41 ns at 125 C). A period taken from the hot corner
+       leaves Y between the rails at the next edge on a cold slow die.
+     - The corner ss_cold (ss, 1.08 V, -40 C) is locked with its own Liberty.
+       The ANT cells are sized against it, and the CLA period is taken from the
+       worse of ss and ss_cold.
+     - An ANTN evaluation bench with a ``[[spec]]`` row at each corner, and the
+       ngspice run of the CLA at ss_cold.
+     - open, comes with ANTP_BUF and ANTN_BUF (the CLA run with the CLA)
+   * - 2
+     - OpenSTA passes data launched on the evaluating edge of the capturing
+       cell.
+     - high
+     - Input ``a`` with ``set_input_delay 0.2`` on the rising edge into the p/g
+       ANTP shows hold met by 0.74 ns against the falling edge before the
+       launch, yet at ss the rising ``a`` flips X of the pair being evaluated.
+       ANTP into ANTP passes in the same way, and Icarus misses it because it
+       samples at the edge.
+     - Inputs of an ANTP are launched on the falling edge and inputs of an ANTN
+       on the rising edge. The CLA ports use ``-clock_fall``, the phase script
+       fails any same-edge launch, and the Verilog model drives x when data
+       moves during evaluation.
+     - tcltest cases in which a rising-edge SDC and an ANTP-to-ANTP netlist
+       both fail the phase script while the CLA's SDC passes, and an Icarus
+       case in which a late input gives x.
+     - open, comes with ANTP_BUF and ANTN_BUF
+   * - 3
+     - The central block had no filler, so its NWell broke at placement gaps.
+     - high
+     - The only central cell able to close a gap was a two-site TAP. A one-site
+       gap leaves a 0.48 um NWell notch against NW.b (0.62 um), an odd gap
+       cannot be filled, and the split NWell leaves PMOS bulks untied and fails
+       NW.b1 beside it.
+     - TAP is one site wide with full-width tie strips that merge when abutted,
+       and it fills each gap of the central block.
+     - The signoff drc and abutment checks pass on TAP and CKINV2 now, with
+       both cells placed in every pair and flip, TAP beside TAP included. The
+       remaining run is ``signoff run signoff/central.toml --only routed`` on a
+       placement with one-, two- and three-site gaps before filling.
+     - open, the routed run comes with the central block
+   * - 4
+     - Characterisation took about 31 minutes instead of 15.
+     - high
+     - Ten data pins, setup and hold, two data senses, a 3-by-3 slew grid and
+       two corners give 720 bisections of about 10 runs at 0.45 s, which is
+       3,240 core-seconds for the constraints alone.
+     - Constraints are scalars at the middle data and clock slews, the
+       characterisation line is 10 minutes for three corners, and the
+       characteriser has a dry-run run count.
+     - A test holds the dry-run count times the measured run time to the
+       characterisation line.
+     - open, comes with the characteriser
+   * - 5
+     - The budget lines already added up to 60 minutes.
+     - medium
+     - Lines of 15, 5, 5, 5, 5 and 25 minutes left nothing for builds, own
+       checks, benches, Icarus and tests. A six-case hold-time deck alone took
+       75 s at ss.
+     - Each CI step has a budget line, with a 7-minute margin, and a step over
+       its line becomes a pending row.
+     - CI prints the wall time of each step against its line, and this runs
+       now. The test of the characterisation line is the one of finding 4.
+     - open, the characterisation test comes with the characteriser
+   * - 6
+     - The Metal2 tracks of the block sat half a pitch off every pin.
+     - medium
+     - With the Metal2 offset of 0 from the tech LEF, OpenROAD put tracks at
+       4.80 and 5.28 um and the pins at 5.04 and 5.52 um. Routing still passed,
+       but each off-track Via1 blocks two tracks (0.04 um to each neighbour
+       against 0.21 um), and the cell-level access check cannot see it.
+     - The block puts its core origin on a multiple of 0.48 um and runs
+       ``make_tracks Metal2 -x_offset`` 0.24 um past it.
+     - A block-level access check that maps the access points of each pin to
+       die coordinates and requires them on Metal2 tracks. The CKBUF16 fault
+       must fail it as well.
+     - open, comes with the central block
+   * - 7
+     - The 70% rule of the constraint bench rejected correct ANT constraints.
+     - medium
+     - The rising-A setup of ANTP_BUF at ss is about -12 to -16 ps. At 70% of
+       it the data arrives earlier and the cell works, and a correct value is
+       then reported wrong. Closing-edge holds are negative too, and values near
+       zero fall inside the 1 ps bisection step.
+     - The cell must fail once the value moves toward its violating side by
+       the larger of 30% of its magnitude and 5 ps. A closing-edge hold is
+       stated with the phase width it was measured at.
+     - tcltest cases at -45 ps, 0 and +30 ps. The bench must pass on ANTP_BUF
+       and ANTN_BUF at ss, and must report a Liberty value made 30 ps
+       optimistic.
+     - open, comes with ANTP_BUF and ANTN_BUF
+   * - 8
+     - A half-swing glitch limit over the whole phase rejected every ANTN.
+     - medium
+     - An ANTN output that stays low rises through PM4N at each evaluating
+       edge, to 0.48 V at ss with PM2N 0.3 um wide (44% to 59% of the swing).
+       The next ANTP is precharging then and keeps AP above 1.05 V.
+     - Glitches count only after the closing edge. The closing-edge skew of
+       the clock tree is budgeted against the earliest output movement of the
+       launching stage.
+     - The glitch window of the constraint bench in tcltest, and the ngspice
+       run of the CLA.
+     - open, comes with ANTP_BUF and ANTN_BUF (the CLA run with the CLA)
+   * - 9
+     - Hold times of floating nodes were measured at the least leaky corners.
+     - medium
+     - At ss 125 C a low X moves 10% in 163 ns, which allowed a 33 ns
+       half-period. It moves in 33 ns at tt 125 C and 11 ns at ff 125 C, and
+       the AN of a stopping ANTN flips to pass within 2 us at tt 125 C. Clock
+       feedthrough of about 0.2 V alone exceeds the 10% band when the level
+       before the edge is the start point.
+     - The bench corner ff_hot (ff, 1.32 V, 125 C) is added, and the least
+       value across corners sets the clock rule. The measurement starts from
+       the level settled after the closing edge and runs toward the opposite
+       rail.
+     - The hold-time bench at each corner, with tcltest cases of unequal
+       values in both orders, and one figure checked against a hand
+       calculation of C·ΔV/I.
+     - open, comes with ANTP_BUF and ANTN_BUF
+   * - 10
+     - Two planted faults did not isolate the check they name.
+     - medium
+     - A 1.18 um horizontal input bar shifted 0.24 um in x still has two access
+       points, so the CKBUF16 patch could pass. Exchanging g and G' in the
+       .mag alone is caught by LVS first, while the error it stands for
+       (schematic and layout agreeing) passes LVS.
+     - The CKBUF16 shift goes across the tracks of the pin (0.24 um in x for a
+       vertical strip, 0.21 um in y for a bar). The g/G' patch edits both the
+       .mag and the CDL, and a second g/G' entry in the CLA netlist is caught
+       by the Icarus sums.
+     - The tcltest cases of the Metal2 access check run now and pass (the bar
+       shifted 0.24 um in x keeps two points, shifted 0.21 um in y it has
+       none). The fault entries follow, and the g/G' copy must pass
+       ``--only lvs`` and fail logic.
+     - open, the fault entries come with CKBUF16 and ANTP_AO21
+   * - 11
+     - The double-height budget of the next release missed the generated
+       nBuLay.
+     - low
+     - Two rows sharing VDD make a 5.04 um NWell band, in which the deck of the
+       kit generates nBuLay ending 1.0 um inside. The drawn isolated nBuLay
+       would stop 0.15 um short of it, against NBL.b (1.50 um).
+     - The drawn nBuLay runs through to overlap the generated strip, and the
+       height row of the template no longer claims a single-row isolated
+       block.
+     - The budget on paper in Row template, section The double-height
+       isolated ANTN. A DRC trial with full rows above and below comes with
+       the switched-bulk ANTN.
+     - paper
+   * - 12
+     - PM2N of ANTN serves two cases that pull its size in opposite directions.
+     - medium
+     - With PM2N at 0.15 by 0.26 um, weak so that NM3N wins the pass case, the
+       stop-case rise of Y through PM2N and PM4N into 20 fF took 1.4 ns at ss
+       and did not reach 50% within the signoff window at tt.
+     - PM2N is sized as a trade between the pass case at ss_cold and the stop
+       case at ss, with the largest CLA load.
+     - The ANTN evaluation bench reports both cases at each corner.
+     - open, comes with ANTP_BUF and ANTN_BUF
+
+Cases from a second reading of the plan
+---------------------------------------
+
+Each of the four cases below holds as reasoning on the plan. None of them has
+been simulated yet. Each is open and listed in signoff/pending, and the rule
+given is carried by the part named.
+
+**1. Internal-node hold time with the raised low level of real inputs.** The
+inputs of an ANTP are ANTN outputs, and these float while the ANTP evaluates.
+The rising CLK edge couples a low Y up through PM4N by about 0.2 V, and at
+125 C this raises the leakage of the N-block about a hundredfold. The floating
+AP then discharges far sooner than a bench with ideal inputs shows, while the
+hold-time rule keeps a margin of five only. The AP and AN hold-time bench must
+therefore drive each input from a real ANT cell of the opposite phase, floating
+after that cell's closing edge, or hold the input at the worst floating level
+measured for that cell. Status is open, listed in signoff/pending, and the
+bench comes with ANTP_BUF and ANTN_BUF.
+
+**2. An output cut off partway through its transition.** An ANT output is no
+longer driven after its closing edge. The flip-flop model checks only its 50%
+crossing plus the setup of the next cell, and that setup was measured with a
+full-rail ramp. For example, a loaded ANTP output at ss that crosses 50% at
+1.0 ns with a 20-80% slew of 0.6 ns stops near 0.76 V when the half-period is
+1.2 ns. The minimum pulse width of the evaluating phase must therefore be
+measured at the largest load and requires the output within 5% of its rail at
+the closing edge. The pulse-width check of OpenSTA becomes part of the clock
+rate proof of the CLA. Status is open, listed in signoff/pending, and the rule
+comes with ANTP_BUF and ANTN_BUF and with the CLA.
+
+**3. ANTN sized and characterised with full-rail inputs it never gets.** At
+ss_cold the high input of an ANTN is a floating ANTP output, coupled down
+through NM4P by about 0.2 V. The gate of the N-block then sits near 0.88 V
+instead of 1.08 V, which slows the body-affected pull-up of AN. ANTN sizing,
+the Liberty, the constraints and the logic vectors must set the high data level
+to the worst floating level of an ANTP output at that corner. Status is open,
+listed in signoff/pending, and the rule comes with ANTN_BUF.
+
+**4. The skew race checked with the slowest clock-to-output.** The Liberty arc
+is taken from the slowest input state. For ANTP_AO21 used as the t cell, that
+state is b alone through the series pair, and it hides the earlier output when
+both branches conduct. OpenSTA then reports hold slack that the silicon does
+not have. Each ANT cell must carry a second clock-to-output arc from its
+fastest input state, which OpenSTA uses for hold, and the CLA proofs gain a row
+that requires non-negative hold slack at each Liberty corner. Status is open,
+listed in signoff/pending, and the rule comes with ANTP_AO21 and the CLA.

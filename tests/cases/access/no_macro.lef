@@ -1,0 +1,12 @@
+# Site definition without any MACRO
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+SITE ugant_site
+  CLASS CORE ;
+  SYMMETRY Y ;
+  SIZE 0.48 BY 5.04 ;
+END ugant_site
+
+END LIBRARY
