@@ -7,10 +7,13 @@ MAGIC = magic -dnull -noconsole -rcfile $(MAGIC_RC)
 CELL_LEFS := $(CELLS:%=build/lef/%.lef)
 CELL_GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/extracted/%.spice)
+LIBS := $(addprefix build/lib/,ugant_tt_1p20V_25C.lib ugant_ss_1p08V_125C.lib ugant_ss_1p08V_m40C.lib)
+VERILOG := $(CELLS:%=build/verilog/%.v)
+WORKERS ?= 2
 
-.PHONY: all views check access tests signoff-central signoff-whole test update clean kit
+.PHONY: all views characterise check access tests crosscheck kit-compare signoff-central signoff-whole test update clean kit
 
-all: views
+all: views characterise
 
 views: kit $(CELL_GDS) build/lef/ugant.lef $(NETLISTS)
 
@@ -29,14 +32,28 @@ build/lef/ugant.lef: lef/ugant_site.lef $(CELL_LEFS) scripts/merge_lef.tcl
 $(NETLISTS) &: $(CELLS:%=mag/%.mag) $(CELLS:%=cdl/%.cdl)
 	signoff extract signoff/ugant.toml
 
+# Liberty and Verilog from ngspice, one ngspice process a worker
+characterise: $(LIBS)
+
+$(LIBS) $(VERILOG) &: $(NETLISTS) scripts/characterise.tcl
+	tclsh scripts/characterise.tcl -workers $(WORKERS)
+
+# CKINV2 against the kit's inverter, written to doc/kit_comparison.rst
+kit-compare: $(NETLISTS)
+	tclsh scripts/kit_compare.tcl
+
 # Project checks and tests
-check: access tests
+check: access tests crosscheck
 
 access: build/lef/ugant.lef
 	tclsh scripts/access.tcl build/lef/ugant.lef
 
 tests:
 	tclsh tests/all.tcl
+
+# CKINV2 at tt against a second deck and a hand calculation
+crosscheck: lib/ugant_tt_1p20V_25C.lib $(NETLISTS)
+	tclsh scripts/crosscheck.tcl lib/ugant_tt_1p20V_25C.lib build/extracted/CKINV2.spice
 
 # Sign-off, central cells first
 signoff-central:
@@ -49,8 +66,10 @@ test:
 	tclsh scripts/steps.tcl
 
 # Copy rebuilt views over the committed ones
-update: views
+update: views characterise
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
 
 clean:
 	rm -rf build

@@ -87,9 +87,13 @@ Findings of the design review
      - Constraints are scalars at the middle data and clock slews, the
        characterisation line is 10 minutes for three corners, and the
        characteriser has a dry-run run count.
-     - A test holds the dry-run count times the measured run time to the
-       characterisation line.
-     - open, comes with the characteriser
+     - The tcltest case budget-dry-run of the characteriser tests holds the
+       dry-run count times the measured run time to the characterisation
+       line. It counts 6 ngspice runs now (CKINV2 and TAP at three corners,
+       49 grid points in each CKINV2 run), about 33 s on two workers against
+       600 s, and CI prints the step's wall time.
+     - covered for CKINV2 and TAP; the constraint runs join the count with
+       ANTP_BUF and ANTN_BUF
    * - 5
      - The budget lines already added up to 60 minutes.
      - medium
@@ -100,7 +104,8 @@ Findings of the design review
        its line becomes a pending row.
      - CI prints the wall time of each step against its line, and this runs
        now. The test of the characterisation line is the one of finding 4.
-     - open, the characterisation test comes with the characteriser
+     - covered; every CI step, characterisation included, is printed
+       against its line
    * - 6
      - The Metal2 tracks of the block sat half a pitch off every pin.
      - medium

@@ -116,6 +116,7 @@ if {[info exists argv0] && [file tail $argv0] eq "steps.tcl"} {
     set failed ""
     foreach {line title command} {
         views   "layout views"         "make views"
+        characterisation "characterisation" "make characterise"
         checks  "own checks and tests" "make check"
         signoff "signoff central"      "make signoff-central"
         signoff "signoff whole"        "make signoff-whole"
@@ -132,7 +133,7 @@ if {[info exists argv0] && [file tail $argv0] eq "steps.tcl"} {
 
     # Compare with the budget
     puts "\n=== wall time against the budget lines"
-    foreach name {characterisation blocks} {
+    foreach name {blocks} {
         puts "budget: $name has no step yet"
     }
     set over [::steps::report [::steps::judge $budget $spent $pending] \

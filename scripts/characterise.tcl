@@ -1,0 +1,727 @@
+# Cell characterisation
+
+namespace eval ::char {
+    # Input slews (20% to 80%, ns) and loads (pF), the kit's own index
+    variable Slews {0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074}
+    variable Loads {0.001 0.0468 0.078 0.1296 0.216 0.36 0.6}
+
+    # Grid point of the Verilog specify delays: slew 0.0966 ns, load 0.0468 pF
+    variable SpecifyPoint {1 1}
+    variable SpecifyCorner tt
+
+    # Grid point whose input charge gives the pin capacitance
+    variable CapPoint {0 0}
+
+    # Wall time of the slowest ngspice run on this machine with six at once (CKINV2 at ss_cold, 49 points)
+    variable SecondsPerRun 11
+
+    # Liberty corners: model section, supply, temperature and library name
+    variable Corners {
+        tt      {process tt vdd 1.2  temp 25  lib ugant_tt_1p20V_25C}
+        ss      {process ss vdd 1.08 temp 125 lib ugant_ss_1p08V_125C}
+        ss_cold {process ss vdd 1.08 temp -40 lib ugant_ss_1p08V_m40C}
+    }
+
+    # Cells: pins in the order of the netlist's ports, function and arcs
+    variable Cells {
+        CKINV2 {
+            ports {A Y VDD VSS} inputs {A} outputs {Y} function {!A}
+            area 9.6768 footprint ckinv
+            arcs {{A Y negative_unate}}
+        }
+        TAP {
+            ports {VDD VSS} inputs {} outputs {} function {}
+            area 2.4192 footprint tap
+            arcs {}
+        }
+    }
+}
+
+# A dict of one cell
+proc ::char::cell {name} {
+    variable Cells
+    if {![dict exists $Cells $name]} {
+        error "characterise: no cell $name"
+    }
+    return [dict get $Cells $name]
+}
+
+# A dict of one corner
+proc ::char::corner {name} {
+    variable Corners
+    if {![dict exists $Corners $name]} {
+        error "characterise: no Liberty corner $name"
+    }
+    return [dict get $Corners $name]
+}
+
+# Times of one grid point, in ns: input edges, settling and the end
+proc ::char::times {slew load vdd} {
+    set ramp [expr {$slew / 0.6}]
+    # Settling allows for the slowest output at the slow corner
+    set settle [expr {1.0 + 2.0 * $ramp + 30.0 * $load}]
+    set ta 0.05
+    set tb [expr {$ta + $ramp + $settle}]
+    set tend [expr {$tb + $ramp + $settle}]
+    return [dict create ramp $ramp ta $ta tb $tb tend $tend]
+}
+
+# Number of ngspice runs and grid points for one cell at one corner
+proc ::char::runs {name} {
+    variable Slews
+    variable Loads
+    set arcs [dict get [cell $name] arcs]
+    if {![llength $arcs]} {
+        return {runs 1 points 0}
+    }
+    return [list runs 1 points [expr {[llength $arcs] * [llength $Slews] * [llength $Loads]}]]
+}
+
+# The deck for one cell at one corner
+proc ::char::deck {name cornername netlist models} {
+    variable Slews
+    variable Loads
+    set cell [cell $name]
+    set corner [corner $cornername]
+    set vdd [dict get $corner vdd]
+    set lines [list "* $name at $cornername, written by scripts/characterise.tcl"]
+    lappend lines ".lib \"$models\" mos_[dict get $corner process]"
+    lappend lines ".include \"$netlist\"" ".temp [dict get $corner temp]"
+    lappend lines ".param vdd=$vdd ta=0.05n ramp=0.031n tb=1n cl=1f"
+    lappend lines "vss vss 0 0"
+
+    # Leakage: one instance a state, each on its own supply
+    set inputs [dict get $cell inputs]
+    set states [expr {1 << [llength $inputs]}]
+    for {set state 0} {$state < $states} {incr state} {
+        lappend lines "vleak$state leak$state 0 {vdd}"
+        set nodes {}
+        foreach port [dict get $cell ports] {
+            set bit [lsearch -exact $inputs $port]
+            if {$port eq "VDD"} {
+                lappend nodes leak$state
+            } elseif {$port eq "VSS"} {
+                lappend nodes vss
+            } elseif {$bit >= 0} {
+                lappend nodes [expr {($state >> $bit) & 1 ? "leak$state" : "vss"}]
+            } else {
+                lappend nodes leak${state}_$port
+            }
+        }
+        lappend lines "xleak$state $nodes $name"
+    }
+
+    # Timing: the arc's input switches, side inputs hold their enabling level
+    set arcs [dict get $cell arcs]
+    if {[llength $arcs] > 1} {
+        error "characterise: $name has more than one arc; side states are not written yet"
+    }
+    if {[llength $arcs]} {
+        lassign [lindex $arcs 0] from to sense
+        lappend lines "vdd vdd 0 {vdd}"
+        lappend lines "vin in 0 pwl(0 0 {ta} 0 {ta+ramp} {vdd} {tb} {vdd} {tb+ramp} 0)"
+        set nodes {}
+        foreach port [dict get $cell ports] {
+            switch -- $port {
+                VDD {lappend nodes vdd}
+                VSS {lappend nodes vss}
+                default {
+                    if {$port eq $from} {
+                        lappend nodes in
+                    } elseif {$port eq $to} {
+                        lappend nodes out
+                    } else {
+                        error "characterise: $name pin $port has no side level"
+                    }
+                }
+            }
+        }
+        lappend lines "xdut $nodes $name" "cload out 0 {cl}"
+    }
+
+    lappend lines ".control" "set num_threads=1" "set noinit" "op"
+    for {set state 0} {$state < $states} {incr state} {
+        lappend lines "let leak = -$vdd * i(vleak$state) * 1e12" "echo LEAK $state \$&leak"
+    }
+    if {[llength $arcs]} {
+        # Output edges: the first input edge rises
+        if {$sense eq "negative_unate"} {
+            set first fall
+            set second rise
+        } else {
+            set first rise
+            set second fall
+        }
+        foreach slew $Slews {
+            foreach load $Loads {
+                set t [times $slew $load $vdd]
+                dict with t {}
+                set lo [expr {0.2 * $vdd}]
+                set mid [expr {0.5 * $vdd}]
+                set hi [expr {0.8 * $vdd}]
+                lappend lines \
+                    "alterparam ta=${ta}n" "alterparam ramp=${ramp}n" \
+                    "alterparam tb=${tb}n" "alterparam cl=${load}p" "reset" \
+                    "tran [format %.4g [expr {$tend / 1000.0}]]n ${tend}n" \
+                    "meas tran d1 trig v(in) val=$mid rise=1 targ v(out) val=$mid $first=1" \
+                    "meas tran d2 trig v(in) val=$mid fall=1 targ v(out) val=$mid $second=1" \
+                    "meas tran s1 trig v(out) val=[expr {$first eq "rise" ? $lo : $hi}] $first=1 targ v(out) val=[expr {$first eq "rise" ? $hi : $lo}] $first=1" \
+                    "meas tran s2 trig v(out) val=[expr {$second eq "rise" ? $lo : $hi}] $second=1 targ v(out) val=[expr {$second eq "rise" ? $hi : $lo}] $second=1" \
+                    "meas tran e1 integ i(vdd) from=${ta}n to=${tb}n" \
+                    "meas tran e2 integ i(vdd) from=${tb}n to=${tend}n" \
+                    "meas tran q1 integ i(vin) from=${ta}n to=${tb}n" \
+                    "meas tran q2 integ i(vin) from=${tb}n to=${tend}n" \
+                    "echo POINT $slew $load $first \$&d1 \$&s1 \$&e1 \$&q1 $second \$&d2 \$&s2 \$&e2 \$&q2"
+            }
+        }
+    }
+    lappend lines "quit" ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# Read one number, or fail naming the line
+proc ::char::Number {text where} {
+    if {![string is double -strict $text]} {
+        error "characterise: $where: '$text' is not a number"
+    }
+    return $text
+}
+
+# Parse an ngspice log into leakage and grid points
+#
+# Every line must be known: a failed measure, an error or an unknown line
+# fails the whole log rather than leave a point out.
+proc ::char::parse {log} {
+    set result [dict create leak {} points {}]
+    set number 0
+    foreach line [split $log \n] {
+        incr number
+        set line [string trim $line]
+        set where "log line $number"
+        if {[regexp -nocase {failed|error} $line]} {
+            error "characterise: $where: $line"
+        }
+        if {[regexp {^LEAK\s} $line]} {
+            if {[llength $line] != 3} {
+                error "characterise: $where: expected LEAK STATE POWER, got '$line'"
+            }
+            lassign $line - state power
+            dict set result leak [Number $state $where] [Number $power $where]
+        } elseif {[regexp {^POINT\s} $line]} {
+            if {[llength $line] != 13} {
+                error "characterise: $where: expected 13 fields in '$line'"
+            }
+            set fields [lassign $line - slew load]
+            set point [dict create]
+            foreach edge {0 1} {
+                set part [lrange $fields [expr {$edge * 5}] [expr {$edge * 5 + 4}]]
+                lassign $part sense delay transition charge inputcharge
+                if {$sense ni {rise fall}} {
+                    error "characterise: $where: '$sense' is not an edge"
+                }
+                dict set point $sense [dict create \
+                    delay [Number $delay $where] transition [Number $transition $where] \
+                    supply [Number $charge $where] input [Number $inputcharge $where] \
+                    order $edge]
+            }
+            dict set result points [list [Number $slew $where] [Number $load $where]] $point
+        } elseif {$line eq "" || [Known $line]} {
+            continue
+        } else {
+            error "characterise: $where: unparsed line '$line'"
+        }
+    }
+    return $result
+}
+
+# Lines that ngspice prints on a good run
+proc ::char::Known {line} {
+    foreach pattern {
+        {^Note: No compatibility mode} {^Circuit: \* } {^Doing analysis at TEMP}
+        {^Using SPARSE} {^No\. of Data Rows} {^Reset re-loads circuit } {^Reference value :} {^ngspice-[0-9]+ done$}
+        {^[dsqe][12]\s+=}
+    } {
+        if {[regexp -- $pattern $line]} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# Turn parsed points into Liberty tables and figures for one arc
+#
+# Tables are keyed by output edge (rise, fall) and kind (delay, transition,
+# energy), a row a slew and a column a load. Delays and slews in ns, energies
+# in pJ, input capacitance in pF, leakage in pW.
+proc ::char::tables {parsed vdd} {
+    variable Slews
+    variable Loads
+    variable CapPoint
+    set leak [dict get $parsed leak]
+    if {![dict size $leak]} {
+        error "characterise: no leakage state in the log"
+    }
+    set leaksum 0.0
+    dict for {state power} $leak {
+        if {$power < 0} {
+            error "characterise: leakage of state $state is negative ($power pW)"
+        }
+        set leaksum [expr {$leaksum + $power}]
+    }
+    set leakmean [expr {$leaksum / [dict size $leak]}]
+    set out [dict create leak $leak leakmean $leakmean]
+    set points [dict get $parsed points]
+    if {![dict size $points]} {
+        return $out
+    }
+    foreach slew $Slews {
+        set row [dict create]
+        foreach load $Loads {
+            if {![dict exists $points [list $slew $load]]} {
+                error "characterise: no point at slew $slew ns, load $load pF"
+            }
+            set t [times $slew $load $vdd]
+            set point [dict get $points [list $slew $load]]
+            foreach edge {rise fall} {
+                set p [dict get $point $edge]
+                set delay [expr {[dict get $p delay] * 1e9}]
+                set transition [expr {[dict get $p transition] * 1e9}]
+                if {$delay <= 0 || $transition <= 0} {
+                    error "characterise: $edge at slew $slew ns, load $load pF is not positive"
+                }
+                # Supply energy of the window, less leakage, and less the load's CV2 on a rising output
+                if {[dict get $p order] == 0} {
+                    set window [expr {[dict get $t tb] - [dict get $t ta]}]
+                } else {
+                    set window [expr {[dict get $t tend] - [dict get $t tb]}]
+                }
+                set energy [expr {-[dict get $p supply] * $vdd * 1e12 - $leakmean * $window * 1e-9}]
+                if {$edge eq "rise"} {
+                    set energy [expr {$energy - $load * $vdd * $vdd}]
+                }
+                dict lappend row $edge,delay $delay
+                dict lappend row $edge,transition $transition
+                dict lappend row $edge,energy $energy
+            }
+        }
+        foreach edge {rise fall} {
+            foreach kind {delay transition energy} {
+                dict lappend out $edge,$kind [dict get $row $edge,$kind]
+            }
+        }
+    }
+    # Pin capacitance by charge over swing at one grid point; the first window
+    # holds the rising input, the second the falling one
+    lassign $CapPoint i j
+    set point [dict get $points [list [lindex $Slews $i] [lindex $Loads $j]]]
+    foreach edge {rise fall} {
+        set p [dict get $point $edge]
+        set cap [expr {abs([dict get $p input]) / $vdd * 1e12}]
+        dict set out [expr {[dict get $p order] == 0 ? "cap_rise" : "cap_fall"}] $cap
+    }
+    return $out
+}
+
+# Format a number for Liberty and Verilog
+proc ::char::Format {value} {
+    return [format %.6g $value]
+}
+
+# One Liberty table of 7 by 7 values
+proc ::char::Table {kind template rows indent} {
+    variable Slews
+    variable Loads
+    if {[llength $rows] != [llength $Slews]} {
+        error "characterise: $kind has [llength $rows] rows, not [llength $Slews]"
+    }
+    set lines [list "$indent$kind ($template) \{"]
+    lappend lines "$indent  index_1 (\"[join $Slews {, }]\");"
+    lappend lines "$indent  index_2 (\"[join $Loads {, }]\");"
+    lappend lines "$indent  values ( \\"
+    set count 0
+    foreach row $rows {
+        incr count
+        if {[llength $row] != [llength $Loads]} {
+            error "characterise: $kind row $count has [llength $row] values, not [llength $Loads]"
+        }
+        set text [join [lmap value $row {Format $value}] {, }]
+        lappend lines "$indent    \"$text\"[expr {$count < [llength $rows] ? ", \\" : " \\"}]"
+    }
+    lappend lines "$indent  );" "$indent\}"
+    return $lines
+}
+
+# Liberty condition of one input state
+proc ::char::When {inputs state} {
+    set terms {}
+    set bit 0
+    foreach pin $inputs {
+        lappend terms [expr {($state >> $bit) & 1 ? $pin : "!$pin"}]
+        incr bit
+    }
+    return [join $terms &]
+}
+
+# The Liberty text of one corner from the figures of each cell
+proc ::char::liberty {cornername figures} {
+    variable Slews
+    variable Loads
+    set corner [corner $cornername]
+    set name [dict get $corner lib]
+    set vdd [dict get $corner vdd]
+    set temp [dict get $corner temp]
+    set lines [list "/* Generated by scripts/characterise.tcl from the netlists of signoff extract; do not edit */"]
+    lappend lines "library ($name) \{"
+    foreach {key value} [list \
+        comment "\"ugant ANT dynamic logic and clock cells, IHP SG13G2\"" \
+        delay_model table_lookup \
+        "capacitive_load_unit (1,pf)" "" \
+        current_unit "\"1uA\"" leakage_power_unit "\"1pW\"" \
+        pulling_resistance_unit "\"1kohm\"" time_unit "\"1ns\"" voltage_unit "\"1V\"" \
+        default_cell_leakage_power 0 default_fanout_load 1 \
+        default_inout_pin_cap 0.006 default_input_pin_cap 0.006 default_output_pin_cap 0 \
+        default_max_transition [lindex $Slews end] \
+        input_threshold_pct_fall 50 input_threshold_pct_rise 50 \
+        output_threshold_pct_fall 50 output_threshold_pct_rise 50 \
+        slew_derate_from_library 1 \
+        slew_lower_threshold_pct_fall 20 slew_lower_threshold_pct_rise 20 \
+        slew_upper_threshold_pct_fall 80 slew_upper_threshold_pct_rise 80 \
+        nom_process 1 nom_temperature $temp nom_voltage $vdd \
+    ] {
+        if {$value eq ""} {
+            lappend lines "  $key;"
+        } else {
+            lappend lines "  $key : $value;"
+        }
+    }
+    lappend lines "  operating_conditions ($name) \{" "    process : 1;" \
+        "    temperature : $temp;" "    voltage : $vdd;" "  \}" \
+        "  default_operating_conditions : $name;"
+    lappend lines "  lu_table_template (delay_7x7) \{" \
+        "    variable_1 : input_net_transition;" \
+        "    variable_2 : total_output_net_capacitance;" \
+        "    index_1 (\"[join $Slews {, }]\");" \
+        "    index_2 (\"[join $Loads {, }]\");" "  \}"
+    lappend lines "  power_lut_template (energy_7x7) \{" \
+        "    variable_1 : input_transition_time;" \
+        "    variable_2 : total_output_net_capacitance;" \
+        "    index_1 (\"[join $Slews {, }]\");" \
+        "    index_2 (\"[join $Loads {, }]\");" "  \}"
+
+    foreach cellname [lsort [dict keys $figures]] {
+        lappend lines {*}[LibertyCell $cellname [dict get $figures $cellname]]
+    }
+    lappend lines "\}"
+    return [join $lines \n]\n
+}
+
+# The Liberty lines of one cell
+proc ::char::LibertyCell {name figures} {
+    variable Loads
+    variable Slews
+    set cell [cell $name]
+    set inputs [dict get $cell inputs]
+    set lines [list "  cell ($name) \{"]
+    lappend lines "    area : [dict get $cell area];" \
+        "    cell_footprint : \"[dict get $cell footprint]\";" \
+        "    cell_leakage_power : [Format [dict get $figures leakmean]];"
+    set arcs [dict get $cell arcs]
+    if {![llength $arcs]} {
+        lappend lines "    dont_touch : true;" "    dont_use : true;" "  \}"
+        return $lines
+    }
+    dict for {state power} [dict get $figures leak] {
+        lappend lines "    leakage_power () \{" "      value : [Format $power];" \
+            "      when : \"[When $inputs $state]\";" "    \}"
+    }
+
+    # Outputs with their arcs and energies
+    foreach pin [dict get $cell outputs] {
+        lappend lines "    pin ($pin) \{" "      direction : output;" \
+            "      function : \"[dict get $cell function]\";" \
+            "      max_capacitance : [lindex $Loads end];"
+        foreach arc $arcs {
+            lassign $arc from to sense
+            if {$to ne $pin} continue
+            lappend lines "      timing () \{" "        related_pin : \"$from\";" \
+                "        timing_sense : $sense;" "        timing_type : combinational;"
+            foreach {kind key} {cell_rise rise,delay rise_transition rise,transition cell_fall fall,delay fall_transition fall,transition} {
+                lappend lines {*}[Table $kind delay_7x7 [dict get $figures $key] "        "]
+            }
+            lappend lines "      \}" "      internal_power () \{" "        related_pin : \"$from\";"
+            foreach {kind key} {rise_power rise,energy fall_power fall,energy} {
+                lappend lines {*}[Table $kind energy_7x7 [dict get $figures $key] "        "]
+            }
+            lappend lines "      \}"
+        }
+        lappend lines "    \}"
+    }
+
+    # Inputs with their capacitance
+    foreach pin $inputs {
+        set rise [dict get $figures cap_rise]
+        set fall [dict get $figures cap_fall]
+        lappend lines "    pin ($pin) \{" "      direction : input;" \
+            "      max_transition : [lindex $Slews end];" \
+            "      capacitance : [Format [expr {($rise + $fall) / 2.0}]];" \
+            "      rise_capacitance : [Format $rise];" \
+            "      fall_capacitance : [Format $fall];" "    \}"
+    }
+    lappend lines "  \}"
+    return $lines
+}
+
+# The Verilog model of one cell, delays from one corner's tables
+proc ::char::verilog {name figures} {
+    variable SpecifyPoint
+    variable SpecifyCorner
+    variable Slews
+    variable Loads
+    set cell [cell $name]
+    lassign $SpecifyPoint i j
+    set lib [dict get [corner $SpecifyCorner] lib]
+    set ports [lmap port [dict get $cell ports] {
+        expr {$port in {VDD VSS} ? [continue] : $port}
+    }]
+    set lines [list "// Generated by scripts/characterise.tcl; specify delays are cell_rise and cell_fall of $lib at [lindex $Slews $i] ns and [lindex $Loads $j] pF"]
+    lappend lines "`timescale 1ns/1ps" "`celldefine" "module $name ([join $ports {, }]);"
+    foreach pin [dict get $cell outputs] {
+        lappend lines "  output $pin;"
+    }
+    foreach pin [dict get $cell inputs] {
+        lappend lines "  input $pin;"
+    }
+    set function [dict get $cell function]
+    if {[llength [dict get $cell outputs]] == 1} {
+        lappend lines "  assign [dict get $cell outputs] = [string map {! ~} $function];"
+    }
+    lappend lines "  specify"
+    foreach arc [dict get $cell arcs] {
+        lassign $arc from to sense
+        set rise [Format [lindex [dict get $figures rise,delay] $i $j]]
+        set fall [Format [lindex [dict get $figures fall,delay] $i $j]]
+        lappend lines "    ($from => $to) = ($rise, $fall);"
+    }
+    lappend lines "  endspecify" "endmodule" "`endcelldefine"
+    return [join $lines \n]\n
+}
+
+# Seconds that the runs take on a number of workers
+proc ::char::estimate {counts seconds workers} {
+    if {$workers < 1} {
+        error "characterise: $workers workers"
+    }
+    set runs 0
+    foreach count $counts {
+        incr runs $count
+    }
+    return [expr {int(ceil(double($runs) / $workers)) * $seconds}]
+}
+
+# Judge an estimate against its budget line
+proc ::char::verdict {seconds limit} {
+    return [expr {$seconds <= $limit ? "within" : "over"}]
+}
+
+# Jobs of the dry run and the real one: a cell at a corner each
+proc ::char::jobs {cells corners} {
+    set jobs {}
+    foreach cornername $corners {
+        corner $cornername
+        foreach name $cells {
+            cell $name
+            lappend jobs [list $name $cornername]
+        }
+    }
+    return $jobs
+}
+
+# Start one job in its own run folder
+proc ::char::Start {job folder netlists models spiceinit} {
+    lassign $job name cornername
+    set netlist [file normalize [file join $netlists $name.spice]]
+    if {![file readable $netlist]} {
+        error "characterise: no netlist $netlist; run signoff extract first"
+    }
+    set run [file join $folder ${name}_$cornername]
+    file delete -force $run
+    file mkdir $run
+    file copy $spiceinit [file join $run .spiceinit]
+    set channel [open [file join $run deck.sp] w]
+    puts -nonewline $channel [deck $name $cornername $netlist $models]
+    close $channel
+    set points [dict get [runs $name] points]
+    puts "characterise: $name at $cornername, $points points, in $run"
+    set command [list sh -c "cd [list $run] && exec ngspice -b deck.sp 2>&1"]
+    set pipe [open |$command r]
+    fconfigure $pipe -blocking 0
+    set ::char::Log($pipe) ""
+    return [list $pipe $run [clock milliseconds]]
+}
+
+# Run every job with at most a number of ngspice processes at once
+proc ::char::run_jobs {jobs workers folder netlists models spiceinit} {
+    variable Done
+    set waiting $jobs
+    set running [dict create]
+    set results [dict create]
+    set failures {}
+    while {[llength $waiting] || [dict size $running]} {
+        while {[llength $waiting] && [dict size $running] < $workers} {
+            set job [lindex $waiting 0]
+            set waiting [lrange $waiting 1 end]
+            if {[catch {Start $job $folder $netlists $models $spiceinit} started]} {
+                lappend failures $started
+                continue
+            }
+            lassign $started pipe run start
+            dict set running $pipe [list $job $run $start]
+            fileevent $pipe readable [list ::char::Finished $pipe]
+        }
+        if {![dict size $running]} break
+        vwait ::char::Done
+        set pipe $Done
+        lassign [dict get $running $pipe] job run start
+        dict unset running $pipe
+        set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+        lassign $job name cornername
+        set channel [open [file join $run run.log] w]
+        puts -nonewline $channel $::char::Log($pipe)
+        close $channel
+        unset ::char::Log($pipe)
+        fconfigure $pipe -blocking 1
+        if {[catch {close $pipe} message]} {
+            lappend failures "characterise: $name at $cornername: ngspice failed: $message (see $run/run.log)"
+            continue
+        }
+        if {[catch {Collect $job $run} figures]} {
+            lappend failures "$figures (see $run/run.log)"
+            continue
+        }
+        puts [format "characterise: %s at %s done in %.1f s" $name $cornername $seconds]
+        dict set results $name $cornername $figures
+    }
+    if {[llength $failures]} {
+        error [join $failures \n]
+    }
+    return $results
+}
+
+# Note a finished ngspice process
+proc ::char::Finished {pipe} {
+    variable Done
+    variable Log
+    append Log($pipe) [read $pipe]
+    if {[eof $pipe]} {
+        fileevent $pipe readable {}
+        set Done $pipe
+    }
+}
+
+# Read one run's log into figures
+proc ::char::Collect {job run} {
+    lassign $job name cornername
+    set channel [open [file join $run run.log] r]
+    set log [read $channel]
+    close $channel
+    set parsed [parse $log]
+    set want [expr {1 << [llength [dict get [cell $name] inputs]]}]
+    if {[dict size [dict get $parsed leak]] != $want} {
+        error "characterise: $name at $cornername: [dict size [dict get $parsed leak]] leakage states, not $want"
+    }
+    set points [dict size [dict get $parsed points]]
+    if {$points != [dict get [runs $name] points]} {
+        error "characterise: $name at $cornername: $points points, not [dict get [runs $name] points]"
+    }
+    return [tables $parsed [dict get [corner $cornername] vdd]]
+}
+
+# Write a file, making its folder
+proc ::char::Write {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    puts "characterise: wrote $path"
+}
+
+# Run from the command line
+proc ::char::main {argv} {
+    variable Cells
+    variable Corners
+    variable SecondsPerRun
+    set dry 0
+    set workers 2
+    set out build
+    set netlists build/extracted
+    while {[llength $argv]} {
+        set argv [lassign $argv option]
+        switch -- $option {
+            -dry {set dry 1}
+            -workers {set argv [lassign $argv workers]}
+            -out {set argv [lassign $argv out]}
+            -netlists {set argv [lassign $argv netlists]}
+            default {error "characterise: unknown option $option"}
+        }
+    }
+    if {![string is integer -strict $workers] || $workers < 1} {
+        error "characterise: -workers needs a whole number of at least 1"
+    }
+    set cells [dict keys $Cells]
+    set corners [dict keys $Corners]
+    set jobs [jobs $cells $corners]
+
+    # Count the runs
+    set counts {}
+    foreach job $jobs {
+        lassign $job name cornername
+        set count [dict get [runs $name] runs]
+        puts "characterise: $name at $cornername: $count ngspice run, [dict get [runs $name] points] points"
+        lappend counts $count
+    }
+    set estimate [estimate $counts $SecondsPerRun $workers]
+    puts "characterise: [tcl::mathop::+ {*}$counts] runs on $workers workers, about $estimate s at $SecondsPerRun s a run"
+    if {$dry} {
+        return
+    }
+
+    # Run every cell at every corner
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "characterise: PDK_ROOT is not set"
+    }
+    set kit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
+    set models [file join $kit models cornerMOSlv.lib]
+    set spiceinit [file join $kit .spiceinit]
+    foreach path [list $models $spiceinit] {
+        if {![file readable $path]} {
+            error "characterise: cannot read $path"
+        }
+    }
+    if {[catch {exec sh -c "command -v ngspice"}]} {
+        error "characterise: ngspice is not on the PATH"
+    }
+    set ::env(PDK) ihp-sg13g2
+    set start [clock milliseconds]
+    set results [run_jobs $jobs $workers [file join $out characterise] $netlists $models $spiceinit]
+    puts [format "characterise: %d runs in %.1f s" [llength $jobs] [expr {([clock milliseconds] - $start) / 1000.0}]]
+
+    # Write the libraries and the models
+    foreach cornername $corners {
+        set figures [dict create]
+        foreach name $cells {
+            dict set figures $name [dict get $results $name $cornername]
+        }
+        Write [file join $out lib [dict get [corner $cornername] lib].lib] [liberty $cornername $figures]
+    }
+    variable SpecifyCorner
+    foreach name $cells {
+        Write [file join $out verilog $name.v] [verilog $name [dict get $results $name $SpecifyCorner]]
+    }
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "characterise.tcl"} {
+    if {[catch {::char::main $argv} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

@@ -1,0 +1,542 @@
+# CKINV2 Liberty cross-check
+
+namespace eval ::crosscheck {
+    variable Root [file dirname [file dirname [file normalize [info script]]]]
+    variable Cell CKINV2
+    variable Slew 0.174
+    variable Load 0.078
+    variable TimingLimit 5.0
+    variable CapacitanceLimit 15.0
+    variable Figures {cell_rise rise_transition cell_fall fall_transition}
+
+    # Library attributes the deck's measures assume
+    variable Header {
+        time_unit {"1ns"} capacitive_load_unit {(1,pf)}
+        input_threshold_pct_rise 50 input_threshold_pct_fall 50
+        output_threshold_pct_rise 50 output_threshold_pct_fall 50
+        slew_lower_threshold_pct_rise 20 slew_lower_threshold_pct_fall 20
+        slew_upper_threshold_pct_rise 80 slew_upper_threshold_pct_fall 80
+        slew_derate_from_library 1
+    }
+
+    # Gate parameters of the lv devices at tt
+    #
+    # Taken from the kit's SG13G2_dev model parameters, section Low Voltage
+    # (lv) MOS Transistors, models sg13g2_lv_nmos_psp and sg13g2_lv_pmos_psp.
+    # The mos_tt section of SG13G2_dev MOS corners sets the multipliers
+    # sg13g2_lv_*_toxo and sg13g2_lv_*_toxovo to 1.0. DLQ and LOV carry a
+    # pre_layout term, so each has a schematic value and an extra amount
+    # taken off when pre_layout is 0.
+    variable Models {
+        sg13_lv_nmos {
+            epsroxo 3.9 toxo 2.2404e-9 toxovo 2.2404e-9
+            lap 2.9423e-8 lvaro 0.0 lvarl 0.0 wot -1e-8 dwq -1e-8
+            dlq -1.3721e-8 dlq_layout 2e-8
+            lov 2.9423e-8 lov_layout 9e-9
+            cfrw 2e-16
+        }
+        sg13_lv_pmos {
+            epsroxo 3.9 toxo 1.9704e-9 toxovo 1.9704e-9
+            lap 2.5254e-8 lvaro 9.695e-8 lvarl -0.03438 wot 1.5e-8 dwq 1.5e-8
+            dlq -9.5922e-8 dlq_layout 3e-8
+            lov 2.5254e-8 lov_layout 8.85e-9
+            cfrw 1e-16
+        }
+    }
+}
+
+# Numbers
+
+proc ::crosscheck::number {text where} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {
+        error "crosscheck: $where: '$text' is not a number"
+    }
+
+    # Convert through scan because expr reads a leading zero as octal.
+    scan $text %f value
+    return $value
+}
+
+proc ::crosscheck::spice_number {text where} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?$} $text -> mantissa suffix]} {
+        error "crosscheck: $where: '$text' is not a number"
+    }
+    set scale 1.0
+    if {$suffix ne ""} {
+        set scale [dict get $scales [string tolower $suffix]]
+    }
+    scan $mantissa %f value
+    return [expr {$value * $scale}]
+}
+
+proc ::crosscheck::read_text {path} {
+    if {[catch {open $path r} channel]} {
+        error "crosscheck: cannot read $path"
+    }
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Liberty reader
+
+proc ::crosscheck::liberty_text {path} {
+    set text [read_text $path]
+    regsub -all {/\*.*?\*/} $text " " text
+    regsub -all {\\\n} $text " " text
+    return $text
+}
+
+# Return the body of every group KIND (NAME)
+proc ::crosscheck::groups {text kind name} {
+    set pattern "(?:^|\[^A-Za-z0-9_\])$kind\\s*\\(\\s*\"?[string map {. \\.} $name]\"?\\s*\\)\\s*\\x7b"
+    set bodies {}
+    set start 0
+    while {[regexp -indices -start $start -- $pattern $text match]} {
+        set open [lindex $match 1]
+        set depth 1
+        set index [expr {$open + 1}]
+        set length [string length $text]
+        while {$depth > 0 && $index < $length} {
+            switch -- [string index $text $index] {
+                "\{" {incr depth}
+                "\}" {incr depth -1}
+            }
+            incr index
+        }
+        if {$depth > 0} {
+            error "crosscheck: group $kind ($name) is not closed"
+        }
+        lappend bodies [string range $text [expr {$open + 1}] [expr {$index - 2}]]
+        set start $index
+    }
+    return $bodies
+}
+
+proc ::crosscheck::group {text kind name} {
+    set bodies [groups $text $kind $name]
+    if {![llength $bodies]} {
+        error "crosscheck: no $kind ($name)"
+    }
+    if {[llength $bodies] > 1} {
+        error "crosscheck: $kind ($name) given [llength $bodies] times"
+    }
+    return [lindex $bodies 0]
+}
+
+# Read a simple attribute NAME : VALUE ; from a group body
+proc ::crosscheck::attribute {text name} {
+    set pattern "(?:^|\[^A-Za-z0-9_\])$name\\s*:\\s*(\[^;\\n\]+?)\\s*;"
+    if {![regexp -- $pattern $text -> value]} {
+        return ""
+    }
+    return $value
+}
+
+proc ::crosscheck::check_header {text} {
+    variable Header
+    set library $text
+    if {[regexp -indices {(?:^|[^A-Za-z0-9_])cell\s*\(} $text first]} {
+        set library [string range $text 0 [lindex $first 0]]
+    }
+    dict for {name expected} $Header {
+        set pattern "(?:^|\[^A-Za-z0-9_\])$name\\s*(:\\s*\[^;\\n\]+?|\\(\[^)\]*\\))\\s*;"
+        if {![regexp -- $pattern $library -> value]} {
+            error "crosscheck: library has no $name"
+        }
+        set value [string map {" " "" ":" "" \" ""} $value]
+        set expected [string map {\" ""} $expected]
+        if {[string is double -strict $value] && [string is double -strict $expected]} {
+            set same [expr {$value == $expected}]
+        } else {
+            set same [expr {[string tolower $value] eq [string tolower $expected]}]
+        }
+        if {!$same} {
+            error "crosscheck: library $name is $value, the cross-check needs $expected"
+        }
+    }
+}
+
+proc ::crosscheck::index {text name} {
+    if {![regexp -- "$name\\s*\\(\\s*\"(\[^\"\]*)\"\\s*\\)" $text -> list]} {
+        error "crosscheck: no $name"
+    }
+    set values {}
+    foreach item [split [string map {, " "} $list]] {
+        if {$item ne ""} {
+            lappend values [number $item $name]
+        }
+    }
+    return $values
+}
+
+proc ::crosscheck::table {timing kind} {
+    set bodies {}
+    if {[regexp -- "(?:^|\[^A-Za-z0-9_\])$kind\\s*\\((\[^)\]*)\\)" $timing -> template]} {
+        set bodies [groups $timing $kind [string trim $template]]
+    }
+    if {[llength $bodies] != 1} {
+        error "crosscheck: no single $kind table"
+    }
+    set body [lindex $bodies 0]
+    set slews [index $body index_1]
+    set loads [index $body index_2]
+    if {![regexp {values\s*\(([^)]*)\)} $body -> list]} {
+        error "crosscheck: $kind has no values"
+    }
+    set rows {}
+    foreach {- row} [regexp -all -inline {"([^"]*)"} $list] {
+        set items {}
+        foreach item [split [string map {, " "} $row]] {
+            if {$item ne ""} {
+                lappend items [number $item "$kind row [expr {[llength $rows] + 1}]"]
+            }
+        }
+        if {[llength $items] != [llength $loads]} {
+            error "crosscheck: $kind row [expr {[llength $rows] + 1}] holds [llength $items] values, index_2 [llength $loads]"
+        }
+        lappend rows $items
+    }
+    if {[llength $rows] != [llength $slews]} {
+        error "crosscheck: $kind holds [llength $rows] rows, index_1 [llength $slews]"
+    }
+    return [dict create kind $kind slews $slews loads $loads rows $rows]
+}
+
+# Look up a grid point that is on both indexes
+proc ::crosscheck::lookup {table slew load} {
+    set kind [dict get $table kind]
+    set row [Position [dict get $table slews] $slew "$kind index_1"]
+    set column [Position [dict get $table loads] $load "$kind index_2"]
+    return [lindex [dict get $table rows] $row $column]
+}
+
+proc ::crosscheck::Position {values point where} {
+    set position 0
+    foreach value $values {
+        if {abs($value - $point) <= 1e-9 * abs($point)} {
+            return $position
+        }
+        incr position
+    }
+    error "crosscheck: $where does not hold $point"
+}
+
+# Read four table entries and the pin capacitances of the cell
+proc ::crosscheck::read_liberty {path} {
+    variable Cell
+    variable Slew
+    variable Load
+    variable Figures
+    set text [liberty_text $path]
+    check_header $text
+    set cell [group $text cell $Cell]
+
+    # Pick the arc from A to Y
+    set timings {}
+    foreach body [groups [group $cell pin Y] timing ""] {
+        if {[string trim [attribute $body related_pin] \"] eq "A"} {
+            lappend timings $body
+        }
+    }
+    if {[llength $timings] != 1} {
+        error "crosscheck: pin Y of $Cell holds [llength $timings] timing groups related to A, expected 1"
+    }
+    set result [dict create]
+    foreach kind $Figures {
+        dict set result $kind [lookup [table [lindex $timings 0] $kind] $Slew $Load]
+    }
+
+    # Read the capacitances of pin A
+    set pin [group $cell pin A]
+    set found 0
+    foreach name {capacitance rise_capacitance fall_capacitance} {
+        set value [attribute $pin $name]
+        if {$value ne ""} {
+            dict set result pin_A_$name [number $value "pin A $name"]
+            incr found
+        }
+    }
+    if {!$found} {
+        error "crosscheck: pin A of $Cell has no capacitance"
+    }
+    return $result
+}
+
+# Hand calculation of the pin A capacitance
+#
+# Gate terms follow the PSP 103.6 Verilog-A module of the kit, section
+# Geometrical device variables and the local parameters of the charge model:
+#   COX  = EPSO EPSROXO WEcv LEcv / TOXO
+#   CGOV = EPSO EPSROXO WEcv LOV / TOXOVO, once per side
+#   CFR  = CFRW Wcv / 1 um, once per side
+# with LEcv = L + LVARO (1 + LVARL 1 um / L) - 2 LAP + DLQ,
+# WEcv = W - 2 WOT + DWQ and Wcv = W + DWQ.
+# The drawn W L is not used because the model's CV length is well under the
+# drawn 0.13 um (DLQ is negative), so drawn area would double the figure.
+# Miller charge on the drain side and the bias dependence of the overlap
+# are left out, and the 15% limit allows for them.
+proc ::crosscheck::gate_terms {model width length prelayout} {
+    variable Models
+    set epsilon0 8.8541878176e-12
+    set micron 1e-6
+    dict with Models $model {}
+    set dlq [expr {$dlq - (1 - $prelayout) * $dlq_layout}]
+    set lov [expr {$lov - (1 - $prelayout) * $lov_layout}]
+    set lecv [expr {$length + $lvaro * (1 + $lvarl * $micron / $length) - 2 * $lap + $dlq}]
+    set wecv [expr {$width - 2 * $wot + $dwq}]
+    set wcv [expr {$width + $dwq}]
+    set cox [expr {$epsilon0 * $epsroxo / $toxo}]
+    set coxov [expr {$epsilon0 * $epsroxo / $toxovo}]
+    return [dict create \
+        intrinsic [expr {$cox * $wecv * $lecv}] \
+        overlap [expr {2 * $coxov * $wecv * $lov}] \
+        fringe [expr {2 * $cfrw * $wcv / $micron}]]
+}
+
+proc ::crosscheck::hand_capacitance {text} {
+    variable Cell
+    variable Models
+    if {![regexp -indices -nocase -line "^\\.subckt\\s+$Cell\\s.*$" $text header]} {
+        error "crosscheck: netlist has no subckt $Cell"
+    }
+    set start [expr {[lindex $header 1] + 1}]
+    set end [string first ".ends" [string tolower $text] $start]
+    if {$end < 0} {
+        error "crosscheck: subckt $Cell is not closed"
+    }
+    set body [string range $text $start $end]
+    set terms [dict create]
+    set devices 0
+    set number 0
+
+    foreach line [split $body \n] {
+        incr number
+        set line [string trim $line]
+        if {[regexp -nocase {^x} $line]} {
+            set fields [split [regsub -all {\s+} $line " "]]
+            lassign $fields name drain gate source bulk model
+            if {$gate ne "A"} continue
+            if {![dict exists $Models $model]} {
+                error "crosscheck: $name has its gate on A but model $model has no gate data"
+            }
+            set parameters [dict create w "" l "" pre_layout 1 ng 1 m 1]
+            foreach field [lrange $fields 6 end] {
+                if {[regexp {^([A-Za-z_]+)=(\S+)$} $field -> key value]} {
+                    dict set parameters [string tolower $key] $value
+                }
+            }
+            foreach key {ng m} {
+                if {[spice_number [dict get $parameters $key] "$name $key"] != 1} {
+                    error "crosscheck: $name has $key other than 1, which the hand calculation does not handle"
+                }
+            }
+            set width [spice_number [dict get $parameters w] "$name w"]
+            set length [spice_number [dict get $parameters l] "$name l"]
+            set prelayout [spice_number [dict get $parameters pre_layout] "$name pre_layout"]
+            dict for {term value} [gate_terms $model $width $length $prelayout] {
+                set terms [Add $terms "$model $term" $value]
+            }
+            incr devices
+        } elseif {[regexp -nocase {^cw\S*\s+(\S+)\s+(\S+)\s+(\S+)} $line -> one two value]} {
+            if {"A" in [list $one $two]} {
+                set terms [Add $terms "wiring on A" [spice_number $value "netlist line $number"]]
+            }
+        }
+    }
+    if {!$devices} {
+        error "crosscheck: no device of $Cell has its gate on A"
+    }
+    set terms [Add $terms "wiring on A" 0.0]
+    set total 0.0
+    dict for {term value} $terms {
+        set total [expr {$total + $value}]
+    }
+    return [dict create terms $terms total $total]
+}
+
+proc ::crosscheck::Add {terms key value} {
+    if {[dict exists $terms $key]} {
+        set value [expr {[dict get $terms $key] + $value}]
+    }
+    dict set terms $key $value
+    return $terms
+}
+
+# ngspice run
+
+proc ::crosscheck::run_deck {netlist} {
+    variable Root
+    variable Cell
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "crosscheck: PDK_ROOT is not set"
+    }
+    set kit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
+    set models [file join $kit models cornerMOSlv.lib]
+    foreach path [list $models [file join $kit .spiceinit] $netlist] {
+        if {![file readable $path]} {
+            error "crosscheck: cannot read $path"
+        }
+    }
+    if {[auto_execok ngspice] eq ""} {
+        error "crosscheck: ngspice is not on the PATH"
+    }
+
+    # Write the run folder
+    set folder [file join $Root build crosscheck]
+    file mkdir $folder
+    file copy -force [file join $kit .spiceinit] $folder
+    set bench [split [read_text [file join $Root bench crosscheck_ckinv2.sp]] \n]
+    set lines [list "* $Cell cross-check deck, generated by scripts/crosscheck.tcl from bench/crosscheck_ckinv2.sp"]
+    lappend lines ".lib \"$models\" mos_tt" ".include \"[file normalize $netlist]\""
+    lappend lines {*}[lrange $bench 1 end]
+    set channel [open [file join $folder crosscheck.sp] w]
+    puts -nonewline $channel [join $lines \n]
+    close $channel
+
+    # Run from the folder so that ngspice finds the kit's .spiceinit
+    set ::env(PDK) ihp-sg13g2
+    set here [pwd]
+    cd $folder
+    try {
+        set failed [catch {exec ngspice -b crosscheck.sp >& crosscheck.log} message]
+    } finally {
+        cd $here
+    }
+    set log [read_text [file join $folder crosscheck.log]]
+    if {$failed} {
+        error "crosscheck: ngspice failed ($message), see [file join $folder crosscheck.log]"
+    }
+    return $log
+}
+
+# Read the four figures from an ngspice log
+proc ::crosscheck::parse_log {log} {
+    variable Figures
+    set result [dict create]
+    set number 0
+    foreach line [split $log \n] {
+        incr number
+        set line [string trim $line]
+        if {[regexp -nocase {error|failed} $line]} {
+            error "crosscheck: log line $number: $line"
+        }
+        if {![regexp {^FIGURE\s} $line]} continue
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 3} {
+            error "crosscheck: log line $number: expected FIGURE NAME VALUE, got '$line'"
+        }
+        lassign $fields - name value
+        if {$name ni $Figures} {
+            error "crosscheck: log line $number: unknown figure $name"
+        }
+        if {[dict exists $result $name]} {
+            error "crosscheck: log line $number: $name given twice"
+        }
+        set value [number $value "log line $number"]
+        if {$value <= 0} {
+            error "crosscheck: log line $number: $name is not positive"
+        }
+        dict set result $name $value
+    }
+    foreach name $Figures {
+        if {![dict exists $result $name]} {
+            error "crosscheck: log has no $name"
+        }
+    }
+    return $result
+}
+
+# Comparison
+
+proc ::crosscheck::compare {name liberty check limit} {
+    if {$check <= 0} {
+        error "crosscheck: $name cross-check value $check is not positive"
+    }
+    set difference [expr {100.0 * ($liberty - $check) / $check}]
+    set verdict [expr {abs($difference) <= $limit ? "PASS" : "FAIL"}]
+    return [list $name $liberty $check $difference $limit $verdict]
+}
+
+proc ::crosscheck::line {comparison unit} {
+    lassign $comparison name liberty check difference limit verdict
+    return [format "%-26s liberty %9.6f %s  cross-check %9.6f %s  diff %+7.2f%%  limit %g%%  %s" \
+        $name $liberty $unit $check $unit $difference $limit $verdict]
+}
+
+proc ::crosscheck::main {arguments} {
+    variable Cell
+    variable Slew
+    variable Load
+    variable Figures
+    variable TimingLimit
+    variable CapacitanceLimit
+    if {[llength $arguments] != 2} {
+        puts "usage: tclsh scripts/crosscheck.tcl LIBERTY NETLIST"
+        puts "CROSSCHECK FAIL"
+        return 1
+    }
+    lassign $arguments liberty netlist
+
+    try {
+        # Add up the hand calculation
+        puts "crosscheck: pin A capacitance by hand from $netlist"
+        set hand [hand_capacitance [read_text $netlist]]
+        dict for {term value} [dict get $hand terms] {
+            puts [format "crosscheck:   %-26s %7.4f fF" $term [expr {$value * 1e15}]]
+        }
+        set capacitance [expr {[dict get $hand total] * 1e12}]
+        puts [format "crosscheck:   %-26s %7.4f fF" total [expr {$capacitance * 1e3}]]
+
+        # Run the deck
+        puts "crosscheck: running bench/crosscheck_ckinv2.sp at tt in build/crosscheck"
+        set figures [parse_log [run_deck $netlist]]
+        dict for {name value} $figures {
+            puts [format "crosscheck:   %-26s %9.6f ns" $name $value]
+        }
+
+        # Read the Liberty
+        puts "crosscheck: reading $Cell from $liberty at slew $Slew ns, load $Load pF"
+        set table [read_liberty $liberty]
+    } on error {message} {
+        puts "crosscheck: error: [regsub {^crosscheck: } $message {}]"
+        puts "CROSSCHECK FAIL"
+        return 1
+    }
+
+    # Compare
+    set failed 0
+    set comparisons {}
+    foreach name $Figures {
+        lappend comparisons [list [compare $name [dict get $table $name] [dict get $figures $name] $TimingLimit] ns]
+    }
+    foreach name {capacitance rise_capacitance fall_capacitance} {
+        if {[dict exists $table pin_A_$name]} {
+            lappend comparisons [list [compare pin_A_$name [dict get $table pin_A_$name] $capacitance $CapacitanceLimit] pF]
+        }
+    }
+    foreach item $comparisons {
+        lassign $item comparison unit
+        puts [line $comparison $unit]
+        if {[lindex $comparison end] ne "PASS"} {
+            incr failed
+        }
+    }
+    if {$failed} {
+        puts "CROSSCHECK FAIL"
+        return 1
+    }
+    puts "CROSSCHECK PASS"
+    return 0
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {::crosscheck::main $::argv} code]} {
+        puts stderr $::errorInfo
+        puts "crosscheck: error: internal: $code"
+        puts "CROSSCHECK FAIL"
+        exit 1
+    }
+    exit $code
+}

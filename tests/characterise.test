@@ -1,0 +1,254 @@
+# Characteriser tests
+
+package require tcltest
+namespace import ::tcltest::*
+configure -verbose {body pass error} {*}$argv
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set script [file join $root scripts characterise.tcl]
+set cases [file join $here cases characterise]
+source $script
+source [file join $root scripts steps.tcl]
+
+# Helpers
+
+proc log_of {name} {
+    set channel [open [file join $::cases $name.out] r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc problem {script} {
+    try {
+        uplevel 1 $script
+    } on error message {
+        return $message
+    }
+    return "no error"
+}
+
+# A parsed run with every grid point: each figure grows with slew and load,
+# so a swapped index or a missed point shows
+proc grid {args} {
+    set options [dict merge {
+        leak {0 75.0 1 160.0} first fall q1 -7.2e-15 q2 6.0e-15 skip {}
+        e1 1.0e-15 e2 -6.0e-15
+    } $args]
+    set points [dict create]
+    set i 0
+    foreach slew $::char::Slews {
+        set j 0
+        foreach load $::char::Loads {
+            if {[list $i $j] ne [dict get $options skip]} {
+                set second [expr {[dict get $options first] eq "fall" ? "rise" : "fall"}]
+                set point [dict create]
+                dict set point [dict get $options first] [dict create \
+                    delay [expr {(10 + $i + 10 * $j) * 1e-12}] \
+                    transition [expr {(20 + $i + 10 * $j) * 1e-12}] \
+                    supply [dict get $options e1] input [dict get $options q1] order 0]
+                dict set point $second [dict create \
+                    delay [expr {(30 + $i + 10 * $j) * 1e-12}] \
+                    transition [expr {(40 + $i + 10 * $j) * 1e-12}] \
+                    supply [dict get $options e2] input [dict get $options q2] order 1]
+                dict set points [list $slew $load] $point
+            }
+            incr j
+        }
+        incr i
+    }
+    return [dict create leak [dict get $options leak] points $points]
+}
+
+proc near {a b} {
+    return [expr {abs($a - $b) <= 1e-9 * max(abs($a), abs($b), 1e-30)}]
+}
+
+# Log parser
+
+test parse-good {a good log gives leakage per state and the point} -body {
+    set parsed [::char::parse [log_of one_point]]
+    set point [dict get $parsed points {0.0186 0.001}]
+    list [dict get $parsed leak] [dict get $point fall delay] [dict get $point rise order]
+} -result {{0 75.1933 1 159.984} 1.57538E-11 1}
+
+test parse-failed-measure {a measure that did not trigger fails the log} -body {
+    problem {::char::parse [log_of failed_measure]}
+} -match glob -result {characterise: log line 23: Error: measure*}
+
+test parse-garbled {a garbled number fails the log} -body {
+    problem {::char::parse [log_of garbled_number]}
+} -result {characterise: log line 31: '1.5x7538E-11' is not a number}
+
+test parse-short {a point that lacks a measure fails the log} -body {
+    problem {::char::parse [log_of short_point]}
+} -match glob -result {characterise: log line 31: expected 13 fields*}
+
+test parse-unknown {an unknown line fails the log} -body {
+    problem {::char::parse [log_of unknown_line]}
+} -match glob -result {characterise: log line 14: *}
+
+test parse-no-leakage {a log without leakage has no figures} -body {
+    set parsed [::char::parse [log_of no_leakage]]
+    problem {::char::tables $parsed 1.2}
+} -result {characterise: no leakage state in the log}
+
+test parse-empty {an empty log gives nothing to tabulate} -body {
+    problem {::char::tables [::char::parse ""] 1.2}
+} -result {characterise: no leakage state in the log}
+
+# Tables from points
+
+test tables-index {rows are slews and columns are loads} -body {
+    set tables [::char::tables [grid] 1.2]
+    lmap value [list [lindex [dict get $tables fall,delay] 1 2] [lindex [dict get $tables rise,delay] 2 1]] {
+        format %.4g $value
+    }
+} -result {0.031 0.042}
+
+test tables-transition {a slew is the plain 20% to 80% time} -body {
+    set tables [::char::tables [grid] 1.2]
+    list [lindex [dict get $tables fall,transition] 0 0] [lindex [dict get $tables rise,transition] 0 0]
+} -result {0.02 0.04}
+
+test tables-edges-positive {a rising first edge lands in the rise tables} -body {
+    set tables [::char::tables [grid first rise] 1.2]
+    list [lindex [dict get $tables rise,delay] 0 0] [lindex [dict get $tables fall,delay] 0 0]
+} -result {0.01 0.03}
+
+test tables-missing-point {one missing grid point fails} -body {
+    problem {::char::tables [grid skip {3 4}] 1.2}
+} -result {characterise: no point at slew 0.3294 ns, load 0.216 pF}
+
+test tables-negative-leakage {a negative leakage fails} -body {
+    problem {::char::tables [grid leak {0 75.0 1 -1.0}] 1.2}
+} -result {characterise: leakage of state 1 is negative (-1.0 pW)}
+
+test tables-leakage-mean {the mean holds for unequal states in both orders} -body {
+    set one [dict get [::char::tables [grid leak {0 75.0 1 160.0}] 1.2] leakmean]
+    set two [dict get [::char::tables [grid leak {0 160.0 1 75.0}] 1.2] leakmean]
+    list $one $two
+} -result {117.5 117.5}
+
+test tables-capacitance-order {the rising input's charge is the rise capacitance, both orders} -body {
+    set one [::char::tables [grid q1 -7.2e-15 q2 6.0e-15] 1.2]
+    set two [::char::tables [grid q1 -6.0e-15 q2 7.2e-15] 1.2]
+    list [near [dict get $one cap_rise] 0.006] [near [dict get $one cap_fall] 0.005] \
+        [near [dict get $two cap_rise] 0.005] [near [dict get $two cap_fall] 0.006]
+} -result {1 1 1 1}
+
+test tables-energy {the rising output's energy is less the load's CV2} -body {
+    set tables [::char::tables [grid leak {0 0.0 1 0.0} e1 1.0e-15 e2 -6.0e-15] 1.2]
+    set rise [lindex [dict get $tables rise,energy] 0 1]
+    set fall [lindex [dict get $tables fall,energy] 0 1]
+    list [near $rise [expr {6.0e-15 * 1.2 * 1e12 - 0.0468 * 1.44}]] [near $fall -0.0012]
+} -result {1 1}
+
+test tables-energy-leakage {leakage over the window comes off the energy} -body {
+    set quiet [::char::tables [grid leak {0 0.0 1 0.0}] 1.2]
+    set leaky [::char::tables [grid leak {0 1000.0 1 1000.0}] 1.2]
+    set window [dict get [::char::times 0.0186 0.001 1.2] tb]
+    set window [expr {$window - [dict get [::char::times 0.0186 0.001 1.2] ta]}]
+    set drop [expr {[lindex [dict get $quiet fall,energy] 0 0] - [lindex [dict get $leaky fall,energy] 0 0]}]
+    near $drop [expr {1000.0 * $window * 1e-9}]
+} -result 1
+
+test tables-not-positive {a delay of zero fails} -body {
+    set parsed [grid]
+    dict set parsed points {0.0186 0.001} rise delay 0.0
+    problem {::char::tables $parsed 1.2}
+} -result {characterise: rise at slew 0.0186 ns, load 0.001 pF is not positive}
+
+# Liberty and Verilog writers
+
+test liberty-cell {the library holds the cell, its states and its tables} -body {
+    set text [::char::liberty tt [dict create CKINV2 [::char::tables [grid] 1.2]]]
+    list [string match "/\\* Generated by scripts/characterise.tcl*" $text] \
+        [regexp {library \(ugant_tt_1p20V_25C\)} $text] \
+        [regexp {when : "!A";} $text] [regexp {timing_sense : negative_unate;} $text] \
+        [regexp -all {values \( \\} $text] [regexp {voltage : 1.2;} $text]
+} -result {1 1 1 1 6 1}
+
+test liberty-tap {a cell with no arcs has area and leakage only} -body {
+    set text [::char::liberty ss [dict create TAP [::char::tables [grid leak {0 0.0} points {}] 1.08]]]
+    list [regexp {cell \(TAP\)} $text] [regexp {pin \(} $text] [regexp {dont_use : true;} $text] \
+        [regexp {library \(ugant_ss_1p08V_125C\)} $text]
+} -result {1 0 1 1}
+
+test liberty-short-row {a table row with one value missing fails} -body {
+    set rows [lrepeat 7 [lrepeat 7 0.1]]
+    lset rows 2 [lrange [lindex $rows 2] 0 5]
+    problem {::char::Table cell_rise delay_7x7 $rows ""}
+} -result {characterise: cell_rise row 3 has 6 values, not 7}
+
+test liberty-short-table {a table with one row missing fails} -body {
+    problem {::char::Table cell_rise delay_7x7 [lrepeat 6 [lrepeat 7 0.1]] ""}
+} -result {characterise: cell_rise has 6 rows, not 7}
+
+test liberty-corner {a corner that is not characterised fails} -body {
+    problem {::char::liberty nokit {}}
+} -result {characterise: no Liberty corner nokit}
+
+test verilog-point {specify delays are cell_rise then cell_fall at the stated point} -body {
+    set text [::char::verilog CKINV2 [::char::tables [grid] 1.2]]
+    list [regexp {\(A => Y\) = \(0\.041, 0\.021\);} $text] [regexp {assign Y = ~A;} $text] \
+        [string match "// Generated by scripts/characterise.tcl*0.0966 ns and 0.0468 pF*" $text]
+} -result {1 1 1}
+
+test verilog-tap {a cell with no pins has an empty module} -body {
+    set text [::char::verilog TAP [dict create]]
+    regexp {module TAP \(\);} $text
+} -result 1
+
+test verilog-icarus {Icarus compiles the committed models and the inverter inverts} -body {
+    set folder [makeDirectory icarus]
+    set binary [file join $folder ckinv2]
+    exec iverilog -gspecify -o $binary {*}[glob [file join $root verilog *.v]] [file join $cases ckinv2_tb.v] 2>@1
+    lindex [split [exec vvp -n $binary] \n] 0
+} -result {ckinv2_tb: PASS}
+
+# Runs, the dry run and the budget
+
+test runs-count {one ngspice run a cell and corner} -body {
+    list [::char::runs CKINV2] [::char::runs TAP]
+} -result {{runs 1 points 49} {runs 1 points 0}}
+
+test jobs-unknown {an unknown cell or corner fails} -body {
+    list [problem {::char::jobs {CKINV2} {nokit}}] [problem {::char::jobs {NOCELL} {tt}}]
+} -result {{characterise: no Liberty corner nokit} {characterise: no cell NOCELL}}
+
+test estimate-workers {runs share the workers} -body {
+    list [::char::estimate {1 1 1 1 1} 11 2] [::char::estimate {1 1 1 1 1} 11 5] \
+        [problem {::char::estimate {1} 11 0}]
+} -result {33 11 {characterise: 0 workers}}
+
+test budget-verdict {an estimate just past its line is over} -body {
+    list [::char::verdict 600 600] [::char::verdict 601 600]
+} -result {within over}
+
+test budget-dry-run {the dry run's count on two workers fits the characterisation line} -body {
+    set output [exec [info nameofexecutable] $script -dry -workers 2]
+    regexp -line {characterise: (\d+) runs on 2 workers, about (\d+) s} $output -> runs seconds
+    set line [dict get [::steps::read_budget [file join $root .ci budget]] characterisation]
+    puts "budget: $runs runs, about $seconds s against $line s"
+    ::char::verdict $seconds $line
+} -result within
+
+test collect-missing-log {a run folder without a log fails} -body {
+    set folder [makeDirectory empty_run]
+    problem {::char::Collect {CKINV2 tt} $folder}
+} -match glob -result {couldn't open *run.log*}
+
+test collect-points {a log with fewer points than the grid fails} -body {
+    set folder [makeDirectory short_run]
+    file copy -force [file join $cases one_point.out] [file join $folder run.log]
+    problem {::char::Collect {CKINV2 tt} $folder}
+} -result {characterise: CKINV2 at tt: 1 points, not 49}
+
+test start-missing-netlist {a missing netlist fails before ngspice starts} -body {
+    set folder [makeDirectory runs]
+    problem {::char::Start {CKINV2 tt} $folder [file join $folder none] models init}
+} -match glob -result {characterise: no netlist *CKINV2.spice; run signoff extract first}
+
+cleanupTests

@@ -1,0 +1,188 @@
+# CKINV2 Liberty cross-check tests
+
+package require tcltest
+namespace import ::tcltest::*
+configure -verbose {body pass error} {*}$argv
+
+set here [file dirname [file normalize [info script]]]
+set script [file join [file dirname $here] scripts crosscheck.tcl]
+set cases [file join $here cases crosscheck]
+source $script
+
+# Helpers
+
+proc case {name} {
+    return [file join $::cases $name]
+}
+
+proc liberty {name} {
+    return [::crosscheck::read_liberty [case $name.lib]]
+}
+
+proc log {name} {
+    return [::crosscheck::parse_log [::crosscheck::read_text [case $name.out]]]
+}
+
+proc hand {name} {
+    return [::crosscheck::hand_capacitance [::crosscheck::read_text [case $name.spice]]]
+}
+
+proc verdict {liberty check limit} {
+    return [lindex [::crosscheck::compare figure $liberty $check $limit] end]
+}
+
+# Run the command line and return its exit status and last line
+proc run_check {args} {
+    set channel [open |[list [info nameofexecutable] $::script {*}$args 2>@1] r]
+    set output [read $channel]
+    set status 0
+    try {
+        close $channel
+    } trap CHILDSTATUS {message options} {
+        set status [lindex [dict get $options -errorcode] 2]
+    }
+    return [list $status [lindex [split [string trimright $output \n] \n] end]]
+}
+
+# Liberty reader
+
+test crosscheck-1.1 {the grid point and the pin A capacitances are read} -body {
+    liberty good
+} -result {cell_rise 0.183326 rise_transition 0.155537 cell_fall 0.177333 fall_transition 0.131938 pin_A_capacitance 0.0065 pin_A_rise_capacitance 0.0066 pin_A_fall_capacitance 0.0064}
+
+test crosscheck-1.2 {a library without the cell fails} -body {
+    liberty no_cell
+} -returnCodes error -result {crosscheck: no cell (CKINV2)}
+
+test crosscheck-1.3 {an arc without its fall_transition table fails} -body {
+    liberty no_table
+} -returnCodes error -result {crosscheck: no single fall_transition table}
+
+test crosscheck-1.4 {a garbled table value fails} -body {
+    liberty garbled
+} -returnCodes error -result {crosscheck: cell_fall row 5: '0.1x7' is not a number}
+
+test crosscheck-1.5 {a row with one value missing fails} -body {
+    liberty short_row
+} -returnCodes error -result {crosscheck: cell_fall row 3 holds 6 values, index_2 7}
+
+test crosscheck-1.6 {an index without the grid point fails} -body {
+    liberty off_grid
+} -returnCodes error -result {crosscheck: rise_transition index_2 does not hold 0.078}
+
+test crosscheck-1.7 {a library in other time units fails} -body {
+    liberty wrong_unit
+} -returnCodes error -result {crosscheck: library time_unit is 1ps, the cross-check needs 1ns}
+
+test crosscheck-1.8 {pin A without a capacitance fails} -body {
+    liberty no_capacitance
+} -returnCodes error -result {crosscheck: pin A of CKINV2 has no capacitance}
+
+test crosscheck-1.9 {a missing Liberty file fails} -body {
+    liberty none
+} -returnCodes error -match glob -result {crosscheck: cannot read *none.lib}
+
+test crosscheck-1.10 {lookup takes the exact entry of a grid point} -body {
+    set table {kind cell_rise slews {0.1 0.2} loads {1.0 2.0} rows {{1 2} {3 4}}}
+    list [::crosscheck::lookup $table 0.2 1.0] [::crosscheck::lookup $table 0.1 2.0]
+} -result {3 2}
+
+test crosscheck-1.11 {lookup between index points fails} -body {
+    set table {kind cell_rise slews {0.1 0.2} loads {1.0 2.0} rows {{1 2} {3 4}}}
+    ::crosscheck::lookup $table 0.15 1.0
+} -returnCodes error -result {crosscheck: cell_rise index_1 does not hold 0.15}
+
+# Measure parser
+
+test crosscheck-2.1 {the four figures are read from a good log} -body {
+    log good
+} -result {cell_rise 0.183326 rise_transition 0.155537 cell_fall 0.177333 fall_transition 0.131938}
+
+test crosscheck-2.2 {a log lacking a measure fails} -body {
+    log no_measure
+} -returnCodes error -result {crosscheck: log has no fall_transition}
+
+test crosscheck-2.3 {a failed measure fails} -body {
+    log failed
+} -returnCodes error -result {crosscheck: log line 28: Error: measure  fall_transition  trig(TRIG) : out of interval}
+
+test crosscheck-2.4 {a garbled number fails} -body {
+    log garbled
+} -returnCodes error -result {crosscheck: log line 32: '0.17x333' is not a number}
+
+test crosscheck-2.5 {a figure given twice fails} -body {
+    ::crosscheck::parse_log "FIGURE cell_rise 0.1\nFIGURE cell_rise 0.2\n"
+} -returnCodes error -result {crosscheck: log line 2: cell_rise given twice}
+
+# Hand calculation
+
+test crosscheck-3.1 {the extracted CKINV2 gives 6.162 fF on pin A} -body {
+    set result [hand ckinv2]
+    set terms {}
+    dict for {term value} [dict get $result terms] {
+        lappend terms $term [format %.4f [expr {$value * 1e15}]]
+    }
+    list $terms [format %.4f [expr {[dict get $result total] * 1e15}]]
+} -result {{{sg13_lv_pmos intrinsic} 1.0334 {sg13_lv_pmos overlap} 1.3627 {sg13_lv_pmos fringe} 0.4860 {sg13_lv_nmos intrinsic} 0.8193 {sg13_lv_nmos overlap} 0.8940 {sg13_lv_nmos fringe} 0.5520 {wiring on A} 1.0147} 6.1620}
+
+test crosscheck-3.2 {a netlist with no gate on A fails} -body {
+    hand no_gate
+} -returnCodes error -result {crosscheck: no device of CKINV2 has its gate on A}
+
+test crosscheck-3.3 {a device of another model on A fails} -body {
+    hand other_model
+} -returnCodes error -result {crosscheck: X2 has its gate on A but model sg13_hv_nmos has no gate data}
+
+# Comparison against the limits
+
+test crosscheck-4.1 {delay with the Liberty 4.99% larger passes} -body {
+    verdict 1.0499 1.0 5.0
+} -result PASS
+
+test crosscheck-4.2 {delay with the Liberty 5.01% larger fails} -body {
+    verdict 1.0501 1.0 5.0
+} -result FAIL
+
+test crosscheck-4.3 {delay with the cross-check 4.99% larger passes} -body {
+    verdict 0.9501 1.0 5.0
+} -result PASS
+
+test crosscheck-4.4 {delay with the cross-check 5.01% larger fails} -body {
+    verdict 0.9499 1.0 5.0
+} -result FAIL
+
+test crosscheck-4.5 {capacitance with the Liberty 14.99% larger passes} -body {
+    verdict 0.0071891 0.0062520 15.0
+} -result PASS
+
+test crosscheck-4.6 {capacitance with the Liberty 15.01% larger fails} -body {
+    verdict 0.0071904 0.0062520 15.0
+} -result FAIL
+
+test crosscheck-4.7 {capacitance with the cross-check 14.99% larger passes} -body {
+    verdict 0.0053148 0.0062520 15.0
+} -result PASS
+
+test crosscheck-4.8 {capacitance with the cross-check 15.01% larger fails} -body {
+    verdict 0.0053136 0.0062520 15.0
+} -result FAIL
+
+test crosscheck-4.9 {a cross-check value of zero fails} -body {
+    ::crosscheck::compare cell_rise 0.18 0.0 5.0
+} -returnCodes error -result {crosscheck: cell_rise cross-check value 0.0 is not positive}
+
+# Command line, stopped before any ngspice run
+
+test crosscheck-5.1 {a missing argument fails} -body {
+    run_check [case good.lib]
+} -result {1 {CROSSCHECK FAIL}}
+
+test crosscheck-5.2 {a missing netlist fails} -body {
+    run_check [case good.lib] [case none.spice]
+} -result {1 {CROSSCHECK FAIL}}
+
+test crosscheck-5.3 {a netlist with no gate on A fails} -body {
+    run_check [case good.lib] [case no_gate.spice]
+} -result {1 {CROSSCHECK FAIL}}
+
+cleanupTests
