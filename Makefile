@@ -1,6 +1,6 @@
 # ugant build and test
 
-CELLS := CKINV2 TAP
+CELLS := CKINV2 TAP ANTP_BUF ANTN_BUF
 MAGIC_RC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGIC_RC)
 
@@ -11,7 +11,7 @@ LIBS := $(addprefix build/lib/,ugant_tt_1p20V_25C.lib ugant_ss_1p08V_125C.lib ug
 VERILOG := $(CELLS:%=build/verilog/%.v)
 WORKERS ?= 2
 
-.PHONY: all views characterise check access tests crosscheck kit-compare signoff-central signoff-whole test update clean kit
+.PHONY: all views characterise check access tests crosscheck constraints kit-compare hold-time signoff-central signoff-whole test update clean kit
 
 all: views characterise
 
@@ -38,12 +38,16 @@ characterise: $(LIBS)
 $(LIBS) $(VERILOG) &: $(NETLISTS) scripts/characterise.tcl
 	tclsh scripts/characterise.tcl -workers $(WORKERS)
 
+# Hold time of the floating nodes, written to doc/hold_times.rst
+hold-time: $(NETLISTS)
+	tclsh scripts/hold_time.tcl
+
 # CKINV2 against the kit's inverter, written to doc/kit_comparison.rst
 kit-compare: $(NETLISTS)
 	tclsh scripts/kit_compare.tcl
 
 # Project checks and tests
-check: access tests crosscheck
+check: access tests crosscheck constraints
 
 access: build/lef/ugant.lef
 	tclsh scripts/access.tcl build/lef/ugant.lef
@@ -54,6 +58,12 @@ tests:
 # CKINV2 at tt against a second deck and a hand calculation
 crosscheck: lib/ugant_tt_1p20V_25C.lib $(NETLISTS)
 	tclsh scripts/crosscheck.tcl lib/ugant_tt_1p20V_25C.lib build/extracted/CKINV2.spice
+
+# ANT setup, hold and pulse widths against ngspice at each Liberty corner
+constraints: $(LIBS) $(NETLISTS)
+	tclsh scripts/constraints.tcl check build/lib/ugant_tt_1p20V_25C.lib tt
+	tclsh scripts/constraints.tcl check build/lib/ugant_ss_1p08V_125C.lib ss
+	tclsh scripts/constraints.tcl check build/lib/ugant_ss_1p08V_m40C.lib ss_cold
 
 # Sign-off, central cells first
 signoff-central:

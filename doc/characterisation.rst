@@ -54,6 +54,76 @@ The Verilog models give the function of each cell with a ``specify`` block whose
 
 A run that fails stops the characterisation, and no library is written. That is the case for a missing netlist, an ngspice process that exits with an error, a measure that did not trigger, a log line that the parser does not know, a missing grid point or leakage state, and a delay or slew that is not positive.
 
+ANT stages
+----------
+
+ANTP_BUF and ANTN_BUF are modelled as edge-triggered flip-flops. ANTP_BUF is an ``ff`` with ``clocked_on : "CLK"`` and ANTN_BUF one with ``clocked_on : "!CLK"``, and ``next_state`` is A (ANTN_BUF's Y is IQN). Each has a clock-to-output arc on its evaluating edge (``rising_edge`` or ``falling_edge``), setup on the evaluating edge, hold on the closing edge, and minimum pulse widths of both clock phases.
+
+The clock-to-output tables have 7 clock slews (0.0186 to 0.6408 ns) by 5 loads (0.001 to 0.0312 pF). The slews hold two points more than the kit's at 0.2517 and 0.4851 ns, because signoff's check between grid points found the stop case of ANTP_BUF bending by up to 7.6% between the kit's points. The largest load is 0.0312 pF, because the ANTN pass case does not end inside a 4 ns phase at ss_cold with 0.0468 pF and a slow clock. Each grid point runs three evaluating phases of 4 ns in one transient: the first settles the output, the second gives the rising output edge and the third the falling one, so each edge starts from the other rail. Data moves right after each closing edge, as the stage of the other phase launches it. The output must lie within 10% of its rail at the closing edge, or the run fails.
+
+The data pin capacitance is taken from two data edges in a settled precharge phase at the end of the run, and the clock pin's from the charge of its evaluating and closing edges. Energies are taken over the evaluating phase of each output edge, and the closing edge's energy is a ``fall_power`` (ANTP) or ``rise_power`` (ANTN) table on the clock pin. Leakage is given for the three states that a cell holds by itself. The fourth, a stopping N-block while the cell evaluates, only floats, and at ss_cold its DC operating point is a crowbar through the half-way internal node (0.5 uA in signoff's run of ANTP_BUF). The hold-time testbench bounds how long a cell may stay in that state.
+
+Setup, hold and pulse width are searched by the constraint bench (scripts/constraints.tcl) in one ngspice process each, by bisection to 1 ps inside an ngspice control loop, at data and clock slews of 0.174 ns and a load of 0.0156 pF, with 4 ns phases. A trial fails when the output ends more than 10% of the supply from the right level at the closing edge, when the clock-to-output is pushed out by more than 10% against the same run with the data far on its safe side, or when the output moves more than half the swing after the closing edge. A glitch before the closing edge does not count, because the next stage is precharging then. Each searched value is moved 2 ps to its safe side before it is written, because the search ends within 1 ps of a failing value. The closing-edge holds are stated at a 4 ns phase.
+
+``make constraints`` simulates every setup, hold and pulse width of each library again on the extracted netlists. The cell must work at the stated value and fail once the value is moved toward its violating side by the larger of 30% of its size and 5 ps. The violating side is later data for setup, an earlier change for hold and a shorter phase for pulse width, so negative values are judged correctly.
+
+The Verilog models of the ANT stages store A on the evaluating edge and drive the output to x when A moves while the stage evaluates, because the stage is monotonic there rather than edge-triggered. The tcltest case ``ant-verilog-late-input`` shows this in Icarus. signoff's logic check runs each ANT cell on its own input sequence (``vectors`` in signoff/central.toml), which moves data only while the stage precharges and gives both output edges from both levels. With ``vectors`` signoff does not simulate the constraints, which is why the constraint bench does.
+
+The values below are those of the committed libraries. Negative setups mean that a late pass still evaluates in time. The large negative holds of a falling A say that a passing stage latches its result early in the evaluating phase, and they hold only with the 4 ns phase they were measured at. The ANTN evaluating-phase width at ss_cold (CLK low) is the longest, because it holds the slow pass case.
+
+.. list-table:: Constraints in ns, from the libraries written by ``make characterise`` on 2026-12-22
+   :header-rows: 1
+
+   * - Constraint
+     - ANTP_BUF tt
+     - ANTP_BUF ss
+     - ANTP_BUF ss_cold
+     - ANTN_BUF tt
+     - ANTN_BUF ss
+     - ANTN_BUF ss_cold
+   * - Setup, A rising
+     - 0.014
+     - -0.003
+     - -0.01
+     - 0.006
+     - -0.041
+     - -0.186
+   * - Setup, A falling
+     - -0.07
+     - -0.09
+     - -0.124
+     - -0.065
+     - -0.089
+     - -0.126
+   * - Hold, A rising
+     - -0.119
+     - -0.167
+     - -0.196
+     - -0.205
+     - -0.272
+     - -0.78
+   * - Hold, A falling
+     - -3.828
+     - -3.783
+     - -3.757
+     - -3.662
+     - -3.508
+     - -2.013
+   * - Pulse width, CLK high
+     - 0.271
+     - 0.357
+     - 0.366
+     - 0.243
+     - 0.359
+     - 0.379
+   * - Pulse width, CLK low
+     - 0.232
+     - 0.304
+     - 0.331
+     - 0.641
+     - 0.978
+     - 2.183
+
 Cross-checks
 ------------
 
@@ -116,12 +186,12 @@ Note that the model's effective channel length for gate charge is 25 nm (PMOS) a
 Run time
 --------
 
-``tclsh scripts/characterise.tcl -dry`` prints the number of ngspice runs of each cell and corner and an estimate of the wall time. There are 6 runs now: CKINV2 and TAP at each of three corners. A CKINV2 run of 49 points took 8.7 s to 10.5 s with six runs at once on this machine (``tclsh scripts/characterise.tcl -workers 6``, 2026-12-22, 10.6 s in all), and the dry run takes 11 s a run. On two workers that gives about 33 s against the 10 minutes of the characterisation line of the CI budget. The tcltest case ``budget-dry-run`` holds the dry-run count to that line. In ``make test`` on this machine, with two workers, the step took 14 s.
+``tclsh scripts/characterise.tcl -dry`` prints the number of ngspice runs of each cell and corner and an estimate of the wall time. There are 48 runs: CKINV2 and TAP once at each of three corners, and ANTP_BUF and ANTN_BUF seven times (one for the tables and six constraint searches). In ``make characterise WORKERS=6`` on this machine (2026-12-22) the 48 runs took 66.4 s in all. A static cell's run of 49 points took up to 11 s, an ANT cell's run of 35 points 29 s to 34 s, and a constraint search up to 3.5 s. The dry run counts 11 s, 31 s and 4 s for them, which gives about 198 s on the two workers of CI against the 10 minutes of the characterisation line of the CI budget. The tcltest case ``budget-dry-run`` holds that estimate to the line, and CI prints the step's wall time.
 
 Results
 -------
 
-``signoff run signoff/central.toml`` simulates the tables again at one grid point and at the sharpest bends of each table, and compares pin capacitance, leakage and energy. In the run of 2026-12-22 every one of its 57 arcs items, 37 liberty items, 9 logic items and 8 rebuilt items passed for CKINV2 and TAP at tt, ss and ss_cold.
+``signoff run signoff/central.toml`` simulates the tables again at one grid point, between grid points and at the sharpest bends of each table, and compares pin capacitance, leakage and energy. In the run of 2026-12-22 every one of its 115 arcs items, 69 liberty items, 23 logic items and 12 rebuilt items passed for CKINV2, TAP, ANTP_BUF and ANTN_BUF at tt, ss and ss_cold. It notes that it does not simulate ``min_pulse_width`` or the constraints of cells run on ``vectors``, nor the energy of the ANT clock pins, which no allowed input sequence shows alone. The constraint bench covers the first two. The clock pins' closing-edge energy is compared with nothing else yet.
 
 .. list-table:: CKINV2 at tt against the kit's sg13g2_inv_2 Liberty, input slew 0.0966 ns, load 0.0468 pF
    :header-rows: 1

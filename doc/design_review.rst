@@ -46,7 +46,10 @@ Findings of the design review
        worse of ss and ss_cold.
      - An ANTN evaluation bench with a ``[[spec]]`` row at each corner, and the
        ngspice run of the CLA at ss_cold.
-     - open, comes with ANTP_BUF and ANTN_BUF (the CLA run with the CLA)
+     - covered for the cells: bench/ant_eval.sp with the spec rows
+       ``antp_clk_to_x`` and ``antn_clk_to_y`` at every corner, and the
+       ss_cold Liberty of both cells (figures in Cells, section ANTP_BUF and
+       ANTN_BUF); open for the CLA run, which comes with the CLA
    * - 2
      - OpenSTA passes data launched on the evaluating edge of the capturing
        cell.
@@ -63,7 +66,10 @@ Findings of the design review
      - tcltest cases in which a rising-edge SDC and an ANTP-to-ANTP netlist
        both fail the phase script while the CLA's SDC passes, and an Icarus
        case in which a late input gives x.
-     - open, comes with ANTP_BUF and ANTN_BUF
+     - covered for the Verilog models: the tcltest case
+       ``ant-verilog-late-input`` gives x in Icarus when A moves while ANTP_BUF
+       or ANTN_BUF evaluates; open for the phase script, which comes with the
+       central block
    * - 3
      - The central block had no filler, so its NWell broke at placement gaps.
      - high
@@ -132,7 +138,10 @@ Findings of the design review
      - tcltest cases at -45 ps, 0 and +30 ps. The bench must pass on ANTP_BUF
        and ANTN_BUF at ss, and must report a Liberty value made 30 ps
        optimistic.
-     - open, comes with ANTP_BUF and ANTN_BUF
+     - covered: the constraint bench (``make constraints``) passes on
+       ANTP_BUF and ANTN_BUF at tt, ss and ss_cold, and tests/constraints.test
+       holds the cases at -45 ps, 0 and +30 ps and the case of a value made
+       30 ps optimistic, which is reported
    * - 8
      - A half-swing glitch limit over the whole phase rejected every ANTN.
      - medium
@@ -144,7 +153,9 @@ Findings of the design review
        launching stage.
      - The glitch window of the constraint bench in tcltest, and the ngspice
        run of the CLA.
-     - open, comes with ANTP_BUF and ANTN_BUF (the CLA run with the CLA)
+     - covered for the constraint bench: tests/constraints.test holds a glitch
+       after the closing edge, which fails, and one before it, which does not;
+       open for the CLA run, which comes with the CLA
    * - 9
      - Hold times of floating nodes were measured at the least leaky corners.
      - medium
@@ -160,7 +171,9 @@ Findings of the design review
      - The hold-time bench at each corner, with tcltest cases of unequal
        values in both orders, and one figure checked against a hand
        calculation of C·ΔV/I.
-     - open, comes with ANTP_BUF and ANTN_BUF
+     - covered: bench/ant_hold.sp with four spec rows at every corner, ff_hot
+       included, tests/hold_time.test, and the hand check of AP at ff_hot in
+       Hold time of the floating nodes
    * - 10
      - Two planted faults did not isolate the check they name.
      - medium

@@ -101,6 +101,9 @@ Wells, implant and device gap
    * - NMOS Activ
      - y = 0.42 to 2.21
      - The top lies 0.31 below the NWell (NW.d) and 0.31 below the pSD band, which covers pSD.j (0.30) and pSD.d (0.18). The bottom lies 0.21 above the substrate tie (Act.b) and 0.18 above its pSD (pSD.d).
+   * - NFET gate
+     - y = 0.54 to 2.21, GatPoly end at or above 0.28
+     - A gate lies 0.30 from the pSD of a TAP substrate tie in the row below, whose pSD reaches y = 0.24 (pSD.j), and its GatPoly end lies 0.07 from that tie's Activ (Gat.d). Only source and drain Activ may come down to 0.42. The abutment check of signoff, which places cells above and below TAP, found this on ANTN_BUF.
    * - PMOS Activ
      - y = 2.83 to 4.68
      - The bottom lies 0.31 inside the NWell (NW.c). The top lies 0.18 inside the pSD band (pSD.c) and 0.21 below the NWell tie (Act.b).

@@ -12,8 +12,9 @@ namespace eval ::char {
     # Grid point whose input charge gives the pin capacitance
     variable CapPoint {0 0}
 
-    # Wall time of the slowest ngspice run on this machine with six at once (CKINV2 at ss_cold, 49 points)
-    variable SecondsPerRun 11
+    # Wall time of the slowest ngspice run of each kind on this machine with six
+    # at once: a static cell's 49 points, an ANT cell's 35 points, one constraint search
+    variable SecondsPerRun {static 11 ant 31 search 4}
 
     # Liberty corners: model section, supply, temperature and library name
     variable Corners {
@@ -25,17 +26,29 @@ namespace eval ::char {
     # Cells: pins in the order of the netlist's ports, function and arcs
     variable Cells {
         CKINV2 {
-            ports {A Y VDD VSS} inputs {A} outputs {Y} function {!A}
-            area 9.6768 footprint ckinv
-            arcs {{A Y negative_unate}}
+            type static ports {A Y VDD VSS} inputs {A} outputs {Y} function {!A}
+            footprint ckinv arcs {{A Y negative_unate}}
         }
         TAP {
-            ports {VDD VSS} inputs {} outputs {} function {}
-            area 2.4192 footprint tap
-            arcs {}
+            type static ports {VDD VSS} inputs {} outputs {} function {}
+            footprint tap arcs {}
+        }
+        ANTP_BUF {
+            type antp ports {CLK A X VDD VSS} clock CLK inputs {A} outputs {X}
+            next_state A function IQ footprint antp_buf arcs {{CLK X rising_edge}}
+            floating_state 1
+        }
+        ANTN_BUF {
+            type antn ports {CLK A Y VDD VSS} clock CLK inputs {A} outputs {Y}
+            next_state A function IQN footprint antn_buf arcs {{CLK Y falling_edge}}
+            floating_state 0
         }
     }
 }
+
+set ::char::Root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $::char::Root scripts characterise_ant.tcl]
+source [file join $::char::Root scripts constraints.tcl]
 
 # A dict of one cell
 proc ::char::cell {name} {
@@ -55,6 +68,23 @@ proc ::char::corner {name} {
     return [dict get $Corners $name]
 }
 
+# Area of a cell from the SIZE of its committed LEF, um2
+proc ::char::area {name} {
+    variable Root
+    set path [file join $Root lef $name.lef]
+    if {![file readable $path]} {
+        error "characterise: no LEF $path for the area of $name"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {![regexp {\mSIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $text -> width height]
+        || ![string is double -strict $width] || ![string is double -strict $height]} {
+        error "characterise: $path has no SIZE"
+    }
+    return [format %.6g [expr {$width * $height}]]
+}
+
 # Times of one grid point, in ns: input edges, settling and the end
 proc ::char::times {slew load vdd} {
     set ramp [expr {$slew / 0.6}]
@@ -70,9 +100,15 @@ proc ::char::times {slew load vdd} {
 proc ::char::runs {name} {
     variable Slews
     variable Loads
+    variable AntSlews
+    variable AntLoads
     set arcs [dict get [cell $name] arcs]
     if {![llength $arcs]} {
         return {runs 1 points 0}
+    }
+    if {[dict get [cell $name] type] ne "static"} {
+        set runs [expr {1 + [dict get [::constraints::runs $name] runs]}]
+        return [list runs $runs points [expr {[llength $AntSlews] * [llength $AntLoads]}]]
     }
     return [list runs 1 points [expr {[llength $arcs] * [llength $Slews] * [llength $Loads]}]]
 }
@@ -192,12 +228,21 @@ proc ::char::Number {text where} {
 # Every line must be known: a failed measure, an error or an unknown line
 # fails the whole log rather than leave a point out.
 proc ::char::parse {log} {
-    set result [dict create leak {} points {}]
+    set result [dict create leak {} points {} apoints {}]
     set number 0
     foreach line [split $log \n] {
         incr number
         set line [string trim $line]
         set where "log line $number"
+        # Accept dynamic gmin stepping that fails over to true gmin stepping, which then completes
+        if {$line eq "Warning: Dynamic gmin stepping failed"} {
+            set fallback $number
+            continue
+        }
+        if {$line eq "Note: True gmin stepping completed" && [info exists fallback]} {
+            unset fallback
+            continue
+        }
         if {[regexp -nocase {failed|error} $line]} {
             error "characterise: $where: $line"
         }
@@ -225,11 +270,31 @@ proc ::char::parse {log} {
                     order $edge]
             }
             dict set result points [list [Number $slew $where] [Number $load $where]] $point
+        } elseif {[regexp {^APOINT\s} $line]} {
+            if {[llength $line] != 21} {
+                error "characterise: $where: expected 21 fields in '$line'"
+            }
+            set fields [lassign $line - slew load]
+            set point [dict create]
+            foreach edge {0 1} {
+                set part [lrange $fields [expr {$edge * 8}] [expr {$edge * 8 + 7}]]
+                set sense [lindex $part 0]
+                if {$sense ne [lindex {rise fall} $edge]} {
+                    error "characterise: $where: '$sense' is not the [lindex {rise fall} $edge] edge"
+                }
+                set values [lmap value [lrange $part 1 end] {Number $value $where}]
+                dict set point $sense [dict create {*}[join [lmap key {delay transition supply clock level closing_clock closing_supply} value $values {list $key $value}]]]
+            }
+            dict set point data [lmap value [lrange $fields 16 17] {Number $value $where}]
+            dict set result apoints [list [Number $slew $where] [Number $load $where]] $point
         } elseif {$line eq "" || [Known $line]} {
             continue
         } else {
             error "characterise: $where: unparsed line '$line'"
         }
+    }
+    if {[info exists fallback]} {
+        error "characterise: log line $fallback: dynamic gmin stepping failed and true gmin stepping did not complete"
     }
     return $result
 }
@@ -237,9 +302,10 @@ proc ::char::parse {log} {
 # Lines that ngspice prints on a good run
 proc ::char::Known {line} {
     foreach pattern {
-        {^Note: No compatibility mode} {^Circuit: \* } {^Doing analysis at TEMP}
+        {^Note: No compatibility mode} {^Note: Starting dynamic gmin stepping$} {^Note: Dynamic gmin stepping completed$} {^Note: Starting true gmin stepping$}
+        {^Note: v(clk|data): dc value used for op instead of transient time=0 value\.$} {^Circuit: \* } {^Doing analysis at TEMP}
         {^Using SPARSE} {^No\. of Data Rows} {^Reset re-loads circuit } {^Reference value :} {^ngspice-[0-9]+ done$}
-        {^[dsqe][12]\s+=}
+        {^[dsqe][12]\s+=} {^[dsqevkgc][rf12]\s+=}
     } {
         if {[regexp -- $pattern $line]} {
             return 1
@@ -328,9 +394,14 @@ proc ::char::Format {value} {
 }
 
 # One Liberty table of 7 by 7 values
-proc ::char::Table {kind template rows indent} {
-    variable Slews
-    variable Loads
+proc ::char::Table {kind template rows indent {grid static}} {
+    if {$grid eq "static"} {
+        set Slews $::char::Slews
+        set Loads $::char::Loads
+    } else {
+        set Slews $::char::AntSlews
+        set Loads $::char::AntLoads
+    }
     if {[llength $rows] != [llength $Slews]} {
         error "characterise: $kind has [llength $rows] rows, not [llength $Slews]"
     }
@@ -407,6 +478,21 @@ proc ::char::liberty {cornername figures} {
         "    variable_2 : total_output_net_capacitance;" \
         "    index_1 (\"[join $Slews {, }]\");" \
         "    index_2 (\"[join $Loads {, }]\");" "  \}"
+    variable AntSlews
+    variable AntLoads
+    foreach {kind template variable} {
+        lu_table_template clock_7x5 input_net_transition
+        power_lut_template clock_energy_7x5 input_transition_time
+    } {
+        lappend lines "  $kind ($template) \{" \
+            "    variable_1 : $variable;" \
+            "    variable_2 : total_output_net_capacitance;" \
+            "    index_1 (\"[join $AntSlews {, }]\");" \
+            "    index_2 (\"[join $AntLoads {, }]\");" "  \}"
+    }
+    lappend lines "  power_lut_template (clock_energy_7) \{" \
+        "    variable_1 : input_transition_time;" \
+        "    index_1 (\"[join $AntSlews {, }]\");" "  \}"
 
     foreach cellname [lsort [dict keys $figures]] {
         lappend lines {*}[LibertyCell $cellname [dict get $figures $cellname]]
@@ -422,12 +508,16 @@ proc ::char::LibertyCell {name figures} {
     set cell [cell $name]
     set inputs [dict get $cell inputs]
     set lines [list "  cell ($name) \{"]
-    lappend lines "    area : [dict get $cell area];" \
+    lappend lines "    area : [area $name];" \
         "    cell_footprint : \"[dict get $cell footprint]\";" \
         "    cell_leakage_power : [Format [dict get $figures leakmean]];"
     set arcs [dict get $cell arcs]
     if {![llength $arcs]} {
         lappend lines "    dont_touch : true;" "    dont_use : true;" "  \}"
+        return $lines
+    }
+    if {[dict get $cell type] ne "static"} {
+        lappend lines {*}[AntLibertyCell $name $figures] "  \}"
         return $lines
     }
     dict for {state power} [dict get $figures leak] {
@@ -473,6 +563,9 @@ proc ::char::LibertyCell {name figures} {
 
 # The Verilog model of one cell, delays from one corner's tables
 proc ::char::verilog {name figures} {
+    if {[dict get [cell $name] type] ne "static"} {
+        return [ant_verilog $name $figures]
+    }
     variable SpecifyPoint
     variable SpecifyCorner
     variable Slews
@@ -507,17 +600,16 @@ proc ::char::verilog {name figures} {
 }
 
 # Seconds that the runs take on a number of workers
-proc ::char::estimate {counts seconds workers} {
+proc ::char::estimate {seconds workers} {
     if {$workers < 1} {
         error "characterise: $workers workers"
     }
-    set runs 0
-    foreach count $counts {
-        incr runs $count
+    if {![llength $seconds]} {
+        return 0
     }
-    return [expr {int(ceil(double($runs) / $workers)) * $seconds}]
+    set total [tcl::mathop::+ 0 {*}$seconds]
+    return [expr {max(int(ceil(double($total) / $workers)), [tcl::mathfunc::max {*}$seconds])}]
 }
-
 # Judge an estimate against its budget line
 proc ::char::verdict {seconds limit} {
     return [expr {$seconds <= $limit ? "within" : "over"}]
@@ -529,8 +621,12 @@ proc ::char::jobs {cells corners} {
     foreach cornername $corners {
         corner $cornername
         foreach name $cells {
-            cell $name
             lappend jobs [list $name $cornername]
+            if {[dict get [cell $name] type] ne "static"} {
+                foreach constraint [::constraints::jobs $name] {
+                    lappend jobs [list $name $cornername {*}$constraint]
+                }
+            }
         }
     }
     return $jobs
@@ -538,17 +634,33 @@ proc ::char::jobs {cells corners} {
 
 # Start one job in its own run folder
 proc ::char::Start {job folder netlists models spiceinit} {
-    lassign $job name cornername
+    lassign $job name cornername kind edge
     set netlist [file normalize [file join $netlists $name.spice]]
     if {![file readable $netlist]} {
         error "characterise: no netlist $netlist; run signoff extract first"
+    }
+
+    # Constraint searches run in the constraint bench's own decks
+    if {$kind ne ""} {
+        set run [file join $folder ${name}_${cornername}_${kind}_[string map {- width} $edge]]
+        file delete -force $run
+        set command [::constraints::prepare $name $cornername $kind $edge $netlist $models $run]
+        puts "characterise: $name at $cornername, $kind [string map {- {}} $edge] search, in $run"
+        set pipe [open |$command r]
+        fconfigure $pipe -blocking 0
+        set ::char::Log($pipe) ""
+        return [list $pipe $run [clock milliseconds]]
     }
     set run [file join $folder ${name}_$cornername]
     file delete -force $run
     file mkdir $run
     file copy $spiceinit [file join $run .spiceinit]
     set channel [open [file join $run deck.sp] w]
-    puts -nonewline $channel [deck $name $cornername $netlist $models]
+    if {[dict get [cell $name] type] eq "static"} {
+        puts -nonewline $channel [deck $name $cornername $netlist $models]
+    } else {
+        puts -nonewline $channel [ant_deck $name $cornername $netlist $models]
+    }
     close $channel
     set points [dict get [runs $name] points]
     puts "characterise: $name at $cornername, $points points, in $run"
@@ -583,26 +695,48 @@ proc ::char::run_jobs {jobs workers folder netlists models spiceinit} {
         set pipe $Done
         lassign [dict get $running $pipe] job run start
         dict unset running $pipe
-        set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-        lassign $job name cornername
-        set channel [open [file join $run run.log] w]
-        puts -nonewline $channel $::char::Log($pipe)
-        close $channel
+        lassign $job name cornername kind edge
+        set log [expr {$kind eq "" ? "run.log" : "run.out"}]
+        if {$kind eq ""} {
+            set channel [open [file join $run run.log] w]
+            puts -nonewline $channel $::char::Log($pipe)
+            close $channel
+        }
         unset ::char::Log($pipe)
         fconfigure $pipe -blocking 1
-        if {[catch {close $pipe} message]} {
-            lappend failures "characterise: $name at $cornername: ngspice failed: $message (see $run/run.log)"
+        set failed [catch {close $pipe} message]
+        set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+        if {$failed} {
+            lappend failures "characterise: $name at $cornername: ngspice failed: $message (see $run/$log)"
             continue
         }
         if {[catch {Collect $job $run} figures]} {
-            lappend failures "$figures (see $run/run.log)"
+            lappend failures "$figures (see $run/$log)"
             continue
         }
-        puts [format "characterise: %s at %s done in %.1f s" $name $cornername $seconds]
-        dict set results $name $cornername $figures
+        if {$kind eq ""} {
+            puts [format "characterise: %s at %s done in %.1f s" $name $cornername $seconds]
+            dict set results $name $cornername $figures
+        } else {
+            puts [format "characterise: %s at %s, %s %s %.4g ns, done in %.1f s" $name $cornername \
+                $kind [string map {- {}} $edge] $figures $seconds]
+            dict set found $name $cornername $kind $edge $figures
+        }
     }
     if {[llength $failures]} {
         error [join $failures \n]
+    }
+
+    # Give each ANT cell its constraints
+    foreach job $jobs {
+        lassign $job name cornername kind edge
+        if {$kind eq ""} continue
+        set value [dict get $found $name $cornername $kind $edge]
+        if {$kind in {setup hold}} {
+            dict set results $name $cornername constraints $kind $edge $value
+        } else {
+            dict set results $name $cornername constraints $kind $value
+        }
     }
     return $results
 }
@@ -618,22 +752,43 @@ proc ::char::Finished {pipe} {
     }
 }
 
-# Read one run's log into figures
+# Pins whose levels make the leakage states, first pin the lowest bit
+proc ::char::LeakagePins {name} {
+    set cell [cell $name]
+    if {[dict exists $cell clock]} {
+        return [list [dict get $cell clock] {*}[dict get $cell inputs]]
+    }
+    return [dict get $cell inputs]
+}
+
+# Read one run's log into figures, or a constraint search's into its value
 proc ::char::Collect {job run} {
-    lassign $job name cornername
+    variable ConstraintMargin
+    lassign $job name cornername kind edge
+    if {$kind ne ""} {
+        set channel [open [file join $run run.out] r]
+        set log [read $channel]
+        close $channel
+        set value [::constraints::result $name $cornername $kind $edge $log]
+        return [expr {round(($value + $ConstraintMargin) * 1000.0) / 1000.0}]
+    }
     set channel [open [file join $run run.log] r]
     set log [read $channel]
     close $channel
     set parsed [parse $log]
-    set want [expr {1 << [llength [dict get [cell $name] inputs]]}]
+    set want [expr {1 << [llength [LeakagePins $name]]}]
     if {[dict size [dict get $parsed leak]] != $want} {
         error "characterise: $name at $cornername: [dict size [dict get $parsed leak]] leakage states, not $want"
     }
-    set points [dict size [dict get $parsed points]]
+    set static [expr {[dict get [cell $name] type] eq "static"}]
+    set points [dict size [dict get $parsed [expr {$static ? "points" : "apoints"}]]]
     if {$points != [dict get [runs $name] points]} {
         error "characterise: $name at $cornername: $points points, not [dict get [runs $name] points]"
     }
-    return [tables $parsed [dict get [corner $cornername] vdd]]
+    if {$static} {
+        return [tables $parsed [dict get [corner $cornername] vdd]]
+    }
+    return [ant_tables $name $parsed [dict get [corner $cornername] vdd]]
 }
 
 # Write a file, making its folder
@@ -672,15 +827,19 @@ proc ::char::main {argv} {
     set jobs [jobs $cells $corners]
 
     # Count the runs
-    set counts {}
+    set seconds {}
     foreach job $jobs {
-        lassign $job name cornername
-        set count [dict get [runs $name] runs]
-        puts "characterise: $name at $cornername: $count ngspice run, [dict get [runs $name] points] points"
-        lappend counts $count
+        lassign $job name cornername kind
+        if {$kind ne ""} {
+            lappend seconds [dict get $SecondsPerRun search]
+            continue
+        }
+        lappend seconds [dict get $SecondsPerRun [expr {[dict get [cell $name] type] eq "static" ? "static" : "ant"}]]
+        set runs [runs $name]
+        puts "characterise: $name at $cornername: [dict get $runs runs] ngspice runs, [dict get $runs points] points"
     }
-    set estimate [estimate $counts $SecondsPerRun $workers]
-    puts "characterise: [tcl::mathop::+ {*}$counts] runs on $workers workers, about $estimate s at $SecondsPerRun s a run"
+    set estimate [estimate $seconds $workers]
+    puts "characterise: [llength $jobs] runs on $workers workers, about $estimate s"
     if {$dry} {
         return
     }

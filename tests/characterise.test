@@ -208,6 +208,112 @@ test verilog-icarus {Icarus compiles the committed models and the inverter inver
     lindex [split [exec vvp -n $binary] \n] 0
 } -result {ckinv2_tb: PASS}
 
+# ANT stages
+
+# A parsed ANT run with every grid point; the slowest row and column grow
+proc ant_grid {args} {
+    set options [dict merge {leak {0 75.0 1 900.0 2 95.0 3 140.0} skip {} level 1.2 data {2.0e-15 -3.0e-15}} $args]
+    set points [dict create]
+    set i 0
+    foreach slew $::char::AntSlews {
+        set j 0
+        foreach load $::char::AntLoads {
+            if {[list $i $j] ne [dict get $options skip]} {
+                set point [dict create data [dict get $options data]]
+                dict set point rise [dict create delay [expr {(100 + $i + 10 * $j) * 1e-12}] \
+                    transition [expr {(50 + $i) * 1e-12}] supply -8.0e-15 clock 4.0e-15 \
+                    level [dict get $options level] closing_clock -5.0e-15 closing_supply -6.0e-15]
+                dict set point fall [dict create delay [expr {(80 + $i + 10 * $j) * 1e-12}] \
+                    transition [expr {(40 + $i) * 1e-12}] supply 1.0e-16 clock -4.4e-15 \
+                    level 0.0 closing_clock 5.0e-15 closing_supply -6.0e-15]
+                dict set points [list $slew $load] $point
+            }
+            incr j
+        }
+        incr i
+    }
+    return [dict create leak [dict get $options leak] points {} apoints $points]
+}
+
+test ant-parse {an ANT log gives four leakage states and the point} -body {
+    set parsed [::char::parse [log_of ant_point]]
+    set point [dict get $parsed apoints {0.0186 0.001}]
+    list [dict size [dict get $parsed leak]] [dict get $point rise delay] [dict get $point fall level] \
+        [llength [dict get $point data]]
+} -match glob -result {4 6.29821E-11 * 2}
+
+test ant-parse-short {an ANT point that lacks a measure fails the log} -body {
+    problem {::char::parse [log_of ant_short_point]}
+} -match glob -result {characterise: log line *: expected 21 fields*}
+
+test ant-tables-floating {the floating evaluation state stays out of the leakage} -body {
+    set tables [::char::ant_tables ANTP_BUF [ant_grid] 1.2]
+    list [dict keys [dict get $tables leak]] [format %.4g [dict get $tables leakmean]]
+} -result {{0 2 3} 103.3}
+
+test ant-tables-floating-antn {ANTN leaves out its own floating state} -body {
+    dict keys [dict get [::char::ant_tables ANTN_BUF [ant_grid] 1.2] leak]
+} -result {1 2 3}
+
+test ant-tables-level {an output short of its rail at the closing edge fails} -body {
+    problem {::char::ant_tables ANTP_BUF [ant_grid level 1.0] 1.2}
+} -match glob -result {characterise: ANTP_BUF output rise at slew 0.0186 ns, load 0.001 pF ends at 1.0 V*}
+
+test ant-tables-level-inside {an output just inside 10% of its rail is kept} -body {
+    dict exists [::char::ant_tables ANTP_BUF [ant_grid level 1.081] 1.2] rise,delay
+} -result 1
+
+test ant-tables-missing {one missing ANT grid point fails} -body {
+    problem {::char::ant_tables ANTN_BUF [ant_grid skip {6 4}] 1.2}
+} -result {characterise: ANTN_BUF has no point at slew 0.6408 ns, load 0.0312 pF}
+
+test ant-tables-capacitance {the first data edge rises in ANTP and falls in ANTN} -body {
+    set p [::char::ant_tables ANTP_BUF [ant_grid data {2.4e-15 -3.6e-15}] 1.2]
+    set n [::char::ant_tables ANTN_BUF [ant_grid data {2.4e-15 -3.6e-15}] 1.2]
+    lmap value [list [dict get $p cap_rise] [dict get $p cap_fall] [dict get $n cap_rise] [dict get $n cap_fall]] {
+        format %.4g $value
+    }
+} -result {0.002 0.003 0.003 0.002}
+
+test ant-tables-clock {the evaluating edge's charge goes to the evaluating clock edge} -body {
+    set p [::char::ant_tables ANTP_BUF [ant_grid] 1.2]
+    set n [::char::ant_tables ANTN_BUF [ant_grid] 1.2]
+    lmap value [list [dict get $p clock_rise] [dict get $p clock_fall] [dict get $n clock_rise] [dict get $n clock_fall]] {
+        format %.4g $value
+    }
+} -result {0.0035 0.004167 0.004167 0.0035}
+
+test ant-liberty {an ANT cell is a flip-flop with its setup, hold and pulse widths} -body {
+    set figures [::char::ant_tables ANTN_BUF [ant_grid] 1.2]
+    dict set figures constraints {setup {rise 0.01 fall 0.02} hold {rise -0.1 fall -3.5} pulse_high 0.3 pulse_low 2.1}
+    set text [::char::liberty ss_cold [dict create ANTN_BUF $figures CKINV2 [::char::tables [grid] 1.08]]]
+    list [regexp {clocked_on : "!CLK";} $text] [regexp {timing_type : setup_falling;} $text] \
+        [regexp {timing_type : hold_rising;} $text] [regexp {min_pulse_width_low : 2.1;} $text] \
+        [regexp {timing_type : falling_edge;} $text] [regexp -all {index_1 \("0.0186, 0.0966, 0.174, 0.3294} $text]
+} -result {1 1 1 1 1 8}
+
+test ant-liberty-missing-constraint {an ANT cell without its hold fails} -body {
+    set figures [::char::ant_tables ANTP_BUF [ant_grid] 1.2]
+    dict set figures constraints {setup {rise 0.01 fall 0.02} pulse_high 0.3 pulse_low 0.2}
+    problem {::char::liberty tt [dict create ANTP_BUF $figures]}
+} -match glob -result {key "hold" not known in dictionary*}
+
+test ant-verilog-writer {an ANT model stores A on its evaluating edge with the tt checks} -body {
+    set figures [::char::ant_tables ANTN_BUF [ant_grid] 1.2]
+    dict set figures constraints {setup {rise 0.011 fall -0.07} hold {rise -0.2 fall -3.6} pulse_high 0.3 pulse_low 0.6}
+    set text [::char::verilog ANTN_BUF $figures]
+    list [regexp {// Evaluate on the falling edge of CLK} $text] [regexp {always @\(negedge CLK\) state <= A;} $text] \
+        [regexp {\$setup\(posedge A, negedge CLK, 0.011\);} $text] [regexp {\$hold\(posedge CLK, negedge A, -3.6\);} $text] \
+        [regexp {assign Y = ~state;} $text] [regexp {\(negedge CLK => \(Y -: A\)\) = \(0.122, 0.102\);} $text]
+} -result {1 1 1 1 1 1}
+
+test ant-verilog-late-input {the models give x when data moves while a stage evaluates} -body {
+    set folder [makeDirectory icarus_ant]
+    set binary [file join $folder ant]
+    exec iverilog -gspecify -o $binary {*}[glob [file join $root verilog *.v]] [file join $cases ant_late_input_tb.v] 2>@1
+    lindex [split [exec vvp -n $binary] \n] 0
+} -result {ant_late_input_tb: PASS}
+
 # Runs, the dry run and the budget
 
 test runs-count {one ngspice run a cell and corner} -body {
@@ -218,10 +324,11 @@ test jobs-unknown {an unknown cell or corner fails} -body {
     list [problem {::char::jobs {CKINV2} {nokit}}] [problem {::char::jobs {NOCELL} {tt}}]
 } -result {{characterise: no Liberty corner nokit} {characterise: no cell NOCELL}}
 
-test estimate-workers {runs share the workers} -body {
-    list [::char::estimate {1 1 1 1 1} 11 2] [::char::estimate {1 1 1 1 1} 11 5] \
-        [problem {::char::estimate {1} 11 0}]
-} -result {33 11 {characterise: 0 workers}}
+test estimate-workers {runs share the workers, and the longest run bounds the time} -body {
+    list [::char::estimate {11 11 11 11 11} 2] [::char::estimate {11 11 11 11 11} 5] \
+        [::char::estimate {4 31} 2] [::char::estimate {31 4} 2] [::char::estimate {} 2] \
+        [problem {::char::estimate {11} 0}]
+} -result {28 11 31 31 0 {characterise: 0 workers}}
 
 test budget-verdict {an estimate just past its line is over} -body {
     list [::char::verdict 600 600] [::char::verdict 601 600]

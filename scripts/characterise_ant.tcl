@@ -1,0 +1,339 @@
+# Characterisation of the ANT stages
+
+namespace eval ::char {
+    # Clock slews (20% to 80%, ns) and loads (pF) of the clock-to-output tables;
+    # the slews hold two points more than the kit's, because clock-to-output bends
+    # between them
+    variable AntSlews {0.0186 0.0966 0.174 0.2517 0.3294 0.4851 0.6408}
+    variable AntLoads {0.001 0.0078 0.0156 0.0234 0.0312}
+
+    # Phase length and data slew of every ANT run, ns
+    variable Phase 4.0
+    variable DataSlew 0.174
+
+    # Move each searched setup, hold and pulse width to its safe side by this
+    # much, ns, because a search ends within 1 ps of the failing value
+    variable ConstraintMargin 0.002
+}
+
+# Edges of an ANT cell: evaluating clock edge, closing edge and the data level
+# that makes its N-block pass
+proc ::char::AntEdges {name} {
+    set cell [cell $name]
+    if {[dict get $cell type] eq "antp"} {
+        return {evaluate rise close fall output_after_pass rise}
+    }
+    return {evaluate fall close rise output_after_pass fall}
+}
+
+# The deck for one ANT cell at one corner
+#
+# Each grid point runs three evaluating phases: the first settles the output,
+# the second gives the output's rising edge and the third its falling edge.
+# Data moves only in a precharge phase.
+proc ::char::ant_deck {name cornername netlist models} {
+    variable AntSlews
+    variable AntLoads
+    variable Phase
+    variable DataSlew
+    set cell [cell $name]
+    set corner [corner $cornername]
+    set vdd [dict get $corner vdd]
+    set edges [AntEdges $name]
+    set lines [list "* $name at $cornername, written by scripts/characterise.tcl"]
+    lappend lines ".lib \"$models\" mos_[dict get $corner process]"
+    lappend lines ".include \"$netlist\"" ".temp [dict get $corner temp]"
+    lappend lines ".param vdd=$vdd ph=${Phase}n tr=0.031n dr=[expr {$DataSlew / 0.6}]n cl=1f"
+    lappend lines "vss vss 0 0"
+
+    # Integrate with Gear and relaxed step control, because the default steps
+    # stall at clock edges where a floating node starts to move
+    lappend lines ".option method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1.2e-9"
+
+    # Leakage states of CLK and A, each an operating point of the cell itself
+    set pins [list [dict get $cell clock] {*}[dict get $cell inputs]]
+    set states [expr {1 << [llength $pins]}]
+    lappend lines ".param clkdc=0 datadc=0"
+
+    # Clock: evaluating edges at 1, 3 and 5 phases, closing edges between
+    set low 0
+    set high {{vdd}}
+    if {[dict get $edges evaluate] eq "fall"} {
+        lassign [list $low $high] high low
+    }
+    set points [list "0 $low"]
+    for {set edge 1} {$edge <= 6} {incr edge} {
+        set before [expr {$edge % 2 ? $low : $high}]
+        set after [expr {$edge % 2 ? $high : $low}]
+        lappend points "{$edge*ph-tr/2} $before" "{$edge*ph+tr/2} $after"
+    }
+    lappend points "{8*ph} $low"
+    lappend lines "vclk clk 0 dc {clkdc} pwl([join $points { }])"
+
+    # Data: the N-block stops, passes, then stops (ANTP) or passes, stops, passes (ANTN).
+    # Move data as the stage before launches it, once the closing edge has ended,
+    # then toggle it twice in a settled last precharge phase for the pin capacitance
+    set stop 0
+    set pass {{vdd}}
+    if {[dict get $cell type] eq "antp"} {
+        set first $stop
+        set second $pass
+    } else {
+        set first $pass
+        set second $stop
+    }
+    lappend lines "vdata data 0 dc {datadc} pwl(0 $first {2*ph+tr/2} $first {2*ph+tr/2+dr} $second {4*ph+tr/2} $second {4*ph+tr/2+dr} $first {7.25*ph} $first {7.25*ph+dr} $second {7.75*ph} $second {7.75*ph+dr} $first)"
+    set nodes {}
+    foreach port [dict get $cell ports] {
+        switch -- $port {
+            VDD {lappend nodes vdd}
+            VSS {lappend nodes vss}
+            CLK {lappend nodes clk}
+            default {
+                if {$port in [dict get $cell inputs]} {
+                    lappend nodes data
+                } else {
+                    lappend nodes out
+                }
+            }
+        }
+    }
+    lappend lines "vdd vdd 0 {vdd}" "xdut $nodes $name" "cload out 0 {cl}"
+
+    # Control: leakage, then every grid point in one process
+    lappend lines ".control" "set num_threads=1" "set noinit"
+    for {set state 0} {$state < $states} {incr state} {
+        set clk [expr {$state & 1 ? $vdd : 0}]
+        set data [expr {$state & 2 ? $vdd : 0}]
+        lappend lines "alterparam clkdc=$clk" "alterparam datadc=$data" "reset" "op" \
+            "let leak = -($vdd * i(vdd) + $clk * i(vclk) + $data * i(vdata)) * 1e12" \
+            "echo LEAK $state \$&leak"
+    }
+    set mid [expr {0.5 * $vdd}]
+    set lo [expr {0.2 * $vdd}]
+    set hi [expr {0.8 * $vdd}]
+    set clock [dict get $edges evaluate]
+    foreach slew $AntSlews {
+        foreach load $AntLoads {
+            set ramp [expr {$slew / 0.6}]
+            set ph $Phase
+            lappend lines "alterparam tr=${ramp}n" "alterparam cl=${load}p" "reset" \
+                "tran [format %.4g [expr {$ph / 1000.0}]]n [expr {8 * $ph}]n"
+            foreach {tag phase edge} {r 3 rise f 5 fall} {
+                set from [expr {$phase * $ph - $ramp}]
+                set to [expr {($phase + 1) * $ph - $ramp}]
+                set close [expr {($phase + 1) * $ph - $ramp / 2.0}]
+                set lower [expr {$edge eq "rise" ? $lo : $hi}]
+                set upper [expr {$edge eq "rise" ? $hi : $lo}]
+                lappend lines \
+                    "meas tran d$tag trig v(clk) val=$mid td=${from}n $clock=1 targ v(out) val=$mid td=${from}n $edge=1" \
+                    "meas tran s$tag trig v(out) val=$lower td=${from}n $edge=1 targ v(out) val=$upper td=${from}n $edge=1" \
+                    "meas tran e$tag integ i(vdd) from=${from}n to=${to}n" \
+                    "meas tran q$tag integ i(vclk) from=${from}n to=${to}n" \
+                    "meas tran v$tag find v(out) at=${close}n" \
+                    "meas tran k$tag integ i(vclk) from=${to}n to=[expr {$to + $ph}]n" \
+                    "meas tran g$tag integ i(vdd) from=${to}n to=[expr {$to + $ph}]n"
+            }
+            lappend lines \
+                "meas tran c1 integ i(vdata) from=[expr {7 * $ph}]n to=[expr {7.5 * $ph}]n" \
+                "meas tran c2 integ i(vdata) from=[expr {7.5 * $ph}]n to=[expr {8 * $ph}]n" \
+                "echo APOINT $slew $load rise \$&dr \$&sr \$&er \$&qr \$&vr \$&kr \$&gr fall \$&df \$&sf \$&ef \$&qf \$&vf \$&kf \$&gf \$&c1 \$&c2"
+        }
+    }
+    lappend lines "quit" ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# Turn parsed ANT points into clock-to-output tables and figures
+#
+# Energies are taken over the evaluating phase of each output edge, less
+# leakage, and less the load's CV2 where the output rises. The closing edge's
+# energy goes to the clock pin.
+proc ::char::ant_tables {name parsed vdd} {
+    variable AntSlews
+    variable AntLoads
+    variable Phase
+    # Leave out the state whose evaluating node only floats, because its DC
+    # operating point is not a state the cell holds for longer than a phase
+    set leak [dict get $parsed leak]
+    dict unset leak [dict get [cell $name] floating_state]
+    set out [tables [dict replace $parsed points {} leak $leak] $vdd]
+    set leakmean [dict get $out leakmean]
+    set points [dict get $parsed apoints]
+    set leakage [expr {$leakmean * $Phase * 1e-9}]
+    foreach slew $AntSlews {
+        set row [dict create]
+        foreach load $AntLoads {
+            if {![dict exists $points [list $slew $load]]} {
+                error "characterise: $name has no point at slew $slew ns, load $load pF"
+            }
+            set point [dict get $points [list $slew $load]]
+            foreach edge {rise fall} {
+                set p [dict get $point $edge]
+                set delay [expr {[dict get $p delay] * 1e9}]
+                set transition [expr {[dict get $p transition] * 1e9}]
+                if {$delay <= 0 || $transition <= 0} {
+                    error "characterise: $name $edge at slew $slew ns, load $load pF is not positive"
+                }
+                set level [dict get $p level]
+                if {($edge eq "rise" && $level < 0.9 * $vdd) || ($edge eq "fall" && $level > 0.1 * $vdd)} {
+                    error "characterise: $name output $edge at slew $slew ns, load $load pF ends at $level V at the closing edge"
+                }
+                set energy [expr {-[dict get $p supply] * $vdd * 1e12 - $leakage}]
+                if {$edge eq "rise"} {
+                    set energy [expr {$energy - $load * $vdd * $vdd}]
+                }
+                dict lappend row $edge,delay $delay
+                dict lappend row $edge,transition $transition
+                dict lappend row $edge,energy $energy
+                dict lappend row closing,energy [expr {-[dict get $p closing_supply] * $vdd * 1e12 - $leakage}]
+            }
+        }
+        foreach key {rise,delay rise,transition rise,energy fall,delay fall,transition fall,energy} {
+            dict lappend out $key [dict get $row $key]
+        }
+        dict lappend out closing,energy [Mean [dict get $row closing,energy]]
+    }
+
+    # Pin capacitance at the first grid point
+    set point [dict get $points [list [lindex $AntSlews 0] [lindex $AntLoads 0]]]
+    set evaluate [Mean [lmap edge {rise fall} {expr {abs([dict get $point $edge clock])}}]]
+    set closing [Mean [lmap edge {rise fall} {expr {abs([dict get $point $edge closing_clock])}}]]
+    lassign [dict get $point data] first second
+    if {[dict get [cell $name] type] eq "antp"} {
+        dict set out clock_rise [expr {$evaluate / $vdd * 1e12}]
+        dict set out clock_fall [expr {$closing / $vdd * 1e12}]
+        dict set out cap_rise [expr {abs($first) / $vdd * 1e12}]
+        dict set out cap_fall [expr {abs($second) / $vdd * 1e12}]
+    } else {
+        dict set out clock_fall [expr {$evaluate / $vdd * 1e12}]
+        dict set out clock_rise [expr {$closing / $vdd * 1e12}]
+        dict set out cap_fall [expr {abs($first) / $vdd * 1e12}]
+        dict set out cap_rise [expr {abs($second) / $vdd * 1e12}]
+    }
+    return $out
+}
+
+# Mean of a list
+proc ::char::Mean {values} {
+    if {![llength $values]} {
+        error "characterise: no value to average"
+    }
+    return [expr {[tcl::mathop::+ 0.0 {*}$values] / [llength $values]}]
+}
+
+# The Liberty lines of one ANT cell after its area and leakage mean
+proc ::char::AntLibertyCell {name figures} {
+    variable AntSlews
+    variable AntLoads
+    variable Phase
+    set cell [cell $name]
+    set edges [AntEdges $name]
+    set clock [dict get $cell clock]
+    set evaluate [dict get $edges evaluate]
+    set close [dict get $edges close]
+    set lines {}
+    dict for {state power} [dict get $figures leak] {
+        lappend lines "    leakage_power () \{" "      value : [Format $power];" \
+            "      when : \"[When [LeakagePins $name] $state]\";" "    \}"
+    }
+    lappend lines "    ff (IQ, IQN) \{" \
+        "      clocked_on : \"[expr {$evaluate eq "rise" ? $clock : "!$clock"}]\";" \
+        "      next_state : \"[dict get $cell next_state]\";" "    \}"
+
+    # Output with its clock-to-output arc and energies
+    lassign [lindex [dict get $cell arcs] 0] from to type
+    lappend lines "    pin ($to) \{" "      direction : output;" \
+        "      function : \"[dict get $cell function]\";" \
+        "      max_capacitance : [lindex $AntLoads end];" \
+        "      timing () \{" "        related_pin : \"$clock\";" "        timing_type : $type;"
+    foreach {kind key} {cell_rise rise,delay rise_transition rise,transition cell_fall fall,delay fall_transition fall,transition} {
+        lappend lines {*}[Table $kind clock_7x5 [dict get $figures $key] "        " ant]
+    }
+    lappend lines "      \}" "      internal_power () \{" "        related_pin : \"$clock\";"
+    foreach {kind key} {rise_power rise,energy fall_power fall,energy} {
+        lappend lines {*}[Table $kind clock_energy_7x5 [dict get $figures $key] "        " ant]
+    }
+    lappend lines "      \}" "    \}"
+
+    # Data input with its setup and hold, measured at the middle slews
+    set constraints [dict get $figures constraints]
+    foreach pin [dict get $cell inputs] {
+        lappend lines "    pin ($pin) \{" "      direction : input;" \
+            "      max_transition : [lindex $AntSlews end];" \
+            "      capacitance : [Format [Mean [list [dict get $figures cap_rise] [dict get $figures cap_fall]]]];" \
+            "      rise_capacitance : [Format [dict get $figures cap_rise]];" \
+            "      fall_capacitance : [Format [dict get $figures cap_fall]];"
+        set names {rise rising fall falling}
+        foreach {kind type} [list setup setup_[dict get $names $evaluate] hold hold_[dict get $names $close]] {
+            lappend lines "      timing () \{" "        related_pin : \"$clock\";" \
+                "        timing_type : $type;"
+            foreach edge {rise fall} {
+                lappend lines "        ${edge}_constraint (scalar) \{" \
+                    "          values (\"[Format [dict get $constraints $kind $edge]]\");" "        \}"
+            }
+            lappend lines "      \}"
+        }
+        lappend lines "    \}"
+    }
+
+    # Clock with its pulse widths and the closing edge's energy
+    lappend lines "    pin ($clock) \{" "      direction : input;" "      clock : true;" \
+        "      max_transition : [lindex $AntSlews end];" \
+        "      capacitance : [Format [Mean [list [dict get $figures clock_rise] [dict get $figures clock_fall]]]];" \
+        "      rise_capacitance : [Format [dict get $figures clock_rise]];" \
+        "      fall_capacitance : [Format [dict get $figures clock_fall]];" \
+        "      min_pulse_width_high : [Format [dict get $constraints pulse_high]];" \
+        "      min_pulse_width_low : [Format [dict get $constraints pulse_low]];" \
+        "      internal_power () \{" \
+        "        ${close}_power (clock_energy_7) \{" \
+        "          index_1 (\"[join $AntSlews {, }]\");" \
+        "          values (\"[join [lmap value [dict get $figures closing,energy] {Format $value}] {, }]\");" \
+        "        \}" "      \}" "    \}"
+    return $lines
+}
+
+# The Verilog model of one ANT cell
+proc ::char::ant_verilog {name figures} {
+    variable AntSlews
+    variable AntLoads
+    variable SpecifyCorner
+    set cell [cell $name]
+    set edges [AntEdges $name]
+    set clock [dict get $cell clock]
+    set input [lindex [dict get $cell inputs] 0]
+    lassign [lindex [dict get $cell arcs] 0] from output
+    set i 2
+    set j 2
+    set lib [dict get [corner $SpecifyCorner] lib]
+    set evaluate [expr {[dict get $edges evaluate] eq "rise" ? "posedge" : "negedge"}]
+    set close [expr {[dict get $edges close] eq "rise" ? "posedge" : "negedge"}]
+    set idle [expr {[dict get $edges evaluate] eq "rise" ? "1'b0" : "1'b1"}]
+    set constraints [dict get $figures constraints]
+    set lines [list "// Generated by scripts/characterise.tcl; specify delays are cell_rise and cell_fall of $lib at [lindex $AntSlews $i] ns and [lindex $AntLoads $j] pF, and checks are its setup, hold and pulse widths"]
+    lappend lines "`timescale 1ns/1ps" "`celldefine" "module $name ($clock, $input, $output);" \
+        "  input $clock;" "  input $input;" "  output $output;" "  reg state;" ""
+    lappend lines "  // Evaluate on the [expr {$evaluate eq "posedge" ? "rising" : "falling"}] edge of $clock" \
+        "  always @($evaluate $clock) state <= $input;" ""
+    lappend lines "  // Make the output unknown when $input moves while the stage evaluates, because it is monotonic and not edge-triggered" \
+        "  always @($input) if ($clock !== $idle) state <= 1'bx;" ""
+    if {[dict get $cell function] eq "IQ"} {
+        lappend lines "  assign $output = state;" ""
+        set polarity +
+    } else {
+        lappend lines "  assign $output = ~state;" ""
+        set polarity -
+    }
+    set rise [Format [lindex [dict get $figures rise,delay] $i $j]]
+    set fall [Format [lindex [dict get $figures fall,delay] $i $j]]
+    lappend lines "  specify" \
+        "    ($evaluate $clock => ($output ${polarity}: $input)) = ($rise, $fall);"
+    foreach edge {rise fall} data {posedge negedge} {
+        lappend lines "    \$setup($data $input, $evaluate $clock, [Format [dict get $constraints setup $edge]]);" \
+            "    \$hold($close $clock, $data $input, [Format [dict get $constraints hold $edge]]);"
+    }
+    lappend lines "    \$width(posedge $clock, [Format [dict get $constraints pulse_high]]);" \
+        "    \$width(negedge $clock, [Format [dict get $constraints pulse_low]]);" \
+        "  endspecify" "endmodule" "`endcelldefine"
+    return [join $lines \n]\n
+}

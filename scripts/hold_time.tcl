@@ -1,0 +1,457 @@
+# ANT floating-node hold time
+
+namespace eval ::holdtime {
+    variable Root [file dirname [file dirname [file normalize [info script]]]]
+    variable Corners {tt ss ss_cold ff_hot}
+    variable Benches {ant_hold ant_hold_current}
+
+    # Nodes: figure, cell, node and the phase in which it floats
+    variable Nodes {
+        antp_x_hold_ns  {cell ANTP_BUF node X  floats "CLK low"}
+        antp_ap_hold_ns {cell ANTP_BUF node AP floats "CLK high, A low"}
+        antn_y_hold_ns  {cell ANTN_BUF node Y  floats "CLK high"}
+        antn_an_hold_ns {cell ANTN_BUF node AN floats "CLK low, A low"}
+    }
+
+    # Levels: figure, how far it moved, the node it belongs to and its label
+    variable Levels {
+        antp_x_high_hold_ns {moved antp_x_high_moved_pct node antp_x_hold_ns  label "ANTP_BUF X high"}
+        antp_x_low_hold_ns  {moved antp_x_low_moved_pct  node antp_x_hold_ns  label "ANTP_BUF X low"}
+        antp_ap_hold_ns     {moved antp_ap_moved_pct     node antp_ap_hold_ns label "ANTP_BUF AP high"}
+        antn_y_high_hold_ns {moved antn_y_high_moved_pct node antn_y_hold_ns  label "ANTN_BUF Y high"}
+        antn_y_low_hold_ns  {moved antn_y_low_moved_pct  node antn_y_hold_ns  label "ANTN_BUF Y low"}
+        antn_an_hold_ns     {moved antn_an_moved_pct     node antn_an_hold_ns label "ANTN_BUF AN low"}
+    }
+
+    # Half-period limit as a divisor of the least hold time
+    variable Divisor 5
+
+    # Move that ends a hold, as a fraction of the supply
+    variable Swing 0.1
+
+    # Hand calculation of AP at one corner
+    variable HandCorner ff_hot
+    variable HandFigures {supply_v ap_leakage_na ap_leakage_low_na ap_cap_ff}
+    variable HandLimit 30.0
+
+    variable Folder build/hold_time
+}
+
+proc ::holdtime::Say {text} {
+    puts "hold_time: $text"
+    flush stdout
+}
+
+proc ::holdtime::ReadFile {path} {
+    if {![file readable $path]} {
+        error "hold_time: cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc ::holdtime::Number {text where} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {
+        error "hold_time: $where: \"$text\" is not a number"
+    }
+    return [expr {double($text)}]
+}
+
+# Figures of a signoff sim output
+#
+# Returns a dict with netlists (the words of signoff's closing line), rows
+# (each specification row's verdict) and figures, a dict of BENCH,CORNER
+# to a dict of name to value. Any other line fails the whole output, and
+# so does a run that printed a message in place of figures.
+proc ::holdtime::parse {text} {
+    variable Benches
+    set figures [dict create]
+    set rows [dict create]
+    set netlists ""
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        set where "line $number"
+        if {$line eq ""} continue
+        if {[regexp {^Not a sign-off\. (.+); runs in \S+$} $line -> words]} {
+            if {$netlists ne ""} {
+                error "hold_time: $where: a second closing line"
+            }
+            set netlists $words
+            continue
+        }
+        if {[regexp {^row (\S+), (met|missed): (.+)$} $line -> row verdict words]} {
+            dict set rows $row [list $verdict $words]
+            continue
+        }
+        if {![regexp {^(\S+) (\S+): (.*)$} $line -> bench corner rest]} {
+            error "hold_time: $where: unparsed line \"$line\""
+        }
+        if {$bench ni $Benches} {
+            error "hold_time: $where: unknown bench $bench"
+        }
+        if {[dict exists $figures $bench,$corner]} {
+            error "hold_time: $where: $bench at $corner given twice"
+        }
+        set values [dict create]
+        foreach item [split $rest ,] {
+            set item [string trim $item]
+            if {![regexp {^([a-z][a-z0-9_]*)=(\S+)$} $item -> name value]} {
+                error "hold_time: $where: $bench at $corner did not run: $rest"
+            }
+            if {[dict exists $values $name]} {
+                error "hold_time: $where: $name given twice"
+            }
+            dict set values $name [Number $value "$where, $name"]
+        }
+        dict set figures $bench,$corner $values
+    }
+    if {$netlists eq ""} {
+        error "hold_time: no closing line from signoff sim"
+    }
+    return [dict create netlists $netlists rows $rows figures $figures]
+}
+
+# One figure, which must be there
+proc ::holdtime::figure {figures bench corner name} {
+    if {![dict exists $figures $bench,$corner]} {
+        error "hold_time: no $bench figures at $corner"
+    }
+    set values [dict get $figures $bench,$corner]
+    if {![dict exists $values $name]} {
+        error "hold_time: $bench at $corner has no $name"
+    }
+    return [dict get $values $name]
+}
+
+# Hold figure of one node or level, and whether it is only a lower bound
+#
+# A level that never moved 10% of the supply was given the run's length,
+# so its figure is a lower bound. A node is a lower bound when all its
+# levels are.
+proc ::holdtime::hold {figures corner name} {
+    variable Nodes
+    variable Levels
+    variable Swing
+    if {[dict exists $Levels $name]} {
+        set value [figure $figures ant_hold $corner $name]
+        set moved [figure $figures ant_hold $corner [dict get $Levels $name moved]]
+        return [list $value [expr {$moved < 100 * $Swing}]]
+    }
+    if {![dict exists $Nodes $name]} {
+        error "hold_time: no node or level $name"
+    }
+    set value [figure $figures ant_hold $corner $name]
+    set bound 1
+    dict for {level about} $Levels {
+        if {[dict get $about node] eq $name} {
+            lassign [hold $figures $corner $level] - level_bound
+            set bound [expr {$bound && $level_bound}]
+        }
+    }
+    return [list $value $bound]
+}
+
+# Per node: the value at ss, the least value and its corner
+#
+# Every corner must hold every node figure, each positive. On equal values
+# the first corner in the list is kept.
+proc ::holdtime::summary {figures} {
+    variable Corners
+    variable Nodes
+    variable Divisor
+    set rows [dict create]
+    set overall ""
+    dict for {name about} $Nodes {
+        set least ""
+        foreach corner $Corners {
+            lassign [hold $figures $corner $name] value bound
+            if {$value <= 0} {
+                error "hold_time: $name at $corner is $value, not a positive time"
+            }
+            if {$least eq "" || $value < [lindex $least 0]} {
+                set least [list $value $corner $bound]
+            }
+        }
+        lassign [hold $figures ss $name] ss ss_bound
+        lassign $least value corner bound
+        dict set rows $name [dict create ss $ss ss_bound $ss_bound least $value corner $corner bound $bound]
+        if {$overall eq "" || $value < [lindex $overall 0]} {
+            set overall [list $value $name $corner]
+        }
+    }
+    lassign $overall value name corner
+    return [dict create rows $rows least $value node $name corner $corner \
+        half_period [expr {$value / $Divisor}]]
+}
+
+# Hand calculation C dV / I of AP at the hand corner
+#
+# The leakage out of AP roughly halves over the 10% swing, so one current
+# taken at the precharged level makes the time some 40% short. I is the
+# harmonic mean of the currents at the two ends of the swing, which is
+# what C dV / I gives when the time per volt is averaged over the swing.
+proc ::holdtime::hand {figures} {
+    variable HandCorner
+    variable HandFigures
+    variable Swing
+    foreach name $HandFigures {
+        set $name [figure $figures ant_hold_current $HandCorner $name]
+        if {[set $name] <= 0} {
+            error "hold_time: $name at $HandCorner is [set $name], not positive"
+        }
+    }
+    set simulated [figure $figures ant_hold $HandCorner antp_ap_hold_ns]
+    set swing [expr {$Swing * $supply_v}]
+    set current [expr {2.0 / (1.0 / $ap_leakage_na + 1.0 / $ap_leakage_low_na)}]
+    set hand_ns [expr {$ap_cap_ff * 1e-15 * $swing / ($current * 1e-9) * 1e9}]
+    set top_ns [expr {$ap_cap_ff * 1e-15 * $swing / ($ap_leakage_na * 1e-9) * 1e9}]
+    return [dict create corner $HandCorner capacitance_ff $ap_cap_ff swing_v $swing \
+        leakage_na $ap_leakage_na leakage_low_na $ap_leakage_low_na current_na $current \
+        hand_ns $hand_ns top_ns $top_ns simulated_ns $simulated]
+}
+
+proc ::holdtime::compare {hand simulated limit} {
+    if {$simulated <= 0} {
+        error "hold_time: simulated hold time $simulated is not positive"
+    }
+    set difference [expr {100.0 * ($hand - $simulated) / $simulated}]
+    set verdict [expr {abs($difference) <= $limit ? "PASS" : "FAIL"}]
+    return [list $difference $verdict]
+}
+
+# Document
+
+proc ::holdtime::Time {value bound} {
+    if {$bound} {
+        return "held"
+    }
+    return [format %.4g $value]
+}
+
+proc ::holdtime::Title {text mark} {
+    return [list $text [string repeat $mark [string length $text]] ""]
+}
+
+proc ::holdtime::document {parsed run date} {
+    variable Corners
+    variable Nodes
+    variable Levels
+    variable Divisor
+    variable HandLimit
+    set figures [dict get $parsed figures]
+    set summary [summary $figures]
+    set hand [hand $figures]
+    lassign [compare [dict get $hand hand_ns] [dict get $hand simulated_ns] $HandLimit] difference verdict
+
+    set lines [list ".. Generated by scripts/hold_time.tcl from $run on $date, do not edit." ""]
+    lappend lines {*}[Title "Hold time of the floating nodes" =]
+    lappend lines \
+        "An ANT stage leaves its output floating while it precharges, and a stopping N-block leaves its\
+internal node floating while it evaluates. Leakage moves such a node toward the opposite rail, so the\
+clock phase in which it floats must end long before the node loses its level. The hold time of a node\
+is the time for leakage to move it 10% of the supply away from the level it settled at." \
+        "" \
+        "The testbench stops the clock in the floating phase and runs for 1 s. Each output drives one A input\
+of a cell of the other phase (ANTP_BUF X an ANTN_BUF, ANTN_BUF Y an ANTP_BUF), and each input is an ideal\
+source. Both output levels are tried with A low and with A high in the floating phase, and the least\
+is kept. The start is 2 ns after the 50% point of the closing edge, after the clock feedthrough and the\
+load's own evaluation have settled. A node that the load's evaluation or the feedthrough pushed past its\
+rail starts from that rail, because its return to the rail loses no level. A node that leakage holds within\
+10% of the supply for the whole run is shown as held." \
+        "" \
+        "The figures below were made by ``$run`` on $date. Signoff reported the netlists as\
+\"[dict get $parsed netlists]\". The clock's half-period must stay below a fifth of the least hold time.\
+You can run the measurement again with ``tclsh scripts/hold_time.tcl``." \
+        ""
+
+    # Node table
+    lappend lines {*}[Title "Hold time by node" -]
+    lappend lines ".. list-table::" "   :header-rows: 1" "   :widths: 16 8 24 16 16 20" ""
+    lappend lines "   * - Cell" "     - Node" "     - Floats while" "     - At ss (ns)" "     - Least (ns)" "     - Least at"
+    dict for {name about} $Nodes {
+        set row [dict get $summary rows $name]
+        lappend lines "   * - [dict get $about cell]" "     - [dict get $about node]" \
+            "     - [dict get $about floats]" \
+            "     - [Time [dict get $row ss] [dict get $row ss_bound]]" \
+            "     - [Time [dict get $row least] [dict get $row bound]]" \
+            "     - [dict get $row corner]"
+    }
+    set node [dict get $Nodes [dict get $summary node]]
+    lappend lines "" \
+        "The least hold time is [format %.4g [dict get $summary least]] ns, [dict get $node cell]\
+[dict get $node node] at [dict get $summary corner], so the longest half-period the library allows,\
+a fifth of it, is [format %.4g [dict get $summary half_period]] ns." ""
+
+    # Every level at every corner
+    lappend lines {*}[Title "Hold time at every corner" -]
+    lappend lines ".. list-table::" "   :header-rows: 1" "   :widths: 28 18 18 18 18" ""
+    lappend lines "   * - Level (ns)"
+    foreach corner $Corners {
+        lappend lines "     - $corner"
+    }
+    dict for {name about} $Levels {
+        lappend lines "   * - [dict get $about label]"
+        foreach corner $Corners {
+            lassign [hold $figures $corner $name] value bound
+            lappend lines "     - [Time $value $bound]"
+        }
+    }
+    lappend lines ""
+
+    # Hand calculation
+    lappend lines {*}[Title "Hand calculation" -]
+    lappend lines \
+        "The AP figure at [dict get $hand corner] is checked against C dV / I, where C is the capacitance of AP\
+with its load at 1 MHz, dV is 10% of the supply and I is the current that leaves AP when a source holds it\
+at the supply and at 10% below. The leakage nearly halves over that swing, so I is the harmonic mean of the\
+two currents. The two times must agree within [format %g $HandLimit]%." \
+        "" \
+        ".. list-table::" "   :header-rows: 1" "   :widths: 60 40" "" \
+        "   * - Quantity" "     - Value" \
+        "   * - C (fF)" "     - [format %.3f [dict get $hand capacitance_ff]]" \
+        "   * - dV (V)" "     - [format %.3f [dict get $hand swing_v]]" \
+        "   * - I at the supply (nA)" "     - [format %.4g [dict get $hand leakage_na]]" \
+        "   * - I 10% below the supply (nA)" "     - [format %.4g [dict get $hand leakage_low_na]]" \
+        "   * - I, harmonic mean (nA)" "     - [format %.4g [dict get $hand current_na]]" \
+        "   * - C dV / I (ns)" "     - [format %.4g [dict get $hand hand_ns]]" \
+        "   * - Simulated (ns)" "     - [format %.4g [dict get $hand simulated_ns]]" \
+        "   * - Difference" "     - [format %+.1f%% $difference] ($verdict)" \
+        "" \
+        "With I taken at the supply alone, C dV / I is [format %.4g [dict get $hand top_ns]] ns." ""
+    return [join [lrange $lines 0 end-1] \n]\n
+}
+
+# Runs
+
+proc ::holdtime::run_signoff {config schematic folder} {
+    variable Root
+    variable Corners
+    variable Benches
+    if {[auto_execok signoff] eq ""} {
+        error "hold_time: signoff is not on the PATH"
+    }
+    set command [list signoff sim $config {*}$Benches --corner [join $Corners ,] -j 2 --out $folder/sim]
+    if {$schematic} {
+        lappend command --schematic
+    }
+    Say "running [join $command]"
+    set here [pwd]
+    cd $Root
+    try {
+        set channel [open |[list {*}$command 2>@1] r]
+        set output ""
+        while {[gets $channel line] >= 0} {
+            Say "  $line"
+            append output $line\n
+        }
+        try {
+            close $channel
+        } trap CHILDSTATUS {message options} {
+            error "hold_time: signoff sim exited with [lindex [dict get $options -errorcode] 2]"
+        }
+    } finally {
+        cd $here
+    }
+    return [list [join $command] $output]
+}
+
+proc ::holdtime::Write {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path.new w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $path.new $path
+}
+
+proc ::holdtime::main {arguments} {
+    variable Root
+    variable Folder
+    variable HandLimit
+    set options [dict create -config signoff/central.toml -schematic 0 -figures "" -doc doc/hold_times.rst]
+    while {[llength $arguments]} {
+        set arguments [lassign $arguments option]
+        switch -- $option {
+            -schematic {
+                dict set options -schematic 1
+            }
+            -config - -figures - -doc {
+                if {![llength $arguments]} {
+                    error "hold_time: $option needs a value"
+                }
+                set arguments [lassign $arguments value]
+                dict set options $option $value
+            }
+            default {
+                error "hold_time: unknown option $option (known: -config FILE, -schematic, -figures FILE, -doc FILE)"
+            }
+        }
+    }
+    set start [clock milliseconds]
+    set date [clock format [clock seconds] -format %Y-%m-%d]
+
+    # Read or make the figures
+    set path [dict get $options -figures]
+    if {$path ne ""} {
+        Say "reading figures from $path"
+        set text [ReadFile $path]
+        set run "the figures in $path"
+        set date [clock format [file mtime $path] -format %Y-%m-%d]
+    } else {
+        lassign [run_signoff [dict get $options -config] [dict get $options -schematic] $Folder] run text
+        Write [file join $Root $Folder figures.out] $text
+    }
+    set parsed [parse $text]
+    Say "netlists: [dict get $parsed netlists]"
+    dict for {row verdict} [dict get $parsed rows] {
+        Say "row $row [lindex $verdict 0]"
+    }
+
+    # Report the least values and the half-period
+    set summary [summary [dict get $parsed figures]]
+    dict for {name row} [dict get $summary rows] {
+        Say [format "%-16s ss %10.4g ns  least %10.4g ns at %s" $name \
+            [dict get $row ss] [dict get $row least] [dict get $row corner]]
+    }
+    Say [format "least hold time %.4g ns (%s at %s)" [dict get $summary least] \
+        [dict get $summary node] [dict get $summary corner]]
+    Say [format "longest half-period %.4g ns" [dict get $summary half_period]]
+
+    # Compare AP with the hand calculation
+    set hand [hand [dict get $parsed figures]]
+    lassign [compare [dict get $hand hand_ns] [dict get $hand simulated_ns] $HandLimit] difference verdict
+    Say [format "AP at %s: C %.3f fF, dV %.3f V, I %.4g nA, C dV / I %.4g ns, simulated %.4g ns, %+.1f%%, limit %g%%, %s" \
+        [dict get $hand corner] [dict get $hand capacitance_ff] [dict get $hand swing_v] \
+        [dict get $hand current_na] [dict get $hand hand_ns] [dict get $hand simulated_ns] \
+        $difference $HandLimit $verdict]
+
+    # Write the document
+    set doc [dict get $options -doc]
+    if {[file pathtype $doc] ne "absolute"} {
+        set doc [file join $Root $doc]
+    }
+    Write $doc [document $parsed $run $date]
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    Say "wrote [dict get $options -doc] in [format %.1f $seconds] s"
+    if {$verdict ne "PASS"} {
+        return 1
+    }
+    return 0
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {::holdtime::main $::argv} code]} {
+        puts "hold_time: error: [regsub {^hold_time: } $code {}]"
+        puts "HOLD_TIME FAIL"
+        exit 1
+    }
+    if {$code == 0} {
+        puts "HOLD_TIME PASS"
+    } else {
+        puts "HOLD_TIME FAIL"
+    }
+    exit $code
+}
