@@ -127,9 +127,9 @@ The values below are those of the committed libraries. Negative setups mean that
 Cross-checks
 ------------
 
-Two figures of the tt library are compared in ``make check`` with sources that share no code with the characteriser. bench/crosscheck_ckinv2.sp is a second ngspice deck, written for one grid point (input slew 0.174 ns, load 0.078 pF) with a ``pulse`` source, a plain load capacitor and its own measures. The pin capacitance of A is calculated by hand in scripts/crosscheck.tcl from the kit's PSP model parameters of ``sg13_lv_nmos`` and ``sg13_lv_pmos`` and the wiring capacitance of A in the extracted netlist. The limits are 5% for delays and slews and 15% for capacitance, tight enough to catch a factor of 2 or a swapped edge.
+Figures of the tt library are compared in ``make check`` with sources that share no code with the characteriser. bench/crosscheck_ckinv2.sp is a second ngspice deck, written for one grid point (input slew 0.174 ns, load 0.078 pF) with a ``pulse`` source, a plain load capacitor and its own measures. The pin capacitance of A is calculated by hand in scripts/crosscheck.tcl from the kit's PSP model parameters of ``sg13_lv_nmos`` and ``sg13_lv_pmos`` and the wiring capacitance of A in the extracted netlist. The limits are 5% for delays and slews and 15% for capacitance, tight enough to catch a factor of 2 or a swapped edge.
 
-.. list-table:: ``tclsh scripts/crosscheck.tcl lib/ugant_tt_1p20V_25C.lib build/extracted/CKINV2.spice``, 2026-12-22
+.. list-table:: ``tclsh scripts/crosscheck.tcl lib/ugant_tt_1p20V_25C.lib build/extracted/CKINV2.spice build/extracted/ANTP_BUF.spice``, 2026-12-22
    :header-rows: 1
 
    * - Figure
@@ -156,6 +156,10 @@ Two figures of the tt library are compared in ``make check`` with sources that s
      - 0.006440
      - 0.006162
      - +4.50%
+   * - ANTP_BUF CLK fall_power at 0.0186 ns (pJ)
+     - 0.006478
+     - 0.006830
+     - -5.16%
 
 The hand calculation adds, for each device type, the intrinsic gate capacitance from the oxide capacitance and the model's effective channel size, the gate overlap capacitance on both sides and the fringe capacitance, and then the extracted wiring on A:
 
@@ -183,6 +187,8 @@ The hand calculation adds, for each device type, the intrinsic gate capacitance 
 
 Note that the model's effective channel length for gate charge is 25 nm (PMOS) and 37 nm (NMOS) rather than the drawn 0.13 um. The drawn gate area would give 12.6 fF, about twice the charge-over-swing figure. The Miller charge of the output and the bias dependence of the overlap are left out of the hand figure, which is why it lies below the Liberty value. The cross-check runs at tt only.
 
+The closing-edge energy of ANTP_BUF is checked with bench/crosscheck_antp_closing.sp, a second deck at tt (clock slew 0.0186 ns, 0.001 pF, 4 ns phases, limit 10%). It gives 11.70 fJ after a pass, when PM1P recharges AP, and 1.96 fJ after a stop. Its data rises again after the stop, which charges FOOT through NA and adds 0.68 fJ, while the characteriser holds A low there, so the table's mean lies 5.16% below the deck's. The hand estimate C_AP·VDD²/2 of 3.11 fJ, from 4.32 fF on AP, leaves out the short-circuit and coupled charge and is printed only.
+
 Run time
 --------
 
@@ -191,7 +197,7 @@ Run time
 Results
 -------
 
-``signoff run signoff/central.toml`` simulates the tables again at one grid point, between grid points and at the sharpest bends of each table, and compares pin capacitance, leakage and energy. In the run of 2026-12-22 every one of its 115 arcs items, 69 liberty items, 23 logic items and 12 rebuilt items passed for CKINV2, TAP, ANTP_BUF and ANTN_BUF at tt, ss and ss_cold. It notes that it does not simulate ``min_pulse_width`` or the constraints of cells run on ``vectors``, nor the energy of the ANT clock pins, which no allowed input sequence shows alone. The constraint bench covers the first two. The clock pins' closing-edge energy is compared with nothing else yet.
+``signoff run signoff/central.toml`` simulates the tables again at one grid point, between grid points and at the sharpest bends of each table, and compares pin capacitance, leakage and energy. In the run of 2026-12-22 every one of its 115 arcs items, 69 liberty items, 23 logic items and 12 rebuilt items passed for CKINV2, TAP, ANTP_BUF and ANTN_BUF at tt, ss and ss_cold. It notes that it does not simulate ``min_pulse_width`` or the constraints of cells run on ``vectors``, nor the energy of the ANT clock pins, which no allowed input sequence shows alone. The constraint bench covers the first two. The closing-edge energy of ANTP_BUF's clock pin is compared in ``make crosscheck`` (section Cross-checks), and that of ANTN_BUF with nothing else yet.
 
 .. list-table:: CKINV2 at tt against the kit's sg13g2_inv_2 Liberty, input slew 0.0966 ns, load 0.0468 pF
    :header-rows: 1

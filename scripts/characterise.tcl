@@ -36,12 +36,12 @@ namespace eval ::char {
         ANTP_BUF {
             type antp ports {CLK A X VDD VSS} clock CLK inputs {A} outputs {X}
             next_state A function IQ footprint antp_buf arcs {{CLK X rising_edge}}
-            floating_state 1
+            pass {A 1} stop {A 0}
         }
         ANTN_BUF {
             type antn ports {CLK A Y VDD VSS} clock CLK inputs {A} outputs {Y}
             next_state A function IQN footprint antn_buf arcs {{CLK Y falling_edge}}
-            floating_state 0
+            pass {A 1} stop {A 0}
         }
     }
 }
@@ -271,8 +271,8 @@ proc ::char::parse {log} {
             }
             dict set result points [list [Number $slew $where] [Number $load $where]] $point
         } elseif {[regexp {^APOINT\s} $line]} {
-            if {[llength $line] != 21} {
-                error "characterise: $where: expected 21 fields in '$line'"
+            if {[llength $line] < 21 || [llength $line] % 2 == 0} {
+                error "characterise: $where: expected 19 fields and two a data pin in '$line'"
             }
             set fields [lassign $line - slew load]
             set point [dict create]
@@ -285,7 +285,7 @@ proc ::char::parse {log} {
                 set values [lmap value [lrange $part 1 end] {Number $value $where}]
                 dict set point $sense [dict create {*}[join [lmap key {delay transition supply clock level closing_clock closing_supply} value $values {list $key $value}]]]
             }
-            dict set point data [lmap value [lrange $fields 16 17] {Number $value $where}]
+            dict set point data [lmap value [lrange $fields 16 end] {Number $value $where}]
             dict set result apoints [list [Number $slew $where] [Number $load $where]] $point
         } elseif {$line eq "" || [Known $line]} {
             continue
@@ -303,7 +303,7 @@ proc ::char::parse {log} {
 proc ::char::Known {line} {
     foreach pattern {
         {^Note: No compatibility mode} {^Note: Starting dynamic gmin stepping$} {^Note: Dynamic gmin stepping completed$} {^Note: Starting true gmin stepping$}
-        {^Note: v(clk|data): dc value used for op instead of transient time=0 value\.$} {^Circuit: \* } {^Doing analysis at TEMP}
+        {^Note: v(clk|d_[a-z0-9_]+): dc value used for op instead of transient time=0 value\.$} {^Circuit: \* } {^Doing analysis at TEMP}
         {^Using SPARSE} {^No\. of Data Rows} {^Reset re-loads circuit } {^Reference value :} {^ngspice-[0-9]+ done$}
         {^[dsqe][12]\s+=} {^[dsqevkgc][rf12]\s+=}
     } {
@@ -733,7 +733,7 @@ proc ::char::run_jobs {jobs workers folder netlists models spiceinit} {
         if {$kind eq ""} continue
         set value [dict get $found $name $cornername $kind $edge]
         if {$kind in {setup hold}} {
-            dict set results $name $cornername constraints $kind $edge $value
+            dict set results $name $cornername constraints $kind [lindex [dict get [cell $name] inputs] 0] $edge $value
         } else {
             dict set results $name $cornername constraints $kind $value
         }

@@ -26,6 +26,34 @@ proc ::char::AntEdges {name} {
     return {evaluate fall close rise output_after_pass fall}
 }
 
+# Whether the N-block of a cell passes at the given pin levels
+proc ::char::Passes {name levels} {
+    set function [dict get [cell $name] next_state]
+    set text [regsub -all {[A-Za-z_][A-Za-z0-9_]*} $function {[dict get $levels &]}]
+    return [expr [subst $text]]
+}
+
+# Leakage states in which the cell evaluates and its N-block stops, so that
+# its internal node only floats
+proc ::char::FloatingStates {name} {
+    set cell [cell $name]
+    set pins [LeakagePins $name]
+    set evaluate [expr {[dict get [AntEdges $name] evaluate] eq "rise" ? 1 : 0}]
+    set found {}
+    for {set state 0} {$state < (1 << [llength $pins])} {incr state} {
+        set levels [dict create]
+        set bit 0
+        foreach pin $pins {
+            dict set levels $pin [expr {($state >> $bit) & 1}]
+            incr bit
+        }
+        if {[dict get $levels [dict get $cell clock]] == $evaluate && ![Passes $name $levels]} {
+            lappend found $state
+        }
+    }
+    return $found
+}
+
 # The deck for one ANT cell at one corner
 #
 # Each grid point runs three evaluating phases: the first settles the output,
@@ -50,10 +78,11 @@ proc ::char::ant_deck {name cornername netlist models} {
     # stall at clock edges where a floating node starts to move
     lappend lines ".option method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1.2e-9"
 
-    # Leakage states of CLK and A, each an operating point of the cell itself
-    set pins [list [dict get $cell clock] {*}[dict get $cell inputs]]
+    # Leakage states of the clock and data pins, each an operating point of the cell itself
+    set inputs [dict get $cell inputs]
+    set pins [LeakagePins $name]
     set states [expr {1 << [llength $pins]}]
-    lappend lines ".param clkdc=0 datadc=0"
+    lappend lines ".param [join [lmap pin $pins {string cat dc_$pin=0}] { }]"
 
     # Clock: evaluating edges at 1, 3 and 5 phases, closing edges between
     set low 0
@@ -68,21 +97,30 @@ proc ::char::ant_deck {name cornername netlist models} {
         lappend points "{$edge*ph-tr/2} $before" "{$edge*ph+tr/2} $after"
     }
     lappend points "{8*ph} $low"
-    lappend lines "vclk clk 0 dc {clkdc} pwl([join $points { }])"
+    lappend lines "vclk clk 0 dc {dc_[dict get $cell clock]} pwl([join $points { }])"
 
-    # Data: the N-block stops, passes, then stops (ANTP) or passes, stops, passes (ANTN).
-    # Move data as the stage before launches it, once the closing edge has ended,
-    # then toggle it twice in a settled last precharge phase for the pin capacitance
-    set stop 0
-    set pass {{vdd}}
+    # Data: the N-block stops, passes, then stops (ANTP) or passes, stops, passes (ANTN),
+    # in the slowest stopping and passing input states. Move data as the stage before
+    # launches it, once the closing edge has ended, then toggle each pin twice in turn
+    # in a settled last precharge phase for its capacitance.
     if {[dict get $cell type] eq "antp"} {
-        set first $stop
-        set second $pass
+        set first [dict get $cell stop]
+        set second [dict get $cell pass]
     } else {
-        set first $pass
-        set second $stop
+        set first [dict get $cell pass]
+        set second [dict get $cell stop]
     }
-    lappend lines "vdata data 0 dc {datadc} pwl(0 $first {2*ph+tr/2} $first {2*ph+tr/2+dr} $second {4*ph+tr/2} $second {4*ph+tr/2+dr} $first {7.25*ph} $first {7.25*ph+dr} $second {7.75*ph} $second {7.75*ph+dr} $first)"
+    set count [llength $inputs]
+    set index 0
+    foreach pin $inputs {
+        set one [expr {[dict get $first $pin] ? "{vdd}" : 0}]
+        set two [expr {[dict get $second $pin] ? "{vdd}" : 0}]
+        set other [expr {[dict get $first $pin] ? 0 : "{vdd}"}]
+        set up [expr {7 + (2 * $index + 0.1) / (2.0 * $count)}]
+        set back [expr {7 + (2 * $index + 1.1) / (2.0 * $count)}]
+        lappend lines "vd_$pin d_$pin 0 dc {dc_$pin} pwl(0 $one {2*ph+tr/2} $one {2*ph+tr/2+dr} $two {4*ph+tr/2} $two {4*ph+tr/2+dr} $one {$up*ph} $one {$up*ph+dr} $other {$back*ph} $other {$back*ph+dr} $one)"
+        incr index
+    }
     set nodes {}
     foreach port [dict get $cell ports] {
         switch -- $port {
@@ -90,8 +128,8 @@ proc ::char::ant_deck {name cornername netlist models} {
             VSS {lappend nodes vss}
             CLK {lappend nodes clk}
             default {
-                if {$port in [dict get $cell inputs]} {
-                    lappend nodes data
+                if {$port in $inputs} {
+                    lappend nodes d_$port
                 } else {
                     lappend nodes out
                 }
@@ -103,11 +141,16 @@ proc ::char::ant_deck {name cornername netlist models} {
     # Control: leakage, then every grid point in one process
     lappend lines ".control" "set num_threads=1" "set noinit"
     for {set state 0} {$state < $states} {incr state} {
-        set clk [expr {$state & 1 ? $vdd : 0}]
-        set data [expr {$state & 2 ? $vdd : 0}]
-        lappend lines "alterparam clkdc=$clk" "alterparam datadc=$data" "reset" "op" \
-            "let leak = -($vdd * i(vdd) + $clk * i(vclk) + $data * i(vdata)) * 1e12" \
-            "echo LEAK $state \$&leak"
+        set power "$vdd * i(vdd)"
+        set bit 0
+        foreach pin $pins {
+            set level [expr {($state >> $bit) & 1 ? $vdd : 0}]
+            lappend lines "alterparam dc_$pin=$level"
+            set source [expr {$pin eq [dict get $cell clock] ? "vclk" : "vd_$pin"}]
+            append power " + $level * i($source)"
+            incr bit
+        }
+        lappend lines "reset" "op" "let leak = -($power) * 1e12" "echo LEAK $state \$&leak"
     }
     set mid [expr {0.5 * $vdd}]
     set lo [expr {0.2 * $vdd}]
@@ -135,13 +178,29 @@ proc ::char::ant_deck {name cornername netlist models} {
                     "meas tran g$tag integ i(vdd) from=${to}n to=[expr {$to + $ph}]n"
             }
             lappend lines \
-                "meas tran c1 integ i(vdata) from=[expr {7 * $ph}]n to=[expr {7.5 * $ph}]n" \
-                "meas tran c2 integ i(vdata) from=[expr {7.5 * $ph}]n to=[expr {8 * $ph}]n" \
-                "echo APOINT $slew $load rise \$&dr \$&sr \$&er \$&qr \$&vr \$&kr \$&gr fall \$&df \$&sf \$&ef \$&qf \$&vf \$&kf \$&gf \$&c1 \$&c2"
+                {*}[CapacitanceMeasures $inputs $ph] \
+                "echo APOINT $slew $load rise \$&dr \$&sr \$&er \$&qr \$&vr \$&kr \$&gr fall \$&df \$&sf \$&ef \$&qf \$&vf \$&kf \$&gf [join [lmap pin $inputs {string cat "\$&c_${pin}_1 \$&c_${pin}_2"}] { }]"
         }
     }
     lappend lines "quit" ".endc" ".end"
     return [join $lines \n]\n
+}
+
+# Measures of each data pin's charge as it toggles in the last precharge phase
+proc ::char::CapacitanceMeasures {inputs ph} {
+    set count [llength $inputs]
+    set measures {}
+    set index 0
+    foreach pin $inputs {
+        set from [expr {7 + $index / double($count)}]
+        set middle [expr {7 + ($index + 0.5) / double($count)}]
+        set to [expr {7 + ($index + 1.0) / double($count)}]
+        lappend measures \
+            "meas tran c_${pin}_1 integ i(vd_$pin) from=[expr {$from * $ph}]n to=[expr {$middle * $ph}]n" \
+            "meas tran c_${pin}_2 integ i(vd_$pin) from=[expr {$middle * $ph}]n to=[expr {$to * $ph}]n"
+        incr index
+    }
+    return $measures
 }
 
 # Turn parsed ANT points into clock-to-output tables and figures
@@ -156,7 +215,9 @@ proc ::char::ant_tables {name parsed vdd} {
     # Leave out the state whose evaluating node only floats, because its DC
     # operating point is not a state the cell holds for longer than a phase
     set leak [dict get $parsed leak]
-    dict unset leak [dict get [cell $name] floating_state]
+    foreach state [FloatingStates $name] {
+        dict unset leak $state
+    }
     set out [tables [dict replace $parsed points {} leak $leak] $vdd]
     set leakmean [dict get $out leakmean]
     set points [dict get $parsed apoints]
@@ -195,21 +256,33 @@ proc ::char::ant_tables {name parsed vdd} {
         dict lappend out closing,energy [Mean [dict get $row closing,energy]]
     }
 
-    # Pin capacitance at the first grid point
+    # Pin capacitance at the first grid point; each data pin's first toggle
+    # leaves the level it had in the last evaluation
     set point [dict get $points [list [lindex $AntSlews 0] [lindex $AntLoads 0]]]
     set evaluate [Mean [lmap edge {rise fall} {expr {abs([dict get $point $edge clock])}}]]
     set closing [Mean [lmap edge {rise fall} {expr {abs([dict get $point $edge closing_clock])}}]]
-    lassign [dict get $point data] first second
-    if {[dict get [cell $name] type] eq "antp"} {
+    set cell [cell $name]
+    if {[dict get $cell type] eq "antp"} {
         dict set out clock_rise [expr {$evaluate / $vdd * 1e12}]
         dict set out clock_fall [expr {$closing / $vdd * 1e12}]
-        dict set out cap_rise [expr {abs($first) / $vdd * 1e12}]
-        dict set out cap_fall [expr {abs($second) / $vdd * 1e12}]
+        set last [dict get $cell stop]
     } else {
         dict set out clock_fall [expr {$evaluate / $vdd * 1e12}]
         dict set out clock_rise [expr {$closing / $vdd * 1e12}]
-        dict set out cap_fall [expr {abs($first) / $vdd * 1e12}]
-        dict set out cap_rise [expr {abs($second) / $vdd * 1e12}]
+        set last [dict get $cell pass]
+    }
+    set data [dict get $point data]
+    if {[llength $data] != 2 * [llength [dict get $cell inputs]]} {
+        error "characterise: $name has [llength $data] data charges, not two a data pin"
+    }
+    foreach pin [dict get $cell inputs] {first second} $data {
+        set one [expr {abs($first) / $vdd * 1e12}]
+        set two [expr {abs($second) / $vdd * 1e12}]
+        if {[dict get $last $pin]} {
+            dict set out caps $pin [dict create rise $two fall $one]
+        } else {
+            dict set out caps $pin [dict create rise $one fall $two]
+        }
     }
     return $out
 }
@@ -261,16 +334,16 @@ proc ::char::AntLibertyCell {name figures} {
     foreach pin [dict get $cell inputs] {
         lappend lines "    pin ($pin) \{" "      direction : input;" \
             "      max_transition : [lindex $AntSlews end];" \
-            "      capacitance : [Format [Mean [list [dict get $figures cap_rise] [dict get $figures cap_fall]]]];" \
-            "      rise_capacitance : [Format [dict get $figures cap_rise]];" \
-            "      fall_capacitance : [Format [dict get $figures cap_fall]];"
+            "      capacitance : [Format [Mean [dict values [dict get $figures caps $pin]]]];" \
+            "      rise_capacitance : [Format [dict get $figures caps $pin rise]];" \
+            "      fall_capacitance : [Format [dict get $figures caps $pin fall]];"
         set names {rise rising fall falling}
         foreach {kind type} [list setup setup_[dict get $names $evaluate] hold hold_[dict get $names $close]] {
             lappend lines "      timing () \{" "        related_pin : \"$clock\";" \
                 "        timing_type : $type;"
             foreach edge {rise fall} {
                 lappend lines "        ${edge}_constraint (scalar) \{" \
-                    "          values (\"[Format [dict get $constraints $kind $edge]]\");" "        \}"
+                    "          values (\"[Format [dict get $constraints $kind $pin $edge]]\");" "        \}"
             }
             lappend lines "      \}"
         }
@@ -301,7 +374,8 @@ proc ::char::ant_verilog {name figures} {
     set cell [cell $name]
     set edges [AntEdges $name]
     set clock [dict get $cell clock]
-    set input [lindex [dict get $cell inputs] 0]
+    set inputs [dict get $cell inputs]
+    set next [dict get $cell next_state]
     lassign [lindex [dict get $cell arcs] 0] from output
     set i 2
     set j 2
@@ -311,12 +385,12 @@ proc ::char::ant_verilog {name figures} {
     set idle [expr {[dict get $edges evaluate] eq "rise" ? "1'b0" : "1'b1"}]
     set constraints [dict get $figures constraints]
     set lines [list "// Generated by scripts/characterise.tcl; specify delays are cell_rise and cell_fall of $lib at [lindex $AntSlews $i] ns and [lindex $AntLoads $j] pF, and checks are its setup, hold and pulse widths"]
-    lappend lines "`timescale 1ns/1ps" "`celldefine" "module $name ($clock, $input, $output);" \
-        "  input $clock;" "  input $input;" "  output $output;" "  reg state;" ""
+    lappend lines "`timescale 1ns/1ps" "`celldefine" "module $name ($clock, [join $inputs {, }], $output);" \
+        "  input $clock;" {*}[lmap pin $inputs {string cat "  input $pin;"}] "  output $output;" "  reg state;" ""
     lappend lines "  // Evaluate on the [expr {$evaluate eq "posedge" ? "rising" : "falling"}] edge of $clock" \
-        "  always @($evaluate $clock) state <= $input;" ""
-    lappend lines "  // Make the output unknown when $input moves while the stage evaluates, because it is monotonic and not edge-triggered" \
-        "  always @($input) if ($clock !== $idle) state <= 1'bx;" ""
+        "  always @($evaluate $clock) state <= $next;" ""
+    lappend lines "  // Make the output unknown when data moves while the stage evaluates, because it is monotonic and not edge-triggered" \
+        "  always @([join $inputs { or }]) if ($clock !== $idle) state <= 1'bx;" ""
     if {[dict get $cell function] eq "IQ"} {
         lappend lines "  assign $output = state;" ""
         set polarity +
@@ -327,10 +401,12 @@ proc ::char::ant_verilog {name figures} {
     set rise [Format [lindex [dict get $figures rise,delay] $i $j]]
     set fall [Format [lindex [dict get $figures fall,delay] $i $j]]
     lappend lines "  specify" \
-        "    ($evaluate $clock => ($output ${polarity}: $input)) = ($rise, $fall);"
-    foreach edge {rise fall} data {posedge negedge} {
-        lappend lines "    \$setup($data $input, $evaluate $clock, [Format [dict get $constraints setup $edge]]);" \
-            "    \$hold($close $clock, $data $input, [Format [dict get $constraints hold $edge]]);"
+        "    ($evaluate $clock => ($output ${polarity}: $next)) = ($rise, $fall);"
+    foreach pin $inputs {
+        foreach edge {rise fall} data {posedge negedge} {
+            lappend lines "    \$setup($data $pin, $evaluate $clock, [Format [dict get $constraints setup $pin $edge]]);" \
+                "    \$hold($close $clock, $data $pin, [Format [dict get $constraints hold $pin $edge]]);"
+        }
     }
     lappend lines "    \$width(posedge $clock, [Format [dict get $constraints pulse_high]]);" \
         "    \$width(negedge $clock, [Format [dict get $constraints pulse_low]]);" \

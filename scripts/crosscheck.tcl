@@ -1,4 +1,4 @@
-# CKINV2 Liberty cross-check
+# CKINV2 and ANTP_BUF Liberty cross-check
 
 namespace eval ::crosscheck {
     variable Root [file dirname [file dirname [file normalize [info script]]]]
@@ -9,6 +9,15 @@ namespace eval ::crosscheck {
     variable CapacitanceLimit 15.0
     variable Figures {cell_rise rise_transition cell_fall fall_transition}
 
+    # ANTP_BUF closing-edge energy on CLK, at the first slew of its table
+    variable AntCell ANTP_BUF
+    variable AntNode ap
+    variable ClosingSlew 0.0186
+    variable ClosingLimit 10.0
+    variable Supply 1.2
+    variable AntFigures {after_pass after_stop closing_energy leakage_a_low leakage_a_high}
+    variable AntUnits {after_pass pJ after_stop pJ closing_energy pJ leakage_a_low pW leakage_a_high pW}
+
     # Library attributes the deck's measures assume
     variable Header {
         time_unit {"1ns"} capacitive_load_unit {(1,pf)}
@@ -18,6 +27,9 @@ namespace eval ::crosscheck {
         slew_upper_threshold_pct_rise 80 slew_upper_threshold_pct_fall 80
         slew_derate_from_library 1
     }
+
+    # Energy is read in capacitive_load_unit times voltage_unit squared
+    variable EnergyHeader {voltage_unit {"1V"}}
 
     # Gate parameters of the lv devices at tt
     #
@@ -134,13 +146,16 @@ proc ::crosscheck::attribute {text name} {
     return $value
 }
 
-proc ::crosscheck::check_header {text} {
+proc ::crosscheck::check_header {text {header ""}} {
     variable Header
+    if {$header eq ""} {
+        set header $Header
+    }
     set library $text
     if {[regexp -indices {(?:^|[^A-Za-z0-9_])cell\s*\(} $text first]} {
         set library [string range $text 0 [lindex $first 0]]
     }
-    dict for {name expected} $Header {
+    dict for {name expected} $header {
         set pattern "(?:^|\[^A-Za-z0-9_\])$name\\s*(:\\s*\[^;\\n\]+?|\\(\[^)\]*\\))\\s*;"
         if {![regexp -- $pattern $library -> value]} {
             error "crosscheck: library has no $name"
@@ -264,7 +279,56 @@ proc ::crosscheck::read_liberty {path} {
     return $result
 }
 
-# Hand calculation of the pin A capacitance
+# Read a table with one index
+proc ::crosscheck::slew_table {body kind} {
+    set bodies {}
+    if {[regexp -- "(?:^|\[^A-Za-z0-9_\])$kind\\s*\\((\[^)\]*)\\)" $body -> template]} {
+        set bodies [groups $body $kind [string trim $template]]
+    }
+    if {[llength $bodies] != 1} {
+        error "crosscheck: no single $kind table"
+    }
+    set table [lindex $bodies 0]
+    if {[regexp {index_2} $table]} {
+        error "crosscheck: $kind has a second index"
+    }
+    set slews [index $table index_1]
+    if {![regexp {values\s*\(([^)]*)\)} $table -> list]} {
+        error "crosscheck: $kind has no values"
+    }
+    set rows [regexp -all -inline {"([^"]*)"} $list]
+    if {[llength $rows] != 2} {
+        error "crosscheck: $kind holds [expr {[llength $rows] / 2}] rows, expected 1"
+    }
+    set values {}
+    foreach item [split [string map {, " "} [lindex $rows 1]]] {
+        if {$item ne ""} {
+            lappend values [number $item "$kind value [expr {[llength $values] + 1}]"]
+        }
+    }
+    if {[llength $values] != [llength $slews]} {
+        error "crosscheck: $kind holds [llength $values] values, index_1 [llength $slews]"
+    }
+    return [dict create kind $kind slews $slews values $values]
+}
+
+# Read the closing-edge energy of the ANTP_BUF clock pin
+proc ::crosscheck::read_closing_energy {path} {
+    variable AntCell
+    variable ClosingSlew
+    variable EnergyHeader
+    set text [liberty_text $path]
+    check_header $text
+    check_header $text $EnergyHeader
+    set pin [group [group $text cell $AntCell] pin CLK]
+    if {[catch {slew_table $pin fall_power} table]} {
+        error "crosscheck: pin CLK of $AntCell: [regsub {^crosscheck: } $table {}]"
+    }
+    set position [Position [dict get $table slews] $ClosingSlew "fall_power index_1"]
+    return [lindex [dict get $table values] $position]
+}
+
+# Hand calculation of the gate and wiring capacitance of one node
 #
 # Gate terms follow the PSP 103.6 Verilog-A module of the kit, section
 # Geometrical device variables and the local parameters of the charge model:
@@ -295,16 +359,19 @@ proc ::crosscheck::gate_terms {model width length prelayout} {
         fringe [expr {2 * $cfrw * $wcv / $micron}]]
 }
 
-proc ::crosscheck::hand_capacitance {text} {
+proc ::crosscheck::hand_capacitance {text {cell ""} {node A}} {
     variable Cell
     variable Models
-    if {![regexp -indices -nocase -line "^\\.subckt\\s+$Cell\\s.*$" $text header]} {
-        error "crosscheck: netlist has no subckt $Cell"
+    if {$cell eq ""} {
+        set cell $Cell
+    }
+    if {![regexp -indices -nocase -line "^\\.subckt\\s+$cell\\s.*$" $text header]} {
+        error "crosscheck: netlist has no subckt $cell"
     }
     set start [expr {[lindex $header 1] + 1}]
     set end [string first ".ends" [string tolower $text] $start]
     if {$end < 0} {
-        error "crosscheck: subckt $Cell is not closed"
+        error "crosscheck: subckt $cell is not closed"
     }
     set body [string range $text $start $end]
     set terms [dict create]
@@ -317,9 +384,9 @@ proc ::crosscheck::hand_capacitance {text} {
         if {[regexp -nocase {^x} $line]} {
             set fields [split [regsub -all {\s+} $line " "]]
             lassign $fields name drain gate source bulk model
-            if {$gate ne "A"} continue
+            if {![string equal -nocase $gate $node]} continue
             if {![dict exists $Models $model]} {
-                error "crosscheck: $name has its gate on A but model $model has no gate data"
+                error "crosscheck: $name has its gate on $node but model $model has no gate data"
             }
             set parameters [dict create w "" l "" pre_layout 1 ng 1 m 1]
             foreach field [lrange $fields 6 end] {
@@ -340,20 +407,33 @@ proc ::crosscheck::hand_capacitance {text} {
             }
             incr devices
         } elseif {[regexp -nocase {^cw\S*\s+(\S+)\s+(\S+)\s+(\S+)} $line -> one two value]} {
-            if {"A" in [list $one $two]} {
-                set terms [Add $terms "wiring on A" [spice_number $value "netlist line $number"]]
+            if {[string equal -nocase $one $node] || [string equal -nocase $two $node]} {
+                set terms [Add $terms "wiring on $node" [spice_number $value "netlist line $number"]]
             }
         }
     }
     if {!$devices} {
-        error "crosscheck: no device of $Cell has its gate on A"
+        error "crosscheck: no device of $cell has its gate on $node"
     }
-    set terms [Add $terms "wiring on A" 0.0]
+    set terms [Add $terms "wiring on $node" 0.0]
     set total 0.0
     dict for {term value} $terms {
         set total [expr {$total + $value}]
     }
     return [dict create terms $terms total $total]
+}
+
+# Hand estimate of the ANTP_BUF closing-edge energy, pJ
+#
+# PM1P recharges AP from VSS to VDD after a pass, which draws C_AP VDD^2 from
+# VDD, and the closing edge after a stop is taken as free, so the mean is half
+# that. It leaves out the drain junctions on AP, the charge that the falling
+# CLK, BP and A couple out of AP, and all that is drawn after a stop (clock
+# coupling through PM1P, and FOOT charged through NA when A rises), so it comes
+# to about half the simulated figure.
+proc ::crosscheck::hand_closing_energy {capacitance} {
+    variable Supply
+    return [expr {$capacitance * $Supply * $Supply / 2.0 * 1e12}]
 }
 
 proc ::crosscheck::Add {terms key value} {
@@ -366,9 +446,12 @@ proc ::crosscheck::Add {terms key value} {
 
 # ngspice run
 
-proc ::crosscheck::run_deck {netlist} {
+proc ::crosscheck::run_deck {netlist {cell ""} {bench crosscheck_ckinv2.sp} {subfolder ""}} {
     variable Root
     variable Cell
+    if {$cell eq ""} {
+        set cell $Cell
+    }
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
         error "crosscheck: PDK_ROOT is not set"
     }
@@ -384,13 +467,13 @@ proc ::crosscheck::run_deck {netlist} {
     }
 
     # Write the run folder
-    set folder [file join $Root build crosscheck]
+    set folder [file join $Root build crosscheck {*}$subfolder]
     file mkdir $folder
     file copy -force [file join $kit .spiceinit] $folder
-    set bench [split [read_text [file join $Root bench crosscheck_ckinv2.sp]] \n]
-    set lines [list "* $Cell cross-check deck, generated by scripts/crosscheck.tcl from bench/crosscheck_ckinv2.sp"]
+    set deck [split [read_text [file join $Root bench $bench]] \n]
+    set lines [list "* $cell cross-check deck, generated by scripts/crosscheck.tcl from bench/$bench"]
     lappend lines ".lib \"$models\" mos_tt" ".include \"[file normalize $netlist]\""
-    lappend lines {*}[lrange $bench 1 end]
+    lappend lines {*}[lrange $deck 1 end]
     set channel [open [file join $folder crosscheck.sp] w]
     puts -nonewline $channel [join $lines \n]
     close $channel
@@ -411,9 +494,12 @@ proc ::crosscheck::run_deck {netlist} {
     return $log
 }
 
-# Read the four figures from an ngspice log
-proc ::crosscheck::parse_log {log} {
+# Read the FIGURE lines of an ngspice log
+proc ::crosscheck::parse_log {log {names ""}} {
     variable Figures
+    if {$names eq ""} {
+        set names $Figures
+    }
     set result [dict create]
     set number 0
     foreach line [split $log \n] {
@@ -428,7 +514,7 @@ proc ::crosscheck::parse_log {log} {
             error "crosscheck: log line $number: expected FIGURE NAME VALUE, got '$line'"
         }
         lassign $fields - name value
-        if {$name ni $Figures} {
+        if {$name ni $names} {
             error "crosscheck: log line $number: unknown figure $name"
         }
         if {[dict exists $result $name]} {
@@ -440,7 +526,7 @@ proc ::crosscheck::parse_log {log} {
         }
         dict set result $name $value
     }
-    foreach name $Figures {
+    foreach name $names {
         if {![dict exists $result $name]} {
             error "crosscheck: log has no $name"
         }
@@ -472,12 +558,18 @@ proc ::crosscheck::main {arguments} {
     variable Figures
     variable TimingLimit
     variable CapacitanceLimit
-    if {[llength $arguments] != 2} {
-        puts "usage: tclsh scripts/crosscheck.tcl LIBERTY NETLIST"
+    variable AntCell
+    variable AntNode
+    variable ClosingSlew
+    variable ClosingLimit
+    variable AntFigures
+    variable AntUnits
+    if {[llength $arguments] != 3} {
+        puts "usage: tclsh scripts/crosscheck.tcl LIBERTY CKINV2_NETLIST ANTP_BUF_NETLIST"
         puts "CROSSCHECK FAIL"
         return 1
     }
-    lassign $arguments liberty netlist
+    lassign $arguments liberty netlist ant_netlist
 
     try {
         # Add up the hand calculation
@@ -489,16 +581,38 @@ proc ::crosscheck::main {arguments} {
         set capacitance [expr {[dict get $hand total] * 1e12}]
         puts [format "crosscheck:   %-26s %7.4f fF" total [expr {$capacitance * 1e3}]]
 
+        # Estimate the closing-edge energy by hand
+        puts "crosscheck: $AntCell $AntNode capacitance by hand from $ant_netlist"
+        set ant_hand [hand_capacitance [read_text $ant_netlist] $AntCell $AntNode]
+        dict for {term value} [dict get $ant_hand terms] {
+            puts [format "crosscheck:   %-26s %7.4f fF" $term [expr {$value * 1e15}]]
+        }
+        puts [format "crosscheck:   %-26s %7.4f fF" total [expr {[dict get $ant_hand total] * 1e15}]]
+        set estimate [hand_closing_energy [dict get $ant_hand total]]
+
         # Run the deck
         puts "crosscheck: running bench/crosscheck_ckinv2.sp at tt in build/crosscheck"
+        set start [clock milliseconds]
         set figures [parse_log [run_deck $netlist]]
+        puts [format "crosscheck:   ngspice took %.1f s" [expr {([clock milliseconds] - $start) / 1000.0}]]
         dict for {name value} $figures {
             puts [format "crosscheck:   %-26s %9.6f ns" $name $value]
+        }
+
+        # Run the closing-edge deck
+        puts "crosscheck: running bench/crosscheck_antp_closing.sp at tt in build/crosscheck/antp_closing"
+        set start [clock milliseconds]
+        set ant [parse_log [run_deck $ant_netlist $AntCell crosscheck_antp_closing.sp antp_closing] $AntFigures]
+        puts [format "crosscheck:   ngspice took %.1f s" [expr {([clock milliseconds] - $start) / 1000.0}]]
+        foreach name $AntFigures {
+            puts [format "crosscheck:   %-26s %10.6g %s" $name [dict get $ant $name] [dict get $AntUnits $name]]
         }
 
         # Read the Liberty
         puts "crosscheck: reading $Cell from $liberty at slew $Slew ns, load $Load pF"
         set table [read_liberty $liberty]
+        puts "crosscheck: reading $AntCell pin CLK fall_power from $liberty at slew $ClosingSlew ns"
+        set closing [read_closing_energy $liberty]
     } on error {message} {
         puts "crosscheck: error: [regsub {^crosscheck: } $message {}]"
         puts "CROSSCHECK FAIL"
@@ -516,6 +630,7 @@ proc ::crosscheck::main {arguments} {
             lappend comparisons [list [compare pin_A_$name [dict get $table pin_A_$name] $capacitance $CapacitanceLimit] pF]
         }
     }
+    lappend comparisons [list [compare "$AntCell CLK fall_power" $closing [dict get $ant closing_energy] $ClosingLimit] pJ]
     foreach item $comparisons {
         lassign $item comparison unit
         puts [line $comparison $unit]
@@ -523,6 +638,9 @@ proc ::crosscheck::main {arguments} {
             incr failed
         }
     }
+    puts [format "%-26s hand    %9.6f pJ  cross-check %9.6f pJ  ratio %.2f  not judged" \
+        "$AntCell C_AP VDD^2 / 2" $estimate [dict get $ant closing_energy] \
+        [expr {$estimate / [dict get $ant closing_energy]}]]
     if {$failed} {
         puts "CROSSCHECK FAIL"
         return 1

@@ -244,7 +244,7 @@ test ant-parse {an ANT log gives four leakage states and the point} -body {
 
 test ant-parse-short {an ANT point that lacks a measure fails the log} -body {
     problem {::char::parse [log_of ant_short_point]}
-} -match glob -result {characterise: log line *: expected 21 fields*}
+} -match glob -result {characterise: log line *: expected 19 fields and two a data pin*}
 
 test ant-tables-floating {the floating evaluation state stays out of the leakage} -body {
     set tables [::char::ant_tables ANTP_BUF [ant_grid] 1.2]
@@ -267,10 +267,10 @@ test ant-tables-missing {one missing ANT grid point fails} -body {
     problem {::char::ant_tables ANTN_BUF [ant_grid skip {6 4}] 1.2}
 } -result {characterise: ANTN_BUF has no point at slew 0.6408 ns, load 0.0312 pF}
 
-test ant-tables-capacitance {the first data edge rises in ANTP and falls in ANTN} -body {
+test ant-tables-capacitance {a data pin first toggles away from its last level: rising in ANTP, falling in ANTN} -body {
     set p [::char::ant_tables ANTP_BUF [ant_grid data {2.4e-15 -3.6e-15}] 1.2]
     set n [::char::ant_tables ANTN_BUF [ant_grid data {2.4e-15 -3.6e-15}] 1.2]
-    lmap value [list [dict get $p cap_rise] [dict get $p cap_fall] [dict get $n cap_rise] [dict get $n cap_fall]] {
+    lmap value [list [dict get $p caps A rise] [dict get $p caps A fall] [dict get $n caps A rise] [dict get $n caps A fall]] {
         format %.4g $value
     }
 } -result {0.002 0.003 0.003 0.002}
@@ -285,7 +285,7 @@ test ant-tables-clock {the evaluating edge's charge goes to the evaluating clock
 
 test ant-liberty {an ANT cell is a flip-flop with its setup, hold and pulse widths} -body {
     set figures [::char::ant_tables ANTN_BUF [ant_grid] 1.2]
-    dict set figures constraints {setup {rise 0.01 fall 0.02} hold {rise -0.1 fall -3.5} pulse_high 0.3 pulse_low 2.1}
+    dict set figures constraints {setup {A {rise 0.01 fall 0.02}} hold {A {rise -0.1 fall -3.5}} pulse_high 0.3 pulse_low 2.1}
     set text [::char::liberty ss_cold [dict create ANTN_BUF $figures CKINV2 [::char::tables [grid] 1.08]]]
     list [regexp {clocked_on : "!CLK";} $text] [regexp {timing_type : setup_falling;} $text] \
         [regexp {timing_type : hold_rising;} $text] [regexp {min_pulse_width_low : 2.1;} $text] \
@@ -294,13 +294,13 @@ test ant-liberty {an ANT cell is a flip-flop with its setup, hold and pulse widt
 
 test ant-liberty-missing-constraint {an ANT cell without its hold fails} -body {
     set figures [::char::ant_tables ANTP_BUF [ant_grid] 1.2]
-    dict set figures constraints {setup {rise 0.01 fall 0.02} pulse_high 0.3 pulse_low 0.2}
+    dict set figures constraints {setup {A {rise 0.01 fall 0.02}} pulse_high 0.3 pulse_low 0.2}
     problem {::char::liberty tt [dict create ANTP_BUF $figures]}
 } -match glob -result {key "hold" not known in dictionary*}
 
 test ant-verilog-writer {an ANT model stores A on its evaluating edge with the tt checks} -body {
     set figures [::char::ant_tables ANTN_BUF [ant_grid] 1.2]
-    dict set figures constraints {setup {rise 0.011 fall -0.07} hold {rise -0.2 fall -3.6} pulse_high 0.3 pulse_low 0.6}
+    dict set figures constraints {setup {A {rise 0.011 fall -0.07}} hold {A {rise -0.2 fall -3.6}} pulse_high 0.3 pulse_low 0.6}
     set text [::char::verilog ANTN_BUF $figures]
     list [regexp {// Evaluate on the falling edge of CLK} $text] [regexp {always @\(negedge CLK\) state <= A;} $text] \
         [regexp {\$setup\(posedge A, negedge CLK, 0.011\);} $text] [regexp {\$hold\(posedge CLK, negedge A, -3.6\);} $text] \

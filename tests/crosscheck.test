@@ -1,4 +1,4 @@
-# CKINV2 Liberty cross-check tests
+# CKINV2 and ANTP_BUF Liberty cross-check tests
 
 package require tcltest
 namespace import ::tcltest::*
@@ -23,8 +23,16 @@ proc log {name} {
     return [::crosscheck::parse_log [::crosscheck::read_text [case $name.out]]]
 }
 
-proc hand {name} {
-    return [::crosscheck::hand_capacitance [::crosscheck::read_text [case $name.spice]]]
+proc hand {name args} {
+    return [::crosscheck::hand_capacitance [::crosscheck::read_text [case $name.spice]] {*}$args]
+}
+
+proc closing {name} {
+    return [::crosscheck::read_closing_energy [case $name.lib]]
+}
+
+proc ant_log {name} {
+    return [::crosscheck::parse_log [::crosscheck::read_text [case $name.out]] $::crosscheck::AntFigures]
 }
 
 proc verdict {liberty check limit} {
@@ -178,11 +186,118 @@ test crosscheck-5.1 {a missing argument fails} -body {
 } -result {1 {CROSSCHECK FAIL}}
 
 test crosscheck-5.2 {a missing netlist fails} -body {
-    run_check [case good.lib] [case none.spice]
+    run_check [case good.lib] [case none.spice] [case antp_buf.spice]
 } -result {1 {CROSSCHECK FAIL}}
 
 test crosscheck-5.3 {a netlist with no gate on A fails} -body {
-    run_check [case good.lib] [case no_gate.spice]
+    run_check [case good.lib] [case no_gate.spice] [case antp_buf.spice]
 } -result {1 {CROSSCHECK FAIL}}
+
+test crosscheck-5.4 {the command line without the ANTP_BUF netlist fails} -body {
+    run_check [case good.lib] [case ckinv2.spice]
+} -result {1 {CROSSCHECK FAIL}}
+
+test crosscheck-5.5 {a missing ANTP_BUF netlist fails} -body {
+    run_check [case good.lib] [case ckinv2.spice] [case none.spice]
+} -result {1 {CROSSCHECK FAIL}}
+
+test crosscheck-5.6 {an ANTP_BUF netlist without the subckt fails} -body {
+    run_check [case good.lib] [case ckinv2.spice] [case ckinv2.spice]
+} -result {1 {CROSSCHECK FAIL}}
+
+# Closing-edge energy of the ANTP_BUF clock pin
+
+test crosscheck-6.1 {the first fall_power value of pin CLK is read} -body {
+    closing antp_good
+} -result 0.00647832
+
+test crosscheck-6.2 {a clock pin without the fall_power table fails} -body {
+    closing antp_no_table
+} -returnCodes error -result {crosscheck: pin CLK of ANTP_BUF: no single fall_power table}
+
+test crosscheck-6.3 {a clock pin with rise_power in place of fall_power fails} -body {
+    closing antp_rise_power
+} -returnCodes error -result {crosscheck: pin CLK of ANTP_BUF: no single fall_power table}
+
+test crosscheck-6.4 {a garbled fall_power value fails} -body {
+    closing antp_garbled
+} -returnCodes error -result {crosscheck: pin CLK of ANTP_BUF: fall_power value 1: '0.0064x832' is not a number}
+
+test crosscheck-6.5 {a fall_power table one value short fails} -body {
+    closing antp_short
+} -returnCodes error -result {crosscheck: pin CLK of ANTP_BUF: fall_power holds 6 values, index_1 7}
+
+test crosscheck-6.6 {an index without the first slew fails} -body {
+    closing antp_off_grid
+} -returnCodes error -result {crosscheck: fall_power index_1 does not hold 0.0186}
+
+test crosscheck-6.7 {a library in other voltage units fails} -body {
+    closing antp_wrong_voltage
+} -returnCodes error -result {crosscheck: library voltage_unit is 1mV, the cross-check needs 1V}
+
+test crosscheck-6.8 {a library without ANTP_BUF fails} -body {
+    closing antp_no_cell
+} -returnCodes error -result {crosscheck: no cell (ANTP_BUF)}
+
+test crosscheck-6.9 {a library without voltage_unit fails} -body {
+    closing good
+} -returnCodes error -result {crosscheck: library has no voltage_unit}
+
+test crosscheck-6.10 {a missing Liberty file fails} -body {
+    closing none
+} -returnCodes error -match glob -result {crosscheck: cannot read *none.lib}
+
+# Closing-edge log
+
+test crosscheck-7.1 {the closing-edge figures are read from a good log} -body {
+    ant_log antp_good
+} -result {after_pass 0.0117048 after_stop 0.00195622 closing_energy 0.00683049 leakage_a_low 74.5935 leakage_a_high 93.3068}
+
+test crosscheck-7.2 {a log without the mean fails} -body {
+    ant_log antp_no_figure
+} -returnCodes error -result {crosscheck: log has no closing_energy}
+
+test crosscheck-7.3 {a run whose stage never passed fails} -body {
+    ant_log antp_stuck
+} -returnCodes error -result {crosscheck: log line 79: output failed to pass: X is -3.73712E-08 V at the closing edge}
+
+test crosscheck-7.4 {a CKINV2 figure in the closing-edge log fails} -body {
+    ::crosscheck::parse_log "FIGURE cell_rise 0.18\n" $::crosscheck::AntFigures
+} -returnCodes error -result {crosscheck: log line 1: unknown figure cell_rise}
+
+# Hand estimate of the closing-edge energy
+
+test crosscheck-8.1 {the extracted ANTP_BUF gives 4.320 fF on AP and 0.00311 pJ} -body {
+    set result [hand antp_buf ANTP_BUF ap]
+    set total [dict get $result total]
+    list [format %.4f [expr {$total * 1e15}]] [format %.6f [::crosscheck::hand_closing_energy $total]]
+} -result {4.3198 0.003110}
+
+test crosscheck-8.2 {a netlist without ANTP_BUF fails} -body {
+    hand ckinv2 ANTP_BUF ap
+} -returnCodes error -result {crosscheck: netlist has no subckt ANTP_BUF}
+
+# Closing-edge energy against its limit
+
+test crosscheck-9.1 {the Liberty 9.99% above the cross-check passes} -body {
+    verdict 0.0075129 0.00683049 $::crosscheck::ClosingLimit
+} -result PASS
+
+test crosscheck-9.2 {the Liberty 10.01% above the cross-check fails} -body {
+    verdict 0.0075142 0.00683049 $::crosscheck::ClosingLimit
+} -result FAIL
+
+test crosscheck-9.3 {the Liberty 9.99% below the cross-check passes} -body {
+    verdict 0.0061481 0.00683049 $::crosscheck::ClosingLimit
+} -result PASS
+
+test crosscheck-9.4 {the Liberty 10.01% below the cross-check fails} -body {
+    verdict 0.0061468 0.00683049 $::crosscheck::ClosingLimit
+} -result FAIL
+
+test crosscheck-9.5 {a Liberty holding the pass case alone or half the mean fails} -body {
+    list [verdict 0.0117048 0.00683049 $::crosscheck::ClosingLimit] \
+        [verdict 0.00341525 0.00683049 $::crosscheck::ClosingLimit]
+} -result {FAIL FAIL}
 
 cleanupTests

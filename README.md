@@ -48,7 +48,7 @@ Two commands set up and check a fresh machine:
 | `make access` | the Metal2 access check on the library LEF |
 | `make constraints` | the ANT setup, hold and pulse widths of each library simulated again: each must work at its value and fail once moved toward its violating side |
 | `make hold-time` | the hold time of the floating ANT nodes at every corner, written to doc/hold_times.rst |
-| `make crosscheck` | CKINV2 at tt (slew 0.174 ns, load 0.078 pF) and its pin A capacitance against a second ngspice deck and a hand calculation |
+| `make crosscheck` | CKINV2 at tt (slew 0.174 ns, load 0.078 pF) and its pin A capacitance against a second ngspice deck and a hand calculation, and the ANTP_BUF CLK closing-edge energy (slew 0.0186 ns) against a second deck, limit 10% |
 | `make kit-compare` | CKINV2 against the kit's sg13g2_inv_2 after extraction, written to doc/kit_comparison.rst |
 | `make tests` | every tcltest file, through tests/all.tcl |
 | `make signoff-central` | `signoff run signoff/central.toml` |
