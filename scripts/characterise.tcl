@@ -305,7 +305,7 @@ proc ::char::Known {line} {
         {^Note: No compatibility mode} {^Note: Starting dynamic gmin stepping$} {^Note: Dynamic gmin stepping completed$} {^Note: Starting true gmin stepping$}
         {^Note: v(clk|d_[a-z0-9_]+): dc value used for op instead of transient time=0 value\.$} {^Circuit: \* } {^Doing analysis at TEMP}
         {^Using SPARSE} {^No\. of Data Rows} {^Reset re-loads circuit } {^Reference value :} {^ngspice-[0-9]+ done$}
-        {^[dsqe][12]\s+=} {^[dsqevkgc][rf12]\s+=}
+        {^[dsqe][12]\s+=} {^[dsqevkgc][rf12]\s+=} {^c_[a-z0-9_]+_[12]\s+=}
     } {
         if {[regexp -- $pattern $line]} {
             return 1
