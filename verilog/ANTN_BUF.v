@@ -10,7 +10,7 @@ module ANTN_BUF (CLK, A, Y);
   // Evaluate on the falling edge of CLK
   always @(negedge CLK) state <= A;
 
-  // Make the output unknown when A moves while the stage evaluates, because it is monotonic and not edge-triggered
+  // Make the output unknown when data moves while the stage evaluates, because it is monotonic and not edge-triggered
   always @(A) if (CLK !== 1'b1) state <= 1'bx;
 
   assign Y = ~state;

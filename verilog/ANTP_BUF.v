@@ -10,7 +10,7 @@ module ANTP_BUF (CLK, A, X);
   // Evaluate on the rising edge of CLK
   always @(posedge CLK) state <= A;
 
-  // Make the output unknown when A moves while the stage evaluates, because it is monotonic and not edge-triggered
+  // Make the output unknown when data moves while the stage evaluates, because it is monotonic and not edge-triggered
   always @(A) if (CLK !== 1'b0) state <= 1'bx;
 
   assign X = state;
