@@ -1,6 +1,6 @@
 # ugant build and test
 
-CELLS := CKINV2 TAP ANTP_BUF ANTN_BUF
+CELLS := CKINV2 TAP ANTP_BUF ANTN_BUF ANTP_AO21
 MAGIC_RC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGIC_RC)
 
@@ -11,7 +11,7 @@ LIBS := $(addprefix build/lib/,ugant_tt_1p20V_25C.lib ugant_ss_1p08V_125C.lib ug
 VERILOG := $(CELLS:%=build/verilog/%.v)
 WORKERS ?= 2
 
-.PHONY: all views characterise check access tests crosscheck constraints kit-compare hold-time signoff-central signoff-whole test update clean kit
+.PHONY: all views characterise check access tests crosscheck constraints phase block kit-compare hold-time signoff-central signoff-whole test update clean kit
 
 all: views characterise
 
@@ -47,7 +47,7 @@ kit-compare: $(NETLISTS)
 	tclsh scripts/kit_compare.tcl
 
 # Project checks and tests
-check: access tests crosscheck constraints
+check: access tests crosscheck constraints phase
 
 access: build/lef/ugant.lef
 	tclsh scripts/access.tcl build/lef/ugant.lef
@@ -64,6 +64,23 @@ constraints: $(LIBS) $(NETLISTS)
 	tclsh scripts/constraints.tcl check build/lib/ugant_tt_1p20V_25C.lib tt
 	tclsh scripts/constraints.tcl check build/lib/ugant_ss_1p08V_125C.lib ss
 	tclsh scripts/constraints.tcl check build/lib/ugant_ss_1p08V_m40C.lib ss_cold
+
+# Central block, placed, routed and written to GDS
+BLOCK := build/central
+
+block: $(BLOCK)/central.gds
+	tclsh scripts/pin_access.tcl $(BLOCK)/detailed_route.log
+	tclsh scripts/block_access.tcl build/lef/ugant.lef $(BLOCK)/central.def
+
+$(BLOCK)/central.def $(BLOCK)/central.odb $(BLOCK)/detailed_route.log &: blocks/central/central.v build/lef/ugant.lef scripts/block/flow.tcl
+	openroad -exit -no_init -threads 1 scripts/block/flow.tcl
+
+$(BLOCK)/central.gds: $(BLOCK)/central.def $(CELLS:%=mag/%.mag) scripts/block/def2gds.tcl
+	$(MAGIC) scripts/block/def2gds.tcl
+
+# Launch edges of the central block's ANT stages
+phase: $(LIBS)
+	tclsh scripts/phase.tcl build/lib/ugant_tt_1p20V_25C.lib blocks/central/central.v blocks/central/central.sdc
 
 # Sign-off, central cells first
 signoff-central:

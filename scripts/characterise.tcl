@@ -13,7 +13,8 @@ namespace eval ::char {
     variable CapPoint {0 0}
 
     # Wall time of the slowest ngspice run of each kind on this machine with six
-    # at once: a static cell's 49 points, an ANT cell's 35 points, one constraint search
+    # at once: a static cell's 49 points, an ANT cell's 35 points in one passing state, one constraint
+    # search in one input state
     variable SecondsPerRun {static 11 ant 31 search 4}
 
     # Liberty corners: model section, supply, temperature and library name
@@ -42,6 +43,12 @@ namespace eval ::char {
             type antn ports {CLK A Y VDD VSS} clock CLK inputs {A} outputs {Y}
             next_state A function IQN footprint antn_buf arcs {{CLK Y falling_edge}}
             pass {A 1} stop {A 0}
+        }
+        ANTP_AO21 {
+            type antp ports {CLK A1 A2 B1 X VDD VSS} clock CLK inputs {A1 A2 B1} outputs {X}
+            next_state {B1 | (A1 & A2)} function IQ footprint antp_ao21 arcs {{CLK X rising_edge}}
+            pass {A1 1 A2 1 B1 0} stop {A1 1 A2 0 B1 0}
+            passes {{A1 1 A2 1 B1 0} {A1 1 A2 0 B1 1}}
         }
     }
 }
@@ -229,6 +236,7 @@ proc ::char::Number {text where} {
 # fails the whole log rather than leave a point out.
 proc ::char::parse {log} {
     set result [dict create leak {} points {} apoints {}]
+    set candidate 0
     set number 0
     foreach line [split $log \n] {
         incr number
@@ -270,6 +278,11 @@ proc ::char::parse {log} {
                     order $edge]
             }
             dict set result points [list [Number $slew $where] [Number $load $where]] $point
+        } elseif {[regexp {^STATE\s} $line]} {
+            if {[llength $line] != 2} {
+                error "characterise: $where: expected STATE NUMBER, got '$line'"
+            }
+            set candidate [Number [lindex $line 1] $where]
         } elseif {[regexp {^APOINT\s} $line]} {
             if {[llength $line] < 21 || [llength $line] % 2 == 0} {
                 error "characterise: $where: expected 19 fields and two a data pin in '$line'"
@@ -286,7 +299,7 @@ proc ::char::parse {log} {
                 dict set point $sense [dict create {*}[join [lmap key {delay transition supply clock level closing_clock closing_supply} value $values {list $key $value}]]]
             }
             dict set point data [lmap value [lrange $fields 16 end] {Number $value $where}]
-            dict set result apoints [list [Number $slew $where] [Number $load $where]] $point
+            dict set result apoints [list [Number $slew $where] [Number $load $where]] $candidate $point
         } elseif {$line eq "" || [Known $line]} {
             continue
         } else {
@@ -634,7 +647,7 @@ proc ::char::jobs {cells corners} {
 
 # Start one job in its own run folder
 proc ::char::Start {job folder netlists models spiceinit} {
-    lassign $job name cornername kind edge
+    lassign $job name cornername pin kind edge
     set netlist [file normalize [file join $netlists $name.spice]]
     if {![file readable $netlist]} {
         error "characterise: no netlist $netlist; run signoff extract first"
@@ -642,10 +655,10 @@ proc ::char::Start {job folder netlists models spiceinit} {
 
     # Constraint searches run in the constraint bench's own decks
     if {$kind ne ""} {
-        set run [file join $folder ${name}_${cornername}_${kind}_[string map {- width} $edge]]
+        set run [file join $folder ${name}_${cornername}_${pin}_${kind}_[string map {- width} $edge]]
         file delete -force $run
-        set command [::constraints::prepare $name $cornername $kind $edge $netlist $models $run]
-        puts "characterise: $name at $cornername, $kind [string map {- {}} $edge] search, in $run"
+        set command [::constraints::prepare $name $cornername $pin $kind $edge $netlist $models $run]
+        puts "characterise: $name at $cornername, $pin $kind [string map {- {}} $edge] search, in $run"
         set pipe [open |$command r]
         fconfigure $pipe -blocking 0
         set ::char::Log($pipe) ""
@@ -695,7 +708,7 @@ proc ::char::run_jobs {jobs workers folder netlists models spiceinit} {
         set pipe $Done
         lassign [dict get $running $pipe] job run start
         dict unset running $pipe
-        lassign $job name cornername kind edge
+        lassign $job name cornername pin kind edge
         set log [expr {$kind eq "" ? "run.log" : "run.out"}]
         if {$kind eq ""} {
             set channel [open [file join $run run.log] w]
@@ -718,9 +731,9 @@ proc ::char::run_jobs {jobs workers folder netlists models spiceinit} {
             puts [format "characterise: %s at %s done in %.1f s" $name $cornername $seconds]
             dict set results $name $cornername $figures
         } else {
-            puts [format "characterise: %s at %s, %s %s %.4g ns, done in %.1f s" $name $cornername \
-                $kind [string map {- {}} $edge] $figures $seconds]
-            dict set found $name $cornername $kind $edge $figures
+            puts [format "characterise: %s at %s, %s %s %s %.4g ns, done in %.1f s" $name $cornername \
+                $pin $kind [string map {- {}} $edge] $figures $seconds]
+            dict set found $name $cornername $pin $kind $edge $figures
         }
     }
     if {[llength $failures]} {
@@ -729,11 +742,11 @@ proc ::char::run_jobs {jobs workers folder netlists models spiceinit} {
 
     # Give each ANT cell its constraints
     foreach job $jobs {
-        lassign $job name cornername kind edge
+        lassign $job name cornername pin kind edge
         if {$kind eq ""} continue
-        set value [dict get $found $name $cornername $kind $edge]
+        set value [dict get $found $name $cornername $pin $kind $edge]
         if {$kind in {setup hold}} {
-            dict set results $name $cornername constraints $kind [lindex [dict get [cell $name] inputs] 0] $edge $value
+            dict set results $name $cornername constraints $kind $pin $edge $value
         } else {
             dict set results $name $cornername constraints $kind $value
         }
@@ -764,12 +777,12 @@ proc ::char::LeakagePins {name} {
 # Read one run's log into figures, or a constraint search's into its value
 proc ::char::Collect {job run} {
     variable ConstraintMargin
-    lassign $job name cornername kind edge
+    lassign $job name cornername pin kind edge
     if {$kind ne ""} {
         set channel [open [file join $run run.out] r]
         set log [read $channel]
         close $channel
-        set value [::constraints::result $name $cornername $kind $edge $log]
+        set value [::constraints::result $name $cornername $pin $kind $edge $log]
         return [expr {round(($value + $ConstraintMargin) * 1000.0) / 1000.0}]
     }
     set channel [open [file join $run run.log] r]
@@ -816,6 +829,7 @@ proc ::char::main {argv} {
             -workers {set argv [lassign $argv workers]}
             -out {set argv [lassign $argv out]}
             -netlists {set argv [lassign $argv netlists]}
+            -cells {set argv [lassign $argv only]}
             default {error "characterise: unknown option $option"}
         }
     }
@@ -823,18 +837,28 @@ proc ::char::main {argv} {
         error "characterise: -workers needs a whole number of at least 1"
     }
     set cells [dict keys $Cells]
+    if {[info exists only]} {
+        foreach name $only {
+            cell $name
+        }
+        set cells $only
+    }
     set corners [dict keys $Corners]
     set jobs [jobs $cells $corners]
 
     # Count the runs
     set seconds {}
     foreach job $jobs {
-        lassign $job name cornername kind
-        if {$kind ne ""} {
-            lappend seconds [dict get $SecondsPerRun search]
+        lassign $job name cornername pin kind edge
+        if {$pin ne ""} {
+            lappend seconds [expr {[dict get $SecondsPerRun search] * [::constraints::states $name $pin $kind $edge]}]
             continue
         }
-        lappend seconds [dict get $SecondsPerRun [expr {[dict get [cell $name] type] eq "static" ? "static" : "ant"}]]
+        if {[dict get [cell $name] type] eq "static"} {
+            lappend seconds [dict get $SecondsPerRun static]
+        } else {
+            lappend seconds [expr {[dict get $SecondsPerRun ant] * [llength [PassStates $name]]}]
+        }
         set runs [runs $name]
         puts "characterise: $name at $cornername: [dict get $runs runs] ngspice runs, [dict get $runs points] points"
     }

@@ -26,6 +26,15 @@ proc ::char::AntEdges {name} {
     return {evaluate fall close rise output_after_pass fall}
 }
 
+# Candidate passing states of a cell; the tables take the slowest at each point
+proc ::char::PassStates {name} {
+    set cell [cell $name]
+    if {[dict exists $cell passes]} {
+        return [dict get $cell passes]
+    }
+    return [list [dict get $cell pass]]
+}
+
 # Whether the N-block of a cell passes at the given pin levels
 proc ::char::Passes {name levels} {
     set function [dict get [cell $name] next_state]
@@ -103,19 +112,24 @@ proc ::char::ant_deck {name cornername netlist models} {
     # in the slowest stopping and passing input states. Move data as the stage before
     # launches it, once the closing edge has ended, then toggle each pin twice in turn
     # in a settled last precharge phase for its capacitance.
-    if {[dict get $cell type] eq "antp"} {
-        set first [dict get $cell stop]
-        set second [dict get $cell pass]
-    } else {
-        set first [dict get $cell pass]
-        set second [dict get $cell stop]
-    }
+    # The passing state is a parameter a pin, so that each candidate state runs in turn.
+    set passes [PassStates $name]
+    set stop [dict get $cell stop]
+    lappend lines ".param [join [lmap pin $inputs {string cat lp_$pin=[dict get [lindex $passes 0] $pin]}] { }]"
     set count [llength $inputs]
     set index 0
     foreach pin $inputs {
-        set one [expr {[dict get $first $pin] ? "{vdd}" : 0}]
-        set two [expr {[dict get $second $pin] ? "{vdd}" : 0}]
-        set other [expr {[dict get $first $pin] ? 0 : "{vdd}"}]
+        set pass "{lp_$pin*vdd}"
+        set stopped [expr {[dict get $stop $pin] ? "{vdd}" : 0}]
+        if {[dict get $cell type] eq "antp"} {
+            set one $stopped
+            set two $pass
+            set other [expr {[dict get $stop $pin] ? 0 : "{vdd}"}]
+        } else {
+            set one $pass
+            set two $stopped
+            set other "{(1-lp_$pin)*vdd}"
+        }
         set up [expr {7 + (2 * $index + 0.1) / (2.0 * $count)}]
         set back [expr {7 + (2 * $index + 1.1) / (2.0 * $count)}]
         lappend lines "vd_$pin d_$pin 0 dc {dc_$pin} pwl(0 $one {2*ph+tr/2} $one {2*ph+tr/2+dr} $two {4*ph+tr/2} $two {4*ph+tr/2+dr} $one {$up*ph} $one {$up*ph+dr} $other {$back*ph} $other {$back*ph+dr} $one)"
@@ -156,7 +170,14 @@ proc ::char::ant_deck {name cornername netlist models} {
     set lo [expr {0.2 * $vdd}]
     set hi [expr {0.8 * $vdd}]
     set clock [dict get $edges evaluate]
-    foreach slew $AntSlews {
+    set candidate 0
+    foreach state $passes {
+      foreach pin $inputs {
+          lappend lines "alterparam lp_$pin=[dict get $state $pin]"
+      }
+      lappend lines "echo STATE $candidate"
+      incr candidate
+      foreach slew $AntSlews {
         foreach load $AntLoads {
             set ramp [expr {$slew / 0.6}]
             set ph $Phase
@@ -181,6 +202,7 @@ proc ::char::ant_deck {name cornername netlist models} {
                 {*}[CapacitanceMeasures $inputs $ph] \
                 "echo APOINT $slew $load rise \$&dr \$&sr \$&er \$&qr \$&vr \$&kr \$&gr fall \$&df \$&sf \$&ef \$&qf \$&vf \$&kf \$&gf [join [lmap pin $inputs {string cat "\$&c_${pin}_1 \$&c_${pin}_2"}] { }]"
         }
+      }
     }
     lappend lines "quit" ".endc" ".end"
     return [join $lines \n]\n
@@ -228,9 +250,12 @@ proc ::char::ant_tables {name parsed vdd} {
             if {![dict exists $points [list $slew $load]]} {
                 error "characterise: $name has no point at slew $slew ns, load $load pF"
             }
-            set point [dict get $points [list $slew $load]]
+            set candidates [dict get $points [list $slew $load]]
+            if {[dict size $candidates] != [llength [PassStates $name]]} {
+                error "characterise: $name has [dict size $candidates] passing states at slew $slew ns, load $load pF, not [llength [PassStates $name]]"
+            }
             foreach edge {rise fall} {
-                set p [dict get $point $edge]
+                set p [Slowest $candidates $edge]
                 set delay [expr {[dict get $p delay] * 1e9}]
                 set transition [expr {[dict get $p transition] * 1e9}]
                 if {$delay <= 0 || $transition <= 0} {
@@ -258,7 +283,7 @@ proc ::char::ant_tables {name parsed vdd} {
 
     # Pin capacitance at the first grid point; each data pin's first toggle
     # leaves the level it had in the last evaluation
-    set point [dict get $points [list [lindex $AntSlews 0] [lindex $AntLoads 0]]]
+    set point [lindex [dict values [dict get $points [list [lindex $AntSlews 0] [lindex $AntLoads 0]]]] 0]
     set evaluate [Mean [lmap edge {rise fall} {expr {abs([dict get $point $edge clock])}}]]
     set closing [Mean [lmap edge {rise fall} {expr {abs([dict get $point $edge closing_clock])}}]]
     set cell [cell $name]
@@ -285,6 +310,18 @@ proc ::char::ant_tables {name parsed vdd} {
         }
     }
     return $out
+}
+
+# The edge of the passing state with the longest delay
+proc ::char::Slowest {candidates edge} {
+    set slowest ""
+    dict for {state point} $candidates {
+        set p [dict get $point $edge]
+        if {$slowest eq "" || [dict get $p delay] > [dict get $slowest delay]} {
+            set slowest $p
+        }
+    }
+    return $slowest
 }
 
 # Mean of a list

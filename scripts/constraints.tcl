@@ -40,13 +40,37 @@ namespace eval ::constraints {
         ff_hot  {process ff vdd 1.32 temp 125}
     }
 
-    # Cells: ports in the netlist's order, output, evaluating clock edge, output inverted
+    # Cells: ports in the netlist's order, output, evaluating clock edge and
+    # output inverted. Each data pin lists the states of the other data pins
+    # in which it alone sets the output. pulse lists the states of the
+    # pulse-width runs, each a moving data pin and the levels of the others,
+    # whose pass is the cell's slowest. A constraint is searched in every
+    # state and the worst value is kept.
     variable Cells {
-        ANTP_BUF {ports {CLK A X VDD VSS} output X evaluate rise invert 0}
-        ANTN_BUF {ports {CLK A Y VDD VSS} output Y evaluate fall invert 1}
+        ANTP_BUF {
+            ports {CLK A X VDD VSS} output X evaluate rise invert 0
+            data {A {{}}} pulse {{A {}}}
+        }
+        ANTN_BUF {
+            ports {CLK A Y VDD VSS} output Y evaluate fall invert 1
+            data {A {{}}} pulse {{A {}}}
+        }
+        ANTP_AO21 {
+            ports {CLK A1 A2 B1 X VDD VSS} output X evaluate rise invert 0
+            data {
+                A1 {{A2 1 B1 0}}
+                A2 {{A1 1 B1 0}}
+                B1 {{A1 0 A2 0} {A1 0 A2 1} {A1 1 A2 0}}
+            }
+            pulse {{A1 {A2 1 B1 0}} {A2 {A1 1 B1 0}}}
+        }
     }
 
-    variable Constraints {{setup rise} {setup fall} {hold rise} {hold fall} {pulse_high -} {pulse_low -}}
+    variable Clock CLK
+
+    # Constraints of each data pin, then those of the clock pin
+    variable DataConstraints {{setup rise} {setup fall} {hold rise} {hold fall}}
+    variable ClockConstraints {{pulse_high -} {pulse_low -}}
 }
 
 # Tables
@@ -67,11 +91,85 @@ proc ::constraints::corner {name} {
     return [dict get $Corners $name]
 }
 
-# The constraint list of one cell, pulse widths with edge "-"
+# Data pins of a cell in the order of their searches
+proc ::constraints::pins {name} {
+    return [dict keys [dict get [cell $name] data]]
+}
+
+# The constraint list of one cell: {PIN kind edge} each, pulse widths on CLK with edge "-"
 proc ::constraints::jobs {name} {
-    variable Constraints
-    cell $name
-    return $Constraints
+    variable DataConstraints
+    variable ClockConstraints
+    variable Clock
+    set jobs {}
+    foreach pin [pins $name] {
+        foreach constraint $DataConstraints {
+            lappend jobs [list $pin {*}$constraint]
+        }
+    }
+    foreach constraint $ClockConstraints {
+        lappend jobs [list $Clock {*}$constraint]
+    }
+    return $jobs
+}
+
+# Number of states in which a constraint is searched, each a bisection in the same ngspice run
+proc ::constraints::states {name pin kind edge} {
+    return [llength [dict get [scenario $name $pin $kind $edge] drives]]
+}
+
+# Check that a constraint kind belongs on a pin
+proc ::constraints::Pin {name pin kind} {
+    variable Clock
+    switch -- $kind {
+        setup - hold {
+            if {$pin ni [pins $name]} {
+                error "constraints: $name has no data pin '$pin'"
+            }
+        }
+        pulse_high - pulse_low {
+            if {$pin ne $Clock} {
+                error "constraints: $kind is a constraint of $Clock, not of '$pin'"
+            }
+        }
+        default {
+            error "constraints: no constraint kind '$kind'"
+        }
+    }
+    return $pin
+}
+
+# The states of one constraint: {MOVER SIDES} each, the data pin that the
+# stimulus moves and the levels held on the others
+proc ::constraints::Drives {name pin kind} {
+    set cell [cell $name]
+    if {$kind in {pulse_high pulse_low}} {
+        set drives [dict get $cell pulse]
+    } else {
+        set drives [lmap sides [dict get $cell data $pin] {list $pin $sides}]
+    }
+    if {![llength $drives]} {
+        error "constraints: $name has no state for $pin $kind"
+    }
+    foreach drive $drives {
+        lassign $drive mover sides
+        if {[llength $drive] != 2 || $mover ni [pins $name]} {
+            error "constraints: $name moves '$mover', not a data pin"
+        }
+        set others [lsearch -all -inline -not -exact [pins $name] $mover]
+        if {[lsort [dict keys $sides]] ne [lsort $others]} {
+            error "constraints: $name holds [join [dict keys $sides] {, }] while $mover moves, not [join $others {, }]"
+        }
+        dict for {side level} $sides {
+            if {$level ni {0 1}} {
+                error "constraints: $name holds $side at '$level', not 0 or 1"
+            }
+        }
+    }
+    if {[llength [lsort -unique $drives]] != [llength $drives]} {
+        error "constraints: $name lists a state of $pin $kind twice"
+    }
+    return $drives
 }
 
 # Check a kind and edge and give the edge as reported
@@ -133,12 +231,15 @@ proc ::constraints::ramp {} {
 # width of the phase under test. Clock edges alternate from the precharge
 # level. Each judged evaluation names its evaluating edge (open), closing
 # edge (close), the end of its glitch window and the output level it must
-# reach, from the other rail.
-proc ::constraints::scenario {name kind edge} {
+# reach, from the other rail. In each state (drives) the data waveform moves
+# one pin, and the other data pins stay at levels that leave the output to it.
+proc ::constraints::scenario {name pin kind edge} {
     variable Phase
     variable Lead
     variable Brackets
     set edge [Edge $kind $edge]
+    Pin $name $pin $kind
+    set drives [Drives $name $pin $kind]
     set ramp [ramp]
     set half [expr {$Phase / 2}]
     set open1 $Lead
@@ -214,7 +315,7 @@ proc ::constraints::scenario {name kind edge} {
             set range [list 0 [expr {2 * $Phase}]]
         }
     }
-    return [dict create precharge $precharge clock $clock data $data \
+    return [dict create precharge $precharge clock $clock drives $drives data $data \
         evaluations $evaluations stop $stop bracket $bracket range $range]
 }
 
@@ -327,6 +428,95 @@ proc ::constraints::DataPoints {scenario} {
     return $points
 }
 
+# Roles of each data pin in the states of a stimulus: move, 0 or 1 each
+proc ::constraints::Roles {scenario} {
+    set roles [dict create]
+    foreach drive [dict get $scenario drives] {
+        lassign $drive mover sides
+        dict lappend roles $mover move
+        dict for {pin level} $sides {
+            dict lappend roles $pin $level
+        }
+    }
+    return $roles
+}
+
+# Sources of the data pins, each pin's node and each state's parameters
+#
+# A pin that moves in every state takes the data waveform. A pin held at one
+# level takes a fixed source. Any other pin has parameters that each state
+# sets: level_PIN, its held level, and, if it also moves, move_PIN.
+proc ::constraints::Sources {scenario} {
+    set lines {}
+    set nodes [dict create]
+    set states [lrepeat [llength [dict get $scenario drives]] {}]
+    dict for {pin roles} [Roles $scenario] {
+        set lower [string tolower $pin]
+        set levels [lsort -unique $roles]
+        if {$levels eq "move"} {
+            dict set nodes $pin data
+        } elseif {[llength $levels] == 1} {
+            dict set nodes $pin hold_$lower
+            lappend lines "vhold_$lower hold_$lower 0 [expr {$levels ? "{vdd}" : 0}]"
+        } else {
+            set moves [expr {"move" in $levels}]
+            set number 0
+            foreach role $roles {
+                set values [list level_$lower [expr {$role eq "move" ? 0 : $role}]]
+                if {$moves} {
+                    lappend values move_$lower [expr {$role eq "move"}]
+                }
+                lset states $number [concat [lindex $states $number] $values]
+                incr number
+            }
+            if {$moves} {
+                dict set nodes $pin drive_$lower
+                set points [lmap {time level} [DataPoints $scenario] {
+                    list $time [expr {$level eq "0" ? "{vdd*level_$lower}" : "{vdd*(level_$lower+move_$lower)}"}]
+                }]
+                lappend lines "vdrive_$lower drive_$lower 0 pwl([join [concat {*}$points] { }])"
+            } else {
+                dict set nodes $pin hold_$lower
+                lappend lines "vhold_$lower hold_$lower 0 {vdd*level_$lower}"
+            }
+        }
+    }
+    if {"data" in [dict values $nodes]} {
+        set lines [linsert $lines 0 "vdata data 0 pwl([join [DataPoints $scenario] { }])"]
+    }
+    if {[llength [lindex $states 0]]} {
+        set lines [linsert $lines 0 ".param [join [lmap {key value} [lindex $states 0] {string cat $key = $value}] { }]"]
+    }
+    return [dict create lines $lines nodes $nodes states $states]
+}
+
+# The deck node of a cell port
+proc ::constraints::Node {cell nodes port} {
+    variable Clock
+    if {$port eq $Clock} {
+        return clk
+    }
+    if {$port eq [dict get $cell output]} {
+        return out
+    }
+    if {[dict exists $nodes $port]} {
+        return [dict get $nodes $port]
+    }
+    switch -- $port {
+        VDD {return vdd}
+        VSS {return vss}
+    }
+    error "constraints: port $port has no node"
+}
+
+# Waveform file of one check trial
+proc ::constraints::Wave {state count states} {
+    if {$states == 1} {
+        return trial$count.dat
+    }
+    return state${state}_trial$count.dat
+}
+
 # Control lines that time, measure and judge one trial
 proc ::constraints::TrialLines {scenario vdd} {
     variable LevelLimit
@@ -391,32 +581,55 @@ proc ::constraints::TrialLines {scenario vdd} {
 # With no values it bisects between the bracket's ends; with values (in ps)
 # it runs the safe end and then each value, writing each trial's output
 # waveform, for the check.
-proc ::constraints::deck {name cornername kind edge netlist models {values {}}} {
+proc ::constraints::deck {name cornername pin kind edge netlist models {values {}}} {
     variable Load
     set cell [cell $name]
     set corner [corner $cornername]
     set edge [Edge $kind $edge]
-    set scenario [scenario $name $kind $edge]
+    set scenario [scenario $name $pin $kind $edge]
     set vdd [dict get $corner vdd]
     lassign [dict get $scenario bracket] violating safe
     foreach value [concat [list $violating $safe] $values] {
         Valid $scenario $value
     }
-    set lines [list "* $name $kind $edge at $cornername, written by scripts/constraints.tcl"]
+    set lines [list "* $name $pin $kind $edge at $cornername, written by scripts/constraints.tcl"]
     lappend lines ".lib \"$models\" mos_[dict get $corner process]" \
         ".include \"$netlist\"" ".temp [dict get $corner temp]" \
         ".param vdd=$vdd ramp=[ramp] shift=$safe" \
         "vdd vdd 0 {vdd}" "vss vss 0 0" \
-        "vclk clk 0 pwl([join [ClockPoints $scenario] { }])" \
-        "vdata data 0 pwl([join [DataPoints $scenario] { }])"
-    set nodes [dict get $cell ports]
-    foreach {port node} [list CLK clk A data [dict get $cell output] out VDD vdd VSS vss] {
-        set nodes [lreplace $nodes [lsearch -exact $nodes $port] [lsearch -exact $nodes $port] $node]
+        "vclk clk 0 pwl([join [ClockPoints $scenario] { }])"
+    set sources [Sources $scenario]
+    lappend lines {*}[dict get $sources lines]
+    set nodes [lmap port [dict get $cell ports] {Node $cell [dict get $sources nodes] $port}]
+    foreach pin [dict keys [dict get $sources nodes]] {
+        if {$pin ni [dict get $cell ports]} {
+            error "constraints: $name has no port $pin"
+        }
     }
     lappend lines "xdut $nodes $name" "cload out 0 ${Load}p"
+    lappend lines ".control" "set num_threads=1" "set noinit" "set numdgt=12"
 
-    lappend lines ".control" "set num_threads=1" "set noinit" "set numdgt=12" \
-        "set count = 0" "set going = 1"
+    # One search or check a state, each announced in the log when there are several
+    set states [dict get $sources states]
+    set state 0
+    foreach parameters $states {
+        incr state
+        if {[llength $states] > 1} {
+            lappend lines "echo STATE $state"
+            foreach {key value} $parameters {
+                lappend lines "alterparam $key = $value"
+            }
+        }
+        lappend lines {*}[Loop $scenario $vdd $values $state [llength $states]]
+    }
+    lappend lines "quit" ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# The control loop of one search or check
+proc ::constraints::Loop {scenario vdd values state states} {
+    lassign [dict get $scenario bracket] violating safe
+    set lines [list "set count = 0" "set going = 1"]
     set evaluations [llength [dict get $scenario evaluations]]
     for {set j 1} {$j <= $evaluations} {incr j} {
         lappend lines "set reference$j = 0"
@@ -449,7 +662,7 @@ proc ::constraints::deck {name cornername kind edge netlist models {values {}}} 
     }
     lappend lines "  end"
     if {[llength $values]} {
-        lappend lines "  wrdata trial{\$count}.dat v(out)" \
+        lappend lines "  wrdata [Wave $state "{\$count}" $states] v(out)" \
             "  if \$count eq [llength $values]" "    set going = 0" "  end"
     } else {
         lappend lines "  if \$count eq 0" "    if bad eq 1" "      set going = 0" "    end" "  end" \
@@ -460,15 +673,14 @@ proc ::constraints::deck {name cornername kind edge netlist models {values {}}} 
             "  if \$count gt 0" "    if width le 1" "      set going = 0" "    end" "  end"
     }
     lappend lines "  let next = \$count + 1" "  set count = \"\$&next\"" "  destroy all" "end"
-    lappend lines "quit" ".endc" ".end"
-    return [join $lines \n]\n
+    return $lines
 }
 
 # Trials and processes
 
-# Trials of one search: the two bracket ends and the halvings to 1 ps
-proc ::constraints::trials {name kind edge} {
-    set scenario [scenario $name $kind $edge]
+# Trials of one search: the two bracket ends and the halvings to 1 ps, in each state
+proc ::constraints::trials {name pin kind edge} {
+    set scenario [scenario $name $pin $kind $edge]
     lassign [dict get $scenario bracket] violating safe
     set width [expr {$safe - $violating}]
     set halvings 0
@@ -476,7 +688,7 @@ proc ::constraints::trials {name kind edge} {
         set width [expr {($width + 1) / 2}]
         incr halvings
     }
-    return [expr {2 + $halvings}]
+    return [expr {(2 + $halvings) * [llength [dict get $scenario drives]]}]
 }
 
 # ngspice processes and trials of one cell at one corner
@@ -484,8 +696,8 @@ proc ::constraints::runs {name} {
     set trials 0
     set constraints [jobs $name]
     foreach constraint $constraints {
-        lassign $constraint kind edge
-        incr trials [trials $name $kind $edge]
+        lassign $constraint pin kind edge
+        incr trials [trials $name $pin $kind $edge]
     }
     return [dict create runs [llength $constraints] trials $trials]
 }
@@ -514,13 +726,15 @@ proc ::constraints::Number {text where} {
     return [expr {double($text)}]
 }
 
-# Trials of a log: value, ngspice's own verdict and the measures of each evaluation
-proc ::constraints::parse {log evaluations} {
+# Trials of a log: state, value, ngspice's own verdict and the measures of
+# each evaluation. A log of several states announces each before its trials.
+proc ::constraints::parse {log evaluations {states 1}} {
     # Drop ngspice's progress report, which it prints into other lines
     regsub -all {[ \t]*Reference value\s*:\s*[-+0-9.eE]+} $log "" log
     set trials {}
     set number 0
     set finished 0
+    set state [expr {$states == 1 ? 1 : 0}]
     foreach line [split $log \n] {
         incr number
         set line [string trim $line]
@@ -528,7 +742,18 @@ proc ::constraints::parse {log evaluations} {
         if {[regexp -nocase {error|failed|warning} $line]} {
             error "constraints: $where: $line"
         }
-        if {[regexp {^TRIAL\s} $line]} {
+        if {[regexp {^STATE\s+(\S+)$} $line -> next]} {
+            if {$states == 1} {
+                error "constraints: $where: '$line' in the log of a constraint searched in one state"
+            }
+            if {$next ne $state + 1} {
+                error "constraints: $where: state '$next' where state [expr {$state + 1}] of $states was due"
+            }
+            set state $next
+        } elseif {[regexp {^TRIAL\s} $line]} {
+            if {!$state} {
+                error "constraints: $where: a trial before the first state"
+            }
             set fields [regexp -all -inline {\S+} $line]
             if {[llength $fields] != 3 + 4 * $evaluations} {
                 error "constraints: $where: expected [expr {3 + 4 * $evaluations}] fields in '$line'"
@@ -544,7 +769,7 @@ proc ::constraints::parse {log evaluations} {
                     level [Number $level $where] delay [Number $delay $where] \
                     extreme [Number $extreme $where]]
             }
-            lappend trials [dict create value $value bad $bad measures $measures]
+            lappend trials [dict create state $state value $value bad $bad measures $measures]
         } elseif {[regexp {^ngspice-[0-9]+ done$} $line]} {
             set finished 1
         } elseif {$line eq "" || [Known $line]} {
@@ -558,6 +783,9 @@ proc ::constraints::parse {log evaluations} {
     }
     if {![llength $trials]} {
         error "constraints: the log has no trial"
+    }
+    if {$state != $states} {
+        error "constraints: the log has $state of $states states"
     }
     return $trials
 }
@@ -677,23 +905,53 @@ proc ::constraints::least {judged} {
     return $best
 }
 
-# The constraint in ns from the log of a search
-proc ::constraints::result {name cornername kind edge log} {
-    set scenario [scenario $name $kind $edge]
+# Trials of one state
+proc ::constraints::Of {trials state} {
+    return [lmap trial $trials {
+        expr {[dict get $trial state] == $state ? $trial : [continue]}
+    }]
+}
+
+# The least working value of each state in ps from the log of a search
+proc ::constraints::values {name cornername pin kind edge log} {
+    set scenario [scenario $name $pin $kind $edge]
     set vdd [dict get [corner $cornername] vdd]
-    set trials [parse $log [llength [dict get $scenario evaluations]]]
+    set states [llength [dict get $scenario drives]]
+    set all [parse $log [llength [dict get $scenario evaluations]] $states]
     lassign [dict get $scenario bracket] violating safe
-    if {[dict get [lindex $trials 0] value] != $safe} {
-        error "constraints: the first trial is not the reference at $safe ps"
+    set values {}
+    for {set state 1} {$state <= $states} {incr state} {
+        set trials [Of $all $state]
+        set where [expr {$states == 1 ? "" : " of state $state"}]
+        if {![llength $trials]} {
+            error "constraints: the log has no trial$where"
+        }
+        if {[dict get [lindex $trials 0] value] != $safe} {
+            error "constraints: the first trial$where is not the reference at $safe ps"
+        }
+        set judged [judge $vdd $scenario $trials]
+        if {[llength $judged] < 2} {
+            error "constraints: the log has only the reference trial$where"
+        }
+        if {[dict get [lindex $judged 1] value] != $violating || [dict get [lindex $judged 1] works]} {
+            error "constraints: the trial at the violating end, $violating ps$where, does not fail"
+        }
+        lappend values [least $judged]
     }
-    set judged [judge $vdd $scenario $trials]
-    if {[llength $judged] < 2} {
-        error "constraints: the log has only the reference trial"
+    return $values
+}
+
+# The worst of the states' values: the greatest, since every kind is violated toward smaller values
+proc ::constraints::worst {values} {
+    if {![llength $values]} {
+        error "constraints: no value to take the worst of"
     }
-    if {[dict get [lindex $judged 1] value] != $violating || [dict get [lindex $judged 1] works]} {
-        error "constraints: the trial at the violating end, $violating ps, does not fail"
-    }
-    return [expr {[least $judged] / 1000.0}]
+    return [tcl::mathfunc::max {*}$values]
+}
+
+# The constraint in ns from the log of a search, the worst of its states
+proc ::constraints::result {name cornername pin kind edge log} {
+    return [expr {[worst [values $name $cornername $pin $kind $edge $log]] / 1000.0}]
 }
 
 # Waveforms
@@ -805,24 +1063,41 @@ proc ::constraints::Evaluations {scenario shift} {
 
 # Outcome of a check run: does the stated value work and does the moved value fail
 #
-# The waveforms decide; ngspice's own verdicts in the log must agree.
-proc ::constraints::outcome {name cornername kind edge folder stated moved} {
-    set scenario [scenario $name $kind $edge]
+# The waveforms decide; ngspice's own verdicts in the log must agree. The
+# stated value must work in every state, and the moved value must fail in at
+# least one, the state that set the value.
+proc ::constraints::outcome {name cornername pin kind edge folder stated moved} {
+    set scenario [scenario $name $pin $kind $edge]
+    set states [llength [dict get $scenario drives]]
+    set all [parse [read_file [file join $folder run.out]] \
+        [llength [dict get $scenario evaluations]] $states]
+    set works 1
+    set fails 0
+    for {set state 1} {$state <= $states} {incr state} {
+        set judged [Outcome $scenario $cornername $folder $stated $moved [Of $all $state] $state $states]
+        set works [expr {$works && [dict get $judged works]}]
+        set fails [expr {$fails || [dict get $judged fails]}]
+    }
+    return [dict create works $works fails $fails]
+}
+
+# Outcome of one state's three trials from their waveforms
+proc ::constraints::Outcome {scenario cornername folder stated moved trials state states} {
     set vdd [dict get [corner $cornername] vdd]
     set count [llength [dict get $scenario evaluations]]
-    set trials [parse [read_file [file join $folder run.out]] $count]
     lassign [dict get $scenario bracket] violating safe
     set values [list $safe $stated $moved]
+    set where [expr {$states == 1 ? "" : " of state $state"}]
     if {[llength $trials] != 3} {
-        error "constraints: the log has [llength $trials] trials, not 3"
+        error "constraints: the log has [llength $trials] trials$where, not 3"
     }
     set references {}
     set works {}
     foreach trial $trials value $values number {0 1 2} {
         if {abs([dict get $trial value] - $value) > 1e-6 * max(1.0, abs($value))} {
-            error "constraints: trial $number ran at [Ps [dict get $trial value]] ps, not [Ps $value] ps"
+            error "constraints: trial $number$where ran at [Ps [dict get $trial value]] ps, not [Ps $value] ps"
         }
-        set wave [read_wave [file join $folder trial$number.dat]]
+        set wave [read_wave [file join $folder [Wave $state $number $states]]]
         set measures [lmap evaluation [Evaluations $scenario $value] {
             measure $wave $evaluation $vdd
         }]
@@ -858,7 +1133,7 @@ proc ::constraints::moved {kind value} {
 }
 
 # One row of the check and its verdict
-proc ::constraints::row {name kind edge stated moved works fails {problem ""}} {
+proc ::constraints::row {name pin kind edge stated moved works fails {problem ""}} {
     set yes {0 no 1 yes}
     if {$problem ne ""} {
         regsub {^constraints: } $problem "" problem
@@ -872,13 +1147,13 @@ proc ::constraints::row {name kind edge stated moved works fails {problem ""}} {
     }
     set stated [expr {$stated eq "" ? "-" : [format %.6g $stated]}]
     set moved [expr {$moved eq "" ? "-" : [format %.6g $moved]}]
-    return [format "%-9s %-10s %-4s %10s %10s  %-5s %-5s %s" $name $kind $edge $stated $moved $works $fails $verdict]
+    return [format "%-9s %-4s %-10s %-4s %10s %10s  %-5s %-5s %s" $name $pin $kind $edge $stated $moved $works $fails $verdict]
 }
 
 # Running ngspice
 
 # Write a deck and the kit's start-up file into a run folder, and give the command
-proc ::constraints::prepare {name cornername kind edge netlist models folder {values {}}} {
+proc ::constraints::prepare {name cornername pin kind edge netlist models folder {values {}}} {
     set netlist [file normalize $netlist]
     set models [file normalize $models]
     foreach path [list $netlist $models] {
@@ -890,9 +1165,9 @@ proc ::constraints::prepare {name cornername kind edge netlist models folder {va
     if {![file readable $spiceinit]} {
         error "constraints: no .spiceinit beside the models at $spiceinit"
     }
-    set text [deck $name $cornername $kind $edge $netlist $models $values]
+    set text [deck $name $cornername $pin $kind $edge $netlist $models $values]
     file mkdir $folder
-    foreach old [glob -nocomplain -directory $folder trial*.dat run.out] {
+    foreach old [glob -nocomplain -directory $folder trial*.dat state*_trial*.dat run.out] {
         file delete $old
     }
     file copy -force $spiceinit [file join $folder .spiceinit]
@@ -918,15 +1193,15 @@ proc ::constraints::Failure {folder message options} {
 }
 
 # Search one constraint in one ngspice process; the value in ns
-proc ::constraints::search {name cornername kind edge netlist models folder} {
+proc ::constraints::search {name cornername pin kind edge netlist models folder} {
     set start [clock milliseconds]
-    set command [prepare $name $cornername $kind $edge $netlist $models $folder]
+    set command [prepare $name $cornername $pin $kind $edge $netlist $models $folder]
     if {[catch {exec {*}$command} message options]} {
         error [Failure $folder $message $options]
     }
-    set value [result $name $cornername $kind $edge [read_file [file join $folder run.out]]]
+    set value [result $name $cornername $pin $kind $edge [read_file [file join $folder run.out]]]
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-    puts [format "constraints: %s %s %s at %s: %s ns, %.1f s" $name $kind [Edge $kind $edge] \
+    puts [format "constraints: %s %s %s %s at %s: %s ns, %.1f s" $name $pin $kind [Edge $kind $edge] \
         $cornername [format %.6g $value] $seconds]
     return $value
 }
@@ -1160,8 +1435,8 @@ proc ::constraints::ValueOf {text where} {
     return [expr {double($text)}]
 }
 
-# Stated constraints of one cell: {kind edge value problem} each, with an
-# empty problem when the value was found
+# Stated constraints of one cell: {pin kind edge value problem} each, with
+# an empty problem when the value was found
 proc ::constraints::stated {library name} {
     set rows {}
     if {[catch {Group $library cell $name library} body]} {
@@ -1171,34 +1446,34 @@ proc ::constraints::stated {library name} {
         return $rows
     }
     foreach constraint [jobs $name] {
-        lassign $constraint kind edge
-        if {[catch {Stated $body $name $kind $edge} value]} {
-            lappend rows [list $kind $edge "" $value]
+        lassign $constraint pin kind edge
+        if {[catch {Stated $body $name $pin $kind $edge} value]} {
+            lappend rows [list $pin $kind $edge "" $value]
         } else {
-            lappend rows [list $kind $edge $value ""]
+            lappend rows [list $pin $kind $edge $value ""]
         }
     }
     return $rows
 }
 
-proc ::constraints::Stated {body name kind edge} {
+proc ::constraints::Stated {body name pin kind edge} {
+    variable Clock
+    Pin $name $pin $kind
+    set where "pin ($pin) of $name"
+    set group [Group $body pin $pin "cell ($name)"]
     if {$kind in {pulse_high pulse_low}} {
-        set where "pin (CLK) of $name"
-        set pin [Group $body pin CLK "cell ($name)"]
-        set text [Attribute $pin min_pulse_width_[string range $kind 6 end] $where]
+        set text [Attribute $group min_pulse_width_[string range $kind 6 end] $where]
         if {$text eq ""} {
             error "no min_pulse_width_[string range $kind 6 end] in $where"
         }
         return [ValueOf $text "min_pulse_width_[string range $kind 6 end] in $where"]
     }
     set type [timing_type $name $kind]
-    set where "pin (A) of $name"
-    set pin [Group $body pin A "cell ($name)"]
     set timings {}
-    foreach group [Groups $pin timing] {
-        set timing [lindex $group 1]
+    foreach timing [Groups $group timing] {
+        set timing [lindex $timing 1]
         if {[Attribute $timing timing_type $where] eq $type
-                && [Attribute $timing related_pin $where] eq "CLK"} {
+                && [Attribute $timing related_pin $where] eq $Clock} {
             lappend timings $timing
         }
     }
@@ -1230,28 +1505,30 @@ proc ::constraints::Header {library cornername} {
     }
 }
 
-# Liberty lines of a cell's constraints from a dict of {kind edge} to ns
+# Liberty lines of a cell's constraints from a dict of {pin kind edge} to ns
 proc ::constraints::clock_lines {values indent} {
+    variable Clock
     set lines {}
     foreach kind {pulse_high pulse_low} {
-        if {[dict exists $values [list $kind -]]} {
-            lappend lines "${indent}min_pulse_width_[string range $kind 6 end] : [format %.6g [dict get $values [list $kind -]]];"
+        if {[dict exists $values [list $Clock $kind -]]} {
+            lappend lines "${indent}min_pulse_width_[string range $kind 6 end] : [format %.6g [dict get $values [list $Clock $kind -]]];"
         }
     }
     return $lines
 }
 
-proc ::constraints::timing_lines {name values indent} {
+proc ::constraints::timing_lines {name pin values indent} {
+    variable Clock
     set lines {}
     foreach kind {setup hold} {
-        lappend lines "${indent}timing () \{" "$indent  related_pin : \"CLK\";" \
+        lappend lines "${indent}timing () \{" "$indent  related_pin : \"$Clock\";" \
             "$indent  timing_type : [timing_type $name $kind];"
         foreach edge {rise fall} {
-            if {![dict exists $values [list $kind $edge]]} {
-                error "constraints: no $kind $edge value for $name"
+            if {![dict exists $values [list $pin $kind $edge]]} {
+                error "constraints: no $kind $edge value for pin $pin of $name"
             }
             lappend lines "$indent  ${edge}_constraint (scalar) \{" \
-                "$indent    values (\"[format %.6g [dict get $values [list $kind $edge]]]\");" \
+                "$indent    values (\"[format %.6g [dict get $values [list $pin $kind $edge]]]\");" \
                 "$indent  \}"
         }
         lappend lines "$indent\}"
@@ -1261,17 +1538,22 @@ proc ::constraints::timing_lines {name values indent} {
 
 # A small library of constraints only, from a dict of cell to values
 proc ::constraints::fragment {cornername results netlists} {
+    variable Clock
     set corner [corner $cornername]
     set lines [list "/* Generated by scripts/constraints.tcl search at $cornername from [join $netlists {, }]; constraints only */"]
     lappend lines "library (ant_constraints_$cornername) \{" "  time_unit : \"1ns\";" \
         "  nom_voltage : [dict get $corner vdd];" "  nom_temperature : [dict get $corner temp];"
     foreach name [lsort [dict keys $results]] {
         set values [dict get $results $name]
-        lappend lines "  cell ($name) \{" "    pin (CLK) \{" "      direction : input;" "      clock : true;"
+        lappend lines "  cell ($name) \{" "    pin ($Clock) \{" "      direction : input;" "      clock : true;"
         lappend lines {*}[clock_lines $values "      "]
-        lappend lines "    \}" "    pin (A) \{" "      direction : input;"
-        lappend lines {*}[timing_lines $name $values "      "]
-        lappend lines "    \}" "  \}"
+        lappend lines "    \}"
+        foreach pin [pins $name] {
+            lappend lines "    pin ($pin) \{" "      direction : input;"
+            lappend lines {*}[timing_lines $name $pin $values "      "]
+            lappend lines "    \}"
+        }
+        lappend lines "  \}"
     }
     lappend lines "\}"
     return [join $lines \n]\n
@@ -1296,12 +1578,11 @@ proc ::constraints::Kit {} {
     return $models
 }
 
-proc ::constraints::Folder {name cornername kind edge} {
-    set folder ${name}_${cornername}_$kind
-    if {$edge ne "-"} {
-        append folder _$edge
+proc ::constraints::Folder {name cornername pin kind edge} {
+    if {$edge eq "-"} {
+        return ${name}_${cornername}_$kind
     }
-    return $folder
+    return ${name}_${cornername}_${pin}_${kind}_$edge
 }
 
 proc ::constraints::Netlist {name options} {
@@ -1361,11 +1642,11 @@ proc ::constraints::main_search {argv} {
         lappend netlists $netlist
         puts "constraints: $name at $cornername on $netlist, [dict get [runs $name] runs] ngspice runs, [dict get [runs $name] trials] trials at most"
         foreach constraint [jobs $name] {
-            lassign $constraint kind edge
-            set folder [file join [dict get $options out] [Folder $name $cornername $kind $edge]]
-            prepare $name $cornername $kind $edge $netlist $models $folder
+            lassign $constraint pin kind edge
+            set folder [file join [dict get $options out] [Folder $name $cornername $pin $kind $edge]]
+            prepare $name $cornername $pin $kind $edge $netlist $models $folder
             lappend folders $folder
-            dict set jobs $folder [list $name $kind $edge]
+            dict set jobs $folder [list $name $pin $kind $edge]
         }
     }
     set start [clock milliseconds]
@@ -1374,20 +1655,31 @@ proc ::constraints::main_search {argv} {
     set results [dict create]
     set failures {}
     foreach folder $folders {
-        lassign [dict get $jobs $folder] name kind edge
+        lassign [dict get $jobs $folder] name pin kind edge
         lassign [dict get $outcomes $folder] message seconds
         if {$message eq ""} {
             set log [read_file [file join $folder run.out]]
-            if {[catch {result $name $cornername $kind $edge $log} message]} {
-                lappend failures "$name $kind $edge: $message (see $folder/run.out)"
+            if {[catch {result $name $cornername $pin $kind $edge $log} message]} {
+                lappend failures "$name $pin $kind $edge: $message (see $folder/run.out)"
                 continue
             }
-            set count [llength [parse $log [llength [dict get [scenario $name $kind $edge] evaluations]]]]
-            dict set results $name [list $kind $edge] $message
-            puts [format "constraints: %-9s %-10s %-4s at %-7s %9s ns  %2d trials  %5.1f s" \
-                $name $kind $edge $cornername [format %.6g $message] $count $seconds]
+            set scenario [scenario $name $pin $kind $edge]
+            set count [llength [parse $log [llength [dict get $scenario evaluations]] \
+                [llength [dict get $scenario drives]]]]
+            dict set results $name [list $pin $kind $edge] $message
+            puts [format "constraints: %-9s %-4s %-10s %-4s at %-7s %9s ns  %2d trials  %5.1f s" \
+                $name $pin $kind $edge $cornername [format %.6g $message] $count $seconds]
+            if {[llength [dict get $scenario drives]] > 1} {
+                set values [values $name $cornername $pin $kind $edge $log]
+                foreach drive [dict get $scenario drives] value $values {
+                    lassign $drive mover sides
+                    puts [format "constraints: %9s %s moving, %s held: %s ns" "" $mover \
+                        [join [lmap {side level} $sides {string cat $side = $level}] {, }] \
+                        [format %.6g [expr {$value / 1000.0}]]]
+                }
+            }
         } else {
-            lappend failures "$name $kind $edge: $message"
+            lappend failures "$name $pin $kind $edge: $message"
         }
     }
     puts [format "constraints: %d ngspice runs on %d workers in %.1f s" [llength $folders] \
@@ -1434,7 +1726,7 @@ proc ::constraints::main_check {argv} {
             puts "constraints: $name on $netlist"
         }
         foreach entry [stated $library $name] {
-            lassign $entry kind edge value problem
+            lassign $entry pin kind edge value problem
             set moved ""
             set folder ""
             if {$problem eq ""} {
@@ -1444,33 +1736,33 @@ proc ::constraints::main_check {argv} {
                 }
             }
             if {$problem eq ""} {
-                set folder [file join [dict get $options out] check_[Folder $name $cornername $kind $edge]]
-                set problem [Prepare $name $cornername $kind $edge $options $folder $value $moved models]
+                set folder [file join [dict get $options out] check_[Folder $name $cornername $pin $kind $edge]]
+                set problem [Prepare $name $cornername $pin $kind $edge $options $folder $value $moved models]
                 if {$problem eq ""} {
                     lappend folders $folder
                 }
             }
-            lappend rows [list $name $kind $edge $value $moved $problem $folder]
+            lappend rows [list $name $pin $kind $edge $value $moved $problem $folder]
         }
     }
 
     # Run and judge
     set outcomes [dict create]
     if {[llength $folders]} {
-        puts "constraints: [llength $folders] ngspice runs of 3 trials, [dict get $options workers] at once"
+        puts "constraints: [llength $folders] ngspice runs of 3 trials a state, [dict get $options workers] at once"
         set outcomes [run_all $folders [dict get $options workers]]
     }
     set pass 1
-    puts [format "%-9s %-10s %-4s %10s %10s  %-5s %-5s %s" cell kind edge stated moved works fails verdict]
+    puts [format "%-9s %-4s %-10s %-4s %10s %10s  %-5s %-5s %s" cell pin kind edge stated moved works fails verdict]
     foreach entry $rows {
-        lassign $entry name kind edge value moved problem folder
+        lassign $entry name pin kind edge value moved problem folder
         set works 0
         set fails 0
         if {$problem eq ""} {
             lassign [dict get $outcomes $folder] problem seconds
         }
         if {$problem eq ""} {
-            if {[catch {outcome $name $cornername $kind $edge $folder \
+            if {[catch {outcome $name $cornername $pin $kind $edge $folder \
                     [expr {$value * 1000.0}] [expr {$moved * 1000.0}]} judged]} {
                 set problem $judged
             } else {
@@ -1478,7 +1770,7 @@ proc ::constraints::main_check {argv} {
                 set fails [dict get $judged fails]
             }
         }
-        set line [row $name $kind $edge $value $moved $works $fails $problem]
+        set line [row $name $pin $kind $edge $value $moved $works $fails $problem]
         if {![string match *PASS $line]} {
             set pass 0
         }
@@ -1489,14 +1781,14 @@ proc ::constraints::main_check {argv} {
 }
 
 # Prepare one check run; the problem, empty when it is ready
-proc ::constraints::Prepare {name cornername kind edge options folder value moved modelsVar} {
+proc ::constraints::Prepare {name cornername pin kind edge options folder value moved modelsVar} {
     upvar 1 $modelsVar models
     try {
         set netlist [Netlist $name $options]
         if {$models eq ""} {
             set models [Kit]
         }
-        prepare $name $cornername $kind $edge $netlist $models $folder \
+        prepare $name $cornername $pin $kind $edge $netlist $models $folder \
             [list [expr {$value * 1000.0}] [expr {$moved * 1000.0}]]
     } on error message {
         return $message

@@ -118,6 +118,7 @@ if {[info exists argv0] && [file tail $argv0] eq "steps.tcl"} {
         views   "layout views"         "make views"
         characterisation "characterisation" "make characterise"
         checks  "own checks and tests" "make check"
+        blocks  "central block"        "make block"
         signoff "signoff central"      "make signoff-central"
         signoff "signoff whole"        "make signoff-whole"
     } {
@@ -133,9 +134,6 @@ if {[info exists argv0] && [file tail $argv0] eq "steps.tcl"} {
 
     # Compare with the budget
     puts "\n=== wall time against the budget lines"
-    foreach name {blocks} {
-        puts "budget: $name has no step yet"
-    }
     set over [::steps::report [::steps::judge $budget $spent $pending] \
         [tcl::mathop::+ {*}[dict values $budget]]]
     if {$failed ne ""} {

@@ -226,7 +226,7 @@ proc ant_grid {args} {
                 dict set point fall [dict create delay [expr {(80 + $i + 10 * $j) * 1e-12}] \
                     transition [expr {(40 + $i) * 1e-12}] supply 1.0e-16 clock -4.4e-15 \
                     level 0.0 closing_clock 5.0e-15 closing_supply -6.0e-15]
-                dict set points [list $slew $load] $point
+                dict set points [list $slew $load] 0 $point
             }
             incr j
         }
@@ -237,10 +237,31 @@ proc ant_grid {args} {
 
 test ant-parse {an ANT log gives four leakage states and the point} -body {
     set parsed [::char::parse [log_of ant_point]]
-    set point [dict get $parsed apoints {0.0186 0.001}]
+    set point [dict get $parsed apoints {0.0186 0.001} 0]
     list [dict size [dict get $parsed leak]] [dict get $point rise delay] [dict get $point fall level] \
         [llength [dict get $point data]]
 } -match glob -result {4 6.29821E-11 * 2}
+
+test ant-slowest-state {each edge takes the passing state with the longer delay, in both orders} -body {
+    set slow [dict create rise {delay 2.0e-10 transition 1} fall {delay 1.0e-10 transition 2}]
+    set fast [dict create rise {delay 1.5e-10 transition 3} fall {delay 1.2e-10 transition 4}]
+    list [dict get [::char::Slowest [dict create 0 $slow 1 $fast] rise] transition] \
+        [dict get [::char::Slowest [dict create 0 $fast 1 $slow] rise] transition] \
+        [dict get [::char::Slowest [dict create 0 $slow 1 $fast] fall] transition] \
+        [dict get [::char::Slowest [dict create 0 $fast 1 $slow] fall] transition]
+} -result {1 1 4 4}
+
+test ant-missing-state {a grid point that lacks one passing state fails} -body {
+    set saved $::char::Cells
+    dict set ::char::Cells ANTP_BUF passes {{A 1} {A 1}}
+    set result [problem {::char::ant_tables ANTP_BUF [ant_grid] 1.2}]
+    set ::char::Cells $saved
+    set result
+} -result {characterise: ANTP_BUF has 1 passing states at slew 0.0186 ns, load 0.001 pF, not 2}
+
+test ant-parse-state {a garbled state line fails the log} -body {
+    problem {::char::parse "STATE x"}
+} -result {characterise: log line 1: 'x' is not a number}
 
 test ant-parse-short {an ANT point that lacks a measure fails the log} -body {
     problem {::char::parse [log_of ant_short_point]}

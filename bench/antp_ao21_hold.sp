@@ -1,0 +1,119 @@
+* ANTP_AO21 floating-node hold time, clock stopped in the floating phase
+.option trtol=1 reltol=1e-5
+.param ramp={0.174n / 0.6} close=5n settle=2n
+.csparam start_time={close + ramp / 2 + settle}
+
+* Supplies
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* Clocks, each stopped after its closing edge at 5 ns
+* The operating point at 0 s leaves the precharging outputs floating, and
+* ngspice reaches it through its transient fallback. Every measured node
+* is driven again before its floating phase.
+vclk_x clk_x 0 pwl(0 0 1n 0 {1n + ramp} {vdd} {close} {vdd} {close + ramp} 0)
+vclk_ap clk_ap 0 pwl(0 0 {close} 0 {close + ramp} {vdd})
+vclk_share clk_share 0 pwl(0 0 1n 0 {1n + ramp} {vdd} 3n {vdd} {3n + ramp} 0 {close} 0 {close + ramp} {vdd})
+
+* Ideal inputs, moving once the closing edge is over
+va_high a_high 0 {vdd}
+va_low a_low 0 0
+va_fall a_fall 0 pwl(0 {vdd} {close + ramp} {vdd} {close + 2 * ramp} 0)
+va_rise a_rise 0 pwl(0 0 {close + ramp} 0 {close + 2 * ramp} {vdd})
+
+* Inputs of the charge-sharing start
+* The pass at 1 ns empties MID through NA2. A2 and B1 fall after that
+* evaluation closes, and A1 rises as late as the launch rule allows, so MID
+* is still low when A1 joins it to AP at the evaluating edge.
+va_early a_early 0 pwl(0 {vdd} {3n + ramp} {vdd} {3n + 2 * ramp} 0)
+va_late a_late 0 pwl(0 0 {close - ramp} 0 {close} {vdd})
+
+* X floating while CLK is low, each loaded by one ANTN_BUF A input
+* Suffixes off and on give the N-block in the floating phase, with B1 low
+* and A1 and A2 together.
+xao21_x_high_off clk_x a_fall a_fall a_low x_high_off vdd vss ANTP_AO21
+xao21_x_high_on clk_x a_high a_high a_low x_high_on vdd vss ANTP_AO21
+xao21_x_low_off clk_x a_low a_low a_low x_low_off vdd vss ANTP_AO21
+xao21_x_low_on clk_x a_rise a_rise a_low x_low_on vdd vss ANTP_AO21
+xload_x_high_off clk_x x_high_off next_x_high_off vdd vss ANTN_BUF
+xload_x_high_on clk_x x_high_on next_x_high_on vdd vss ANTN_BUF
+xload_x_low_off clk_x x_low_off next_x_low_off vdd vss ANTN_BUF
+xload_x_low_on clk_x x_low_on next_x_low_on vdd vss ANTN_BUF
+
+* AP floating high while CLK is high and the N-block is off
+* Three stop states hold their inputs from the start, and the fourth starts
+* with MID low and shared with AP.
+xao21_ap_a1 clk_ap a_high a_low a_low ap_a1_x vdd vss ANTP_AO21
+xao21_ap_a2 clk_ap a_low a_high a_low ap_a2_x vdd vss ANTP_AO21
+xao21_ap_low clk_ap a_low a_low a_low ap_low_x vdd vss ANTP_AO21
+xao21_ap_share clk_share a_late a_early a_early ap_share_x vdd vss ANTP_AO21
+xload_ap_a1 clk_ap ap_a1_x next_ap_a1 vdd vss ANTN_BUF
+xload_ap_a2 clk_ap ap_a2_x next_ap_a2 vdd vss ANTN_BUF
+xload_ap_low clk_ap ap_low_x next_ap_low vdd vss ANTN_BUF
+xload_ap_share clk_share ap_share_x next_ap_share vdd vss ANTN_BUF
+
+.control
+set num_threads=1
+
+* Run one second in a single pass, as in the ANT hold-time testbench
+tran 1p 1 0 1m
+define least(p, q) (p + q - abs(p - q)) / 2
+define most(p, q) (p + q + abs(p - q)) / 2
+let full = v(vdd)[0]
+let end_time = vecmax(time)
+
+* Collect the nodes, mirroring the low ones about the supply
+let antp_ao21_x_high_off_wave = v(x_high_off)
+let antp_ao21_x_high_on_wave = v(x_high_on)
+let antp_ao21_x_low_off_wave = full - v(x_low_off)
+let antp_ao21_x_low_on_wave = full - v(x_low_on)
+let antp_ao21_ap_a1_wave = v(xao21_ap_a1.ap)
+let antp_ao21_ap_a2_wave = v(xao21_ap_a2.ap)
+let antp_ao21_ap_low_wave = v(xao21_ap_low.ap)
+let antp_ao21_ap_share_wave = v(xao21_ap_share.ap)
+
+* Measure each node falling away from its rail
+* A node pushed past its rail starts from the rail, because its return
+* to the rail loses no level. A node that never moves 10% of the supply
+* gets the run's length from the start, a lower bound.
+foreach node antp_ao21_x_high_off antp_ao21_x_high_on antp_ao21_x_low_off antp_ao21_x_low_on antp_ao21_ap_a1 antp_ao21_ap_a2 antp_ao21_ap_low antp_ao21_ap_share
+  let wave = {$node}_wave
+  let after = time ge start_time
+  let t1 = vecmin(time + 1e3 * (1 - after))
+  let t0 = vecmax(time * (time lt t1))
+  let w1 = mean(wave * (time eq t1)) * length(wave)
+  let w0 = mean(wave * (time eq t0)) * length(wave)
+  let level = least(w0 + (w1 - w0) * (start_time - t0) / (t1 - t0), full)
+  let stop_level = level - 0.1 * full
+  let past = after * (wave le stop_level)
+  if vecmax(past) > 0
+    let t1 = vecmin(time + 1e3 * (1 - past))
+    let t0 = vecmax(time * (time lt t1))
+    let w1 = mean(wave * (time eq t1)) * length(wave)
+    let w0 = mean(wave * (time eq t0)) * length(wave)
+    let {$node}_hold_ns = 1e9 * (t0 + (t1 - t0) * (w0 - stop_level) / (w0 - w1) - start_time)
+  else
+    let {$node}_hold_ns = 1e9 * (end_time - start_time)
+  end
+  let {$node}_moved_pct = 100 * (level - vecmin(wave + 1e3 * (1 - after))) / full
+  let {$node}_start_pct = 100 * (full - level) / full
+end
+
+* Take the worst N-block state, then the worst output level
+let antp_ao21_x_high_hold_ns = least(antp_ao21_x_high_off_hold_ns, antp_ao21_x_high_on_hold_ns)
+let antp_ao21_x_low_hold_ns = least(antp_ao21_x_low_off_hold_ns, antp_ao21_x_low_on_hold_ns)
+let antp_ao21_x_hold_ns = least(antp_ao21_x_high_hold_ns, antp_ao21_x_low_hold_ns)
+let antp_ao21_x_high_moved_pct = most(antp_ao21_x_high_off_moved_pct, antp_ao21_x_high_on_moved_pct)
+let antp_ao21_x_low_moved_pct = most(antp_ao21_x_low_off_moved_pct, antp_ao21_x_low_on_moved_pct)
+
+* Take the worst start of AP
+let antp_ao21_ap_hold_ns = least(least(antp_ao21_ap_a1_hold_ns, antp_ao21_ap_a2_hold_ns), least(antp_ao21_ap_low_hold_ns, antp_ao21_ap_share_hold_ns))
+
+print antp_ao21_x_hold_ns antp_ao21_ap_hold_ns
+print antp_ao21_x_high_hold_ns antp_ao21_x_low_hold_ns antp_ao21_x_high_moved_pct antp_ao21_x_low_moved_pct
+print antp_ao21_ap_a1_hold_ns antp_ao21_ap_a2_hold_ns antp_ao21_ap_low_hold_ns antp_ao21_ap_share_hold_ns
+print antp_ao21_ap_a1_moved_pct antp_ao21_ap_a2_moved_pct antp_ao21_ap_low_moved_pct antp_ao21_ap_share_moved_pct
+print antp_ao21_ap_share_start_pct
+print antp_ao21_x_high_off_hold_ns antp_ao21_x_high_on_hold_ns antp_ao21_x_low_off_hold_ns antp_ao21_x_low_on_hold_ns
+.endc
+.end

@@ -1,0 +1,13 @@
+// Stages clocked through one CKINV2
+module inverted_clock (clk, a, b, x, y);
+  input clk, a, b;
+  output x, y;
+  wire clock, a_1, a_2_n;
+
+  CKINV2 clock_driver (.A(clk), .Y(clock));
+
+  ANTP_BUF a_stage1 (.CLK(clock), .A(a), .X(a_1));
+  ANTN_BUF a_stage2 (.CLK(clock), .A(a_1), .Y(a_2_n));
+  ANTP_BUF a_stage3 (.CLK(clock), .A(a_2_n), .X(x));
+  ANTN_BUF b_stage1 (.CLK(clock), .A(b), .Y(y));
+endmodule

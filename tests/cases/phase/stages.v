@@ -1,0 +1,14 @@
+// Two-phase stages of the buffer cells
+module stages (clk, a, b, x, y);
+  input clk, a, b;
+  output x, y;
+  wire clk_n, clock, a_1, a_2_n;
+
+  CKINV2 clock_invert (.A(clk), .Y(clk_n));
+  CKINV2 clock_driver (.A(clk_n), .Y(clock));
+
+  ANTP_BUF a_stage1 (.CLK(clock), .A(a), .X(a_1));
+  ANTN_BUF a_stage2 (.CLK(clock), .A(a_1), .Y(a_2_n));
+  ANTP_BUF a_stage3 (.CLK(clock), .A(a_2_n), .X(x));
+  ANTN_BUF b_stage1 (.CLK(clock), .A(b), .Y(y));
+endmodule
