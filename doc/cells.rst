@@ -27,6 +27,10 @@ Every cell uses the 1.2 V ``sg13_lv_nmos`` and ``sg13_lv_pmos`` devices with a d
      - CLK, A, Y
      - 3.84 by 5.04
      - Y takes !A while CLK is low, and holds it while CLK is high
+   * - ANTP_AO21
+     - CLK, A1, A2, B1, X
+     - 3.84 by 5.04
+     - X takes B1 | (A1 & A2) while CLK is high, and holds it while CLK is low
 
 CKINV2
 ------
@@ -274,6 +278,127 @@ The layouts share one diffusion strip for all NMOS of a cell. ANTP_BUF is 6 site
 The ANTN pass case at ss_cold is 7.1 times slower than at tt and 4.3 times slower than at ss, which is why the CLA clock is set at ss_cold as well as at ss. Both cells are bound to 2.0 ns at every corner (spec rows ``antp_clk_to_x`` and ``antn_clk_to_y``), so that an evaluation ends inside a 2.5 ns half-period.
 
 Note that the testbench drives A from an ideal source. Driven from a real ANTP_BUF, A floats high during the ANTN evaluation and NA's channel lifts it above VDD (to 1.48 V at ss_cold on the schematic), which shortened the ANTN pass case there from 1.54 ns to 0.44 ns. The ideal source gives the slower figure. How far a floating high level droops by leakage at ff_hot is not measured yet (signoff/pending, library:case:antn_floating_high).
+
+ANTP_AO21
+---------
+
+ANTP_AO21 is the ANTP stage with an N-block of NB1 (gate B1) in parallel with the series pair NA1 (gate A1, at AP) and NA2 (gate A2, at FOOT), joined at MID. In the carry term G = g + p·G', B1 is g, A1 is p and A2 is G'. Its other devices keep the names and sizes of ANTP_BUF, except NM1P.
+
+.. list-table:: ANTP_AO21
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - W (um)
+     - Gate
+     - Drain, source
+   * - PM1P
+     - sg13_lv_pmos
+     - 0.50
+     - CLK
+     - AP, VDD
+   * - NA1
+     - sg13_lv_nmos
+     - 1.20
+     - A1
+     - AP, MID
+   * - NA2
+     - sg13_lv_nmos
+     - 1.20
+     - A2
+     - MID, FOOT
+   * - NB1
+     - sg13_lv_nmos
+     - 0.60
+     - B1
+     - AP, FOOT
+   * - NM1P
+     - sg13_lv_nmos
+     - 1.60
+     - CLK
+     - FOOT, VSS
+   * - NM3P
+     - sg13_lv_nmos
+     - 0.40
+     - BP
+     - AP, FOOT
+   * - PM2P
+     - sg13_lv_pmos
+     - 1.00
+     - AP
+     - X, VDD
+   * - PM3P
+     - sg13_lv_pmos
+     - 0.30
+     - AP
+     - BP, VDD
+   * - NM4P
+     - sg13_lv_nmos
+     - 0.80
+     - CLK
+     - X, BP
+   * - NM2P
+     - sg13_lv_nmos
+     - 0.80
+     - AP
+     - BP, VSS
+
+The sizes were chosen with a schematic testbench like bench/ant_eval.sp, run on 2026-12-22 and not kept in the project, so that the slowest passing state (A1 and A2 high, B1 low) is about as fast as ANTP_BUF's pass case. Widening the series pair alone did not get there. With NM1P at 1.0 um the series pass stayed 18% to 24% slower than ANTP_BUF at ss and ss_cold for any pair width from 0.8 to 2.0 um, because NM1P must also sink the charge that FOOT and MID hold from the precharge phase. The runs at ss and ss_cold, in ps against ANTP_BUF's 200.5 and 208.4 ps, with NB1 at 0.8 um:
+
+.. list-table::
+   :header-rows: 1
+
+   * - NA1, NA2 (um)
+     - NM1P 1.0 um
+     - NM1P 1.6 um
+   * - 1.0
+     - 247.6, 251.1
+     - 219.9, 226.6
+   * - 1.2
+     - 245.0, 247.6
+     - 216.2, 221.7
+   * - 1.4
+     - 244.4, 246.2
+     - 214.4, 219.2
+
+With NB1 at 0.6 um and the pair at 1.2 um the series pass was 6.6% (ss) and 5.2% (ss_cold) slower than ANTP_BUF on the schematic, and within 1% of it on the extracted cells at tt, ss and ss_cold. A pair of 1.6 um gained only another 1.4%.
+
+The order of the series pair does not change the worst charge sharing, because the two orders are the same circuit with A1 and A2 exchanged. The input that rises later in the precharge phase shares MID with the floating AP, and AP droops by 8.0% to 8.5% at ss and ss_cold when that input sits at AP, against 6% at FOOT. A2, the carry from the stage before, sits at FOOT. The charge-sharing testbench (bench/antp_ao21_share.sp, spec row ``antp_ao21_share``, limit 10%) first empties MID through a pass, then lets the input at AP rise as late as the launch rule allows in a stopping evaluation. X leaves its rail by 5.91% (tt), 5.39% (ss), 5.76% (ss_cold) and 4.50% (ff_hot) on the extracted cell, measured from either rail, and never switches.
+
+The layout is 8 sites wide. The NMOS share one diffusion strip (X, NM4P, BP, NM2P, VSS, NM1P, FOOT, NM3P, AP, NB1, FOOT, NA2, MID, NA1, AP), and FOOT and MID carry no contact and no Metal1, so their wiring is 0.06 fF and 0.02 fF. The characteriser takes both the series pass and the pass through B1 with MID joined to AP (A1 high, A2 low), and writes the slower at each grid point, because signoff found the second one 5.2% slower at ss_cold.
+
+.. list-table:: ANTP_AO21 on the extracted cell, into five ANTN inputs and 20 um of Metal2 (bench/antp_ao21_eval.sp and bench/antp_ao21_hold.sp, signoff sim of 2026-12-22)
+   :header-rows: 1
+
+   * - Corner
+     - Slowest pass (ns)
+     - Slowest stop (ns)
+     - X hold (ns)
+     - AP hold (ns)
+   * - tt
+     - 0.141
+     - 0.120
+     - 11148
+     - 10249
+   * - ss
+     - 0.209
+     - 0.155
+     - 1118
+     - 1664
+   * - ss_cold
+     - 0.217
+     - 0.176
+     - 370110
+     - 58926
+   * - ff_hot
+     - 0.102
+     - 0.082
+     - 47.1
+     - 61.6
+
+The slowest pass follows a stop with all inputs low. The three stopping states differ by less than 0.1 ps, because X falls through NM4P and NM2P whatever the N-block does. AP leaks about twice as fast as in ANTP_BUF (61.6 against 122.3 ns at ff_hot), worst with A2 alone high, and the charge-sharing start, counted from the level AP settles at 2 ns after the edge (3.6% to 5.4% below the supply), is the worst at tt, ss and ss_cold. The spec rows ``antp_ao21_clk_to_x`` (at most 2.0 ns), ``antp_ao21_x_hold`` and ``antp_ao21_ap_hold`` (at least 12.5 ns) hold at every corner.
+
+The planted fault of the logic check (tests/faults/antp_ao21_g_swap.patch) exchanges the B1 and A2 labels on their pin strips in mag/ANTP_AO21.mag and the gates of NA2 and NB1 in cdl/ANTP_AO21.cdl. Layout and schematic still agree, so a patched copy passes ``signoff run ... --only lvs`` (10 devices and 7 ports matched), and only the logic check catches it.
 
 TAP
 ---

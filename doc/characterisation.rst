@@ -61,11 +61,15 @@ ANTP_BUF and ANTN_BUF are modelled as edge-triggered flip-flops. ANTP_BUF is an 
 
 The clock-to-output tables have 7 clock slews (0.0186 to 0.6408 ns) by 5 loads (0.001 to 0.0312 pF). The slews hold two points more than the kit's at 0.2517 and 0.4851 ns, because signoff's check between grid points found the stop case of ANTP_BUF bending by up to 7.6% between the kit's points. The largest load is 0.0312 pF, because the ANTN pass case does not end inside a 4 ns phase at ss_cold with 0.0468 pF and a slow clock. Each grid point runs three evaluating phases of 4 ns in one transient: the first settles the output, the second gives the rising output edge and the third the falling one, so each edge starts from the other rail. Data moves right after each closing edge, as the stage of the other phase launches it. The output must lie within 10% of its rail at the closing edge, or the run fails.
 
+ANTP_AO21 has more than one passing state. The characteriser runs each candidate in the same ngspice process and writes, at each grid point and for each output edge, the state with the longer delay: the series pass (A1 and A2 high, B1 low) and the pass through B1 with MID joined to AP (A1 high, A2 low, B1 high). signoff found the second 5.2% slower than the first at ss_cold with a fast clock, and the slowest state its ``when`` allows is the one it compares with. The stopping state is A1 high with A2 and B1 low, in which MID shares its charge with the floating AP.
+
 The data pin capacitance is taken from two data edges in a settled precharge phase at the end of the run, and the clock pin's from the charge of its evaluating and closing edges. Energies are taken over the evaluating phase of each output edge, and the closing edge's energy is a ``fall_power`` (ANTP) or ``rise_power`` (ANTN) table on the clock pin. Leakage is given for the three states that a cell holds by itself. The fourth, a stopping N-block while the cell evaluates, only floats, and at ss_cold its DC operating point is a crowbar through the half-way internal node (0.5 uA in signoff's run of ANTP_BUF). The hold-time testbench bounds how long a cell may stay in that state.
 
 Setup, hold and pulse width are searched by the constraint bench (scripts/constraints.tcl) in one ngspice process each, by bisection to 1 ps inside an ngspice control loop, at data and clock slews of 0.174 ns and a load of 0.0156 pF, with 4 ns phases. A trial fails when the output ends more than 10% of the supply from the right level at the closing edge, when the clock-to-output is pushed out by more than 10% against the same run with the data far on its safe side, or when the output moves more than half the swing after the closing edge. A glitch before the closing edge does not count, because the next stage is precharging then. Each searched value is moved 2 ps to its safe side before it is written, because the search ends within 1 ps of a failing value. The closing-edge holds are stated at a 4 ns phase.
 
 ``make constraints`` simulates every setup, hold and pulse width of each library again on the extracted netlists. The cell must work at the stated value and fail once the value is moved toward its violating side by the larger of 30% of its size and 5 ps. The violating side is later data for setup, an earlier change for hold and a shorter phase for pulse width, so negative values are judged correctly.
+
+ANTP_AO21 has setup and hold on each data pin. A pin is searched with the other data pins held so that it alone sets X: A1 with A2 high and B1 low, A2 with A1 high and B1 low, and B1 in each of the three states in which A1 and A2 are not both high. The three B1 states are searched in one ngspice run and the library states the worst, because they differ by up to 13 ps and no one state is worst for every constraint. The pulse widths start from the slowest pass, and the stop is made once by A1 and once by A2. The stop by A2 needs the longer precharge phase, because MID stays joined to AP and must be charged again with it.
 
 The Verilog models of the ANT stages store A on the evaluating edge and drive the output to x when A moves while the stage evaluates, because the stage is monotonic there rather than edge-triggered. The tcltest case ``ant-verilog-late-input`` shows this in Icarus. signoff's logic check runs each ANT cell on its own input sequence (``vectors`` in signoff/central.toml), which moves data only while the stage precharges and gives both output edges from both levels. With ``vectors`` signoff does not simulate the constraints, which is why the constraint bench does.
 
@@ -123,6 +127,42 @@ The values below are those of the committed libraries. Negative setups mean that
      - 0.641
      - 0.978
      - 2.183
+
+.. list-table:: ANTP_AO21 constraints in ns, rise and fall of the data pin, from the committed libraries
+   :header-rows: 1
+
+   * - Constraint
+     - tt
+     - ss
+     - ss_cold
+   * - A1 setup
+     - 0.003, -0.072
+     - -0.014, -0.093
+     - -0.017, -0.125
+   * - A1 hold
+     - -0.107, -3.833
+     - -0.154, -3.789
+     - -0.181, -3.763
+   * - A2 setup
+     - 0.018, -0.066
+     - 0.002, -0.092
+     - -0.003, -0.125
+   * - A2 hold
+     - -0.115, -3.841
+     - -0.164, -3.794
+     - -0.19, -3.768
+   * - B1 setup
+     - 0.029, -0.078
+     - 0.011, -0.101
+     - 0.002, -0.133
+   * - B1 hold
+     - -0.124, -3.809
+     - -0.172, -3.758
+     - -0.196, -3.734
+   * - Pulse width, CLK high and low
+     - 0.272, 0.271
+     - 0.36, 0.356
+     - 0.371, 0.379
 
 Cross-checks
 ------------
@@ -192,12 +232,12 @@ The closing-edge energy of ANTP_BUF is checked with bench/crosscheck_antp_closin
 Run time
 --------
 
-``tclsh scripts/characterise.tcl -dry`` prints the number of ngspice runs of each cell and corner and an estimate of the wall time. There are 48 runs: CKINV2 and TAP once at each of three corners, and ANTP_BUF and ANTN_BUF seven times (one for the tables and six constraint searches). In ``make characterise WORKERS=6`` on this machine (2026-12-22) the 48 runs took 66.4 s in all. A static cell's run of 49 points took up to 11 s, an ANT cell's run of 35 points 29 s to 34 s, and a constraint search up to 3.5 s. The dry run counts 11 s, 31 s and 4 s for them, which gives about 198 s on the two workers of CI against the 10 minutes of the characterisation line of the CI budget. The tcltest case ``budget-dry-run`` holds that estimate to the line, and CI prints the step's wall time.
+``tclsh scripts/characterise.tcl -dry`` prints the number of ngspice runs of each cell and corner and an estimate of the wall time. There are 93 runs: CKINV2 and TAP once at each of three corners, ANTP_BUF and ANTN_BUF seven times (one for the tables and six constraint searches) and ANTP_AO21 fifteen times (one for the tables of both passing states and fourteen searches). The dry run counts 11 s for a static cell's run, 31 s for each passing state of an ANT cell's tables and 4 s for each input state of a search, as measured with six runs at once on this machine, which gives about 435 s on the two workers of CI against the 10 minutes of the characterisation line of the CI budget. The tcltest case ``budget-dry-run`` holds that estimate to the line. In ``bash .ci/run`` on a clean clone of 2026-12-22 the step took 262 s with two workers, and ``make characterise WORKERS=6`` took 130 s.
 
 Results
 -------
 
-``signoff run signoff/central.toml`` simulates the tables again at one grid point, between grid points and at the sharpest bends of each table, and compares pin capacitance, leakage and energy. In the run of 2026-12-22 every one of its 115 arcs items, 69 liberty items, 23 logic items and 12 rebuilt items passed for CKINV2, TAP, ANTP_BUF and ANTN_BUF at tt, ss and ss_cold. It notes that it does not simulate ``min_pulse_width`` or the constraints of cells run on ``vectors``, nor the energy of the ANT clock pins, which no allowed input sequence shows alone. The constraint bench covers the first two. The closing-edge energy of ANTP_BUF's clock pin is compared in ``make crosscheck`` (section Cross-checks), and that of ANTN_BUF with nothing else yet.
+``signoff run signoff/central.toml`` simulates the tables again at one grid point, between grid points and at the sharpest bends of each table, and compares pin capacitance, leakage and energy. In the run of 2026-12-22 every one of its 149 arcs items, 85 liberty items, 30 logic items and 14 rebuilt items passed for CKINV2, TAP, ANTP_BUF, ANTN_BUF and ANTP_AO21 at tt, ss and ss_cold. It notes that it does not simulate ``min_pulse_width`` or the constraints of cells run on ``vectors``, nor the energy of the ANT clock pins, which no allowed input sequence shows alone. The constraint bench covers the first two. The closing-edge energy of ANTP_BUF's clock pin is compared in ``make crosscheck`` (section Cross-checks), and those of ANTN_BUF and ANTP_AO21 with nothing else yet.
 
 .. list-table:: CKINV2 at tt against the kit's sg13g2_inv_2 Liberty, input slew 0.0966 ns, load 0.0468 pF
    :header-rows: 1

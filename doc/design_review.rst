@@ -68,8 +68,11 @@ Findings of the design review
        case in which a late input gives x.
      - covered for the Verilog models: the tcltest case
        ``ant-verilog-late-input`` gives x in Icarus when A moves while ANTP_BUF
-       or ANTN_BUF evaluates; open for the phase script, which comes with the
-       central block
+       or ANTN_BUF evaluates; and covered for the phase script: ``make phase``
+       passes the central block's 40 checks, and tests/phase.test fails an SDC
+       that launches an ANTP input on the rising edge and a netlist with
+       ANTP_BUF feeding ANTP_BUF; open for the CLA's SDC, which comes with the
+       CLA
    * - 3
      - The central block had no filler, so its NWell broke at placement gaps.
      - high
@@ -83,7 +86,10 @@ Findings of the design review
        both cells placed in every pair and flip, TAP beside TAP included. The
        remaining run is ``signoff run signoff/central.toml --only routed`` on a
        placement with one-, two- and three-site gaps before filling.
-     - open, the routed run comes with the central block
+     - covered: TAP fills every gap of the central block, which passes
+       signoff's routed check in CI; a placement with 11, 9 and 14 gaps of
+       one, two and three sites passed ``--only routed`` after filling in a
+       run of 2026-12-22 described in Central block, which CI does not repeat
    * - 4
      - Characterisation took about 31 minutes instead of 15.
      - high
@@ -124,7 +130,11 @@ Findings of the design review
      - A block-level access check that maps the access points of each pin to
        die coordinates and requires them on Metal2 tracks. The CKBUF16 fault
        must fail it as well.
-     - open, comes with the central block
+     - covered in the central block: scripts/block_access.tcl finds all 348
+       access points on track, fails the same block with a Metal2 offset of 0
+       (which the router and its pin-access log pass), and holds its cases in
+       tests/block_access.test; open for the CKBUF16 fault, which comes with
+       CKBUF16
    * - 7
      - The 70% rule of the constraint bench rejected correct ANT constraints.
      - medium
@@ -189,7 +199,9 @@ Findings of the design review
        shifted 0.24 um in x keeps two points, shifted 0.21 um in y it has
        none). The fault entries follow, and the g/G' copy must pass
        ``--only lvs`` and fail logic.
-     - open, the fault entries come with CKBUF16 and ANTP_AO21
+     - covered for ANTP_AO21: the g/G' patch edits both views, a patched copy
+       passes ``--only lvs``, and signoff's faults check finds it caught by
+       logic; open for the CKBUF16 entry, which comes with CKBUF16
    * - 11
      - The double-height budget of the next release missed the generated
        nBuLay.
@@ -213,7 +225,10 @@ Findings of the design review
      - PM2N is sized as a trade between the pass case at ss_cold and the stop
        case at ss, with the largest CLA load.
      - The ANTN evaluation bench reports both cases at each corner.
-     - open, comes with ANTP_BUF and ANTN_BUF
+     - covered: bench/ant_eval.sp gives the pass case 1.69 ns and the stop
+       case 0.30 ns at ss_cold, and 0.40 ns and 0.29 ns at ss, with PM2N at
+       0.22 um (Cells, section ANTP_BUF and ANTN_BUF); the CLA load comes
+       with the CLA
 
 Cases from a second reading of the plan
 ---------------------------------------

@@ -3,7 +3,10 @@
 namespace eval ::holdtime {
     variable Root [file dirname [file dirname [file normalize [info script]]]]
     variable Corners {tt ss ss_cold ff_hot}
-    variable Benches {ant_hold ant_hold_current}
+    variable Benches {ant_hold antp_ao21_hold ant_hold_current}
+
+    # Hold testbench of each cell
+    variable CellBench {ANTP_BUF ant_hold ANTN_BUF ant_hold ANTP_AO21 antp_ao21_hold}
 
     # Nodes: figure, cell, node and the phase in which it floats
     variable Nodes {
@@ -11,6 +14,8 @@ namespace eval ::holdtime {
         antp_ap_hold_ns {cell ANTP_BUF node AP floats "CLK high, A low"}
         antn_y_hold_ns  {cell ANTN_BUF node Y  floats "CLK high"}
         antn_an_hold_ns {cell ANTN_BUF node AN floats "CLK low, A low"}
+        antp_ao21_x_hold_ns  {cell ANTP_AO21 node X  floats "CLK low"}
+        antp_ao21_ap_hold_ns {cell ANTP_AO21 node AP floats "CLK high, N-block off"}
     }
 
     # Levels: figure, how far it moved, the node it belongs to and its label
@@ -21,7 +26,16 @@ namespace eval ::holdtime {
         antn_y_high_hold_ns {moved antn_y_high_moved_pct node antn_y_hold_ns  label "ANTN_BUF Y high"}
         antn_y_low_hold_ns  {moved antn_y_low_moved_pct  node antn_y_hold_ns  label "ANTN_BUF Y low"}
         antn_an_hold_ns     {moved antn_an_moved_pct     node antn_an_hold_ns label "ANTN_BUF AN low"}
+        antp_ao21_x_high_hold_ns   {moved antp_ao21_x_high_moved_pct   node antp_ao21_x_hold_ns  label "ANTP_AO21 X high"}
+        antp_ao21_x_low_hold_ns    {moved antp_ao21_x_low_moved_pct    node antp_ao21_x_hold_ns  label "ANTP_AO21 X low"}
+        antp_ao21_ap_a1_hold_ns    {moved antp_ao21_ap_a1_moved_pct    node antp_ao21_ap_hold_ns label "ANTP_AO21 AP high, A1 alone"}
+        antp_ao21_ap_a2_hold_ns    {moved antp_ao21_ap_a2_moved_pct    node antp_ao21_ap_hold_ns label "ANTP_AO21 AP high, A2 alone"}
+        antp_ao21_ap_low_hold_ns   {moved antp_ao21_ap_low_moved_pct   node antp_ao21_ap_hold_ns label "ANTP_AO21 AP high, inputs low"}
+        antp_ao21_ap_share_hold_ns {moved antp_ao21_ap_share_moved_pct node antp_ao21_ap_hold_ns label "ANTP_AO21 AP high, MID shared"}
     }
+
+    # Level of ANTP_AO21 AP after the charge-sharing start, below the supply
+    variable ShareStart antp_ao21_ap_share_start_pct
 
     # Half-period limit as a divisor of the least hold time
     variable Divisor 5
@@ -83,7 +97,7 @@ proc ::holdtime::parse {text} {
             set netlists $words
             continue
         }
-        if {[regexp {^row (\S+), (met|missed): (.+)$} $line -> row verdict words]} {
+        if {[regexp {^row (\S+), (met|missed)(?: on the schematic)?: (.+)$} $line -> row verdict words]} {
             dict set rows $row [list $verdict $words]
             continue
         }
@@ -99,6 +113,9 @@ proc ::holdtime::parse {text} {
         set values [dict create]
         foreach item [split $rest ,] {
             set item [string trim $item]
+            if {[regexp {^\S+=\S+ and [0-9]+ more$} $item]} {
+                error "hold_time: $where: signoff sim printed only part of $bench at $corner"
+            }
             if {![regexp {^([a-z][a-z0-9_]*)=(\S+)$} $item -> name value]} {
                 error "hold_time: $where: $bench at $corner did not run: $rest"
             }
@@ -127,30 +144,53 @@ proc ::holdtime::figure {figures bench corner name} {
     return [dict get $values $name]
 }
 
-# Hold figure of one node or level, and whether it is only a lower bound
-#
-# A level that never moved 10% of the supply was given the run's length,
-# so its figure is a lower bound. A node is a lower bound when all its
-# levels are.
-proc ::holdtime::hold {figures corner name} {
+# Testbench that prints a node or level
+proc ::holdtime::bench {name} {
     variable Nodes
     variable Levels
-    variable Swing
+    variable CellBench
     if {[dict exists $Levels $name]} {
-        set value [figure $figures ant_hold $corner $name]
-        set moved [figure $figures ant_hold $corner [dict get $Levels $name moved]]
-        return [list $value [expr {$moved < 100 * $Swing}]]
+        set name [dict get $Levels $name node]
     }
     if {![dict exists $Nodes $name]} {
         error "hold_time: no node or level $name"
     }
-    set value [figure $figures ant_hold $corner $name]
+    return [dict get $CellBench [dict get $Nodes $name cell]]
+}
+
+# Hold figure of one node or level, and whether it is only a lower bound
+#
+# A level that never moved 10% of the supply was given the run's length,
+# so its figure is a lower bound. A node is a lower bound when all its
+# levels are. The bench picks each node's figure as the least of its
+# levels, and a node figure that differs from that least fails.
+proc ::holdtime::hold {figures corner name} {
+    variable Nodes
+    variable Levels
+    variable Swing
+    set bench [bench $name]
+    if {[dict exists $Levels $name]} {
+        set value [figure $figures $bench $corner $name]
+        set moved [figure $figures $bench $corner [dict get $Levels $name moved]]
+        return [list $value [expr {$moved < 100 * $Swing}]]
+    }
+    set value [figure $figures $bench $corner $name]
     set bound 1
+    set least ""
     dict for {level about} $Levels {
         if {[dict get $about node] eq $name} {
-            lassign [hold $figures $corner $level] - level_bound
+            lassign [hold $figures $corner $level] level_value level_bound
             set bound [expr {$bound && $level_bound}]
+            if {$least eq "" || $level_value < $least} {
+                set least $level_value
+            }
         }
+    }
+    if {$least eq ""} {
+        error "hold_time: node $name has no levels"
+    }
+    if {abs($value - $least) > 1e-4 * abs($least)} {
+        error "hold_time: $name at $corner is $value, not the least of its levels ($least)"
     }
     return [list $value $bound]
 }
@@ -186,6 +226,25 @@ proc ::holdtime::summary {figures} {
     lassign $overall value name corner
     return [dict create rows $rows least $value node $name corner $corner \
         half_period [expr {$value / $Divisor}]]
+}
+
+# Greatest level of the charge-sharing start below the supply, and its corner
+#
+# On equal values the first corner in the list is kept.
+proc ::holdtime::share_start {figures} {
+    variable Corners
+    variable ShareStart
+    set greatest ""
+    foreach corner $Corners {
+        set value [figure $figures [bench antp_ao21_ap_hold_ns] $corner $ShareStart]
+        if {$value < 0 || $value >= 100} {
+            error "hold_time: $ShareStart at $corner is $value, not a share of the supply"
+        }
+        if {$greatest eq "" || $value > [lindex $greatest 0]} {
+            set greatest [list $value $corner]
+        }
+    }
+    return $greatest
 }
 
 # Hand calculation C dV / I of AP at the hand corner
@@ -246,6 +305,7 @@ proc ::holdtime::document {parsed run date} {
     set summary [summary $figures]
     set hand [hand $figures]
     lassign [compare [dict get $hand hand_ns] [dict get $hand simulated_ns] $HandLimit] difference verdict
+    lassign [share_start $figures] share_pct share_corner
 
     set lines [list ".. Generated by scripts/hold_time.tcl from $run on $date, do not edit." ""]
     lappend lines {*}[Title "Hold time of the floating nodes" =]
@@ -255,13 +315,20 @@ internal node floating while it evaluates. Leakage moves such a node toward the 
 clock phase in which it floats must end long before the node loses its level. The hold time of a node\
 is the time for leakage to move it 10% of the supply away from the level it settled at." \
         "" \
-        "The testbench stops the clock in the floating phase and runs for 1 s. Each output drives one A input\
-of a cell of the other phase (ANTP_BUF X an ANTN_BUF, ANTN_BUF Y an ANTP_BUF), and each input is an ideal\
-source. Both output levels are tried with A low and with A high in the floating phase, and the least\
-is kept. The start is 2 ns after the 50% point of the closing edge, after the clock feedthrough and the\
-load's own evaluation have settled. A node that the load's evaluation or the feedthrough pushed past its\
+        "The testbenches stop the clock in the floating phase and run for 1 s. Each output drives one A input\
+of a cell of the other phase (ANTP_BUF and ANTP_AO21 X an ANTN_BUF, ANTN_BUF Y an ANTP_BUF), and each input\
+is an ideal source. Both output levels are tried with the N-block off and on in the floating phase (A low\
+and high, or every input of ANTP_AO21 low and A1 with A2 high), and the least is kept. The start is 2 ns\
+after the 50% point of the closing edge, after the clock feedthrough and the load's own evaluation have\
+settled. A node that the load's evaluation or the feedthrough pushed past its\
 rail starts from that rail, because its return to the rail loses no level. A node that leakage holds within\
 10% of the supply for the whole run is shown as held." \
+        "" \
+        "ANTP_AO21 AP is tried in each stop state (A1 alone high, A2 alone high, every input low) and in a\
+charge-sharing start. In that start an evaluation through B1 and A2 leaves MID low, and A1 rises as late\
+as the launch rule allows, so it joins MID to AP at the evaluating edge. AP then starts up to\
+[format %.2g $share_pct]% below the supply (at $share_corner), and its hold time is counted from that\
+level. The least of the four starts is kept." \
         "" \
         "The figures below were made by ``$run`` on $date. Signoff reported the netlists as\
 \"[dict get $parsed netlists]\". The clock's half-period must stay below a fifth of the least hold time.\
@@ -305,8 +372,8 @@ a fifth of it, is [format %.4g [dict get $summary half_period]] ns." ""
     # Hand calculation
     lappend lines {*}[Title "Hand calculation" -]
     lappend lines \
-        "The AP figure at [dict get $hand corner] is checked against C dV / I, where C is the capacitance of AP\
-with its load at 1 MHz, dV is 10% of the supply and I is the current that leaves AP when a source holds it\
+        "The ANTP_BUF AP figure at [dict get $hand corner] is checked against C dV / I, where C is the capacitance\
+of AP with its load at 1 MHz, dV is 10% of the supply and I is the current that leaves AP when a source holds it\
 at the supply and at 10% below. The leakage nearly halves over that swing, so I is the harmonic mean of the\
 two currents. The two times must agree within [format %g $HandLimit]%." \
         "" \
@@ -413,17 +480,19 @@ proc ::holdtime::main {arguments} {
     # Report the least values and the half-period
     set summary [summary [dict get $parsed figures]]
     dict for {name row} [dict get $summary rows] {
-        Say [format "%-16s ss %10.4g ns  least %10.4g ns at %s" $name \
+        Say [format "%-20s ss %10.4g ns  least %10.4g ns at %s" $name \
             [dict get $row ss] [dict get $row least] [dict get $row corner]]
     }
     Say [format "least hold time %.4g ns (%s at %s)" [dict get $summary least] \
         [dict get $summary node] [dict get $summary corner]]
     Say [format "longest half-period %.4g ns" [dict get $summary half_period]]
+    lassign [share_start [dict get $parsed figures]] share_pct share_corner
+    Say [format "ANTP_AO21 AP after charge sharing up to %.2f%% below the supply at %s" $share_pct $share_corner]
 
     # Compare AP with the hand calculation
     set hand [hand [dict get $parsed figures]]
     lassign [compare [dict get $hand hand_ns] [dict get $hand simulated_ns] $HandLimit] difference verdict
-    Say [format "AP at %s: C %.3f fF, dV %.3f V, I %.4g nA, C dV / I %.4g ns, simulated %.4g ns, %+.1f%%, limit %g%%, %s" \
+    Say [format "ANTP_BUF AP at %s: C %.3f fF, dV %.3f V, I %.4g nA, C dV / I %.4g ns, simulated %.4g ns, %+.1f%%, limit %g%%, %s" \
         [dict get $hand corner] [dict get $hand capacitance_ff] [dict get $hand swing_v] \
         [dict get $hand current_na] [dict get $hand hand_ns] [dict get $hand simulated_ns] \
         $difference $HandLimit $verdict]

@@ -48,10 +48,10 @@ proc run_script {args} {
 
 # Reading signoff sim output
 
-test hold_time-1.1 {a good output gives every corner of both benches} -body {
+test hold_time-1.1 {a good output gives every corner of the three benches} -body {
     set result [parsed good]
     list [dict get $result netlists] [lsort [dict keys [dict get $result figures]]]
-} -result {{Schematic of ANTP_BUF, ANTN_BUF} {ant_hold,ff_hot ant_hold,ss ant_hold,ss_cold ant_hold,tt ant_hold_current,ff_hot ant_hold_current,ss ant_hold_current,ss_cold ant_hold_current,tt}}
+} -result {{Schematic of ANTP_BUF, ANTN_BUF, ANTP_AO21} {ant_hold,ff_hot ant_hold,ss ant_hold,ss_cold ant_hold,tt ant_hold_current,ff_hot ant_hold_current,ss ant_hold_current,ss_cold ant_hold_current,tt antp_ao21_hold,ff_hot antp_ao21_hold,ss antp_ao21_hold,ss_cold antp_ao21_hold,tt}}
 
 test hold_time-1.2 {figures are read as numbers} -body {
     set values [dict get [figures good] ant_hold,ff_hot]
@@ -94,6 +94,14 @@ test hold_time-1.11 {a missing file fails} -body {
     parsed none
 } -returnCodes error -match glob -result {hold_time: cannot read *none.out}
 
+test hold_time-1.12 {row verdicts on the schematic are read} -body {
+    dict map {row verdict} [dict get [parsed rows_schematic] rows] {lindex $verdict 0}
+} -result {antp_x_hold met antp_ap_hold met antn_y_hold met antn_an_hold met}
+
+test hold_time-1.13 {a line that signoff sim cut short fails} -body {
+    parsed truncated
+} -returnCodes error -result {hold_time: line 1: signoff sim printed only part of ant_hold at tt}
+
 # Missing corners and figures
 
 test hold_time-2.1 {a missing corner fails} -body {
@@ -116,19 +124,47 @@ test hold_time-2.5 {missing hand calculation figures fail} -body {
     ::holdtime::hand [figures missing_hand]
 } -returnCodes error -result {hold_time: no ant_hold_current figures at ff_hot}
 
+test hold_time-2.6 {a missing ANTP_AO21 corner fails} -body {
+    ::holdtime::summary [figures missing_ao21]
+} -returnCodes error -result {hold_time: no antp_ao21_hold figures at ss_cold}
+
+test hold_time-2.7 {a missing ANTP_AO21 AP start figure fails} -body {
+    set figures [figures good]
+    dict unset figures antp_ao21_hold,ss antp_ao21_ap_share_moved_pct
+    ::holdtime::summary $figures
+} -returnCodes error -result {hold_time: antp_ao21_hold at ss has no antp_ao21_ap_share_moved_pct}
+
+test hold_time-2.8 {a missing charge-sharing start level fails} -body {
+    set figures [figures good]
+    dict unset figures antp_ao21_hold,ff_hot antp_ao21_ap_share_start_pct
+    ::holdtime::share_start $figures
+} -returnCodes error -result {hold_time: antp_ao21_hold at ff_hot has no antp_ao21_ap_share_start_pct}
+
+test hold_time-2.9 {a negative charge-sharing start level fails} -body {
+    set figures [figures good]
+    dict set figures antp_ao21_hold,ss antp_ao21_ap_share_start_pct -0.5
+    ::holdtime::share_start $figures
+} -returnCodes error -result {hold_time: antp_ao21_ap_share_start_pct at ss is -0.5, not a share of the supply}
+
+test hold_time-2.10 {a charge-sharing start level of the whole supply fails} -body {
+    set figures [figures good]
+    dict set figures antp_ao21_hold,ss antp_ao21_ap_share_start_pct 100.0
+    ::holdtime::share_start $figures
+} -returnCodes error -result {hold_time: antp_ao21_ap_share_start_pct at ss is 100.0, not a share of the supply}
+
 # Picking the least value
 
 test hold_time-3.1 {the least at the last corner, on the third node} -body {
     picks good
-} -result {{antp_x_hold_ns 41.641 ff_hot antp_ap_hold_ns 125.21 ff_hot antn_y_hold_ns 32.412 ff_hot antn_an_hold_ns 116.0 ff_hot} antn_y_hold_ns ff_hot 6.4824}
+} -result {{antp_x_hold_ns 41.641 ff_hot antp_ap_hold_ns 125.21 ff_hot antn_y_hold_ns 32.412 ff_hot antn_an_hold_ns 116.0 ff_hot antp_ao21_x_hold_ns 41.551 ff_hot antp_ao21_ap_hold_ns 59.354 ff_hot} antn_y_hold_ns ff_hot 6.4824}
 
 test hold_time-3.2 {the least at the first corner, on the first node} -body {
     picks least_first
-} -result {{antp_x_hold_ns 20.5 tt antp_ap_hold_ns 60.25 tt antn_y_hold_ns 30.75 tt antn_an_hold_ns 50.125 tt} antp_x_hold_ns tt 4.1}
+} -result {{antp_x_hold_ns 20.5 tt antp_ap_hold_ns 60.25 tt antn_y_hold_ns 30.75 tt antn_an_hold_ns 50.125 tt antp_ao21_x_hold_ns 41.551 ff_hot antp_ao21_ap_hold_ns 59.354 ff_hot} antp_x_hold_ns tt 4.1}
 
 test hold_time-3.3 {the least at the last corner, on the last node} -body {
     picks least_last
-} -result {{antp_x_hold_ns 41.641 ff_hot antp_ap_hold_ns 125.21 ff_hot antn_y_hold_ns 32.412 ff_hot antn_an_hold_ns 12.5 ff_hot} antn_an_hold_ns ff_hot 2.5}
+} -result {{antp_x_hold_ns 41.641 ff_hot antp_ap_hold_ns 125.21 ff_hot antn_y_hold_ns 32.412 ff_hot antn_an_hold_ns 116.0 ff_hot antp_ao21_x_hold_ns 41.551 ff_hot antp_ao21_ap_hold_ns 12.5 ff_hot} antp_ao21_ap_hold_ns ff_hot 2.5}
 
 test hold_time-3.4 {the value at ss is kept apart from the least} -body {
     set rows [dict get [::holdtime::summary [figures good]] rows]
@@ -141,6 +177,56 @@ test hold_time-3.5 {on equal values the first corner is kept} -body {
     dict set figures ant_hold,ss antn_y_low_hold_ns 32.412
     dict get [::holdtime::summary $figures] rows antn_y_hold_ns corner
 } -result ss
+
+test hold_time-3.6 {a node figure equal to its first level passes} -body {
+    set figures [figures good]
+    dict set figures antp_ao21_hold,ff_hot antp_ao21_ap_a1_hold_ns 20.0
+    dict set figures antp_ao21_hold,ff_hot antp_ao21_ap_hold_ns 20.0
+    ::holdtime::hold $figures ff_hot antp_ao21_ap_hold_ns
+} -result {20.0 0}
+
+test hold_time-3.7 {a node figure above its first level fails} -body {
+    set figures [figures good]
+    dict set figures antp_ao21_hold,ff_hot antp_ao21_ap_a1_hold_ns 20.0
+    ::holdtime::hold $figures ff_hot antp_ao21_ap_hold_ns
+} -returnCodes error -result {hold_time: antp_ao21_ap_hold_ns at ff_hot is 59.354, not the least of its levels (20.0)}
+
+test hold_time-3.8 {a node figure above its last level fails} -body {
+    set figures [figures good]
+    dict set figures antp_ao21_hold,ff_hot antp_ao21_ap_share_hold_ns 20.0
+    ::holdtime::hold $figures ff_hot antp_ao21_ap_hold_ns
+} -returnCodes error -result {hold_time: antp_ao21_ap_hold_ns at ff_hot is 59.354, not the least of its levels (20.0)}
+
+test hold_time-3.9 {a node figure 0.009% off its least level passes} -body {
+    set figures [figures good]
+    dict set figures antp_ao21_hold,ff_hot antp_ao21_x_hold_ns 41.5547
+    lindex [::holdtime::hold $figures ff_hot antp_ao21_x_hold_ns] 0
+} -result 41.5547
+
+test hold_time-3.10 {a node figure 0.011% off its least level fails} -body {
+    set figures [figures good]
+    dict set figures antp_ao21_hold,ff_hot antp_ao21_x_hold_ns 41.5556
+    ::holdtime::hold $figures ff_hot antp_ao21_x_hold_ns
+} -returnCodes error -result {hold_time: antp_ao21_x_hold_ns at ff_hot is 41.5556, not the least of its levels (41.551)}
+
+test hold_time-3.11 {the greatest charge-sharing start at the first corner} -body {
+    set figures [figures good]
+    dict set figures antp_ao21_hold,tt antp_ao21_ap_share_start_pct 12.5
+    ::holdtime::share_start $figures
+} -result {12.5 tt}
+
+test hold_time-3.12 {the greatest charge-sharing start at the last corner} -body {
+    set figures [figures good]
+    dict set figures antp_ao21_hold,ff_hot antp_ao21_ap_share_start_pct 12.5
+    ::holdtime::share_start $figures
+} -result {12.5 ff_hot}
+
+test hold_time-3.13 {on equal charge-sharing starts the first corner is kept} -body {
+    set figures [figures good]
+    dict set figures antp_ao21_hold,ss antp_ao21_ap_share_start_pct 12.5
+    dict set figures antp_ao21_hold,ff_hot antp_ao21_ap_share_start_pct 12.5
+    ::holdtime::share_start $figures
+} -result {12.5 ss}
 
 # Levels that never moved 10%
 
@@ -162,6 +248,23 @@ test hold_time-4.4 {a level that moved exactly 10% is not a lower bound} -body {
     set figures [figures good]
     dict set figures ant_hold,ss antn_y_high_moved_pct 10.0
     lindex [::holdtime::hold $figures ss antn_y_high_hold_ns] 1
+} -result 0
+
+test hold_time-4.5 {ANTP_AO21 AP is a lower bound when all four starts held} -body {
+    set figures [figures good]
+    foreach start {a1 a2 low share} {
+        dict set figures antp_ao21_hold,ss antp_ao21_ap_${start}_moved_pct 9.99
+    }
+    lindex [::holdtime::hold $figures ss antp_ao21_ap_hold_ns] 1
+} -result 1
+
+test hold_time-4.6 {ANTP_AO21 AP is not a lower bound when one start moved 10%} -body {
+    set figures [figures good]
+    foreach start {a1 a2 low} {
+        dict set figures antp_ao21_hold,ss antp_ao21_ap_${start}_moved_pct 9.99
+    }
+    dict set figures antp_ao21_hold,ss antp_ao21_ap_share_moved_pct 10.0
+    lindex [::holdtime::hold $figures ss antp_ao21_ap_hold_ns] 1
 } -result 0
 
 # Hand calculation
@@ -204,6 +307,17 @@ test hold_time-6.2 {the node table holds the value at ss, the least and its corn
     set start [string first "   * - ANTN_BUF\n     - Y\n" $text]
     lrange [split [string range $text $start end] \n] 0 5
 } -result {{   * - ANTN_BUF} {     - Y} {     - CLK high} {     - 1147} {     - 32.41} {     - ff_hot}}
+
+test hold_time-6.4 {the node table holds ANTP_AO21 AP} -body {
+    set text [::holdtime::document [parsed good] "the figures in good.out" 2026-01-02]
+    set start [string first "   * - ANTP_AO21\n     - AP\n" $text]
+    lrange [split [string range $text $start end] \n] 0 5
+} -result {{   * - ANTP_AO21} {     - AP} {     - CLK high, N-block off} {     - 1301} {     - 59.35} {     - ff_hot}}
+
+test hold_time-6.5 {the document gives the greatest charge-sharing start} -body {
+    set text [::holdtime::document [parsed good] "the figures in good.out" 2026-01-02]
+    regexp -inline {AP then starts up to \S+ below the supply \(at \S+\)} [string map {\n " "} $text]
+} -result {{AP then starts up to 11% below the supply (at ss)}}
 
 test hold_time-6.3 {a level that held is shown as held} -body {
     set text [::holdtime::document [parsed good] "the figures in good.out" 2026-01-02]
