@@ -152,6 +152,11 @@ proc ::access::Fail {line message} {
 
 proc ::access::Tokenize {text} {
     variable Path
+    return [tokens $text $Path {ACCESS LEF}]
+}
+
+# Split LEF or DEF text into tokens and their line numbers, failing with an error code of the caller's
+proc ::access::tokens {text path code} {
     set tokens {}
     set number 0
     foreach line [split $text \n] {
@@ -161,7 +166,7 @@ proc ::access::Tokenize {text} {
                 break
             }
             if {$token eq "\""} {
-                throw {ACCESS LEF} "$Path:$number: unterminated quoted string"
+                throw $code "$path:$number: unterminated quoted string"
             }
             lappend tokens $token $number
         }

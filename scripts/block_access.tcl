@@ -61,18 +61,8 @@ proc ::block_access::Fail {line message} {
 }
 
 proc ::block_access::Tokenize {text} {
-    set tokens {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        foreach token [regexp -all -inline {"[^"]*"|[^\s"]+|"} $line] {
-            if {[string index $token 0] eq "#"} {
-                break
-            }
-            lappend tokens $token $number
-        }
-    }
-    return $tokens
+    variable Path
+    return [::access::tokens $text $Path {BLOCK DEF}]
 }
 
 proc ::block_access::Next {} {

@@ -173,6 +173,10 @@ test block_access-4.8 {garbled coordinate} -body {
     problem garbled
 } -result {garbled.def:18: non-integer x coordinate "96O"}
 
+test block_access-4.8a {unterminated quoted string} -body {
+    problem open_quote
+} -result {open_quote.def:3: unterminated quoted string}
+
 test block_access-4.9 {DEF cut off before END DESIGN} -body {
     verdict cut_off
 } -result {1 {block_access: error: */cut_off.def:27: unterminated NETS section, reached end of file} {BLOCK ACCESS FAIL}} -match glob
