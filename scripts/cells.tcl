@@ -1,0 +1,122 @@
+# Cell table
+
+namespace eval ::cells {
+    # One row a cell. kind is static, ant or physical. ports are in the
+    # netlist's order. An ANT cell names its clock pin, its evaluating clock
+    # edge, next_state (the N-block passes when it is true), the output's
+    # function of the stored state (IQ keeps the sense, IQN inverts it), the
+    # passing states whose slowest the tables take, the stopping state of the
+    # tables, the pulse-width states (a data pin that stops the slowest pass
+    # and the levels of the others) and its floating nodes with the phase in
+    # which each floats.
+    variable Table {
+        CKINV2 {
+            kind static ports {A Y VDD VSS} inputs {A} outputs {Y} function {!A}
+            footprint ckinv arcs {{A Y negative_unate}}
+        }
+        TAP {
+            kind physical ports {VDD VSS} inputs {} outputs {} function {}
+            footprint tap arcs {}
+        }
+        ANTP_BUF {
+            kind ant ports {CLK A X VDD VSS} clock CLK evaluate rise
+            inputs {A} outputs {X} next_state A function IQ footprint antp_buf
+            passes {{A 1}} stop {A 0} pulse {{A {}}}
+            floating {X {CLK low} AP {CLK high, A low}}
+        }
+        ANTN_BUF {
+            kind ant ports {CLK A Y VDD VSS} clock CLK evaluate fall
+            inputs {A} outputs {Y} next_state A function IQN footprint antn_buf
+            passes {{A 1}} stop {A 0} pulse {{A {}}}
+            floating {Y {CLK high} AN {CLK low, A low}}
+        }
+        ANTP_AO21 {
+            kind ant ports {CLK A1 A2 B1 X VDD VSS} clock CLK evaluate rise
+            inputs {A1 A2 B1} outputs {X} next_state {B1 | (A1 & A2)} function IQ
+            footprint antp_ao21
+            passes {{A1 1 A2 1 B1 0} {A1 1 A2 0 B1 1}} stop {A1 1 A2 0 B1 0}
+            pulse {{A1 {A2 1 B1 0}} {A2 {A1 1 B1 0}}}
+            floating {X {CLK low} AP {CLK high, N-block off}}
+        }
+    }
+}
+
+# Names of every cell, or of those of one kind
+proc ::cells::names {{kind ""}} {
+    variable Table
+    if {$kind eq ""} {
+        return [dict keys $Table]
+    }
+    return [lmap name [dict keys $Table] {
+        expr {[dict get $Table $name kind] eq $kind ? $name : [continue]}
+    }]
+}
+
+# One row
+proc ::cells::cell {name} {
+    variable Table
+    if {![dict exists $Table $name]} {
+        error "cells: no cell $name"
+    }
+    return [dict get $Table $name]
+}
+
+proc ::cells::get {name key} {
+    set row [cell $name]
+    if {![dict exists $row $key]} {
+        error "cells: $name has no $key"
+    }
+    return [dict get $row $key]
+}
+
+proc ::cells::is_ant {name} {
+    return [expr {[get $name kind] eq "ant"}]
+}
+
+# Clock edges of an ANT cell: the evaluating one and the closing one
+proc ::cells::edges {name} {
+    set evaluate [get $name evaluate]
+    switch -- $evaluate {
+        rise {return {evaluate rise close fall}}
+        fall {return {evaluate fall close rise}}
+    }
+    error "cells: $name evaluates on '$evaluate', not rise or fall"
+}
+
+# Whether the output of an ANT cell inverts its N-block
+proc ::cells::inverts {name} {
+    switch -- [get $name function] {
+        IQ {return 0}
+        IQN {return 1}
+    }
+    error "cells: $name output function '[get $name function]' is neither IQ nor IQN"
+}
+
+# Whether the N-block of a cell passes at the given pin levels
+proc ::cells::passes {name levels} {
+    set function [get $name next_state]
+    set text [regsub -all {[A-Za-z_][A-Za-z0-9_]*} $function {[dict get $levels &]}]
+    return [expr [subst $text]]
+}
+
+# The states of the other data pins in which one data pin alone sets the output
+proc ::cells::sensitive {name pin} {
+    set inputs [get $name inputs]
+    if {$pin ni $inputs} {
+        error "cells: $name has no data pin '$pin'"
+    }
+    set others [lsearch -all -inline -not -exact $inputs $pin]
+    set states {}
+    for {set state 0} {$state < (1 << [llength $others])} {incr state} {
+        set levels [dict create]
+        set bit [llength $others]
+        foreach other $others {
+            incr bit -1
+            dict set levels $other [expr {($state >> $bit) & 1}]
+        }
+        if {[passes $name [dict replace $levels $pin 0]] != [passes $name [dict replace $levels $pin 1]]} {
+            lappend states $levels
+        }
+    }
+    return $states
+}
