@@ -327,28 +327,79 @@ test hold_time-6.3 {a level that held is shown as held} -body {
 
 # Command line
 
-test hold_time-7.1 {good figures pass and write the document} -body {
+test hold_time-7.1 {good figures pass and write the document and the half-period} -body {
     set doc [file join [makeDirectory hold_time_doc] hold_times.rst]
-    file delete $doc
-    list [run_script -figures [case good] -doc $doc] [file exists $doc]
-} -result {{0 {HOLD_TIME PASS}} 1}
+    set limit [file join [makeDirectory hold_time_doc] phase.txt]
+    file delete $doc $limit
+    list [run_script -figures [case good] -doc $doc -limit $limit] [file exists $doc] \
+        [::holdtime::read_limit $limit]
+} -result {{0 {HOLD_TIME PASS}} 1 6.482}
 
 test hold_time-7.2 {a capacitance twice too large fails} -body {
-    run_script -figures [case factor_two] -doc [file join [makeDirectory hold_time_doc] hold_times.rst]
+    run_script -figures [case factor_two] -doc [file join [makeDirectory hold_time_doc] hold_times.rst] \
+        -limit [file join [makeDirectory hold_time_doc] phase.txt]
 } -result {1 {HOLD_TIME FAIL}}
 
 test hold_time-7.3 {a missing corner fails and writes no document} -body {
     set doc [file join [makeDirectory hold_time_doc] missing.rst]
     file delete $doc
-    list [run_script -figures [case missing_corner] -doc $doc] [file exists $doc]
+    list [run_script -figures [case missing_corner] -doc $doc -limit [file join [makeDirectory hold_time_doc] phase.txt]] [file exists $doc]
 } -result {{1 {HOLD_TIME FAIL}} 0}
 
 test hold_time-7.4 {a missing figures file fails} -body {
-    run_script -figures [case none] -doc [file join [makeDirectory hold_time_doc] none.rst]
+    run_script -figures [case none] -doc [file join [makeDirectory hold_time_doc] none.rst] \
+        -limit [file join [makeDirectory hold_time_doc] phase.txt]
 } -result {1 {HOLD_TIME FAIL}}
 
 test hold_time-7.5 {an unknown option fails} -body {
     run_script -corner ss
 } -result {1 {HOLD_TIME FAIL}}
+
+# Half-period file
+
+proc limit_of {text} {
+    set path [makeFile $text limit.txt [makeDirectory hold_time_limit]]
+    try {
+        return [::holdtime::read_limit $path]
+    } on error message {
+        return "error: $message"
+    }
+}
+
+proc limit_of_path {path} {
+    try {
+        return [::holdtime::read_limit $path]
+    } on error message {
+        return "error: $message"
+    }
+}
+
+test hold_time-8.1 {the half-period is read back} -body {
+    limit_of "# Generated\nleast_hold_time_ns 45.19\nlongest_half_period_ns 9.038\n"
+} -result 9.038
+
+test hold_time-8.2 {a file without the half-period fails} -body {
+    string match "error: *gives no longest_half_period_ns" [limit_of "least_hold_time_ns 45.19\n"]
+} -result 1
+
+test hold_time-8.3 {a garbled half-period fails} -body {
+    string match "error: *is not a number" [limit_of "longest_half_period_ns 9.0x\n"]
+} -result 1
+
+test hold_time-8.4 {a half-period of zero fails} -body {
+    string match "error: *must be positive" [limit_of "longest_half_period_ns 0\n"]
+} -result 1
+
+test hold_time-8.5 {a half-period given twice fails} -body {
+    string match "error: *twice" [limit_of "longest_half_period_ns 9\nlongest_half_period_ns 8\n"]
+} -result 1
+
+test hold_time-8.6 {an unknown name fails} -body {
+    string match "error: *unknown name*" [limit_of "longest_half_period 9\n"]
+} -result 1
+
+test hold_time-8.7 {a missing file fails} -body {
+    string match "error: *cannot read*" [limit_of_path [file join [temporaryDirectory] no_such_limit.txt]]
+} -result 1
 
 cleanupTests
