@@ -1,5 +1,7 @@
 # CKINV2 and ANTP_BUF Liberty cross-check
 
+source [file join [file dirname [file normalize [info script]]] liberty.tcl]
+
 namespace eval ::crosscheck {
     variable Root [file dirname [file dirname [file normalize [info script]]]]
     variable Cell CKINV2
@@ -20,7 +22,7 @@ namespace eval ::crosscheck {
 
     # Library attributes the deck's measures assume
     variable Header {
-        time_unit {"1ns"} capacitive_load_unit {(1,pf)}
+        time_unit 1ns capacitive_load_unit {1 pf}
         input_threshold_pct_rise 50 input_threshold_pct_fall 50
         output_threshold_pct_rise 50 output_threshold_pct_fall 50
         slew_lower_threshold_pct_rise 20 slew_lower_threshold_pct_fall 20
@@ -29,7 +31,7 @@ namespace eval ::crosscheck {
     }
 
     # Energy is read in capacitive_load_unit times voltage_unit squared
-    variable EnergyHeader {voltage_unit {"1V"}}
+    variable EnergyHeader {voltage_unit 1V}
 
     # Gate parameters of the lv devices at tt
     #
@@ -91,152 +93,7 @@ proc ::crosscheck::read_text {path} {
     return $text
 }
 
-# Liberty reader
-
-proc ::crosscheck::liberty_text {path} {
-    set text [read_text $path]
-    regsub -all {/\*.*?\*/} $text " " text
-    regsub -all {\\\n} $text " " text
-    return $text
-}
-
-# Return the body of every group KIND (NAME)
-proc ::crosscheck::groups {text kind name} {
-    set pattern "(?:^|\[^A-Za-z0-9_\])$kind\\s*\\(\\s*\"?[string map {. \\.} $name]\"?\\s*\\)\\s*\\x7b"
-    set bodies {}
-    set start 0
-    while {[regexp -indices -start $start -- $pattern $text match]} {
-        set open [lindex $match 1]
-        set depth 1
-        set index [expr {$open + 1}]
-        set length [string length $text]
-        while {$depth > 0 && $index < $length} {
-            switch -- [string index $text $index] {
-                "\{" {incr depth}
-                "\}" {incr depth -1}
-            }
-            incr index
-        }
-        if {$depth > 0} {
-            error "crosscheck: group $kind ($name) is not closed"
-        }
-        lappend bodies [string range $text [expr {$open + 1}] [expr {$index - 2}]]
-        set start $index
-    }
-    return $bodies
-}
-
-proc ::crosscheck::group {text kind name} {
-    set bodies [groups $text $kind $name]
-    if {![llength $bodies]} {
-        error "crosscheck: no $kind ($name)"
-    }
-    if {[llength $bodies] > 1} {
-        error "crosscheck: $kind ($name) given [llength $bodies] times"
-    }
-    return [lindex $bodies 0]
-}
-
-# Read a simple attribute NAME : VALUE ; from a group body
-proc ::crosscheck::attribute {text name} {
-    set pattern "(?:^|\[^A-Za-z0-9_\])$name\\s*:\\s*(\[^;\\n\]+?)\\s*;"
-    if {![regexp -- $pattern $text -> value]} {
-        return ""
-    }
-    return $value
-}
-
-proc ::crosscheck::check_header {text {header ""}} {
-    variable Header
-    if {$header eq ""} {
-        set header $Header
-    }
-    set library $text
-    if {[regexp -indices {(?:^|[^A-Za-z0-9_])cell\s*\(} $text first]} {
-        set library [string range $text 0 [lindex $first 0]]
-    }
-    dict for {name expected} $header {
-        set pattern "(?:^|\[^A-Za-z0-9_\])$name\\s*(:\\s*\[^;\\n\]+?|\\(\[^)\]*\\))\\s*;"
-        if {![regexp -- $pattern $library -> value]} {
-            error "crosscheck: library has no $name"
-        }
-        set value [string map {" " "" ":" "" \" ""} $value]
-        set expected [string map {\" ""} $expected]
-        if {[string is double -strict $value] && [string is double -strict $expected]} {
-            set same [expr {$value == $expected}]
-        } else {
-            set same [expr {[string tolower $value] eq [string tolower $expected]}]
-        }
-        if {!$same} {
-            error "crosscheck: library $name is $value, the cross-check needs $expected"
-        }
-    }
-}
-
-proc ::crosscheck::index {text name} {
-    if {![regexp -- "$name\\s*\\(\\s*\"(\[^\"\]*)\"\\s*\\)" $text -> list]} {
-        error "crosscheck: no $name"
-    }
-    set values {}
-    foreach item [split [string map {, " "} $list]] {
-        if {$item ne ""} {
-            lappend values [number $item $name]
-        }
-    }
-    return $values
-}
-
-proc ::crosscheck::table {timing kind} {
-    set bodies {}
-    if {[regexp -- "(?:^|\[^A-Za-z0-9_\])$kind\\s*\\((\[^)\]*)\\)" $timing -> template]} {
-        set bodies [groups $timing $kind [string trim $template]]
-    }
-    if {[llength $bodies] != 1} {
-        error "crosscheck: no single $kind table"
-    }
-    set body [lindex $bodies 0]
-    set slews [index $body index_1]
-    set loads [index $body index_2]
-    if {![regexp {values\s*\(([^)]*)\)} $body -> list]} {
-        error "crosscheck: $kind has no values"
-    }
-    set rows {}
-    foreach {- row} [regexp -all -inline {"([^"]*)"} $list] {
-        set items {}
-        foreach item [split [string map {, " "} $row]] {
-            if {$item ne ""} {
-                lappend items [number $item "$kind row [expr {[llength $rows] + 1}]"]
-            }
-        }
-        if {[llength $items] != [llength $loads]} {
-            error "crosscheck: $kind row [expr {[llength $rows] + 1}] holds [llength $items] values, index_2 [llength $loads]"
-        }
-        lappend rows $items
-    }
-    if {[llength $rows] != [llength $slews]} {
-        error "crosscheck: $kind holds [llength $rows] rows, index_1 [llength $slews]"
-    }
-    return [dict create kind $kind slews $slews loads $loads rows $rows]
-}
-
-# Look up a grid point that is on both indexes
-proc ::crosscheck::lookup {table slew load} {
-    set kind [dict get $table kind]
-    set row [Position [dict get $table slews] $slew "$kind index_1"]
-    set column [Position [dict get $table loads] $load "$kind index_2"]
-    return [lindex [dict get $table rows] $row $column]
-}
-
-proc ::crosscheck::Position {values point where} {
-    set position 0
-    foreach value $values {
-        if {abs($value - $point) <= 1e-9 * abs($point)} {
-            return $position
-        }
-        incr position
-    }
-    error "crosscheck: $where does not hold $point"
-}
+# Liberty
 
 # Read four table entries and the pin capacitances of the cell
 proc ::crosscheck::read_liberty {path} {
@@ -244,32 +101,26 @@ proc ::crosscheck::read_liberty {path} {
     variable Slew
     variable Load
     variable Figures
-    set text [liberty_text $path]
-    check_header $text
-    set cell [group $text cell $Cell]
+    variable Header
+    set library [::liberty::read $path]
+    ::liberty::check_header $library $Header
+    set cell [::liberty::group $library cell $Cell]
 
     # Pick the arc from A to Y
-    set timings {}
-    foreach body [groups [group $cell pin Y] timing ""] {
-        if {[string trim [attribute $body related_pin] \"] eq "A"} {
-            lappend timings $body
-        }
-    }
-    if {[llength $timings] != 1} {
-        error "crosscheck: pin Y of $Cell holds [llength $timings] timing groups related to A, expected 1"
-    }
+    set timing [::liberty::group [::liberty::group $cell pin Y] timing "" related_pin A]
     set result [dict create]
     foreach kind $Figures {
-        dict set result $kind [lookup [table [lindex $timings 0] $kind] $Slew $Load]
+        set table [::liberty::table [::liberty::group $timing $kind]]
+        dict set result $kind [::liberty::entry $table $Slew $Load]
     }
 
     # Read the capacitances of pin A
-    set pin [group $cell pin A]
+    set pin [::liberty::group $cell pin A]
     set found 0
     foreach name {capacitance rise_capacitance fall_capacitance} {
-        set value [attribute $pin $name]
+        set value [::liberty::number $pin $name ""]
         if {$value ne ""} {
-            dict set result pin_A_$name [number $value "pin A $name"]
+            dict set result pin_A_$name $value
             incr found
         }
     }
@@ -279,53 +130,18 @@ proc ::crosscheck::read_liberty {path} {
     return $result
 }
 
-# Read a table with one index
-proc ::crosscheck::slew_table {body kind} {
-    set bodies {}
-    if {[regexp -- "(?:^|\[^A-Za-z0-9_\])$kind\\s*\\((\[^)\]*)\\)" $body -> template]} {
-        set bodies [groups $body $kind [string trim $template]]
-    }
-    if {[llength $bodies] != 1} {
-        error "crosscheck: no single $kind table"
-    }
-    set table [lindex $bodies 0]
-    if {[regexp {index_2} $table]} {
-        error "crosscheck: $kind has a second index"
-    }
-    set slews [index $table index_1]
-    if {![regexp {values\s*\(([^)]*)\)} $table -> list]} {
-        error "crosscheck: $kind has no values"
-    }
-    set rows [regexp -all -inline {"([^"]*)"} $list]
-    if {[llength $rows] != 2} {
-        error "crosscheck: $kind holds [expr {[llength $rows] / 2}] rows, expected 1"
-    }
-    set values {}
-    foreach item [split [string map {, " "} [lindex $rows 1]]] {
-        if {$item ne ""} {
-            lappend values [number $item "$kind value [expr {[llength $values] + 1}]"]
-        }
-    }
-    if {[llength $values] != [llength $slews]} {
-        error "crosscheck: $kind holds [llength $values] values, index_1 [llength $slews]"
-    }
-    return [dict create kind $kind slews $slews values $values]
-}
-
-# Read the closing-edge energy of the ANTP_BUF clock pin
+# Read the closing-edge energy of the ANTP_BUF clock pin from its table of one index
 proc ::crosscheck::read_closing_energy {path} {
     variable AntCell
     variable ClosingSlew
+    variable Header
     variable EnergyHeader
-    set text [liberty_text $path]
-    check_header $text
-    check_header $text $EnergyHeader
-    set pin [group [group $text cell $AntCell] pin CLK]
-    if {[catch {slew_table $pin fall_power} table]} {
-        error "crosscheck: pin CLK of $AntCell: [regsub {^crosscheck: } $table {}]"
-    }
-    set position [Position [dict get $table slews] $ClosingSlew "fall_power index_1"]
-    return [lindex [dict get $table values] $position]
+    set library [::liberty::read $path]
+    ::liberty::check_header $library $Header
+    ::liberty::check_header $library $EnergyHeader
+    set pin [::liberty::group [::liberty::group $library cell $AntCell] pin CLK]
+    set table [::liberty::table [::liberty::group $pin {internal_power fall_power}]]
+    return [::liberty::entry $table $ClosingSlew]
 }
 
 # Hand calculation of the gate and wiring capacitance of one node

@@ -1,5 +1,7 @@
 # CKINV2 against the kit inverter
 
+source [file join [file dirname [file normalize [info script]]] liberty.tcl]
+
 namespace eval ::kitcompare {
     variable Root [file dirname [file dirname [file normalize [info script]]]]
 
@@ -115,17 +117,7 @@ proc ::kitcompare::lef_area {path cell} {
 
 # Area of a Liberty cell, in um2
 proc ::kitcompare::liberty_area {path cell} {
-    set inside 0
-    set number 0
-    foreach line [split [ReadFile $path] \n] {
-        incr number
-        if {[regexp {^\s*cell\s*\(\s*"?([^")]+)"?\s*\)} $line -> name]} {
-            set inside [expr {$name eq $cell}]
-        } elseif {$inside && [regexp {^\s*area\s*:\s*([^;]*);} $line -> value]} {
-            return [Number [string trim $value] "$path:$number"]
-        }
-    }
-    error "kit_compare: $path: no area for cell $cell"
+    return [::liberty::number [::liberty::group [::liberty::read $path] cell $cell] area]
 }
 
 # Wrapper deck for one corner

@@ -60,27 +60,27 @@ test crosscheck-1.1 {the grid point and the pin A capacitances are read} -body {
 
 test crosscheck-1.2 {a library without the cell fails} -body {
     liberty no_cell
-} -returnCodes error -result {crosscheck: no cell (CKINV2)}
+} -returnCodes error -match glob -result {liberty: */no_cell.lib line 1: library (ugant_tt_1p20V_25C) has no cell (CKINV2)}
 
 test crosscheck-1.3 {an arc without its fall_transition table fails} -body {
     liberty no_table
-} -returnCodes error -result {crosscheck: no single fall_transition table}
+} -returnCodes error -match glob -result {liberty: */no_table.lib line 31: timing () has no fall_transition}
 
 test crosscheck-1.4 {a garbled table value fails} -body {
     liberty garbled
-} -returnCodes error -result {crosscheck: cell_fall row 5: '0.1x7' is not a number}
+} -returnCodes error -match glob -result {liberty: */garbled.lib line 68: values row 5 of cell_fall (TIMING_DELAY_7x7): '0.1x7' is not a number}
 
 test crosscheck-1.5 {a row with one value missing fails} -body {
     liberty short_row
-} -returnCodes error -result {crosscheck: cell_fall row 3 holds 6 values, index_2 7}
+} -returnCodes error -match glob -result {liberty: */short_row.lib line 66: values row 3 of cell_fall (TIMING_DELAY_7x7) holds 6 values, expected 7}
 
 test crosscheck-1.6 {an index without the grid point fails} -body {
     liberty off_grid
-} -returnCodes error -result {crosscheck: rise_transition index_2 does not hold 0.078}
+} -returnCodes error -match glob -result {liberty: */off_grid.lib line 47: rise_transition index_2 does not hold 0.078}
 
 test crosscheck-1.7 {a library in other time units fails} -body {
     liberty wrong_unit
-} -returnCodes error -result {crosscheck: library time_unit is 1ps, the cross-check needs 1ns}
+} -returnCodes error -match glob -result {liberty: */wrong_unit.lib line 3: library time_unit is 1ps, expected 1ns}
 
 test crosscheck-1.8 {pin A without a capacitance fails} -body {
     liberty no_capacitance
@@ -88,17 +88,17 @@ test crosscheck-1.8 {pin A without a capacitance fails} -body {
 
 test crosscheck-1.9 {a missing Liberty file fails} -body {
     liberty none
-} -returnCodes error -match glob -result {crosscheck: cannot read *none.lib}
+} -returnCodes error -match glob -result {liberty: cannot read *none.lib}
 
 test crosscheck-1.10 {lookup takes the exact entry of a grid point} -body {
-    set table {kind cell_rise slews {0.1 0.2} loads {1.0 2.0} rows {{1 2} {3 4}}}
-    list [::crosscheck::lookup $table 0.2 1.0] [::crosscheck::lookup $table 0.1 2.0]
+    set table {type cell_rise file test.lib line 1 index_1 {0.1 0.2} index_2 {1.0 2.0} values {{1 2} {3 4}}}
+    list [::liberty::entry $table 0.2 1.0] [::liberty::entry $table 0.1 2.0]
 } -result {3 2}
 
 test crosscheck-1.11 {lookup between index points fails} -body {
-    set table {kind cell_rise slews {0.1 0.2} loads {1.0 2.0} rows {{1 2} {3 4}}}
-    ::crosscheck::lookup $table 0.15 1.0
-} -returnCodes error -result {crosscheck: cell_rise index_1 does not hold 0.15}
+    set table {type cell_rise file test.lib line 1 index_1 {0.1 0.2} index_2 {1.0 2.0} values {{1 2} {3 4}}}
+    ::liberty::entry $table 0.15 1.0
+} -returnCodes error -result {liberty: test.lib line 1: cell_rise index_1 does not hold 0.15}
 
 # Measure parser
 
@@ -213,39 +213,39 @@ test crosscheck-6.1 {the first fall_power value of pin CLK is read} -body {
 
 test crosscheck-6.2 {a clock pin without the fall_power table fails} -body {
     closing antp_no_table
-} -returnCodes error -result {crosscheck: pin CLK of ANTP_BUF: no single fall_power table}
+} -returnCodes error -match glob -result {liberty: */antp_no_table.lib line 48: pin (CLK) has no fall_power in internal_power}
 
 test crosscheck-6.3 {a clock pin with rise_power in place of fall_power fails} -body {
     closing antp_rise_power
-} -returnCodes error -result {crosscheck: pin CLK of ANTP_BUF: no single fall_power table}
+} -returnCodes error -match glob -result {liberty: */antp_rise_power.lib line 48: pin (CLK) has no fall_power in internal_power}
 
 test crosscheck-6.4 {a garbled fall_power value fails} -body {
     closing antp_garbled
-} -returnCodes error -result {crosscheck: pin CLK of ANTP_BUF: fall_power value 1: '0.0064x832' is not a number}
+} -returnCodes error -match glob -result {liberty: */antp_garbled.lib line 55: values row 1 of fall_power (clock_energy_7): '0.0064x832' is not a number}
 
 test crosscheck-6.5 {a fall_power table one value short fails} -body {
     closing antp_short
-} -returnCodes error -result {crosscheck: pin CLK of ANTP_BUF: fall_power holds 6 values, index_1 7}
+} -returnCodes error -match glob -result {liberty: */antp_short.lib line 55: values row 1 of fall_power (clock_energy_7) holds 6 values, expected 7}
 
 test crosscheck-6.6 {an index without the first slew fails} -body {
     closing antp_off_grid
-} -returnCodes error -result {crosscheck: fall_power index_1 does not hold 0.0186}
+} -returnCodes error -match glob -result {liberty: */antp_off_grid.lib line 53: fall_power index_1 does not hold 0.0186}
 
 test crosscheck-6.7 {a library in other voltage units fails} -body {
     closing antp_wrong_voltage
-} -returnCodes error -result {crosscheck: library voltage_unit is 1mV, the cross-check needs 1V}
+} -returnCodes error -match glob -result {liberty: */antp_wrong_voltage.lib line 4: library voltage_unit is 1mV, expected 1V}
 
 test crosscheck-6.8 {a library without ANTP_BUF fails} -body {
     closing antp_no_cell
-} -returnCodes error -result {crosscheck: no cell (ANTP_BUF)}
+} -returnCodes error -match glob -result {liberty: */antp_no_cell.lib line 1: library (ugant_tt_1p20V_25C) has no cell (ANTP_BUF)}
 
 test crosscheck-6.9 {a library without voltage_unit fails} -body {
     closing good
-} -returnCodes error -result {crosscheck: library has no voltage_unit}
+} -returnCodes error -match glob -result {liberty: */good.lib line 1: library (ugant_tt_1p20V_25C) has no voltage_unit}
 
 test crosscheck-6.10 {a missing Liberty file fails} -body {
     closing none
-} -returnCodes error -match glob -result {crosscheck: cannot read *none.lib}
+} -returnCodes error -match glob -result {liberty: cannot read *none.lib}
 
 # Closing-edge log
 

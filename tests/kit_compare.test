@@ -113,7 +113,7 @@ test kit_compare-3.4 {a macro not in the LEF fails} -body {
 
 test kit_compare-3.5 {a cell not in the Liberty fails} -body {
     ::kitcompare::liberty_area [case cells.lib] sg13g2_inv_8
-} -returnCodes error -match glob -result {kit_compare: */cells.lib: no area for cell sg13g2_inv_8}
+} -returnCodes error -match glob -result {liberty: */cells.lib line 1: library (small) has no cell (sg13g2_inv_8)}
 
 # Log parser
 

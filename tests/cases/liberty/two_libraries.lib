@@ -1,0 +1,7 @@
+/* Two library groups in one file */
+library (first) {
+  time_unit : "1ns";
+}
+library (second) {
+  time_unit : "1ns";
+}
