@@ -25,7 +25,7 @@ kit:
 build/gds/%.gds build/lef/%.lef &: mag/%.mag scripts/layout_views.tcl
 	CELLS=$* $(MAGIC) scripts/layout_views.tcl
 
-build/lef/ugant.lef: lef/ugant_site.lef $(CELL_LEFS) scripts/merge_lef.tcl
+build/lef/ugant.lef: lef/ugant_site.lef $(CELL_LEFS) scripts/merge_lef.tcl scripts/lef.tcl
 	tclsh scripts/merge_lef.tcl $@ lef/ugant_site.lef $(CELL_LEFS)
 
 # Netlists for simulation, the ones signoff simulates

@@ -1,5 +1,7 @@
 # Metal2 access-point check
 
+source [file join [file dirname [file normalize [info script]]] lef.tcl]
+
 namespace eval ::access {
     # Row template, lengths in nanometres
     variable defaults [dict create \
@@ -12,23 +14,16 @@ namespace eval ::access {
         endenclosure 50 \
         sideenclosure 10 \
         minimum 2]
-
-    # Reader state
-    variable Tokens {}
-    variable Position 0
-    variable Line 0
-    variable Path ""
 }
 
 # Numbers and grid
 
 proc ::access::nm {value} {
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
-        throw {ACCESS NUMBER} "non-numeric value \"$value\""
+    try {
+        set number [::lef::number $value]
+    } trap {LEF NUMBER} {message} {
+        throw {ACCESS NUMBER} $message
     }
-
-    # Convert through scan because expr reads a leading zero as octal.
-    scan $value %f number
     return [expr {round($number * 1000)}]
 }
 
@@ -145,346 +140,16 @@ proc ::access::points {rects area {overrides {}}} {
 
 # LEF reader
 
-proc ::access::Fail {line message} {
-    variable Path
-    throw {ACCESS LEF} "$Path:$line: $message"
-}
-
-proc ::access::Tokenize {text} {
-    variable Path
-    return [tokens $text $Path {ACCESS LEF}]
-}
-
-# Split LEF or DEF text into tokens and their line numbers, failing with an error code of the caller's
-proc ::access::tokens {text path code} {
-    set tokens {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        foreach token [regexp -all -inline {"[^"]*"|[^\s"]+|"} $line] {
-            if {[string index $token 0] eq "#"} {
-                break
-            }
-            if {$token eq "\""} {
-                throw $code "$path:$number: unterminated quoted string"
-            }
-            lappend tokens $token $number
-        }
-    }
-    return $tokens
-}
-
-proc ::access::Next {} {
-    variable Tokens
-    variable Position
-    variable Line
-    if {$Position >= [llength $Tokens]} {
-        return ""
-    }
-    set token [lindex $Tokens $Position]
-    set Line [lindex $Tokens $Position+1]
-    incr Position 2
-    return $token
-}
-
-proc ::access::Peek {} {
-    variable Tokens
-    variable Position
-    return [lindex $Tokens $Position]
-}
-
-proc ::access::PeekLine {} {
-    variable Tokens
-    variable Position
-    return [lindex $Tokens $Position+1]
-}
-
-proc ::access::Found {token} {
-    variable Line
-    if {$token eq ""} {
-        return "reached end of file"
-    }
-    return "found $token at line $Line"
-}
-
-proc ::access::Statement {keyword} {
-    variable Line
-    set start $Line
-    set words {}
-    while 1 {
-        set token [Next]
-        if {$token eq ";"} {
-            return $words
-        }
-
-        # Stop at a block keyword so that a missing semicolon cannot swallow the next block.
-        if {$token eq "" || [string toupper $token] in {END MACRO PIN PORT OBS}} {
-            Fail $start "$keyword statement has no closing ';'"
-        }
-        lappend words $token
-    }
-}
-
-proc ::access::Numbers {words line keyword} {
-    lmap word $words {
-        if {[catch {nm $word} value]} {
-            Fail $line "non-numeric coordinate \"$word\" in $keyword"
-        }
-        set value
-    }
-}
-
-proc ::access::SkipBlock {keyword name} {
-    variable Line
-    set start $Line
-    if {$name eq "" || $name eq ";"} {
-        Fail $start "$keyword without a name"
-    }
-    while 1 {
-        set token [Next]
-        if {$token eq ""} {
-            Fail $start "unterminated $keyword $name, reached end of file"
-        }
-        if {[string toupper $token] eq "END" && [Peek] eq $name} {
-            Next
-            return
-        }
-    }
-}
-
-proc ::access::SkipSection {keyword owner} {
-    variable Line
-    set start $Line
-    while 1 {
-        set token [Next]
-        set line $Line
-        switch -- [string toupper $token] {
-            "" - MACRO - PIN {
-                Fail $start "unterminated $keyword in $owner, [Found $token]"
-            }
-            END {
-                if {[Peek] eq $owner && [PeekLine] == $line} {
-                    Fail $start "unterminated $keyword in $owner, found END $owner at line $line"
-                }
-                return
-            }
-            default {
-                Statement $token
-            }
-        }
-    }
-}
-
-proc ::access::Port {pin} {
-    variable Line
-    set start $Line
-    set layer ""
-    set shapes {}
-    while 1 {
-        set token [Next]
-        set line $Line
-        switch -- [string toupper $token] {
-            "" - MACRO - PIN {
-                Fail $start "unterminated PORT of PIN $pin, [Found $token]"
-            }
-            END {
-                # Take "END name" on one line as the end of the PIN, which means this PORT was left open.
-                if {[Peek] eq $pin && [PeekLine] == $line} {
-                    Fail $start "unterminated PORT of PIN $pin, found END $pin at line $line"
-                }
-                return $shapes
-            }
-            LAYER {
-                set words [Statement LAYER]
-                if {![llength $words]} {
-                    Fail $line "LAYER without a name"
-                }
-                set layer [lindex $words 0]
-            }
-            RECT {
-                set words [Statement RECT]
-                if {$layer eq ""} {
-                    Fail $line "RECT before any LAYER in PIN $pin"
-                }
-                if {[llength $words] != 4} {
-                    Fail $line "RECT needs exactly four numbers, found [llength $words]"
-                }
-                lassign [Numbers $words $line RECT] x0 y0 x1 y1
-                lappend shapes [list $layer \
-                    [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] \
-                    [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]]
-            }
-            CLASS {
-                Statement CLASS
-            }
-            default {
-                Fail $line "unsupported statement $token in PORT of PIN $pin"
-            }
-        }
-    }
-}
-
-proc ::access::Pin {} {
-    variable Line
-    set start $Line
-    set name [Next]
-    if {$name eq "" || $name eq ";"} {
-        Fail $start "PIN without a name"
-    }
-    set pin [dict create name $name line $start use SIGNAL shapes {}]
-    while 1 {
-        set token [Next]
-        set line $Line
-        switch -- [string toupper $token] {
-            "" - MACRO - PIN {
-                Fail $start "unterminated PIN $name, [Found $token]"
-            }
-            END {
-                set word [Next]
-                if {$word ne $name} {
-                    Fail $start "unterminated PIN $name, found [string trim "END $word"] at line $line"
-                }
-                return $pin
-            }
-            PORT {
-                foreach shape [Port $name] {
-                    dict lappend pin shapes $shape
-                }
-            }
-            USE {
-                set words [Statement USE]
-                if {[llength $words] != 1} {
-                    Fail $line "USE needs exactly one value"
-                }
-                dict set pin use [string toupper [lindex $words 0]]
-            }
-            default {
-                Statement $token
-            }
-        }
-    }
-}
-
-proc ::access::Macro {} {
-    variable Line
-    set start $Line
-    set name [Next]
-    if {$name eq "" || $name eq ";"} {
-        Fail $start "MACRO without a name"
-    }
-    set macro [dict create name $name line $start origin {0 0} size {} pins {}]
-    set names {}
-    while 1 {
-        set token [Next]
-        set line $Line
-        switch -- [string toupper $token] {
-            "" - MACRO {
-                Fail $start "unterminated MACRO $name, [Found $token]"
-            }
-            END {
-                set word [Next]
-                if {$word ne $name} {
-                    Fail $start "unterminated MACRO $name, found [string trim "END $word"] at line $line"
-                }
-                break
-            }
-            PIN {
-                set pin [Pin]
-                if {[dict get $pin name] in $names} {
-                    Fail [dict get $pin line] "duplicate PIN [dict get $pin name] in MACRO $name"
-                }
-                lappend names [dict get $pin name]
-                dict lappend macro pins $pin
-            }
-            OBS - DENSITY {
-                SkipSection [string toupper $token] $name
-            }
-            ORIGIN {
-                set words [Statement ORIGIN]
-                if {[llength $words] != 2} {
-                    Fail $line "ORIGIN needs exactly two numbers, found [llength $words]"
-                }
-                dict set macro origin [Numbers $words $line ORIGIN]
-            }
-            SIZE {
-                set words [Statement SIZE]
-                if {[llength $words] != 3 || [string toupper [lindex $words 1]] ne "BY"} {
-                    Fail $line "SIZE must read SIZE width BY height"
-                }
-                dict set macro size [Numbers [lreplace $words 1 1] $line SIZE]
-            }
-            default {
-                Statement $token
-            }
-        }
-    }
-    if {[dict get $macro size] eq ""} {
-        Fail $start "MACRO $name has no SIZE"
-    }
-    return $macro
-}
-
+# Macros of a LEF file, failing on a pin shape other than a rectangle
 proc ::access::read_lef {path} {
-    variable Tokens
-    variable Position
-    variable Line
-    variable Path
-
-    # Read the file
-    try {
-        set channel [open $path r]
-        try {
-            set text [read $channel]
-        } finally {
-            close $channel
-        }
-    } trap POSIX {message options} {
-        throw {ACCESS FILE} "$path: cannot read ([lindex [dict get $options -errorcode] 2])"
-    }
-
-    set Path $path
-    set Tokens [Tokenize $text]
-    set Position 0
-    set Line 0
-
-    # Walk the library statements
-    set macros {}
-    while 1 {
-        set token [Next]
-        set line $Line
-        set keyword [string toupper $token]
-        switch -- $keyword {
-            "" {
-                break
-            }
-            MACRO {
-                lappend macros [Macro]
-            }
-            END {
-                set word [Next]
-                if {[string toupper $word] ne "LIBRARY"} {
-                    Fail $line "unexpected [string trim "END $word"]"
+    set macros [dict get [::lef::read_lef $path ACCESS] macros]
+    foreach macro $macros {
+        foreach pin [dict get $macro pins] {
+            foreach shape [dict get $pin shapes] {
+                if {[dict get $shape kind] ne "RECT"} {
+                    throw {ACCESS LEF} "$path:[dict get $shape line]: [dict get $shape kind] in PORT of PIN\
+                        [dict get $pin name], the access check takes rectangles only"
                 }
-                if {[Peek] ne ""} {
-                    Fail [PeekLine] "text after END LIBRARY"
-                }
-                break
-            }
-            SITE - LAYER - VIA - VIARULE - NONDEFAULTRULE - ARRAY {
-                SkipBlock $keyword [Next]
-            }
-            UNITS - PROPERTYDEFINITIONS - SPACING {
-                SkipBlock $keyword $keyword
-            }
-            BEGINEXT {
-                while {[set token [Next]] ne "ENDEXT"} {
-                    if {$token eq ""} {
-                        Fail $line "unterminated BEGINEXT, reached end of file"
-                    }
-                }
-            }
-            default {
-                Statement $token
             }
         }
     }
@@ -496,9 +161,9 @@ proc ::access::read_lef {path} {
 proc ::access::check_macro {macro {overrides {}}} {
     set rules [rules $overrides]
     set layer [dict get $rules layer]
-    lassign [dict get $macro origin] dx dy
-    lassign [dict get $macro size] width height
-    set area [list 0 0 $width $height]
+    lassign [lmap value [dict get $macro origin] {nm $value}] dx dy
+    set size [lmap value [dict get $macro size] {nm $value}]
+    set area [list 0 0 {*}$size]
 
     set results {}
     foreach pin [dict get $macro pins] {
@@ -511,14 +176,14 @@ proc ::access::check_macro {macro {overrides {}}} {
         # Move the pin into cell coordinates
         set rects {}
         foreach shape [dict get $pin shapes] {
-            lassign $shape shapeLayer x0 y0 x1 y1
-            if {[string equal -nocase $shapeLayer $layer]} {
+            if {[dict get $shape kind] eq "RECT" && [string equal -nocase [dict get $shape layer] $layer]} {
+                lassign [lmap value [dict get $shape points] {nm $value}] x0 y0 x1 y1
                 lappend rects [list [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
             }
         }
         lappend results [dict create name [dict get $pin name] use $use points [points $rects $area $rules]]
     }
-    return [dict create name [dict get $macro name] pins $results]
+    return [dict create name [dict get $macro name] size $size pins $results]
 }
 
 proc ::access::check_file {path {overrides {}}} {

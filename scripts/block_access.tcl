@@ -6,12 +6,6 @@ namespace eval ::block_access {
     # Track layers of the access points
     variable columns Metal2
     variable rows Metal1
-
-    # Reader state
-    variable Tokens {}
-    variable Position 0
-    variable Line 0
-    variable Path ""
 }
 
 # Placement
@@ -53,243 +47,6 @@ proc ::block_access::on_track {value patterns} {
     return 0
 }
 
-# DEF reader
-
-proc ::block_access::Fail {line message} {
-    variable Path
-    throw {BLOCK DEF} "$Path:$line: $message"
-}
-
-proc ::block_access::Tokenize {text} {
-    variable Path
-    return [::access::tokens $text $Path {BLOCK DEF}]
-}
-
-proc ::block_access::Next {} {
-    variable Tokens
-    variable Position
-    variable Line
-    if {$Position >= [llength $Tokens]} {
-        return ""
-    }
-    set token [lindex $Tokens $Position]
-    set Line [lindex $Tokens $Position+1]
-    incr Position 2
-    return $token
-}
-
-proc ::block_access::Statement {keyword} {
-    variable Line
-    set start $Line
-    set words {}
-    while 1 {
-        set token [Next]
-        if {$token eq ";"} {
-            return $words
-        }
-        if {$token eq ""} {
-            Fail $start "$keyword statement has no closing ';'"
-        }
-        lappend words $token
-    }
-}
-
-proc ::block_access::Integer {word line what} {
-    if {![regexp {^[-+]?[0-9]+$} $word]} {
-        Fail $line "non-integer $what \"$word\""
-    }
-    return [scan $word %d]
-}
-
-proc ::block_access::SkipSection {keyword} {
-    variable Line
-    set start $Line
-    while 1 {
-        set token [Next]
-        if {$token eq ""} {
-            Fail $start "unterminated $keyword section, reached end of file"
-        }
-        if {$token eq "END"} {
-            set word [Next]
-            if {$word eq $keyword} {
-                return
-            }
-        }
-    }
-}
-
-proc ::block_access::Tracks {words line} {
-    if {[llength $words] < 6 || [lindex $words 0] ni {X Y}
-            || [lindex $words 2] ne "DO" || [lindex $words 4] ne "STEP"} {
-        Fail $line "TRACKS must read TRACKS X|Y start DO count STEP step LAYER name"
-    }
-    set axis [lindex $words 0]
-    set start [Integer [lindex $words 1] $line "track start"]
-    set count [Integer [lindex $words 3] $line "track count"]
-    set step [Integer [lindex $words 5] $line "track step"]
-    if {$count < 1 || $step < 1} {
-        Fail $line "TRACKS needs a positive count and step"
-    }
-    set rest [lrange $words 6 end]
-    if {[lindex $rest 0] eq "MASK"} {
-        set rest [lrange $rest 2 end]
-        if {[lindex $rest 0] eq "SAMEMASK"} {
-            set rest [lrange $rest 1 end]
-        }
-    }
-    if {[lindex $rest 0] ne "LAYER" || [llength $rest] < 2} {
-        Fail $line "TRACKS without a LAYER"
-    }
-    return [dict create axis $axis start $start count $count step $step layers [lrange $rest 1 end]]
-}
-
-proc ::block_access::Component {} {
-    variable Line
-    set start $Line
-    set words [Statement component]
-    if {[llength $words] < 2} {
-        Fail $start "component without a name and master"
-    }
-    set component [dict create name [lindex $words 0] master [lindex $words 1] line $start status "" location {} orient ""]
-    for {set i 2} {$i < [llength $words]} {incr i} {
-        if {[lindex $words $i] ne "+"} {
-            continue
-        }
-        set key [lindex $words $i+1]
-        switch -- $key {
-            PLACED - FIXED - COVER {
-                lassign [lrange $words $i+2 $i+6] open x y close orient
-                if {$open ne "(" || $close ne ")" || $orient eq ""} {
-                    Fail $start "$key of [lindex $words 0] must read $key ( x y ) orientation"
-                }
-                dict set component status $key
-                dict set component location [list [Integer $x $start "x coordinate"] [Integer $y $start "y coordinate"]]
-                dict set component orient $orient
-            }
-            UNPLACED {
-                dict set component status $key
-            }
-        }
-    }
-    return $component
-}
-
-proc ::block_access::Components {count line} {
-    set components {}
-    while 1 {
-        set token [Next]
-        switch -- $token {
-            "" {
-                Fail $line "unterminated COMPONENTS section, reached end of file"
-            }
-            - {
-                lappend components [Component]
-            }
-            END {
-                set word [Next]
-                if {$word ne "COMPONENTS"} {
-                    Fail $line "COMPONENTS section closed by END $word"
-                }
-                break
-            }
-            default {
-                Fail $line "unexpected $token in COMPONENTS"
-            }
-        }
-    }
-    if {[llength $components] != $count} {
-        Fail $line "COMPONENTS $count lists [llength $components] components"
-    }
-    return $components
-}
-
-proc ::block_access::read_def {path} {
-    variable Tokens
-    variable Position
-    variable Line
-    variable Path
-
-    # Read the file
-    try {
-        set channel [open $path r]
-        try {
-            set text [read $channel]
-        } finally {
-            close $channel
-        }
-    } trap POSIX {message options} {
-        throw {BLOCK FILE} "$path: cannot read ([lindex [dict get $options -errorcode] 2])"
-    }
-    set Path $path
-    set Tokens [Tokenize $text]
-    set Position 0
-    set Line 0
-
-    # Walk the design statements
-    set design [dict create units {} tracks {} components {} seen_components 0]
-    set ended 0
-    while {!$ended} {
-        set token [Next]
-        set line $Line
-        switch -- $token {
-            "" {
-                Fail $line "no END DESIGN, the file is cut off"
-            }
-            END {
-                set word [Next]
-                if {$word ne "DESIGN"} {
-                    Fail $line "unexpected END $word"
-                }
-                set ended 1
-            }
-            UNITS {
-                set words [Statement UNITS]
-                if {[llength $words] != 3 || [lrange $words 0 1] ne {DISTANCE MICRONS}} {
-                    Fail $line "UNITS must read UNITS DISTANCE MICRONS n"
-                }
-                set units [Integer [lindex $words 2] $line "unit"]
-                if {$units < 1} {
-                    Fail $line "UNITS needs a positive value"
-                }
-                dict set design units $units
-            }
-            TRACKS {
-                dict lappend design tracks [Tracks [Statement TRACKS] $line]
-            }
-            COMPONENTS {
-                set words [Statement COMPONENTS]
-                if {[llength $words] != 1} {
-                    Fail $line "COMPONENTS needs a count"
-                }
-                dict set design components [Components [Integer [lindex $words 0] $line "component count"] $line]
-                dict set design seen_components 1
-            }
-            PROPERTYDEFINITIONS - VIAS - NONDEFAULTRULES - REGIONS - PINS - PINPROPERTIES -
-            BLOCKAGES - SPECIALNETS - NETS - SCANCHAINS - GROUPS - FILLS - STYLES - SLOTS -
-            COMPONENTMASKSHIFT - BEGINEXT {
-                if {$token eq "BEGINEXT"} {
-                    while {[set word [Next]] ne "ENDEXT"} {
-                        if {$word eq ""} {
-                            Fail $line "unterminated BEGINEXT, reached end of file"
-                        }
-                    }
-                } elseif {$token eq "COMPONENTMASKSHIFT"} {
-                    Statement $token
-                } else {
-                    SkipSection $token
-                }
-            }
-            default {
-                Statement $token
-            }
-        }
-    }
-    if {[dict get $design units] eq ""} {
-        throw {BLOCK DEF} "$path: no UNITS DISTANCE MICRONS"
-    }
-    return $design
-}
-
 # Block check
 
 proc ::block_access::Patterns {design axis layer} {
@@ -321,16 +78,15 @@ proc ::block_access::check {lef_path def_path {overrides {}}} {
     # Cells and their access points
     set macros [dict create]
     foreach macro [::access::read_lef $lef_path] {
-        dict set macros [dict get $macro name] [dict create \
-            size [dict get $macro size] \
-            pins [dict get [::access::check_macro $macro $overrides] pins]]
+        set cell [::access::check_macro $macro $overrides]
+        dict set macros [dict get $cell name] [dict create size [dict get $cell size] pins [dict get $cell pins]]
     }
     if {![dict size $macros]} {
         throw {BLOCK LEF} "$lef_path: no MACRO"
     }
 
     # Tracks and components of the block
-    set design [read_def $def_path]
+    set design [::lef::read_def $def_path BLOCK]
     set units [dict get $design units]
     set xs [Patterns $design X $columns]
     set ys [Patterns $design Y $rows]
@@ -340,7 +96,7 @@ proc ::block_access::check {lef_path def_path {overrides {}}} {
     if {![llength $ys]} {
         throw {BLOCK DEF} "$def_path: no TRACKS Y for $rows"
     }
-    if {![dict get $design seen_components] || ![llength [dict get $design components]]} {
+    if {![dict exists $design components] || ![llength [dict get $design components]]} {
         throw {BLOCK DEF} "$def_path: no COMPONENTS"
     }
 

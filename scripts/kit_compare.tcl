@@ -1,5 +1,7 @@
 # CKINV2 against the kit inverter
 
+source [file join [file dirname [file normalize [info script]]] lef.tcl]
+
 namespace eval ::kitcompare {
     variable Root [file dirname [file dirname [file normalize [info script]]]]
 
@@ -94,23 +96,12 @@ proc ::kitcompare::Number {text where} {
 
 # Area from the SIZE of a LEF macro, in um2
 proc ::kitcompare::lef_area {path cell} {
-    set inside 0
-    set number 0
-    foreach line [split [ReadFile $path] \n] {
-        incr number
-        set words [regexp -all -inline {\S+} $line]
-        if {[lindex $words 0] eq "MACRO"} {
-            set inside [expr {[lindex $words 1] eq $cell}]
-        } elseif {$inside && [lindex $words 0] eq "SIZE"} {
-            if {[llength $words] != 5 || [lindex $words 2] ne "BY" || [lindex $words 4] ne ";"} {
-                error "kit_compare: $path:$number: expected SIZE W BY H ;"
-            }
-            set width [Number [lindex $words 1] "$path:$number"]
-            set height [Number [lindex $words 3] "$path:$number"]
-            return [expr {$width * $height}]
-        }
+    try {
+        lassign [::lef::macro_size $path $cell] width height
+    } trap LEF {message} {
+        error "kit_compare: $message"
     }
-    error "kit_compare: $path: no SIZE for MACRO $cell"
+    return [expr {$width * $height}]
 }
 
 # Area of a Liberty cell, in um2

@@ -173,7 +173,7 @@ test access-3.2 {RECT with three numbers} -body {
 
 test access-3.3 {non-numeric coordinate} -body {
     problem [case bad_number]
-} -match glob -result {*/bad_number.lef:18: non-numeric coordinate "0.6O0" in RECT}
+} -match glob -result {*/bad_number.lef:18: non-numeric value "0.6O0" in RECT}
 
 test access-3.4 {unterminated MACRO} -body {
     problem [case open_macro]
@@ -185,7 +185,7 @@ test access-3.5 {unterminated PIN} -body {
 
 test access-3.6 {POLYGON inside a PORT} -body {
     problem [case polygon]
-} -match glob -result {*/polygon.lef:18: unsupported statement POLYGON in PORT of PIN A}
+} -match glob -result {*/polygon.lef:18: POLYGON in PORT of PIN A, the access check takes rectangles only}
 
 test access-3.7 {file without pins} -body {
     problem [case no_pins]

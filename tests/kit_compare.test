@@ -105,11 +105,11 @@ test kit_compare-3.2 {Liberty area of the cell asked for, between two others} -b
 
 test kit_compare-3.3 {a SIZE without BY fails} -body {
     ::kitcompare::lef_area [case garbled_size.lef] CKINV2
-} -returnCodes error -match glob -result {kit_compare: */garbled_size.lef:5: expected SIZE W BY H ;}
+} -returnCodes error -match glob -result {kit_compare: */garbled_size.lef:5: SIZE must read SIZE width BY height}
 
 test kit_compare-3.4 {a macro not in the LEF fails} -body {
     ::kitcompare::lef_area [case cells.lef] CKBUF4
-} -returnCodes error -match glob -result {kit_compare: */cells.lef: no SIZE for MACRO CKBUF4}
+} -returnCodes error -match glob -result {kit_compare: */cells.lef:22: END LIBRARY reached without MACRO CKBUF4}
 
 test kit_compare-3.5 {a cell not in the Liberty fails} -body {
     ::kitcompare::liberty_area [case cells.lib] sg13g2_inv_8
