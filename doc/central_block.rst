@@ -55,7 +55,7 @@ The tcltest file tests/block.test runs the netlist on the cell models in Icarus 
 Launch edges
 ------------
 
-scripts/phase.tcl reads each ANT cell's evaluating edge from its Liberty ``clocked_on``, runs OpenSTA on the netlist and the SDC, and fails any path into an ANT cell that is launched on that cell's evaluating edge, ports included, any data pin with no path, and any output captured on the edge that launches it. OpenSTA alone passes such a path, because it pairs a same-edge launch with the closing edge half a cycle earlier. ``make phase`` prints each of the block's 40 checks with its launch and capture edges and ends with PHASE PASS. tests/phase.test holds an SDC that launches an ANTP input on the rising edge and a netlist with ANTP_BUF feeding ANTP_BUF, which both fail.
+scripts/phase.tcl runs OpenSTA on the Liberty, the netlist and the SDC. Each ANT cell's clock pin and evaluating edge are taken from the clock-to-output arcs of the library that OpenSTA has loaded, its data pins from the setup checks on that edge, and a cell that disagrees with its row of the cell table (scripts/cells.tcl) fails. The script then fails any path into an ANT cell that is launched on that cell's evaluating edge, ports included, any data pin with no path, and any output captured on the edge that launches it. OpenSTA alone passes such a path, because it pairs a same-edge launch with the closing edge half a cycle earlier. ``make phase`` prints each of the block's 40 checks with its launch and capture edges and ends with PHASE PASS. tests/phase.test holds an SDC that launches an ANTP input on the rising edge and a netlist with ANTP_BUF feeding ANTP_BUF, which both fail.
 
 Floorplan and routing
 ---------------------

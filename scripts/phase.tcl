@@ -1,244 +1,56 @@
 # Launch edges of ANT stages
 
+source [file join [file dirname [file normalize [info script]]] cells.tcl]
+
 namespace eval ::phase {
     variable Usage "usage: tclsh scripts/phase.tcl ?-top MODULE? LIBERTY NETLIST SDC"
     variable Sta sta
     variable PathLimit 1000
     variable CheckKeys {type path_type startpoint endpoint source_clock source_clock_edge target_clock target_clock_edge}
+
+    # Print every library cell with its pins and timing edges, and keep the
+    # pins with a setup check for the reports
+    variable LibraryScript {
+set phase_setup_pins [dict create]
+foreach lib_cell [get_lib_cells -quiet */*] {
+    set cell [get_name $lib_cell]
+    set pins {}
+    foreach pin [get_lib_pins -of_objects $lib_cell] {
+        lappend pins [get_name $pin] [dict create direction [get_property $pin direction] \
+            clock [get_property $pin is_clock] register_clock [get_property $pin is_register_clock]]
+    }
+    set edges {}
+    foreach edge [concat {*}[get_timing_edges -of_objects $lib_cell]] {
+        set to [get_name [$edge to]]
+        set role [$edge role]
+        set arcs [lmap arc [$edge timing_arcs] {list [$arc from_edge_name] [$arc to_edge_name]}]
+        lappend edges [dict create from [get_name [$edge from]] to $to role $role arcs $arcs]
+        if {$role eq "setup"} {
+            dict lappend phase_setup_pins $cell $to
+        }
+    }
+    puts [list phase-cell $cell $pins $edges]
+}
 }
 
-proc ::phase::read_text {kind path} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "phase: cannot read $kind $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# Liberty reader
-
-# Split Liberty text into tokens of {kind text line}
-proc ::phase::liberty_tokens {text path} {
-    set tokens {}
-    set position 0
-    set line 1
-    set length [string length $text]
-    while {$position < $length} {
-        if {[regexp -start $position {\A(?:\s+|\\\n)} $text match]} {
-        } elseif {[regexp -start $position {\A/\*(?:[^*]|\*+[^*/])*\*+/} $text match]} {
-        } elseif {[regexp -start $position {\A"[^"]*"} $text match]} {
-            lappend tokens [list string [string range $match 1 end-1] $line]
-        } elseif {[regexp -start $position {\A[(){}:;,]} $text match]} {
-            lappend tokens [list $match $match $line]
-        } elseif {[regexp -start $position {\A[^\s(){}:;,"\\]+} $text match]} {
-            lappend tokens [list word $match $line]
-        } else {
-            error "phase: $path line $line: unreadable Liberty text"
-        }
-        incr line [regexp -all {\n} $match]
-        incr position [string length $match]
-    }
-    return $tokens
-}
-
-# Parse statements up to the closing brace into a list of
-# {group TYPE ARGS BODY} and {attribute NAME VALUE}
-proc ::phase::liberty_body {tokensName indexName path {depth 0}} {
-    upvar 1 $tokensName tokens $indexName index
-    set statements {}
-    set count [llength $tokens]
-    while {$index < $count} {
-        lassign [lindex $tokens $index] kind text line
-        if {$kind eq "\}"} {
-            if {$depth == 0} {
-                error "phase: $path line $line: unexpected \}"
-            }
-            incr index
-            return $statements
-        }
-        if {$kind eq ";"} {
-            incr index
-            continue
-        }
-        if {$kind ne "word"} {
-            error "phase: $path line $line: expected a name, found '$text'"
-        }
-        set name $text
-        incr index
-        lassign [lindex $tokens $index] kind text next_line
-        if {$kind eq ":"} {
-            # Take the value up to the semicolon or the end of its line
-            incr index
-            set value {}
-            while {$index < $count} {
-                lassign [lindex $tokens $index] kind text value_line
-                if {$kind eq ";" || $kind eq "\}" || $value_line != $line} break
-                lappend value $text
-                incr index
-            }
-            if {![llength $value]} {
-                error "phase: $path line $line: attribute $name has no value"
-            }
-            lappend statements [list attribute $name [join $value " "]]
-        } elseif {$kind eq "("} {
-            incr index
-            set arguments {}
-            while {1} {
-                if {$index >= $count} {
-                    error "phase: $path line $line: $name ( is not closed"
-                }
-                lassign [lindex $tokens $index] kind text
-                incr index
-                if {$kind eq ")"} break
-                if {$kind eq "word" || $kind eq "string"} {
-                    lappend arguments $text
-                } elseif {$kind ne ","} {
-                    error "phase: $path line $line: unexpected '$text' in $name ( )"
-                }
-            }
-            lassign [lindex $tokens $index] kind
-            if {$kind eq "\{"} {
-                incr index
-                set body [liberty_body tokens index $path [expr {$depth + 1}]]
-                lappend statements [list group $name $arguments $body]
-            } else {
-                lappend statements [list attribute $name $arguments]
-            }
-        } else {
-            error "phase: $path line $line: expected ':' or '(' after $name"
-        }
-    }
-    if {$depth > 0} {
-        error "phase: $path: a group is not closed at the end of the file"
-    }
-    return $statements
-}
-
-proc ::phase::groups {statements type} {
-    set result {}
-    foreach statement $statements {
-        if {[lindex $statement 0] eq "group" && [lindex $statement 1] eq $type} {
-            lappend result $statement
-        }
-    }
-    return $result
-}
-
-proc ::phase::attribute {statements name {default ""}} {
-    foreach statement $statements {
-        if {[lindex $statement 0] eq "attribute" && [lindex $statement 1] eq $name} {
-            return [lindex $statement 2]
-        }
-    }
-    return $default
-}
-
-# Return a dict of ANT cell to {clock PIN edge rise|fall data PINS}
-proc ::phase::read_liberty {path} {
-    set tokens [liberty_tokens [read_text Liberty $path] $path]
-    set index 0
-    set libraries [groups [liberty_body tokens index $path] library]
-    if {[llength $libraries] != 1} {
-        error "phase: $path holds [llength $libraries] library groups, expected 1"
-    }
-    set cells [dict create]
-    foreach cell [groups [lindex $libraries 0 3] cell] {
-        set name [lindex $cell 2 0]
-        set body [lindex $cell 3]
-        set flops [groups $body ff]
-        if {![llength $flops]} continue
-        if {[llength $flops] > 1} {
-            error "phase: $path cell $name has [llength $flops] ff groups"
-        }
-
-        # Take the evaluating edge from clocked_on
-        set clocked_on [attribute [lindex $flops 0 3] clocked_on]
-        if {![regexp {^\s*(!?)\s*(\w+)\s*$} $clocked_on -> invert clock]} {
-            error "phase: $path cell $name: clocked_on \"$clocked_on\" is not a pin or its inverse"
-        }
-        set edge [expr {$invert eq "!" ? "fall" : "rise"}]
-        set setup [expr {$edge eq "rise" ? "setup_rising" : "setup_falling"}]
-
-        set inputs {}
-        set clock_pins {}
-        foreach pin [groups $body pin] {
-            if {[attribute [lindex $pin 3] direction] ne "input"} continue
-            foreach pin_name [lindex $pin 2] {
-                lappend inputs $pin_name [lindex $pin 3]
-                if {[attribute [lindex $pin 3] clock] eq "true"} {
-                    lappend clock_pins $pin_name
-                }
-            }
-        }
-        if {$clock ni $clock_pins} {
-            error "phase: $path cell $name: clocked_on names $clock, which is not a clock input"
-        }
-
-        # Every other input must have its setup on the evaluating edge
-        set data {}
-        foreach {pin_name pin_body} $inputs {
-            if {$pin_name eq $clock} continue
-            set found 0
-            foreach timing [groups $pin_body timing] {
-                set type [attribute [lindex $timing 3] timing_type]
-                set related [attribute [lindex $timing 3] related_pin]
-                if {[string match setup_* $type] && $related eq $clock} {
-                    if {$type ne $setup} {
-                        error "phase: $path cell $name pin $pin_name: $type disagrees with clocked_on \"$clocked_on\""
-                    }
-                    set found 1
-                }
-            }
-            if {!$found} {
-                error "phase: $path cell $name pin $pin_name has no $setup check to $clock"
-            }
-            lappend data $pin_name
-        }
-        if {![llength $data]} {
-            error "phase: $path cell $name has no data input"
-        }
-        dict set cells $name [dict create clock $clock edge $edge data $data]
-    }
-    if {![dict size $cells]} {
-        error "phase: $path has no cell with an ff group"
-    }
-    return $cells
-}
-
-# OpenSTA run
-
-proc ::phase::sta_script {liberty netlist sdc top cells} {
-    variable PathLimit
-    set pins [dict create]
-    dict for {cell description} $cells {
-        dict set pins $cell [dict get $description data]
-    }
-    set limits "-group_path_count $PathLimit -endpoint_path_count $PathLimit"
-    return [string map [list @LIMITS@ $limits @PINS@ [list $pins]] [join [list \
-        [list read_liberty $liberty] \
-        [list read_verilog $netlist] \
-        [list link_design $top] \
-        [list read_sdc $sdc] \
-        {
+    # Report the paths into every setup pin of every instance and into
+    # every output port
+    variable DesignScript {
 proc phase_report {kind name objects} {
     puts [list phase-begin $kind $name]
     report_checks -to $objects -path_delay max -unconstrained -format json @LIMITS@
     puts phase-end
 }
 
-set ant_pins @PINS@
 foreach instance [get_cells -hierarchical *] {
     if {[get_property $instance is_hierarchical]} continue
     set name [get_full_name $instance]
     set cell [get_property $instance ref_name]
     set linked [expr {[get_property $instance liberty_cell] ne "NULL"}]
     puts [list phase-instance $name $cell $linked]
-    if {![dict exists $ant_pins $cell]} continue
+    if {![dict exists $phase_setup_pins $cell]} continue
     foreach pin [get_pins -of_objects $instance] {
-        set port [get_property $pin lib_pin_name]
-        if {$port in [dict get $ant_pins $cell]} {
+        if {[get_property $pin lib_pin_name] in [dict get $phase_setup_pins $cell]} {
             phase_report pin [get_full_name $pin] $pin
         }
     }
@@ -246,8 +58,172 @@ foreach instance [get_cells -hierarchical *] {
 foreach port [all_outputs] {
     phase_report output [get_full_name $port] $port
 }
-puts phase-done
-}] \n]]
+}
+}
+
+proc ::phase::require_file {kind path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "phase: cannot read $kind $path"
+    }
+}
+
+# Library cells
+
+# Describe one library cell from its facts in the database: empty for a
+# cell without a clock-to-output arc, else {clock PIN edge rise|fall data PINS}
+proc ::phase::describe_cell {name pins edges} {
+    set clocks {}
+    set evaluating {}
+    set setups [dict create]
+    foreach edge $edges {
+        switch -- [dict get $edge role] {
+            "Reg Clk to Q" {
+                if {[dict get $edge from] ni $clocks} {
+                    lappend clocks [dict get $edge from]
+                }
+                foreach arc [dict get $edge arcs] {
+                    if {[lindex $arc 0] ni $evaluating} {
+                        lappend evaluating [lindex $arc 0]
+                    }
+                }
+            }
+            setup {
+                dict lappend setups [dict get $edge to] $edge
+            }
+        }
+    }
+
+    # Take the clock pin and evaluating edge from the clock-to-output arcs
+    if {![llength $clocks]} {
+        if {[dict size $setups]} {
+            error "phase: cell $name has setup checks but no clock-to-output arc"
+        }
+        return {}
+    }
+    if {[llength $clocks] > 1} {
+        error "phase: cell $name has clock-to-output arcs from [join $clocks { and }]"
+    }
+    set clock [lindex $clocks 0]
+    if {![llength $evaluating]} {
+        error "phase: cell $name has a clock-to-output arc without a clock edge"
+    }
+    if {[llength $evaluating] > 1 || [lindex $evaluating 0] ni {rise fall}} {
+        error "phase: cell $name has clock-to-output arcs on [join $evaluating { and }]"
+    }
+    set evaluate [lindex $evaluating 0]
+    set setup_type [expr {$evaluate eq "rise" ? "setup_rising" : "setup_falling"}]
+
+    # Check that the register clock is the one clock input
+    if {![dict exists $pins $clock] || ![dict get $pins $clock clock]} {
+        error "phase: cell $name: clock-to-output arcs start at $clock, which is not a clock input"
+    }
+    dict for {pin facts} $pins {
+        if {[dict get $facts clock] && ![dict get $facts register_clock]} {
+            error "phase: cell $name: clock input $pin is not a register clock"
+        }
+    }
+
+    # Check that every setup is on the evaluating edge of the clock
+    dict for {pin checks} $setups {
+        if {$pin eq $clock || ![dict exists $pins $pin] || [dict get $pins $pin direction] ne "input"} {
+            error "phase: cell $name has a setup check on $pin, which is not a data input"
+        }
+        foreach check $checks {
+            if {[dict get $check from] ne $clock} {
+                error "phase: cell $name pin $pin has a setup check to [dict get $check from], which is not its clock $clock"
+            }
+            if {![llength [dict get $check arcs]]} {
+                error "phase: cell $name pin $pin: setup check to $clock has no constraint"
+            }
+            foreach arc [dict get $check arcs] {
+                if {[lindex $arc 0] ne $evaluate} {
+                    error "phase: cell $name pin $pin: setup on the [lindex $arc 0] edge disagrees with the\
+                        clock-to-output arcs on the $evaluate edge"
+                }
+            }
+        }
+    }
+
+    # Take every other input as a data pin, which must have its setup
+    set data {}
+    dict for {pin facts} $pins {
+        if {$pin eq $clock || [dict get $facts direction] ne "input"} continue
+        if {![dict exists $setups $pin]} {
+            error "phase: cell $name pin $pin has no $setup_type check to $clock"
+        }
+        lappend data $pin
+    }
+    if {![llength $data]} {
+        error "phase: cell $name has no data input"
+    }
+    return [dict create clock $clock edge $evaluate data $data]
+}
+
+# Fail a library cell that disagrees with its row of the cell table
+proc ::phase::check_table {names cells} {
+    foreach name $names {
+        if {$name ni [::cells::names]} continue
+        set sequential [dict exists $cells $name]
+        if {![::cells::is_ant $name]} {
+            if {$sequential} {
+                error "phase: $name is sequential in the Liberty but [::cells::get $name kind] in the cell table"
+            }
+            continue
+        }
+        if {!$sequential} {
+            error "phase: $name is an ANT cell in the cell table but not sequential in the Liberty"
+        }
+        set clock [::cells::get $name clock]
+        set evaluate [dict get [::cells::edges $name] evaluate]
+        set inputs [::cells::get $name inputs]
+        set liberty [dict get $cells $name]
+        if {[dict get $liberty clock] ne $clock} {
+            error "phase: $name is clocked by [dict get $liberty clock] in the Liberty, by $clock in the cell table"
+        }
+        if {[dict get $liberty edge] ne $evaluate} {
+            error "phase: $name evaluates on the [dict get $liberty edge] edge in the Liberty,\
+                on the $evaluate edge in the cell table"
+        }
+        if {[lsort [dict get $liberty data]] ne [lsort $inputs]} {
+            error "phase: $name has data pins [join [dict get $liberty data] {, }] in the Liberty,\
+                [join $inputs {, }] in the cell table"
+        }
+    }
+}
+
+# Return a dict of ANT cell to {clock PIN edge rise|fall data PINS} from
+# the library facts that sta printed
+proc ::phase::read_cells {label library} {
+    set cells [dict create]
+    dict for {name facts} $library {
+        set description [describe_cell $name [dict get $facts pins] [dict get $facts edges]]
+        if {[llength $description]} {
+            dict set cells $name $description
+        }
+    }
+    check_table [dict keys $library] $cells
+    if {![dict size $cells]} {
+        error "phase: $label has no sequential cell"
+    }
+    return $cells
+}
+
+# OpenSTA run
+
+proc ::phase::library_script {liberty} {
+    variable LibraryScript
+    return [join [list [list read_liberty $liberty] $LibraryScript] \n]
+}
+
+proc ::phase::design_script {netlist sdc top} {
+    variable PathLimit
+    variable DesignScript
+    set limits "-group_path_count $PathLimit -endpoint_path_count $PathLimit"
+    return [join [list \
+        [list read_verilog $netlist] \
+        [list link_design $top] \
+        [list read_sdc $sdc] \
+        [string map [list @LIMITS@ $limits] $DesignScript]] \n]
 }
 
 proc ::phase::run_sta {script} {
@@ -266,6 +242,13 @@ proc ::phase::run_sta {script} {
         error "phase: $Sta failed: [join $tail {; }]"
     }
     return $output
+}
+
+# Read the ANT cells of a Liberty file through sta alone
+proc ::phase::library_cells {liberty} {
+    require_file Liberty $liberty
+    set parsed [parse_output [run_sta [join [list [library_script $liberty] "puts phase-done"] \n]]]
+    return [read_cells $liberty [dict get $parsed library]]
 }
 
 # Report parsing
@@ -305,8 +288,47 @@ proc ::phase::parse_checks {json} {
     return $checks
 }
 
-# Read the whole sta output into {instances {...} reports {...} messages {...}}
+# Whether a phase-cell line holds a name, pins and timing edges
+proc ::phase::cell_line_ok {line} {
+    if {[catch {llength $line} count] || $count != 4} {
+        return 0
+    }
+    lassign $line - name pins edges
+    if {[catch {dict size $pins}] || [catch {llength $edges}]} {
+        return 0
+    }
+    foreach facts [dict values $pins] {
+        if {[catch {dict size $facts}] || ![dict exists $facts direction]} {
+            return 0
+        }
+        foreach key {clock register_clock} {
+            if {![dict exists $facts $key] || ![string is boolean -strict [dict get $facts $key]]} {
+                return 0
+            }
+        }
+    }
+    foreach edge $edges {
+        if {[catch {dict size $edge}]} {
+            return 0
+        }
+        foreach key {from to role arcs} {
+            if {![dict exists $edge $key]} {
+                return 0
+            }
+        }
+        foreach arc [dict get $edge arcs] {
+            if {[llength $arc] != 2} {
+                return 0
+            }
+        }
+    }
+    return 1
+}
+
+# Read the whole sta output into
+# {library {...} instances {...} reports {...} messages {...}}
 proc ::phase::parse_output {output} {
+    set library [dict create]
     set instances {}
     set reports {}
     set messages {}
@@ -322,6 +344,11 @@ proc ::phase::parse_output {output} {
             } else {
                 append json $line \n
             }
+        } elseif {[string match "phase-cell *" $line]} {
+            if {![cell_line_ok $line]} {
+                error "phase: sta output line $number: unparsed cell line"
+            }
+            dict set library [lindex $line 1] [dict create pins [lindex $line 2] edges [lindex $line 3]]
         } elseif {[string match "phase-instance *" $line]} {
             if {[catch {llength $line}] || [llength $line] != 4} {
                 error "phase: sta output line $number: unparsed instance line"
@@ -346,7 +373,7 @@ proc ::phase::parse_output {output} {
     if {!$done} {
         error "phase: sta output ends before phase-done"
     }
-    return [dict create instances $instances reports $reports messages $messages]
+    return [dict create library $library instances $instances reports $reports messages $messages]
 }
 
 # Judging
@@ -452,22 +479,25 @@ proc ::phase::main {arguments} {
     }
 
     try {
-        read_text netlist $netlist
-        read_text SDC $sdc
-
-        # Read the ANT cells
-        puts "phase: reading [lindex $arguments 0]"
-        set cells [read_liberty $liberty]
-        dict for {cell description} $cells {
-            puts "phase:   $cell evaluates on [dict get $description clock] [dict get $description edge],\
-                data [join [dict get $description data] {, }]"
-        }
+        require_file Liberty $liberty
+        require_file netlist $netlist
+        require_file SDC $sdc
 
         # Run sta
-        puts "phase: running sta on [lindex $arguments 1], top $top, with [lindex $arguments 2]"
-        set parsed [parse_output [run_sta [sta_script $liberty $netlist $sdc $top $cells]]]
+        puts "phase: running sta on [lindex $arguments 1], top $top, with [lindex $arguments 0] and [lindex $arguments 2]"
+        set script [join [list [library_script $liberty] [design_script $netlist $sdc $top] "puts phase-done"] \n]
+        set parsed [parse_output [run_sta $script]]
         foreach message [dict get $parsed messages] {
             puts "phase: sta: $message"
+        }
+
+        # Read the ANT cells from the loaded library
+        puts "phase: ANT cells of [lindex $arguments 0] as loaded by sta"
+        set cells [read_cells [lindex $arguments 0] [dict get $parsed library]]
+        dict for {cell description} $cells {
+            set source [expr {$cell in [::cells::names] ? "as in the cell table" : "not in the cell table"}]
+            puts "phase:   $cell evaluates on [dict get $description clock] [dict get $description edge],\
+                data [join [dict get $description data] {, }], $source"
         }
         lassign [judge $cells $parsed] lines failures count stages
     } on error {message} {

@@ -53,44 +53,165 @@ proc failed_checks {output} {
     return [lsort [regexp -all -inline -line {^check .*FAIL.*$} $output]]
 }
 
-# Liberty reader
+# Library cells in sta
 
-test liberty-good {clocked_on gives each stage its evaluating edge and data pins} -body {
-    ::phase::read_liberty [case liberty_good.lib]
-} -result {STAGE_P {clock CLK edge rise data {A1 A2 B1}} STAGE_N {clock CLK edge fall data A}}
+test liberty-good {the clock-to-output arcs give each stage its evaluating edge and data pins} -body {
+    set cells [::phase::library_cells [case liberty_good.lib]]
+    list [lsort [dict keys $cells]] [dict get $cells STAGE_P] [dict get $cells STAGE_N]
+} -result {{STAGE_N STAGE_P} {clock CLK edge rise data {A1 A2 B1}} {clock CLK edge fall data A}}
 
 test liberty-library {the committed tt Liberty gives both buffer stages} -body {
-    set cells [::phase::read_liberty $liberty]
+    set cells [::phase::library_cells $liberty]
     list [dict get $cells ANTP_BUF] [dict get $cells ANTN_BUF]
 } -result {{clock CLK edge rise data A} {clock CLK edge fall data A}}
 
-test liberty-setup-edge {a setup on the other edge than clocked_on fails} -body {
-    problem {::phase::read_liberty [case liberty_setup_edge.lib]}
-} -match glob -result {*cell STAGE_N pin A: setup_rising disagrees with clocked_on "!CLK"}
+test liberty-setup-edge {a setup on the other edge than the clock-to-output arcs fails} -body {
+    problem {::phase::library_cells [case liberty_setup_edge.lib]}
+} -match glob -result {*cell STAGE_N pin A: setup on the rise edge disagrees with the clock-to-output arcs on the fall edge}
 
-test liberty-not-clock {clocked_on naming a data pin fails} -body {
-    problem {::phase::read_liberty [case liberty_not_clock.lib]}
-} -match glob -result {*cell STAGE_P: clocked_on names A1, which is not a clock input}
+# OpenSTA's commands do not give the clocked_on of an ff group, so the stage
+# is judged by its timing arcs, which all start at CLK. A library whose
+# clocked_on alone names a data pin is accepted.
+test liberty-not-clock {clocked_on naming a data pin is not seen} -body {
+    dict get [::phase::library_cells [case liberty_not_clock.lib]] STAGE_P
+} -result {clock CLK edge rise data {A1 A2 B1}}
+
+test liberty-clock-arc-on-data {a clock-to-output arc from a data pin fails} -body {
+    problem {::phase::library_cells [case liberty_clock_arc_on_data.lib]}
+} -match glob -result {*cell STAGE_P: clock-to-output arcs start at A1, which is not a clock input}
+
+test liberty-second-clock {a clock input that is not a register clock fails} -body {
+    problem {::phase::library_cells [case liberty_second_clock.lib]}
+} -match glob -result {*cell STAGE_P: clock input CLK2 is not a register clock}
 
 test liberty-no-setup {a data pin without a setup check fails} -body {
-    problem {::phase::read_liberty [case liberty_no_setup.lib]}
+    problem {::phase::library_cells [case liberty_no_setup.lib]}
 } -match glob -result {*cell STAGE_P pin B1 has no setup_rising check to CLK}
 
 test liberty-no-ff {a library without an ANT stage fails} -body {
-    problem {::phase::read_liberty [case liberty_no_ff.lib]}
-} -match glob -result {*liberty_no_ff.lib has no cell with an ff group}
+    problem {::phase::library_cells [case liberty_no_ff.lib]}
+} -match glob -result {*liberty_no_ff.lib has no sequential cell}
 
 test liberty-garbled {a stray parenthesis fails with its line} -body {
-    problem {::phase::read_liberty [case liberty_garbled.lib]}
-} -match glob -result {*liberty_garbled.lib line 48: expected a name, found ')'}
+    problem {::phase::library_cells [case liberty_garbled.lib]}
+} -match glob -result {phase: sta failed: *liberty_garbled.lib line 78, syntax error*}
 
 test liberty-unclosed {a library without its last brace fails} -body {
-    problem {::phase::read_liberty [case liberty_unclosed.lib]}
-} -match glob -result {*a group is not closed at the end of the file}
+    problem {::phase::library_cells [case liberty_unclosed.lib]}
+} -match glob -result {phase: sta failed: *liberty_unclosed.lib line 94, syntax error*}
 
 test liberty-missing {a missing Liberty fails} -body {
-    problem {::phase::read_liberty [case none.lib]}
+    problem {::phase::library_cells [case none.lib]}
 } -match glob -result {phase: cannot read Liberty *none.lib}
+
+# Cells from database facts
+
+proc pin_of {direction {clock 0} {register_clock 0}} {
+    return [dict create direction $direction clock $clock register_clock $register_clock]
+}
+
+proc edge_of {from to role args} {
+    return [dict create from $from to $to role $role arcs $args]
+}
+
+# Facts of a one-input stage that evaluates on the rising edge
+set stage_pins [dict create X [pin_of output] A [pin_of input] CLK [pin_of input 1 1]]
+set stage_edges [list \
+    [edge_of CLK X {Reg Clk to Q} {rise rise} {rise fall}] \
+    [edge_of CLK A setup {rise rise} {rise fall}] \
+    [edge_of CLK A hold {fall rise} {fall fall}]]
+
+test describe-stage {a rising stage gives its clock, edge and data pin} -body {
+    ::phase::describe_cell STAGE $stage_pins $stage_edges
+} -result {clock CLK edge rise data A}
+
+test describe-evaluating-hold {a hold on the evaluating edge beside the closing one changes nothing} -body {
+    ::phase::describe_cell STAGE $stage_pins [linsert $stage_edges end [edge_of CLK A hold {rise fall}]]
+} -result {clock CLK edge rise data A}
+
+test describe-static {a cell without a clock-to-output arc is no stage} -body {
+    ::phase::describe_cell INVERTER [dict create A [pin_of input] Y [pin_of output]] \
+        [list [edge_of A Y combinational {rise fall} {fall rise}]]
+} -result {}
+
+test describe-no-clock-arc {setup checks without a clock-to-output arc fail} -body {
+    problem {::phase::describe_cell STAGE $stage_pins [lrange $stage_edges 1 end]}
+} -result {phase: cell STAGE has setup checks but no clock-to-output arc}
+
+test describe-two-clocks {clock-to-output arcs from two pins fail} -body {
+    problem {::phase::describe_cell STAGE $stage_pins [linsert $stage_edges end [edge_of A X {Reg Clk to Q} {rise rise}]]}
+} -result {phase: cell STAGE has clock-to-output arcs from CLK and A}
+
+test describe-both-edges {clock-to-output arcs on both edges fail} -body {
+    problem {::phase::describe_cell STAGE $stage_pins [lreplace $stage_edges 0 0 [edge_of CLK X {Reg Clk to Q} {rise rise} {fall fall}]]}
+} -result {phase: cell STAGE has clock-to-output arcs on rise and fall}
+
+test describe-no-edge {a clock-to-output arc without a table fails} -body {
+    problem {::phase::describe_cell STAGE $stage_pins [lreplace $stage_edges 0 0 [edge_of CLK X {Reg Clk to Q}]]}
+} -result {phase: cell STAGE has a clock-to-output arc without a clock edge}
+
+test describe-clock-not-register {a clock input that is not a register clock fails} -body {
+    problem {::phase::describe_cell STAGE [dict replace $stage_pins CLK2 [pin_of input 1 0]] $stage_edges}
+} -result {phase: cell STAGE: clock input CLK2 is not a register clock}
+
+test describe-setup-other-pin {a setup to another pin than the clock fails} -body {
+    set pins [dict replace $stage_pins B [pin_of input]]
+    problem {::phase::describe_cell STAGE $pins [linsert $stage_edges end [edge_of B A setup {rise rise}]]}
+} -result {phase: cell STAGE pin A has a setup check to B, which is not its clock CLK}
+
+test describe-setup-falling {a falling setup on a rising stage fails} -body {
+    problem {::phase::describe_cell STAGE $stage_pins [lreplace $stage_edges 1 1 [edge_of CLK A setup {fall rise}]]}
+} -result {phase: cell STAGE pin A: setup on the fall edge disagrees with the clock-to-output arcs on the rise edge}
+
+test describe-setup-empty {a setup check without a table fails} -body {
+    problem {::phase::describe_cell STAGE $stage_pins [lreplace $stage_edges 1 1 [edge_of CLK A setup]]}
+} -result {phase: cell STAGE pin A: setup check to CLK has no constraint}
+
+test describe-setup-output {a setup check on the output fails} -body {
+    problem {::phase::describe_cell STAGE $stage_pins [linsert $stage_edges end [edge_of CLK X setup {rise rise}]]}
+} -result {phase: cell STAGE has a setup check on X, which is not a data input}
+
+test describe-no-data {a stage without a data input fails} -body {
+    problem {::phase::describe_cell STAGE [dict remove $stage_pins A] [lrange $stage_edges 0 0]}
+} -result {phase: cell STAGE has no data input}
+
+# Cell table
+
+test table-edge {an ANTP_BUF clocked on the falling edge fails} -body {
+    problem {::phase::library_cells [case liberty_table_edge.lib]}
+} -result {phase: ANTP_BUF evaluates on the fall edge in the Liberty, on the rise edge in the cell table}
+
+test table-rising-antn {an ANTN_BUF clocked on the rising edge fails} -body {
+    problem {::phase::check_table ANTN_BUF {ANTN_BUF {clock CLK edge rise data A}}}
+} -result {phase: ANTN_BUF evaluates on the rise edge in the Liberty, on the fall edge in the cell table}
+
+test table-missing-pin {an ANTP_AO21 without B1 fails} -body {
+    problem {::phase::library_cells [case liberty_table_pins.lib]}
+} -result {phase: ANTP_AO21 has data pins A1, A2 in the Liberty, A1, A2, B1 in the cell table}
+
+test table-extra-pin {an ANTP_BUF with a second data pin fails} -body {
+    problem {::phase::check_table ANTP_BUF {ANTP_BUF {clock CLK edge rise data {A B}}}}
+} -result {phase: ANTP_BUF has data pins A, B in the Liberty, A in the cell table}
+
+test table-pin-order {data pins in another order agree} -body {
+    ::phase::check_table ANTP_AO21 {ANTP_AO21 {clock CLK edge rise data {B1 A2 A1}}}
+} -result {}
+
+test table-clock {an ANT cell on another clock pin fails} -body {
+    problem {::phase::check_table ANTN_BUF {ANTN_BUF {clock CK edge fall data A}}}
+} -result {phase: ANTN_BUF is clocked by CK in the Liberty, by CLK in the cell table}
+
+test table-not-sequential {an ANT cell without a clock-to-output arc fails} -body {
+    problem {::phase::check_table {ANTN_BUF STAGE} {STAGE {clock CLK edge rise data A}}}
+} -result {phase: ANTN_BUF is an ANT cell in the cell table but not sequential in the Liberty}
+
+test table-sequential-static {a static cell with a clock-to-output arc fails} -body {
+    problem {::phase::check_table CKINV2 {CKINV2 {clock A edge rise data B}}}
+} -result {phase: CKINV2 is sequential in the Liberty but static in the cell table}
+
+test table-outside {cells outside the table are judged from the Liberty alone} -body {
+    ::phase::check_table {STAGE INVERTER} {STAGE {clock CK edge fall data {D E}}}
+} -result {}
 
 # sta output
 
@@ -111,6 +232,19 @@ test output-open-report {output that ends inside a report fails} -body {
 test output-unparsed-checks {a report that is not JSON fails} -body {
     problem {::phase::parse_output [text_of sta_unparsed_checks.out]}
 } -match glob -result {phase: unparsed report_checks answer: No paths found.}
+
+test output-cell {a cell line gives the pins and edges of a library cell} -body {
+    set cell [list phase-cell STAGE $stage_pins $stage_edges]
+    dict get [::phase::parse_output "$cell\nphase-done\n"] library
+} -result [dict create STAGE [dict create pins $stage_pins edges $stage_edges]]
+
+test output-unparsed-cell {a cell line without its edges fails} -body {
+    problem {::phase::parse_output "phase-cell STAGE {CLK {direction input clock 1 register_clock 1}}\nphase-done\n"}
+} -result {phase: sta output line 1: unparsed cell line}
+
+test output-garbled-pin {a cell line with a pin that is not a clock or not fails} -body {
+    problem {::phase::parse_output "phase-cell STAGE {CLK {direction input clock maybe register_clock 1}} {}\nphase-done\n"}
+} -result {phase: sta output line 1: unparsed cell line}
 
 test checks-empty {an empty JSON answer holds no check} -body {
     ::phase::parse_checks "{\"checks\": \[\n\]\n}"
@@ -166,7 +300,7 @@ test judge-unclocked {an unconstrained path fails} -body {
 
 test judge-report {the chain report gives one failure among five checks} -body {
     set parsed [::phase::parse_output [text_of sta_good.out]]
-    lassign [::phase::judge [::phase::read_liberty $liberty] $parsed] lines failures count stages
+    lassign [::phase::judge [::phase::library_cells $liberty] $parsed] lines failures count stages
     list $failures $count $stages
 } -result {1 5 3}
 
@@ -174,7 +308,7 @@ test judge-path-limit {a report at the path limit fails} -setup {
     set saved $::phase::PathLimit
     set ::phase::PathLimit 2
 } -body {
-    problem {::phase::judge [::phase::read_liberty $liberty] [::phase::parse_output [text_of sta_good.out]]}
+    problem {::phase::judge [::phase::library_cells $liberty] [::phase::parse_output [text_of sta_good.out]]}
 } -cleanup {
     set ::phase::PathLimit $saved
 } -result {phase: a_stage1/A has 2 paths or more, so some may be missing}
@@ -183,17 +317,17 @@ test judge-below-path-limit {a report one path below the limit is judged} -setup
     set saved $::phase::PathLimit
     set ::phase::PathLimit 3
 } -body {
-    lindex [::phase::judge [::phase::read_liberty $liberty] [::phase::parse_output [text_of sta_good.out]]] 1
+    lindex [::phase::judge [::phase::library_cells $liberty] [::phase::parse_output [text_of sta_good.out]]] 1
 } -cleanup {
     set ::phase::PathLimit $saved
 } -result 1
 
 test judge-unlinked {an instance without a Liberty cell fails} -body {
-    problem {::phase::judge [::phase::read_liberty $liberty] {instances {{u1 ANTP_AO21 0}} reports {}}}
+    problem {::phase::judge [::phase::library_cells $liberty] {instances {{u1 ANTP_AO21 0}} reports {}}}
 } -result {phase: instance u1 has no Liberty cell ANTP_AO21}
 
 test judge-no-paths {stages without any report fail} -body {
-    problem {::phase::judge [::phase::read_liberty $liberty] {instances {{u1 ANTP_BUF 1}} reports {}}}
+    problem {::phase::judge [::phase::library_cells $liberty] {instances {{u1 ANTP_BUF 1}} reports {}}}
 } -result {phase: no paths found}
 
 # Whole runs through sta
@@ -282,6 +416,11 @@ test run-garbled-liberty {an unreadable Liberty fails} -body {
     lassign [phase [case liberty_garbled.lib] [case stages.v] [case stages.sdc]] code last output
     list $code $last
 } -result {1 {PHASE FAIL}}
+
+test run-table-edge {a library whose ANTP_BUF evaluates on the falling edge fails} -body {
+    lassign [phase [case liberty_table_edge.lib] [case stages.v] [case stages.sdc]] code last output
+    list $code $last [regexp -line {^phase: error: ANTP_BUF evaluates on the fall edge in the Liberty, on the rise edge in the cell table$} $output]
+} -result {1 {PHASE FAIL} 1}
 
 test run-usage {a call without files fails with the usage line} -body {
     lassign [phase $liberty] code last output

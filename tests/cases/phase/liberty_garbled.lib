@@ -1,5 +1,6 @@
 /* Stray parenthesis in a pin */
 library (phase_garbled) {
+  delay_model : table_lookup;
   time_unit : "1ns";
   cell (STAGE_P) {
     ff (IQ, IQN) {
@@ -9,6 +10,14 @@ library (phase_garbled) {
     pin (X) {
       direction : output;
       function : "IQ";
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        cell_rise (scalar) { values ("0.05"); }
+        rise_transition (scalar) { values ("0.02"); }
+        cell_fall (scalar) { values ("0.04"); }
+        fall_transition (scalar) { values ("0.02"); }
+      }
     }
     pin (A1, A2) {
       direction : input;
@@ -20,6 +29,7 @@ library (phase_garbled) {
       timing () {
         related_pin : "CLK";
         timing_type : hold_falling;
+        rise_constraint (scalar) { values ("-0.1"); }
       }
     }
     pin (B1) {
@@ -33,6 +43,16 @@ library (phase_garbled) {
           );
         }
       }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        fall_constraint (scalar) { values ("-0.03"); }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (scalar) { values ("-0.1"); }
+      }
     }
     pin (CLK) {
       direction : input;
@@ -44,11 +64,22 @@ library (phase_garbled) {
       clocked_on : "!CLK";
       next_state : "A";
     }
+    pin (Y) {
+      direction : output;
+      function : "IQN";
+      timing () {
+        related_pin : "CLK";
+        timing_type : falling_edge;
+        cell_rise (scalar) { values ("0.05"); }
+        rise_transition (scalar) { values ("0.02"); }
+      }
+    }
     pin (A) {
       direction : input; )
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
+        rise_constraint (scalar) { values ("0.01"); }
       }
     }
     pin (CLK) {

@@ -1,5 +1,6 @@
 /* Data pin without a setup */
 library (phase_no_setup) {
+  delay_model : table_lookup;
   time_unit : "1ns";
   cell (STAGE_P) {
     ff (IQ, IQN) {
@@ -9,6 +10,14 @@ library (phase_no_setup) {
     pin (X) {
       direction : output;
       function : "IQ";
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        cell_rise (scalar) { values ("0.05"); }
+        rise_transition (scalar) { values ("0.02"); }
+        cell_fall (scalar) { values ("0.04"); }
+        fall_transition (scalar) { values ("0.02"); }
+      }
     }
     pin (A1, A2) {
       direction : input;
@@ -20,10 +29,21 @@ library (phase_no_setup) {
       timing () {
         related_pin : "CLK";
         timing_type : hold_falling;
+        rise_constraint (scalar) { values ("-0.1"); }
       }
     }
     pin (B1) {
       direction : input;
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        fall_constraint (scalar) { values ("-0.03"); }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (scalar) { values ("-0.1"); }
+      }
     }
     pin (CLK) {
       direction : input;
@@ -35,11 +55,22 @@ library (phase_no_setup) {
       clocked_on : "!CLK";
       next_state : "A";
     }
+    pin (Y) {
+      direction : output;
+      function : "IQN";
+      timing () {
+        related_pin : "CLK";
+        timing_type : falling_edge;
+        cell_rise (scalar) { values ("0.05"); }
+        rise_transition (scalar) { values ("0.02"); }
+      }
+    }
     pin (A) {
       direction : input;
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
+        rise_constraint (scalar) { values ("0.01"); }
       }
     }
     pin (CLK) {
