@@ -55,9 +55,9 @@ access: build/lef/ugant.lef
 tests:
 	tclsh tests/all.tcl
 
-# CKINV2 and the ANTP_BUF closing-edge energy at tt against second decks and hand calculations
+# CKINV2, the ANTP_BUF closing-edge energy and the ANT leakage at tt against second decks and hand calculations
 crosscheck: lib/ugant_tt_1p20V_25C.lib $(NETLISTS)
-	tclsh scripts/crosscheck.tcl lib/ugant_tt_1p20V_25C.lib build/extracted/CKINV2.spice build/extracted/ANTP_BUF.spice
+	tclsh scripts/crosscheck.tcl lib/ugant_tt_1p20V_25C.lib build/extracted/CKINV2.spice build/extracted/ANTP_BUF.spice build/extracted/ANTN_BUF.spice
 
 # ANT setup, hold and pulse widths against ngspice at each Liberty corner
 constraints: $(LIBS) $(NETLISTS)

@@ -169,7 +169,7 @@ Cross-checks
 
 Figures of the tt library are compared in ``make check`` with sources that share no code with the characteriser. bench/crosscheck_ckinv2.sp is a second ngspice deck, written for one grid point (input slew 0.174 ns, load 0.078 pF) with a ``pulse`` source, a plain load capacitor and its own measures. The pin capacitance of A is calculated by hand in scripts/crosscheck.tcl from the kit's PSP model parameters of ``sg13_lv_nmos`` and ``sg13_lv_pmos`` and the wiring capacitance of A in the extracted netlist. The limits are 5% for delays and slews and 15% for capacitance, tight enough to catch a factor of 2 or a swapped edge.
 
-.. list-table:: ``tclsh scripts/crosscheck.tcl lib/ugant_tt_1p20V_25C.lib build/extracted/CKINV2.spice build/extracted/ANTP_BUF.spice``, 2026-12-22
+.. list-table:: ``make crosscheck`` (``tclsh scripts/crosscheck.tcl lib/ugant_tt_1p20V_25C.lib build/extracted/CKINV2.spice build/extracted/ANTP_BUF.spice build/extracted/ANTN_BUF.spice``), 2026-12-22
    :header-rows: 1
 
    * - Figure
@@ -228,6 +228,47 @@ The hand calculation adds, for each device type, the intrinsic gate capacitance 
 Note that the model's effective channel length for gate charge is 25 nm (PMOS) and 37 nm (NMOS) rather than the drawn 0.13 um. The drawn gate area would give 12.6 fF, about twice the charge-over-swing figure. The Miller charge of the output and the bias dependence of the overlap are left out of the hand figure, which is why it lies below the Liberty value. The cross-check runs at tt only.
 
 The closing-edge energy of ANTP_BUF is checked with bench/crosscheck_antp_closing.sp, a second deck at tt (clock slew 0.0186 ns, 0.001 pF, 4 ns phases, limit 10%). It gives 11.70 fJ after a pass, when PM1P recharges AP, and 1.96 fJ after a stop. Its data rises again after the stop, which charges FOOT through NA and adds 0.68 fJ, while the characteriser holds A low there, so the table's mean lies 5.16% below the deck's. The hand estimate C_AP·VDD²/2 of 3.11 fJ, from 4.32 fF on AP, leaves out the short-circuit and coupled charge and is printed only.
+
+The leakage of ANTP_BUF in ``!CLK&A`` and of ANTN_BUF in ``CLK&!A``, which signoff does not compare at tt, is checked with bench/crosscheck_ant_leakage.sp. The deck brings each cell into its state as a pipeline does. It runs one evaluating phase of 4 ns, once passing and once stopping, moves A to the state's level as the closing edge ends, and then holds the clock in the precharge phase. After 10 ms of settling it averages the power drawn from VDD and from the pin held at VDD (A of ANTP_BUF, CLK of ANTN_BUF) over 20 ms. A run fails when the output did not evaluate or when the two halves of the window differ by more than 1%. The limit is 3%. A factor of 2 and every other state of each cell lie outside it, the nearest being ANTN_BUF ``!CLK&A`` at 6.36% below ``CLK&!A``, which is why the limit is tighter than the 5% of the delays. ANTP_BUF ``!CLK&!A``, which signoff does not compare either, is not part of this check.
+
+.. list-table:: ANT leakage in pW, from the ``make crosscheck`` run of 2026-12-22 above
+   :header-rows: 1
+
+   * - State
+     - Liberty
+     - Cross-check after a pass
+     - Cross-check after a stop
+     - Difference
+     - Other states in the Liberty, against the cross-check
+   * - ANTP_BUF ``!CLK&A``
+     - 93.3069
+     - 93.3067
+     - 93.3067
+     - +0.00%
+     - 74.5936 (-20.06%), 139.673 (+49.69%)
+   * - ANTN_BUF ``CLK&!A``
+     - 189.296
+     - 189.296
+     - 189.296
+     - +0.00%
+     - 177.262 (-6.36%), 306.634 (+61.99%)
+
+The output floats in both states. Its operating point is where the leakage of its pull-up and pull-down balances, 1.026 V for X of ANTP_BUF and 1.135 V for Y of ANTN_BUF. In the deck the output starts at the rail that it evaluated to and leaks toward that balance. After the settling time it stands at the operating point's level to five digits from either rail, so the settled figure and the Liberty's agree, and the history of the stage does not change the figure. ANTN_BUF's TOP floats as well, and the check of the window's halves covers its settling too. A clocked stage is different, because its half-period is held below a fifth of the output's hold time (Hold time of the floating nodes, section Hold time by node), so the output stays near its rail. The deck prints the leakage with the output held at each rail by an ideal source, which is what such a stage draws:
+
+.. list-table:: Leakage in pW with the output held at a rail, printed only, same run
+   :header-rows: 1
+
+   * - State
+     - Output high
+     - Output low
+   * - ANTP_BUF ``!CLK&A``
+     - 74.63 (-20.02%)
+     - 124.66 (+33.60%)
+   * - ANTN_BUF ``CLK&!A``
+     - 172.24 (-9.01%)
+     - 230.15 (+21.58%)
+
+The Liberty values are therefore those of a clock stopped long enough for the output to settle (the deck allows 10 ms), and a running stage leaks up to a third more or a fifth less in these states, depending on its output.
 
 Run time
 --------

@@ -1,4 +1,4 @@
-# CKINV2 and ANTP_BUF Liberty cross-check
+# CKINV2, ANTP_BUF and ANTN_BUF Liberty cross-check
 
 namespace eval ::crosscheck {
     variable Root [file dirname [file dirname [file normalize [info script]]]]
@@ -54,6 +54,30 @@ namespace eval ::crosscheck {
             lov 2.5254e-8 lov_layout 8.85e-9
             cfrw 1e-16
         }
+    }
+
+    # ANT leakage in the states that signoff does not compare, each judged
+    # after a pass and after a stop
+    variable LeakageLimit 3.0
+    variable LeakageHeader {leakage_power_unit {"1pW"}}
+    variable LeakageStates {
+        antp_after_pass {ANTP_BUF !CLK&A} antp_after_stop {ANTP_BUF !CLK&A}
+        antn_after_pass {ANTN_BUF CLK&!A} antn_after_stop {ANTN_BUF CLK&!A}
+    }
+
+    # Figures of the leakage deck that are printed only, with the state,
+    # unit and label of each
+    variable LeakageNotes {
+        antp_x_high {ANTP_BUF !CLK&A pW {X held high}}
+        antp_x_low {ANTP_BUF !CLK&A pW {X held low}}
+        antn_y_high {ANTN_BUF CLK&!A pW {Y held high}}
+        antn_y_low {ANTN_BUF CLK&!A pW {Y held low}}
+        antp_x_operating_point {ANTP_BUF !CLK&A V {X, operating point}}
+        antp_x_after_pass {ANTP_BUF !CLK&A V {X, settled after pass}}
+        antp_x_after_stop {ANTP_BUF !CLK&A V {X, settled after stop}}
+        antn_y_operating_point {ANTN_BUF CLK&!A V {Y, operating point}}
+        antn_y_after_pass {ANTN_BUF CLK&!A V {Y, settled after pass}}
+        antn_y_after_stop {ANTN_BUF CLK&!A V {Y, settled after stop}}
     }
 }
 
@@ -444,9 +468,93 @@ proc ::crosscheck::Add {terms key value} {
     return $terms
 }
 
+# ANT leakage
+
+# Read the leakage of every state in LeakageStates, as cell, state and pW
+proc ::crosscheck::read_leakage {path} {
+    variable LeakageStates
+    variable LeakageHeader
+    set text [liberty_text $path]
+    check_header $text $LeakageHeader
+    set result [dict create]
+    foreach {figure state} $LeakageStates {
+        lassign $state name when
+        if {![dict exists $result $name $when]} {
+            dict set result $name $when [leakage_state [group $text cell $name] $name $when]
+        }
+    }
+    return $result
+}
+
+# Return the value of the one leakage_power group of a cell body for a state
+proc ::crosscheck::leakage_state {body name when} {
+    set values {}
+    foreach group [groups $body leakage_power ""] {
+        set state [string map {" " "" "\t" "" \" ""} [attribute $group when]]
+        if {$state ne $when} continue
+        set value [attribute $group value]
+        if {$value eq ""} {
+            error "crosscheck: $name leakage_power when \"$when\" has no value"
+        }
+        lappend values [number $value "$name leakage_power when \"$when\""]
+    }
+    if {![llength $values]} {
+        error "crosscheck: $name has no leakage_power when \"$when\""
+    }
+    if {[llength $values] > 1} {
+        error "crosscheck: $name leakage_power when \"$when\" given [llength $values] times"
+    }
+    return [lindex $values 0]
+}
+
+# Names of every figure of the leakage deck
+proc ::crosscheck::leakage_names {} {
+    variable LeakageStates
+    variable LeakageNotes
+    return [list {*}[dict keys $LeakageStates] {*}[dict keys $LeakageNotes]]
+}
+
+# Fail a netlist that does not define the cell
+proc ::crosscheck::check_subckt {path cell} {
+    if {![regexp -nocase -line "^\\s*\\.subckt\\s+${cell}(\\s|\$)" [read_text $path]]} {
+        error "crosscheck: $path has no subckt $cell"
+    }
+}
+
+# Compare each judged figure of the leakage deck with its Liberty state
+proc ::crosscheck::leakage_comparisons {figures leakage} {
+    variable LeakageStates
+    variable LeakageLimit
+    set comparisons {}
+    foreach {figure state} $LeakageStates {
+        lassign $state name when
+        set label "$name $when [string map {_ " "} [regsub {^ant[pn]_} $figure {}]]"
+        lappend comparisons [compare $label [dict get $leakage $name $when] [dict get $figures $figure] $LeakageLimit]
+    }
+    return $comparisons
+}
+
+# Lines of the figures that are printed only
+proc ::crosscheck::leakage_notes {figures leakage} {
+    variable LeakageNotes
+    set lines {}
+    dict for {figure note} $LeakageNotes {
+        lassign $note name when unit label
+        set value [dict get $figures $figure]
+        if {$unit eq "pW"} {
+            set liberty [dict get $leakage $name $when]
+            lappend lines [format "%-38s cross-check %9.4f pW  against liberty %+7.2f%%  not judged" \
+                "$name $when $label" $value [expr {100.0 * ($value - $liberty) / $liberty}]]
+        } else {
+            lappend lines [format "%-38s cross-check %9.5f V  not judged" "$name $when $label" $value]
+        }
+    }
+    return $lines
+}
+
 # ngspice run
 
-proc ::crosscheck::run_deck {netlist {cell ""} {bench crosscheck_ckinv2.sp} {subfolder ""}} {
+proc ::crosscheck::run_deck {netlist {cell ""} {bench crosscheck_ckinv2.sp} {subfolder ""} {others {}}} {
     variable Root
     variable Cell
     if {$cell eq ""} {
@@ -457,7 +565,7 @@ proc ::crosscheck::run_deck {netlist {cell ""} {bench crosscheck_ckinv2.sp} {sub
     }
     set kit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
     set models [file join $kit models cornerMOSlv.lib]
-    foreach path [list $models [file join $kit .spiceinit] $netlist] {
+    foreach path [list $models [file join $kit .spiceinit] $netlist {*}$others] {
         if {![file readable $path]} {
             error "crosscheck: cannot read $path"
         }
@@ -473,6 +581,9 @@ proc ::crosscheck::run_deck {netlist {cell ""} {bench crosscheck_ckinv2.sp} {sub
     set deck [split [read_text [file join $Root bench $bench]] \n]
     set lines [list "* $cell cross-check deck, generated by scripts/crosscheck.tcl from bench/$bench"]
     lappend lines ".lib \"$models\" mos_tt" ".include \"[file normalize $netlist]\""
+    foreach path $others {
+        lappend lines ".include \"[file normalize $path]\""
+    }
     lappend lines {*}[lrange $deck 1 end]
     set channel [open [file join $folder crosscheck.sp] w]
     puts -nonewline $channel [join $lines \n]
@@ -564,12 +675,13 @@ proc ::crosscheck::main {arguments} {
     variable ClosingLimit
     variable AntFigures
     variable AntUnits
-    if {[llength $arguments] != 3} {
-        puts "usage: tclsh scripts/crosscheck.tcl LIBERTY CKINV2_NETLIST ANTP_BUF_NETLIST"
+    variable LeakageStates
+    if {[llength $arguments] != 4} {
+        puts "usage: tclsh scripts/crosscheck.tcl LIBERTY CKINV2_NETLIST ANTP_BUF_NETLIST ANTN_BUF_NETLIST"
         puts "CROSSCHECK FAIL"
         return 1
     }
-    lassign $arguments liberty netlist ant_netlist
+    lassign $arguments liberty netlist ant_netlist antn_netlist
 
     try {
         # Add up the hand calculation
@@ -590,6 +702,9 @@ proc ::crosscheck::main {arguments} {
         puts [format "crosscheck:   %-26s %7.4f fF" total [expr {[dict get $ant_hand total] * 1e15}]]
         set estimate [hand_closing_energy [dict get $ant_hand total]]
 
+        # Check the ANTN_BUF netlist before any run
+        check_subckt $antn_netlist ANTN_BUF
+
         # Run the deck
         puts "crosscheck: running bench/crosscheck_ckinv2.sp at tt in build/crosscheck"
         set start [clock milliseconds]
@@ -608,11 +723,24 @@ proc ::crosscheck::main {arguments} {
             puts [format "crosscheck:   %-26s %10.6g %s" $name [dict get $ant $name] [dict get $AntUnits $name]]
         }
 
+        # Run the leakage deck
+        puts "crosscheck: running bench/crosscheck_ant_leakage.sp at tt in build/crosscheck/ant_leakage"
+        set start [clock milliseconds]
+        set names [leakage_names]
+        set leakage_figures [parse_log [run_deck $ant_netlist "ANTP_BUF and ANTN_BUF leakage" \
+            crosscheck_ant_leakage.sp ant_leakage [list $antn_netlist]] $names]
+        puts [format "crosscheck:   ngspice took %.1f s" [expr {([clock milliseconds] - $start) / 1000.0}]]
+        foreach name $names {
+            puts [format "crosscheck:   %-26s %10.6g" $name [dict get $leakage_figures $name]]
+        }
+
         # Read the Liberty
         puts "crosscheck: reading $Cell from $liberty at slew $Slew ns, load $Load pF"
         set table [read_liberty $liberty]
         puts "crosscheck: reading $AntCell pin CLK fall_power from $liberty at slew $ClosingSlew ns"
         set closing [read_closing_energy $liberty]
+        puts "crosscheck: reading the leakage of [join [lsort -unique [dict values $LeakageStates]] {, }] from $liberty"
+        set leakage [read_leakage $liberty]
     } on error {message} {
         puts "crosscheck: error: [regsub {^crosscheck: } $message {}]"
         puts "CROSSCHECK FAIL"
@@ -631,6 +759,9 @@ proc ::crosscheck::main {arguments} {
         }
     }
     lappend comparisons [list [compare "$AntCell CLK fall_power" $closing [dict get $ant closing_energy] $ClosingLimit] pJ]
+    foreach comparison [leakage_comparisons $leakage_figures $leakage] {
+        lappend comparisons [list $comparison pW]
+    }
     foreach item $comparisons {
         lassign $item comparison unit
         puts [line $comparison $unit]
@@ -641,6 +772,9 @@ proc ::crosscheck::main {arguments} {
     puts [format "%-26s hand    %9.6f pJ  cross-check %9.6f pJ  ratio %.2f  not judged" \
         "$AntCell C_AP VDD^2 / 2" $estimate [dict get $ant closing_energy] \
         [expr {$estimate / [dict get $ant closing_energy]}]]
+    foreach note [leakage_notes $leakage_figures $leakage] {
+        puts $note
+    }
     if {$failed} {
         puts "CROSSCHECK FAIL"
         return 1

@@ -1,4 +1,4 @@
-# CKINV2 and ANTP_BUF Liberty cross-check tests
+# CKINV2, ANTP_BUF and ANTN_BUF Liberty cross-check tests
 
 package require tcltest
 namespace import ::tcltest::*
@@ -35,6 +35,14 @@ proc ant_log {name} {
     return [::crosscheck::parse_log [::crosscheck::read_text [case $name.out]] $::crosscheck::AntFigures]
 }
 
+proc leakage {name} {
+    return [::crosscheck::read_leakage [case $name.lib]]
+}
+
+proc leakage_log {name} {
+    return [::crosscheck::parse_log [::crosscheck::read_text [case $name.out]] [::crosscheck::leakage_names]]
+}
+
 proc verdict {liberty check limit} {
     return [lindex [::crosscheck::compare figure $liberty $check $limit] end]
 }
@@ -50,6 +58,20 @@ proc run_check {args} {
         set status [lindex [dict get $options -errorcode] 2]
     }
     return [list $status [lindex [split [string trimright $output \n] \n] end]]
+}
+
+# Run the command line and return its exit status and its error line
+proc run_error {args} {
+    set channel [open |[list [info nameofexecutable] $::script {*}$args 2>@1] r]
+    set output [read $channel]
+    set status 0
+    try {
+        close $channel
+    } trap CHILDSTATUS {message options} {
+        set status [lindex [dict get $options -errorcode] 2]
+    }
+    set lines [lsearch -all -inline -regexp [split $output \n] {^(usage|crosscheck: error):}]
+    return [list $status [lindex $lines 0]]
 }
 
 # Liberty reader
@@ -186,11 +208,11 @@ test crosscheck-5.1 {a missing argument fails} -body {
 } -result {1 {CROSSCHECK FAIL}}
 
 test crosscheck-5.2 {a missing netlist fails} -body {
-    run_check [case good.lib] [case none.spice] [case antp_buf.spice]
+    run_check [case good.lib] [case none.spice] [case antp_buf.spice] [case antn_buf.spice]
 } -result {1 {CROSSCHECK FAIL}}
 
 test crosscheck-5.3 {a netlist with no gate on A fails} -body {
-    run_check [case good.lib] [case no_gate.spice] [case antp_buf.spice]
+    run_check [case good.lib] [case no_gate.spice] [case antp_buf.spice] [case antn_buf.spice]
 } -result {1 {CROSSCHECK FAIL}}
 
 test crosscheck-5.4 {the command line without the ANTP_BUF netlist fails} -body {
@@ -198,11 +220,11 @@ test crosscheck-5.4 {the command line without the ANTP_BUF netlist fails} -body 
 } -result {1 {CROSSCHECK FAIL}}
 
 test crosscheck-5.5 {a missing ANTP_BUF netlist fails} -body {
-    run_check [case good.lib] [case ckinv2.spice] [case none.spice]
+    run_check [case good.lib] [case ckinv2.spice] [case none.spice] [case antn_buf.spice]
 } -result {1 {CROSSCHECK FAIL}}
 
 test crosscheck-5.6 {an ANTP_BUF netlist without the subckt fails} -body {
-    run_check [case good.lib] [case ckinv2.spice] [case ckinv2.spice]
+    run_check [case good.lib] [case ckinv2.spice] [case ckinv2.spice] [case antn_buf.spice]
 } -result {1 {CROSSCHECK FAIL}}
 
 # Closing-edge energy of the ANTP_BUF clock pin
@@ -299,5 +321,149 @@ test crosscheck-9.5 {a Liberty holding the pass case alone or half the mean fail
     list [verdict 0.0117048 0.00683049 $::crosscheck::ClosingLimit] \
         [verdict 0.00341525 0.00683049 $::crosscheck::ClosingLimit]
 } -result {FAIL FAIL}
+
+# ANT leakage Liberty reader
+
+test crosscheck-10.1 {the ANTP_BUF !CLK&A and ANTN_BUF CLK&!A leakage is read} -body {
+    leakage leakage_good
+} -result {ANTP_BUF {!CLK&A 93.3069} ANTN_BUF {CLK&!A 189.296}}
+
+test crosscheck-10.2 {a library without the ANTN_BUF CLK&!A state fails} -body {
+    leakage leakage_no_state
+} -returnCodes error -result {crosscheck: ANTN_BUF has no leakage_power when "CLK&!A"}
+
+test crosscheck-10.3 {a state given twice fails} -body {
+    leakage leakage_twice
+} -returnCodes error -result {crosscheck: ANTP_BUF leakage_power when "!CLK&A" given 2 times}
+
+test crosscheck-10.4 {a garbled leakage value fails} -body {
+    leakage leakage_garbled
+} -returnCodes error -result {crosscheck: ANTP_BUF leakage_power when "!CLK&A": '93.3x69' is not a number}
+
+test crosscheck-10.5 {a state without its value fails} -body {
+    leakage leakage_no_value
+} -returnCodes error -result {crosscheck: ANTN_BUF leakage_power when "CLK&!A" has no value}
+
+test crosscheck-10.6 {a library in other power units fails} -body {
+    leakage leakage_wrong_unit
+} -returnCodes error -result {crosscheck: library leakage_power_unit is 1nW, the cross-check needs 1pW}
+
+test crosscheck-10.7 {a library without ANTN_BUF fails} -body {
+    leakage leakage_no_cell
+} -returnCodes error -result {crosscheck: no cell (ANTN_BUF)}
+
+test crosscheck-10.8 {a missing Liberty file fails} -body {
+    leakage none
+} -returnCodes error -match glob -result {crosscheck: cannot read *none.lib}
+
+test crosscheck-10.9 {a when string with spaces names the same state} -body {
+    leakage leakage_spaced
+} -result {ANTP_BUF {!CLK&A 93.3069} ANTN_BUF {CLK&!A 189.296}}
+
+test crosscheck-10.10 {a library with the states of each cell swapped fails every comparison} -body {
+    lmap comparison [::crosscheck::leakage_comparisons [leakage_log leakage_good] [leakage leakage_swapped]] {
+        lindex $comparison end
+    }
+} -result {FAIL FAIL FAIL FAIL}
+
+test crosscheck-10.11 {the committed figures pass every comparison} -body {
+    lmap comparison [::crosscheck::leakage_comparisons [leakage_log leakage_good] [leakage leakage_good]] {
+        list [lindex $comparison 0] [lindex $comparison end]
+    }
+} -result {{{ANTP_BUF !CLK&A after pass} PASS} {{ANTP_BUF !CLK&A after stop} PASS} {{ANTN_BUF CLK&!A after pass} PASS} {{ANTN_BUF CLK&!A after stop} PASS}}
+
+test crosscheck-10.12 {the held-output figures are printed against their state} -body {
+    lrange [::crosscheck::leakage_notes [leakage_log leakage_good] [leakage leakage_good]] 0 1
+} -result {{ANTP_BUF !CLK&A X held high            cross-check   74.6306 pW  against liberty  -20.02%  not judged} {ANTP_BUF !CLK&A X held low             cross-check  124.6620 pW  against liberty  +33.60%  not judged}}
+
+# Leakage log
+
+test crosscheck-11.1 {the leakage figures are read from a good log} -body {
+    leakage_log leakage_good
+} -result {antp_after_pass 93.3067 antp_after_stop 93.3067 antn_after_pass 189.296 antn_after_stop 189.296 antp_x_high 74.6306 antp_x_low 124.662 antn_y_high 172.241 antn_y_low 230.148 antp_x_after_pass 1.02609 antp_x_after_stop 1.02609 antn_y_after_pass 1.13526 antn_y_after_stop 1.13526 antp_x_operating_point 1.02609 antn_y_operating_point 1.13526}
+
+test crosscheck-11.2 {a garbled leakage figure fails} -body {
+    leakage_log leakage_garbled
+} -returnCodes error -result {crosscheck: log line 124: '189.2x96' is not a number}
+
+test crosscheck-11.3 {a log of an ngspice run that failed fails} -body {
+    leakage_log leakage_failed
+} -returnCodes error -result {crosscheck: log line 1: Error: unknown subckt: xn_pass clk_n_pass a_n_pass y_pass vdd_n_pass vss antn_buf}
+
+test crosscheck-11.4 {a run whose stage did not evaluate fails} -body {
+    leakage_log leakage_evaluation
+} -returnCodes error -result {crosscheck: log line 106: evaluation failed: ANTP_BUF X after a stop is 1.2 V at the closing edge}
+
+test crosscheck-11.5 {a run whose window had not settled fails} -body {
+    leakage_log leakage_unsettled
+} -returnCodes error -result {crosscheck: log line 113: settling failed: p_stop leakage moved from 105.004 to 101.242 pW over the window}
+
+test crosscheck-11.6 {a log without one judged figure fails} -body {
+    leakage_log leakage_no_figure
+} -returnCodes error -result {crosscheck: log has no antn_after_stop}
+
+test crosscheck-11.7 {a closing-edge figure in the leakage log fails} -body {
+    ::crosscheck::parse_log "FIGURE closing_energy 0.0068\n" [::crosscheck::leakage_names]
+} -returnCodes error -result {crosscheck: log line 1: unknown figure closing_energy}
+
+# Leakage against its limit
+
+test crosscheck-12.1 {ANTP_BUF with the Liberty 2.99% above the cross-check passes} -body {
+    verdict 96.0966 93.3067 $::crosscheck::LeakageLimit
+} -result PASS
+
+test crosscheck-12.2 {ANTP_BUF with the Liberty 3.01% above the cross-check fails} -body {
+    verdict 96.1152 93.3067 $::crosscheck::LeakageLimit
+} -result FAIL
+
+test crosscheck-12.3 {ANTP_BUF with the Liberty 2.99% below the cross-check passes} -body {
+    verdict 90.5168 93.3067 $::crosscheck::LeakageLimit
+} -result PASS
+
+test crosscheck-12.4 {ANTP_BUF with the Liberty 3.01% below the cross-check fails} -body {
+    verdict 90.4982 93.3067 $::crosscheck::LeakageLimit
+} -result FAIL
+
+test crosscheck-12.5 {ANTN_BUF with the Liberty 2.99% above the cross-check passes} -body {
+    verdict 194.956 189.296 $::crosscheck::LeakageLimit
+} -result PASS
+
+test crosscheck-12.6 {ANTN_BUF with the Liberty 3.01% above the cross-check fails} -body {
+    verdict 194.9938 189.296 $::crosscheck::LeakageLimit
+} -result FAIL
+
+test crosscheck-12.7 {ANTN_BUF with the Liberty 2.99% below the cross-check passes} -body {
+    verdict 183.636 189.296 $::crosscheck::LeakageLimit
+} -result PASS
+
+test crosscheck-12.8 {ANTN_BUF with the Liberty 3.01% below the cross-check fails} -body {
+    verdict 183.5982 189.296 $::crosscheck::LeakageLimit
+} -result FAIL
+
+test crosscheck-12.9 {ANTP_BUF !CLK&A holding another state's value or a factor of 2 fails} -body {
+    lmap liberty {74.5936 139.673 186.6134 46.65335} {
+        verdict $liberty 93.3067 $::crosscheck::LeakageLimit
+    }
+} -result {FAIL FAIL FAIL FAIL}
+
+test crosscheck-12.10 {ANTN_BUF CLK&!A holding another state's value or a factor of 2 fails} -body {
+    lmap liberty {177.262 306.634 378.592 94.648} {
+        verdict $liberty 189.296 $::crosscheck::LeakageLimit
+    }
+} -result {FAIL FAIL FAIL FAIL}
+
+# Command line with the ANTN_BUF netlist, stopped before any ngspice run
+
+test crosscheck-13.1 {the command line without the ANTN_BUF netlist fails} -body {
+    run_error [case good.lib] [case ckinv2.spice] [case antp_buf.spice]
+} -result {1 {usage: tclsh scripts/crosscheck.tcl LIBERTY CKINV2_NETLIST ANTP_BUF_NETLIST ANTN_BUF_NETLIST}}
+
+test crosscheck-13.2 {a missing ANTN_BUF netlist fails} -body {
+    run_error [case good.lib] [case ckinv2.spice] [case antp_buf.spice] [case none.spice]
+} -match glob -result {1 {crosscheck: error: cannot read *none.spice}}
+
+test crosscheck-13.3 {an ANTN_BUF netlist without the subckt fails} -body {
+    run_error [case good.lib] [case ckinv2.spice] [case antp_buf.spice] [case ckinv2.spice]
+} -match glob -result {1 {crosscheck: error: *ckinv2.spice has no subckt ANTN_BUF}}
 
 cleanupTests
