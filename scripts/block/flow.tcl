@@ -1,5 +1,7 @@
 # Block place and route
 
+source [file join [file dirname [file normalize [info script]]] parasitics.tcl]
+
 proc say {text} {
     puts "flow: $text"
     flush stdout
@@ -30,6 +32,10 @@ if {![info exists ::env(PDK_ROOT)]} {
     fail "PDK_ROOT is not set"
 }
 set tech_lef [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_tech.lef]
+if {![info exists ::env(FLOW_HOME)]} {
+    fail "FLOW_HOME is not set"
+}
+set rc_rules [setting BLOCK_RC_RULES [file join $::env(FLOW_HOME) platforms ihp-sg13g2 rcx_patterns.rules]]
 
 # Row template and tap policy, in um
 set site_width 0.48
@@ -42,7 +48,7 @@ set margin_y 5.04
 set tap_master TAP
 set tap_spacing 30.0
 
-foreach path [list $netlist $library_lef $tech_lef] {
+foreach path [list $netlist $library_lef $tech_lef $rc_rules] {
     if {![file readable $path]} {
         fail "cannot read $path"
     }
@@ -50,8 +56,9 @@ foreach path [list $netlist $library_lef $tech_lef] {
 file mkdir $out
 set def_file [file join $out $top.def]
 set odb_file [file join $out $top.odb]
+set spef_file [file join $out $top.spef]
 set route_log [file join $out detailed_route.log]
-file delete $def_file $odb_file $route_log [file join $out $top.failed.odb]
+file delete $def_file $odb_file $spef_file $route_log [file join $out $top.failed.odb]
 say "netlist $netlist, top $top, out $out"
 
 # Read the views
@@ -263,8 +270,29 @@ if {$violations != 0} {
     fail "$violations routing violations, database in [file join $out $top.failed.odb]"
 }
 
+# Extract the parasitics with the platform's OpenRCX rules
+say "extracting with $rc_rules"
+define_process_corner -ext_model_index 0 X
+if {[catch {extract_parasitics -ext_model_file $rc_rules} message]} {
+    fail "extraction stopped: $message"
+}
+
+# Require parasitics on every routed net
+lassign [::parasitics::unextracted $block] routed missing
+if {[llength $missing]} {
+    fail "routed nets without parasitics after extraction: [join $missing {, }]"
+}
+if {!$routed} {
+    fail "no routed net to extract"
+}
+say "parasitics on all $routed routed nets"
+
 # Write the block
 write_def $def_file
 write_db $odb_file
-say "wrote $def_file and $odb_file"
+write_spef $spef_file
+if {![file exists $spef_file] || [file size $spef_file] == 0} {
+    fail "no parasitics written to $spef_file"
+}
+say "wrote $def_file, $odb_file and $spef_file"
 puts "FLOW PASS"
