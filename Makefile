@@ -65,14 +65,18 @@ constraints: $(LIBS) $(NETLISTS)
 	tclsh scripts/constraints.tcl check build/lib/ugant_ss_1p08V_125C.lib ss
 	tclsh scripts/constraints.tcl check build/lib/ugant_ss_1p08V_m40C.lib ss_cold
 
-# Central block, placed, routed and written to GDS
+# Central block, placed, routed, extracted and written to GDS, then its clock rate
 BLOCK := build/central
+RATE_CORNERS := -liberty ss lib/ugant_ss_1p08V_125C.lib -liberty ss_cold lib/ugant_ss_1p08V_m40C.lib
 
-block: $(BLOCK)/central.gds
+block: $(BLOCK)/central.gds $(BLOCK)/central.spef
 	tclsh scripts/pin_access.tcl $(BLOCK)/detailed_route.log
 	tclsh scripts/block_access.tcl build/lef/ugant.lef $(BLOCK)/central.def
+	RATE_ARGS="-netlist blocks/central/central.v -top central -sdc blocks/central/central.sdc \
+		-spef $(BLOCK)/central.spef $(RATE_CORNERS) -phase lib/ugant_phase.txt -out $(BLOCK)" \
+		sta -no_init -no_splash -exit scripts/rate.tcl
 
-$(BLOCK)/central.def $(BLOCK)/central.odb $(BLOCK)/detailed_route.log &: blocks/central/central.v build/lef/ugant.lef scripts/block/flow.tcl
+$(BLOCK)/central.def $(BLOCK)/central.odb $(BLOCK)/central.spef $(BLOCK)/detailed_route.log &: blocks/central/central.v build/lef/ugant.lef scripts/block/flow.tcl scripts/block/parasitics.tcl
 	openroad -exit -no_init -threads 1 scripts/block/flow.tcl
 
 $(BLOCK)/central.gds: $(BLOCK)/central.def $(CELLS:%=mag/%.mag) scripts/block/def2gds.tcl

@@ -1,7 +1,7 @@
 Central block
 =============
 
-The central block is a small pipeline that uses every central cell. It is a four-bit carry chain of ANTP_AO21 stages, with ANTN_BUF and ANTP_BUF stages between them in alternating phases, clocked through CKINV2 cells. It is written by hand in structural Verilog (blocks/central/central.v) with its constraints (blocks/central/central.sdc), and ``make block`` places and routes it with OpenROAD and writes its GDS with Magic. ``signoff run signoff/central.toml`` checks it as its routed block.
+The central block is a small pipeline that uses every central cell. It is a four-bit carry chain of ANTP_AO21 stages, with ANTN_BUF and ANTP_BUF stages between them in alternating phases, clocked through CKINV2 cells. It is written by hand in structural Verilog (blocks/central/central.v) with its constraints (blocks/central/central.sdc). ``make block`` places, routes and extracts it with OpenROAD, writes its GDS with Magic and proves its clock rate with OpenSTA. ``signoff run signoff/central.toml`` checks it as its routed block.
 
 Function
 --------
@@ -12,15 +12,27 @@ Function
    * - Port
      - Direction
      - Function
+     - Timing
    * - clk
      - input
-     - clock, 8 ns period; ANTP stages evaluate while it is high
-   * - carry_in, g[3:0], p[3:0]
+     - clock, ANTP stages evaluate while it is high
+     - period stated in section Clock rate, propagated, input slew 0.174 ns
+   * - carry_in, g[0], p[0], g[2], p[2]
      - input
-     - carry in, generate and propagate of each bit
-   * - carry[3:0]
+     - carry in, generate and propagate of bits 0 and 2
+     - launched on the falling edge, half the half-period after it
+   * - g[1], p[1], g[3], p[3]
+     - input
+     - generate and propagate of bits 1 and 3
+     - launched on the rising edge, half the half-period after it
+   * - carry[0], carry[2]
      - output
-     - carry of each bit
+     - carry of bits 0 and 2
+     - captured on the falling edge, output delay 0, load 0.0156 pF
+   * - carry[1], carry[3]
+     - output
+     - carry of bits 1 and 3
+     - captured on the rising edge, output delay 0, load 0.0156 pF
 
 Bits 0 and 2 evaluate the true carry in an ANTP_AO21 (B1 = g, A1 = p, A2 = the carry in). Bits 1 and 3 evaluate on inverted signals, and an ANTN_BUF returns their result to the true carry, so that they give p·(g | c), which equals g | p·c whenever g implies p.
 
@@ -48,7 +60,7 @@ Bits 0 and 2 evaluate the true carry in an ANTP_AO21 (B1 = g, A1 = p, A2 = the c
      - falling edge
      - 8
 
-The block holds 4 CKINV2, 4 ANTP_AO21, 16 ANTN_BUF and 8 ANTP_BUF. One CKINV2 feeds three CKINV2 drivers, so the cells see the polarity of clk. ANTP_BUF and ANTN_BUF pairs hold the inputs of bits 2 and 3 back by one and two cycles. The inputs that enter an ANTP (carry_in, g[0], p[0], g[2], p[2]) are launched on the falling edge with ``set_input_delay -clock_fall``, and those that enter an ANTN (g[1], p[1], g[3], p[3]) on the rising edge.
+The block holds 4 CKINV2, 4 ANTP_AO21, 16 ANTN_BUF and 8 ANTP_BUF. One CKINV2 feeds three CKINV2 drivers, so the cells see the polarity of clk. ANTP_BUF and ANTN_BUF pairs hold the inputs of bits 2 and 3 back by one and two cycles. The inputs that enter an ANTP (carry_in, g[0], p[0], g[2], p[2]) are launched on the falling edge with ``set_input_delay -clock_fall``, and those that enter an ANTN (g[1], p[1], g[3], p[3]) on the rising edge. The SDC sets ``period`` once and derives every port delay from it as a share of the half-period (``input_share`` 0.5 and ``output_share`` 0), so that the port budgets scale with the period and never set it. The outputs keep the whole half-period, because carry[1] and carry[3] leave ANTN_BUF stages that drive the port load.
 
 The tcltest file tests/block.test runs the netlist on the cell models in Icarus against a behavioural reference, over all 512 input combinations and 512 random vectors with a fixed seed, each applied with the launch rule. Two broken copies of the netlist in tests/cases/block (a swapped carry and an input launched early) must fail it.
 
@@ -57,12 +69,14 @@ Launch edges
 
 scripts/phase.tcl reads each ANT cell's evaluating edge from its Liberty ``clocked_on``, runs OpenSTA on the netlist and the SDC, and fails any path into an ANT cell that is launched on that cell's evaluating edge, ports included, any data pin with no path, and any output captured on the edge that launches it. OpenSTA alone passes such a path, because it pairs a same-edge launch with the closing edge half a cycle earlier. ``make phase`` prints each of the block's 40 checks with its launch and capture edges and ends with PHASE PASS. tests/phase.test holds an SDC that launches an ANTP input on the rising edge and a netlist with ANTP_BUF feeding ANTP_BUF, which both fail.
 
-Floorplan and routing
----------------------
+Floorplan, routing and extraction
+---------------------------------
 
 scripts/block/flow.tcl keeps the row template's tracks in the block. The core origin lies at (4.80, 5.04) um, on a multiple of 0.48 um in x and of 0.42 um in y, and the Metal2 tracks run 0.24 um past it, on the middle of each site. A TAP is placed at both ends of every row and at most every 15 um, the flow fails if two TAPs of a row lie more than 30 um apart, and every gap left after placement is filled with TAP. Power runs on the Metal1 rails with VDD and VSS straps on Metal4, which are also the block's supply pins. Signals are routed on Metal2 and Metal3 only.
 
-.. list-table:: ``make block`` on 2026-12-22
+After detailed routing, OpenRCX extracts the block with the IHP SG13G2 rules of the OpenROAD flow scripts (``$FLOW_HOME/platforms/ihp-sg13g2/rcx_patterns.rules``, the rules file that the platform's config.mk names), and the flow writes build/central/central.spef beside the DEF and the database. You can point ``BLOCK_RC_RULES`` at another rules file. The flow fails if extraction stops or if any routed signal net is left without resistance or capacitance, and it writes no block in either case. tests/flow.test runs the flow with a missing and with a garbled rules file, and reads the routed DEF back to show that its 42 routed nets have no parasitics until they are extracted.
+
+.. list-table:: ``make block`` on 2026-12-22, one thread
    :header-rows: 1
 
    * - Figure
@@ -77,8 +91,10 @@ scripts/block/flow.tcl keeps the row template's tracks in the block. The core or
      - 590 um, 170 vias
    * - Detailed router
      - 0 violations
+   * - Extraction
+     - 42 routed nets, 157 resistors, 160 coupling capacitors
    * - Run time
-     - 2.8 s for the flow and the GDS
+     - 3.2 s for the flow, the GDS, both access checks and the clock rate
 
 The block is checked in three ways beyond the flow itself:
 
@@ -87,3 +103,59 @@ The block is checked in three ways beyond the flow itself:
 * signoff's routed check runs the kit's DRC on the block's GDS and LVS against its netlist. It passed with 248 devices matched and no DRC violation.
 
 A placement with gaps of one, two and three sites before filling (``BLOCK_GAPS="1 2 3"``, which repacks the cells of each row after detailed placement, with 11, 9 and 14 such gaps) routed with no violation, passed both access checks, and passed the routed check after filling with TAP, in a run of 2026-12-22 with a temporary signoff configuration that pointed its routed block at that placement. It is not part of CI.
+
+Clock rate
+----------
+
+The period in blocks/central/central.sdc is the one that the block's Liberty and parasitics give. scripts/rate.tcl runs in OpenSTA on the netlist, the SDC, the SPEF of the routed block and the ss and ss_cold libraries, with propagated clocks, and takes two figures at each corner:
+
+* The path figure is twice the worst register-to-register half-cycle path plus 20%. A path needs the SDC's half-period less its setup slack. A register path between equal clock edges fails the proof.
+* The pulse-width figure is the shortest period at which every minimum pulse width of ``report_check_types`` passes. Each pin's slack at the SDC period gives the period at which it reaches zero, and a second run at the greatest of these, rounded up to 0.01 ns, must pass.
+
+The stated period is the larger figure at the worse corner, rounded up to 0.01 ns. At each corner the proof also requires no max slew violation, no negative hold slack on a register path, and setup and hold met on every port path, all at the SDC's period. Because a max slew does not move with the period, a violation means that no period exists. The proof fails if the SDC's period lies below the stated period or more than 0.01 ns above it, if the half-period exceeds ``longest_half_period_ns`` of lib/ugant_phase.txt (a fifth of the least floating-node hold time, see Hold time of the floating nodes), if a driver has no parasitics, or if the clock is not propagated with equal phases.
+
+``make block`` runs the proof after the access checks, with the committed libraries lib/ugant_ss_1p08V_125C.lib and lib/ugant_ss_1p08V_m40C.lib. It prints one line a figure and corner, the binding figure and the verdict, RATE PASS or RATE FAIL, and writes the same lines to build/central/rate.rpt. The measured figures go to build/central/rate_figures.txt, which you can judge again without OpenSTA::
+
+    tclsh scripts/rate_judge.tcl build/central/rate_figures.txt lib/ugant_phase.txt
+
+Another block is proven by naming its files in ``RATE_ARGS``, since sta passes no arguments to its command file::
+
+    RATE_ARGS="-netlist NETLIST -top MODULE -sdc SDC -spef SPEF \
+        -liberty ss lib/ugant_ss_1p08V_125C.lib -liberty ss_cold lib/ugant_ss_1p08V_m40C.lib \
+        -phase lib/ugant_phase.txt -out FOLDER" \
+        sta -no_init -no_splash -exit scripts/rate.tcl
+
+.. list-table:: ``make block`` on 2026-12-22 with the committed libraries
+   :header-rows: 1
+
+   * - Figure
+     - ss
+     - ss_cold
+   * - Worst half-cycle path, carry1_pass/Y to carry2_stage/A2
+     - 0.538 ns
+     - 2.087 ns
+   * - Path figure
+     - 1.292 ns
+     - 5.008 ns
+   * - Pulse-width figure, ANTN_BUF CLK low
+     - 1.951 ns (0.978 ns required)
+     - 4.361 ns (2.183 ns required)
+   * - Least pulse-width slack of the second run
+     - 0.0045 ns at 1.96 ns
+     - 0.0045 ns at 4.37 ns
+   * - Max slew
+     - fails on 1 of 100 pins, carry2_stage/A2 at 0.683 ns
+     - fails on 15 of 100 pins, up to 1.230 ns on carry2_stage/A2
+   * - Register hold slack
+     - 0.258 ns
+     - 0.292 ns
+   * - Port setup slack
+     - 1.493 ns
+     - 0.011 ns, carry1_pass/Y to carry[1]
+   * - Port hold slack
+     - 1.137 ns
+     - 1.156 ns
+
+The path figure at ss_cold binds, and the stated period is 5.01 ns, a half-period of 2.505 ns against a limit of 9.038 ns. The SDC states this period. The run still ends RATE FAIL, because max slew fails at both corners. The ANT data pins allow 0.6408 ns, and the ANT outputs that drive them reach 0.82 to 1.23 ns at ss_cold, worst where carry1_pass drives both carry2_stage and the load of carry[1]. The period of 5.01 ns is therefore stated but not proven. When the libraries change, a rerun of ``make block`` makes every figure of this table again. Note that the closing-edge holds of the committed libraries were stated with 4 ns phases, longer than the phases of this period.
+
+tests/rate.test judges small figure files (tests/cases/rate) just inside and just outside each limit, picks the worst path and the worse corner in both orders, and fails a missing corner, a missing figure, a garbled line and a missing file. It also runs OpenSTA on the committed netlist and SDC with the SPEF of this run (tests/fixtures/rate/central.spef). Its case ``sta-central`` expects RATE PASS, so it is listed in tests/known_misses until max slew passes.

@@ -14,11 +14,11 @@ The layouts are drawn by hand in Magic (mag/) and the schematics written by hand
 | ANTN_BUF | CLK, A, Y | Y takes !A, evaluates while CLK is low | drawn and characterised, every check passes |
 | ANTP_AO21 | CLK, A1, A2, B1, X | X takes B1 \| (A1 & A2), evaluates while CLK is high | drawn and characterised, every check passes |
 
-The central block, a carry chain of these cells placed and routed with OpenROAD, is described in Central block. `signoff run signoff/central.toml` ends SIGNOFF PASS. Every other cell of the library and the CLA block are listed in signoff/pending until they are built.
+The central block, a carry chain of these cells placed and routed with OpenROAD, is described in Central block. Its clock-rate proof states 5.01 ns but ends RATE FAIL with the committed libraries, because max slew fails on the ANT data pins. `signoff run signoff/central.toml` ends SIGNOFF PASS. Every other cell of the library and the CLA block are listed in signoff/pending until they are built.
 
 ## Tools
 
-You need these on the PATH, with `PDK_ROOT` pointing at a folder that holds `ihp-sg13g2`:
+You need these on the PATH, with `PDK_ROOT` pointing at a folder that holds `ihp-sg13g2` and `FLOW_HOME` at the flow folder of the OpenROAD flow scripts, whose IHP SG13G2 platform holds the OpenRCX rules:
 
 | Tool | Used for |
 |---|---|
@@ -27,7 +27,7 @@ You need these on the PATH, with `PDK_ROOT` pointing at a folder that holds `ihp
 | tclsh 8.6 with tcltest | the project's scripts and tests |
 | ngspice 45 | the characteriser, the cross-check and the kit comparison |
 | Icarus Verilog | tests of the Verilog models and the central block |
-| OpenROAD, OpenSTA | the central block's placement and routing, and its phase check |
+| OpenROAD, OpenSTA | the central block's placement, routing and extraction, its phase check and its clock rate |
 | GNU make | the build |
 | `signoff` | the project's sign-off |
 
@@ -51,7 +51,7 @@ Two commands set up and check a fresh machine:
 | `make constraints` | the ANT setup, hold and pulse widths of each library simulated again: each must work at its value and fail once moved toward its violating side |
 | `make hold-time` | the hold time of the floating ANT nodes at every corner, written to doc/hold_times.rst |
 | `make phase` | the launch edge of every path into an ANT cell of the central block, by OpenSTA |
-| `make block` | the central block placed and routed by OpenROAD, its GDS by Magic, and its pin-access and Metal2 access checks |
+| `make block` | the central block placed, routed and extracted by OpenROAD, its GDS by Magic, its pin-access and Metal2 access checks, and its clock rate by OpenSTA |
 | `make crosscheck` | CKINV2 at tt (slew 0.174 ns, load 0.078 pF) and its pin A capacitance against a second ngspice deck and a hand calculation, and the ANTP_BUF CLK closing-edge energy (slew 0.0186 ns) against a second deck, limit 10% |
 | `make kit-compare` | CKINV2 against the kit's sg13g2_inv_2 after extraction, written to doc/kit_comparison.rst |
 | `make tests` | every tcltest file, through tests/all.tcl |
