@@ -15,7 +15,7 @@ namespace eval ::char {
     # Wall time of the slowest ngspice run of each kind on this machine with six
     # at once: a static cell's 49 points, an ANT cell's 35 points in one passing state, one constraint
     # search in one input state
-    variable SecondsPerRun {static 11 ant 31 search 4}
+    variable SecondsPerRun {static 11 empty 1 ant 31 search 2}
 
     # Liberty corners: model section, supply, temperature and library name
     variable Corners {
@@ -23,47 +23,28 @@ namespace eval ::char {
         ss      {process ss vdd 1.08 temp 125 lib ugant_ss_1p08V_125C}
         ss_cold {process ss vdd 1.08 temp -40 lib ugant_ss_1p08V_m40C}
     }
-
-    # Cells: pins in the order of the netlist's ports, function and arcs
-    variable Cells {
-        CKINV2 {
-            type static ports {A Y VDD VSS} inputs {A} outputs {Y} function {!A}
-            footprint ckinv arcs {{A Y negative_unate}}
-        }
-        TAP {
-            type static ports {VDD VSS} inputs {} outputs {} function {}
-            footprint tap arcs {}
-        }
-        ANTP_BUF {
-            type antp ports {CLK A X VDD VSS} clock CLK inputs {A} outputs {X}
-            next_state A function IQ footprint antp_buf arcs {{CLK X rising_edge}}
-            pass {A 1} stop {A 0}
-        }
-        ANTN_BUF {
-            type antn ports {CLK A Y VDD VSS} clock CLK inputs {A} outputs {Y}
-            next_state A function IQN footprint antn_buf arcs {{CLK Y falling_edge}}
-            pass {A 1} stop {A 0}
-        }
-        ANTP_AO21 {
-            type antp ports {CLK A1 A2 B1 X VDD VSS} clock CLK inputs {A1 A2 B1} outputs {X}
-            next_state {B1 | (A1 & A2)} function IQ footprint antp_ao21 arcs {{CLK X rising_edge}}
-            pass {A1 1 A2 1 B1 0} stop {A1 1 A2 0 B1 0}
-            passes {{A1 1 A2 1 B1 0} {A1 1 A2 0 B1 1}}
-        }
-    }
 }
 
 set ::char::Root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $::char::Root scripts cells.tcl]
+source [file join $::char::Root scripts lef.tcl]
 source [file join $::char::Root scripts characterise_ant.tcl]
 source [file join $::char::Root scripts constraints.tcl]
 
-# A dict of one cell
+# A dict of one cell, with the arcs of an ANT cell
 proc ::char::cell {name} {
-    variable Cells
-    if {![dict exists $Cells $name]} {
+    if {[catch {::cells::cell $name} row]} {
         error "characterise: no cell $name"
     }
-    return [dict get $Cells $name]
+    if {[dict get $row kind] eq "ant"} {
+        set type [expr {[dict get $row evaluate] eq "rise" ? "rising_edge" : "falling_edge"}]
+        dict set row arcs [list [list [dict get $row clock] [lindex [dict get $row outputs] 0] $type]]
+    }
+    return $row
+}
+
+proc ::char::is_ant {name} {
+    return [expr {[dict get [cell $name] kind] eq "ant"}]
 }
 
 # A dict of one corner
@@ -78,17 +59,7 @@ proc ::char::corner {name} {
 # Area of a cell from the SIZE of its committed LEF, um2
 proc ::char::area {name} {
     variable Root
-    set path [file join $Root lef $name.lef]
-    if {![file readable $path]} {
-        error "characterise: no LEF $path for the area of $name"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    if {![regexp {\mSIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $text -> width height]
-        || ![string is double -strict $width] || ![string is double -strict $height]} {
-        error "characterise: $path has no SIZE"
-    }
+    lassign [::lef::macro_size [file join $Root lef $name.lef] $name] width height
     return [format %.6g [expr {$width * $height}]]
 }
 
@@ -113,7 +84,7 @@ proc ::char::runs {name} {
     if {![llength $arcs]} {
         return {runs 1 points 0}
     }
-    if {[dict get [cell $name] type] ne "static"} {
+    if {[is_ant $name]} {
         set runs [expr {1 + [dict get [::constraints::runs $name] runs]}]
         return [list runs $runs points [expr {[llength $AntSlews] * [llength $AntLoads]}]]
     }
@@ -507,6 +478,19 @@ proc ::char::liberty {cornername figures} {
         "    variable_1 : input_transition_time;" \
         "    index_1 (\"[join $AntSlews {, }]\");" "  \}"
 
+    # Setups and holds over the least and greatest data slew of the corner
+    set slews [lsort -unique [lmap name [dict keys $figures] {
+        expr {[dict exists $figures $name slews] ? [dict get $figures $name slews] : [continue]}
+    }]]
+    if {[llength $slews] > 1} {
+        error "characterise: the ANT cells at $cornername have different data slews: [join $slews {; }]"
+    }
+    if {[llength $slews]} {
+        lappend lines "  lu_table_template (constraint_2) \{" \
+            "    variable_1 : constrained_pin_transition;" \
+            "    index_1 (\"[join [lmap slew [lindex $slews 0] {Format $slew}] {, }]\");" "  \}"
+    }
+
     foreach cellname [lsort [dict keys $figures]] {
         lappend lines {*}[LibertyCell $cellname [dict get $figures $cellname]]
     }
@@ -529,7 +513,7 @@ proc ::char::LibertyCell {name figures} {
         lappend lines "    dont_touch : true;" "    dont_use : true;" "  \}"
         return $lines
     }
-    if {[dict get $cell type] ne "static"} {
+    if {[is_ant $name]} {
         lappend lines {*}[AntLibertyCell $name $figures] "  \}"
         return $lines
     }
@@ -576,7 +560,7 @@ proc ::char::LibertyCell {name figures} {
 
 # The Verilog model of one cell, delays from one corner's tables
 proc ::char::verilog {name figures} {
-    if {[dict get [cell $name] type] ne "static"} {
+    if {[is_ant $name]} {
         return [ant_verilog $name $figures]
     }
     variable SpecifyPoint
@@ -628,16 +612,77 @@ proc ::char::verdict {seconds limit} {
     return [expr {$seconds <= $limit ? "within" : "over"}]
 }
 
-# Jobs of the dry run and the real one: a cell at a corner each
+# Table jobs of the dry run and the real one: a cell at a corner each
 proc ::char::jobs {cells corners} {
     set jobs {}
     foreach cornername $corners {
         corner $cornername
         foreach name $cells {
+            cell $name
             lappend jobs [list $name $cornername]
-            if {[dict get [cell $name] type] ne "static"} {
-                foreach constraint [::constraints::jobs $name] {
-                    lappend jobs [list $name $cornername {*}$constraint]
+        }
+    }
+    return $jobs
+}
+
+# Constraint jobs of one stage
+#
+# data: setups and holds at the least and greatest data slew, with 4 ns
+# phases. clock: pulse widths with the data at the values the data stage
+# found. close: the closing-edge holds and the precharge pulse width again,
+# with the evaluating phase at its pulse width just found, because a stop
+# that has only just ended is disturbed sooner than one that ended long
+# ago, and a stop after a short precharge must end inside a short phase.
+proc ::char::constraint_jobs {cells corners stage slews results} {
+    variable Phase
+    set ps [expr {round($Phase * 1000)}]
+    set jobs {}
+    foreach cornername $corners {
+        foreach name $cells {
+            if {![is_ant $name]} continue
+            set values [dict create]
+            set pulses [dict create]
+            if {[dict exists $results $name $cornername constraints]} {
+                dict for {kind byPin} [dict get $results $name $cornername constraints] {
+                    if {$kind in {pulse_high pulse_low}} {
+                        dict set pulses $kind $byPin
+                        continue
+                    }
+                    dict for {pin byEdge} $byPin {
+                        dict for {edge value} $byEdge {
+                            dict set values [list $pin $kind $edge] \
+                                [dict create index [dict get $slews $cornername] values $value]
+                        }
+                    }
+                }
+            }
+            foreach constraint [::constraints::jobs $name] {
+                lassign $constraint pin kind edge
+                set pulse [expr {$kind in {pulse_high pulse_low}}]
+                switch -- $stage {
+                    data {if {$pulse} continue}
+                    clock {if {!$pulse} continue}
+                    close {
+                        if {$kind ne "hold" && (!$pulse || [::constraints::Role $name $kind] ne "precharge")} continue
+                    }
+                    default {error "characterise: no constraint stage $stage"}
+                }
+                set tv $ps
+                if {$stage eq "close"} {
+                    set evaluate [::constraints::evaluate_pulse $name]
+                    if {![dict exists $pulses $evaluate]} {
+                        error "characterise: $name at $cornername has no $evaluate for its closing-edge holds"
+                    }
+                    set tv [expr {round([dict get $pulses $evaluate] * 1000)}]
+                }
+                # Run an evaluating pulse width once a data slew, each with the setups at that slew
+                set runs [list [dict get $slews $cornername]]
+                if {$pulse && [::constraints::Role $name $kind] eq "evaluate"} {
+                    set runs [lmap slew [dict get $slews $cornername] {list $slew}]
+                }
+                foreach run $runs {
+                    set options [::constraints::run_options $name $pin $kind $edge $tv $ps $run $values]
+                    lappend jobs [list $name $cornername $pin $kind $edge $options]
                 }
             }
         }
@@ -645,9 +690,40 @@ proc ::char::jobs {cells corners} {
     return $jobs
 }
 
+# Data slews of each corner: the least and greatest output transition of
+# the ANT cells' tables, the greatest rounded up to 1 ps
+proc ::char::data_slews {results corners} {
+    set slews [dict create]
+    foreach cornername $corners {
+        set least ""
+        set greatest ""
+        dict for {name byCorner} $results {
+            if {![is_ant $name] || ![dict exists $byCorner $cornername]} continue
+            foreach key {rise,transition fall,transition} {
+                foreach row [dict get $byCorner $cornername $key] {
+                    foreach value $row {
+                        set value [Format $value]
+                        if {$least eq "" || $value < $least} {
+                            set least $value
+                        }
+                        if {$greatest eq "" || $value > $greatest} {
+                            set greatest $value
+                        }
+                    }
+                }
+            }
+        }
+        if {$least eq ""} {
+            error "characterise: no ANT output transition at $cornername, so no data slews"
+        }
+        dict set slews $cornername [list $least [expr {ceil($greatest * 1000.0 - 1e-6) / 1000.0}]]
+    }
+    return $slews
+}
+
 # Start one job in its own run folder
 proc ::char::Start {job folder netlists models spiceinit} {
-    lassign $job name cornername pin kind edge
+    lassign $job name cornername pin kind edge options
     set netlist [file normalize [file join $netlists $name.spice]]
     if {![file readable $netlist]} {
         error "characterise: no netlist $netlist; run signoff extract first"
@@ -655,9 +731,14 @@ proc ::char::Start {job folder netlists models spiceinit} {
 
     # Constraint searches run in the constraint bench's own decks
     if {$kind ne ""} {
-        set run [file join $folder ${name}_${cornername}_${pin}_${kind}_[string map {- width} $edge]]
+        set run [file join $folder [::constraints::Folder $name $cornername $pin $kind $edge]]
+        if {$kind in {pulse_high pulse_low} && [::constraints::Role $name $kind] eq "evaluate"} {
+            append run _at[dict get $options slews]
+        } elseif {[dict get $options tv] != round($::char::Phase * 1000)} {
+            append run _short
+        }
         file delete -force $run
-        set command [::constraints::prepare $name $cornername $pin $kind $edge $netlist $models $run]
+        set command [::constraints::prepare $name $cornername $pin $kind $edge $netlist $models $run {} $options]
         puts "characterise: $name at $cornername, $pin $kind [string map {- {}} $edge] search, in $run"
         set pipe [open |$command r]
         fconfigure $pipe -blocking 0
@@ -669,10 +750,10 @@ proc ::char::Start {job folder netlists models spiceinit} {
     file mkdir $run
     file copy $spiceinit [file join $run .spiceinit]
     set channel [open [file join $run deck.sp] w]
-    if {[dict get [cell $name] type] eq "static"} {
-        puts -nonewline $channel [deck $name $cornername $netlist $models]
-    } else {
+    if {[is_ant $name]} {
         puts -nonewline $channel [ant_deck $name $cornername $netlist $models]
+    } else {
+        puts -nonewline $channel [deck $name $cornername $netlist $models]
     }
     close $channel
     set points [dict get [runs $name] points]
@@ -684,12 +765,15 @@ proc ::char::Start {job folder netlists models spiceinit} {
     return [list $pipe $run [clock milliseconds]]
 }
 
-# Run every job with at most a number of ngspice processes at once
-proc ::char::run_jobs {jobs workers folder netlists models spiceinit} {
+# Run jobs with at most a number of ngspice processes at once
+#
+# Table jobs give a cell's figures at a corner, constraint jobs a value in
+# ns that lands in the cell's constraints, in the results dict given.
+proc ::char::run_jobs {jobs workers folder netlists models spiceinit results} {
     variable Done
+    variable Seconds
     set waiting $jobs
     set running [dict create]
-    set results [dict create]
     set failures {}
     while {[llength $waiting] || [dict size $running]} {
         while {[llength $waiting] && [dict size $running] < $workers} {
@@ -719,6 +803,7 @@ proc ::char::run_jobs {jobs workers folder netlists models spiceinit} {
         fconfigure $pipe -blocking 1
         set failed [catch {close $pipe} message]
         set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+        lappend Seconds [list $job $seconds]
         if {$failed} {
             lappend failures "characterise: $name at $cornername: ngspice failed: $message (see $run/$log)"
             continue
@@ -731,26 +816,33 @@ proc ::char::run_jobs {jobs workers folder netlists models spiceinit} {
             puts [format "characterise: %s at %s done in %.1f s" $name $cornername $seconds]
             dict set results $name $cornername $figures
         } else {
-            puts [format "characterise: %s at %s, %s %s %s %.4g ns, done in %.1f s" $name $cornername \
-                $pin $kind [string map {- {}} $edge] $figures $seconds]
-            dict set found $name $cornername $pin $kind $edge $figures
+            puts [format "characterise: %s at %s, %s %s %s %s ns, done in %.1f s" $name $cornername \
+                $pin $kind [string map {- {}} $edge] [join $figures {, }] $seconds]
+            set results [Keep $results $name $cornername $pin $kind $edge $figures]
         }
     }
     if {[llength $failures]} {
         error [join $failures \n]
     }
+    return $results
+}
 
-    # Give each ANT cell its constraints
-    foreach job $jobs {
-        lassign $job name cornername pin kind edge
-        if {$kind eq ""} continue
-        set value [dict get $found $name $cornername $pin $kind $edge]
-        if {$kind in {setup hold}} {
-            dict set results $name $cornername constraints $kind $pin $edge $value
-        } else {
-            dict set results $name $cornername constraints $kind $value
-        }
+# Put a searched constraint into the results; a value searched before at
+# another phase gives way only to a worse one
+proc ::char::Keep {results name cornername pin kind edge value} {
+    if {$kind in {pulse_high pulse_low}} {
+        set key [list $name $cornername constraints $kind]
+    } else {
+        set key [list $name $cornername constraints $kind $pin $edge]
     }
+    if {[dict exists $results {*}$key]} {
+        set before [dict get $results {*}$key]
+        if {[llength $before] != [llength $value]} {
+            error "characterise: $name at $cornername $pin $kind $edge has [llength $before] values and then [llength $value]"
+        }
+        set value [lmap old $before new $value {::constraints::worst [list $old $new]}]
+    }
+    dict set results {*}$key $value
     return $results
 }
 
@@ -777,13 +869,18 @@ proc ::char::LeakagePins {name} {
 # Read one run's log into figures, or a constraint search's into its value
 proc ::char::Collect {job run} {
     variable ConstraintMargin
-    lassign $job name cornername pin kind edge
+    lassign $job name cornername pin kind edge options
     if {$kind ne ""} {
         set channel [open [file join $run run.out] r]
         set log [read $channel]
         close $channel
-        set value [::constraints::result $name $cornername $pin $kind $edge $log]
-        return [expr {round(($value + $ConstraintMargin) * 1000.0) / 1000.0}]
+        set values [lmap value [::constraints::by_slew $name $cornername $pin $kind $edge $log $options] {
+            expr {round(($value + $ConstraintMargin) * 1000.0) / 1000.0}
+        }]
+        if {$kind in {pulse_high pulse_low}} {
+            return [::constraints::worst $values]
+        }
+        return $values
     }
     set channel [open [file join $run run.log] r]
     set log [read $channel]
@@ -793,7 +890,7 @@ proc ::char::Collect {job run} {
     if {[dict size [dict get $parsed leak]] != $want} {
         error "characterise: $name at $cornername: [dict size [dict get $parsed leak]] leakage states, not $want"
     }
-    set static [expr {[dict get [cell $name] type] eq "static"}]
+    set static [expr {![is_ant $name]}]
     set points [dict size [dict get $parsed [expr {$static ? "points" : "apoints"}]]]
     if {$points != [dict get [runs $name] points]} {
         error "characterise: $name at $cornername: $points points, not [dict get [runs $name] points]"
@@ -813,11 +910,45 @@ proc ::char::Write {path text} {
     puts "characterise: wrote $path"
 }
 
+# Estimated seconds of every stage: tables, data constraints, pulse widths
+# and the closing-edge holds at the shortest evaluating phase
+#
+# A search counts its cases, each a state of the other data pins at a data
+# slew; the values of the slews do not change the count.
+proc ::char::stages {cells corners} {
+    variable SecondsPerRun
+    set stages [dict create tables {} data {} clock {} close {}]
+    foreach job [jobs $cells $corners] {
+        lassign $job name cornername
+        if {[is_ant $name]} {
+            dict lappend stages tables [expr {[dict get $SecondsPerRun ant] * [llength [PassStates $name]]}]
+            foreach constraint [::constraints::jobs $name] {
+                lassign $constraint pin kind edge
+                set stage [expr {$kind in {pulse_high pulse_low} ? "clock" : "data"}]
+                set slews [expr {[::constraints::Role $name $kind] eq "precharge" ? 1 : 2}]
+                set seconds [expr {[dict get $SecondsPerRun search] * [::constraints::states $name $pin $kind $edge $slews]}]
+                if {[::constraints::Role $name $kind] eq "evaluate"} {
+                    set seconds [expr {$seconds / 2}]
+                    dict lappend stages $stage $seconds
+                }
+                dict lappend stages $stage $seconds
+                if {$kind eq "hold" || [::constraints::Role $name $kind] eq "precharge"} {
+                    dict lappend stages close $seconds
+                }
+            }
+        } elseif {[llength [dict get [cell $name] arcs]]} {
+            dict lappend stages tables [dict get $SecondsPerRun static]
+        } else {
+            dict lappend stages tables [dict get $SecondsPerRun empty]
+        }
+    }
+    return $stages
+}
+
 # Run from the command line
 proc ::char::main {argv} {
-    variable Cells
     variable Corners
-    variable SecondsPerRun
+    variable Seconds
     set dry 0
     set workers 2
     set out build
@@ -836,7 +967,7 @@ proc ::char::main {argv} {
     if {![string is integer -strict $workers] || $workers < 1} {
         error "characterise: -workers needs a whole number of at least 1"
     }
-    set cells [dict keys $Cells]
+    set cells [::cells::names]
     if {[info exists only]} {
         foreach name $only {
             cell $name
@@ -844,26 +975,20 @@ proc ::char::main {argv} {
         set cells $only
     }
     set corners [dict keys $Corners]
-    set jobs [jobs $cells $corners]
 
     # Count the runs
-    set seconds {}
-    foreach job $jobs {
-        lassign $job name cornername pin kind edge
-        if {$pin ne ""} {
-            lappend seconds [expr {[dict get $SecondsPerRun search] * [::constraints::states $name $pin $kind $edge]}]
-            continue
-        }
-        if {[dict get [cell $name] type] eq "static"} {
-            lappend seconds [dict get $SecondsPerRun static]
-        } else {
-            lappend seconds [expr {[dict get $SecondsPerRun ant] * [llength [PassStates $name]]}]
-        }
+    foreach job [jobs $cells $corners] {
+        lassign $job name cornername
         set runs [runs $name]
         puts "characterise: $name at $cornername: [dict get $runs runs] ngspice runs, [dict get $runs points] points"
     }
-    set estimate [estimate $seconds $workers]
-    puts "characterise: [llength $jobs] runs on $workers workers, about $estimate s"
+    set estimate 0
+    set count 0
+    dict for {stage seconds} [stages $cells $corners] {
+        incr estimate [estimate $seconds $workers]
+        incr count [llength $seconds]
+    }
+    puts "characterise: $count runs on $workers workers, about $estimate s"
     if {$dry} {
         return
     }
@@ -885,8 +1010,30 @@ proc ::char::main {argv} {
     }
     set ::env(PDK) ihp-sg13g2
     set start [clock milliseconds]
-    set results [run_jobs $jobs $workers [file join $out characterise] $netlists $models $spiceinit]
-    puts [format "characterise: %d runs in %.1f s" [llength $jobs] [expr {([clock milliseconds] - $start) / 1000.0}]]
+    set folder [file join $out characterise]
+    set Seconds {}
+
+    # Tables first, then the data constraints at the slews that the ANT
+    # outputs give, then the pulse widths with the data at its setup
+    set results [run_jobs [jobs $cells $corners] $workers $folder $netlists $models $spiceinit {}]
+    set slews {}
+    if {[llength [lmap name $cells {expr {[is_ant $name] ? $name : [continue]}}]]} {
+        set slews [data_slews $results $corners]
+        dict for {cornername pair} $slews {
+            puts "characterise: data slews at $cornername from [lindex $pair 0] to [lindex $pair 1] ns"
+            foreach name $cells {
+                if {[is_ant $name]} {
+                    dict set results $name $cornername slews $pair
+                }
+            }
+        }
+    }
+    foreach stage {data clock close} {
+        set results [run_jobs [constraint_jobs $cells $corners $stage $slews $results] \
+            $workers $folder $netlists $models $spiceinit $results]
+    }
+    puts [format "characterise: %d runs in %.1f s" [llength $Seconds] [expr {([clock milliseconds] - $start) / 1000.0}]]
+    Timing $Seconds [file join $folder seconds.txt]
 
     # Write the libraries and the models
     foreach cornername $corners {
@@ -900,6 +1047,43 @@ proc ::char::main {argv} {
     foreach name $cells {
         Write [file join $out verilog $name.v] [verilog $name [dict get $results $name $SpecifyCorner]]
     }
+}
+
+# Write each run's wall time, and the seconds per run and per case of each kind
+proc ::char::Timing {seconds path} {
+    set lines {}
+    set sums [dict create]
+    foreach entry $seconds {
+        lassign $entry job time
+        lassign $job name cornername pin kind edge options
+        if {$kind eq ""} {
+            if {[is_ant $name]} {
+                set kindname ant
+                set count [llength [PassStates $name]]
+            } elseif {[llength [dict get [cell $name] arcs]]} {
+                set kindname static
+                set count 1
+            } else {
+                set kindname empty
+                set count 1
+            }
+        } else {
+            set kindname search
+            set count [llength [::constraints::Cases [::constraints::Scenarios $name $pin $kind $edge $options]]]
+        }
+        dict incr sums $kindname,time [expr {round($time * 1000)}]
+        dict incr sums $kindname,count $count
+        lappend lines [format "%-9s %-7s %-4s %-13s %-4s %3d %8.2f" $name $cornername $pin $kind $edge $count $time]
+    }
+    foreach kindname {static empty ant search} {
+        if {[dict exists $sums $kindname,count]} {
+            lappend lines [format "# %s: %.2f s per unit over %d units" $kindname \
+                [expr {[dict get $sums $kindname,time] / 1000.0 / [dict get $sums $kindname,count]}] \
+                [dict get $sums $kindname,count]]
+        }
+    }
+    Write $path [join $lines \n]\n
+    puts [join [lsearch -all -inline $lines #*] \n]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "characterise.tcl"} {

@@ -12,34 +12,27 @@ namespace eval ::char {
     variable DataSlew 0.174
 
     # Move each searched setup, hold and pulse width to its safe side by this
-    # much, ns, because a search ends within 1 ps of the failing value
-    variable ConstraintMargin 0.002
+    # much, ns. A search ends within 1 ps of the failing value, and at the
+    # other end of the phase range the push-out of a value found at 4 ns
+    # differs by a fraction of a ps. The check moves a value by 5 ps at
+    # least, which then still lies 2 ps past the searched boundary.
+    variable ConstraintMargin 0.003
 }
 
 # Edges of an ANT cell: evaluating clock edge, closing edge and the data level
 # that makes its N-block pass
 proc ::char::AntEdges {name} {
-    set cell [cell $name]
-    if {[dict get $cell type] eq "antp"} {
-        return {evaluate rise close fall output_after_pass rise}
-    }
-    return {evaluate fall close rise output_after_pass fall}
+    return [::cells::edges $name]
 }
 
 # Candidate passing states of a cell; the tables take the slowest at each point
 proc ::char::PassStates {name} {
-    set cell [cell $name]
-    if {[dict exists $cell passes]} {
-        return [dict get $cell passes]
-    }
-    return [list [dict get $cell pass]]
+    return [dict get [cell $name] passes]
 }
 
 # Whether the N-block of a cell passes at the given pin levels
 proc ::char::Passes {name levels} {
-    set function [dict get [cell $name] next_state]
-    set text [regsub -all {[A-Za-z_][A-Za-z0-9_]*} $function {[dict get $levels &]}]
-    return [expr [subst $text]]
+    return [::cells::passes $name $levels]
 }
 
 # Leakage states in which the cell evaluates and its N-block stops, so that
@@ -121,7 +114,7 @@ proc ::char::ant_deck {name cornername netlist models} {
     foreach pin $inputs {
         set pass "{lp_$pin*vdd}"
         set stopped [expr {[dict get $stop $pin] ? "{vdd}" : 0}]
-        if {[dict get $cell type] eq "antp"} {
+        if {[dict get $cell evaluate] eq "rise"} {
             set one $stopped
             set two $pass
             set other [expr {[dict get $stop $pin] ? 0 : "{vdd}"}]
@@ -287,14 +280,14 @@ proc ::char::ant_tables {name parsed vdd} {
     set evaluate [Mean [lmap edge {rise fall} {expr {abs([dict get $point $edge clock])}}]]
     set closing [Mean [lmap edge {rise fall} {expr {abs([dict get $point $edge closing_clock])}}]]
     set cell [cell $name]
-    if {[dict get $cell type] eq "antp"} {
+    if {[dict get $cell evaluate] eq "rise"} {
         dict set out clock_rise [expr {$evaluate / $vdd * 1e12}]
         dict set out clock_fall [expr {$closing / $vdd * 1e12}]
         set last [dict get $cell stop]
     } else {
         dict set out clock_fall [expr {$evaluate / $vdd * 1e12}]
         dict set out clock_rise [expr {$closing / $vdd * 1e12}]
-        set last [dict get $cell pass]
+        set last [lindex [dict get $cell passes] 0]
     }
     set data [dict get $point data]
     if {[llength $data] != 2 * [llength [dict get $cell inputs]]} {
@@ -366,21 +359,32 @@ proc ::char::AntLibertyCell {name figures} {
     }
     lappend lines "      \}" "    \}"
 
-    # Data input with its setup and hold, measured at the middle slews
+    # Data inputs with their setups and holds, each true over the data slews
+    # that the ANT outputs give, up to the pins' max_transition
     set constraints [dict get $figures constraints]
+    lassign [dict get $figures slews] least greatest
     foreach pin [dict get $cell inputs] {
         lappend lines "    pin ($pin) \{" "      direction : input;" \
-            "      max_transition : [lindex $AntSlews end];" \
+            "      max_transition : [Format $greatest];" \
             "      capacitance : [Format [Mean [dict values [dict get $figures caps $pin]]]];" \
             "      rise_capacitance : [Format [dict get $figures caps $pin rise]];" \
             "      fall_capacitance : [Format [dict get $figures caps $pin fall]];"
-        set names {rise rising fall falling}
-        foreach {kind type} [list setup setup_[dict get $names $evaluate] hold hold_[dict get $names $close]] {
+        foreach kind $::constraints::DataKinds {
+            set edges [lmap job [::constraints::jobs $name] {
+                lassign $job job_pin job_kind job_edge
+                expr {$job_pin eq $pin && $job_kind eq $kind ? $job_edge : [continue]}
+            }]
+            if {![llength $edges]} continue
             lappend lines "      timing () \{" "        related_pin : \"$clock\";" \
-                "        timing_type : $type;"
-            foreach edge {rise fall} {
-                lappend lines "        ${edge}_constraint (scalar) \{" \
-                    "          values (\"[Format [dict get $constraints $kind $pin $edge]]\");" "        \}"
+                "        timing_type : [::constraints::timing_type $name $kind];"
+            foreach edge $edges {
+                set values [dict get $constraints $kind $pin $edge]
+                if {[llength $values] != 2} {
+                    error "characterise: $name $pin $kind $edge has [llength $values] values, not one a data slew"
+                }
+                lappend lines "        ${edge}_constraint (constraint_2) \{" \
+                    "          index_1 (\"[Format $least], [Format $greatest]\");" \
+                    "          values (\"[join [lmap value $values {Format $value}] {, }]\");" "        \}"
             }
             lappend lines "      \}"
         }
@@ -439,10 +443,16 @@ proc ::char::ant_verilog {name figures} {
     set fall [Format [lindex [dict get $figures fall,delay] $i $j]]
     lappend lines "  specify" \
         "    ($evaluate $clock => ($output ${polarity}: $next)) = ($rise, $fall);"
-    foreach pin $inputs {
-        foreach edge {rise fall} data {posedge negedge} {
-            lappend lines "    \$setup($data $pin, $evaluate $clock, [Format [dict get $constraints setup $pin $edge]]);" \
-                "    \$hold($close $clock, $data $pin, [Format [dict get $constraints hold $pin $edge]]);"
+    set verilog_edges {rise posedge fall negedge}
+    foreach job [::constraints::jobs $name] {
+        lassign $job pin kind edge
+        if {$kind in {pulse_high pulse_low}} continue
+        set data "[dict get $verilog_edges $edge] $pin"
+        set value [Format [::constraints::worst [dict get $constraints $kind $pin $edge]]]
+        switch -- $kind {
+            setup {lappend lines "    \$setup($data, $evaluate $clock, $value);"}
+            hold {lappend lines "    \$hold($close $clock, $data, $value);"}
+            hold_evaluate {lappend lines "    \$hold($evaluate $clock, $data, $value);"}
         }
     }
     lappend lines "    \$width(posedge $clock, [Format [dict get $constraints pulse_high]]);" \

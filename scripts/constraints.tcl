@@ -1,11 +1,12 @@
 # ANT cell constraint bench
 
 namespace eval ::constraints {
-    # Measurement point, the same as the Liberty tables' constraint point
+    # Measurement point: clock slew and output load of the Liberty constraints
     variable Slew 0.174
     variable Load 0.0156
 
-    # Phase width in ps; a closing-edge hold is only valid with this phase
+    # Phase width in ps of every search, and of the precharge phase when the
+    # check runs at the shortest evaluating phase
     variable Phase 4000
 
     # Time in ps before the first evaluating edge, for the operating point to settle
@@ -20,12 +21,11 @@ namespace eval ::constraints {
     variable MoveShare 0.3
     variable MoveLeast 0.005
 
-    # Bisection brackets in ps, violating end first; the safe end is also the reference trial
-    variable Brackets {
-        setup {-2000 2000}
-        hold  {-4500 2000}
-        pulse {10 4000}
-    }
+    # Least and greatest pulse width of a bisection in ps
+    variable PulseBracket {10 4000}
+
+    # Space in ps that a data edge keeps from the end of the edge before it
+    variable Gap 20
 
     # Transient step limit in ps, fine enough for 1 ps steps of the data
     variable StepLimit 20
@@ -40,47 +40,28 @@ namespace eval ::constraints {
         ff_hot  {process ff vdd 1.32 temp 125}
     }
 
-    # Cells: ports in the netlist's order, output, evaluating clock edge and
-    # output inverted. Each data pin lists the states of the other data pins
-    # in which it alone sets the output. pulse lists the states of the
-    # pulse-width runs, each a moving data pin and the levels of the others,
-    # whose pass is the cell's slowest. A constraint is searched in every
-    # state and the worst value is kept.
-    variable Cells {
-        ANTP_BUF {
-            ports {CLK A X VDD VSS} output X evaluate rise invert 0
-            data {A {{}}} pulse {{A {}}}
-        }
-        ANTN_BUF {
-            ports {CLK A Y VDD VSS} output Y evaluate fall invert 1
-            data {A {{}}} pulse {{A {}}}
-        }
-        ANTP_AO21 {
-            ports {CLK A1 A2 B1 X VDD VSS} output X evaluate rise invert 0
-            data {
-                A1 {{A2 1 B1 0}}
-                A2 {{A1 1 B1 0}}
-                B1 {{A1 0 A2 0} {A1 0 A2 1} {A1 1 A2 0}}
-            }
-            pulse {{A1 {A2 1 B1 0}} {A2 {A1 1 B1 0}}}
-        }
-    }
-
-    variable Clock CLK
-
-    # Constraints of each data pin, then those of the clock pin
-    variable DataConstraints {{setup rise} {setup fall} {hold rise} {hold fall}}
+    # Constraints of each data pin in the order of their searches, then those
+    # of the clock pin. A data edge that moves the N-block toward a pass has a
+    # hold on the closing edge, one that moves it toward a stop a hold on the
+    # evaluating edge (hold_evaluate).
+    variable DataKinds {setup hold hold_evaluate}
     variable ClockConstraints {{pulse_high -} {pulse_low -}}
 }
 
+set ::constraints::Root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $::constraints::Root scripts cells.tcl]
+source [file join $::constraints::Root scripts liberty.tcl]
+
 # Tables
 
+# The facts of one ANT cell that the bench needs
 proc ::constraints::cell {name} {
-    variable Cells
-    if {![dict exists $Cells $name]} {
+    if {[catch {::cells::cell $name} row] || [dict get $row kind] ne "ant"} {
         error "constraints: no ANT cell $name"
     }
-    return [dict get $Cells $name]
+    return [dict create ports [dict get $row ports] clock [dict get $row clock] \
+        output [lindex [dict get $row outputs] 0] evaluate [dict get $row evaluate] \
+        invert [::cells::inverts $name] inputs [dict get $row inputs] pulse [dict get $row pulse]]
 }
 
 proc ::constraints::corner {name} {
@@ -93,43 +74,72 @@ proc ::constraints::corner {name} {
 
 # Data pins of a cell in the order of their searches
 proc ::constraints::pins {name} {
-    return [dict keys [dict get [cell $name] data]]
+    return [dict get [cell $name] inputs]
 }
 
-# The constraint list of one cell: {PIN kind edge} each, pulse widths on CLK with edge "-"
+proc ::constraints::clock_pin {name} {
+    return [dict get [cell $name] clock]
+}
+
+# The states in which a data edge moves the N-block: {SIDES toward} each,
+# toward being pass or stop
+proc ::constraints::Moves {name pin edge} {
+    set final [expr {$edge eq "rise"}]
+    return [lmap sides [::cells::sensitive $name $pin] {
+        list $sides [expr {[::cells::passes $name [dict replace $sides $pin $final]] ? "pass" : "stop"}]
+    }]
+}
+
+# The constraint list of one cell: {PIN kind edge} each, pulse widths on the clock with edge "-"
 proc ::constraints::jobs {name} {
-    variable DataConstraints
+    variable DataKinds
     variable ClockConstraints
-    variable Clock
     set jobs {}
     foreach pin [pins $name] {
-        foreach constraint $DataConstraints {
-            lappend jobs [list $pin {*}$constraint]
+        foreach kind $DataKinds {
+            foreach edge {rise fall} {
+                if {[llength [Sides $name $pin $kind $edge]]} {
+                    lappend jobs [list $pin $kind $edge]
+                }
+            }
         }
     }
     foreach constraint $ClockConstraints {
-        lappend jobs [list $Clock {*}$constraint]
+        lappend jobs [list [clock_pin $name] {*}$constraint]
     }
     return $jobs
 }
 
-# Number of states in which a constraint is searched, each a bisection in the same ngspice run
-proc ::constraints::states {name pin kind edge} {
-    return [llength [dict get [scenario $name $pin $kind $edge] drives]]
+# The side states of a data constraint: every sensitive state for a setup,
+# and those in which the edge moves toward a pass (hold) or a stop (hold_evaluate)
+proc ::constraints::Sides {name pin kind edge} {
+    set sides {}
+    foreach move [Moves $name $pin $edge] {
+        lassign $move levels toward
+        if {$kind eq "setup" || ($kind eq "hold" && $toward eq "pass")
+                || ($kind eq "hold_evaluate" && $toward eq "stop")} {
+            lappend sides $levels
+        }
+    }
+    return $sides
+}
+
+# Number of cases of a constraint: each state at each data slew
+proc ::constraints::states {name pin kind edge {slews 2}} {
+    return [expr {[llength [dict get [scenario $name $pin $kind $edge] drives]] * $slews}]
 }
 
 # Check that a constraint kind belongs on a pin
 proc ::constraints::Pin {name pin kind} {
-    variable Clock
     switch -- $kind {
-        setup - hold {
+        setup - hold - hold_evaluate {
             if {$pin ni [pins $name]} {
                 error "constraints: $name has no data pin '$pin'"
             }
         }
         pulse_high - pulse_low {
-            if {$pin ne $Clock} {
-                error "constraints: $kind is a constraint of $Clock, not of '$pin'"
+            if {$pin ne [clock_pin $name]} {
+                error "constraints: $kind is a constraint of [clock_pin $name], not of '$pin'"
             }
         }
         default {
@@ -141,15 +151,15 @@ proc ::constraints::Pin {name pin kind} {
 
 # The states of one constraint: {MOVER SIDES} each, the data pin that the
 # stimulus moves and the levels held on the others
-proc ::constraints::Drives {name pin kind} {
+proc ::constraints::Drives {name pin kind edge} {
     set cell [cell $name]
     if {$kind in {pulse_high pulse_low}} {
         set drives [dict get $cell pulse]
     } else {
-        set drives [lmap sides [dict get $cell data $pin] {list $pin $sides}]
+        set drives [lmap sides [Sides $name $pin $kind $edge] {list $pin $sides}]
     }
     if {![llength $drives]} {
-        error "constraints: $name has no state for $pin $kind"
+        error "constraints: $name has no state for $pin $kind $edge"
     }
     foreach drive $drives {
         lassign $drive mover sides
@@ -175,7 +185,7 @@ proc ::constraints::Drives {name pin kind} {
 # Check a kind and edge and give the edge as reported
 proc ::constraints::Edge {kind edge} {
     switch -- $kind {
-        setup - hold {
+        setup - hold - hold_evaluate {
             if {$edge ni {rise fall}} {
                 error "constraints: $kind needs edge rise or fall, not '$edge'"
             }
@@ -190,13 +200,15 @@ proc ::constraints::Edge {kind edge} {
     }
 }
 
-# Liberty timing types of a cell's setup and hold
+# Liberty timing types of a cell's setup and holds
 proc ::constraints::timing_type {name kind} {
     set evaluate [dict get [cell $name] evaluate]
-    set close [expr {$evaluate eq "rise" ? "falling" : "rising"}]
+    set names {rise rising fall falling}
+    set close [expr {$evaluate eq "rise" ? "fall" : "rise"}]
     switch -- $kind {
-        setup {return [expr {$evaluate eq "rise" ? "setup_rising" : "setup_falling"}]}
-        hold {return hold_$close}
+        setup {return setup_[dict get $names $evaluate]}
+        hold {return hold_[dict get $names $close]}
+        hold_evaluate {return hold_[dict get $names $evaluate]}
         default {error "constraints: $kind has no timing type"}
     }
 }
@@ -205,118 +217,207 @@ proc ::constraints::timing_type {name kind} {
 proc ::constraints::Role {name kind} {
     set evaluate [dict get [cell $name] evaluate]
     switch -- $kind {
-        setup - hold {return $kind}
+        setup - hold - hold_evaluate {return $kind}
         pulse_high {return [expr {$evaluate eq "rise" ? "evaluate" : "precharge"}]}
         pulse_low {return [expr {$evaluate eq "rise" ? "precharge" : "evaluate"}]}
         default {error "constraints: no constraint kind '$kind'"}
     }
 }
 
-# Output level for a data level
-proc ::constraints::Output {name data} {
-    return [expr {[dict get [cell $name] invert] ? !$data : $data}]
+# Output level of a cell whose N-block passes or not
+proc ::constraints::Output {name pass} {
+    return [expr {[dict get [cell $name] invert] ? !$pass : $pass}]
 }
 
-# Ramp of the straight input edges in ps
+# Ramp of the straight clock edges in ps
 proc ::constraints::ramp {} {
     variable Slew
-    return [expr {round($Slew / 0.6 * 1000.0)}]
+    return [Ramp $Slew]
+}
+
+# Full ramp in ps of an edge of a 20% to 80% slew in ns
+proc ::constraints::Ramp {slew} {
+    if {![string is double -strict $slew] || $slew <= 0} {
+        error "constraints: a slew of '$slew' ns"
+    }
+    return [expr {round($slew / 0.6 * 1000.0)}]
+}
+
+# Options of a stimulus: the evaluating and precharge phases (tv, tp) in ps,
+# the data slew in ns, and for the pulse widths the stated setups (rise and
+# fall) and the evaluating-edge hold (fall) in ps
+proc ::constraints::Stimulus {options} {
+    variable Phase
+    variable Slew
+    set result [dict create tv $Phase tp $Phase slew $Slew setups {} hold {}]
+    dict for {key value} $options {
+        if {![dict exists $result $key]} {
+            error "constraints: unknown stimulus option '$key'"
+        }
+        dict set result $key $value
+    }
+    foreach key {tv tp} {
+        set value [dict get $result $key]
+        if {![string is double -strict $value] || $value <= 0} {
+            error "constraints: the phase $key of '$value' ps is not a positive time"
+        }
+    }
+    Ramp [dict get $result slew]
+    return $result
 }
 
 # Stimulus of one constraint
 #
 # Every time is a pair {BASE COEF} in ps, standing for BASE + COEF * shift,
 # where shift is the value under test in ps: the setup (data change before
-# the evaluating edge), the hold (data change after the closing edge) or the
-# width of the phase under test. Clock edges alternate from the precharge
-# level. Each judged evaluation names its evaluating edge (open), closing
-# edge (close), the end of its glitch window and the output level it must
-# reach, from the other rail. In each state (drives) the data waveform moves
-# one pin, and the other data pins stay at levels that leave the output to it.
-proc ::constraints::scenario {name pin kind edge} {
-    variable Phase
+# the evaluating edge), the hold (data change after the closing edge, or
+# after the evaluating edge for hold_evaluate) or the width of the phase under
+# test. Clock edges alternate from the precharge level. Each judged
+# evaluation names its evaluating edge (open), closing edge (close), the end
+# of its glitch window and the output level it must reach, from the other
+# rail. In each state (drives) the data waveform moves one pin, and the other
+# data pins stay at levels that leave the output to it. The data edge under
+# test has the data slew (ramp test); an edge that only prepares the state
+# has the clock's (ramp prepare), so that a slow data slew fits the phases.
+proc ::constraints::scenario {name pin kind edge {options {}}} {
     variable Lead
-    variable Brackets
+    variable Gap
+    variable PulseBracket
     set edge [Edge $kind $edge]
     Pin $name $pin $kind
-    set drives [Drives $name $pin $kind]
-    set ramp [ramp]
-    set half [expr {$Phase / 2}]
-    set open1 $Lead
-    set close1 [expr {$open1 + $Phase}]
-    set open2 [expr {$close1 + $Phase}]
-    set close2 [expr {$open2 + $Phase}]
+    set drives [Drives $name $pin $kind $edge]
+    set options [Stimulus $options]
+    set tv [dict get $options tv]
+    set tp [dict get $options tp]
+    set data_ramp [Ramp [dict get $options slew]]
+    set clock_ramp [ramp]
     set precharge [expr {[dict get [cell $name] evaluate] eq "rise" ? 0 : 1}]
+    set open1 $Lead
+    set close1 [expr {$open1 + $tv}]
+    set open2 [expr {$close1 + $tp}]
+    set close2 [expr {$open2 + $tv}]
+    set clock [list [list $open1 0] [list $close1 0] [list $open2 0] [list $close2 0]]
     set role [Role $name $kind]
     switch -- $role {
         setup {
             # The first evaluation takes the other data level, so the output
-            # starts at the other rail. A late rise is a late pass, which pushes
-            # the output out. A late fall is a late stop: the N-block still
-            # conducts after the evaluating edge, discharging AP (ANTP) or
-            # raising AN (ANTN), and the latch keeps a wrong pass.
+            # starts at the other rail. A late pass pushes the output out. A
+            # late stop leaves the N-block conducting after the evaluating
+            # edge, discharging AP (ANTP) or raising AN (ANTN), and the latch
+            # keeps a wrong pass.
             set final [expr {$edge eq "rise"}]
-            set clock [list [list $open1 0] [list $close1 0] [list $open2 0] [list $close2 0]]
-            set data [dict create start [expr {!$final}] edges [list [list $open2 -1]]]
+            set pass [::cells::passes $name [dict replace [lindex $drives 0 1] $pin $final]]
+            set data [dict create start [expr {!$final}] edges [list [list [list $open2 -1] test]]]
+            set level [Output $name $pass]
             set evaluations [list [dict create open [list $open2 0] close [list $close2 0] \
-                end [list [expr {$close2 + $Phase}] 0] level [Output $name $final]]]
-            set stop [list [expr {$close2 + $Phase}] 0]
-            set bracket [dict get $Brackets setup]
-            set range [list [expr {$ramp - $Phase}] [expr {$Phase - $ramp}]]
+                end [list [expr {$close2 + $tp}] 0] level $level]]
+            set stop [list [expr {$close2 + $tp}] 0]
+            set bracket [list [expr {-round($tv / 2.0)}] \
+                [expr {round(min($tp / 2.0, $tp - $data_ramp / 2.0 - $Gap))}]]
+            set range [list [expr {$data_ramp / 2.0 - $tv - $tp}] [expr {$tp - $data_ramp / 2.0}]]
         }
-        hold {
-            # After the closing edge the data goes back to the level of the
-            # first evaluation, which put the output at the other rail. A rise
-            # disturbs a stop: while the clock still evaluates it discharges
-            # the floating AP (ANTP) or raises the floating AN (ANTN) and flips
-            # the output. A fall cuts a pass short, and does no harm once NM3P
-            # (ANTP) or PM3N (ANTN) holds it, so that hold lies about a phase
-            # before the closing edge.
+        hold - hold_evaluate {
+            # The first evaluation takes the data level the edge ends at, so
+            # the output starts at the other rail. Early in the precharge
+            # phase the data takes the other level, and the edge under test
+            # goes back. A move toward a pass before the closing edge
+            # discharges the floating AP (ANTP) or raises the floating AN
+            # (ANTN) and flips the output. A move toward a stop cuts a pass
+            # short until NM3P (ANTP) or PM3N (ANTN) holds it, which is a time
+            # after the evaluating edge that does not move with the phase.
             set final [expr {$edge eq "rise"}]
-            set clock [list [list $open1 0] [list $close1 0] [list $open2 0] [list $close2 0]]
-            set data [dict create start $final edges [list [list [expr {$open2 - $half}] 0] [list $close2 1]]]
+            set pass [::cells::passes $name [dict replace [lindex $drives 0 1] $pin $final]]
+            set prepare [expr {$close1 + $tp / 4.0}]
+            if {$kind eq "hold"} {
+                set base $close2
+                set bracket [list [expr {-round($tv + $tp / 4.0)}] [expr {round($tp / 2.0)}]]
+            } else {
+                set base $open2
+                set bracket [list [expr {round($prepare + ($clock_ramp + $data_ramp) / 2.0 + 2 * $Gap - $open2)}] \
+                    [expr {round($tv + $tp / 2.0)}]]
+            }
+            set data [dict create start $final edges [list [list [list $prepare 0] prepare] [list [list $base 1] test]]]
+            set level [Output $name [expr {!$pass}]]
             set evaluations [list [dict create open [list $open2 0] close [list $close2 0] \
-                end [list [expr {$close2 + $Phase}] 0] level [Output $name [expr {!$final}]]]]
-            set stop [list [expr {$close2 + $Phase}] 0]
-            set bracket [dict get $Brackets hold]
-            set range [list [expr {$ramp - $Phase - $half}] [expr {$Phase - $ramp}]]
+                end [list [expr {$close2 + $tp}] 0] level $level]]
+            set stop [list [expr {$close2 + $tp}] 0]
+            set range [list [expr {$prepare + ($clock_ramp + $data_ramp) / 2.0 - $base}] \
+                [expr {$close2 + $tp - $data_ramp / 2.0 - $base}]]
         }
         evaluate {
-            # A pass and then a stop in short evaluating phases, each from the
-            # other rail, with the data moving in the middle of the precharge
-            # phases
-            set open3 [expr {$open2 + $Phase}]
+            # A stop, then a pass and a stop in short evaluating phases, each
+            # from the other rail. The data moves at its stated setup before
+            # each short phase, or in the middle of the precharge phase when
+            # no setup is stated.
+            set open3 [expr {$open2 + $tp}]
             set clock [list [list $open1 0] [list $close1 0] [list $open2 0] [list $open2 1] \
                 [list $open3 1] [list $open3 2]]
-            set data [dict create start 0 edges [list [list [expr {$close1 + $half}] 0] \
-                [list [expr {$open2 + $half}] 1]]]
+            set pins {}
+            foreach mover [lsort -unique [lmap drive $drives {lindex $drive 0}]] {
+                set setup [Given [dict get $options setups] $mover {rise fall} [expr {$tp / 2.0}]]
+                dict set pins $mover [list \
+                    [list [list [expr {$open2 - [dict get $setup rise]}] 0] test] \
+                    [list [list [expr {$open3 - [dict get $setup fall]}] 1] test]]
+            }
+            set data [dict create start 0 edges [lindex [dict values $pins] 0] pins $pins]
             set evaluations [list \
                 [dict create open [list $open2 0] close [list $open2 1] end [list $open3 1] \
                     level [Output $name 1]] \
                 [dict create open [list $open3 1] close [list $open3 2] \
-                    end [list [expr {$open3 + $Phase}] 2] level [Output $name 0]]]
-            set stop [list [expr {$open3 + $Phase}] 2]
-            set bracket [dict get $Brackets pulse]
-            set range [list 0 [expr {2 * $Phase}]]
+                    end [list [expr {$open3 + $tp}] 2] level [Output $name 0]]]
+            set stop [list [expr {$open3 + $tp}] 2]
+            set bracket $PulseBracket
+            set range [list 0 [expr {2 * $tp}]]
         }
         precharge {
             # A pass, a short precharge and a stop. Only a pass leaves nodes to
             # restore (AP low and BP high in ANTP, AN high and BN low in ANTN).
-            # The data falls a quarter phase before the close of the pass, which
-            # a latched pass ignores, so that it stays clear of the short phase.
+            # The data falls after the pass has latched, halfway from its
+            # evaluating-edge hold to the closing edge, so that it stays clear
+            # of the short phase. The pass only prepares the judged stop, so
+            # it lasts long enough for the latest of those holds.
+            set pins {}
+            set latest 0
+            foreach mover [lsort -unique [lmap drive $drives {lindex $drive 0}]] {
+                dict set after $mover [dict get [Given [dict get $options hold] $mover fall 0] fall]
+                set latest [expr {max($latest, [dict get $after $mover])}]
+            }
+            set first [expr {max($tv, $latest + $data_ramp + 2 * $Gap)}]
+            set close1 [expr {$open1 + $first}]
             set clock [list [list $open1 0] [list $close1 0] [list $close1 1] \
-                [list [expr {$close1 + $Phase}] 1]]
-            set data [dict create start 1 edges [list [list [expr {$close1 - $Phase / 4}] 0]]]
+                [list [expr {$close1 + $tv}] 1]]
+            dict for {mover hold} $after {
+                dict set pins $mover [list [list [list [expr {$open1 + ($hold + $first) / 2.0}] 0] test]]
+            }
+            set data [dict create start 1 edges [lindex [dict values $pins] 0] pins $pins]
             set evaluations [list [dict create open [list $close1 1] \
-                close [list [expr {$close1 + $Phase}] 1] end [list [expr {$close1 + 2 * $Phase}] 1] \
+                close [list [expr {$close1 + $tv}] 1] end [list [expr {$close1 + $tv + $tp}] 1] \
                 level [Output $name 0]]]
-            set stop [list [expr {$close1 + 2 * $Phase}] 1]
-            set bracket [dict get $Brackets pulse]
-            set range [list 0 [expr {2 * $Phase}]]
+            set stop [list [expr {$close1 + $tv + $tp}] 1]
+            set bracket $PulseBracket
+            set range [list 0 [expr {2 * $tp}]]
         }
     }
     return [dict create precharge $precharge clock $clock drives $drives data $data \
-        evaluations $evaluations stop $stop bracket $bracket range $range]
+        evaluations $evaluations stop $stop bracket $bracket range $range \
+        ramps [dict create test $data_ramp prepare $clock_ramp]]
+}
+
+# Stated values of one pin in ps, by edge, or a default where none is stated
+proc ::constraints::Given {values pin edges default} {
+    set result [dict create]
+    foreach edge $edges {
+        if {[dict exists $values $pin $edge]} {
+            set value [dict get $values $pin $edge]
+            if {![string is double -strict $value]} {
+                error "constraints: the stated $edge value of $pin, '$value', is not a number"
+            }
+            dict set result $edge $value
+        } else {
+            dict set result $edge $default
+        }
+    }
+    return $result
 }
 
 # A time pair at one shift, in ps
@@ -327,21 +428,30 @@ proc ::constraints::At {pair shift} {
 
 # Refuse a shift that the stimulus cannot make
 proc ::constraints::Valid {scenario shift} {
-    set ramp [ramp]
+    variable Gap
     lassign [dict get $scenario range] least most
     if {$shift <= $least || $shift > $most} {
-        error "constraints: [Ps $shift] ps is outside the bench's range $least to $most ps"
+        error "constraints: [Ps $shift] ps is outside the bench's range [Ps $least] to [Ps $most] ps"
     }
-    set times [lmap pair [dict get $scenario data edges] {At $pair $shift}]
-    set last [expr {$ramp / 2.0}]
-    foreach time $times {
-        if {$time - $ramp / 2.0 < $last} {
-            error "constraints: data edges overlap at [Ps $shift] ps"
+    set data [dict get $scenario data]
+    set lists [list [dict get $data edges]]
+    if {[dict exists $data pins]} {
+        set lists [dict values [dict get $data pins]]
+    }
+    foreach edges $lists {
+        set last 0.0
+        foreach item $edges {
+            lassign $item pair ramp
+            set half [expr {[dict get $scenario ramps $ramp] / 2.0}]
+            set time [At $pair $shift]
+            if {$time - $half < $last} {
+                error "constraints: data edges overlap at [Ps $shift] ps"
+            }
+            set last [expr {$time + $half}]
         }
-        set last [expr {$time + $ramp / 2.0}]
-    }
-    if {$last >= [At [dict get $scenario stop] $shift]} {
-        error "constraints: a data edge lies past the end at [Ps $shift] ps"
+        if {$last >= [At [dict get $scenario stop] $shift]} {
+            error "constraints: a data edge lies past the end at [Ps $shift] ps"
+        }
     }
 }
 
@@ -417,15 +527,26 @@ proc ::constraints::ClockPoints {scenario} {
 }
 
 # Data PWL points: full ramps
-proc ::constraints::DataPoints {scenario} {
+proc ::constraints::DataPoints {scenario {pin ""}} {
     set level [dict get $scenario data start]
     set points [list 0 [expr {$level ? "{vdd}" : 0}]]
-    foreach pair [dict get $scenario data edges] {
-        lappend points [Time $pair "-ramp/2"] [expr {$level ? "{vdd}" : 0}]
+    foreach item [Edges $scenario $pin] {
+        lassign $item pair kind
+        set ramp [dict get {test dramp prepare ramp} $kind]
+        lappend points [Time $pair "-$ramp/2"] [expr {$level ? "{vdd}" : 0}]
         set level [expr {!$level}]
-        lappend points [Time $pair "+ramp/2"] [expr {$level ? "{vdd}" : 0}]
+        lappend points [Time $pair "+$ramp/2"] [expr {$level ? "{vdd}" : 0}]
     }
     return $points
+}
+
+# Data edges of a moving pin: its own where the scenario gives them
+proc ::constraints::Edges {scenario pin} {
+    set data [dict get $scenario data]
+    if {$pin ne "" && [dict exists $data pins $pin]} {
+        return [dict get $data pins $pin]
+    }
+    return [dict get $data edges]
 }
 
 # Roles of each data pin in the states of a stimulus: move, 0 or 1 each
@@ -471,7 +592,7 @@ proc ::constraints::Sources {scenario} {
             }
             if {$moves} {
                 dict set nodes $pin drive_$lower
-                set points [lmap {time level} [DataPoints $scenario] {
+                set points [lmap {time level} [DataPoints $scenario $pin] {
                     list $time [expr {$level eq "0" ? "{vdd*level_$lower}" : "{vdd*(level_$lower+move_$lower)}"}]
                 }]
                 lappend lines "vdrive_$lower drive_$lower 0 pwl([join [concat {*}$points] { }])"
@@ -481,8 +602,9 @@ proc ::constraints::Sources {scenario} {
             }
         }
     }
-    if {"data" in [dict values $nodes]} {
-        set lines [linsert $lines 0 "vdata data 0 pwl([join [DataPoints $scenario] { }])"]
+    set mover [dict keys [dict filter $nodes value data]]
+    if {[llength $mover]} {
+        set lines [linsert $lines 0 "vdata data 0 pwl([join [DataPoints $scenario $mover] { }])"]
     }
     if {[llength [lindex $states 0]]} {
         set lines [linsert $lines 0 ".param [join [lmap {key value} [lindex $states 0] {string cat $key = $value}] { }]"]
@@ -492,8 +614,7 @@ proc ::constraints::Sources {scenario} {
 
 # The deck node of a cell port
 proc ::constraints::Node {cell nodes port} {
-    variable Clock
-    if {$port eq $Clock} {
+    if {$port eq [dict get $cell clock]} {
         return clk
     }
     if {$port eq [dict get $cell output]} {
@@ -576,26 +697,61 @@ proc ::constraints::TrialLines {scenario vdd} {
     return $lines
 }
 
+# The cases of one constraint: a scenario a data slew, each with every state
+proc ::constraints::Scenarios {name pin kind edge options} {
+    variable Slew
+    set slews [expr {[dict exists $options slews] ? [dict get $options slews] : [list $Slew]}]
+    if {![llength $slews]} {
+        error "constraints: no data slew to run $name $pin $kind at"
+    }
+    set stimulus [dict remove $options slews]
+    set scenarios {}
+    foreach slew $slews {
+        set scenario [scenario $name $pin $kind $edge [dict replace $stimulus slew $slew]]
+        if {[llength $scenarios]} {
+            set first [lindex $scenarios 0]
+            foreach key {clock data drives evaluations stop} {
+                if {[dict get $scenario $key] ne [dict get $first $key]} {
+                    error "constraints: the $key of $name $pin $kind moves with the data slew"
+                }
+            }
+        }
+        lappend scenarios $scenario
+    }
+    return $scenarios
+}
+
+# Number of cases of a constraint and its scenarios
+proc ::constraints::Count {scenarios} {
+    return [expr {[llength $scenarios] * [llength [dict get [lindex $scenarios 0] drives]]}]
+}
+
 # The deck of one constraint
 #
-# With no values it bisects between the bracket's ends; with values (in ps)
-# it runs the safe end and then each value, writing each trial's output
-# waveform, for the check.
-proc ::constraints::deck {name cornername pin kind edge netlist models {values {}}} {
+# Each case is a state of the other data pins at one data slew. With no
+# values it bisects between the bracket's ends; with values (in ps) it runs
+# the safe end and then each value, writing each trial's output waveform,
+# for the check. Options are those of the stimulus, with slews, a list of
+# data slews in ns.
+proc ::constraints::deck {name cornername pin kind edge netlist models {values {}} {options {}}} {
     variable Load
     set cell [cell $name]
     set corner [corner $cornername]
     set edge [Edge $kind $edge]
-    set scenario [scenario $name $pin $kind $edge]
+    set scenarios [Scenarios $name $pin $kind $edge $options]
+    set scenario [lindex $scenarios 0]
     set vdd [dict get $corner vdd]
-    lassign [dict get $scenario bracket] violating safe
-    foreach value [concat [list $violating $safe] $values] {
-        Valid $scenario $value
+    foreach case $scenarios {
+        lassign [dict get $case bracket] violating safe
+        foreach value [concat [list $violating $safe] $values] {
+            Valid $case $value
+        }
     }
+    lassign [dict get $scenario bracket] violating safe
     set lines [list "* $name $pin $kind $edge at $cornername, written by scripts/constraints.tcl"]
     lappend lines ".lib \"$models\" mos_[dict get $corner process]" \
         ".include \"$netlist\"" ".temp [dict get $corner temp]" \
-        ".param vdd=$vdd ramp=[ramp] shift=$safe" \
+        ".param vdd=$vdd ramp=[ramp] dramp=[dict get $scenario ramps test] shift=$safe" \
         "vdd vdd 0 {vdd}" "vss vss 0 0" \
         "vclk clk 0 pwl([join [ClockPoints $scenario] { }])"
     set sources [Sources $scenario]
@@ -609,18 +765,20 @@ proc ::constraints::deck {name cornername pin kind edge netlist models {values {
     lappend lines "xdut $nodes $name" "cload out 0 ${Load}p"
     lappend lines ".control" "set num_threads=1" "set noinit" "set numdgt=12"
 
-    # One search or check a state, each announced in the log when there are several
-    set states [dict get $sources states]
-    set state 0
-    foreach parameters $states {
-        incr state
-        if {[llength $states] > 1} {
-            lappend lines "echo STATE $state"
-            foreach {key value} $parameters {
-                lappend lines "alterparam $key = $value"
+    # One search or check a case, each announced in the log when there are several
+    set count [Count $scenarios]
+    set number 0
+    foreach case $scenarios {
+        foreach parameters [dict get $sources states] {
+            incr number
+            if {$count > 1} {
+                lappend lines "echo STATE $number" "alterparam dramp = [dict get $case ramps test]"
+                foreach {key value} $parameters {
+                    lappend lines "alterparam $key = $value"
+                }
             }
+            lappend lines {*}[Loop $case $vdd $values $number $count]
         }
-        lappend lines {*}[Loop $scenario $vdd $values $state [llength $states]]
     }
     lappend lines "quit" ".endc" ".end"
     return [join $lines \n]\n
@@ -678,26 +836,29 @@ proc ::constraints::Loop {scenario vdd values state states} {
 
 # Trials and processes
 
-# Trials of one search: the two bracket ends and the halvings to 1 ps, in each state
-proc ::constraints::trials {name pin kind edge} {
-    set scenario [scenario $name $pin $kind $edge]
-    lassign [dict get $scenario bracket] violating safe
-    set width [expr {$safe - $violating}]
-    set halvings 0
-    while {$width > 1} {
-        set width [expr {($width + 1) / 2}]
-        incr halvings
+# Trials of one search: the two bracket ends and the halvings to 1 ps, in each case
+proc ::constraints::trials {name pin kind edge {options {}}} {
+    set trials 0
+    foreach scenario [Scenarios $name $pin $kind $edge $options] {
+        lassign [dict get $scenario bracket] violating safe
+        set width [expr {$safe - $violating}]
+        set halvings 0
+        while {$width > 1} {
+            set width [expr {($width + 1) / 2}]
+            incr halvings
+        }
+        incr trials [expr {(2 + $halvings) * [llength [dict get $scenario drives]]}]
     }
-    return [expr {(2 + $halvings) * [llength [dict get $scenario drives]]}]
+    return $trials
 }
 
 # ngspice processes and trials of one cell at one corner
-proc ::constraints::runs {name} {
+proc ::constraints::runs {name {options {}}} {
     set trials 0
     set constraints [jobs $name]
     foreach constraint $constraints {
         lassign $constraint pin kind edge
-        incr trials [trials $name $pin $kind $edge]
+        incr trials [trials $name $pin $kind $edge $options]
     }
     return [dict create runs [llength $constraints] trials $trials]
 }
@@ -912,15 +1073,29 @@ proc ::constraints::Of {trials state} {
     }]
 }
 
-# The least working value of each state in ps from the log of a search
-proc ::constraints::values {name cornername pin kind edge log} {
-    set scenario [scenario $name $pin $kind $edge]
+# The scenario of each case, in the order of the deck
+proc ::constraints::Cases {scenarios} {
+    set cases {}
+    foreach scenario $scenarios {
+        foreach drive [dict get $scenario drives] {
+            lappend cases $scenario
+        }
+    }
+    return $cases
+}
+
+# The least working value of each case in ps from the log of a search
+proc ::constraints::values {name cornername pin kind edge log {options {}}} {
+    set scenarios [Scenarios $name $pin $kind $edge $options]
     set vdd [dict get [corner $cornername] vdd]
-    set states [llength [dict get $scenario drives]]
-    set all [parse $log [llength [dict get $scenario evaluations]] $states]
-    lassign [dict get $scenario bracket] violating safe
+    set cases [Cases $scenarios]
+    set states [llength $cases]
+    set all [parse $log [llength [dict get [lindex $scenarios 0] evaluations]] $states]
     set values {}
-    for {set state 1} {$state <= $states} {incr state} {
+    set state 0
+    foreach scenario $cases {
+        incr state
+        lassign [dict get $scenario bracket] violating safe
         set trials [Of $all $state]
         set where [expr {$states == 1 ? "" : " of state $state"}]
         if {![llength $trials]} {
@@ -949,9 +1124,57 @@ proc ::constraints::worst {values} {
     return [tcl::mathfunc::max {*}$values]
 }
 
-# The constraint in ns from the log of a search, the worst of its states
-proc ::constraints::result {name cornername pin kind edge log} {
-    return [expr {[worst [values $name $cornername $pin $kind $edge $log]] / 1000.0}]
+# The constraint in ns from the log of a search, the worst of its cases
+proc ::constraints::result {name cornername pin kind edge log {options {}}} {
+    return [expr {[worst [values $name $cornername $pin $kind $edge $log $options]] / 1000.0}]
+}
+
+# The constraint in ns at each data slew of a search, the worst of its states
+proc ::constraints::by_slew {name cornername pin kind edge log {options {}}} {
+    variable Slew
+    set found [values $name $cornername $pin $kind $edge $log $options]
+    set slews [expr {[dict exists $options slews] ? [dict get $options slews] : [list $Slew]}]
+    set states [expr {[llength $found] / [llength $slews]}]
+    set result {}
+    foreach slew $slews {
+        lappend result [expr {[worst [lrange $found 0 $states-1]] / 1000.0}]
+        set found [lrange $found $states end]
+    }
+    return $result
+}
+
+# A stated value at one data slew, in ns: a number, or a table
+# {index {SLEW ...} values {VALUE ...}} between whose points it is linear
+proc ::constraints::at {stated slew} {
+    if {[llength $stated] == 1} {
+        return $stated
+    }
+    set index [dict get $stated index]
+    set values [dict get $stated values]
+    if {![llength $index] || [llength $index] != [llength $values]} {
+        error "constraints: a table of [llength $index] slews and [llength $values] values"
+    }
+    if {[llength $index] == 1} {
+        return [lindex $values 0]
+    }
+    foreach low [lrange $index 0 end-1] high [lrange $index 1 end] {
+        if {$high <= $low} {
+            error "constraints: the table's slews do not rise at $high ns"
+        }
+    }
+    set first [lindex $index 0]
+    set last [lindex $index end]
+    if {$slew < $first - 1e-9 || $slew > $last + 1e-9} {
+        error "constraints: a data slew of $slew ns lies outside the table's $first to $last ns"
+    }
+    for {set i 1} {$i < [llength $index]} {incr i} {
+        set low [lindex $index $i-1]
+        set high [lindex $index $i]
+        if {$slew <= $high + 1e-9 || $i == [llength $index] - 1} {
+            set share [expr {($slew - $low) / ($high - $low)}]
+            return [expr {[lindex $values $i-1] + $share * ([lindex $values $i] - [lindex $values $i-1])}]
+        }
+    }
 }
 
 # Waveforms
@@ -1064,16 +1287,19 @@ proc ::constraints::Evaluations {scenario shift} {
 # Outcome of a check run: does the stated value work and does the moved value fail
 #
 # The waveforms decide; ngspice's own verdicts in the log must agree. The
-# stated value must work in every state, and the moved value must fail in at
-# least one, the state that set the value.
-proc ::constraints::outcome {name cornername pin kind edge folder stated moved} {
-    set scenario [scenario $name $pin $kind $edge]
-    set states [llength [dict get $scenario drives]]
+# stated value must work in every case, and the moved value must fail in at
+# least one, the case that set the value.
+proc ::constraints::outcome {name cornername pin kind edge folder stated moved {options {}}} {
+    set scenarios [Scenarios $name $pin $kind $edge $options]
+    set cases [Cases $scenarios]
+    set states [llength $cases]
     set all [parse [read_file [file join $folder run.out]] \
-        [llength [dict get $scenario evaluations]] $states]
+        [llength [dict get [lindex $scenarios 0] evaluations]] $states]
     set works 1
     set fails 0
-    for {set state 1} {$state <= $states} {incr state} {
+    set state 0
+    foreach scenario $cases {
+        incr state
         set judged [Outcome $scenario $cornername $folder $stated $moved [Of $all $state] $state $states]
         set works [expr {$works && [dict get $judged works]}]
         set fails [expr {$fails || [dict get $judged fails]}]
@@ -1122,38 +1348,77 @@ proc ::constraints::Outcome {scenario cornername folder stated moved trials stat
 # The value moved toward its violating side, in ns
 #
 # The violating side is the smaller value for every kind: later data for
-# setup, an earlier change for hold and a shorter phase for a pulse width.
+# setup, an earlier change for either hold and a shorter phase for a pulse width.
 proc ::constraints::moved {kind value} {
     variable MoveShare
     variable MoveLeast
-    if {$kind ni {setup hold pulse_high pulse_low}} {
+    if {$kind ni {setup hold hold_evaluate pulse_high pulse_low}} {
         error "constraints: no constraint kind '$kind'"
     }
     return [expr {$value - max($MoveShare * abs($value), $MoveLeast)}]
 }
 
 # One row of the check and its verdict
-proc ::constraints::row {name pin kind edge stated moved works fails {problem ""}} {
+#
+# works and fails hold a flag for each end of the phase range, short end
+# first. The value must work at every end. One value true over a range of
+# phases is tight at the end that sets it only, so the moved value must fail
+# at one end at least. A value between two points of a table is only
+# interpolated, so it must work and need not be tight (tight 0).
+proc ::constraints::row {name pin kind edge stated moved works fails {problem ""} {slew ""} {tight 1}} {
     set yes {0 no 1 yes}
+    if {$problem eq "" && (![llength $works] || [llength $works] != [llength $fails])} {
+        set problem "no outcome at each end of the phase range"
+    }
     if {$problem ne ""} {
         regsub {^constraints: } $problem "" problem
         set verdict "FAIL ($problem)"
         set works -
         set fails -
     } else {
-        set verdict [expr {$works && $fails ? "PASS" : "FAIL"}]
-        set works [dict get $yes $works]
-        set fails [dict get $yes $fails]
+        set verdict [expr {[tcl::mathop::* {*}$works] && (!$tight || [tcl::mathop::+ {*}$fails]) ? "PASS" : "FAIL"}]
+        set works [join [lmap flag $works {dict get $yes $flag}] /]
+        set fails [join [lmap flag $fails {dict get $yes $flag}] /]
+        if {!$tight} {
+            append fails " (between points)"
+        }
     }
     set stated [expr {$stated eq "" ? "-" : [format %.6g $stated]}]
     set moved [expr {$moved eq "" ? "-" : [format %.6g $moved]}]
-    return [format "%-9s %-4s %-10s %-4s %10s %10s  %-5s %-5s %s" $name $pin $kind $edge $stated $moved $works $fails $verdict]
+    set slew [expr {$slew eq "" ? "-" : $slew}]
+    return [format "%-9s %-4s %-13s %-4s %-12s %10s %10s  %-7s %-7s %s" $name $pin $kind $edge $slew $stated $moved $works $fails $verdict]
+}
+
+# The points at which one stated constraint is checked: {LABEL SLEWS VALUE TIGHT} each
+#
+# A scalar holds over every data slew from the least to the greatest, so it
+# runs at both at once. A table runs at each of its slews, where it must be
+# tight, and between each two, where its interpolated value must work. A
+# table must cover the data slews.
+proc ::constraints::points {stated least greatest} {
+    if {[llength $stated] == 1} {
+        return [list [list both [list $least $greatest] $stated 1]]
+    }
+    set index [dict get $stated index]
+    set values [dict get $stated values]
+    if {[lindex $index 0] > $least + 1e-9 || [lindex $index end] < $greatest - 1e-9} {
+        error "constraints: the table's data slews [lindex $index 0] to [lindex $index end] ns do not cover the data slews $least to $greatest ns"
+    }
+    set points {}
+    foreach slew $index value $values next [lrange $index 1 end] {
+        lappend points [list $slew [list $slew] $value 1]
+        if {$next ne ""} {
+            set middle [format %.6g [expr {($slew + $next) / 2.0}]]
+            lappend points [list "mid $middle" [list $middle] [expr {round([at $stated $middle] * 1e6) / 1e6}] 0]
+        }
+    }
+    return $points
 }
 
 # Running ngspice
 
 # Write a deck and the kit's start-up file into a run folder, and give the command
-proc ::constraints::prepare {name cornername pin kind edge netlist models folder {values {}}} {
+proc ::constraints::prepare {name cornername pin kind edge netlist models folder {values {}} {options {}}} {
     set netlist [file normalize $netlist]
     set models [file normalize $models]
     foreach path [list $netlist $models] {
@@ -1165,7 +1430,7 @@ proc ::constraints::prepare {name cornername pin kind edge netlist models folder
     if {![file readable $spiceinit]} {
         error "constraints: no .spiceinit beside the models at $spiceinit"
     }
-    set text [deck $name $cornername $pin $kind $edge $netlist $models $values]
+    set text [deck $name $cornername $pin $kind $edge $netlist $models $values $options]
     file mkdir $folder
     foreach old [glob -nocomplain -directory $folder trial*.dat state*_trial*.dat run.out] {
         file delete $old
@@ -1193,13 +1458,13 @@ proc ::constraints::Failure {folder message options} {
 }
 
 # Search one constraint in one ngspice process; the value in ns
-proc ::constraints::search {name cornername pin kind edge netlist models folder} {
+proc ::constraints::search {name cornername pin kind edge netlist models folder {options {}}} {
     set start [clock milliseconds]
-    set command [prepare $name $cornername $pin $kind $edge $netlist $models $folder]
-    if {[catch {exec {*}$command} message options]} {
-        error [Failure $folder $message $options]
+    set command [prepare $name $cornername $pin $kind $edge $netlist $models $folder {} $options]
+    if {[catch {exec {*}$command} message failure]} {
+        error [Failure $folder $message $failure]
     }
-    set value [result $name $cornername $pin $kind $edge [read_file [file join $folder run.out]]]
+    set value [result $name $cornername $pin $kind $edge [read_file [file join $folder run.out]] $options]
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     puts [format "constraints: %s %s %s %s at %s: %s ns, %.1f s" $name $pin $kind [Edge $kind $edge] \
         $cornername [format %.6g $value] $seconds]
@@ -1250,204 +1515,24 @@ proc ::constraints::Finished {pipe} {
 
 # Liberty
 
-# Tokens of Liberty text: strings, words and punctuation
-proc ::constraints::Tokens {text} {
-    regsub -all {/\*.*?\*/} $text " " text
-    regsub -all {\\\n} $text " " text
-    set tokens [regexp -all -inline {"[^"]*"|[^\s(){}:;,"]+|[(){}:;,]|\S} $text]
-    foreach token $tokens {
-        if {$token eq "\""} {
-            error "constraints: Liberty: a string is not closed"
-        }
-    }
-    return $tokens
-}
-
-proc ::constraints::Unquote {token} {
-    if {[string index $token 0] eq "\""} {
-        return [string range $token 1 end-1]
-    }
-    return $token
-}
-
-# Statements up to the end of a group: {attribute NAME VALUE},
-# {complex NAME ARGS} and {group NAME ARGS BODY}
-proc ::constraints::Statements {tokens indexVar} {
-    upvar 1 $indexVar index
-    set statements {}
-    set count [llength $tokens]
-    while {$index < $count} {
-        set name [lindex $tokens $index]
-        if {$name eq "\}"} break
-        if {[string index $name 0] eq "\"" || [regexp {^[(){}:;,]$} $name]} {
-            error "constraints: Liberty: unexpected '$name'"
-        }
-        incr index
-        set next [lindex $tokens $index]
-        if {$next eq ":"} {
-            incr index
-            set value {}
-            while {$index < $count && [lindex $tokens $index] ne ";"} {
-                set token [lindex $tokens $index]
-                if {[regexp {^[(){}:,]$} $token]} {
-                    error "constraints: Liberty: unexpected '$token' in $name"
-                }
-                lappend value [Unquote $token]
-                incr index
-            }
-            if {$index >= $count} {
-                error "constraints: Liberty: no ';' after $name"
-            }
-            incr index
-            lappend statements [list attribute $name [join $value " "]]
-        } elseif {$next eq "("} {
-            incr index
-            set arguments {}
-            set argument {}
-            while {$index < $count && [lindex $tokens $index] ne ")"} {
-                set token [lindex $tokens $index]
-                if {$token eq ","} {
-                    lappend arguments [join $argument " "]
-                    set argument {}
-                } elseif {[regexp {^[(){}:;]$} $token]} {
-                    error "constraints: Liberty: unexpected '$token' in $name"
-                } else {
-                    lappend argument [Unquote $token]
-                }
-                incr index
-            }
-            if {$index >= $count} {
-                error "constraints: Liberty: $name ( is not closed"
-            }
-            if {[llength $argument] || [llength $arguments]} {
-                lappend arguments [join $argument " "]
-            }
-            incr index
-            if {[lindex $tokens $index] eq "\{"} {
-                incr index
-                set body [Statements $tokens index]
-                if {[lindex $tokens $index] ne "\}"} {
-                    error "constraints: Liberty: group $name is not closed"
-                }
-                incr index
-                lappend statements [list group $name $arguments $body]
-            } else {
-                if {[lindex $tokens $index] eq ";"} {
-                    incr index
-                }
-                lappend statements [list complex $name $arguments]
-            }
-        } else {
-            error "constraints: Liberty: expected ':' or '(' after $name"
-        }
-    }
-    return $statements
-}
-
-# The library group of Liberty text
-proc ::constraints::parse_liberty {text} {
-    set tokens [Tokens $text]
-    set index 0
-    set statements [Statements $tokens index]
-    if {$index < [llength $tokens]} {
-        error "constraints: Liberty: unexpected '[lindex $tokens $index]'"
-    }
-    set libraries [Groups $statements library]
-    if {[llength $libraries] != 1} {
-        error "constraints: Liberty: [llength $libraries] library groups, not 1"
-    }
-    return [lindex $libraries 0 1]
-}
-
-# Bodies of the groups of a type, with their arguments: {ARGS BODY} each
-proc ::constraints::Groups {statements type} {
-    set found {}
-    foreach statement $statements {
-        if {[lindex $statement 0] eq "group" && [lindex $statement 1] eq $type} {
-            lappend found [lrange $statement 2 3]
-        }
-    }
-    return $found
-}
-
-# A simple attribute's value, empty when absent
-proc ::constraints::Attribute {statements name where} {
-    set values {}
-    foreach statement $statements {
-        if {[lindex $statement 0] eq "attribute" && [lindex $statement 1] eq $name} {
-            lappend values [lindex $statement 2]
-        }
-    }
-    if {[llength $values] > 1} {
-        error "$name is given [llength $values] times in $where"
-    }
-    return [lindex $values 0]
-}
-
-# The body of the one group of a type and name
-proc ::constraints::Group {statements type name where} {
-    set bodies {}
-    foreach group [Groups $statements $type] {
-        lassign $group arguments body
-        if {[lindex $arguments 0] eq $name} {
-            lappend bodies $body
-        }
-    }
-    if {![llength $bodies]} {
-        error "no $type ($name) in $where"
-    }
-    if {[llength $bodies] > 1} {
-        error "$type ($name) is given [llength $bodies] times in $where"
-    }
-    return [lindex $bodies 0]
-}
-
-# A scalar constraint of a timing group, in ns
-proc ::constraints::Scalar {timing which where} {
-    set groups [Groups $timing $which]
-    if {![llength $groups]} {
-        error "no $which in $where"
-    }
-    if {[llength $groups] > 1} {
-        error "$which is given [llength $groups] times in $where"
-    }
-    lassign [lindex $groups 0] arguments body
-    if {$arguments ne "scalar"} {
-        error "$which in $where is not scalar"
-    }
-    set values {}
-    foreach statement $body {
-        if {[lindex $statement 0] eq "complex" && [lindex $statement 1] eq "values"} {
-            lappend values [lindex $statement 2]
-        }
-    }
-    if {[llength $values] != 1 || [llength [lindex $values 0]] != 1} {
-        error "$which in $where needs one values entry with one value"
-    }
-    return [ValueOf [lindex $values 0 0] "$which in $where"]
-}
-
-proc ::constraints::ValueOf {text where} {
-    set text [string trim $text]
-    if {![string is double -strict $text] || [string match -nocase *n* $text]} {
-        error "'$text' of $where is not a number"
-    }
-    return [expr {double($text)}]
+# The library group of a Liberty file
+proc ::constraints::read_liberty {path} {
+    return [::liberty::read $path]
 }
 
 # Stated constraints of one cell: {pin kind edge value problem} each, with
 # an empty problem when the value was found
 proc ::constraints::stated {library name} {
     set rows {}
-    if {[catch {Group $library cell $name library} body]} {
+    if {[catch {::liberty::group $library cell $name} cell]} {
         foreach constraint [jobs $name] {
-            lappend rows [list {*}$constraint "" $body]
+            lappend rows [list {*}$constraint "" $cell]
         }
         return $rows
     }
     foreach constraint [jobs $name] {
         lassign $constraint pin kind edge
-        if {[catch {Stated $body $name $pin $kind $edge} value]} {
+        if {[catch {Stated $cell $name $pin $kind $edge} value]} {
             lappend rows [list $pin $kind $edge "" $value]
         } else {
             lappend rows [list $pin $kind $edge $value ""]
@@ -1456,74 +1541,57 @@ proc ::constraints::stated {library name} {
     return $rows
 }
 
-proc ::constraints::Stated {body name pin kind edge} {
-    variable Clock
+# One stated value of a cell group, in ns
+proc ::constraints::Stated {cell name pin kind edge} {
     Pin $name $pin $kind
-    set where "pin ($pin) of $name"
-    set group [Group $body pin $pin "cell ($name)"]
+    set group [::liberty::group $cell pin $pin]
     if {$kind in {pulse_high pulse_low}} {
-        set text [Attribute $group min_pulse_width_[string range $kind 6 end] $where]
-        if {$text eq ""} {
-            error "no min_pulse_width_[string range $kind 6 end] in $where"
-        }
-        return [ValueOf $text "min_pulse_width_[string range $kind 6 end] in $where"]
+        return [::liberty::number $group min_pulse_width_[string range $kind 6 end]]
     }
-    set type [timing_type $name $kind]
-    set timings {}
-    foreach timing [Groups $group timing] {
-        set timing [lindex $timing 1]
-        if {[Attribute $timing timing_type $where] eq $type
-                && [Attribute $timing related_pin $where] eq $Clock} {
-            lappend timings $timing
-        }
+    set timing [::liberty::group $group timing "" timing_type [timing_type $name $kind] related_pin [clock_pin $name]]
+    set constraint [::liberty::group $timing ${edge}_constraint]
+    if {[::liberty::name $constraint] eq "scalar"} {
+        return [::liberty::scalar $constraint]
     }
-    if {![llength $timings]} {
-        error "no $type timing from CLK in $where"
+    set table [::liberty::table $constraint]
+    if {[llength [dict get $table index_2]] || [llength [dict get $table values]] != 1} {
+        ::liberty::Fail [dict get $constraint file] [dict get $constraint line] \
+            "[::liberty::title $constraint] must be a table over the data pin's transition alone"
     }
-    if {[llength $timings] > 1} {
-        error "$type timing from CLK is given [llength $timings] times in $where"
-    }
-    return [Scalar [lindex $timings 0] ${edge}_constraint "$type of $where"]
+    return [dict create index [dict get $table index_1] values [lindex [dict get $table values] 0]]
 }
 
 # Check that a library is for the corner and in ns
 proc ::constraints::Header {library cornername} {
     set corner [corner $cornername]
-    set unit [Attribute $library time_unit library]
-    if {$unit ne "1ns"} {
-        error "constraints: Liberty time_unit is '$unit', not 1ns"
-    }
-    foreach {key name} {vdd nom_voltage temp nom_temperature} {
-        set text [Attribute $library $name library]
-        if {$text eq ""} {
-            error "constraints: Liberty has no $name"
-        }
-        set value [ValueOf $text $name]
-        if {abs($value - [dict get $corner $key]) > 1e-6} {
-            error "constraints: Liberty $name is $value, not [dict get $corner $key] of corner $cornername"
-        }
-    }
+    ::liberty::check_header $library [list time_unit 1ns \
+        nom_voltage [dict get $corner vdd] nom_temperature [dict get $corner temp]]
 }
 
 # Liberty lines of a cell's constraints from a dict of {pin kind edge} to ns
-proc ::constraints::clock_lines {values indent} {
-    variable Clock
+proc ::constraints::clock_lines {name values indent} {
     set lines {}
     foreach kind {pulse_high pulse_low} {
-        if {[dict exists $values [list $Clock $kind -]]} {
-            lappend lines "${indent}min_pulse_width_[string range $kind 6 end] : [format %.6g [dict get $values [list $Clock $kind -]]];"
+        set key [list [clock_pin $name] $kind -]
+        if {[dict exists $values $key]} {
+            lappend lines "${indent}min_pulse_width_[string range $kind 6 end] : [format %.6g [dict get $values $key]];"
         }
     }
     return $lines
 }
 
 proc ::constraints::timing_lines {name pin values indent} {
-    variable Clock
+    variable DataKinds
     set lines {}
-    foreach kind {setup hold} {
-        lappend lines "${indent}timing () \{" "$indent  related_pin : \"$Clock\";" \
+    foreach kind $DataKinds {
+        set edges [lmap job [jobs $name] {
+            lassign $job job_pin job_kind job_edge
+            expr {$job_pin eq $pin && $job_kind eq $kind ? $job_edge : [continue]}
+        }]
+        if {![llength $edges]} continue
+        lappend lines "${indent}timing () \{" "$indent  related_pin : \"[clock_pin $name]\";" \
             "$indent  timing_type : [timing_type $name $kind];"
-        foreach edge {rise fall} {
+        foreach edge $edges {
             if {![dict exists $values [list $pin $kind $edge]]} {
                 error "constraints: no $kind $edge value for pin $pin of $name"
             }
@@ -1538,15 +1606,14 @@ proc ::constraints::timing_lines {name pin values indent} {
 
 # A small library of constraints only, from a dict of cell to values
 proc ::constraints::fragment {cornername results netlists} {
-    variable Clock
     set corner [corner $cornername]
     set lines [list "/* Generated by scripts/constraints.tcl search at $cornername from [join $netlists {, }]; constraints only */"]
     lappend lines "library (ant_constraints_$cornername) \{" "  time_unit : \"1ns\";" \
         "  nom_voltage : [dict get $corner vdd];" "  nom_temperature : [dict get $corner temp];"
     foreach name [lsort [dict keys $results]] {
         set values [dict get $results $name]
-        lappend lines "  cell ($name) \{" "    pin ($Clock) \{" "      direction : input;" "      clock : true;"
-        lappend lines {*}[clock_lines $values "      "]
+        lappend lines "  cell ($name) \{" "    pin ([clock_pin $name]) \{" "      direction : input;" "      clock : true;"
+        lappend lines {*}[clock_lines $name $values "      "]
         lappend lines "    \}"
         foreach pin [pins $name] {
             lappend lines "    pin ($pin) \{" "      direction : input;"
@@ -1557,6 +1624,118 @@ proc ::constraints::fragment {cornername results netlists} {
     }
     lappend lines "\}"
     return [join $lines \n]\n
+}
+
+# Data slews and phases
+
+# Least output transition of the ANT cells in a library, in ns
+#
+# Every cell with an ff group counts, and every rise_transition and
+# fall_transition table of its outputs.
+proc ::constraints::least_slew {library} {
+    set least ""
+    foreach cell [::liberty::groups $library cell] {
+        if {![llength [::liberty::groups $cell ff]]} continue
+        foreach pin [::liberty::groups $cell pin "" direction output] {
+            foreach timing [::liberty::groups $pin timing] {
+                foreach which {rise_transition fall_transition} {
+                    foreach table [::liberty::groups $timing $which] {
+                        foreach row [dict get [::liberty::table $table] values] {
+                            foreach value $row {
+                                if {$value <= 0} {
+                                    error "constraints: Liberty: a $which of [::liberty::name $cell] is not positive"
+                                }
+                                if {$least eq "" || $value < $least} {
+                                    set least $value
+                                }
+                            }
+                        }
+                    }
+                }
+            }
+        }
+    }
+    if {$least eq ""} {
+        error "constraints: Liberty: no output transition of an ANT cell, so no least data slew"
+    }
+    return $least
+}
+
+# The max_transition of a data pin, in ns
+proc ::constraints::max_transition {library name pin} {
+    set group [::liberty::group [::liberty::group $library cell $name] pin $pin]
+    if {[catch {::liberty::number $group max_transition} value]} {
+        error "$value, so no greatest data slew"
+    }
+    if {$value <= 0} {
+        error "max_transition of pin ($pin) of $name is not positive"
+    }
+    return $value
+}
+
+# The evaluating phase's pulse width kind of a cell
+proc ::constraints::evaluate_pulse {name} {
+    return [expr {[dict get [cell $name] evaluate] eq "rise" ? "pulse_high" : "pulse_low"}]
+}
+
+# Stimulus options of the runs of one constraint
+#
+# The data constraints run at the data slews given (least and greatest),
+# and the pulse widths need the stated values of the data pins: the setups
+# of the pins that move in the evaluating phase's run, at the one data slew
+# of that run, and the evaluating-edge hold of those that fall in the
+# precharge phase's run. A precharge run takes the least data slew only,
+# because a slow falling edge that centres on the short evaluating phase
+# before it would already move at its evaluating edge. values is a dict of
+# {pin kind edge} to a stated value (see at).
+proc ::constraints::run_options {name pin kind edge tv tp slews values} {
+    set options [dict create tv $tv tp $tp slews $slews]
+    if {$kind ni {pulse_high pulse_low}} {
+        return $options
+    }
+    set movers [lsort -unique [lmap drive [dict get [cell $name] pulse] {lindex $drive 0}]]
+    set slew [lindex $slews 0]
+    if {[Role $name $kind] eq "evaluate"} {
+        if {[llength $slews] != 1} {
+            error "constraints: the $kind run of $name needs one data slew, not [llength $slews]"
+        }
+        set setups {}
+        foreach mover $movers {
+            foreach sense {rise fall} {
+                set key [list $mover setup $sense]
+                if {![dict exists $values $key]} {
+                    error "constraints: no stated setup $sense of $mover for the $kind run"
+                }
+                dict set setups $mover $sense [expr {round([at [dict get $values $key] $slew] * 1e6) / 1000.0}]
+            }
+        }
+        return [dict replace $options setups $setups]
+    }
+    set hold {}
+    foreach mover $movers {
+        set key [list $mover hold_evaluate fall]
+        if {![dict exists $values $key]} {
+            error "constraints: no stated hold_evaluate fall of $mover for the $kind run"
+        }
+        dict set hold $mover fall [expr {round([at [dict get $values $key] $slew] * 1e6) / 1000.0}]
+    }
+    return [dict replace $options slews [list $slew] hold $hold]
+}
+
+# The two ends of the phase range of a check, each a name and stimulus
+# options: the shortest evaluating phase (its minimum pulse width, with the
+# bench's precharge phase) and the longest allowed half-period on both phases.
+# A pulse width takes the other phase's ends.
+proc ::constraints::ends {name kind shortest longest} {
+    variable Phase
+    switch -- [Role $name $kind] {
+        evaluate {
+            return [list short [dict create tv $Phase tp $Phase] long [dict create tv $longest tp $longest]]
+        }
+        default {
+            return [list short [dict create tv $shortest tp $Phase] long [dict create tv $longest tp $longest]]
+        }
+    }
 }
 
 # Command line
@@ -1599,12 +1778,14 @@ proc ::constraints::Netlist {name options} {
 
 # Options before the positional arguments
 proc ::constraints::Options {argv} {
-    set options [dict create schematic 0 netlists build/extracted workers 2 out build/constraints fragment ""]
+    variable Slew
+    set options [dict create schematic 0 netlists build/extracted workers 2 out build/constraints \
+        fragment "" phase lib/ugant_phase.txt slews $Slew]
     while {[llength $argv] && [string index [lindex $argv 0] 0] eq "-"} {
         set argv [lassign $argv option]
         switch -- $option {
             -schematic {dict set options schematic 1}
-            -netlists - -workers - -out - -fragment {
+            -netlists - -workers - -out - -fragment - -phase - -slews {
                 if {![llength $argv]} {
                     error "constraints: $option needs a value"
                 }
@@ -1621,9 +1802,42 @@ proc ::constraints::Options {argv} {
     return [list $options $argv]
 }
 
+# The longest allowed half-period in ps from the hold-time script's file
+proc ::constraints::longest {path} {
+    set found ""
+    set number 0
+    if {[catch {open $path r} channel]} {
+        error "constraints: cannot read the half-period file $path"
+    }
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {![regexp {^(\S+)\s+(\S+)$} $line -> key value]} {
+            error "constraints: $path line $number: expected NAME VALUE"
+        }
+        if {$key eq "longest_half_period_ns"} {
+            set value [::liberty::to_number $value "$path line $number"]
+            if {$value <= 0} {
+                error "constraints: $path line $number: the half-period must be positive"
+            }
+            set found $value
+        }
+    }
+    if {$found eq ""} {
+        error "constraints: $path gives no longest_half_period_ns"
+    }
+    return [expr {round($found * 1000.0)}]
+}
+
 # Search every constraint of some cells at one corner
+#
+# The data constraints come first, each at every data slew given, then the
+# pulse widths with the data at the values just found.
 proc ::constraints::main_search {argv} {
-    variable Cells
+    variable Phase
     lassign [Options $argv] options argv
     if {![llength $argv]} {
         error "usage: constraints.tcl search ?options? CORNER ?CELL ...?"
@@ -1631,59 +1845,57 @@ proc ::constraints::main_search {argv} {
     set cells [lassign $argv cornername]
     corner $cornername
     if {![llength $cells]} {
-        set cells [dict keys $Cells]
+        set cells [::cells::names ant]
     }
     set models [Kit]
-    set folders {}
-    set jobs [dict create]
-    set netlists {}
-    foreach name $cells {
-        set netlist [Netlist $name $options]
-        lappend netlists $netlist
-        puts "constraints: $name at $cornername on $netlist, [dict get [runs $name] runs] ngspice runs, [dict get [runs $name] trials] trials at most"
-        foreach constraint [jobs $name] {
-            lassign $constraint pin kind edge
-            set folder [file join [dict get $options out] [Folder $name $cornername $pin $kind $edge]]
-            prepare $name $cornername $pin $kind $edge $netlist $models $folder
-            lappend folders $folder
-            dict set jobs $folder [list $name $pin $kind $edge]
-        }
-    }
-    set start [clock milliseconds]
-    set outcomes [run_all $folders [dict get $options workers]]
-    set wall [expr {([clock milliseconds] - $start) / 1000.0}]
+    set slews [dict get $options slews]
     set results [dict create]
+    set netlists {}
+    set start [clock milliseconds]
     set failures {}
-    foreach folder $folders {
-        lassign [dict get $jobs $folder] name pin kind edge
-        lassign [dict get $outcomes $folder] message seconds
-        if {$message eq ""} {
-            set log [read_file [file join $folder run.out]]
-            if {[catch {result $name $cornername $pin $kind $edge $log} message]} {
-                lappend failures "$name $pin $kind $edge: $message (see $folder/run.out)"
+    foreach stage {data clock} {
+        set folders {}
+        set jobs [dict create]
+        foreach name $cells {
+            set netlist [Netlist $name $options]
+            if {$netlist ni $netlists} {
+                lappend netlists $netlist
+            }
+            foreach constraint [jobs $name] {
+                lassign $constraint pin kind edge
+                if {($stage eq "data") != ($kind ni {pulse_high pulse_low})} continue
+                set values [expr {[dict exists $results $name] ? [dict get $results $name] : {}}]
+                if {[catch {run_options $name $pin $kind $edge $Phase $Phase $slews $values} run]} {
+                    lappend failures "$name $pin $kind $edge: $run"
+                    continue
+                }
+                set folder [file join [dict get $options out] [Folder $name $cornername $pin $kind $edge]]
+                prepare $name $cornername $pin $kind $edge $netlist $models $folder {} $run
+                lappend folders $folder
+                dict set jobs $folder [list $name $pin $kind $edge $run]
+            }
+        }
+        set outcomes [run_all $folders [dict get $options workers]]
+        foreach folder $folders {
+            lassign [dict get $jobs $folder] name pin kind edge run
+            lassign [dict get $outcomes $folder] message seconds
+            if {$message ne ""} {
+                lappend failures "$name $pin $kind $edge: $message"
                 continue
             }
-            set scenario [scenario $name $pin $kind $edge]
-            set count [llength [parse $log [llength [dict get $scenario evaluations]] \
-                [llength [dict get $scenario drives]]]]
-            dict set results $name [list $pin $kind $edge] $message
-            puts [format "constraints: %-9s %-4s %-10s %-4s at %-7s %9s ns  %2d trials  %5.1f s" \
-                $name $pin $kind $edge $cornername [format %.6g $message] $count $seconds]
-            if {[llength [dict get $scenario drives]] > 1} {
-                set values [values $name $cornername $pin $kind $edge $log]
-                foreach drive [dict get $scenario drives] value $values {
-                    lassign $drive mover sides
-                    puts [format "constraints: %9s %s moving, %s held: %s ns" "" $mover \
-                        [join [lmap {side level} $sides {string cat $side = $level}] {, }] \
-                        [format %.6g [expr {$value / 1000.0}]]]
-                }
+            set log [read_file [file join $folder run.out]]
+            if {[catch {values $name $cornername $pin $kind $edge $log $run} found]} {
+                lappend failures "$name $pin $kind $edge: $found (see $folder/run.out)"
+                continue
             }
-        } else {
-            lappend failures "$name $pin $kind $edge: $message"
+            set value [expr {[worst $found] / 1000.0}]
+            dict set results $name [list $pin $kind $edge] $value
+            puts [format "constraints: %-9s %-4s %-13s %-4s at %-7s %9s ns  %5.1f s  cases %s ps" \
+                $name $pin $kind $edge $cornername [format %.6g $value] $seconds [join $found {, }]]
         }
     }
-    puts [format "constraints: %d ngspice runs on %d workers in %.1f s" [llength $folders] \
-        [dict get $options workers] $wall]
+    puts [format "constraints: searched at %s in %.1f s on %d workers" $cornername \
+        [expr {([clock milliseconds] - $start) / 1000.0}] [dict get $options workers]]
     if {[llength $failures]} {
         error [join $failures \n]
     }
@@ -1698,9 +1910,37 @@ proc ::constraints::main_search {argv} {
     return $results
 }
 
+# The bounds of one cell's check from its library: the least data slew, the
+# greatest of each data pin, the shortest evaluating phase and the longest
+# half-period, in ns and ps; a problem instead where one is missing
+proc ::constraints::Bounds {library name longest} {
+    set bounds [dict create]
+    try {
+        dict set bounds least [least_slew $library]
+        foreach pin [pins $name] {
+            dict set bounds greatest $pin [max_transition $library $name $pin]
+        }
+        set kind [evaluate_pulse $name]
+        dict set bounds shortest [expr {round([Stated [::liberty::group $library cell $name] $name [clock_pin $name] $kind -] * 1000.0)}]
+        if {[lindex $longest 0] eq "problem"} {
+            error [lindex $longest 1]
+        }
+        dict set bounds longest $longest
+    } on error message {
+        regsub {^constraints: } $message "" message
+        return [dict create problem "no phase or slew bound: $message"]
+    }
+    return $bounds
+}
+
 # Check each stated constraint of a library against ngspice; 1 when all pass
+#
+# Each value runs at both ends of the phase range. A scalar runs at the least
+# and the greatest data slew, a table at each of its slews and between them,
+# and an evaluating pulse width at each data slew with the setups stated
+# there. A value must work in every case at both ends, and once moved toward
+# its violating side it must fail in some case at one end (see row).
 proc ::constraints::main_check {argv} {
-    variable Cells
     lassign [Options $argv] options argv
     if {[llength $argv] < 2} {
         error "usage: constraints.tcl check ?options? LIBERTY CORNER ?CELL ...?"
@@ -1708,16 +1948,20 @@ proc ::constraints::main_check {argv} {
     set cells [lassign $argv path cornername]
     corner $cornername
     if {![llength $cells]} {
-        set cells [dict keys $Cells]
+        set cells [::cells::names ant]
     }
     foreach name $cells {
         cell $name
     }
-    set library [parse_liberty [read_file $path]]
+    set library [read_liberty $path]
     Header $library $cornername
+    if {[catch {longest [dict get $options phase]} longest]} {
+        puts "constraints: $longest"
+        set longest [list problem $longest]
+    }
     puts "constraints: checking $path at $cornername"
 
-    # Read each stated value and prepare its run
+    # Read each stated value and prepare its runs
     set rows {}
     set folders {}
     set models ""
@@ -1725,52 +1969,106 @@ proc ::constraints::main_check {argv} {
         if {![catch {Netlist $name $options} netlist]} {
             puts "constraints: $name on $netlist"
         }
-        foreach entry [stated $library $name] {
+        set entries [stated $library $name]
+        set values [dict create]
+        foreach entry $entries {
             lassign $entry pin kind edge value problem
-            set moved ""
-            set folder ""
             if {$problem eq ""} {
-                set moved [moved $kind $value]
+                dict set values [list $pin $kind $edge] $value
+            }
+        }
+        set bounds [Bounds $library $name $longest]
+        if {[dict exists $bounds problem]} {
+            puts "constraints: $name: [dict get $bounds problem]"
+        } else {
+            puts [format "constraints: %s: data slews %s to %s ns, evaluating phase %d ps to %d ps" $name \
+                [dict get $bounds least] [join [lsort -unique [dict values [dict get $bounds greatest]]] /] \
+                [dict get $bounds shortest] [dict get $bounds longest]]
+        }
+        foreach entry $entries {
+            lassign $entry pin kind edge value problem
+            if {$problem eq "" && [dict exists $bounds problem]} {
+                set problem [dict get $bounds problem]
+            }
+            if {$problem ne ""} {
+                lappend rows [list $name $pin $kind $edge "" "" "" $problem {} 1]
+                continue
+            }
+            set least [dict get $bounds least]
+            if {$kind in {pulse_high pulse_low}} {
+                set greatest [tcl::mathfunc::max {*}[dict values [dict get $bounds greatest]]]
+                set points [list [list both [list $least $greatest] $value 1]]
+            } elseif {[catch {points $value $least [dict get $bounds greatest $pin]} points]} {
+                lappend rows [list $name $pin $kind $edge "" "" "" $points {} 1]
+                continue
+            }
+            foreach point $points {
+                lassign $point label slews stated tight
+                set moved [moved $kind $stated]
+                set runs {}
+                set problem ""
                 if {$kind in {pulse_high pulse_low} && $moved <= 0} {
                     set problem "a pulse width must stay positive when moved"
                 }
-            }
-            if {$problem eq ""} {
-                set folder [file join [dict get $options out] check_[Folder $name $cornername $pin $kind $edge]]
-                set problem [Prepare $name $cornername $pin $kind $edge $options $folder $value $moved models]
-                if {$problem eq ""} {
-                    lappend folders $folder
+
+                # An evaluating pulse width runs once a data slew, each with its own setups
+                set groups [list $slews]
+                if {$kind in {pulse_high pulse_low} && [Role $name $kind] eq "evaluate"} {
+                    set groups [lmap slew $slews {list $slew}]
                 }
+                foreach {end phases} [ends $name $kind [dict get $bounds shortest] [dict get $bounds longest]] {
+                    if {$problem ne ""} break
+                    foreach group $groups {
+                        set folder [file join [dict get $options out] \
+                            check_[Folder $name $cornername $pin $kind $edge]_${end}_[lsearch -exact $slews [lindex $group 0]][expr {[string match mid* $label] ? "m" : ""}]]
+                        if {[llength $points] > 1} {
+                            append folder _[lsearch -exact $points $point]
+                        }
+                        if {[catch {run_options $name $pin $kind $edge [dict get $phases tv] [dict get $phases tp] \
+                                $group $values} run]} {
+                            set problem $run
+                            break
+                        }
+                        set problem [Prepare $name $cornername $pin $kind $edge $options $folder $stated $moved models $run]
+                        if {$problem ne ""} break
+                        lappend runs $end $folder $run
+                        lappend folders $folder
+                    }
+                }
+                lappend rows [list $name $pin $kind $edge $label $stated $moved $problem $runs $tight]
             }
-            lappend rows [list $name $pin $kind $edge $value $moved $problem $folder]
         }
     }
 
     # Run and judge
     set outcomes [dict create]
     if {[llength $folders]} {
-        puts "constraints: [llength $folders] ngspice runs of 3 trials a state, [dict get $options workers] at once"
+        puts "constraints: [llength $folders] ngspice runs of 3 trials a case, [dict get $options workers] at once"
         set outcomes [run_all $folders [dict get $options workers]]
     }
     set pass 1
-    puts [format "%-9s %-4s %-10s %-4s %10s %10s  %-5s %-5s %s" cell pin kind edge stated moved works fails verdict]
+    puts [format "%-9s %-4s %-13s %-4s %-12s %10s %10s  %-7s %-7s %s" cell pin kind edge slew stated moved works fails verdict]
     foreach entry $rows {
-        lassign $entry name pin kind edge value moved problem folder
-        set works 0
-        set fails 0
-        if {$problem eq ""} {
+        lassign $entry name pin kind edge label value moved problem runs tight
+        set works [dict create]
+        set fails [dict create]
+        foreach {end folder run} $runs {
+            if {$problem ne ""} break
             lassign [dict get $outcomes $folder] problem seconds
-        }
-        if {$problem eq ""} {
+            if {$problem ne ""} break
             if {[catch {outcome $name $cornername $pin $kind $edge $folder \
-                    [expr {$value * 1000.0}] [expr {$moved * 1000.0}]} judged]} {
+                    [expr {$value * 1000.0}] [expr {$moved * 1000.0}] $run} judged]} {
                 set problem $judged
-            } else {
-                set works [dict get $judged works]
-                set fails [dict get $judged fails]
+                break
             }
+            if {![dict exists $works $end]} {
+                dict set works $end 1
+                dict set fails $end 0
+            }
+            dict set works $end [expr {[dict get $works $end] && [dict get $judged works]}]
+            dict set fails $end [expr {[dict get $fails $end] || [dict get $judged fails]}]
         }
-        set line [row $name $pin $kind $edge $value $moved $works $fails $problem]
+        set line [row $name $pin $kind $edge $value $moved [dict values $works] [dict values $fails] $problem $label $tight]
         if {![string match *PASS $line]} {
             set pass 0
         }
@@ -1781,7 +2079,7 @@ proc ::constraints::main_check {argv} {
 }
 
 # Prepare one check run; the problem, empty when it is ready
-proc ::constraints::Prepare {name cornername pin kind edge options folder value moved modelsVar} {
+proc ::constraints::Prepare {name cornername pin kind edge options folder value moved modelsVar run} {
     upvar 1 $modelsVar models
     try {
         set netlist [Netlist $name $options]
@@ -1789,7 +2087,7 @@ proc ::constraints::Prepare {name cornername pin kind edge options folder value 
             set models [Kit]
         }
         prepare $name $cornername $pin $kind $edge $netlist $models $folder \
-            [list [expr {$value * 1000.0}] [expr {$moved * 1000.0}]]
+            [list [expr {$value * 1000.0}] [expr {$moved * 1000.0}]] $run
     } on error message {
         return $message
     }

@@ -61,7 +61,7 @@ namespace eval ::crosscheck {
     # ANT leakage in the states that signoff does not compare, each judged
     # after a pass and after a stop
     variable LeakageLimit 3.0
-    variable LeakageHeader {leakage_power_unit {"1pW"}}
+    variable LeakageHeader {leakage_power_unit 1pW}
     variable LeakageStates {
         antp_after_pass {ANTP_BUF !CLK&A} antp_after_stop {ANTP_BUF !CLK&A}
         antn_after_pass {ANTN_BUF CLK&!A} antn_after_stop {ANTN_BUF CLK&!A}
@@ -290,29 +290,31 @@ proc ::crosscheck::Add {terms key value} {
 proc ::crosscheck::read_leakage {path} {
     variable LeakageStates
     variable LeakageHeader
-    set text [liberty_text $path]
-    check_header $text $LeakageHeader
+    set library [::liberty::read $path]
+    ::liberty::check_header $library $LeakageHeader
     set result [dict create]
     foreach {figure state} $LeakageStates {
         lassign $state name when
         if {![dict exists $result $name $when]} {
-            dict set result $name $when [leakage_state [group $text cell $name] $name $when]
+            dict set result $name $when [leakage_state [::liberty::group $library cell $name] $name $when]
         }
     }
     return $result
 }
 
-# Return the value of the one leakage_power group of a cell body for a state
-proc ::crosscheck::leakage_state {body name when} {
+proc ::crosscheck::leakage_state {cell name when} {
     set values {}
-    foreach group [groups $body leakage_power ""] {
-        set state [string map {" " "" "\t" "" \" ""} [attribute $group when]]
+    foreach group [::liberty::groups $cell leakage_power] {
+        set state [string map {" " "" "\t" ""} [::liberty::attribute $group when ""]]
         if {$state ne $when} continue
-        set value [attribute $group value]
+        set value [::liberty::attribute $group value ""]
         if {$value eq ""} {
             error "crosscheck: $name leakage_power when \"$when\" has no value"
         }
-        lappend values [number $value "$name leakage_power when \"$when\""]
+        if {[catch {::liberty::to_number $value "$name leakage_power when \"$when\""} number]} {
+            error "crosscheck: $name leakage_power when \"$when\": '$value' is not a number"
+        }
+        lappend values $number
     }
     if {![llength $values]} {
         error "crosscheck: $name has no leakage_power when \"$when\""

@@ -121,7 +121,13 @@ proc ::rate::path_records {check corner clock} {
                 if {$target ne $capture} {
                     error "rate: [get_full_name $end] asked for a $capture capture and found $target"
                 }
-                set kind [expr {[$start is_top_level_port] || [$end is_top_level_port] ? "port" : "register"}]
+                if {[$start is_top_level_port]} {
+                    set kind input
+                } elseif {[$end is_top_level_port]} {
+                    set kind output
+                } else {
+                    set kind register
+                }
                 lappend records [list $check $corner $kind $launch $capture \
                     [get_property $path_end slack] [get_full_name $start] [get_full_name $end]]
             }
@@ -215,11 +221,18 @@ proc ::rate::measure {settings} {
     link_design [dict get $settings top]
     read_sdc [dict get $settings sdc]
     read_spef [dict get $settings spef]
+
     say "read [dict get $settings netlist], [dict get $settings sdc] and [dict get $settings spef]"
 
     set clocks [get_clocks -quiet *]
     if {[llength $clocks] != 1} {
         error "rate: the SDC defines [llength $clocks] clocks, expected 1"
+    }
+    # Take the port budgets, shares of the half-period, from the SDC's own variables
+    foreach side {input output} {
+        if {![info exists ::${side}_share] || ![string is double -strict [set ::${side}_share]]} {
+            error "rate: the SDC sets no ${side}_share, the share of the half-period its $side delays take"
+        }
     }
     set clock [lindex $clocks 0]
     set period [get_property $clock period]
@@ -228,7 +241,7 @@ proc ::rate::measure {settings} {
     set records [list \
         [list clock [get_name $clock] $period [format %.6f [expr {$rise / $seconds}]] \
             [format %.6f [expr {$fall / $seconds}]] [expr {[$clock is_propagated] ? "propagated" : "ideal"}]] \
-        [annotation]]
+        [annotation] [list shares $::input_share $::output_share]]
 
     # Measure every corner at the SDC period
     foreach corner $corners {

@@ -22,6 +22,7 @@ namespace eval ::rate {
     variable Records {
         clock      {name period rise fall propagation}
         annotation {unannotated partial}
+        shares     {input output}
         corner     {corner liberty}
         setup      {corner kind launch capture slack start end}
         hold       {corner kind launch capture slack start end}
@@ -30,7 +31,7 @@ namespace eval ::rate {
         confirm    {corner period slack count}
         end        {}
     }
-    variable Numbers {period rise fall unannotated partial slack required actual limit slew count}
+    variable Numbers {period rise fall unannotated partial input output slack required actual limit slew count}
 }
 
 proc ::rate::Number {text where} {
@@ -89,7 +90,7 @@ proc ::rate::read_figures {path} {
     set lines [split [read $channel] \n]
     close $channel
 
-    set figures [dict create clock {} annotation {} corners {} records {}]
+    set figures [dict create clock {} annotation {} shares {} corners {} records {}]
     set ended 0
     set number 0
     foreach line $lines {
@@ -128,6 +129,18 @@ proc ::rate::read_figures {path} {
                 dict set figures annotation $record
                 continue
             }
+            shares {
+                if {[llength [dict get $figures shares]]} {
+                    error "rate: $where: a second shares line"
+                }
+                foreach side {input output} {
+                    if {[Field $record $side] < 0 || [Field $record $side] >= 1} {
+                        error "rate: $where: the $side share of the half-period must lie from 0 to below 1"
+                    }
+                }
+                dict set figures shares $record
+                continue
+            }
             corner {
                 if {[Field $record corner] in [dict get $figures corners]} {
                     error "rate: $where: corner [Field $record corner] given twice"
@@ -136,8 +149,8 @@ proc ::rate::read_figures {path} {
                 continue
             }
             setup - hold {
-                if {[Field $record kind] ni {register port}} {
-                    error "rate: $where: path kind \"[Field $record kind]\" is not register or port"
+                if {[Field $record kind] ni {register input output}} {
+                    error "rate: $where: path kind \"[Field $record kind]\" is not register, input or output"
                 }
                 foreach edge {launch capture} {
                     if {[Field $record $edge] ni {rise fall}} {
@@ -164,7 +177,7 @@ proc ::rate::read_figures {path} {
     if {!$ended} {
         error "rate: $path ends before its end line"
     }
-    foreach type {clock annotation} {
+    foreach type {clock annotation shares} {
         if {![llength [dict get $figures $type]]} {
             error "rate: $path has no $type line"
         }
@@ -183,10 +196,12 @@ proc ::rate::records {figures type corner} {
     return $result
 }
 
-# Path records of one check and kind (register or port) at one corner
+# Path records of one check and kind (register, input, output, or port
+# for both of the last two) at one corner
 proc ::rate::paths {figures check corner kind} {
+    set kinds [expr {$kind eq "port" ? {input output} : [list $kind]}]
     return [lmap record [records $figures $check $corner] {
-        expr {[Field $record kind] eq $kind ? $record : [continue]}
+        expr {[Field $record kind] in $kinds ? $record : [continue]}
     }]
 }
 
@@ -228,6 +243,50 @@ proc ::rate::pulse_figure {records period} {
         if {![llength $worst] || $needed > $figure} {
             set worst $record
             set figure $needed
+        }
+    }
+    return [list $figure $worst]
+}
+
+# Shortest period that passes every hold between opposite edges: {figure record}
+#
+# Such a hold is met when the next data, launched half a period after the
+# edge it is checked on, comes late enough, so its slack grows by half of
+# any growth of the period. A hold between equal edges does not move with
+# the period and gives no figure. With no hold between opposite edges the
+# figure is zero.
+proc ::rate::hold_figure {records period} {
+    set worst {}
+    set figure 0.0
+    foreach record $records {
+        if {[Field $record launch] eq [Field $record capture]} continue
+        set needed [expr {$period - 2.0 * [Field $record slack]}]
+        if {![llength $worst] || $needed > $figure} {
+            set worst $record
+            set figure [expr {max($needed, 0.0)}]
+        }
+    }
+    return [list $figure $worst]
+}
+
+# Shortest period at which every port path meets setup with its port budget
+# a share of the half-period: {figure record}
+#
+# A path between opposite edges has half the period less the budget, one
+# between equal edges the whole period less the budget.
+proc ::rate::port_figure {records period shares} {
+    set worst {}
+    set figure 0.0
+    foreach record $records {
+        set share [Field $shares [Field $record kind]]
+        if {[Field $record launch] ne [Field $record capture]} {
+            set needed [expr {$period - 2.0 * [Field $record slack] / (1.0 - $share)}]
+        } else {
+            set needed [expr {$period - [Field $record slack] / (1.0 - $share / 2.0)}]
+        }
+        if {![llength $worst] || $needed > $figure} {
+            set worst $record
+            set figure [expr {max($needed, 0.0)}]
         }
     }
     return [list $figure $worst]
@@ -365,8 +424,25 @@ proc ::rate::judge {figures longest_half} {
             lappend lines $line
         }
 
-        # Larger figure of the corner, the path first on a tie
-        foreach {name value} [list path $path_value "pulse width" $pulse_value] {
+        # Holds between opposite edges, which move with the period
+        lassign [hold_figure [paths $figures hold $corner register] $period] hold_value hold_record
+        if {[llength $hold_record]} {
+            lappend lines [format "%s hold %.4f ns, %s -> %s (%s to %s) has %.4f ns of slack" \
+                $corner $hold_value [Field $hold_record start] [Field $hold_record end] \
+                [Field $hold_record launch] [Field $hold_record capture] [Field $hold_record slack]]
+        } else {
+            lappend lines "$corner hold: no hold between opposite edges"
+        }
+
+        # Port paths with their budgets
+        lassign [port_figure [paths $figures setup $corner port] $period [dict get $figures shares]] port_value port_record
+        lappend lines [format "%s port path %.4f ns, %s -> %s (%s to %s, %s share %.2f) has %.4f ns of slack" \
+            $corner $port_value [Field $port_record start] [Field $port_record end] \
+            [Field $port_record launch] [Field $port_record capture] [Field $port_record kind] \
+            [Field [dict get $figures shares] [Field $port_record kind]] [Field $port_record slack]]
+
+        # Largest figure of the corner, the path first on a tie
+        foreach {name value} [list path $path_value "pulse width" $pulse_value hold $hold_value "port path" $port_value] {
             if {![llength $binding] || $value > [lindex $binding 2]} {
                 set binding [list $name $corner $value]
             }

@@ -252,10 +252,10 @@ test ant-slowest-state {each edge takes the passing state with the longer delay,
 } -result {1 1 4 4}
 
 test ant-missing-state {a grid point that lacks one passing state fails} -body {
-    set saved $::char::Cells
-    dict set ::char::Cells ANTP_BUF passes {{A 1} {A 1}}
+    set saved $::cells::Table
+    dict set ::cells::Table ANTP_BUF passes {{A 1} {A 1}}
     set result [problem {::char::ant_tables ANTP_BUF [ant_grid] 1.2}]
-    set ::char::Cells $saved
+    set ::cells::Table $saved
     set result
 } -result {characterise: ANTP_BUF has 1 passing states at slew 0.0186 ns, load 0.001 pF, not 2}
 
@@ -304,29 +304,39 @@ test ant-tables-clock {the evaluating edge's charge goes to the evaluating clock
     }
 } -result {0.0035 0.004167 0.004167 0.0035}
 
-test ant-liberty {an ANT cell is a flip-flop with its setup, hold and pulse widths} -body {
+test ant-liberty {an ANT cell is a flip-flop with its setup, both holds, pulse widths and the data pins' max_transition} -body {
     set figures [::char::ant_tables ANTN_BUF [ant_grid] 1.2]
-    dict set figures constraints {setup {A {rise 0.01 fall 0.02}} hold {A {rise -0.1 fall -3.5}} pulse_high 0.3 pulse_low 2.1}
+    dict set figures constraints {setup {A {rise {0.01 0.3} fall {0.02 0.1}}} hold {A {rise {-0.1 -0.2}}} hold_evaluate {A {fall {1.5 2.8}}} pulse_high 0.3 pulse_low 2.1}
+    dict set figures slews {0.02 1.475}
     set text [::char::liberty ss_cold [dict create ANTN_BUF $figures CKINV2 [::char::tables [grid] 1.08]]]
     list [regexp {clocked_on : "!CLK";} $text] [regexp {timing_type : setup_falling;} $text] \
-        [regexp {timing_type : hold_rising;} $text] [regexp {min_pulse_width_low : 2.1;} $text] \
+        [regexp {timing_type : hold_rising;\s+rise_constraint \(constraint_2\) \{\s+index_1 \("0.02, 1.475"\);\s+values \("-0.1, -0.2"\);\s+\}\s+\}} $text] \
+        [regexp {timing_type : hold_falling;\s+fall_constraint \(constraint_2\) \{\s+index_1 \("0.02, 1.475"\);\s+values \("1.5, 2.8"\);\s+\}\s+\}} $text] \
+        [regexp {min_pulse_width_low : 2.1;} $text] \
+        [regexp {pin \(A\) \{\s+direction : input;\s+max_transition : 1.475;} $text] \
+        [regexp {lu_table_template \(constraint_2\) \{\s+variable_1 : constrained_pin_transition;\s+index_1 \("0.02, 1.475"\);} $text] \
         [regexp {timing_type : falling_edge;} $text] [regexp -all {index_1 \("0.0186, 0.0966, 0.174, 0.3294} $text]
-} -result {1 1 1 1 1 8}
+} -result {1 1 1 1 1 1 1 1 8}
 
-test ant-liberty-missing-constraint {an ANT cell without its hold fails} -body {
+test ant-liberty-missing-constraint {an ANT cell without its evaluating-edge hold, without its data slews or with a constraint of one value fails} -body {
     set figures [::char::ant_tables ANTP_BUF [ant_grid] 1.2]
-    dict set figures constraints {setup {A {rise 0.01 fall 0.02}} pulse_high 0.3 pulse_low 0.2}
-    problem {::char::liberty tt [dict create ANTP_BUF $figures]}
-} -match glob -result {key "hold" not known in dictionary*}
+    dict set figures slews {0.02 1.475}
+    dict set figures constraints {setup {A {rise {0.01 0.2} fall {0.02 0.1}}} hold {A {rise {-0.1 -0.2}}} pulse_high 0.3 pulse_low 0.2}
+    set garbled [dict replace $figures constraints {setup {A {rise 0.01 fall {0.02 0.1}}} hold {A {rise {-0.1 -0.2}}} hold_evaluate {A {fall {0.1 0.2}}} pulse_high 0.3 pulse_low 0.2}]
+    list [problem {::char::liberty tt [dict create ANTP_BUF $figures]}] \
+        [problem {::char::liberty tt [dict create ANTP_BUF [dict remove $figures slews]]}] \
+        [problem {::char::liberty tt [dict create ANTP_BUF $garbled]}]
+} -match glob -result {{key "hold_evaluate" not known in dictionary*} {key "slews" not known in dictionary*} {characterise: ANTP_BUF A setup rise has 1 values, not one a data slew}}
 
 test ant-verilog-writer {an ANT model stores A on its evaluating edge with the tt checks} -body {
     set figures [::char::ant_tables ANTN_BUF [ant_grid] 1.2]
-    dict set figures constraints {setup {A {rise 0.011 fall -0.07}} hold {A {rise -0.2 fall -3.6}} pulse_high 0.3 pulse_low 0.6}
+    dict set figures constraints {setup {A {rise 0.011 fall -0.07}} hold {A {rise -0.2}} hold_evaluate {A {fall 0.6}} pulse_high 0.3 pulse_low 0.6}
     set text [::char::verilog ANTN_BUF $figures]
     list [regexp {// Evaluate on the falling edge of CLK} $text] [regexp {always @\(negedge CLK\) state <= A;} $text] \
-        [regexp {\$setup\(posedge A, negedge CLK, 0.011\);} $text] [regexp {\$hold\(posedge CLK, negedge A, -3.6\);} $text] \
+        [regexp {\$setup\(posedge A, negedge CLK, 0.011\);} $text] [regexp {\$hold\(posedge CLK, posedge A, -0.2\);} $text] \
+        [regexp {\$hold\(negedge CLK, negedge A, 0.6\);} $text] [regexp -all {\$hold} $text] \
         [regexp {assign Y = ~state;} $text] [regexp {\(negedge CLK => \(Y -: A\)\) = \(0.122, 0.102\);} $text]
-} -result {1 1 1 1 1 1}
+} -result {1 1 1 1 1 2 1 1}
 
 test ant-verilog-late-input {the models give x when data moves while a stage evaluates} -body {
     set folder [makeDirectory icarus_ant]
@@ -334,6 +344,59 @@ test ant-verilog-late-input {the models give x when data moves while a stage eva
     exec iverilog -gspecify -o $binary {*}[glob [file join $root verilog *.v]] [file join $cases ant_late_input_tb.v] 2>@1
     lindex [split [exec vvp -n $binary] \n] 0
 } -result {ant_late_input_tb: PASS}
+
+# Data slews and constraint stages
+
+proc slew_results {first second} {
+    dict create ANTP_BUF [dict create tt [dict create rise,transition [list $first] fall,transition {{0.2}}]] \
+        ANTN_BUF [dict create tt [dict create rise,transition {{0.3}} fall,transition [list $second]]] \
+        CKINV2 [dict create tt [dict create rise,transition {{2.5}} fall,transition {{0.001}}]]
+}
+
+test slews-bounds {the data slews run from the least to the greatest ANT output transition, in both orders, static cells aside} -body {
+    list [::char::data_slews [slew_results {0.05 0.6011} {0.013 0.4}] tt] \
+        [::char::data_slews [slew_results {0.013 0.4} {0.05 0.6011}] tt] \
+        [::char::data_slews [slew_results {0.05 0.6} {0.0132481 0.4}] tt]
+} -result {{tt {0.013 0.602}} {tt {0.013 0.602}} {tt {0.0132481 0.6}}}
+
+test slews-missing {a corner without ANT transitions has no data slews} -body {
+    problem {::char::data_slews [slew_results {0.05} {0.04}] ss}
+} -result {characterise: no ANT output transition at ss, so no data slews}
+
+test stages-jobs {the data stage searches every setup and hold at both slews, the clock stage the pulse widths with the values found at each slew} -body {
+    set slews {tt {0.02 1.0}}
+    set data [::char::constraint_jobs {ANTP_BUF CKINV2} tt data $slews {}]
+    set results [dict create ANTP_BUF [dict create tt [dict create constraints \
+        {setup {A {rise {0.02 0.3} fall {-0.05 0.01}}} hold {A {rise {-0.1 -0.12}}} hold_evaluate {A {fall {0.1 0.4}}}}]]]
+    set clock [::char::constraint_jobs {ANTP_BUF CKINV2} tt clock $slews $results]
+    list [lmap job $data {lrange $job 2 4}] [lsort -unique [lmap job $data {dict get [lindex $job 5] slews}]] \
+        [lmap job $clock {list [lindex $job 3] [dict remove [lindex $job 5] tv tp]}] \
+        [problem {::char::constraint_jobs {ANTP_BUF} tt clock $slews {}}]
+} -result {{{A setup rise} {A setup fall} {A hold rise} {A hold_evaluate fall}} {{0.02 1.0}} {{pulse_high {slews 0.02 setups {A {rise 20.0 fall -50.0}}}} {pulse_high {slews 1.0 setups {A {rise 300.0 fall 10.0}}}} {pulse_low {slews 0.02 hold {A {fall 100.0}}}}} {constraints: no stated setup rise of A for the pulse_high run}}
+
+test stages-estimate {the estimate counts every case of every stage} -body {
+    set stages [::char::stages {ANTP_BUF CKINV2 TAP} {tt}]
+    list [dict get $stages tables] [dict get $stages data] [dict get $stages clock] [dict get $stages close]
+} -result {{31 11 1} {4 4 4 4} {2 2 2} {4 2}}
+
+test stages-close {the closing-edge holds and the precharge pulse width run again at the evaluating pulse width, and fail without one} -body {
+    set results [dict create ANTN_BUF [dict create ss_cold [dict create constraints \
+        {setup {A {rise {0.1 0.3} fall {-0.05 0.02}}} hold {A {rise {-0.6 -0.7}}} hold_evaluate {A {fall {1.8 2.8}}} pulse_high 0.38 pulse_low 2.387}]]]
+    set jobs [::char::constraint_jobs {ANTN_BUF} ss_cold close {ss_cold {0.02 1.475}} $results]
+    list [lmap job $jobs {list {*}[lrange $job 2 4] [dict get [lindex $job 5] tv] [dict get [lindex $job 5] tp]}] \
+        [problem {::char::constraint_jobs {ANTN_BUF} ss_cold close {ss_cold {0.02 1.475}} \
+            [dict create ANTN_BUF [dict create ss_cold [dict create constraints {hold {A {rise -0.6}}}]]]}]
+} -result {{{A hold rise 2387 4000} {CLK pulse_high - 2387 4000}} {characterise: ANTN_BUF at ss_cold has no pulse_low for its closing-edge holds}}
+
+test stages-keep {a hold or pulse width searched again keeps the worse of its two values, in both orders} -body {
+    set first [::char::Keep {} ANTP_BUF tt A hold rise {-0.08 -0.1}]
+    set second [::char::Keep {} ANTP_BUF tt A hold rise {-0.02 -0.12}]
+    list [dict get [::char::Keep $first ANTP_BUF tt A hold rise {-0.02 -0.12}] ANTP_BUF tt constraints hold A rise] \
+        [dict get [::char::Keep $second ANTP_BUF tt A hold rise {-0.08 -0.1}] ANTP_BUF tt constraints hold A rise] \
+        [dict get [::char::Keep [::char::Keep {} ANTP_BUF tt CLK pulse_low - 0.23] ANTP_BUF tt CLK pulse_low - 0.7] ANTP_BUF tt constraints pulse_low] \
+        [dict get [::char::Keep [::char::Keep {} ANTP_BUF tt CLK pulse_low - 0.7] ANTP_BUF tt CLK pulse_low - 0.23] ANTP_BUF tt constraints pulse_low] \
+        [problem {::char::Keep $first ANTP_BUF tt A hold rise -0.01}]
+} -result {{-0.02 -0.1} {-0.02 -0.1} 0.7 0.7 {characterise: ANTP_BUF at tt A hold rise has 2 values and then 1}}
 
 # Runs, the dry run and the budget
 

@@ -346,15 +346,15 @@ test crosscheck-10.5 {a state without its value fails} -body {
 
 test crosscheck-10.6 {a library in other power units fails} -body {
     leakage leakage_wrong_unit
-} -returnCodes error -result {crosscheck: library leakage_power_unit is 1nW, the cross-check needs 1pW}
+} -returnCodes error -match glob -result {liberty: *leakage_wrong_unit.lib line *: library leakage_power_unit is 1nW, expected 1pW}
 
 test crosscheck-10.7 {a library without ANTN_BUF fails} -body {
     leakage leakage_no_cell
-} -returnCodes error -result {crosscheck: no cell (ANTN_BUF)}
+} -returnCodes error -match glob -result {liberty: *leakage_no_cell.lib line *: library (*) has no cell (ANTN_BUF)}
 
 test crosscheck-10.8 {a missing Liberty file fails} -body {
     leakage none
-} -returnCodes error -match glob -result {crosscheck: cannot read *none.lib}
+} -returnCodes error -match glob -result {liberty: cannot read *none.lib}
 
 test crosscheck-10.9 {a when string with spaces names the same state} -body {
     leakage leakage_spaced

@@ -158,9 +158,9 @@ test port-setup-zero {a port setup slack of 0 passes} -body {
     failures port_setup_zero.txt
 } -result {0 {}}
 
-test port-setup-negative {a port setup slack of -1 ps fails} -body {
+test port-setup-negative {a port setup slack of -1 ps fails, and the port path then needs a longer period than the SDC's} -body {
     failures port_setup_negative.txt
-} -result {1 {{ss_cold port setup slack -0.0010 ns, stage_b/Y -> out[1]: FAIL}}}
+} -result {2 {{ss_cold port setup slack -0.0010 ns, stage_b/Y -> out[1]: FAIL} {SDC period 4.8000 ns: FAIL, below the stated period 4.81 ns}}}
 
 test port-hold-zero {a port hold slack of 0 passes} -body {
     failures port_hold_zero.txt
@@ -236,6 +236,47 @@ test pulse-binds {a pulse width above every path figure binds} -body {
     list $failures $stated [line_of $lines "binding figure:*"]
 } -result {0 4.90 {binding figure: pulse width at ss_cold, 4.9000 ns}}
 
+test hold-binds {a hold between opposite edges binds when the period it needs is the greatest} -body {
+    lassign [judged hold_binds.txt] failures stated lines
+    list $failures $stated [line_of $lines "binding figure:*"] [line_of $lines "ss_cold hold 4*"]
+} -result {0 4.90 {binding figure: hold at ss_cold, 4.9000 ns} {ss_cold hold 4.9000 ns, stage_a/X -> stage_b/B (rise to fall) has 0.0000 ns of slack}}
+
+test hold-figure-orders {the greatest hold period is picked in both orders, and a hold between equal edges gives none} -body {
+    set a [dict create launch rise capture fall slack 0.2 start a]
+    set b [dict create launch fall capture rise slack 1.0 start b]
+    set same [dict create launch rise capture rise slack -0.5 start c]
+    list [format %.2f [lindex [::rate::hold_figure [list $a $b $same] 4.8] 0]] \
+        [dict get [lindex [::rate::hold_figure [list $b $a] 4.8] 1] start] \
+        [dict get [lindex [::rate::hold_figure [list $a $b] 4.8] 1] start] \
+        [::rate::hold_figure [list $same] 4.8]
+} -result {4.40 a a {0.0 {}}}
+
+test port-binds {an output path with no budget binds when the period it needs is the greatest} -body {
+    lassign [judged port_binds.txt] failures stated lines
+    list $failures $stated [line_of $lines "binding figure:*"]
+} -result {0 4.90 {binding figure: port path at ss_cold, 4.9000 ns}}
+
+test port-figure-shares {a port path needs the period less its slack over the part of the half-period its budget leaves} -body {
+    set shares [dict create input 0.5 output 0.0]
+    set input [dict create kind input launch fall capture rise slack 0.1 start in]
+    set output [dict create kind output launch fall capture rise slack 0.1 start out]
+    set full [dict create kind input launch rise capture rise slack 0.15 start full]
+    list [format %.3f [lindex [::rate::port_figure [list $input] 4.8 $shares] 0]] \
+        [format %.3f [lindex [::rate::port_figure [list $output] 4.8 $shares] 0]] \
+        [format %.3f [lindex [::rate::port_figure [list $full] 4.8 $shares] 0]] \
+        [dict get [lindex [::rate::port_figure [list $input $output] 4.8 $shares] 1] start] \
+        [dict get [lindex [::rate::port_figure [list $output $input] 4.8 $shares] 1] start]
+} -result {4.400 4.600 4.600 out out}
+
+test missing-shares {figures without the port budgets' shares fail} -body {
+    problem {judged missing_shares.txt}
+} -match glob -result {rate: *missing_shares.txt has no shares line}
+
+test shares-range {a share of the whole half-period or more fails} -body {
+    set path [makeFile [string map {"shares 0.5 0.0" "shares 1.0 0.0"} [read [open [case good.txt]]]] shares.txt [makeDirectory rate_shares]]
+    problem {::rate::read_figures $path}
+} -match glob -result {rate: *shares.txt line 4: the input share of the half-period must lie from 0 to below 1}
+
 test pulse-worst-first {the greatest pulse width period is picked when it comes first} -body {
     set records [list [dict create pin a slack 0.2] [dict create pin b slack 1.0]]
     lassign [::rate::pulse_figure $records 4.8] figure record
@@ -290,27 +331,27 @@ test missing-port {a corner without port setup paths fails} -body {
 
 test garbled-number {a slack that is not a number fails with its line} -body {
     problem {judged garbled_number.txt}
-} -match glob -result {rate: *garbled_number.txt line 5: "1.6x" is not a number}
+} -match glob -result {rate: *garbled_number.txt line 6: "1.6x" is not a number}
 
 test garbled-brace {a line with an open brace fails} -body {
     problem {judged garbled_brace.txt}
-} -match glob -result {rate: *garbled_brace.txt line 11: garbled line}
+} -match glob -result {rate: *garbled_brace.txt line 12: garbled line}
 
 test unknown-record {a record the judging does not know fails} -body {
     problem {judged unknown_record.txt}
-} -match glob -result {rate: *unknown_record.txt line 15: unknown record "skew"}
+} -match glob -result {rate: *unknown_record.txt line 16: unknown record "skew"}
 
 test field-count {a record with a field missing fails} -body {
     problem {judged field_count.txt}
-} -match glob -result {rate: *field_count.txt line 10: hold takes 7 fields, found 6}
+} -match glob -result {rate: *field_count.txt line 11: hold takes 7 fields, found 6}
 
 test bad-edge {a launch edge that is not rise or fall fails} -body {
     problem {judged bad_edge.txt}
-} -match glob -result {rate: *bad_edge.txt line 5: launch edge "up" is not rise or fall}
+} -match glob -result {rate: *bad_edge.txt line 6: launch edge "up" is not rise or fall}
 
 test undeclared {a record of an undeclared corner fails} -body {
     problem {judged undeclared.txt}
-} -match glob -result {rate: *undeclared.txt line 15: corner tt is not declared}
+} -match glob -result {rate: *undeclared.txt line 16: corner tt is not declared}
 
 test truncated {figures without their end line fail} -body {
     problem {judged truncated.txt}
@@ -342,7 +383,7 @@ test cli-pass {the judging script passes good figures and writes its report} -bo
 
 test cli-fail {the judging script fails garbled figures} -body {
     lassign [run [list [info nameofexecutable] $judge_script [case garbled_brace.txt] [case phase.txt]]] code last output
-    list $code $last [regexp -line {^rate: error: .*garbled_brace.txt line 11: garbled line$} $output]
+    list $code $last [regexp -line {^rate: error: .*garbled_brace.txt line 12: garbled line$} $output]
 } -result {1 {RATE FAIL} 1}
 
 test cli-usage {the judging script without files fails with its usage} -body {

@@ -17,12 +17,12 @@ module ANTN_BUF (CLK, A, Y);
 
   specify
     (negedge CLK => (Y -: A)) = (0.301138, 0.285105);
-    $setup(posedge A, negedge CLK, 0.006);
-    $hold(posedge CLK, posedge A, -0.205);
-    $setup(negedge A, negedge CLK, -0.065);
-    $hold(posedge CLK, negedge A, -3.662);
-    $width(posedge CLK, 0.243);
-    $width(negedge CLK, 0.641);
+    $setup(posedge A, negedge CLK, 0.391);
+    $setup(negedge A, negedge CLK, 0.053);
+    $hold(posedge CLK, posedge A, -0.072);
+    $hold(negedge CLK, negedge A, 0.726);
+    $width(posedge CLK, 0.244);
+    $width(negedge CLK, 0.704);
   endspecify
 endmodule
 `endcelldefine

@@ -19,20 +19,20 @@ module ANTP_AO21 (CLK, A1, A2, B1, X);
 
   specify
     (posedge CLK => (X +: B1 | (A1 & A2))) = (0.150327, 0.137241);
-    $setup(posedge A1, posedge CLK, 0.003);
-    $hold(negedge CLK, posedge A1, -0.107);
-    $setup(negedge A1, posedge CLK, -0.072);
-    $hold(negedge CLK, negedge A1, -3.833);
-    $setup(posedge A2, posedge CLK, 0.018);
-    $hold(negedge CLK, posedge A2, -0.115);
-    $setup(negedge A2, posedge CLK, -0.066);
-    $hold(negedge CLK, negedge A2, -3.841);
-    $setup(posedge B1, posedge CLK, 0.029);
-    $hold(negedge CLK, posedge B1, -0.124);
-    $setup(negedge B1, posedge CLK, -0.078);
-    $hold(negedge CLK, negedge B1, -3.809);
-    $width(posedge CLK, 0.272);
-    $width(negedge CLK, 0.271);
+    $setup(posedge A1, posedge CLK, 0.22);
+    $setup(negedge A1, posedge CLK, -0.044);
+    $hold(negedge CLK, posedge A1, -0.069);
+    $hold(posedge CLK, negedge A1, 0.436);
+    $setup(posedge A2, posedge CLK, 0.239);
+    $setup(negedge A2, posedge CLK, -0.036);
+    $hold(negedge CLK, posedge A2, -0.076);
+    $hold(posedge CLK, negedge A2, 0.403);
+    $setup(posedge B1, posedge CLK, 0.338);
+    $setup(negedge B1, posedge CLK, -0.039);
+    $hold(negedge CLK, posedge B1, -0.069);
+    $hold(posedge CLK, negedge B1, 0.52);
+    $width(posedge CLK, 0.413);
+    $width(negedge CLK, 0.272);
   endspecify
 endmodule
 `endcelldefine

@@ -17,12 +17,12 @@ module ANTP_BUF (CLK, A, X);
 
   specify
     (posedge CLK => (X +: A)) = (0.147804, 0.136512);
-    $setup(posedge A, posedge CLK, 0.014);
-    $hold(negedge CLK, posedge A, -0.119);
-    $setup(negedge A, posedge CLK, -0.07);
-    $hold(negedge CLK, negedge A, -3.828);
-    $width(posedge CLK, 0.271);
-    $width(negedge CLK, 0.232);
+    $setup(posedge A, posedge CLK, 0.267);
+    $setup(negedge A, posedge CLK, -0.04);
+    $hold(negedge CLK, posedge A, -0.078);
+    $hold(posedge CLK, negedge A, 0.441);
+    $width(posedge CLK, 0.385);
+    $width(negedge CLK, 0.233);
   endspecify
 endmodule
 `endcelldefine

@@ -58,7 +58,7 @@ set def_file [file join $out $top.def]
 set odb_file [file join $out $top.odb]
 set spef_file [file join $out $top.spef]
 set route_log [file join $out detailed_route.log]
-file delete $def_file $odb_file $spef_file $route_log [file join $out $top.failed.odb]
+file delete $def_file $odb_file $def_file.part $odb_file.part $spef_file $route_log [file join $out $top.failed.odb]
 say "netlist $netlist, top $top, out $out"
 
 # Read the views
@@ -270,6 +270,13 @@ if {$violations != 0} {
     fail "$violations routing violations, database in [file join $out $top.failed.odb]"
 }
 
+# Write the routed block before extraction, because OpenRCX reorders the
+# wires and drops the router's minimum-area patches from them. Keep the
+# files apart until the extraction has passed, so that make never takes a
+# failed run for a finished block.
+write_def $def_file.part
+write_db $odb_file.part
+
 # Extract the parasitics with the platform's OpenRCX rules
 say "extracting with $rc_rules"
 define_process_corner -ext_model_index 0 X
@@ -287,12 +294,12 @@ if {!$routed} {
 }
 say "parasitics on all $routed routed nets"
 
-# Write the block
-write_def $def_file
-write_db $odb_file
+# Write the parasitics, then release the block
 write_spef $spef_file
 if {![file exists $spef_file] || [file size $spef_file] == 0} {
     fail "no parasitics written to $spef_file"
 }
+file rename -force $def_file.part $def_file
+file rename -force $odb_file.part $odb_file
 say "wrote $def_file, $odb_file and $spef_file"
 puts "FLOW PASS"

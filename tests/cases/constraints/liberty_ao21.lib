@@ -4,6 +4,28 @@ library (ant_constraints_tt) {
   nom_voltage : 1.2;
   nom_temperature : 25;
   cell (ANTP_AO21) {
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "B1 | (A1 & A2)";
+    }
+    pin (X) {
+      direction : output;
+      function : "IQ";
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        rise_transition (clock_1x2) {
+          index_1 ("0.0186");
+          index_2 ("0.001, 0.0312");
+          values ("0.031, 0.052");
+        }
+        fall_transition (clock_1x2) {
+          index_1 ("0.0186");
+          index_2 ("0.001, 0.0312");
+          values ("0.044, 0.021");
+        }
+      }
+    }
     pin (CLK) {
       direction : input;
       clock : true;
@@ -12,6 +34,7 @@ library (ant_constraints_tt) {
     }
     pin (B1) {
       direction : input;
+      max_transition : 0.52;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -28,13 +51,18 @@ library (ant_constraints_tt) {
         rise_constraint (scalar) {
           values ("-0.113");
         }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
         fall_constraint (scalar) {
-          values ("-3.813");
+          values ("0.187");
         }
       }
     }
     pin (A2) {
       direction : input;
+      max_transition : 0.52;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -51,13 +79,18 @@ library (ant_constraints_tt) {
         rise_constraint (scalar) {
           values ("-0.112");
         }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
         fall_constraint (scalar) {
-          values ("-3.812");
+          values ("0.188");
         }
       }
     }
     pin (A1) {
       direction : input;
+      max_transition : 0.52;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -74,8 +107,12 @@ library (ant_constraints_tt) {
         rise_constraint (scalar) {
           values ("-0.111");
         }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
         fall_constraint (scalar) {
-          values ("-3.811");
+          values ("0.189");
         }
       }
     }

@@ -4,6 +4,28 @@ library (ant_constraints_tt) {
   nom_voltage : 1.2;
   nom_temperature : 25;
   cell (ANTP_BUF) {
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "A";
+    }
+    pin (X) {
+      direction : output;
+      function : "IQ";
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        rise_transition (clock_1x2) {
+          index_1 ("0.0186");
+          index_2 ("0.001, 0.0312");
+          values ("0.031, 0.052");
+        }
+        fall_transition (clock_1x2) {
+          index_1 ("0.0186");
+          index_2 ("0.001, 0.0312");
+          values ("0.044, 0.021");
+        }
+      }
+    }
     pin (CLK) {
       direction : input;
       clock : true;
@@ -12,6 +34,7 @@ library (ant_constraints_tt) {
     }
     pin (A) {
       direction : input;
+      max_transition : 0.52;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -28,8 +51,12 @@ library (ant_constraints_tt) {
         rise_constraint (scalar) {
           values ("-0.114");
         }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
         fall_constraint (scalar) {
-          values ("-3.831");
+          values ("0.169");
         }
       }
     }
