@@ -60,7 +60,7 @@ Bits 0 and 2 evaluate the true carry in an ANTP_AO21 (B1 = g, A1 = p, A2 = the c
      - falling edge
      - 8
 
-The block holds 4 CKINV2, 4 ANTP_AO21, 16 ANTN_BUF and 8 ANTP_BUF. One CKINV2 feeds three CKINV2 drivers, so the cells see the polarity of clk. ANTP_BUF and ANTN_BUF pairs hold the inputs of bits 2 and 3 back by one and two cycles. The inputs that enter an ANTP (carry_in, g[0], p[0], g[2], p[2]) are launched on the falling edge with ``set_input_delay -clock_fall``, and those that enter an ANTN (g[1], p[1], g[3], p[3]) on the rising edge. The SDC sets ``period`` once and derives every port delay from it as a share of the half-period (``input_share`` 0.5 and ``output_share`` 0), so that the port budgets scale with the period and never set it. The outputs keep the whole half-period, because carry[1] and carry[3] leave ANTN_BUF stages that drive the port load.
+The block holds 4 CKINV2, 4 ANTP_AO21, 16 ANTN_BUF and 8 ANTP_BUF. One CKINV2 feeds three CKINV2 drivers, so the cells see the polarity of clk. ANTP_BUF and ANTN_BUF pairs hold the inputs of bits 2 and 3 back by one and two cycles. The inputs that enter an ANTP (carry_in, g[0], p[0], g[2], p[2]) are launched on the falling edge with ``set_input_delay -clock_fall``, and those that enter an ANTN (g[1], p[1], g[3], p[3]) on the rising edge. The SDC sets ``period`` once and derives every port delay from it as a share of the half-period (``input_share`` 0.5 and ``output_share`` 0), so that the port budgets scale with the period. The outputs keep the whole half-period, because carry[1] and carry[3] leave ANTN_BUF stages that drive the port load of 0.0156 pF.
 
 The tcltest file tests/block.test runs the netlist on the cell models in Icarus against a behavioural reference, over all 512 input combinations and 512 random vectors with a fixed seed, each applied with the launch rule. Two broken copies of the netlist in tests/cases/block (a swapped carry and an input launched early) must fail it.
 
@@ -107,12 +107,14 @@ A placement with gaps of one, two and three sites before filling (``BLOCK_GAPS="
 Clock rate
 ----------
 
-The period in blocks/central/central.sdc is the one that the block's Liberty and parasitics give. scripts/rate.tcl runs in OpenSTA on the netlist, the SDC, the SPEF of the routed block and the ss and ss_cold libraries, with propagated clocks, and takes two figures at each corner:
+The period in blocks/central/central.sdc is the one that the block's Liberty and parasitics give. scripts/rate.tcl runs in OpenSTA on the netlist, the SDC, the SPEF of the routed block and the ss and ss_cold libraries, with propagated clocks, and takes four figures at each corner:
 
 * The path figure is twice the worst register-to-register half-cycle path plus 20%. A path needs the SDC's half-period less its setup slack. A register path between equal clock edges fails the proof.
 * The pulse-width figure is the shortest period at which every minimum pulse width of ``report_check_types`` passes. Each pin's slack at the SDC period gives the period at which it reaches zero, and a second run at the greatest of these, rounded up to 0.01 ns, must pass.
+* The hold figure is the shortest period at which every hold between opposite clock edges passes. Such a hold is the evaluating-edge hold of a falling data pin, met by the next launch of the stage before, half a period later, so its slack grows by half of any growth of the period. Holds between equal edges do not move with the period and give no figure.
+* The port figure is the shortest period at which every port path meets setup with its port delay, a share of the half-period. A path between opposite edges needs the period less twice its slack over one less the share.
 
-The stated period is the larger figure at the worse corner, rounded up to 0.01 ns. At each corner the proof also requires no max slew violation, no negative hold slack on a register path, and setup and hold met on every port path, all at the SDC's period. Because a max slew does not move with the period, a violation means that no period exists. The proof fails if the SDC's period lies below the stated period or more than 0.01 ns above it, if the half-period exceeds ``longest_half_period_ns`` of lib/ugant_phase.txt (a fifth of the least floating-node hold time, see Hold time of the floating nodes), if a driver has no parasitics, or if the clock is not propagated with equal phases.
+The stated period is the largest figure at the worse corner, rounded up to 0.01 ns. At each corner the proof also requires no max slew violation, no negative hold slack on a register path, and setup and hold met on every port path, all at the SDC's period. Because a max slew does not move with the period, a violation means that no period exists. The proof fails if the SDC's period lies below the stated period or more than 0.01 ns above it, if the half-period exceeds ``longest_half_period_ns`` of lib/ugant_phase.txt (a fifth of the least floating-node hold time, see Hold time of the floating nodes), if a driver has no parasitics, if the SDC does not set ``input_share`` and ``output_share``, or if the clock is not propagated with equal phases.
 
 ``make block`` runs the proof after the access checks, with the committed libraries lib/ugant_ss_1p08V_125C.lib and lib/ugant_ss_1p08V_m40C.lib. It prints one line a figure and corner, the binding figure and the verdict, RATE PASS or RATE FAIL, and writes the same lines to build/central/rate.rpt. The measured figures go to build/central/rate_figures.txt, which you can judge again without OpenSTA::
 
@@ -125,37 +127,43 @@ Another block is proven by naming its files in ``RATE_ARGS``, since sta passes n
         -phase lib/ugant_phase.txt -out FOLDER" \
         sta -no_init -no_splash -exit scripts/rate.tcl
 
-.. list-table:: ``make block`` on 2026-12-22 with the committed libraries
+.. list-table:: ``make block`` on 2026-12-22 with the committed libraries, at the stated period of 4.99 ns
    :header-rows: 1
 
    * - Figure
      - ss
      - ss_cold
    * - Worst half-cycle path, carry1_pass/Y to carry2_stage/A2
-     - 0.538 ns
-     - 2.087 ns
+     - 0.791 ns
+     - 1.876 ns
    * - Path figure
-     - 1.292 ns
-     - 5.008 ns
+     - 1.898 ns
+     - 4.503 ns
    * - Pulse-width figure, ANTN_BUF CLK low
-     - 1.951 ns (0.978 ns required)
-     - 4.361 ns (2.183 ns required)
+     - 2.141 ns (1.073 ns required)
+     - 4.769 ns (2.387 ns required)
    * - Least pulse-width slack of the second run
-     - 0.0045 ns at 1.96 ns
-     - 0.0045 ns at 4.37 ns
+     - 0.0045 ns at 2.15 ns
+     - 0.0005 ns at 4.77 ns
+   * - Hold figure, p2_stage1/X to p2_stage2/A (rising to falling edge)
+     - 0.722 ns
+     - 3.704 ns
+   * - Port figure, carry1_pass/Y to carry[1], output share 0
+     - 1.620 ns
+     - 4.989 ns
    * - Max slew
-     - fails on 1 of 100 pins, carry2_stage/A2 at 0.683 ns
-     - fails on 15 of 100 pins, up to 1.230 ns on carry2_stage/A2
+     - passes, least slack 0.409 ns
+     - passes, least slack 0.246 ns
    * - Register hold slack
-     - 0.258 ns
-     - 0.292 ns
+     - 0.222 ns
+     - 0.252 ns
    * - Port setup slack
-     - 1.493 ns
-     - 0.011 ns, carry1_pass/Y to carry[1]
+     - 1.473 ns
+     - 0.001 ns, carry1_pass/Y to carry[1]
    * - Port hold slack
-     - 1.137 ns
-     - 1.156 ns
+     - 1.092 ns
+     - 1.120 ns
 
-The path figure at ss_cold binds, and the stated period is 5.01 ns, a half-period of 2.505 ns against a limit of 9.038 ns. The SDC states this period. The run still ends RATE FAIL, because max slew fails at both corners. The ANT data pins allow 0.6408 ns, and the ANT outputs that drive them reach 0.82 to 1.23 ns at ss_cold, worst where carry1_pass drives both carry2_stage and the load of carry[1]. The period of 5.01 ns is therefore stated but not proven. When the libraries change, a rerun of ``make block`` makes every figure of this table again. Note that the closing-edge holds of the committed libraries were stated with 4 ns phases, longer than the phases of this period.
+The port figure at ss_cold binds, and the stated period is 4.99 ns, a half-period of 2.495 ns against a limit of 9.038 ns. The SDC states this period and the run ends RATE PASS. The output carry[1] leaves carry1_pass, an ANTN_BUF, which drives the port load of 0.0156 pF and its wire in the slow ANTN pass case at ss_cold with no output budget. The pulse width of the ANTN_BUF low phase comes next at 4.77 ns, which is the period of a block whose ANTN outputs drive only ANT inputs. The hold figure at ss_cold comes from the hold of falling A of p2_stage2, an ANTN_BUF, stated on its evaluating edge; it is met when the half-period exceeds that hold less the clock-to-output of p2_stage1. When the libraries change, a rerun of ``make block`` makes every figure of this table again.
 
-tests/rate.test judges small figure files (tests/cases/rate) just inside and just outside each limit, picks the worst path and the worse corner in both orders, and fails a missing corner, a missing figure, a garbled line and a missing file. It also runs OpenSTA on the committed netlist and SDC with the SPEF of this run (tests/fixtures/rate/central.spef). Its case ``sta-central`` expects RATE PASS, so it is listed in tests/known_misses until max slew passes.
+tests/rate.test judges small figure files (tests/cases/rate) just inside and just outside each limit, picks the worst path and the worse corner in both orders, and fails a missing corner, a missing figure, a garbled line and a missing file. It also runs OpenSTA on the committed netlist and SDC with the SPEF of this run (tests/fixtures/rate/central.spef), and its case ``sta-central`` expects RATE PASS.

@@ -39,7 +39,7 @@ Measurements
 
 The libraries use the kit's units and thresholds: ns, pF, pJ for internal energy and pW for leakage, delays at 50% of the supply and slews from 20% to 80% with a slew derate of 1. The tables have the kit's index of 7 input slews (0.0186 to 2.5074 ns) by 7 loads (0.001 to 0.6 pF). The input is a straight ramp whose 20% to 80% time is the table's slew, so the full ramp lasts the slew divided by 0.6.
 
-Each cell and corner is one ngspice process in its own run folder under build/characterise/, with the kit's .spiceinit copied in and one thread. The 49 grid points of an arc share that process through ``alterparam`` and ``reset``, because loading the models takes most of a short run. The number of processes at once is set by ``WORKERS`` (2 by default, the CI machine's cores), never by a time.
+Each cell and corner is one ngspice process in its own run folder under build/characterise/, with the kit's .spiceinit copied in and one thread. The 49 grid points of an arc share that process through ``alterparam`` and ``reset``. The number of processes at once is set by ``WORKERS`` (2 by default, the CI machine's cores), never by a time.
 
 Each grid point holds a rising and a falling input edge, each followed by a settling time that allows for the slowest output at ss. The figures are taken as follows:
 
@@ -57,7 +57,7 @@ A run that fails stops the characterisation, and no library is written. That is 
 ANT stages
 ----------
 
-ANTP_BUF and ANTN_BUF are modelled as edge-triggered flip-flops. ANTP_BUF is an ``ff`` with ``clocked_on : "CLK"`` and ANTN_BUF one with ``clocked_on : "!CLK"``, and ``next_state`` is A (ANTN_BUF's Y is IQN). Each has a clock-to-output arc on its evaluating edge (``rising_edge`` or ``falling_edge``), setup on the evaluating edge, hold on the closing edge, and minimum pulse widths of both clock phases.
+ANTP_BUF, ANTN_BUF and ANTP_AO21 are modelled as edge-triggered flip-flops. An ANTP cell is an ``ff`` with ``clocked_on : "CLK"`` and an ANTN cell one with ``clocked_on : "!CLK"``, and ``next_state`` is the function of the N-block (ANTN_BUF's Y is IQN). Each has a clock-to-output arc on its evaluating edge (``rising_edge`` or ``falling_edge``). Each data pin has its setup on the evaluating edge, the hold of a rising input on the closing edge and the hold of a falling input on the evaluating edge, and CLK has the minimum pulse widths of both phases. The cells, their pins, evaluating edges and passing states are rows of the cell table in scripts/cells.tcl, which the characteriser, the constraint bench, the hold-time script and the phase check all read.
 
 The clock-to-output tables have 7 clock slews (0.0186 to 0.6408 ns) by 5 loads (0.001 to 0.0312 pF). The slews hold two points more than the kit's at 0.2517 and 0.4851 ns, because signoff's check between grid points found the stop case of ANTP_BUF bending by up to 7.6% between the kit's points. The largest load is 0.0312 pF, because the ANTN pass case does not end inside a 4 ns phase at ss_cold with 0.0468 pF and a slow clock. Each grid point runs three evaluating phases of 4 ns in one transient: the first settles the output, the second gives the rising output edge and the third the falling one, so each edge starts from the other rail. Data moves right after each closing edge, as the stage of the other phase launches it. The output must lie within 10% of its rail at the closing edge, or the run fails.
 
@@ -65,104 +65,203 @@ ANTP_AO21 has more than one passing state. The characteriser runs each candidate
 
 The data pin capacitance is taken from two data edges in a settled precharge phase at the end of the run, and the clock pin's from the charge of its evaluating and closing edges. Energies are taken over the evaluating phase of each output edge, and the closing edge's energy is a ``fall_power`` (ANTP) or ``rise_power`` (ANTN) table on the clock pin. Leakage is given for the three states that a cell holds by itself. The fourth, a stopping N-block while the cell evaluates, only floats, and at ss_cold its DC operating point is a crowbar through the half-way internal node (0.5 uA in signoff's run of ANTP_BUF). The hold-time testbench bounds how long a cell may stay in that state.
 
-Setup, hold and pulse width are searched by the constraint bench (scripts/constraints.tcl) in one ngspice process each, by bisection to 1 ps inside an ngspice control loop, at data and clock slews of 0.174 ns and a load of 0.0156 pF, with 4 ns phases. A trial fails when the output ends more than 10% of the supply from the right level at the closing edge, when the clock-to-output is pushed out by more than 10% against the same run with the data far on its safe side, or when the output moves more than half the swing after the closing edge. A glitch before the closing edge does not count, because the next stage is precharging then. Each searched value is moved 2 ps to its safe side before it is written, because the search ends within 1 ps of a failing value. The closing-edge holds are stated at a 4 ns phase.
+The Verilog models of the ANT stages store their N-block's function on the evaluating edge and drive the output to x when a data pin moves while the stage evaluates, because the stage is monotonic there rather than edge-triggered. The tcltest case ``ant-verilog-late-input`` shows this in Icarus. Their ``specify`` blocks give each setup and hold at its larger table value. signoff's logic check runs each ANT cell on its own input sequence (``vectors`` in signoff/central.toml), which moves data only while the stage precharges and gives both output edges from both levels. With ``vectors`` signoff does not simulate the constraints, which is why the constraint bench does.
 
-``make constraints`` simulates every setup, hold and pulse width of each library again on the extracted netlists. The cell must work at the stated value and fail once the value is moved toward its violating side by the larger of 30% of its size and 5 ps. The violating side is later data for setup, an earlier change for hold and a shorter phase for pulse width, so negative values are judged correctly.
+Constraints of the ANT stages
+-----------------------------
 
-ANTP_AO21 has setup and hold on each data pin. A pin is searched with the other data pins held so that it alone sets X: A1 with A2 high and B1 low, A2 with A1 high and B1 low, and B1 in each of the three states in which A1 and A2 are not both high. The three B1 states are searched in one ngspice run and the library states the worst, because they differ by up to 13 ps and no one state is worst for every constraint. The pulse widths start from the slowest pass, and the stop is made once by A1 and once by A2. The stop by A2 needs the longer precharge phase, because MID stays joined to AP and must be charged again with it.
+The constraints are searched by the constraint bench (scripts/constraints.tcl), by bisection to 1 ps inside an ngspice control loop, at a clock slew of 0.174 ns and a load of 0.0156 pF. A trial fails when the output ends more than 10% of the supply from the right level at the closing edge, when the clock-to-output is pushed out by more than 10% against the same run with the data far on its safe side, or when the output moves more than half the swing after the closing edge. A glitch before the closing edge does not count, because the next stage is precharging then.
 
-The Verilog models of the ANT stages store A on the evaluating edge and drive the output to x when A moves while the stage evaluates, because the stage is monotonic there rather than edge-triggered. The tcltest case ``ant-verilog-late-input`` shows this in Icarus. signoff's logic check runs each ANT cell on its own input sequence (``vectors`` in signoff/central.toml), which moves data only while the stage precharges and gives both output edges from both levels. With ``vectors`` signoff does not simulate the constraints, which is why the constraint bench does.
+Each constraint is stated on the clock edge at which the effect it guards happens, so that its value does not move with the length of the phase.
 
-The values below are those of the committed libraries. Negative setups mean that a late pass still evaluates in time. The large negative holds of a falling A say that a passing stage latches its result early in the evaluating phase, and they hold only with the 4 ns phase they were measured at. The ANTN evaluating-phase width at ss_cold (CLK low) is the longest, because it holds the slow pass case.
-
-.. list-table:: Constraints in ns, from the libraries written by ``make characterise`` on 2026-12-22
+.. list-table::
    :header-rows: 1
 
    * - Constraint
-     - ANTP_BUF tt
-     - ANTP_BUF ss
-     - ANTP_BUF ss_cold
-     - ANTN_BUF tt
-     - ANTN_BUF ss
-     - ANTN_BUF ss_cold
-   * - Setup, A rising
-     - 0.014
-     - -0.003
-     - -0.01
-     - 0.006
-     - -0.041
-     - -0.186
-   * - Setup, A falling
-     - -0.07
-     - -0.09
-     - -0.124
-     - -0.065
-     - -0.089
-     - -0.126
-   * - Hold, A rising
-     - -0.119
-     - -0.167
-     - -0.196
-     - -0.205
-     - -0.272
-     - -0.78
-   * - Hold, A falling
-     - -3.828
-     - -3.783
-     - -3.757
-     - -3.662
-     - -3.508
-     - -2.013
-   * - Pulse width, CLK high
-     - 0.271
-     - 0.357
-     - 0.366
-     - 0.243
-     - 0.359
-     - 0.379
-   * - Pulse width, CLK low
-     - 0.232
-     - 0.304
-     - 0.331
-     - 0.641
-     - 0.978
-     - 2.183
+     - Timing type of an ANTP, of an ANTN
+     - What fails when it is violated
+   * - Setup of rising and of falling data
+     - ``setup_rising``, ``setup_falling``
+     - A late pass is pushed out, or a late stop leaves the N-block conducting after the evaluating edge and the latch keeps a wrong pass.
+   * - Hold of rising data (``rise_constraint``)
+     - ``hold_falling``, ``hold_rising``
+     - The N-block of a stop starts to pass while the footer still conducts, so the floating AP falls (ANTP) or AN rises (ANTN) and the output flips.
+   * - Hold of falling data (``fall_constraint``)
+     - ``hold_rising``, ``hold_falling``
+     - A pass is cut short before NM3P (ANTP) or PM3N (ANTN) has latched it.
+   * - Minimum pulse width of the evaluating phase
+     - ``min_pulse_width_high``, ``min_pulse_width_low``
+     - The output is not within 10% of its rail at the closing edge, with the data at its stated setup.
+   * - Minimum pulse width of the precharge phase
+     - ``min_pulse_width_low``, ``min_pulse_width_high``
+     - AP and BP (ANTP) or AN and BN (ANTN) are not restored in time for a stop.
 
-.. list-table:: ANTP_AO21 constraints in ns, rise and fall of the data pin, from the committed libraries
+A pass latches at a fixed time after the evaluating edge, so the hold of a falling input is stated from that edge. Measured from the closing edge it would be a different number for every phase length (it was -3.83 ns with the 4 ns phases of the first libraries), and a block would be tied to the period it was measured at. OpenSTA checks it against the next launch of the stage before, half a period later, so it sets a least half-period, which the rate proof of a block takes into account (Central block, section Clock rate).
+
+Data slews
+~~~~~~~~~~
+
+Every setup and hold is a table over the constrained pin's transition with two points, the least and the greatest output transition in the ANT cells' own clock-to-output tables at that corner, and the max_transition of every ANT data pin is that greatest slew. A data edge under test is a straight ramp whose 20% to 80% time is the slew, and the edges that only prepare the state keep the clock's slew, so that a slow data edge still fits the phases. Each point is the worst over the states of the other data pins in which the pin alone sets the output. OpenSTA interpolates between the two points, and the check below runs the middle of the table too.
+
+.. list-table:: Data slews of the tables in ns, from ``make characterise`` on 2026-12-22
+   :header-rows: 1
+
+   * - Corner
+     - Least
+     - Greatest, the data pins' max_transition
+   * - tt
+     - 0.0132481
+     - 0.696
+   * - ss
+     - 0.0216468
+     - 1.092
+   * - ss_cold
+     - 0.0196287
+     - 1.475
+
+Phases and order of the searches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The characteriser runs four stages, each in parallel over the cells and corners: the clock-to-output tables, from which the data slews follow; every setup and hold at both data slews with 4 ns phases; the evaluating pulse width once at each data slew, with each moving pin at the setups stated for that slew, and the precharge pulse width; and then the hold of rising data and the precharge pulse width again with the evaluating phase at the pulse width just found. The worse of the two searches is stated, because a stop that has only just ended is disturbed sooner than one that ended long ago, and a stop after a short precharge must end inside a short phase. The precharge pulse width runs at the least data slew only, because a slow falling edge centred on a short evaluating phase would already move before that phase begins. Each searched value is moved 3 ps to its safe side before it is written. A search ends within 1 ps of a failing value, and at the other end of the phase range the push-out of a value found with 4 ns phases differs by a fraction of a ps.
+
+ANTP_AO21 has setup and hold on each data pin. A pin is searched with the other data pins held so that it alone sets X: A1 with A2 high and B1 low, A2 with A1 high and B1 low, and B1 in each of the three states in which A1 and A2 are not both high. The pulse widths start from the slowest pass, and the stop is made once by A1 and once by A2. The stop by A2 needs the longer precharge phase, because MID stays joined to AP and must be charged again with it.
+
+Checking the constraints
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make constraints`` simulates every stated value of each library again on the extracted netlists, at both ends of the phase range. The short end is the shortest evaluating phase, the stated minimum pulse width, after a 4 ns precharge phase. The long end is the longest half-period the library allows, on both phases (9.038 ns, a fifth of the least floating-node hold time, read from lib/ugant_phase.txt, which scripts/hold_time.tcl writes). A table runs at each of its two data slews and at the middle between them, where its interpolated value must work. An evaluating pulse width runs at each data slew with the setups stated there. The value must work in every state at both ends. Moved toward its violating side by the larger of 30% of its size and 5 ps, it must fail at one end at least, because one value true over a range of phases is tight only at the end that sets it. The violating side is later data for setup, an earlier change for either hold and a shorter phase for a pulse width, so negative values are judged correctly. A library without a data pin's max_transition, without ANT output transitions, or without the half-period file fails every row it touches.
+
+In the run of ``make constraints`` on 2026-12-22 all 201 rows passed at tt, ss and ss_cold. Every moved value failed at both ends, except ANTN_BUF's hold of rising A at tt and ss, which binds at the short end only (-0.072 ns at tt and the least data slew, which moved to -0.094 ns still works at the long end). The tcltest cases ``ngspice-end-short``, ``ngspice-end-long`` and ``ngspice-end-phase`` show that phase dependence on the schematic: each end's own value works there and fails 2 ps past it, and the long end's value fails at the short end.
+
+The values below are those of the committed libraries, each given at the least and at the greatest data slew. Negative setups mean that a late pass still evaluates in time. The ANTN evaluating-phase width at ss_cold (CLK low) is the longest, because it holds the slow pass case.
+
+.. list-table:: ANTP_BUF constraints in ns, least and greatest data slew, from ``make characterise`` on 2026-12-22
    :header-rows: 1
 
    * - Constraint
      - tt
      - ss
      - ss_cold
-   * - A1 setup
-     - 0.003, -0.072
-     - -0.014, -0.093
-     - -0.017, -0.125
-   * - A1 hold
-     - -0.107, -3.833
-     - -0.154, -3.789
-     - -0.181, -3.763
-   * - A2 setup
-     - 0.018, -0.066
-     - 0.002, -0.092
-     - -0.003, -0.125
-   * - A2 hold
-     - -0.115, -3.841
-     - -0.164, -3.794
-     - -0.19, -3.768
-   * - B1 setup
-     - 0.029, -0.078
-     - 0.011, -0.101
-     - 0.002, -0.133
-   * - B1 hold
-     - -0.124, -3.809
-     - -0.172, -3.758
-     - -0.196, -3.734
-   * - Pulse width, CLK high and low
-     - 0.272, 0.271
-     - 0.36, 0.356
-     - 0.371, 0.379
+   * - Setup, A rising
+     - -0.046, 0.267
+     - -0.069, 0.504
+     - -0.088, 0.781
+   * - Setup, A falling
+     - -0.04, -0.102
+     - -0.057, -0.171
+     - -0.073, -0.383
+   * - Hold, A rising (closing edge)
+     - -0.078, -0.142
+     - -0.112, -0.249
+     - -0.125, -0.483
+   * - Hold, A falling (evaluating edge)
+     - 0.1, 0.441
+     - 0.142, 0.742
+     - 0.157, 1.049
+   * - Pulse width, CLK high
+     - 0.385
+     - 0.508
+     - 0.508
+   * - Pulse width, CLK low
+     - 0.233
+     - 0.305
+     - 0.332
+
+.. list-table:: ANTN_BUF constraints in ns, least and greatest data slew, from ``make characterise`` on 2026-12-22
+   :header-rows: 1
+
+   * - Constraint
+     - tt
+     - ss
+     - ss_cold
+   * - Setup, A rising
+     - -0.093, 0.391
+     - -0.132, 0.63
+     - -0.275, 0.761
+   * - Setup, A falling
+     - -0.062, 0.053
+     - -0.083, 0.155
+     - -0.097, 0.027
+   * - Hold, A rising (closing edge)
+     - -0.072, -0.139
+     - -0.117, -0.128
+     - -0.678, -1.624
+   * - Hold, A falling (evaluating edge)
+     - 0.25, 0.726
+     - 0.424, 1.159
+     - 1.928, 2.837
+   * - Pulse width, CLK high
+     - 0.244
+     - 0.36
+     - 0.38
+   * - Pulse width, CLK low
+     - 0.704
+     - 1.073
+     - 2.387
+
+.. list-table:: ANTP_AO21 constraints in ns, least and greatest data slew, from ``make characterise`` on 2026-12-22
+   :header-rows: 1
+
+   * - Constraint
+     - tt
+     - ss
+     - ss_cold
+   * - Setup, A1 rising
+     - -0.05, 0.22
+     - -0.072, 0.433
+     - -0.089, 0.709
+   * - Setup, A1 falling
+     - -0.044, -0.089
+     - -0.065, -0.141
+     - -0.079, -0.337
+   * - Hold, A1 rising (closing edge)
+     - -0.069, -0.117
+     - -0.105, -0.21
+     - -0.116, -0.444
+   * - Hold, A1 falling (evaluating edge)
+     - 0.096, 0.436
+     - 0.141, 0.722
+     - 0.156, 1.02
+   * - Setup, A2 rising
+     - -0.039, 0.239
+     - -0.06, 0.449
+     - -0.079, 0.729
+   * - Setup, A2 falling
+     - -0.036, -0.091
+     - -0.055, -0.166
+     - -0.071, -0.389
+   * - Hold, A2 rising (closing edge)
+     - -0.076, -0.143
+     - -0.112, -0.26
+     - -0.122, -0.494
+   * - Hold, A2 falling (evaluating edge)
+     - 0.096, 0.403
+     - 0.141, 0.685
+     - 0.156, 0.978
+   * - Setup, B1 rising
+     - -0.04, 0.338
+     - -0.06, 0.595
+     - -0.08, 0.882
+   * - Setup, B1 falling
+     - -0.039, -0.134
+     - -0.057, -0.226
+     - -0.074, -0.438
+   * - Hold, B1 rising (closing edge)
+     - -0.069, -0.181
+     - -0.107, -0.325
+     - -0.117, -0.575
+   * - Hold, B1 falling (evaluating edge)
+     - 0.107, 0.52
+     - 0.161, 0.85
+     - 0.175, 1.166
+   * - Pulse width, CLK high
+     - 0.413
+     - 0.555
+     - 0.649
+   * - Pulse width, CLK low
+     - 0.272
+     - 0.357
+     - 0.38
 
 Cross-checks
 ------------
@@ -273,7 +372,11 @@ The Liberty values are therefore those of a clock stopped long enough for the ou
 Run time
 --------
 
-``tclsh scripts/characterise.tcl -dry`` prints the number of ngspice runs of each cell and corner and an estimate of the wall time. There are 93 runs: CKINV2 and TAP once at each of three corners, ANTP_BUF and ANTN_BUF seven times (one for the tables and six constraint searches) and ANTP_AO21 fifteen times (one for the tables of both passing states and fourteen searches). The dry run counts 11 s for a static cell's run, 31 s for each passing state of an ANT cell's tables and 4 s for each input state of a search, as measured with six runs at once on this machine, which gives about 435 s on the two workers of CI against the 10 minutes of the characterisation line of the CI budget. The tcltest case ``budget-dry-run`` holds that estimate to the line. In ``bash .ci/run`` on a clean clone of 2026-12-22 the step took 262 s with two workers, and ``make characterise WORKERS=6`` took 130 s.
+``tclsh scripts/characterise.tcl -dry`` prints the number of ngspice runs of each cell and corner and an estimate of the wall time, stage by stage, because each stage waits for the one before. There are 126 runs: CKINV2 and TAP once at each of three corners, ANTP_BUF and ANTN_BUF ten times (the tables, four setup and hold searches, the evaluating pulse width at each of two data slews, the precharge pulse width, and the closing-edge hold and precharge pulse width again at the short phase) and ANTP_AO21 eighteen times. The dry run counts 6.92 s for a static cell's run, 0.10 s for a cell without arcs, 28.12 s for each passing state of an ANT cell's tables and 1.72 s for each case of a search (one state at one data slew). These are the means of ``tclsh scripts/characterise.tcl -workers 2`` on 2026-12-22, which took 426 s for the 126 runs and writes each run's time to build/characterise/seconds.txt. The estimate is 403 s against the 10 minutes of the characterisation line of the CI budget, and the tcltest case ``budget-dry-run`` holds it to that line.
+
+Loading the kit's models and the netlist takes 0.12 s of a search of 28 trials that runs 2.5 s (ANTP_BUF's rising-A setup at tt, three runs of each on 2026-12-22), so the searches of a cell and corner are left in processes of their own. Joining them would save about 13 of the 802 core-seconds. The time goes to the transient trials, 0.09 s each.
+
+The same model counts what the twelve cells of the library will need, with the seven cells still to be drawn entered as rows of the cell table in a trial run of the dry-run procedures on 2026-12-22: 264 runs, 1,750 core-seconds, about 877 s on 2 workers, which is over the 600 s line. Most of the growth is the ANT tables of ANTN_AO21 and ANTP_XOR2 (two passing states each) and the searches of ANTP_XOR2, whose data pins each have a hold on both edges. Before those cells join, the line must be met by fewer or shorter runs, not by a longer line.
 
 Results
 -------

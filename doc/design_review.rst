@@ -101,11 +101,9 @@ Findings of the design review
        characteriser has a dry-run run count.
      - The tcltest case budget-dry-run of the characteriser tests holds the
        dry-run count times the measured run time to the characterisation
-       line. It counts 6 ngspice runs now (CKINV2 and TAP at three corners,
-       49 grid points in each CKINV2 run), about 33 s on two workers against
-       600 s, and CI prints the step's wall time.
-     - covered for CKINV2 and TAP; the constraint runs join the count with
-       ANTP_BUF and ANTN_BUF
+       line, and CI prints the step's wall time.
+     - covered for the five central cells: 126 runs, about 403 s on two
+       workers against 600 s (Characterisation, section Run time)
    * - 5
      - The budget lines already added up to 60 minutes.
      - medium
@@ -229,6 +227,136 @@ Findings of the design review
        case 0.30 ns at ss_cold, and 0.40 ns and 0.29 ns at ss, with PM2N at
        0.22 um (Cells, section ANTP_BUF and ANTN_BUF); the CLA load comes
        with the CLA
+
+Findings of the review of the central landing
+---------------------------------------------
+
+After the five central cells were signed off, the landed views and the next
+steps were read again, and the failing cases were run on the committed
+extracted netlists. Finding 13 replaces the phase clause of the fix of
+finding 7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 13 6 26 22 22 10
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run
+     - Status
+   * - 13
+     - The holds of falling data on the closing edge were true at one phase
+       only.
+     - high
+     - ANTP_AO21 A1 at tt stated ``$hold(negedge CLK, negedge A1, -3.833)``,
+       measured with 4 ns phases, so the central block ran at 8 ns. A falling
+       A disturbs X only within 0.170 ns of the evaluating edge (ANTP_BUF at
+       tt), which is -0.101 ns from the closing edge at the 0.271 ns minimum
+       phase and -8.87 ns at 9.04 ns.
+     - The hold of falling data is stated on the evaluating edge
+       (``hold_rising`` on an ANTP, ``hold_falling`` on an ANTN, fall
+       constraint only), and every constraint must hold from the minimum pulse
+       width to the longest allowed half-period. The hold of rising data and
+       the precharge pulse width are searched again at the minimum pulse
+       width, and the worse value is stated.
+     - ``make constraints`` runs every value at the shortest evaluating phase
+       and at 9.038 ns; tests/constraints.test holds the phase ends, a value
+       just past each limit at each end on the schematic, and a missing
+       half-period file, which fails.
+     - covered: all 201 rows pass at tt, ss and ss_cold (Characterisation,
+       section Checking the constraints)
+   * - 14
+     - The evaluating pulse width and the setup failed together.
+     - high
+     - ANTN_BUF at ss_cold stated ``min_pulse_width_low`` 2.183 ns and a
+       rising-A setup of -0.186 ns. With both at their limits Y stood at
+       0.610 V at the closing edge (limit 0.108 V), and OpenSTA passed both at
+       zero slack.
+     - Each evaluating pulse width is searched at each data slew with every
+       moving pin at the setups stated there.
+     - The pulse-width rows of ``make constraints``, which run with the data
+       at the stated setups.
+     - covered: ANTN_BUF ``min_pulse_width_low`` at ss_cold is now 2.387 ns
+       and passes the check at both ends and both data slews
+   * - 15
+     - The rate rule left out the pulse width.
+     - high
+     - Central block at ss_cold: 4.94 ns from the paths, while the ANTN_BUF
+       low phase needs 2.183 ns (2.836 ns at 0.0312 pF within 5%).
+     - The stated period is the largest of the path figure and the shortest
+       periods at which OpenSTA's pulse-width, max slew, opposite-edge hold
+       and port checks pass; port delays are shares of the half-period.
+     - scripts/rate.tcl in ``make block`` with tests/rate.test.
+     - covered for the central block: 4.99 ns, bound by its output port path
+       at ss_cold, with the pulse width at 4.77 ns (Central block, section
+       Clock rate); open for the CLA, which comes with it
+   * - 16
+     - The data constraints assumed a 0.174 ns data slew.
+     - medium
+     - ANTN outputs fall in 0.806 to 1.474 ns at ss_cold. ANTP_BUF's rising-A
+       setup at ss_cold was -0.010 ns as stated but +0.475 ns with a 0.98 ns
+       data slew, and OpenSTA reported 15 max-slew violations on the central
+       block at ss_cold.
+     - Every setup and hold is a table over the constrained pin's transition
+       at the least and greatest ANT output slew of the corner, and the data
+       pins' max_transition is that greatest slew.
+     - ``make constraints`` at both data slews and at the middle of each
+       table; max slew in the rate proof.
+     - covered: the check passes, and max slew passes on the central block
+       at ss and ss_cold
+   * - 17
+     - Twelve cells overran the characterisation line.
+     - medium
+     - The dry-run model gave 870 core-seconds for the five central cells, and
+       the next seven cells add 1,000 to 1,300.
+     - Per-run figures measured on 2 workers; a test holds the dry-run count
+       to the line; a step that cannot hold it becomes a pending row.
+     - The tcltest case ``budget-dry-run`` and CI's step times.
+     - covered for the five central cells (Characterisation, section Run
+       time); open for twelve cells, whose count is given there
+   * - 18
+     - Cell facts and file readers were written twice.
+     - medium
+     - ANT ports and edges stood in two scripts, Liberty readers in four,
+       LEF and DEF statement readers in two.
+     - One cell table (scripts/cells.tcl), one Liberty reader
+       (scripts/liberty.tcl) and one LEF and DEF reader (scripts/lef.tcl);
+       the phase check and the rate proof read OpenSTA's loaded database.
+     - tests/liberty.test, tests/lef.test, and the existing cases moved onto
+       the shared code.
+     - covered
+   * - 19
+     - Clock balance was measured on an unrepresentative bench.
+     - medium
+     - CKINV2 rise against fall 1.1% on its sign-off bench but 8.6% in the
+       fanout-of-four chain of the kit comparison.
+     - One fanout-of-four bench in which every load drives its own fanout of
+       four gives every clock cell's balance and drive.
+     - Balance spec rows of every clock cell.
+     - open, comes with the clock cells
+   * - 20
+     - Tied data pins failed the phase check.
+     - low
+     - The p/g generator ties B1 of eight ANTP_AO21 to TIEHL LO, and OpenSTA
+       finds no path to such a pin.
+     - A data pin whose only driver is a constant output passes and is
+       listed; an undriven pin still fails.
+     - tcltest cases of a tied and an undriven pin.
+     - open, comes with TIEHL and the CLA
+   * - 21
+     - A leakage cross-check would have repeated signoff's.
+     - low
+     - Signoff compares ANT leakage in the states its DC operating point
+       keeps; at tt it did not compare ANTP_BUF ``!CLK&!A`` and ``!CLK&A``
+       and ANTN_BUF ``CLK&!A``.
+     - The cross-check takes only states that signoff does not compare.
+     - ``make crosscheck`` on ANTP_BUF ``!CLK&A`` and ANTN_BUF ``CLK&!A`` at
+       tt, limit 3%.
+     - covered for those two states (Characterisation, section
+       Cross-checks); ANTP_BUF ``!CLK&!A`` is compared by nothing
 
 Cases from a second reading of the plan
 ---------------------------------------

@@ -12,10 +12,11 @@ namespace eval ::char {
     # Grid point whose input charge gives the pin capacitance
     variable CapPoint {0 0}
 
-    # Wall time of the slowest ngspice run of each kind on this machine with six
-    # at once: a static cell's 49 points, an ANT cell's 35 points in one passing state, one constraint
-    # search in one input state
-    variable SecondsPerRun {static 11 empty 1 ant 31 search 2}
+    # Mean wall time of an ngspice run of each kind with two at once, as CI
+    # runs them: a static cell's 49 points, a cell without arcs, an ANT
+    # cell's 35 points in one passing state, and one case of a constraint
+    # search (one state at one data slew)
+    variable SecondsPerRun {static 6.92 empty 0.10 ant 28.12 search 1.72}
 
     # Liberty corners: model section, supply, temperature and library name
     variable Corners {

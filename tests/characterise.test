@@ -374,9 +374,14 @@ test stages-jobs {the data stage searches every setup and hold at both slews, th
         [problem {::char::constraint_jobs {ANTP_BUF} tt clock $slews {}}]
 } -result {{{A setup rise} {A setup fall} {A hold rise} {A hold_evaluate fall}} {{0.02 1.0}} {{pulse_high {slews 0.02 setups {A {rise 20.0 fall -50.0}}}} {pulse_high {slews 1.0 setups {A {rise 300.0 fall 10.0}}}} {pulse_low {slews 0.02 hold {A {fall 100.0}}}}} {constraints: no stated setup rise of A for the pulse_high run}}
 
-test stages-estimate {the estimate counts every case of every stage} -body {
+test stages-estimate {the estimate counts every case of every stage} -setup {
+    set saved $::char::SecondsPerRun
+    set ::char::SecondsPerRun {static 11 empty 1 ant 31 search 2}
+} -body {
     set stages [::char::stages {ANTP_BUF CKINV2 TAP} {tt}]
     list [dict get $stages tables] [dict get $stages data] [dict get $stages clock] [dict get $stages close]
+} -cleanup {
+    set ::char::SecondsPerRun $saved
 } -result {{31 11 1} {4 4 4 4} {2 2 2} {4 2}}
 
 test stages-close {the closing-edge holds and the precharge pulse width run again at the evaluating pulse width, and fail without one} -body {

@@ -14,7 +14,7 @@ The layouts are drawn by hand in Magic (mag/) and the schematics written by hand
 | ANTN_BUF | CLK, A, Y | Y takes !A, evaluates while CLK is low | drawn and characterised, every check passes |
 | ANTP_AO21 | CLK, A1, A2, B1, X | X takes B1 \| (A1 & A2), evaluates while CLK is high | drawn and characterised, every check passes |
 
-The central block, a carry chain of these cells placed and routed with OpenROAD, is described in Central block. Its clock-rate proof states 5.01 ns but ends RATE FAIL with the committed libraries, because max slew fails on the ANT data pins. `signoff run signoff/central.toml` ends SIGNOFF PASS. Every other cell of the library and the CLA block are listed in signoff/pending until they are built.
+The central block, a carry chain of these cells placed and routed with OpenROAD, is described in Central block. Its clock-rate proof states a period of 4.99 ns from the committed libraries and the block's extracted parasitics, and ends RATE PASS. `signoff run signoff/central.toml` ends SIGNOFF PASS. Every other cell of the library and the CLA block are listed in signoff/pending until they are built.
 
 ## Tools
 
@@ -48,11 +48,11 @@ Two commands set up and check a fresh machine:
 | `make characterise` | Liberty and Verilog from ngspice into build/lib and build/verilog (`WORKERS=N` ngspice processes at once, 2 by default) |
 | `make check` | the access check, the tests, the cross-check, the constraint check and the phase check |
 | `make access` | the Metal2 access check on the library LEF |
-| `make constraints` | the ANT setup, hold and pulse widths of each library simulated again: each must work at its value and fail once moved toward its violating side |
-| `make hold-time` | the hold time of the floating ANT nodes at every corner, written to doc/hold_times.rst |
+| `make constraints` | the ANT setup, hold and pulse widths of each library simulated again at the shortest evaluating phase and the longest allowed half-period, and at the least and greatest data slew: each must work at its value and fail once moved toward its violating side |
+| `make hold-time` | the hold time of the floating ANT nodes at every corner, written to doc/hold_times.rst, and the longest half-period the library allows, written to lib/ugant_phase.txt |
 | `make phase` | the launch edge of every path into an ANT cell of the central block, by OpenSTA |
 | `make block` | the central block placed, routed and extracted by OpenROAD, its GDS by Magic, its pin-access and Metal2 access checks, and its clock rate by OpenSTA |
-| `make crosscheck` | CKINV2 at tt (slew 0.174 ns, load 0.078 pF) and its pin A capacitance against a second ngspice deck and a hand calculation, and the ANTP_BUF CLK closing-edge energy (slew 0.0186 ns) against a second deck, limit 10% |
+| `make crosscheck` | CKINV2 at tt (slew 0.174 ns, load 0.078 pF) and its pin A capacitance against a second ngspice deck and a hand calculation, the ANTP_BUF CLK closing-edge energy (slew 0.0186 ns) against a second deck, limit 10%, and the ANT leakage in ANTP_BUF `!CLK&A` and ANTN_BUF `CLK&!A` against a settled transient, limit 3% |
 | `make kit-compare` | CKINV2 against the kit's sg13g2_inv_2 after extraction, written to doc/kit_comparison.rst |
 | `make tests` | every tcltest file, through tests/all.tcl |
 | `make signoff-central` | `signoff run signoff/central.toml` |
