@@ -1,5 +1,7 @@
 # ANT floating-node hold time
 
+source [file join [file dirname [file normalize [info script]]] cells.tcl]
+
 namespace eval ::holdtime {
     variable Root [file dirname [file dirname [file normalize [info script]]]]
     variable Corners {tt ss ss_cold ff_hot}
@@ -8,14 +10,14 @@ namespace eval ::holdtime {
     # Hold testbench of each cell
     variable CellBench {ANTP_BUF ant_hold ANTN_BUF ant_hold ANTP_AO21 antp_ao21_hold}
 
-    # Nodes: figure, cell, node and the phase in which it floats
+    # Nodes: figure, cell and node; the phase in which it floats is the cell table's
     variable Nodes {
-        antp_x_hold_ns  {cell ANTP_BUF node X  floats "CLK low"}
-        antp_ap_hold_ns {cell ANTP_BUF node AP floats "CLK high, A low"}
-        antn_y_hold_ns  {cell ANTN_BUF node Y  floats "CLK high"}
-        antn_an_hold_ns {cell ANTN_BUF node AN floats "CLK low, A low"}
-        antp_ao21_x_hold_ns  {cell ANTP_AO21 node X  floats "CLK low"}
-        antp_ao21_ap_hold_ns {cell ANTP_AO21 node AP floats "CLK high, N-block off"}
+        antp_x_hold_ns  {cell ANTP_BUF node X}
+        antp_ap_hold_ns {cell ANTP_BUF node AP}
+        antn_y_hold_ns  {cell ANTN_BUF node Y}
+        antn_an_hold_ns {cell ANTN_BUF node AN}
+        antp_ao21_x_hold_ns  {cell ANTP_AO21 node X}
+        antp_ao21_ap_hold_ns {cell ANTP_AO21 node AP}
     }
 
     # Levels: figure, how far it moved, the node it belongs to and its label
@@ -142,6 +144,19 @@ proc ::holdtime::figure {figures bench corner name} {
         error "hold_time: $bench at $corner has no $name"
     }
     return [dict get $values $name]
+}
+
+# The phase in which a node floats, from the cell table
+proc ::holdtime::floats {about} {
+    set cell [dict get $about cell]
+    set node [dict get $about node]
+    if {[catch {::cells::get $cell floating} floating]} {
+        error "hold_time: the cell table gives no floating node of $cell"
+    }
+    if {![dict exists $floating $node]} {
+        error "hold_time: the cell table gives no floating node $node of $cell"
+    }
+    return [dict get $floating $node]
 }
 
 # Testbench that prints a node or level
@@ -342,7 +357,7 @@ You can run the measurement again with ``tclsh scripts/hold_time.tcl``." \
     dict for {name about} $Nodes {
         set row [dict get $summary rows $name]
         lappend lines "   * - [dict get $about cell]" "     - [dict get $about node]" \
-            "     - [dict get $about floats]" \
+            "     - [floats $about]" \
             "     - [Time [dict get $row ss] [dict get $row ss_bound]]" \
             "     - [Time [dict get $row least] [dict get $row bound]]" \
             "     - [dict get $row corner]"

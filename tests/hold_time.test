@@ -355,6 +355,17 @@ test hold_time-7.5 {an unknown option fails} -body {
     run_script -corner ss
 } -result {1 {HOLD_TIME FAIL}}
 
+# Floating nodes from the cell table
+
+test hold_time-9.1 {the phase in which a node floats is the cell table's} -body {
+    list [::holdtime::floats {cell ANTP_BUF node AP}] [::holdtime::floats {cell ANTN_BUF node Y}]
+} -result {{CLK high, A low} {CLK high}}
+
+test hold_time-9.2 {a node or cell the table does not give fails} -body {
+    list [catch {::holdtime::floats {cell ANTP_BUF node BP}} one] $one \
+        [catch {::holdtime::floats {cell CKINV2 node Y}} two] $two
+} -result {1 {hold_time: the cell table gives no floating node BP of ANTP_BUF} 1 {hold_time: the cell table gives no floating node of CKINV2}}
+
 # Half-period file
 
 proc limit_of {text} {
