@@ -55,7 +55,7 @@ access: build/lef/ugant.lef
 tests:
 	tclsh tests/all.tcl
 
-# CKINV2, the ANTP_BUF closing-edge energy and the ANT leakage at tt against second decks and hand calculations
+# CKINV2, the ANTP_BUF closing-edge energy, the ANT leakage, one ANT hold and one pulse width at tt against second decks and hand calculations
 crosscheck: lib/ugant_tt_1p20V_25C.lib $(NETLISTS)
 	tclsh scripts/crosscheck.tcl lib/ugant_tt_1p20V_25C.lib build/extracted/CKINV2.spice build/extracted/ANTP_BUF.spice build/extracted/ANTN_BUF.spice
 

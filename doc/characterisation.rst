@@ -369,6 +369,24 @@ The output floats in both states. Its operating point is where the leakage of it
 
 The Liberty values are therefore those of a clock stopped long enough for the output to settle (the deck allows 10 ms), and a running stage leaks up to a third more or a fifth less in these states, depending on its output.
 
+The hold of falling A on ANTP_BUF's evaluating edge and the ``min_pulse_width_low`` of ANTN_BUF, which signoff does not simulate, are run again by bench/crosscheck_antp_hold.sp and bench/crosscheck_antn_pulse.sp at the constraint bench's clock slew of 0.174 ns and load of 0.0156 pF, once at the Liberty value and once at half of it. The value must work and its half must fail, so a value 2 times too large or too small fails the check. A run works when the output is within 10% of its rail at the closing edge and, for the hold, when its clock-to-X is pushed out by no more than 10% against a run in which A falls after the closing edge. The hold is read from the ``fall_constraint`` of the ``hold_rising`` group of pin A at the least data slew, which is what catches a swapped edge, because a library that states it on the closing edge has no such group and fails. The pulse width is run with A rising at its setup and also with A falling at its setup, because Y of the pass reaches ground long before the closing edge, and the stop is what sets the width.
+
+.. list-table:: Hold and pulse width at tt, from ``make crosscheck`` on 2026-12-22 (same command as above)
+   :header-rows: 1
+
+   * - Figure
+     - Liberty (ns)
+     - At the value
+     - At half of it
+   * - ANTP_BUF A ``hold_rising`` ``fall_constraint``, data slew 0.0132481 ns
+     - 0.1
+     - works, X at 1.197 V, clock-to-X 0.155 ns, +5.3% against 0.148 ns
+     - fails, X at -0.013 V
+   * - ANTN_BUF CLK ``min_pulse_width_low``, A at its setups of -0.093 ns (rising) and -0.062 ns (falling)
+     - 0.704
+     - works, Y at 0.001 V (pass) and 1.099 V (stop)
+     - fails, Y at 0.326 V (pass) and 0.547 V (stop)
+
 Run time
 --------
 

@@ -81,6 +81,33 @@ namespace eval ::crosscheck {
         antn_y_after_pass {ANTN_BUF CLK&!A V {Y, settled after pass}}
         antn_y_after_stop {ANTN_BUF CLK&!A V {Y, settled after stop}}
     }
+
+    # ANTP_BUF hold of falling A and ANTN_BUF evaluating pulse width, each
+    # run at its Liberty value and at half of it
+    #
+    # The evaluating edges are written here rather than taken from the cell
+    # table, because the characteriser reads that table too, and a wrong edge
+    # there would pass through both.
+    variable HoldCell ANTP_BUF
+    variable HoldTiming hold_rising
+    variable PulseCell ANTN_BUF
+    variable PulseWidth min_pulse_width_low
+    variable PulseSetup setup_falling
+
+    # Output within this share of the supply from its rail at the closing
+    # edge, and clock-to-X pushed out by at most this many percent
+    variable RailShare 0.1
+    variable PushLimit 10.0
+
+    variable HoldFigures {
+        reference_start reference_level reference_delay
+        value_start value_level value_delay
+        half_start half_level half_delay
+    }
+    variable PulseFigures {
+        pass_value_start pass_value_level pass_half_start pass_half_level
+        stop_value_start stop_value_level stop_half_start stop_half_level
+    }
 }
 
 # Numbers
@@ -370,9 +397,213 @@ proc ::crosscheck::leakage_notes {figures leakage} {
     return $lines
 }
 
+# Hold of falling A and evaluating pulse width
+
+# First point of a constraint table over the constrained pin's transition:
+# the least data slew and its value, both in ns. LABEL names the timing group
+# in messages.
+proc ::crosscheck::constraint_point {library timing kind label} {
+    set group [::liberty::group $timing $kind]
+    set table [::liberty::table $group]
+    set template [::liberty::group $library lu_table_template [::liberty::name $group]]
+    set variable [::liberty::attribute $template variable_1]
+    if {$variable ne "constrained_pin_transition" || [llength [dict get $table index_2]]} {
+        error "crosscheck: $label $kind is over $variable, expected constrained_pin_transition alone"
+    }
+    set slew [lindex [dict get $table index_1] 0]
+    if {$slew eq ""} {
+        error "crosscheck: $label $kind has no index_1"
+    }
+    return [list $slew [::liberty::entry $table $slew]]
+}
+
+# Read the hold of falling A on the evaluating edge of ANTP_BUF, as a dict
+# of slew and hold in ns
+proc ::crosscheck::read_hold {path} {
+    variable HoldCell
+    variable HoldTiming
+    variable Header
+    set library [::liberty::read $path]
+    ::liberty::check_header $library $Header
+    set pin [::liberty::group [::liberty::group $library cell $HoldCell] pin A]
+    set timing [::liberty::group $pin timing "" related_pin CLK timing_type $HoldTiming]
+    lassign [constraint_point $library $timing fall_constraint "$HoldCell pin A $HoldTiming"] slew hold
+
+    # Refuse a hold that halving moves later, away from its violating side
+    if {$hold <= 0} {
+        error "crosscheck: $HoldCell pin A $HoldTiming fall_constraint is $hold ns, and only a positive hold can be halved toward a violation"
+    }
+    return [dict create slew $slew hold $hold]
+}
+
+# Read the evaluating pulse width of ANTN_BUF and the setups of A at the
+# least data slew, as a dict of width, setup_rise, setup_fall and slew in ns
+proc ::crosscheck::read_pulse {path} {
+    variable PulseCell
+    variable PulseWidth
+    variable PulseSetup
+    variable Header
+    set library [::liberty::read $path]
+    ::liberty::check_header $library $Header
+    set cell [::liberty::group $library cell $PulseCell]
+    set width [::liberty::number [::liberty::group $cell pin CLK] $PulseWidth]
+    if {$width <= 0} {
+        error "crosscheck: $PulseCell pin CLK $PulseWidth is $width ns, not a positive width"
+    }
+    set timing [::liberty::group [::liberty::group $cell pin A] timing "" related_pin CLK timing_type $PulseSetup]
+    set label "$PulseCell pin A $PulseSetup"
+    lassign [constraint_point $library $timing rise_constraint $label] slew setup_rise
+    lassign [constraint_point $library $timing fall_constraint $label] fall_slew setup_fall
+    if {$fall_slew != $slew} {
+        error "crosscheck: $label starts at $slew ns for rising A and at $fall_slew ns for falling A"
+    }
+    return [dict create width $width setup_rise $setup_rise setup_fall $setup_fall slew $slew]
+}
+
+# Outcome of one run, as a dict of works and the text of what was seen
+#
+# The output must start within RailShare of the other rail before the
+# evaluating edge, or the run did not test the value, which is an error. It
+# works when it is within RailShare of its own rail (high when rail is 1) at
+# the closing edge and, where a reference delay is given, its clock-to-output
+# is pushed out by at most PushLimit percent.
+proc ::crosscheck::outcome {label start level rail {delay ""} {reference ""}} {
+    variable Supply
+    variable RailShare
+    variable PushLimit
+    set margin [expr {$RailShare * $Supply}]
+    set other [expr {$rail ? 0.0 : $Supply}]
+    set target [expr {$rail ? $Supply : 0.0}]
+    if {abs($start - $other) > $margin} {
+        error [format "crosscheck: %s started at %.4f V, not within %g%% of its other rail, so the run does not test the value" \
+            $label $start [expr {100.0 * $RailShare}]]
+    }
+    if {abs($level - $target) > $margin} {
+        return [dict create works 0 text [format "fails (%.4f V at the closing edge)" $level]]
+    }
+    if {$reference eq ""} {
+        return [dict create works 1 text [format "works (%.4f V at the closing edge)" $level]]
+    }
+    if {$delay <= 0} {
+        error "crosscheck: $label reached its rail but the deck gave no clock-to-output delay"
+    }
+    set push [expr {100.0 * ($delay - $reference) / $reference}]
+    set text [format "%.4f V at the closing edge, clock-to-output %.5f ns, %+.1f%%" $level $delay $push]
+    if {$push > $PushLimit} {
+        return [dict create works 0 text "fails (pushed out, $text)"]
+    }
+    return [dict create works 1 text "works ($text)"]
+}
+
+# Verdict of a value that must work while half of it fails, with the reason
+# of a failure
+proc ::crosscheck::halving {value_works half_works} {
+    set reasons {}
+    if {!$value_works} {
+        lappend reasons "the stated value fails, so it is too small"
+    }
+    if {$half_works} {
+        lappend reasons "half of it still works, so the stated value is at least 2 times too large"
+    }
+    if {[llength $reasons]} {
+        return [list FAIL [join $reasons {, and }]]
+    }
+    return [list PASS ""]
+}
+
+# Judge the hold deck's figures against the stated hold
+proc ::crosscheck::hold_comparison {figures hold} {
+    variable HoldCell
+    variable HoldTiming
+    foreach name {reference_delay value_delay half_delay} {
+        if {[dict get $figures $name] != -1 && [dict get $figures $name] <= 0} {
+            error "crosscheck: $name of [dict get $figures $name] ns is neither a delay nor -1"
+        }
+    }
+    set reference [outcome "$HoldCell X with A falling after the closing edge" \
+        [dict get $figures reference_start] [dict get $figures reference_level] 1 \
+        [dict get $figures reference_delay] [dict get $figures reference_delay]]
+    if {![dict get $reference works]} {
+        error "crosscheck: the reference run of $HoldCell, with A falling after the closing edge, [dict get $reference text]"
+    }
+    set results [dict create]
+    foreach case {value half} {
+        dict set results $case [outcome "$HoldCell X with A falling at the $case" \
+            [dict get $figures ${case}_start] [dict get $figures ${case}_level] 1 \
+            [dict get $figures ${case}_delay] [dict get $figures reference_delay]]
+    }
+    lassign [halving [dict get $results value works] [dict get $results half works]] verdict reason
+    return [dict create name "$HoldCell A $HoldTiming fall" liberty $hold \
+        value_works [dict get $results value works] half_works [dict get $results half works] \
+        value [dict get $results value text] half [dict get $results half text] \
+        verdict $verdict reason $reason]
+}
+
+# Judge the pulse-width deck's figures against the stated width. The width
+# must work for the pass (Y to ground) and the stop (Y to VDD), and half of it
+# must fail for at least one of them.
+proc ::crosscheck::pulse_comparison {figures width} {
+    variable PulseCell
+    variable PulseWidth
+    set works [dict create]
+    set texts [dict create]
+    foreach case {value half} {
+        dict set works $case 1
+        dict set texts $case {}
+        foreach state {pass stop} rail {0 1} {
+            set result [outcome "$PulseCell Y of the $state at the $case" \
+                [dict get $figures ${state}_${case}_start] [dict get $figures ${state}_${case}_level] $rail]
+            if {![dict get $result works]} {
+                dict set works $case 0
+            }
+            dict lappend texts $case "$state [dict get $result text]"
+        }
+    }
+    lassign [halving [dict get $works value] [dict get $works half]] verdict reason
+    return [dict create name "$PulseCell CLK $PulseWidth" liberty $width \
+        value_works [dict get $works value] half_works [dict get $works half] \
+        value [join [dict get $texts value] {, }] half [join [dict get $texts half] {, }] \
+        verdict $verdict reason $reason]
+}
+
+# Lines of one halving comparison
+proc ::crosscheck::halving_lines {comparison} {
+    dict with comparison {}
+    set words {fails works}
+    set lines [list [format "%-26s liberty %9.6f ns  at value %s  at half %s  %s" $name $liberty \
+        [lindex $words $value_works] [lindex $words $half_works] $verdict]]
+    lappend lines [format "%-26s   at %.6f ns %s" "" $liberty $value]
+    lappend lines [format "%-26s   at %.6f ns %s" "" [expr {$liberty / 2.0}] $half]
+    if {$reason ne ""} {
+        lappend lines [format "%-26s   %s" "" $reason]
+    }
+    return $lines
+}
+
+# Run the hold deck on the ANTP_BUF netlist
+proc ::crosscheck::run_hold {netlist hold} {
+    variable HoldCell
+    variable HoldFigures
+    check_subckt $netlist $HoldCell
+    set log [run_deck $netlist $HoldCell crosscheck_antp_hold.sp antp_hold {} \
+        [dict create hold [dict get $hold hold] data_slew [dict get $hold slew]]]
+    return [parse_log $log $HoldFigures $HoldFigures]
+}
+
+# Run the pulse-width deck on the ANTN_BUF netlist
+proc ::crosscheck::run_pulse {netlist pulse} {
+    variable PulseCell
+    variable PulseFigures
+    check_subckt $netlist $PulseCell
+    set log [run_deck $netlist $PulseCell crosscheck_antn_pulse.sp antn_pulse {} \
+        [dict create width [dict get $pulse width] setup_rise [dict get $pulse setup_rise] \
+            setup_fall [dict get $pulse setup_fall] data_slew [dict get $pulse slew]]]
+    return [parse_log $log $PulseFigures $PulseFigures]
+}
+
 # ngspice run
 
-proc ::crosscheck::run_deck {netlist {cell ""} {bench crosscheck_ckinv2.sp} {subfolder ""} {others {}}} {
+proc ::crosscheck::run_deck {netlist {cell ""} {bench crosscheck_ckinv2.sp} {subfolder ""} {others {}} {parameters {}}} {
     variable Root
     variable Cell
     if {$cell eq ""} {
@@ -402,6 +633,9 @@ proc ::crosscheck::run_deck {netlist {cell ""} {bench crosscheck_ckinv2.sp} {sub
     foreach path $others {
         lappend lines ".include \"[file normalize $path]\""
     }
+    dict for {name value} $parameters {
+        lappend lines ".param $name=$value"
+    }
     lappend lines {*}[lrange $deck 1 end]
     set channel [open [file join $folder crosscheck.sp] w]
     puts -nonewline $channel [join $lines \n]
@@ -423,8 +657,9 @@ proc ::crosscheck::run_deck {netlist {cell ""} {bench crosscheck_ckinv2.sp} {sub
     return $log
 }
 
-# Read the FIGURE lines of an ngspice log
-proc ::crosscheck::parse_log {log {names ""}} {
+# Read the FIGURE lines of an ngspice log. Figures named in SIGNED may be
+# zero or negative, such as a level near ground.
+proc ::crosscheck::parse_log {log {names ""} {signed {}}} {
     variable Figures
     if {$names eq ""} {
         set names $Figures
@@ -450,7 +685,7 @@ proc ::crosscheck::parse_log {log {names ""}} {
             error "crosscheck: log line $number: $name given twice"
         }
         set value [number $value "log line $number"]
-        if {$value <= 0} {
+        if {$value <= 0 && $name ni $signed} {
             error "crosscheck: log line $number: $name is not positive"
         }
         dict set result $name $value
@@ -494,6 +729,12 @@ proc ::crosscheck::main {arguments} {
     variable AntFigures
     variable AntUnits
     variable LeakageStates
+    variable HoldCell
+    variable HoldTiming
+    variable HoldFigures
+    variable PulseCell
+    variable PulseWidth
+    variable PulseFigures
     if {[llength $arguments] != 4} {
         puts "usage: tclsh scripts/crosscheck.tcl LIBERTY CKINV2_NETLIST ANTP_BUF_NETLIST ANTN_BUF_NETLIST"
         puts "CROSSCHECK FAIL"
@@ -523,6 +764,15 @@ proc ::crosscheck::main {arguments} {
         # Check the ANTN_BUF netlist before any run
         check_subckt $antn_netlist ANTN_BUF
 
+        # Read the hold and the pulse width that the second decks run at
+        puts "crosscheck: reading $HoldCell pin A $HoldTiming fall_constraint from $liberty at the least data slew"
+        set hold [read_hold $liberty]
+        puts [format "crosscheck:   hold %g ns at data slew %g ns" [dict get $hold hold] [dict get $hold slew]]
+        puts "crosscheck: reading $PulseCell pin CLK $PulseWidth and the setups of A from $liberty at the least data slew"
+        set pulse [read_pulse $liberty]
+        puts [format "crosscheck:   width %g ns, setup of rising A %g ns, of falling A %g ns, at data slew %g ns" \
+            [dict get $pulse width] [dict get $pulse setup_rise] [dict get $pulse setup_fall] [dict get $pulse slew]]
+
         # Run the deck
         puts "crosscheck: running bench/crosscheck_ckinv2.sp at tt in build/crosscheck"
         set start [clock milliseconds]
@@ -551,6 +801,27 @@ proc ::crosscheck::main {arguments} {
         foreach name $names {
             puts [format "crosscheck:   %-26s %10.6g" $name [dict get $leakage_figures $name]]
         }
+
+        # Run the hold deck
+        puts "crosscheck: running bench/crosscheck_antp_hold.sp at tt in build/crosscheck/antp_hold"
+        set start [clock milliseconds]
+        set hold_figures [run_hold $ant_netlist $hold]
+        puts [format "crosscheck:   ngspice took %.1f s" [expr {([clock milliseconds] - $start) / 1000.0}]]
+        foreach name $HoldFigures {
+            puts [format "crosscheck:   %-26s %10.6g %s" $name [dict get $hold_figures $name] \
+                [expr {[string match *_delay $name] ? "ns" : "V"}]]
+        }
+
+        # Run the pulse-width deck
+        puts "crosscheck: running bench/crosscheck_antn_pulse.sp at tt in build/crosscheck/antn_pulse"
+        set start [clock milliseconds]
+        set pulse_figures [run_pulse $antn_netlist $pulse]
+        puts [format "crosscheck:   ngspice took %.1f s" [expr {([clock milliseconds] - $start) / 1000.0}]]
+        foreach name $PulseFigures {
+            puts [format "crosscheck:   %-26s %10.6g V" $name [dict get $pulse_figures $name]]
+        }
+        set halvings [list [hold_comparison $hold_figures [dict get $hold hold]] \
+            [pulse_comparison $pulse_figures [dict get $pulse width]]]
 
         # Read the Liberty
         puts "crosscheck: reading $Cell from $liberty at slew $Slew ns, load $Load pF"
@@ -584,6 +855,14 @@ proc ::crosscheck::main {arguments} {
         lassign $item comparison unit
         puts [line $comparison $unit]
         if {[lindex $comparison end] ne "PASS"} {
+            incr failed
+        }
+    }
+    foreach comparison $halvings {
+        foreach text [halving_lines $comparison] {
+            puts $text
+        }
+        if {[dict get $comparison verdict] ne "PASS"} {
             incr failed
         }
     }

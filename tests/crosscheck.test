@@ -43,6 +43,30 @@ proc leakage_log {name} {
     return [::crosscheck::parse_log [::crosscheck::read_text [case $name.out]] [::crosscheck::leakage_names]]
 }
 
+proc hold_log {name} {
+    return [::crosscheck::parse_log [::crosscheck::read_text [case $name.out]] \
+        $::crosscheck::HoldFigures $::crosscheck::HoldFigures]
+}
+
+proc pulse_log {name} {
+    return [::crosscheck::parse_log [::crosscheck::read_text [case $name.out]] \
+        $::crosscheck::PulseFigures $::crosscheck::PulseFigures]
+}
+
+# Verdict, reason and both outcomes of a halving comparison
+proc halving_result {comparison} {
+    return [list [dict get $comparison verdict] [dict get $comparison reason] \
+        [dict get $comparison value_works] [dict get $comparison half_works]]
+}
+
+# Pulse-width figures with each state's level at the closing edge, pass first
+proc pulse_figures {pass_value stop_value pass_half stop_half} {
+    return [dict create pass_value_start 1.2 pass_value_level $pass_value \
+        pass_half_start 1.2 pass_half_level $pass_half \
+        stop_value_start 0.0 stop_value_level $stop_value \
+        stop_half_start 0.0 stop_half_level $stop_half]
+}
+
 proc verdict {liberty check limit} {
     return [lindex [::crosscheck::compare figure $liberty $check $limit] end]
 }
@@ -465,5 +489,209 @@ test crosscheck-13.2 {a missing ANTN_BUF netlist fails} -body {
 test crosscheck-13.3 {an ANTN_BUF netlist without the subckt fails} -body {
     run_error [case good.lib] [case ckinv2.spice] [case antp_buf.spice] [case ckinv2.spice]
 } -match glob -result {1 {crosscheck: error: *ckinv2.spice has no subckt ANTN_BUF}}
+
+# Hold of falling A and evaluating pulse width, Liberty reader
+
+test crosscheck-14.1 {the ANTP_BUF hold of falling A is read from its hold_rising group at the least data slew} -body {
+    ::crosscheck::read_hold [case halving_good.lib]
+} -result {slew 0.0132481 hold 0.1}
+
+test crosscheck-14.2 {the ANTN_BUF min_pulse_width_low and the setups of A are read at the least data slew} -body {
+    ::crosscheck::read_pulse [case halving_good.lib]
+} -result {width 0.704 setup_rise -0.093 setup_fall -0.062 slew 0.0132481}
+
+test crosscheck-14.3 {a library with the hold of falling A on the closing edge fails} -body {
+    ::crosscheck::read_hold [case halving_closing_edge.lib]
+} -returnCodes error -match glob -result {liberty: */halving_closing_edge.lib line 86: pin (A) has no timing with related_pin CLK, timing_type hold_rising}
+
+test crosscheck-14.4 {a hold_rising group holding a rise_constraint in place of the fall_constraint fails} -body {
+    ::crosscheck::read_hold [case halving_rise_only.lib]
+} -returnCodes error -match glob -result {liberty: */halving_rise_only.lib line 112: timing () has no fall_constraint}
+
+test crosscheck-14.5 {a hold_rising group holding the closing-edge hold fails, because halving it moves it later} -body {
+    ::crosscheck::read_hold [case halving_negative.lib]
+} -returnCodes error -result {crosscheck: ANTP_BUF pin A hold_rising fall_constraint is -0.078 ns, and only a positive hold can be halved toward a violation}
+
+test crosscheck-14.6 {a garbled hold value fails} -body {
+    ::crosscheck::read_hold [case halving_garbled.lib]
+} -returnCodes error -match glob -result {liberty: */halving_garbled.lib line 117: values row 1 of fall_constraint (constraint_2): '0.1x' is not a number}
+
+test crosscheck-14.7 {a constraint table over the related pin's transition fails} -body {
+    list [catch {::crosscheck::read_hold [case halving_off_template.lib]} hold] $hold \
+        [catch {::crosscheck::read_pulse [case halving_off_template.lib]} pulse] $pulse
+} -result {1 {crosscheck: ANTP_BUF pin A hold_rising fall_constraint is over related_pin_transition, expected constrained_pin_transition alone} 1 {crosscheck: ANTN_BUF pin A setup_falling rise_constraint is over related_pin_transition, expected constrained_pin_transition alone}}
+
+test crosscheck-14.8 {a clock pin without min_pulse_width_low fails} -body {
+    ::crosscheck::read_pulse [case halving_no_width.lib]
+} -returnCodes error -match glob -result {liberty: */halving_no_width.lib line 74: pin (CLK) has no min_pulse_width_low}
+
+test crosscheck-14.9 {an ANTN_BUF with its setup on the closing edge fails} -body {
+    ::crosscheck::read_pulse [case halving_setup_rising.lib]
+} -returnCodes error -match glob -result {liberty: */halving_setup_rising.lib line 39: pin (A) has no timing with related_pin CLK, timing_type setup_falling}
+
+test crosscheck-14.10 {setup tables of rising and falling A that start at other slews fail} -body {
+    ::crosscheck::read_pulse [case halving_slews.lib]
+} -returnCodes error -result {crosscheck: ANTN_BUF pin A setup_falling starts at 0.0132481 ns for rising A and at 0.02 ns for falling A}
+
+test crosscheck-14.11 {a missing Liberty file fails} -body {
+    list [catch {::crosscheck::read_hold [case none.lib]} hold] [string match {liberty: cannot read *none.lib} $hold] \
+        [catch {::crosscheck::read_pulse [case none.lib]} pulse] [string match {liberty: cannot read *none.lib} $pulse]
+} -result {1 1 1 1}
+
+test crosscheck-14.12 {a library without ANTP_BUF fails} -body {
+    ::crosscheck::read_hold [case antp_no_cell.lib]
+} -returnCodes error -match glob -result {liberty: */antp_no_cell.lib line 1: library (ugant_tt_1p20V_25C) has no cell (ANTP_BUF)}
+
+test crosscheck-14.13 {a low pulse width of zero fails} -body {
+    ::crosscheck::read_pulse [case halving_zero_width.lib]
+} -returnCodes error -result {crosscheck: ANTN_BUF pin CLK min_pulse_width_low is 0.0 ns, not a positive width}
+
+# Hold of falling A, logs
+
+test crosscheck-15.1 {the hold figures are read from a good log} -body {
+    hold_log hold_good
+} -result {reference_start -0.0234307 reference_level 1.19725 reference_delay 0.1476 value_start -0.0234307 value_level 1.19732 value_delay 0.15537 half_start -0.0234307 half_level -0.0130401 half_delay -1.0}
+
+test crosscheck-15.2 {the committed hold works and half of it fails} -body {
+    halving_result [::crosscheck::hold_comparison [hold_log hold_good] 0.1]
+} -result {PASS {} 1 0}
+
+test crosscheck-15.3 {a hold whose half still works is at least 2 times too large and fails} -body {
+    halving_result [::crosscheck::hold_comparison [hold_log hold_half_works] 0.2]
+} -result {FAIL {half of it still works, so the stated value is at least 2 times too large} 1 1}
+
+test crosscheck-15.4 {a hold at which X stays low is too small and fails} -body {
+    halving_result [::crosscheck::hold_comparison [hold_log hold_too_small] 0.05]
+} -result {FAIL {the stated value fails, so it is too small} 0 0}
+
+test crosscheck-15.5 {a hold at which X rises but is pushed out 32% is too small and fails} -body {
+    set comparison [::crosscheck::hold_comparison [hold_log hold_pushed] 0.09]
+    list {*}[halving_result $comparison] [dict get $comparison value]
+} -result {FAIL {the stated value fails, so it is too small} 0 0 {fails (pushed out, 1.1973 V at the closing edge, clock-to-output 0.19499 ns, +32.1%)}}
+
+test crosscheck-15.6 {a garbled hold log fails} -body {
+    hold_log hold_garbled
+} -returnCodes error -result {crosscheck: log line 71: '1.19x732' is not a number}
+
+test crosscheck-15.7 {a log of an ngspice run that failed fails} -body {
+    hold_log hold_failed
+} -returnCodes error -result {crosscheck: log line 1: Error: unknown subckt: xvalue clk a_value x_value vdd vss antp_buf}
+
+test crosscheck-15.8 {a reference run whose X did not rise fails} -body {
+    set figures [dict replace [hold_log hold_good] reference_level 0.5 reference_delay -1]
+    ::crosscheck::hold_comparison $figures 0.1
+} -returnCodes error -result {crosscheck: the reference run of ANTP_BUF, with A falling after the closing edge, fails (0.5000 V at the closing edge)}
+
+test crosscheck-15.9 {a delay that is neither positive nor -1 fails} -body {
+    ::crosscheck::hold_comparison [dict replace [hold_log hold_good] half_delay 0.0] 0.1
+} -returnCodes error -result {crosscheck: half_delay of 0.0 ns is neither a delay nor -1}
+
+test crosscheck-15.10 {a leakage figure in the hold log fails} -body {
+    ::crosscheck::parse_log "FIGURE antp_after_pass 93.3\n" $::crosscheck::HoldFigures $::crosscheck::HoldFigures
+} -returnCodes error -result {crosscheck: log line 1: unknown figure antp_after_pass}
+
+test crosscheck-15.11 {the hold lines give the Liberty value, both outcomes and the reason} -body {
+    ::crosscheck::halving_lines [::crosscheck::hold_comparison [hold_log hold_half_works] 0.2]
+} -result {{ANTP_BUF A hold_rising fall liberty  0.200000 ns  at value works  at half works  FAIL} {                             at 0.200000 ns works (1.1973 V at the closing edge, clock-to-output 0.14760 ns, +0.0%)} {                             at 0.100000 ns works (1.1973 V at the closing edge, clock-to-output 0.15537 ns, +5.3%)} {                             half of it still works, so the stated value is at least 2 times too large}}
+
+# Evaluating pulse width, logs
+
+test crosscheck-16.1 {the pulse-width figures are read from a good log} -body {
+    pulse_log pulse_good
+} -result {pass_value_start 1.24338 pass_value_level 0.00114982 pass_half_start 1.24338 pass_half_level 0.326215 stop_value_start -0.00531408 stop_value_level 1.09891 stop_half_start -0.00531408 stop_half_level 0.546861}
+
+test crosscheck-16.2 {the committed width works and half of it fails} -body {
+    halving_result [::crosscheck::pulse_comparison [pulse_log pulse_good] 0.704]
+} -result {PASS {} 1 0}
+
+test crosscheck-16.3 {a width whose half still works is at least 2 times too large and fails} -body {
+    halving_result [::crosscheck::pulse_comparison [pulse_log pulse_half_works] 1.408]
+} -result {FAIL {half of it still works, so the stated value is at least 2 times too large} 1 1}
+
+test crosscheck-16.4 {min_pulse_width_high in place of the low width is too small and fails} -body {
+    halving_result [::crosscheck::pulse_comparison [pulse_log pulse_too_small] 0.244]
+} -result {FAIL {the stated value fails, so it is too small} 0 0}
+
+test crosscheck-16.5 {a garbled pulse-width log fails} -body {
+    pulse_log pulse_garbled
+} -returnCodes error -result {crosscheck: log line 83: '1.0989l' is not a number}
+
+test crosscheck-16.6 {a log of an ngspice run that failed fails} -body {
+    pulse_log pulse_failed
+} -returnCodes error -result {crosscheck: log line 8: Formula() error.}
+
+test crosscheck-16.7 {a log without one figure fails} -body {
+    pulse_log pulse_no_figure
+} -returnCodes error -result {crosscheck: log has no stop_half_level}
+
+test crosscheck-16.8 {the width fails when either state fails, in both orders} -body {
+    lmap levels {{0.0011 1.0 0.3 0.5} {0.2 1.1 0.3 0.5}} {
+        dict get [::crosscheck::pulse_comparison [pulse_figures {*}$levels] 0.704] value_works
+    }
+} -result {0 0}
+
+test crosscheck-16.9 {half fails when either state fails, in both orders} -body {
+    lmap levels {{0.0011 1.1 0.0011 0.5} {0.0011 1.1 0.3 1.1}} {
+        lindex [halving_result [::crosscheck::pulse_comparison [pulse_figures {*}$levels] 0.704]] 0
+    }
+} -result {PASS PASS}
+
+# Outcome of one run against its limits
+
+test crosscheck-17.1 {X 0.0001 V inside 10% of VDD at the closing edge works, 0.0001 V outside fails} -body {
+    lmap level {1.0801 1.0799} {dict get [::crosscheck::outcome X 0.0 $level 1] works}
+} -result {1 0}
+
+test crosscheck-17.2 {Y 0.0001 V inside 10% of ground at the closing edge works, 0.0001 V outside fails} -body {
+    lmap level {0.1199 0.1201} {dict get [::crosscheck::outcome Y 1.2 $level 0] works}
+} -result {1 0}
+
+test crosscheck-17.3 {a push-out of 9.99% works and of 10.01% fails} -body {
+    lmap delay {0.162345 0.162375} {dict get [::crosscheck::outcome X 0.0 1.19 1 $delay 0.1476] works}
+} -result {1 0}
+
+test crosscheck-17.4 {a clock-to-output shorter than the reference works} -body {
+    dict get [::crosscheck::outcome X 0.0 1.19 1 0.12 0.1476] text
+} -result {works (1.1900 V at the closing edge, clock-to-output 0.12000 ns, -18.7%)}
+
+test crosscheck-17.5 {an output that starts 0.0001 V inside 10% of its other rail is judged} -body {
+    list [dict get [::crosscheck::outcome X 0.1199 1.19 1] works] [dict get [::crosscheck::outcome Y 1.0801 0.0 0] works]
+} -result {1 1}
+
+test crosscheck-17.6 {an output that starts 0.0001 V outside 10% of its other rail fails the run} -body {
+    list [catch {::crosscheck::outcome X 0.1201 1.19 1} high] $high [catch {::crosscheck::outcome Y 1.0799 0.0 0} low] $low
+} -result {1 {crosscheck: X started at 0.1201 V, not within 10% of its other rail, so the run does not test the value} 1 {crosscheck: Y started at 1.0799 V, not within 10% of its other rail, so the run does not test the value}}
+
+test crosscheck-17.7 {an output at its rail without a delay fails the run} -body {
+    ::crosscheck::outcome X 0.0 1.19 1 -1 0.1476
+} -returnCodes error -result {crosscheck: X reached its rail but the deck gave no clock-to-output delay}
+
+test crosscheck-17.8 {each pair of outcomes gives its verdict} -body {
+    lmap pair {{1 0} {1 1} {0 0} {0 1}} {::crosscheck::halving {*}$pair}
+} -result {{PASS {}} {FAIL {half of it still works, so the stated value is at least 2 times too large}} {FAIL {the stated value fails, so it is too small}} {FAIL {the stated value fails, so it is too small, and half of it still works, so the stated value is at least 2 times too large}}}
+
+# Runs of the hold and pulse-width decks, stopped before ngspice
+
+test crosscheck-18.1 {a missing netlist fails both decks} -body {
+    list [catch {::crosscheck::run_hold [case none.spice] {hold 0.1 slew 0.0132481}} hold] \
+        [string match {crosscheck: cannot read *none.spice} $hold] \
+        [catch {::crosscheck::run_pulse [case none.spice] {width 0.704 setup_rise -0.093 setup_fall -0.062 slew 0.0132481}} pulse] \
+        [string match {crosscheck: cannot read *none.spice} $pulse]
+} -result {1 1 1 1}
+
+test crosscheck-18.2 {a netlist of the other cell fails both decks} -body {
+    list [catch {::crosscheck::run_hold [case antn_buf.spice] {hold 0.1 slew 0.0132481}} hold] \
+        [string match {crosscheck: *antn_buf.spice has no subckt ANTP_BUF} $hold] \
+        [catch {::crosscheck::run_pulse [case antp_buf.spice] {width 0.704 setup_rise -0.093 setup_fall -0.062 slew 0.0132481}} pulse] \
+        [string match {crosscheck: *antp_buf.spice has no subckt ANTN_BUF} $pulse]
+} -result {1 1 1 1}
+
+test crosscheck-18.3 {the command line with the hold of falling A on the closing edge fails} -body {
+    run_error [case halving_closing_edge.lib] [case ckinv2.spice] [case antp_buf.spice] [case antn_buf.spice]
+} -match glob -result {1 {crosscheck: error: liberty: */halving_closing_edge.lib line 86: pin (A) has no timing with related_pin CLK, timing_type hold_rising}}
+
+test crosscheck-18.4 {the command line with a library that lacks ANTN_BUF's low pulse width fails} -body {
+    run_error [case halving_no_width.lib] [case ckinv2.spice] [case antp_buf.spice] [case antn_buf.spice]
+} -match glob -result {1 {crosscheck: error: liberty: */halving_no_width.lib line 74: pin (CLK) has no min_pulse_width_low}}
 
 cleanupTests

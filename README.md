@@ -52,7 +52,7 @@ Two commands set up and check a fresh machine:
 | `make hold-time` | the hold time of the floating ANT nodes at every corner, written to doc/hold_times.rst, and the longest half-period the library allows, written to lib/ugant_phase.txt |
 | `make phase` | the launch edge of every path into an ANT cell of the central block, by OpenSTA |
 | `make block` | the central block placed, routed and extracted by OpenROAD, its GDS by Magic, its pin-access and Metal2 access checks, and its clock rate by OpenSTA |
-| `make crosscheck` | CKINV2 at tt (slew 0.174 ns, load 0.078 pF) and its pin A capacitance against a second ngspice deck and a hand calculation, the ANTP_BUF CLK closing-edge energy (slew 0.0186 ns) against a second deck, limit 10%, and the ANT leakage in ANTP_BUF `!CLK&A` and ANTN_BUF `CLK&!A` against a settled transient, limit 3% |
+| `make crosscheck` | CKINV2 at tt (slew 0.174 ns, load 0.078 pF) and its pin A capacitance against a second ngspice deck and a hand calculation, the ANTP_BUF CLK closing-edge energy (slew 0.0186 ns) against a second deck, limit 10%, the ANT leakage in ANTP_BUF `!CLK&A` and ANTN_BUF `CLK&!A` against a settled transient, limit 3%, and the ANTP_BUF hold of falling A and the ANTN_BUF `min_pulse_width_low` against second decks, each of which must work at its value and fail at half of it |
 | `make kit-compare` | CKINV2 against the kit's sg13g2_inv_2 after extraction, written to doc/kit_comparison.rst |
 | `make tests` | every tcltest file, through tests/all.tcl |
 | `make signoff-central` | `signoff run signoff/central.toml` |
