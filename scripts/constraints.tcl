@@ -51,6 +51,7 @@ namespace eval ::constraints {
 set ::constraints::Root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $::constraints::Root scripts cells.tcl]
 source [file join $::constraints::Root scripts liberty.tcl]
+source [file join $::constraints::Root scripts hold_time.tcl]
 
 # Tables
 
@@ -1804,32 +1805,10 @@ proc ::constraints::Options {argv} {
 
 # The longest allowed half-period in ps from the hold-time script's file
 proc ::constraints::longest {path} {
-    set found ""
-    set number 0
-    if {[catch {open $path r} channel]} {
+    if {![file isfile $path] || ![file readable $path]} {
         error "constraints: cannot read the half-period file $path"
     }
-    set text [read $channel]
-    close $channel
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
-        if {![regexp {^(\S+)\s+(\S+)$} $line -> key value]} {
-            error "constraints: $path line $number: expected NAME VALUE"
-        }
-        if {$key eq "longest_half_period_ns"} {
-            set value [::liberty::to_number $value "$path line $number"]
-            if {$value <= 0} {
-                error "constraints: $path line $number: the half-period must be positive"
-            }
-            set found $value
-        }
-    }
-    if {$found eq ""} {
-        error "constraints: $path gives no longest_half_period_ns"
-    }
-    return [expr {round($found * 1000.0)}]
+    return [expr {round([::holdtime::read_limit $path] * 1000.0)}]
 }
 
 # Search every constraint of some cells at one corner

@@ -153,8 +153,7 @@ proc ::crosscheck::read_liberty {path} {
     variable Load
     variable Figures
     variable Header
-    set library [::liberty::read $path]
-    ::liberty::check_header $library $Header
+    set library [library $path $Header]
     set cell [::liberty::group $library cell $Cell]
 
     # Pick the arc from A to Y
@@ -181,15 +180,22 @@ proc ::crosscheck::read_liberty {path} {
     return $result
 }
 
+# Read a library and check the header attributes that the decks assume
+proc ::crosscheck::library {path args} {
+    set library [::liberty::read $path]
+    foreach header $args {
+        ::liberty::check_header $library $header
+    }
+    return $library
+}
+
 # Read the closing-edge energy of the ANTP_BUF clock pin from its table of one index
 proc ::crosscheck::read_closing_energy {path} {
     variable AntCell
     variable ClosingSlew
     variable Header
     variable EnergyHeader
-    set library [::liberty::read $path]
-    ::liberty::check_header $library $Header
-    ::liberty::check_header $library $EnergyHeader
+    set library [library $path $Header $EnergyHeader]
     set pin [::liberty::group [::liberty::group $library cell $AntCell] pin CLK]
     set table [::liberty::table [::liberty::group $pin {internal_power fall_power}]]
     return [::liberty::entry $table $ClosingSlew]
@@ -317,8 +323,7 @@ proc ::crosscheck::Add {terms key value} {
 proc ::crosscheck::read_leakage {path} {
     variable LeakageStates
     variable LeakageHeader
-    set library [::liberty::read $path]
-    ::liberty::check_header $library $LeakageHeader
+    set library [library $path $LeakageHeader]
     set result [dict create]
     foreach {figure state} $LeakageStates {
         lassign $state name when
@@ -423,8 +428,7 @@ proc ::crosscheck::read_hold {path} {
     variable HoldCell
     variable HoldTiming
     variable Header
-    set library [::liberty::read $path]
-    ::liberty::check_header $library $Header
+    set library [library $path $Header]
     set pin [::liberty::group [::liberty::group $library cell $HoldCell] pin A]
     set timing [::liberty::group $pin timing "" related_pin CLK timing_type $HoldTiming]
     lassign [constraint_point $library $timing fall_constraint "$HoldCell pin A $HoldTiming"] slew hold
@@ -443,8 +447,7 @@ proc ::crosscheck::read_pulse {path} {
     variable PulseWidth
     variable PulseSetup
     variable Header
-    set library [::liberty::read $path]
-    ::liberty::check_header $library $Header
+    set library [library $path $Header]
     set cell [::liberty::group $library cell $PulseCell]
     set width [::liberty::number [::liberty::group $cell pin CLK] $PulseWidth]
     if {$width <= 0} {
