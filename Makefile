@@ -1,6 +1,9 @@
 # ugant build and test
 
-CELLS := CKINV2 TAP ANTP_BUF ANTN_BUF ANTP_AO21
+CELLS := $(shell tclsh scripts/cells.tcl names)
+ifeq ($(strip $(CELLS)),)
+$(error no cells from scripts/cells.tcl)
+endif
 MAGIC_RC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGIC_RC)
 

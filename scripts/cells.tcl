@@ -18,6 +18,10 @@ namespace eval ::cells {
             kind physical ports {VDD VSS} inputs {} outputs {} function {}
             footprint tap arcs {}
         }
+        FILL {
+            kind physical ports {VDD VSS} inputs {} outputs {} function {}
+            footprint fill arcs {}
+        }
         ANTP_BUF {
             kind ant ports {CLK A X VDD VSS} clock CLK evaluate rise
             inputs {A} outputs {X} next_state A function IQ footprint antp_buf
@@ -119,4 +123,13 @@ proc ::cells::sensitive {name pin} {
         }
     }
     return $states
+}
+
+# Print the names of the cells, for the Makefile
+if {[info exists argv0] && [file tail $argv0] eq "cells.tcl"} {
+    if {$argv ne "names"} {
+        puts stderr "usage: tclsh scripts/cells.tcl names"
+        exit 1
+    }
+    puts [::cells::names]
 }
