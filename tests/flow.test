@@ -66,6 +66,62 @@ test flow-rules-garbled {a rules file that OpenRCX cannot read fails and writes 
         [file exists [file join $out central.spef]] [file exists [file join $out central.def]]
 } -result {1 1 1 0 0}
 
+# Fillers and the gap placement
+
+test flow-filler-default {the flow fills every gap with FILL unless told otherwise} -body {
+    lassign $good_run code last output
+    list [regexp -line {^flow: .*, filler FILL$} $output] \
+        [regexp -line {^flow: gaps after filling \(sites x count\): none$} $output] \
+        [regexp -line {^flow: every gap filled with FILL$} $output]
+} -result {1 1 1}
+
+# Read the sizes of one histogram line of the flow
+proc histogram_sizes {output when} {
+    if {![regexp -line "^flow: gaps $when filling \\(sites x count\\): (.*)\$" $output -> text]} {
+        error "no histogram $when filling"
+    }
+    if {$text eq "none"} {
+        return {}
+    }
+    return [lmap {- size} [regexp -all -inline {(\d+) x \d+} $text] {set size}]
+}
+
+set gaps_out [makeDirectory flow_gaps]
+set gaps_run [flow_run $gaps_out BLOCK_GAPS {1 2 3} BLOCK_NAME gaps]
+
+test flow-gaps {gaps of one, two and three sites are opened, then filled with FILL and routed} -body {
+    lassign $gaps_run code last output
+    set before [histogram_sizes $output before]
+    list $code $last [expr {1 in $before}] [expr {2 in $before}] [expr {3 in $before}] \
+        [histogram_sizes $output after] [file exists [file join $gaps_out gaps.def]]
+} -result {0 {FLOW PASS} 1 1 1 {} 1}
+
+test flow-gaps-garbled {a gap list that is not sizes in sites fails} -body {
+    set out [makeDirectory flow_gaps_garbled]
+    lassign [flow_run $out BLOCK_GAPS {1 two 3}] code last output
+    list $code $last [regexp -line {^flow: error: BLOCK_GAPS holds 'two', which is not a gap size in sites$} $output]
+} -result {1 {FLOW FAIL} 1}
+
+test flow-gaps-too-wide {a gap wider than a row fails} -body {
+    set out [makeDirectory flow_gaps_wide]
+    lassign [flow_run $out BLOCK_GAPS 70] code last output
+    list $code $last [regexp -line {^flow: error: the gaps do not fit in ROW_0$} $output]
+} -result {1 {FLOW FAIL} 1}
+
+test flow-filler-missing {a filler that is not in the library LEF fails before placement} -body {
+    set out [makeDirectory flow_filler_missing]
+    lassign [flow_run $out BLOCK_FILLER NOFILL] code last output
+    list $code $last [regexp -line {^flow: error: the filler NOFILL is not a cell on ugant_site in .*ugant\.lef$} $output] \
+        [regexp -line {^flow: gaps before} $output]
+} -result {1 {FLOW FAIL} 1 0}
+
+test flow-filler-too-wide {a filler wider than the gaps stops filling and writes no block} -body {
+    set out [makeDirectory flow_filler_wide]
+    lassign [flow_run $out BLOCK_FILLER ANTP_AO21] code last output
+    list $code $last [regexp -line {^flow: error: filling with ANTP_AO21 stopped: } $output] \
+        [file exists [file join $out central.def]]
+} -result {1 {FLOW FAIL} 1 0}
+
 # Nets without parasitics
 
 test unextracted-routed {routed nets read from a DEF have no parasitics until extracted} -body {

@@ -13,10 +13,10 @@ proc fail {text} {
     exit 1
 }
 
-set top [setting BLOCK_TOP central]
+set name [setting BLOCK_NAME [setting BLOCK_TOP central]]
 set out [setting BLOCK_OUT build/central]
-set def_file [file join $out $top.def]
-set gds_file [file join $out $top.gds]
+set def_file [file join $out $name.def]
+set gds_file [file join $out $name.gds]
 set tech_lef [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_tech.lef]
 
 foreach path [list $def_file $tech_lef] {

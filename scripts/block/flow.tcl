@@ -1,6 +1,7 @@
 # Block place and route
 
 source [file join [file dirname [file normalize [info script]]] parasitics.tcl]
+source [file join [file dirname [file normalize [info script]]] gaps.tcl]
 
 proc say {text} {
     puts "flow: $text"
@@ -24,10 +25,17 @@ proc setting {name default} {
 # Settings
 set netlist [setting BLOCK_NETLIST blocks/central/central.v]
 set top [setting BLOCK_TOP central]
+set name [setting BLOCK_NAME $top]
 set out [setting BLOCK_OUT build/central]
 set library_lef [setting BLOCK_LEF build/lef/ugant.lef]
 set utilization [setting BLOCK_UTILIZATION 0.5]
 set gaps [setting BLOCK_GAPS ""]
+set filler [setting BLOCK_FILLER FILL]
+foreach size $gaps {
+    if {![string is entier -strict $size] || $size < 1} {
+        fail "BLOCK_GAPS holds '$size', which is not a gap size in sites"
+    }
+}
 if {![info exists ::env(PDK_ROOT)]} {
     fail "PDK_ROOT is not set"
 }
@@ -54,12 +62,13 @@ foreach path [list $netlist $library_lef $tech_lef $rc_rules] {
     }
 }
 file mkdir $out
-set def_file [file join $out $top.def]
-set odb_file [file join $out $top.odb]
-set spef_file [file join $out $top.spef]
+set def_file [file join $out $name.def]
+set odb_file [file join $out $name.odb]
+set spef_file [file join $out $name.spef]
+set failed_file [file join $out $name.failed.odb]
 set route_log [file join $out detailed_route.log]
-file delete $def_file $odb_file $def_file.part $odb_file.part $spef_file $route_log [file join $out $top.failed.odb]
-say "netlist $netlist, top $top, out $out"
+file delete $def_file $odb_file $def_file.part $odb_file.part $spef_file $route_log $failed_file
+say "netlist $netlist, top $top, out $out, files $name.*, filler $filler"
 
 # Read the views
 read_lef $tech_lef
@@ -72,6 +81,12 @@ set dbu [$block getDbUnitsPerMicron]
 
 proc um {value} {
     return [expr {double($value) / $::dbu}]
+}
+
+# Require a filler from the library
+set filler_master [[ord::get_db] findMaster $filler]
+if {$filler_master eq "NULL" || [$filler_master getSite] eq "NULL" || [[$filler_master getSite] getName] ne "ugant_site"} {
+    fail "the filler $filler is not a cell on ugant_site in $library_lef"
 }
 
 # Refuse cells from outside the library
@@ -179,24 +194,18 @@ global_placement -density [expr {min(0.9, $utilization + 0.1)}]
 detailed_placement
 check_placement -verbose
 
-proc gap_sizes {} {
+proc gap_histogram {} {
     set sizes {}
     set site [expr {round($::site_width * $::dbu)}]
     foreach row [$::block getRows] {
         set box [$row getBBox]
-        set edge [$box xMin]
-        foreach cell [row_cells $row] {
-            lassign $cell left right
-            if {$left > $edge} {
-                lappend sizes [expr {($left - $edge) / $site}]
-            }
-            set edge [expr {max($edge, $right)}]
+        set spans [lmap cell [row_cells $row] {lrange $cell 0 1}]
+        if {[catch {::gaps::row [$box xMin] [$box xMax] $site $spans} row_sizes]} {
+            fail "[$row getName]: $row_sizes"
         }
-        if {[$box xMax] > $edge} {
-            lappend sizes [expr {([$box xMax] - $edge) / $site}]
-        }
+        lappend sizes {*}$row_sizes
     }
-    return $sizes
+    return [::gaps::histogram $sizes]
 }
 
 # Open the requested gaps for the gaps variant
@@ -235,24 +244,23 @@ if {$gaps ne ""} {
     }
     check_placement -verbose
 }
-set histogram [dict create]
-foreach size [lsort -integer [gap_sizes]] {
-    dict incr histogram $size
-}
-say "gaps before filling (sites x count): [join [lmap {size count} $histogram {format "%d x %d" $size $count}] {, }]"
-foreach size $gaps {
-    if {![dict exists $histogram $size]} {
-        fail "no gap of $size sites was made"
-    }
+set histogram [gap_histogram]
+say "gaps before filling (sites x count): [::gaps::describe $histogram]"
+if {[catch {::gaps::require $histogram $gaps} message]} {
+    fail $message
 }
 
-# Fill every gap with TAP
-filler_placement $tap_master
-check_placement -verbose
-if {[llength [gap_sizes]]} {
-    fail "gaps are left after filling: [gap_sizes]"
+# Fill every gap
+if {[catch {filler_placement $filler} message]} {
+    fail "filling with $filler stopped: $message"
 }
-say "every gap filled with $tap_master"
+check_placement -verbose
+set histogram [gap_histogram]
+say "gaps after filling (sites x count): [::gaps::describe $histogram]"
+if {[dict size $histogram]} {
+    fail "gaps are left after filling"
+}
+say "every gap filled with $filler"
 
 # Route the signals on Metal2 and Metal3
 set_routing_layers -signal Metal2-Metal3
@@ -266,8 +274,8 @@ say "detailed router: $violations violations"
 
 # Keep a failed run apart, so that make never takes it for a finished block
 if {$violations != 0} {
-    write_db [file join $out $top.failed.odb]
-    fail "$violations routing violations, database in [file join $out $top.failed.odb]"
+    write_db $failed_file
+    fail "$violations routing violations, database in $failed_file"
 }
 
 # Write the routed block before extraction, because OpenRCX reorders the
