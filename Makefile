@@ -14,7 +14,7 @@ LIBS := $(addprefix build/lib/,ugant_tt_1p20V_25C.lib ugant_ss_1p08V_125C.lib ug
 VERILOG := $(CELLS:%=build/verilog/%.v)
 WORKERS ?= 2
 
-.PHONY: all views characterise check access tests crosscheck constraints phase block kit-compare hold-time signoff-central signoff-whole test update clean kit
+.PHONY: all views characterise check access tests crosscheck constraints phase block gaps kit-compare hold-time signoff-central signoff-whole test update clean kit
 
 all: views characterise
 
@@ -69,7 +69,9 @@ constraints: $(LIBS) $(NETLISTS)
 	tclsh scripts/constraints.tcl check build/lib/ugant_ss_1p08V_m40C.lib ss_cold
 
 # Central block, placed, routed, extracted and written to GDS, then its clock rate
+# Fill its gaps with TAP, because the routed check of signoff/central.toml refuses a cell that is not one of its five.
 BLOCK := build/central
+BLOCK_FLOW := scripts/block/flow.tcl scripts/block/parasitics.tcl scripts/block/gaps.tcl
 RATE_CORNERS := -liberty ss lib/ugant_ss_1p08V_125C.lib -liberty ss_cold lib/ugant_ss_1p08V_m40C.lib
 
 block: $(BLOCK)/central.gds $(BLOCK)/central.spef
@@ -79,11 +81,26 @@ block: $(BLOCK)/central.gds $(BLOCK)/central.spef
 		-spef $(BLOCK)/central.spef $(RATE_CORNERS) -phase lib/ugant_phase.txt -out $(BLOCK)" \
 		sta -no_init -no_splash -exit scripts/rate.tcl
 
-$(BLOCK)/central.def $(BLOCK)/central.odb $(BLOCK)/central.spef $(BLOCK)/detailed_route.log &: blocks/central/central.v build/lef/ugant.lef scripts/block/flow.tcl scripts/block/parasitics.tcl
-	openroad -exit -no_init -threads 1 scripts/block/flow.tcl
+$(BLOCK)/central.def $(BLOCK)/central.odb $(BLOCK)/central.spef $(BLOCK)/detailed_route.log &: blocks/central/central.v build/lef/ugant.lef $(BLOCK_FLOW)
+	BLOCK_FILLER=TAP openroad -exit -no_init -threads 1 scripts/block/flow.tcl
 
 $(BLOCK)/central.gds: $(BLOCK)/central.def $(CELLS:%=mag/%.mag) scripts/block/def2gds.tcl
 	$(MAGIC) scripts/block/def2gds.tcl
+
+# Gap placement: the central netlist with gaps of one, two and three sites, filled with FILL and judged by signoff/ugant.toml
+GAPS := build/gaps
+GAPS_FILES := BLOCK_OUT=$(GAPS) BLOCK_NAME=gaps
+
+gaps: $(GAPS)/gaps.gds
+	tclsh scripts/pin_access.tcl $(GAPS)/detailed_route.log
+	tclsh scripts/block_access.tcl build/lef/ugant.lef $(GAPS)/gaps.def
+	signoff run signoff/ugant.toml --only routed -D routed_block=gaps
+
+$(GAPS)/gaps.def $(GAPS)/gaps.odb $(GAPS)/gaps.spef $(GAPS)/detailed_route.log &: blocks/central/central.v build/lef/ugant.lef $(BLOCK_FLOW)
+	$(GAPS_FILES) BLOCK_GAPS="1 2 3" BLOCK_FILLER=FILL openroad -exit -no_init -threads 1 scripts/block/flow.tcl
+
+$(GAPS)/gaps.gds: $(GAPS)/gaps.def $(CELLS:%=mag/%.mag) scripts/block/def2gds.tcl
+	$(GAPS_FILES) $(MAGIC) scripts/block/def2gds.tcl
 
 # Launch edges of the central block's ANT stages
 phase: $(LIBS)
