@@ -119,6 +119,7 @@ if {[info exists argv0] && [file tail $argv0] eq "steps.tcl"} {
         characterisation "characterisation" "make characterise"
         checks  "own checks and tests" "make check"
         blocks  "central block"        "make block"
+        blocks  "gap placement"        "make gaps"
         signoff "signoff central"      "make signoff-central"
         signoff "signoff whole"        "make signoff-whole"
     } {
