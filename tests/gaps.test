@@ -73,6 +73,10 @@ test require-two-not-one {a two-site gap is no one-site gap} -body {
     ::gaps::require [::gaps::histogram {2 2 3}] {1 2 3}
 } -returnCodes error -result {gaps: no gap of 1 sites in 2 x 2, 3 x 1}
 
+test require-one-not-two {a one-site gap is no two-site gap} -body {
+    ::gaps::require [::gaps::histogram {1 1 3}] {1 2 3}
+} -returnCodes error -result {gaps: no gap of 2 sites in 1 x 2, 3 x 1}
+
 test require-none {a filled row meets no request} -body {
     ::gaps::require [::gaps::histogram {}] {1 2 3}
 } -returnCodes error -result {gaps: no gap of 1, 2, 3 sites in none}
