@@ -72,7 +72,7 @@ scripts/phase.tcl runs OpenSTA on the Liberty, the netlist and the SDC. Each ANT
 Floorplan, routing and extraction
 ---------------------------------
 
-scripts/block/flow.tcl keeps the row template's tracks in the block. The core origin lies at (4.80, 5.04) um, on a multiple of 0.48 um in x and of 0.42 um in y, and the Metal2 tracks run 0.24 um past it, on the middle of each site. A TAP is placed at both ends of every row and at most every 15 um, the flow fails if two TAPs of a row lie more than 30 um apart, and every gap left after placement is filled with TAP. Power runs on the Metal1 rails with VDD and VSS straps on Metal4, which are also the block's supply pins. Signals are routed on Metal2 and Metal3 only.
+scripts/block/flow.tcl keeps the row template's tracks in the block. The core origin lies at (4.80, 5.04) um, on a multiple of 0.48 um in x and of 0.42 um in y, and the Metal2 tracks run 0.24 um past it, on the middle of each site. A TAP is placed at both ends of every row and at most every 15 um, and the flow fails if two TAPs of a row lie more than 30 um apart. Every gap left after placement is then filled with the cell that ``BLOCK_FILLER`` names, FILL unless it is set. The flow prints the gaps of every row before and after filling as a histogram of their widths in sites, and it fails if a gap is left or if a cell lies off the site grid. The central block is filled with TAP, because the routed check of ``signoff run signoff/central.toml`` refuses a block that holds FILL (``FILL is not in library.cells and has no [[cell]] entry``), and its configuration keeps the five central cells. Power runs on the Metal1 rails with VDD and VSS straps on Metal4, which are also the block's supply pins. Signals are routed on Metal2 and Metal3 only.
 
 After detailed routing, OpenRCX extracts the block with the IHP SG13G2 rules of the OpenROAD flow scripts (``$FLOW_HOME/platforms/ihp-sg13g2/rcx_patterns.rules``, the rules file that the platform's config.mk names), and the flow writes build/central/central.spef beside the DEF and the database. You can point ``BLOCK_RC_RULES`` at another rules file. The flow fails if extraction stops or if any routed signal net is left without resistance or capacitance, and it writes no block in either case. tests/flow.test runs the flow with a missing and with a garbled rules file, and reads the routed DEF back to show that its 42 routed nets have no parasitics until they are extracted.
 
@@ -102,7 +102,40 @@ The block is checked in three ways beyond the flow itself:
 * scripts/block_access.tcl maps the access points of every pin from the library LEF to die coordinates through each instance's placement and orientation, and requires them on the block's Metal2 and Metal1 tracks. On the block all 348 points of the 100 signal pins lie on track. With a Metal2 offset of 0 in a trial placement, the router still ended with no violation and the pin-access log was clean, and only this check failed (99 of 99 points off track).
 * signoff's routed check runs the kit's DRC on the block's GDS and LVS against its netlist. It passed with 248 devices matched and no DRC violation.
 
-A placement with gaps of one, two and three sites before filling (``BLOCK_GAPS="1 2 3"``, which repacks the cells of each row after detailed placement, with 11, 9 and 14 such gaps) routed with no violation, passed both access checks, and passed the routed check after filling with TAP, in a run of 2026-12-22 with a temporary signoff configuration that pointed its routed block at that placement. It is not part of CI.
+Gap placement
+-------------
+
+The gap placement shows that FILL closes gaps of one, two and three sites. ``make gaps`` runs the flow on the central netlist with ``BLOCK_GAPS="1 2 3"``, which repacks the cells of each row after detailed placement and opens gaps of one, two and three sites in turn between them, while the TAPs stay where the tap policy put them. The flow fails unless the histogram before filling holds a gap of every size asked for. It fills the gaps with FILL, routes and extracts the block, and writes build/gaps/gaps.odb, gaps.def and gaps.spef. Magic then writes build/gaps/gaps.gds, both access checks run, and signoff judges the block with::
+
+    signoff run signoff/ugant.toml --only routed -D routed_block=gaps
+
+The library configuration names its routed block through the variable ``routed_block``, which is ``cla`` unless it is set, and its run takes the name ugant-gaps. The pending row of the library's routed check must therefore name the CLA's run only (``ugant-cla:routed``). A row ``ugant:routed`` covers every variant, so it fails a passing gap placement as a row with nothing under it and would let a failing one pass as open. CI runs ``make gaps`` on the blocks line, after ``make block``.
+
+.. list-table:: ``make gaps`` on 2026-12-23, one thread
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Gaps before filling, sites x count
+     - 1 x 11, 2 x 9, 3 x 14, 4 x 1, 8 x 1, 14 x 2, 15 x 1, 16 x 1, 20 x 1, 30 x 2
+   * - Gaps after filling
+     - none
+   * - Instances
+     - 32 cells, 23 TAPs, 222 FILL
+   * - Wire
+     - 783 um, 197 vias
+   * - Detailed router
+     - 0 violations
+   * - Access checks
+     - 54 pins accessed with no failure, 348 points of 100 signal pins on track
+   * - Routed check
+     - 8 of 8 items, 248 devices matched, no DRC violation, with the pending row named ``ugant-cla:routed``
+   * - Run time
+     - 9.4 s, of which 6 s for the routed check
+
+tests/gaps.test measures gaps in made-up rows, with a gap just one site wider or narrower than each size asked for, a single site left open, and cells off the site grid, overlapping or outside the row, which must fail. tests/flow.test runs the gap placement and expects gaps of one, two and three sites before filling and none after, and it fails a garbled gap list, a gap wider than a row, a filler missing from the LEF and a filler wider than the gaps.
+
+The routed check asks that the block use every row cell of the library configuration. When FILL was missing from a block, the check passed with the note ``FILL has no device and is not in the block``. A cell with devices that is added to the library and that the central netlist does not hold can therefore fail the gap placement until the CLA is built.
 
 Clock rate
 ----------

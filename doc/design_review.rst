@@ -87,9 +87,10 @@ Findings of the design review
        remaining run is ``signoff run signoff/central.toml --only routed`` on a
        placement with one-, two- and three-site gaps before filling.
      - covered: TAP fills every gap of the central block, which passes
-       signoff's routed check in CI; a placement with 11, 9 and 14 gaps of
-       one, two and three sites passed ``--only routed`` after filling in a
-       run of 2026-12-22 described in Central block, which CI does not repeat
+       signoff's routed check in CI; FILL fills the gap placement, with 11, 9
+       and 14 gaps of one, two and three sites, which CI judges with the
+       routed check of the library configuration (Central block, section Gap
+       placement)
    * - 4
      - Characterisation took about 31 minutes instead of 15.
      - high

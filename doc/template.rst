@@ -135,7 +135,7 @@ Cells carry no ties. TAP is one site wide and holds both ties, each as a full-wi
      - x = -0.24 to 0.72
      - At a row end the tie strip ends at TAP's outer edge, and NW.e asks 0.24 of NWell beyond it. Inside a row the extra NWell lies over the neighbour's own band.
 
-OpenROAD places a TAP at both ends of every row and at most every 30 um between them. LU.a and LU.b allow 20 um from any Activ to its tie, so no Activ is more than about 15 um from a tie. A placement gap would split the NWell (NW.b, NW.b1), so the central block also fills every gap with TAP.
+OpenROAD places a TAP at both ends of every row and at most every 30 um between them. LU.a and LU.b allow 20 um from any Activ to its tie, so no Activ is more than about 15 um from a tie. A placement gap would split the NWell (NW.b, NW.b1), so every gap left after placement is filled with FILL. FILL is one site wide and holds the rails and the NWell and pSD bands, with no Activ and no device. The central block fills its gaps with TAP instead, because signoff checks it against the five central cells only.
 
 The double-height isolated ANTN
 -------------------------------
