@@ -244,6 +244,7 @@ if {$gaps ne ""} {
     }
     check_placement -verbose
 }
+# Measure the gaps before filling
 set histogram [gap_histogram]
 say "gaps before filling (sites x count): [::gaps::describe $histogram]"
 if {[catch {::gaps::require $histogram $gaps} message]} {
