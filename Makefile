@@ -14,7 +14,7 @@ LIBS := $(addprefix build/lib/,ugant_tt_1p20V_25C.lib ugant_ss_1p08V_125C.lib ug
 VERILOG := $(CELLS:%=build/verilog/%.v)
 WORKERS ?= 2
 
-.PHONY: all views characterise check access tests crosscheck constraints phase block gaps kit-compare hold-time signoff-central signoff-whole test update clean kit
+.PHONY: all views characterise check access tests crosscheck constraints phase block gaps kit-compare hold-time signoff-central signoff-whole signoff-gaps test update clean kit
 
 all: views characterise
 
@@ -94,7 +94,6 @@ GAPS_FILES := BLOCK_OUT=$(GAPS) BLOCK_NAME=gaps
 gaps: $(GAPS)/gaps.gds
 	tclsh scripts/pin_access.tcl $(GAPS)/detailed_route.log
 	tclsh scripts/block_access.tcl build/lef/ugant.lef $(GAPS)/gaps.def
-	signoff run signoff/ugant.toml --only routed -D routed_block=gaps
 
 $(GAPS)/gaps.def $(GAPS)/gaps.odb $(GAPS)/gaps.spef $(GAPS)/detailed_route.log &: blocks/central/central.v build/lef/ugant.lef $(BLOCK_FLOW)
 	$(GAPS_FILES) BLOCK_GAPS="1 2 3" BLOCK_FILLER=FILL openroad -exit -no_init -threads 1 scripts/block/flow.tcl
@@ -112,6 +111,10 @@ signoff-central:
 
 signoff-whole:
 	signoff run signoff/ugant.toml
+
+# The library configuration again, with the gap placement as its routed block
+signoff-gaps:
+	signoff run signoff/ugant.toml -D routed_block=gaps
 
 test:
 	tclsh scripts/steps.tcl

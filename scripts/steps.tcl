@@ -122,6 +122,7 @@ if {[info exists argv0] && [file tail $argv0] eq "steps.tcl"} {
         blocks  "gap placement"        "make gaps"
         signoff "signoff central"      "make signoff-central"
         signoff "signoff whole"        "make signoff-whole"
+        signoff "signoff gap placement" "make signoff-gaps"
     } {
         puts "\n=== $title: $command"
         lassign [::steps::run $command] code seconds
