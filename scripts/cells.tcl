@@ -2,14 +2,14 @@
 
 namespace eval ::cells {
     # One row a cell. kind is static, ant or physical. ports are in the
-    # netlist's order. A clock cell names its partner, the kit cell that
-    # the kit comparison sets beside it. An ANT cell names its clock pin, its
-    # evaluating clock edge, next_state (the N-block passes when it is true),
-    # the output's function of the stored state (IQ keeps the sense, IQN
-    # inverts it), the passing states whose slowest the tables take, the
-    # stopping state of the tables, the pulse-width states (a data pin that
-    # stops the slowest pass and the levels of the others) and its floating
-    # nodes with the phase in which each floats.
+    # netlist's order. A clock cell names its partner, the kit cell beside
+    # it in the kit comparison. An ANT cell names its clock pin, its evaluating clock
+    # edge, next_state (the N-block passes when it is true), the output's
+    # function of the stored state (IQ keeps the sense, IQN inverts it), the
+    # passing states whose slowest the tables take, the stopping state of the
+    # tables, the pulse-width states (a data pin that stops the slowest pass
+    # and the levels of the others) and its floating nodes with the phase in
+    # which each floats.
     variable Table {
         CKINV2 {
             kind static ports {A Y VDD VSS} inputs {A} outputs {Y} function {!A}
