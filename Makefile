@@ -45,7 +45,7 @@ $(LIBS) $(VERILOG) &: $(NETLISTS) scripts/characterise.tcl
 hold-time: $(NETLISTS)
 	tclsh scripts/hold_time.tcl
 
-# CKINV2 against the kit's inverter, written to doc/kit_comparison.rst
+# Clock cells against their kit partners, written to doc/kit_comparison.rst
 kit-compare: $(NETLISTS)
 	tclsh scripts/kit_compare.tcl
 

@@ -1,0 +1,3 @@
+* CKINV2 in the kit inverter's port order
+.subckt CKINV2 Y A VDD VSS
+.ends CKINV2

@@ -1,0 +1,3 @@
+* CKINV2 netlist stand-in
+.subckt CKINV2 A Y VDD VSS
+.ends CKINV2
