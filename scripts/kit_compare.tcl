@@ -582,14 +582,15 @@ the energy is that of the cell alone. The bench instantiates each cell through a
 that only reorders its ports, so every pair runs in the same chain." ""
     lappend lines "Delays are taken at 50% of the supply from input A to the output (Y of an inverter, X of a\
 buffer), and each is named by its output edge. The rise delay of an inverter runs from A falling to Y\
-rising, and that of a buffer from A rising to X rising. The balance is 200 times the difference of the rise and fall delays over their sum,\
-in percent. The input capacitance is the charge through a zero-volt source in series with A over a full\
-input edge, divided by the supply, so it holds the Miller charge of the loaded output. The energy is the\
-charge drawn from the supply of the cell measured over one 2 ns input cycle, times the supply, less the\
-mean leakage over the cycle. Leakage is the static power of a lone instance on its own supply, with A\
-held low or high and the output open. The area of a ugant cell is its LEF size and that of a kit cell is\
-the kit's typical Liberty area. The ratio is the ugant cell over the kit cell. It is not given for the\
-balance, and no limit applies to it." ""
+rising, and that of a buffer from A rising to X rising. The balance is 200 times the difference of the\
+rise and fall delays over their sum, in percent. The input capacitance is the charge through a zero-volt\
+source in series with A over a full input edge, divided by the supply, so it holds the Miller charge of\
+the loaded output. Each edge settles well inside its window, so the rise and fall capacitances agree to\
+within the gate leakage. The energy is the charge drawn from the supply of the cell measured over one\
+2 ns input cycle, times the supply, less the mean leakage over the cycle. Leakage is the static power\
+of a lone instance on its own supply, with A held low or high and the output open. The area of a ugant\
+cell is its LEF size and that of a kit cell is the kit's typical Liberty area. The ratio is the ugant\
+cell over the kit cell. It is not given for the balance, and no limit applies to it." ""
     set text "The figures below were made by ``$command`` on [dict get $run date], with ngspice at the\
 corners [join $corners {, }]. No fast corner, other fanout or other input ramp was run."
     if {"CKINV2" in $cells} {
@@ -611,17 +612,18 @@ the pairs named."
     lappend lines {*}[Heading "Liberty side by side" -]
     lassign $Point slew load
     set names [lmap name [dict keys $Libraries] {expr {$name in $KitCorners ? [continue] : $name}}]
-    lappend lines "ugant's committed Liberty, lib/[dict get $Libraries tt] and its other corners, is set here beside the Liberty of the kit cells that scripts/characterise.tcl writes from their netlists of\
-signoff extract, so both come from the same characteriser. Each table reads one grid point, an input slew\
-of $slew ns and a load of $load pF, which is the point of the Verilog specify delays. The kit reference\
+    lappend lines "ugant's committed Liberty, lib/[dict get $Libraries tt] and its other corners, is set here\
+beside the Liberty of the kit cells that scripts/characterise.tcl writes from their netlists of signoff\
+extract, so both come from the same characteriser. Each table reads one grid point, an input slew of\
+$slew ns and a load of $load pF, which is the point of the Verilog specify delays. The kit reference\
 holds the corners [join $KitCorners { and }], so [join $names { and }] [expr {[llength $names] > 1 ? "have" : "has"}]\
 no kit reference and no table here. The internal energies are the rise_power and fall_power of the\
 arc from A, named by the output edge. The ratio is given where both figures are positive." ""
     set liberty [dict get $run liberty]
     if {$liberty eq "none"} {
-        lappend lines "No Liberty was read in this run, because ``$command`` was given ``-kitlib none``.\
-You can make this part with the kit reference Liberty in [dict get $run kit_folder], the folder that\
-``tclsh scripts/kit_compare.tcl`` reads by default." ""
+        lappend lines "This run was made with ``-kitlib none`` and read no Liberty, so the tables of this part\
+are missing. You can make them with the kit reference Liberty in [dict get $run kit_folder], which the\
+comparison reads by default." ""
     } else {
         lappend lines "The tables below were read by ``$command`` on [dict get $run date], from lib/ and\
 from [dict get $run kit_folder]." ""

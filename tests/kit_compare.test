@@ -253,8 +253,8 @@ test kit_compare-5.6 {clock cells left out are named with their reasons} -body {
 test kit_compare-5.7 {a run without the kit reference says so and holds no Liberty table} -body {
     set text [::kitcompare::document [run_of [dict create tt [figures 1.0 1.0]] \
         command "tclsh scripts/kit_compare.tcl -kitlib none"]]
-    list [regexp -inline -line {^No Liberty was read.*$} $text] [regexp -all -line {^Liberty of } $text]
-} -result {{{No Liberty was read in this run, because ``tclsh scripts/kit_compare.tcl -kitlib none`` was given ``-kitlib none``. You can make this part with the kit reference Liberty in build/kit_reference/lib, the folder that ``tclsh scripts/kit_compare.tcl`` reads by default.}} 0}
+    list [regexp -inline -line {^This run was made with ``-kitlib none``.*$} $text] [regexp -all -line {^Liberty of } $text]
+} -result {{{This run was made with ``-kitlib none`` and read no Liberty, so the tables of this part are missing. You can make them with the kit reference Liberty in build/kit_reference/lib, which the comparison reads by default.}} 0}
 
 test kit_compare-5.8 {Liberty tables at tt and ss, and ss_cold named as without a kit reference} -body {
     set sides {own {cell_rise 0.1 cell_fall 0.1 rise_transition 0.1 fall_transition 0.1 rise_power 0.001 fall_power 0.001 capacitance 0.001} kit {cell_rise 0.1 cell_fall 0.1 rise_transition 0.1 fall_transition 0.1 rise_power 0.001 fall_power 0.001 capacitance 0.001}}
