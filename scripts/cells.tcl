@@ -2,7 +2,8 @@
 
 namespace eval ::cells {
     # One row a cell. kind is static, ant or physical. ports are in the
-    # netlist's order. An ANT cell names its clock pin, its evaluating clock
+    # netlist's order. A clock cell names its partner, the kit cell beside
+    # it in the kit comparison. An ANT cell names its clock pin, its evaluating clock
     # edge, next_state (the N-block passes when it is true), the output's
     # function of the stored state (IQ keeps the sense, IQN inverts it), the
     # passing states whose slowest the tables take, the stopping state of the
@@ -12,7 +13,7 @@ namespace eval ::cells {
     variable Table {
         CKINV2 {
             kind static ports {A Y VDD VSS} inputs {A} outputs {Y} function {!A}
-            footprint ckinv arcs {{A Y negative_unate}}
+            footprint ckinv arcs {{A Y negative_unate}} partner sg13g2_inv_2
         }
         TAP {
             kind physical ports {VDD VSS} inputs {} outputs {} function {}
