@@ -9,6 +9,7 @@ namespace eval ::cells {
     # tables, the pulse-width states (a data pin that stops the slowest pass
     # and the levels of the others) and its floating nodes with the phase in
     # which each floats.
+    # A static cell of several outputs pairs each output with its function.
     variable Table {
         CKINV2 {
             kind static ports {A Y VDD VSS} inputs {A} outputs {Y} function {!A}
@@ -21,6 +22,10 @@ namespace eval ::cells {
         FILL {
             kind physical ports {VDD VSS} inputs {} outputs {} function {}
             footprint fill arcs {}
+        }
+        TIEHL {
+            kind static ports {HI LO VDD VSS} inputs {} outputs {HI LO}
+            function {HI 1 LO 0} footprint tiehl arcs {}
         }
         ANTP_BUF {
             kind ant ports {CLK A X VDD VSS} clock CLK evaluate rise
