@@ -82,6 +82,31 @@ proc ::cells::is_ant {name} {
     return [expr {[get $name kind] eq "ant"}]
 }
 
+# Function of one output of a static cell, of its inputs and the constants 0 and 1
+proc ::cells::output_function {name pin} {
+    set outputs [get $name outputs]
+    set function [get $name function]
+    if {$pin ni $outputs} {
+        error "cells: $name has no output '$pin'"
+    }
+    if {[llength $outputs] > 1} {
+        if {[llength $function] != 2 * [llength $outputs]
+            || [lsort [dict keys $function]] ne [lsort $outputs]} {
+            error "cells: $name function '$function' does not pair each of [join $outputs {, }] with a function once"
+        }
+        set function [dict get $function $pin]
+    }
+    if {$function eq ""} {
+        error "cells: $name output $pin has no function"
+    }
+    foreach token [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[0-9]+|\S} $function] {
+        if {$token ni [get $name inputs] && $token ni {0 1 ! & | ^ ( )}} {
+            error "cells: $name output $pin function '$function' has '$token', which is no input, constant or operator"
+        }
+    }
+    return $function
+}
+
 # Clock edges of an ANT cell: the evaluating one and the closing one
 proc ::cells::edges {name} {
     set evaluate [get $name evaluate]

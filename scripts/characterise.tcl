@@ -510,7 +510,7 @@ proc ::char::LibertyCell {name figures} {
         "    cell_footprint : \"[dict get $cell footprint]\";" \
         "    cell_leakage_power : [Format [dict get $figures leakmean]];"
     set arcs [dict get $cell arcs]
-    if {![llength $arcs]} {
+    if {[dict get $cell kind] eq "physical"} {
         lappend lines "    dont_touch : true;" "    dont_use : true;" "  \}"
         return $lines
     }
@@ -518,15 +518,17 @@ proc ::char::LibertyCell {name figures} {
         lappend lines {*}[AntLibertyCell $name $figures] "  \}"
         return $lines
     }
-    dict for {state power} [dict get $figures leak] {
-        lappend lines "    leakage_power () \{" "      value : [Format $power];" \
-            "      when : \"[When $inputs $state]\";" "    \}"
+    if {[llength $inputs]} {
+        dict for {state power} [dict get $figures leak] {
+            lappend lines "    leakage_power () \{" "      value : [Format $power];" \
+                "      when : \"[When $inputs $state]\";" "    \}"
+        }
     }
 
     # Outputs with their arcs and energies
     foreach pin [dict get $cell outputs] {
         lappend lines "    pin ($pin) \{" "      direction : output;" \
-            "      function : \"[dict get $cell function]\";" \
+            "      function : \"[::cells::output_function $name $pin]\";" \
             "      max_capacitance : [lindex $Loads end];"
         foreach arc $arcs {
             lassign $arc from to sense
@@ -582,9 +584,9 @@ proc ::char::verilog {name figures} {
     foreach pin [dict get $cell inputs] {
         lappend lines "  input $pin;"
     }
-    set function [dict get $cell function]
-    if {[llength [dict get $cell outputs]] == 1} {
-        lappend lines "  assign [dict get $cell outputs] = [string map {! ~} $function];"
+    foreach pin [dict get $cell outputs] {
+        set function [string map {! ~} [::cells::output_function $name $pin]]
+        lappend lines "  assign $pin = [regsub -all {\m([01])\M} $function {1'b\1}];"
     }
     lappend lines "  specify"
     foreach arc [dict get $cell arcs] {

@@ -176,6 +176,35 @@ test liberty-tap {a cell with no arcs has area and leakage only} -body {
         [regexp {library \(ugant_ss_1p08V_125C\)} $text]
 } -result {1 0 1 1}
 
+test liberty-tie {a cell of constant outputs has output pins with their constants, and no arcs, states or dont_use} -body {
+    set text [::char::liberty tt [dict create TIEHL [::char::tables [grid leak {0 37.7} points {}] 1.2]]]
+    list [regexp {pin \(HI\) \{\s+direction : output;\s+function : "1";} $text] \
+        [regexp {pin \(LO\) \{\s+direction : output;\s+function : "0";} $text] \
+        [regexp {cell_leakage_power : 37.7;} $text] \
+        [regexp {timing \(\)|leakage_power \(\)|when :|dont_use|dont_touch|direction : input} $text]
+} -result {1 1 1 0}
+
+test tie-garbled {a constant-output row that misses or repeats an output, or holds a stray name, number or nothing, fails} -setup {
+    set saved $::cells::Table
+} -body {
+    set figures [dict create TIEHL [::char::tables [grid leak {0 37.7} points {}] 1.2]]
+    set problems {}
+    foreach function {{HI 1} {HI 1 LO} {HI 1 HI 0} {HI 1 LO 2} {HI 1 LO B} {HI 1 LO {}}} {
+        dict set ::cells::Table TIEHL function $function
+        lappend problems [problem {::char::liberty tt $figures}]
+    }
+    lappend problems [problem {::char::verilog TIEHL [dict get $figures TIEHL]}]
+    join $problems \n
+} -cleanup {
+    set ::cells::Table $saved
+} -result {cells: TIEHL function 'HI 1' does not pair each of HI, LO with a function once
+cells: TIEHL function 'HI 1 LO' does not pair each of HI, LO with a function once
+cells: TIEHL function 'HI 1 HI 0' does not pair each of HI, LO with a function once
+cells: TIEHL output LO function '2' has '2', which is no input, constant or operator
+cells: TIEHL output LO function 'B' has 'B', which is no input, constant or operator
+cells: TIEHL output LO has no function
+cells: TIEHL output LO has no function}
+
 test liberty-short-row {a table row with one value missing fails} -body {
     set rows [lrepeat 7 [lrepeat 7 0.1]]
     lset rows 2 [lrange [lindex $rows 2] 0 5]
@@ -200,6 +229,13 @@ test verilog-tap {a cell with no pins has an empty module} -body {
     set text [::char::verilog TAP [dict create]]
     regexp {module TAP \(\);} $text
 } -result 1
+
+test verilog-tie {a cell of constant outputs assigns them and has an empty specify block} -body {
+    set text [::char::verilog TIEHL [::char::tables [grid leak {0 37.7} points {}] 1.2]]
+    list [regexp {module TIEHL \(HI, LO\);} $text] [regexp {output HI;\s+output LO;} $text] \
+        [regexp {assign HI = 1'b1;\s+assign LO = 1'b0;} $text] [regexp {specify\s+endspecify} $text] \
+        [regexp {input} $text]
+} -result {1 1 1 1 0}
 
 test verilog-icarus {Icarus compiles the committed models and the inverter inverts} -body {
     set folder [makeDirectory icarus]
@@ -406,8 +442,8 @@ test stages-keep {a hold or pulse width searched again keeps the worse of its tw
 # Runs, the dry run and the budget
 
 test runs-count {one ngspice run a cell and corner} -body {
-    list [::char::runs CKINV2] [::char::runs TAP]
-} -result {{runs 1 points 49} {runs 1 points 0}}
+    list [::char::runs CKINV2] [::char::runs TAP] [::char::runs TIEHL]
+} -result {{runs 1 points 49} {runs 1 points 0} {runs 1 points 0}}
 
 test jobs-unknown {an unknown cell or corner fails} -body {
     list [problem {::char::jobs {CKINV2} {nokit}}] [problem {::char::jobs {NOCELL} {tt}}]
@@ -441,6 +477,14 @@ test collect-points {a log with fewer points than the grid fails} -body {
     file copy -force [file join $cases one_point.out] [file join $folder run.log]
     problem {::char::Collect {CKINV2 tt} $folder}
 } -result {characterise: CKINV2 at tt: 1 points, not 49}
+
+test collect-tie {a constant-output cell's log gives its one leakage state, and a log of two states fails} -body {
+    set folder [makeDirectory tie_run]
+    file copy -force [file join $cases tiehl.out] [file join $folder run.log]
+    set good [dict get [::char::Collect {TIEHL tt} $folder] leakmean]
+    file copy -force [file join $cases one_point.out] [file join $folder run.log]
+    list $good [problem {::char::Collect {TIEHL tt} $folder}]
+} -result {37.7302 {characterise: TIEHL at tt: 2 leakage states, not 1}}
 
 test start-missing-netlist {a missing netlist fails before ngspice starts} -body {
     set folder [makeDirectory runs]
