@@ -19,6 +19,10 @@ Every cell uses the 1.2 V ``sg13_lv_nmos`` and ``sg13_lv_pmos`` devices with a d
      - none
      - 0.48 by 5.04
      - NWell tie to VDD and substrate tie to VSS, no device
+   * - TIEHL
+     - HI, LO
+     - 1.44 by 5.04
+     - HI = 1 and LO = 0, for data pins held at a constant
    * - ANTP_BUF
      - CLK, A, X
      - 2.88 by 5.04
@@ -406,3 +410,70 @@ TAP
 TAP holds no device. It ties the NWell to VDD through an N+ strip under the VDD rail and the substrate to VSS through a P+ strip under the VSS rail, each the full cell width. Its NWell reaches 0.24 um past both sides.
 
 The netlist that signoff extracts holds the ties as wires, so a simulation cannot see them. The TAP bench (bench/tap.sp) shows instead that the cell keeps VDD and VSS apart. It sweeps the supply to 110% and must draw at most 1 pA (spec row ``tap_leakage``), and it prints the capacitance between the rails at 1 MHz, which equals the 0.058 fF of extracted wiring. The ties themselves are seen by the kit's latch-up rules LU.a and LU.b in signoff's drc check, which places every row cell between TAPs, and by signoff's routed check, which compares each transistor's body and comes with the first routed block.
+
+TIEHL
+-----
+
+TIEHL gives a constant high on HI and a constant low on LO. HI is driven by a PMOS and LO by an NMOS, so that no gate in the cell or in its load is tied to a rail directly.
+
+.. list-table:: TIEHL
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - W (um)
+     - L (um)
+     - Gate
+     - Drain, source
+   * - MP1
+     - sg13_lv_pmos
+     - 1.20
+     - 0.13
+     - LO
+     - HI, VDD
+   * - MN1
+     - sg13_lv_nmos
+     - 0.60
+     - 0.13
+     - HI
+     - LO, VSS
+   * - MN2
+     - sg13_lv_nmos
+     - 0.40
+     - 0.13
+     - LO
+     - LO, VSS
+
+MP1 and MN1 are a cross-coupled pair: a high HI keeps MN1 on, a low LO keeps MP1 on. The pair alone has a second state, with HI low and LO high, in which both devices are off and both outputs float until leakage moves them. MN2 is a diode-connected NMOS that breaks this state. From any level of LO above a threshold it pulls LO down to about a threshold, which turns MP1 on, and MP1 then raises HI until MN1 takes LO to ground. In the settled state MN2 has no voltage across it. Nothing in the cell fights, so the sizes set only the output resistance and the time to recover. MP1 is twice as wide as MN1 for about equal pull-up and pull-down resistance, and MN2 is small because it only has to start the recovery.
+
+Once settled, no device has a voltage between drain and source, so the cell leaks only through its gates. The trial characterisation of TIEHL alone (``tclsh scripts/characterise.tcl -workers 2 -cells TIEHL -out build/tietrial``, 2026-12-23) gave 37.7 pW at tt, 8.73 pW at ss and 3.97 pW at ss_cold. In the Liberty TIEHL has two output pins with the functions "1" and "0", one leakage figure and no arcs, and in its Verilog model two constant assigns and an empty specify block. Signoff's logic check judges the cell from these.
+
+The layout is 3 sites wide (7.26 um²). MN1 and MN2 in one diffusion strip would need three contacts, 1.32 um of diffusion, which 3 sites do not hold. They are placed in two strips, one above the other. The gate of MN1 (lower strip) turns right under LO to a poly contact in the HI strip. The gate of MN2 (upper strip) runs on up through the gap as the gate of MP1 and meets LO in a poly contact there. VSS is a Metal1 strip down the left side. The pins are Metal1 strips on the Metal2 tracks at x = 0.72 (LO, over both NMOS drains, 5 access points) and x = 1.20 (HI, over the PMOS drain, 6 access points).
+
+The start-up testbench (bench/tiehl.sp) starts nine cells, one for each pair of start levels of HI and LO (ground, half the supply and the supply), by holding the levels through the operating point and then releasing them. Each output drives three CKINV2 inputs. After 50 ns it prints the lowest HI and the highest LO over the nine cells as a share of the supply, and the last time at which any cell still had HI below 90% or LO above 10% of the supply. HI must stay at or above 90% (spec row ``tiehl_hi``) and LO at or below 10% (spec row ``tiehl_lo``) at every corner.
+
+.. list-table:: TIEHL on the extracted cell (``signoff sim signoff/ugant.toml tiehl -j 2``, 2026-12-23)
+   :header-rows: 1
+
+   * - Corner
+     - Lowest HI (%)
+     - Highest LO (%)
+     - Time to settle (ns)
+   * - tt
+     - 100.0
+     - 1.5e-5
+     - 1.27
+   * - ss
+     - 100.0
+     - 7.0e-6
+     - 2.43
+   * - ss_cold
+     - 100.0
+     - 2.6e-6
+     - 11.67
+   * - ff_hot
+     - 99.99985
+     - 9.4e-5
+     - 0.46
+
+The slowest start is HI low and LO high at ss_cold. MN2 brings LO down to 0.59 V within 1 ns, and MP1, with 0.49 V between gate and source, then needs about 11 ns to raise HI far enough for MN1. Without MN2 the same testbench at tt leaves HI at 0.04% and LO at 99.97% of the supply after 50 ns (the tt deck of the run above, with MN2 taken out of the extracted netlist, run in ngspice on 2026-12-23), so both rows fail.
