@@ -10,6 +10,7 @@ namespace eval ::cells {
     # tables, the pulse-width states (a data pin that stops the slowest pass
     # and the levels of the others) and its floating nodes with the phase in
     # which each floats.
+    # A static cell of several outputs pairs each output with its function.
     variable Table {
         CKINV2 {
             kind static ports {A Y VDD VSS} inputs {A} outputs {Y} function {!A}
@@ -22,6 +23,10 @@ namespace eval ::cells {
         FILL {
             kind physical ports {VDD VSS} inputs {} outputs {} function {}
             footprint fill arcs {}
+        }
+        TIEHL {
+            kind static ports {HI LO VDD VSS} inputs {} outputs {HI LO}
+            function {HI 1 LO 0} footprint tiehl arcs {}
         }
         ANTP_BUF {
             kind ant ports {CLK A X VDD VSS} clock CLK evaluate rise
@@ -76,6 +81,31 @@ proc ::cells::get {name key} {
 
 proc ::cells::is_ant {name} {
     return [expr {[get $name kind] eq "ant"}]
+}
+
+# Function of one output of a static cell, of its inputs and the constants 0 and 1
+proc ::cells::output_function {name pin} {
+    set outputs [get $name outputs]
+    set function [get $name function]
+    if {$pin ni $outputs} {
+        error "cells: $name has no output '$pin'"
+    }
+    if {[llength $outputs] > 1} {
+        if {[llength $function] != 2 * [llength $outputs]
+            || [lsort [dict keys $function]] ne [lsort $outputs]} {
+            error "cells: $name function '$function' does not pair each of [join $outputs {, }] with a function once"
+        }
+        set function [dict get $function $pin]
+    }
+    if {$function eq ""} {
+        error "cells: $name output $pin has no function"
+    }
+    foreach token [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[0-9]+|\S} $function] {
+        if {$token ni [get $name inputs] && $token ni {0 1 ! & | ^ ( )}} {
+            error "cells: $name output $pin function '$function' has '$token', which is no input, constant or operator"
+        }
+    }
+    return $function
 }
 
 # Clock edges of an ANT cell: the evaluating one and the closing one
