@@ -14,6 +14,14 @@ namespace eval ::cells {
             kind static ports {A Y VDD VSS} inputs {A} outputs {Y} function {!A}
             footprint ckinv arcs {{A Y negative_unate}}
         }
+        CKBUF4 {
+            kind static ports {A X VDD VSS} inputs {A} outputs {X} function {A}
+            footprint ckbuf arcs {{A X positive_unate}}
+        }
+        CKBUF16 {
+            kind static ports {A X VDD VSS} inputs {A} outputs {X} function {A}
+            footprint ckbuf arcs {{A X positive_unate}}
+        }
         TAP {
             kind physical ports {VDD VSS} inputs {} outputs {} function {}
             footprint tap arcs {}
