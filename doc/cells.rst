@@ -15,6 +15,14 @@ Every cell uses the 1.2 V ``sg13_lv_nmos`` and ``sg13_lv_pmos`` devices with a d
      - A, Y
      - 1.92 by 5.04
      - Y = !A, a clock inverter of drive 2
+   * - CKBUF4
+     - A, X
+     - 3.84 by 5.04
+     - X = A, a two-stage clock buffer of drive 4
+   * - CKBUF16
+     - A, X
+     - 10.08 by 5.04
+     - X = A, a two-stage clock buffer of drive 16
    * - TAP
      - none
      - 0.48 by 5.04
