@@ -87,15 +87,15 @@ $(BLOCK)/central.def $(BLOCK)/central.odb $(BLOCK)/central.spef $(BLOCK)/detaile
 $(BLOCK)/central.gds: $(BLOCK)/central.def $(CELLS:%=mag/%.mag) scripts/block/def2gds.tcl
 	$(MAGIC) scripts/block/def2gds.tcl
 
-# Gap placement: the central netlist with gaps of one, two and three sites, filled with FILL and judged by signoff/ugant.toml
+# Gap placement: the central pipeline on a clock tree of every clock cell, with gaps of one, two and three sites, filled with FILL and judged by signoff/ugant.toml
 GAPS := build/gaps
-GAPS_FILES := BLOCK_OUT=$(GAPS) BLOCK_NAME=gaps
+GAPS_FILES := BLOCK_OUT=$(GAPS) BLOCK_NAME=gaps BLOCK_TOP=gaps BLOCK_NETLIST=blocks/gaps/gaps.v
 
 gaps: $(GAPS)/gaps.gds
 	tclsh scripts/pin_access.tcl $(GAPS)/detailed_route.log
 	tclsh scripts/block_access.tcl build/lef/ugant.lef $(GAPS)/gaps.def
 
-$(GAPS)/gaps.def $(GAPS)/gaps.odb $(GAPS)/gaps.spef $(GAPS)/detailed_route.log &: blocks/central/central.v build/lef/ugant.lef $(BLOCK_FLOW)
+$(GAPS)/gaps.def $(GAPS)/gaps.odb $(GAPS)/gaps.spef $(GAPS)/detailed_route.log &: blocks/gaps/gaps.v build/lef/ugant.lef $(BLOCK_FLOW)
 	$(GAPS_FILES) BLOCK_GAPS="1 2 3" BLOCK_FILLER=FILL openroad -exit -no_init -threads 1 scripts/block/flow.tcl
 
 $(GAPS)/gaps.gds: $(GAPS)/gaps.def $(CELLS:%=mag/%.mag) scripts/block/def2gds.tcl
