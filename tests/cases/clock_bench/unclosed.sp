@@ -1,0 +1,13 @@
+* One clock cell, a section without its end
+vdd vdd 0 {vdd}
+
+* begin ckinv2
+xckinv2_dut ckinv2_a ckinv2_y vdd vss CKINV2
+* end ckinv2
+
+.control
+op
+* begin ckinv2
+print ckinv2_drive_error_pct
+.endc
+.end
