@@ -14,6 +14,10 @@ namespace eval ::cells {
             kind static ports {A Y VDD VSS} inputs {A} outputs {Y} function {!A}
             footprint ckinv arcs {{A Y negative_unate}}
         }
+        CKINV8 {
+            kind static ports {A Y VDD VSS} inputs {A} outputs {Y} function {!A}
+            footprint ckinv arcs {{A Y negative_unate}}
+        }
         TAP {
             kind physical ports {VDD VSS} inputs {} outputs {} function {}
             footprint tap arcs {}
