@@ -15,6 +15,10 @@ Every cell uses the 1.2 V ``sg13_lv_nmos`` and ``sg13_lv_pmos`` devices with a d
      - A, Y
      - 1.92 by 5.04
      - Y = !A, a clock inverter of drive 2
+   * - CKINV8
+     - A, Y
+     - 3.36 by 5.04
+     - Y = !A, a clock inverter of drive 8
    * - TAP
      - none
      - 0.48 by 5.04
@@ -48,25 +52,41 @@ CKINV2 is a single-stage inverter of two NMOS and two PMOS fingers, sized for th
      - Drain, source
    * - MN1, MN2
      - sg13_lv_nmos
-     - 0.70
+     - 0.82
      - 0.13
      - A
      - Y, VSS
    * - MP1, MP2
      - sg13_lv_pmos
-     - 1.20
+     - 1.00
      - 0.13
      - A
      - Y, VDD
 
-The two sizing targets are set at the typical corner:
+The two sizing targets of every clock inverter are set at the typical corner:
 
-* Rise and fall delay at a fanout of four must lie within 5% of each other (spec row ``ckinv2_balance``).
-* The output drive must lie within 10% of the kit's sg13g2_inv_2 (spec row ``ckinv2_drive``). Drive is taken as the mean of the pull-down and pull-up on-currents of the output stage, with the input at one rail and the output held at the other.
+* Rise and fall delay at a fanout of four must lie within 5% of each other (spec rows ``ckinv2_balance`` and ``ckinv8_balance``).
+* The output drive must lie within 10% of the kit's inverter of the same drive, sg13g2_inv_2 for CKINV2 and sg13g2_inv_8 for CKINV8 (spec rows ``ckinv2_drive`` and ``ckinv8_drive``). Drive is taken as the mean of the pull-down and pull-up on-currents of the output stage, with the input at the rail that turns the stage on and the output held at the other rail by a source.
 
-The bench bench/ckinv2.sp measures both on the netlists that ``signoff extract`` writes, for CKINV2 and for the kit's cell alike. A CKINV2 drives the device under test, which drives four CKINV2 inputs, one of which drives four more. Delays are taken at half the supply from a 30 ps input ramp on the first stage. You can repeat it with ``signoff sim signoff/central.toml ckinv2``.
+The fanout-of-four testbench bench/clock_fo4.sp measures both on the netlists that ``signoff extract`` writes, for the clock cells and the kit's cells alike. For each cell, a 30 ps input ramp drives a first copy, which drives the cell measured and three side copies. The cell measured drives four copies, and every side copy and every load drives four more, so each edge sees the input slope and the load of a real clock tree. Delays are taken at half the supply from A to the output. Each cell has its own section of the testbench, with its own node prefix, and prints these figures:
 
-The PMOS to NMOS ratio was first estimated from the on-currents of single devices at the typical corner (about 400 uA/um for NMOS and 210 uA/um for PMOS). The finger widths were then set on the extracted cell, with ``signoff sim signoff/central.toml ckinv2 --corner tt`` run once for each pair:
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``ckinv2_rise_ps``, ``ckinv2_fall_ps``
+     - Delay from A to a rising and to a falling output
+   * - ``ckinv2_balance_pct``
+     - 200 \|rise - fall\| / (rise + fall)
+   * - ``ckinv2_drive_error_pct``
+     - Sum of the pull-down and pull-up currents against the kit's cell
+   * - ``ckinv2_down_error_pct``, ``ckinv2_up_error_pct``
+     - Each current alone against the kit's cell
+
+CKINV8 prints the same figures with the prefix ``ckinv8``. The central configuration can instantiate only the central cells, so its testbench bench/ckinv2.sp holds exactly the CKINV2 section of bench/clock_fo4.sp, and tests/clock_bench.test fails when the two differ. You can repeat the runs with ``signoff sim signoff/ugant.toml clock_fo4 --corner tt`` or ``signoff sim signoff/central.toml ckinv2 --corner tt``.
+
+The first fingers (0.70 um NMOS, 1.20 um PMOS) were set on a testbench whose loads mostly drove nothing, where they gave a balance of 1.1%. In the fanout-of-four chain the same cell gave 8.4%, with the fall slower than the rise, so the NMOS was widened and the PMOS narrowed. The balance moves slowly with the ratio, because a wider device also loads the stage before. Each pair below was drawn and run once on the extracted cell with ``signoff sim signoff/central.toml ckinv2 --corner tt`` on 2026-12-23. The currents are signed against sg13g2_inv_2, and the drive error is the printed magnitude:
 
 .. list-table::
    :header-rows: 1
@@ -76,35 +96,162 @@ The PMOS to NMOS ratio was first estimated from the on-currents of single device
      - Fall (ps)
      - Rise (ps)
      - Balance (%)
-     - Drive against sg13g2_inv_2 (%)
-   * - 0.67
-     - 1.26
-     - 41.4
-     - 39.1
-     - 5.9
-     - 0.03
-   * - 0.70
-     - 1.22
-     - 40.4
-     - 39.6
-     - 1.9
-     - 0.76
+     - Drive error (%)
+     - Pull-down (%)
+     - Pull-up (%)
    * - 0.70
      - 1.20
-     - 40.3
-     - 39.8
-     - 1.1
+     - 59.3
+     - 54.6
+     - 8.4
      - 0.02
-   * - 0.72
-     - 1.22
-     - 39.9
-     - 39.8
-     - 0.36
-     - 2.4
+     - -5.8
+     - +7.0
+   * - 0.80
+     - 1.02
+     - 58.3
+     - 55.8
+     - 4.4
+     - 0.85
+     - +8.7
+     - -8.8
+   * - 0.80
+     - 1.00
+     - 58.4
+     - 56.1
+     - 4.1
+     - 0.06
+     - +8.7
+     - -10.6
+   * - 0.82
+     - 1.02
+     - 58.1
+     - 55.9
+     - 4.0
+     - 2.5
+     - +11.7
+     - -8.8
+   * - 0.82
+     - 1.00
+     - 58.2
+     - 56.1
+     - 3.7
+     - 1.7
+     - +11.7
+     - -10.6
+   * - 0.84
+     - 1.00
+     - 58.1
+     - 56.2
+     - 3.3
+     - 3.3
+     - +14.6
+     - -10.6
 
-The chosen 0.70 and 1.20 um fingers give a pull-down current 5.8% below sg13g2_inv_2 and a pull-up current 7.0% above it, so each direction also lies within 10%. At the other corners the same bench prints a balance of 3.8% (ss), 4.3% (ss_cold) and 6.6% (ff_hot). Only the typical corner is bound.
+The only pair that kept both currents within 10% of sg13g2_inv_2 (0.80 and 1.02 um) left 0.65 points of balance, so the 0.82 and 1.00 um fingers were chosen. They leave 1.3 points, with the pull-down 11.7% above the kit's and the pull-up 10.6% below it. At the other corners bench/clock_fo4.sp prints a balance of 4.1% (ss), 9.4% (ss_cold) and 1.7% (ff_hot) for CKINV2, from ``signoff sim signoff/ugant.toml clock_fo4 --corner`` on 2026-12-23. Only the typical corner is bound.
 
-The input pin A is a vertical Metal1 strip on the Metal2 track at x = 0.24, joined to both gates by a poly bar in the gap between the NMOS and PMOS. The output Y is a strip over the shared drains on the track at x = 1.20.
+The input pin A is a vertical Metal1 strip on the Metal2 track at x = 0.24, joined to both gates by a poly bar in the gap between the NMOS and PMOS. The output Y is a strip over the shared drains on the track at x = 1.20. The NMOS diffusion spans y = 1.39 to 2.21 and the PMOS diffusion y = 2.83 to 3.83. The cell cannot be narrower than four sites, because its three diffusion columns and two gates take 1.32 um and the Activ keep-outs take 0.21 um more.
+
+CKINV8
+------
+
+CKINV8 is a single-stage inverter of five NMOS and five PMOS fingers, each set sharing one diffusion strip, with the drive of the kit's sg13g2_inv_8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - W (um)
+     - L (um)
+     - Gate
+     - Drain, source
+   * - MN1 to MN5
+     - sg13_lv_nmos
+     - 1.28
+     - 0.13
+     - A
+     - Y, VSS
+   * - MP1 to MP5
+     - sg13_lv_pmos
+     - 1.58
+     - 0.13
+     - A
+     - Y, VDD
+
+sg13g2_inv_8 has eight fingers of 0.74 um NMOS and 1.12 um PMOS. The row is taller than the kit's, so five wider fingers carry the current of the kit's eight, and the PMOS finger may reach 1.73 um (PFET gate y = 2.83 to 4.56). The first trial took four times the CKINV2 widths over five fingers. The kit's narrow fingers carry less current per um than these wide ones, so each current lies further from the kit's than in CKINV2 for the same widths. Each pair below was run once on the extracted cell with ``signoff sim signoff/ugant.toml clock_fo4 --corner tt`` on 2026-12-23, on an earlier drawing with a wider output strip:
+
+.. list-table::
+   :header-rows: 1
+
+   * - NMOS finger (um)
+     - PMOS finger (um)
+     - Fall (ps)
+     - Rise (ps)
+     - Balance (%)
+     - Drive error (%)
+     - Pull-down (%)
+     - Pull-up (%)
+   * - 1.28
+     - 1.63
+     - 51.4
+     - 49.2
+     - 4.4
+     - 2.8
+     - +12.9
+     - -9.7
+   * - 1.30
+     - 1.63
+     - 51.3
+     - 49.2
+     - 4.1
+     - 3.8
+     - +14.8
+     - -9.7
+   * - 1.28
+     - 1.60
+     - 51.4
+     - 49.3
+     - 4.1
+     - 2.0
+     - +12.9
+     - -11.3
+   * - 1.30
+     - 1.60
+     - 51.4
+     - 49.4
+     - 3.9
+     - 3.1
+     - +14.8
+     - -11.3
+   * - 1.32
+     - 1.60
+     - 51.3
+     - 49.5
+     - 3.6
+     - 4.1
+     - +16.7
+     - -11.3
+   * - 1.28
+     - 1.58
+     - 51.4
+     - 49.4
+     - 3.9
+     - 1.6
+     - +12.9
+     - -12.4
+   * - 1.26
+     - 1.56
+     - 51.5
+     - 49.5
+     - 4.0
+     - 0.02
+     - +11.0
+     - -13.5
+
+The 1.28 and 1.58 um fingers were chosen, because they leave about a point of balance with the two currents about equally far from the kit's. On the final drawing the same command gives a fall of 51.3 ps, a rise of 49.3 ps, a balance of 4.0% and a drive error of 1.6%. At the other corners the balance is 4.0% (ss), 10.0% (ss_cold) and 1.8% (ff_hot), from the runs that gave the CKINV2 corner figures.
+
+The cell is seven sites wide (3.36 by 5.04 um, 16.9 um², against 18.1 um² for sg13g2_inv_8). From the left, the diffusion columns are source, Y, source, Y, source and Y, from x = 0.12 to 2.97. A has no strip beside the diffusion. It is a short Metal1 strip on the Metal2 track at x = 0.24, above the left end column in the gap between the NMOS and PMOS, and a poly contact joins it to the bar that links all five gates. For that reason the NMOS source contacts of the left column stay below y = 1.72, and A holds exactly two access points (y = 2.10 and 2.52). A Metal1 bar on the track at y = 2.52, 0.24 um tall, joins the three drain columns in the gap and gives Y four access points (x = 1.20, 1.68, 2.16 and 2.64). The drain strips keep the contact width of 0.16 um. A drain strip wide enough for a via would be over 0.30 um wide, and M1.e would then ask 0.22 um from the source strips beside it, which the finger pitch does not leave.
 
 ANTP_BUF and ANTN_BUF
 ---------------------
