@@ -3,30 +3,30 @@
 namespace eval ::cells {
     # One row a cell. kind is static, ant or physical. ports are in the
     # netlist's order. A clock cell names its partner, the kit cell beside
-    # it in the kit comparison. An ANT cell names its clock pin, its evaluating clock
-    # edge, next_state (the N-block passes when it is true), the output's
-    # function of the stored state (IQ keeps the sense, IQN inverts it), the
-    # passing states whose slowest the tables take, the stopping state of the
-    # tables, the pulse-width states (a data pin that stops the slowest pass
-    # and the levels of the others) and its floating nodes with the phase in
-    # which each floats.
-    # A static cell of several outputs pairs each output with its function.
+    # it in the kit comparison. A static cell of several outputs pairs each
+    # output with its function. An ANT cell names its clock pin, its
+    # evaluating clock edge, next_state (the N-block passes when it is
+    # true), the output's function of the stored state (IQ keeps the sense,
+    # IQN inverts it), the passing states whose slowest the tables take, the
+    # stopping state of the tables, the pulse-width states (a data pin that
+    # stops the slowest pass and the levels of the others) and its floating
+    # nodes with the phase in which each floats.
     variable Table {
         CKINV2 {
             kind static ports {A Y VDD VSS} inputs {A} outputs {Y} function {!A}
             footprint ckinv arcs {{A Y negative_unate}} partner sg13g2_inv_2
         }
+        CKINV8 {
+            kind static ports {A Y VDD VSS} inputs {A} outputs {Y} function {!A}
+            footprint ckinv arcs {{A Y negative_unate}} partner sg13g2_inv_8
+        }
         CKBUF4 {
             kind static ports {A X VDD VSS} inputs {A} outputs {X} function {A}
-            footprint ckbuf arcs {{A X positive_unate}}
+            footprint ckbuf arcs {{A X positive_unate}} partner sg13g2_buf_4
         }
         CKBUF16 {
             kind static ports {A X VDD VSS} inputs {A} outputs {X} function {A}
-            footprint ckbuf arcs {{A X positive_unate}}
-        }
-        CKINV8 {
-            kind static ports {A Y VDD VSS} inputs {A} outputs {Y} function {!A}
-            footprint ckinv arcs {{A Y negative_unate}}
+            footprint ckbuf arcs {{A X positive_unate}} partner sg13g2_buf_16
         }
         TAP {
             kind physical ports {VDD VSS} inputs {} outputs {} function {}
