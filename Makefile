@@ -89,7 +89,7 @@ $(BLOCK)/central.gds: $(BLOCK)/central.def $(CELLS:%=mag/%.mag) scripts/block/de
 
 # Gap placement: the central pipeline on a clock tree of every clock cell, with gaps of one, two and three sites, filled with FILL and judged by signoff/ugant.toml
 GAPS := build/gaps
-GAPS_FILES := BLOCK_OUT=$(GAPS) BLOCK_NAME=gaps BLOCK_TOP=gaps BLOCK_NETLIST=blocks/gaps/gaps.v
+GAPS_FILES := BLOCK_OUT=$(GAPS) BLOCK_NAME=gaps BLOCK_TOP=gaps BLOCK_NETLIST=blocks/gaps/gaps.v BLOCK_UTILIZATION=0.25
 
 gaps: $(GAPS)/gaps.gds
 	tclsh scripts/pin_access.tcl $(GAPS)/detailed_route.log
