@@ -104,27 +104,7 @@ proc ::char::deck {name cornername netlist models} {
     lappend lines ".include \"$netlist\"" ".temp [dict get $corner temp]"
     lappend lines ".param vdd=$vdd ta=0.05n ramp=0.031n tb=1n cl=1f"
     lappend lines "vss vss 0 0"
-
-    # Leakage: one instance a state, each on its own supply
-    set inputs [dict get $cell inputs]
-    set states [expr {1 << [llength $inputs]}]
-    for {set state 0} {$state < $states} {incr state} {
-        lappend lines "vleak$state leak$state 0 {vdd}"
-        set nodes {}
-        foreach port [dict get $cell ports] {
-            set bit [lsearch -exact $inputs $port]
-            if {$port eq "VDD"} {
-                lappend nodes leak$state
-            } elseif {$port eq "VSS"} {
-                lappend nodes vss
-            } elseif {$bit >= 0} {
-                lappend nodes [expr {($state >> $bit) & 1 ? "leak$state" : "vss"}]
-            } else {
-                lappend nodes leak${state}_$port
-            }
-        }
-        lappend lines "xleak$state $nodes $name"
-    }
+    set states [expr {1 << [llength [dict get $cell inputs]]}]
 
     # Timing: the arc's input switches, side inputs hold their enabling level
     set arcs [dict get $cell arcs]
@@ -154,10 +134,13 @@ proc ::char::deck {name cornername netlist models} {
         lappend lines "xdut $nodes $name" "cload out 0 {cl}"
     }
 
-    lappend lines ".control" "set num_threads=1" "set noinit" "op"
+    # Leakage from its own circuit, removed again before the transients,
+    # because its instances would be solved at every time step
+    lappend lines ".control" "set num_threads=1" "set noinit" "source leak.sp" "op"
     for {set state 0} {$state < $states} {incr state} {
         lappend lines "let leak = -$vdd * i(vleak$state) * 1e12" "echo LEAK $state \$&leak"
     }
+    lappend lines "remcirc"
     if {[llength $arcs]} {
         # Output edges: the first input edge rises
         if {$sense eq "negative_unate"} {
@@ -191,6 +174,38 @@ proc ::char::deck {name cornername netlist models} {
         }
     }
     lappend lines "quit" ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# The leakage circuit of one cell at one corner, which the deck sources:
+# one instance a state, each on its own supply
+proc ::char::leak_deck {name cornername netlist models} {
+    set cell [cell $name]
+    set corner [corner $cornername]
+    set lines [list "* $name leakage at $cornername, written by scripts/characterise.tcl"]
+    lappend lines ".lib \"$models\" mos_[dict get $corner process]"
+    lappend lines ".include \"$netlist\"" ".temp [dict get $corner temp]"
+    lappend lines ".param vdd=[dict get $corner vdd]" "vss vss 0 0"
+    set inputs [dict get $cell inputs]
+    set states [expr {1 << [llength $inputs]}]
+    for {set state 0} {$state < $states} {incr state} {
+        lappend lines "vleak$state leak$state 0 {vdd}"
+        set nodes {}
+        foreach port [dict get $cell ports] {
+            set bit [lsearch -exact $inputs $port]
+            if {$port eq "VDD"} {
+                lappend nodes leak$state
+            } elseif {$port eq "VSS"} {
+                lappend nodes vss
+            } elseif {$bit >= 0} {
+                lappend nodes [expr {($state >> $bit) & 1 ? "leak$state" : "vss"}]
+            } else {
+                lappend nodes leak${state}_$port
+            }
+        }
+        lappend lines "xleak$state $nodes $name"
+    }
+    lappend lines ".end"
     return [join $lines \n]\n
 }
 
@@ -755,6 +770,9 @@ proc ::char::Start {job folder netlists models spiceinit} {
         puts -nonewline $channel [ant_deck $name $cornername $netlist $models]
     } else {
         puts -nonewline $channel [deck $name $cornername $netlist $models]
+        set leak [open [file join $run leak.sp] w]
+        puts -nonewline $leak [leak_deck $name $cornername $netlist $models]
+        close $leak
     }
     close $channel
     set points [dict get [runs $name] points]
