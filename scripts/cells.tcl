@@ -8,7 +8,9 @@ namespace eval ::cells {
     # passing states whose slowest the tables take, the stopping state of the
     # tables, the pulse-width states (a data pin that stops the slowest pass
     # and the levels of the others) and its floating nodes with the phase in
-    # which each floats.
+    # which each floats. A row of library kit is a kit partner of the clock
+    # cells, characterised for the kit reference only; every other row is
+    # ugant's own.
     variable Table {
         CKINV2 {
             kind static ports {A Y VDD VSS} inputs {A} outputs {Y} function {!A}
@@ -42,18 +44,47 @@ namespace eval ::cells {
             pulse {{A1 {A2 1 B1 0}} {A2 {A1 1 B1 0}}}
             floating {X {CLK low} AP {CLK high, N-block off}}
         }
+        sg13g2_inv_2 {
+            library kit kind static ports {Y A VDD VSS} inputs {A} outputs {Y} function {!A}
+            footprint inv arcs {{A Y negative_unate}}
+        }
+        sg13g2_inv_8 {
+            library kit kind static ports {Y A VDD VSS} inputs {A} outputs {Y} function {!A}
+            footprint inv arcs {{A Y negative_unate}}
+        }
+        sg13g2_buf_4 {
+            library kit kind static ports {X A VDD VSS} inputs {A} outputs {X} function {A}
+            footprint buf arcs {{A X positive_unate}}
+        }
+        sg13g2_buf_16 {
+            library kit kind static ports {X A VDD VSS} inputs {A} outputs {X} function {A}
+            footprint buf arcs {{A X positive_unate}}
+        }
     }
 }
 
-# Names of every cell, or of those of one kind
-proc ::cells::names {{kind ""}} {
+# Names of the cells of one library (ugant, or kit for the kit partners),
+# every one or those of one kind
+proc ::cells::names {{kind ""} {library ugant}} {
     variable Table
-    if {$kind eq ""} {
-        return [dict keys $Table]
+    if {$library ni {ugant kit}} {
+        error "cells: no library $library"
     }
     return [lmap name [dict keys $Table] {
-        expr {[dict get $Table $name kind] eq $kind ? $name : [continue]}
+        if {[library $name] ne $library || ($kind ne "" && [dict get $Table $name kind] ne $kind)} {
+            continue
+        }
+        set name
     }]
+}
+
+# Library of a cell: ugant, or kit for a kit partner characterised for the kit reference
+proc ::cells::library {name} {
+    set row [cell $name]
+    if {[dict exists $row library]} {
+        return [dict get $row library]
+    }
+    return ugant
 }
 
 # One row
@@ -127,9 +158,9 @@ proc ::cells::sensitive {name pin} {
 
 # Print the names of the cells, for the Makefile
 if {[info exists argv0] && [file tail $argv0] eq "cells.tcl"} {
-    if {$argv ne "names"} {
-        puts stderr "usage: tclsh scripts/cells.tcl names"
+    if {[lindex $argv 0] ne "names" || [llength $argv] > 2} {
+        puts stderr "usage: tclsh scripts/cells.tcl names ?kit?"
         exit 1
     }
-    puts [::cells::names]
+    puts [::cells::names "" {*}[lrange $argv 1 end]]
 }
