@@ -14,9 +14,9 @@ namespace eval ::char {
 
     # Mean wall time of an ngspice run of each kind with two at once, as CI
     # runs them: a static cell's 49 points, a cell without arcs, an ANT
-    # cell's 35 points in one passing state, and one case of a constraint
-    # search (one state at one data slew)
-    variable SecondsPerRun {static 6.92 empty 0.10 ant 28.12 search 1.72}
+    # cell's 35 points in one passing state, one case of a constraint search
+    # (one state at one data slew) and a kit partner's 88 points
+    variable SecondsPerRun {static 6.92 empty 0.10 ant 28.12 search 1.72 kit 18.0}
 
     # Liberty corners: model section, supply, temperature and library name
     variable Corners {
@@ -24,6 +24,17 @@ namespace eval ::char {
         ss      {process ss vdd 1.08 temp 125 lib ugant_ss_1p08V_125C}
         ss_cold {process ss vdd 1.08 temp -40 lib ugant_ss_1p08V_m40C}
     }
+
+    # Kit partners: the kit reference's corners, its library name and the kit's LEF
+    variable KitCorners {tt ss}
+    variable KitLibrary kit_reference
+    variable KitLef {ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_stdcell.lef}
+
+    # Index of the kit partners' tables: the kit's, with one more slew and
+    # four more loads where the light loads bend, because signoff's check
+    # between grid points found the delays there up to 16% off the kit's index
+    variable KitSlews {0.0186 0.0576 0.0966 0.174 0.3294 0.6408 1.263 2.5074}
+    variable KitLoads {0.001 0.0035 0.0067 0.0117 0.0234 0.0468 0.078 0.1296 0.216 0.36 0.6}
 }
 
 set ::char::Root [file dirname [file dirname [file normalize [info script]]]]
@@ -57,11 +68,37 @@ proc ::char::corner {name} {
     return [dict get $Corners $name]
 }
 
-# Area of a cell from the SIZE of its committed LEF, um2
+# Area of a cell from the SIZE of its committed LEF, or of the kit's LEF for a kit partner, um2
 proc ::char::area {name} {
     variable Root
-    lassign [::lef::macro_size [file join $Root lef $name.lef] $name] width height
+    variable KitLef
+    set path [file join $Root lef $name.lef]
+    if {[::cells::library $name] eq "kit"} {
+        if {![info exists ::env(PDK_ROOT)]} {
+            error "characterise: PDK_ROOT is not set, so no kit LEF for $name"
+        }
+        set path [file join $::env(PDK_ROOT) {*}$KitLef]
+    }
+    lassign [::lef::macro_size $path $name] width height
     return [format %.6g [expr {$width * $height}]]
+}
+
+# Library name of a corner: ugant's own, or the kit reference's
+proc ::char::library_name {cornername library} {
+    variable KitLibrary
+    set name [dict get [corner $cornername] lib]
+    if {$library eq "kit"} {
+        set name ${KitLibrary}_$cornername
+    }
+    return $name
+}
+
+# Slews and loads of a library's static tables: ugant's, or the kit partners'
+proc ::char::grid {library} {
+    if {$library eq "kit"} {
+        return [list $::char::KitSlews $::char::KitLoads]
+    }
+    return [list $::char::Slews $::char::Loads]
 }
 
 # Times of one grid point, in ns: input edges, settling and the end
@@ -77,8 +114,6 @@ proc ::char::times {slew load vdd} {
 
 # Number of ngspice runs and grid points for one cell at one corner
 proc ::char::runs {name} {
-    variable Slews
-    variable Loads
     variable AntSlews
     variable AntLoads
     set arcs [dict get [cell $name] arcs]
@@ -89,13 +124,13 @@ proc ::char::runs {name} {
         set runs [expr {1 + [dict get [::constraints::runs $name] runs]}]
         return [list runs $runs points [expr {[llength $AntSlews] * [llength $AntLoads]}]]
     }
-    return [list runs 1 points [expr {[llength $arcs] * [llength $Slews] * [llength $Loads]}]]
+    lassign [grid [::cells::library $name]] slews loads
+    return [list runs 1 points [expr {[llength $arcs] * [llength $slews] * [llength $loads]}]]
 }
 
 # The deck for one cell at one corner
 proc ::char::deck {name cornername netlist models} {
-    variable Slews
-    variable Loads
+    lassign [grid [::cells::library $name]] slews loads
     set cell [cell $name]
     set corner [corner $cornername]
     set vdd [dict get $corner vdd]
@@ -150,8 +185,8 @@ proc ::char::deck {name cornername netlist models} {
             set first rise
             set second fall
         }
-        foreach slew $Slews {
-            foreach load $Loads {
+        foreach slew $slews {
+            foreach load $loads {
                 set t [times $slew $load $vdd]
                 dict with t {}
                 set lo [expr {0.2 * $vdd}]
@@ -319,10 +354,9 @@ proc ::char::Known {line} {
 # Tables are keyed by output edge (rise, fall) and kind (delay, transition,
 # energy), a row a slew and a column a load. Delays and slews in ns, energies
 # in pJ, input capacitance in pF, leakage in pW.
-proc ::char::tables {parsed vdd} {
-    variable Slews
-    variable Loads
+proc ::char::tables {parsed vdd {library ugant}} {
     variable CapPoint
+    lassign [grid $library] Slews Loads
     set leak [dict get $parsed leak]
     if {![dict size $leak]} {
         error "characterise: no leakage state in the log"
@@ -388,16 +422,25 @@ proc ::char::tables {parsed vdd} {
     return $out
 }
 
+# Name of a library's static table template, by its size
+proc ::char::Template {kind library} {
+    lassign [grid $library] slews loads
+    return ${kind}_[llength $slews]x[llength $loads]
+}
+
 # Format a number for Liberty and Verilog
 proc ::char::Format {value} {
     return [format %.6g $value]
 }
 
-# One Liberty table of 7 by 7 values
+# One Liberty table on the grid of ugant's static cells, of the kit partners or of ANT cells
 proc ::char::Table {kind template rows indent {grid static}} {
     if {$grid eq "static"} {
         set Slews $::char::Slews
         set Loads $::char::Loads
+    } elseif {$grid eq "kit"} {
+        set Slews $::char::KitSlews
+        set Loads $::char::KitLoads
     } else {
         set Slews $::char::AntSlews
         set Loads $::char::AntLoads
@@ -434,17 +477,20 @@ proc ::char::When {inputs state} {
 }
 
 # The Liberty text of one corner from the figures of each cell
-proc ::char::liberty {cornername figures} {
-    variable Slews
-    variable Loads
+proc ::char::liberty {cornername figures {library ugant}} {
+    lassign [grid $library] Slews Loads
     set corner [corner $cornername]
-    set name [dict get $corner lib]
+    set name [library_name $cornername $library]
     set vdd [dict get $corner vdd]
     set temp [dict get $corner temp]
+    set comment "ugant ANT dynamic logic and clock cells, IHP SG13G2"
+    if {$library eq "kit"} {
+        set comment "IHP SG13G2 kit cells from their extracted layouts, for the kit reference"
+    }
     set lines [list "/* Generated by scripts/characterise.tcl from the netlists of signoff extract; do not edit */"]
     lappend lines "library ($name) \{"
     foreach {key value} [list \
-        comment "\"ugant ANT dynamic logic and clock cells, IHP SG13G2\"" \
+        comment "\"$comment\"" \
         delay_model table_lookup \
         "capacitive_load_unit (1,pf)" "" \
         current_unit "\"1uA\"" leakage_power_unit "\"1pW\"" \
@@ -468,12 +514,12 @@ proc ::char::liberty {cornername figures} {
     lappend lines "  operating_conditions ($name) \{" "    process : 1;" \
         "    temperature : $temp;" "    voltage : $vdd;" "  \}" \
         "  default_operating_conditions : $name;"
-    lappend lines "  lu_table_template (delay_7x7) \{" \
+    lappend lines "  lu_table_template ([Template delay $library]) \{" \
         "    variable_1 : input_net_transition;" \
         "    variable_2 : total_output_net_capacitance;" \
         "    index_1 (\"[join $Slews {, }]\");" \
         "    index_2 (\"[join $Loads {, }]\");" "  \}"
-    lappend lines "  power_lut_template (energy_7x7) \{" \
+    lappend lines "  power_lut_template ([Template energy $library]) \{" \
         "    variable_1 : input_transition_time;" \
         "    variable_2 : total_output_net_capacitance;" \
         "    index_1 (\"[join $Slews {, }]\");" \
@@ -516,8 +562,9 @@ proc ::char::liberty {cornername figures} {
 
 # The Liberty lines of one cell
 proc ::char::LibertyCell {name figures} {
-    variable Loads
-    variable Slews
+    set library [::cells::library $name]
+    lassign [grid $library] Slews Loads
+    set grid [expr {$library eq "kit" ? "kit" : "static"}]
     set cell [cell $name]
     set inputs [dict get $cell inputs]
     set lines [list "  cell ($name) \{"]
@@ -549,11 +596,11 @@ proc ::char::LibertyCell {name figures} {
             lappend lines "      timing () \{" "        related_pin : \"$from\";" \
                 "        timing_sense : $sense;" "        timing_type : combinational;"
             foreach {kind key} {cell_rise rise,delay rise_transition rise,transition cell_fall fall,delay fall_transition fall,transition} {
-                lappend lines {*}[Table $kind delay_7x7 [dict get $figures $key] "        "]
+                lappend lines {*}[Table $kind [Template delay $library] [dict get $figures $key] "        " $grid]
             }
             lappend lines "      \}" "      internal_power () \{" "        related_pin : \"$from\";"
             foreach {kind key} {rise_power rise,energy fall_power fall,energy} {
-                lappend lines {*}[Table $kind energy_7x7 [dict get $figures $key] "        "]
+                lappend lines {*}[Table $kind [Template energy $library] [dict get $figures $key] "        " $grid]
             }
             lappend lines "      \}"
         }
@@ -628,13 +675,16 @@ proc ::char::verdict {seconds limit} {
     return [expr {$seconds <= $limit ? "within" : "over"}]
 }
 
-# Table jobs of the dry run and the real one: a cell at a corner each
+# Table jobs of the dry run and the real one: a cell at a corner each, a
+# kit partner at the kit reference's corners only
 proc ::char::jobs {cells corners} {
+    variable KitCorners
     set jobs {}
     foreach cornername $corners {
         corner $cornername
         foreach name $cells {
             cell $name
+            if {[::cells::library $name] eq "kit" && $cornername ni $KitCorners} continue
             lappend jobs [list $name $cornername]
         }
     }
@@ -742,7 +792,8 @@ proc ::char::Start {job folder netlists models spiceinit} {
     lassign $job name cornername pin kind edge options
     set netlist [file normalize [file join $netlists $name.spice]]
     if {![file readable $netlist]} {
-        error "characterise: no netlist $netlist; run signoff extract first"
+        set config [expr {[::cells::library $name] eq "kit" ? "signoff/kit_reference.toml" : "signoff/ugant.toml"}]
+        error "characterise: no netlist $netlist; run signoff extract $config first"
     }
 
     # Constraint searches run in the constraint bench's own decks
@@ -915,7 +966,7 @@ proc ::char::Collect {job run} {
         error "characterise: $name at $cornername: $points points, not [dict get [runs $name] points]"
     }
     if {$static} {
-        return [tables $parsed [dict get [corner $cornername] vdd]]
+        return [tables $parsed [dict get [corner $cornername] vdd] [::cells::library $name]]
     }
     return [ant_tables $name $parsed [dict get [corner $cornername] vdd]]
 }
@@ -955,6 +1006,8 @@ proc ::char::stages {cells corners} {
                     dict lappend stages close $seconds
                 }
             }
+        } elseif {[::cells::library $name] eq "kit"} {
+            dict lappend stages tables [dict get $SecondsPerRun kit]
         } elseif {[llength [dict get [cell $name] arcs]]} {
             dict lappend stages tables [dict get $SecondsPerRun static]
         } else {
@@ -986,7 +1039,7 @@ proc ::char::main {argv} {
     if {![string is integer -strict $workers] || $workers < 1} {
         error "characterise: -workers needs a whole number of at least 1"
     }
-    set cells [::cells::names]
+    set cells [concat [::cells::names] [::cells::names "" kit]]
     if {[info exists only]} {
         foreach name $only {
             cell $name
@@ -1054,16 +1107,25 @@ proc ::char::main {argv} {
     puts [format "characterise: %d runs in %.1f s" [llength $Seconds] [expr {([clock milliseconds] - $start) / 1000.0}]]
     Timing $Seconds [file join $folder seconds.txt]
 
-    # Write the libraries and the models
+    # Write the libraries and the models; the kit partners go to the kit
+    # reference's folder only, never into ugant's library
+    variable KitLibrary
+    set tables [jobs $cells $corners]
     foreach cornername $corners {
-        set figures [dict create]
-        foreach name $cells {
-            dict set figures $name [dict get $results $name $cornername]
+        foreach library {ugant kit} folder [list [file join $out lib] [file join $out $KitLibrary lib]] {
+            set figures [dict create]
+            foreach name $cells {
+                if {[::cells::library $name] ne $library || [list $name $cornername] ni $tables} continue
+                dict set figures $name [dict get $results $name $cornername]
+            }
+            if {[dict size $figures]} {
+                Write [file join $folder [library_name $cornername $library].lib] [liberty $cornername $figures $library]
+            }
         }
-        Write [file join $out lib [dict get [corner $cornername] lib].lib] [liberty $cornername $figures]
     }
     variable SpecifyCorner
     foreach name $cells {
+        if {[::cells::library $name] eq "kit"} continue
         Write [file join $out verilog $name.v] [verilog $name [dict get $results $name $SpecifyCorner]]
     }
 }
@@ -1079,6 +1141,9 @@ proc ::char::Timing {seconds path} {
             if {[is_ant $name]} {
                 set kindname ant
                 set count [llength [PassStates $name]]
+            } elseif {[::cells::library $name] eq "kit"} {
+                set kindname kit
+                set count 1
             } elseif {[llength [dict get [cell $name] arcs]]} {
                 set kindname static
                 set count 1
@@ -1094,7 +1159,7 @@ proc ::char::Timing {seconds path} {
         dict incr sums $kindname,count $count
         lappend lines [format "%-9s %-7s %-4s %-13s %-4s %3d %8.2f" $name $cornername $pin $kind $edge $count $time]
     }
-    foreach kindname {static empty ant search} {
+    foreach kindname {static empty ant search kit} {
         if {[dict exists $sums $kindname,count]} {
             lappend lines [format "# %s: %.2f s per unit over %d units" $kindname \
                 [expr {[dict get $sums $kindname,time] / 1000.0 / [dict get $sums $kindname,count]}] \

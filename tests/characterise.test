@@ -32,15 +32,15 @@ proc problem {script} {
 # A parsed run with every grid point: each figure grows with slew and load,
 # so a swapped index or a missed point shows
 proc grid {args} {
-    set options [dict merge {
-        leak {0 75.0 1 160.0} first fall q1 -7.2e-15 q2 6.0e-15 skip {}
-        e1 1.0e-15 e2 -6.0e-15
-    } $args]
+    set options [dict merge [list \
+        leak {0 75.0 1 160.0} first fall q1 -7.2e-15 q2 6.0e-15 skip {} \
+        e1 1.0e-15 e2 -6.0e-15 slews $::char::Slews loads $::char::Loads \
+    ] $args]
     set points [dict create]
     set i 0
-    foreach slew $::char::Slews {
+    foreach slew [dict get $options slews] {
         set j 0
-        foreach load $::char::Loads {
+        foreach load [dict get $options loads] {
             if {[list $i $j] ne [dict get $options skip]} {
                 set second [expr {[dict get $options first] eq "fall" ? "rise" : "fall"}]
                 set point [dict create]
@@ -175,6 +175,18 @@ test liberty-tap {a cell with no arcs has area and leakage only} -body {
     list [regexp {cell \(TAP\)} $text] [regexp {pin \(} $text] [regexp {dont_use : true;} $text] \
         [regexp {library \(ugant_ss_1p08V_125C\)} $text]
 } -result {1 0 1 1}
+
+test liberty-kit {the kit partners' library has its own name, the finer grid and the kit's area} -body {
+    set figures [::char::tables [grid slews $::char::KitSlews loads $::char::KitLoads] 1.2 kit]
+    set text [::char::liberty tt [dict create sg13g2_inv_2 $figures] kit]
+    list [regexp {library \(kit_reference_tt\)} $text] [regexp {area : 7.2576;} $text] \
+        [regexp -all {cell_rise \(delay_8x11\)} $text] [regexp {lu_table_template \(delay_8x11\)} $text] \
+        [regexp {index_2 \("0.001, 0.0035, 0.0067, 0.0117,} $text] [regexp {ugant} $text]
+} -result {1 1 1 1 1 0}
+
+test liberty-kit-missing-point {a kit partner's run without one of its added points fails} -body {
+    problem {::char::tables [grid slews $::char::KitSlews loads $::char::KitLoads skip {1 2}] 1.2 kit}
+} -result {characterise: no point at slew 0.0576 ns, load 0.0067 pF}
 
 test liberty-short-row {a table row with one value missing fails} -body {
     set rows [lrepeat 7 [lrepeat 7 0.1]]
@@ -376,13 +388,22 @@ test stages-jobs {the data stage searches every setup and hold at both slews, th
 
 test stages-estimate {the estimate counts every case of every stage} -setup {
     set saved $::char::SecondsPerRun
-    set ::char::SecondsPerRun {static 11 empty 1 ant 31 search 2}
+    set ::char::SecondsPerRun {static 11 empty 1 ant 31 search 2 kit 17}
 } -body {
-    set stages [::char::stages {ANTP_BUF CKINV2 TAP} {tt}]
+    set stages [::char::stages {ANTP_BUF CKINV2 TAP sg13g2_buf_4} {tt}]
     list [dict get $stages tables] [dict get $stages data] [dict get $stages clock] [dict get $stages close]
 } -cleanup {
     set ::char::SecondsPerRun $saved
-} -result {{31 11 1} {4 4 4 4} {2 2 2} {4 2}}
+} -result {{31 11 1 17} {4 4 4 4} {2 2 2} {4 2}}
+
+test stages-kit {the estimate counts a kit partner's tables at tt and ss, none at ss_cold} -setup {
+    set saved $::char::SecondsPerRun
+    set ::char::SecondsPerRun {static 11 empty 1 ant 31 search 2 kit 17}
+} -body {
+    dict get [::char::stages {CKINV2 sg13g2_inv_8} {tt ss ss_cold}] tables
+} -cleanup {
+    set ::char::SecondsPerRun $saved
+} -result {11 17 11 17 11}
 
 test stages-close {the closing-edge holds and the precharge pulse width run again at the evaluating pulse width, and fail without one} -body {
     set results [dict create ANTN_BUF [dict create ss_cold [dict create constraints \
@@ -405,9 +426,30 @@ test stages-keep {a hold or pulse width searched again keeps the worse of its tw
 
 # Runs, the dry run and the budget
 
-test runs-count {one ngspice run a cell and corner} -body {
-    list [::char::runs CKINV2] [::char::runs TAP]
-} -result {{runs 1 points 49} {runs 1 points 0}}
+test runs-count {one ngspice run a cell and corner, a kit partner on its finer grid} -body {
+    list [::char::runs CKINV2] [::char::runs TAP] [::char::runs sg13g2_buf_16]
+} -result {{runs 1 points 49} {runs 1 points 0} {runs 1 points 88}}
+
+test jobs-kit-corners {a kit partner runs at the kit reference's corners only} -body {
+    ::char::jobs {CKINV2 sg13g2_inv_2} {tt ss ss_cold}
+} -result {{CKINV2 tt} {sg13g2_inv_2 tt} {CKINV2 ss} {sg13g2_inv_2 ss} {CKINV2 ss_cold}}
+
+test cells-kit-names {the kit partners stay out of ugant's names, and an unknown library fails} -body {
+    list [lsearch -all -inline [::cells::names] sg13g2_*] [::cells::names "" kit] [::cells::names static kit] \
+        [lsearch -inline [::cells::names static] sg13g2_*] [problem {::cells::names "" nokit}]
+} -result {{} {sg13g2_inv_2 sg13g2_inv_8 sg13g2_buf_4 sg13g2_buf_16} {sg13g2_inv_2 sg13g2_inv_8 sg13g2_buf_4 sg13g2_buf_16} {} {cells: no library nokit}}
+
+test deck-kit-ports {a kit partner is instantiated in its netlist's port order, in the deck and the leakage circuit} -body {
+    set deck [::char::deck sg13g2_inv_2 tt net.spice models.lib]
+    set leak [::char::leak_deck sg13g2_inv_2 tt net.spice models.lib]
+    set buffer [::char::deck sg13g2_buf_4 ss net.spice models.lib]
+    list [regexp -line {^xdut out in vdd vss sg13g2_inv_2$} $deck] \
+        [regexp -line {^xleak0 leak0_Y vss leak0 vss sg13g2_inv_2$} $leak] \
+        [regexp -line {^xleak1 leak1_Y leak1 leak1 vss sg13g2_inv_2$} $leak] \
+        [regexp -line {^xdut out in vdd vss sg13g2_buf_4$} $buffer] \
+        [regexp -line {^meas tran d1 trig v\(in\) val=0.54 rise=1 targ v\(out\) val=0.54 rise=1$} $buffer] \
+        [regexp -all -line {^tran } $deck] [regexp -line {^source leak.sp$} $deck]
+} -result {1 1 1 1 1 88 1}
 
 test jobs-unknown {an unknown cell or corner fails} -body {
     list [problem {::char::jobs {CKINV2} {nokit}}] [problem {::char::jobs {NOCELL} {tt}}]
@@ -423,13 +465,17 @@ test budget-verdict {an estimate just past its line is over} -body {
     list [::char::verdict 600 600] [::char::verdict 601 600]
 } -result {within over}
 
-test budget-dry-run {the dry run's count on two workers fits the characterisation line} -body {
+test budget-dry-run {the dry run's count on two workers, the kit partners' runs at tt and ss included, fits the characterisation line} -body {
     set output [exec [info nameofexecutable] $script -dry -workers 2]
     regexp -line {characterise: (\d+) runs on 2 workers, about (\d+) s} $output -> runs seconds
     set line [dict get [::steps::read_budget [file join $root .ci budget]] characterisation]
     puts "budget: $runs runs, about $seconds s against $line s"
-    ::char::verdict $seconds $line
-} -result within
+    set kit [::cells::names "" kit]
+    set listed [regexp -all -line {^characterise: sg13g2_\S+ at (tt|ss): 1 ngspice runs, 88 points$} $output]
+    set cold [regexp -all -line {^characterise: sg13g2_\S+ at ss_cold} $output]
+    set own [llength [concat {*}[dict values [::char::stages [::cells::names] {tt ss ss_cold}]]]]
+    list [expr {$listed == 2 * [llength $kit]}] $cold [expr {$runs == $own + 2 * [llength $kit]}] [::char::verdict $seconds $line]
+} -result {1 0 1 within}
 
 test collect-missing-log {a run folder without a log fails} -body {
     set folder [makeDirectory empty_run]
@@ -445,6 +491,11 @@ test collect-points {a log with fewer points than the grid fails} -body {
 test start-missing-netlist {a missing netlist fails before ngspice starts} -body {
     set folder [makeDirectory runs]
     problem {::char::Start {CKINV2 tt} $folder [file join $folder none] models init}
-} -match glob -result {characterise: no netlist *CKINV2.spice; run signoff extract first}
+} -match glob -result {characterise: no netlist *CKINV2.spice; run signoff extract signoff/ugant.toml first}
+
+test start-missing-kit-netlist {a missing kit netlist fails and names the kit reference's extraction} -body {
+    set folder [makeDirectory kit_runs]
+    problem {::char::Start {sg13g2_buf_16 ss} $folder [file join $folder none] models init}
+} -match glob -result {characterise: no netlist *sg13g2_buf_16.spice; run signoff extract signoff/kit_reference.toml first}
 
 cleanupTests
