@@ -12,13 +12,16 @@ CELL_GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/extracted/%.spice)
 LIBS := $(addprefix build/lib/,ugant_tt_1p20V_25C.lib ugant_ss_1p08V_125C.lib ugant_ss_1p08V_m40C.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
+KIT_CELLS := $(shell tclsh scripts/cells.tcl names kit)
+KIT_NETLISTS := $(KIT_CELLS:%=build/extracted/%.spice)
+KIT_LIBS := build/kit_reference/lib/kit_reference_tt.lib build/kit_reference/lib/kit_reference_ss.lib
 WORKERS ?= 2
 
-.PHONY: all views characterise check access tests crosscheck constraints phase block kit-compare hold-time signoff-central signoff-whole test update clean kit
+.PHONY: all views characterise check access tests crosscheck constraints phase block kit-compare hold-time signoff-central signoff-whole signoff-kit test update clean kit
 
 all: views characterise
 
-views: kit $(CELL_GDS) build/lef/ugant.lef $(NETLISTS)
+views: kit $(CELL_GDS) build/lef/ugant.lef $(NETLISTS) $(KIT_NETLISTS)
 
 kit:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
@@ -35,10 +38,15 @@ build/lef/ugant.lef: lef/ugant_site.lef $(CELL_LEFS) scripts/merge_lef.tcl scrip
 $(NETLISTS) &: $(CELLS:%=mag/%.mag) $(CELLS:%=cdl/%.cdl)
 	signoff extract signoff/ugant.toml
 
-# Liberty and Verilog from ngspice, one ngspice process a worker
-characterise: $(LIBS)
+# Kit partners of the clock cells, extracted from the kit's layouts
+$(KIT_NETLISTS) &: signoff/kit_reference.toml
+	signoff extract signoff/kit_reference.toml
 
-$(LIBS) $(VERILOG) &: $(NETLISTS) scripts/characterise.tcl
+# Liberty and Verilog from ngspice, one ngspice process a worker; the kit
+# partners' Liberty goes to build/kit_reference/lib/ only
+characterise: $(LIBS) $(KIT_LIBS)
+
+$(LIBS) $(KIT_LIBS) $(VERILOG) &: $(NETLISTS) $(KIT_NETLISTS) scripts/characterise.tcl
 	tclsh scripts/characterise.tcl -workers $(WORKERS)
 
 # Hold time of the floating nodes, written to doc/hold_times.rst
@@ -95,6 +103,10 @@ signoff-central:
 
 signoff-whole:
 	signoff run signoff/ugant.toml
+
+# The characteriser on the kit partners against the kit's own tables
+signoff-kit:
+	signoff run signoff/kit_reference.toml
 
 test:
 	tclsh scripts/steps.tcl

@@ -121,6 +121,7 @@ if {[info exists argv0] && [file tail $argv0] eq "steps.tcl"} {
         blocks  "central block"        "make block"
         signoff "signoff central"      "make signoff-central"
         signoff "signoff whole"        "make signoff-whole"
+        signoff "signoff kit reference" "make signoff-kit"
     } {
         puts "\n=== $title: $command"
         lassign [::steps::run $command] code seconds
