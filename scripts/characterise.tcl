@@ -16,7 +16,7 @@ namespace eval ::char {
     # runs them: a static cell's 49 points, a cell without arcs, an ANT
     # cell's 35 points in one passing state, one case of a constraint search
     # (one state at one data slew) and a kit partner's 88 points
-    variable SecondsPerRun {static 6.92 empty 0.10 ant 28.12 search 1.72 kit 18.0}
+    variable SecondsPerRun {static 2.68 empty 0.21 ant 27.44 search 1.67 kit 17.93}
 
     # Liberty corners: model section, supply, temperature and library name
     variable Corners {
@@ -31,8 +31,8 @@ namespace eval ::char {
     variable KitLef {ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_stdcell.lef}
 
     # Index of the kit partners' tables: the kit's, with one more slew and
-    # four more loads where the light loads bend, because signoff's check
-    # between grid points found the delays there up to 16% off the kit's index
+    # four more loads where the light loads bend, because between the kit's
+    # points signoff's check found delays up to 16% off ngspice
     variable KitSlews {0.0186 0.0576 0.0966 0.174 0.3294 0.6408 1.263 2.5074}
     variable KitLoads {0.001 0.0035 0.0067 0.0117 0.0234 0.0468 0.078 0.1296 0.216 0.36 0.6}
 }
