@@ -45,7 +45,7 @@ Each grid point holds a rising and a falling input edge, each followed by a sett
 
 * Delay and slew tables come from the two output edges at every grid point.
 * Input capacitance is the charge drawn through the input source over the rising edge (``rise_capacitance``) and over the falling edge (``fall_capacitance``), divided by the supply, at the smallest slew and load. ``capacitance`` is their mean.
-* Leakage is the static power from the supply of a separate instance for each input state, and ``cell_leakage_power`` is the mean over the states.
+* Leakage is the static power from the supply of a separate instance for each input state, and ``cell_leakage_power`` is the mean over the states. The instances form a circuit of their own (leak.sp in the run folder), which the deck sources for one operating point and removes before the transients. Solved at every time step they tripled the run time of sg13g2_buf_16 (72 s against 23 s for 49 points at tt on 2026-12-23).
 * Internal energy of an edge is the energy drawn from VDD in that edge's window, less the mean leakage over the window, and less the load's CV2 when the output rises.
 
 Note that the falling-output energy of CKINV2 is negative at short input slews (about -1 fJ at tt). The rising input couples charge through the gate-to-drain capacitance into the output, which pushes current back into VDD through the PMOS before it turns off. The value is left as measured, because the sum of the rising and falling energies is the energy of a full output cycle, and that sum is what a power tool adds up over a clock period.
@@ -390,7 +390,7 @@ The hold of falling A on ANTP_BUF's evaluating edge and the ``min_pulse_width_lo
 Run time
 --------
 
-``tclsh scripts/characterise.tcl -dry`` prints the number of ngspice runs of each cell and corner and an estimate of the wall time, stage by stage, because each stage waits for the one before. There are 126 runs: CKINV2 and TAP once at each of three corners, ANTP_BUF and ANTN_BUF ten times (the tables, four setup and hold searches, the evaluating pulse width at each of two data slews, the precharge pulse width, and the closing-edge hold and precharge pulse width again at the short phase) and ANTP_AO21 eighteen times. The dry run counts 6.92 s for a static cell's run, 0.10 s for a cell without arcs, 28.12 s for each passing state of an ANT cell's tables and 1.72 s for each case of a search (one state at one data slew). These are the means of ``tclsh scripts/characterise.tcl -workers 2`` on 2026-12-22, which took 426 s for the 126 runs and writes each run's time to build/characterise/seconds.txt. The estimate is 403 s against the 10 minutes of the characterisation line of the CI budget, and the tcltest case ``budget-dry-run`` holds it to that line.
+``tclsh scripts/characterise.tcl -dry`` prints the number of ngspice runs of each cell and corner and an estimate of the wall time, stage by stage, because each stage waits for the one before. There are 137 runs at each of three corners: CKINV2, TAP and FILL once, ANTP_BUF and ANTN_BUF ten times (the tables, four setup and hold searches, the evaluating pulse width at each of two data slews, the precharge pulse width, and the closing-edge hold and precharge pulse width again at the short phase) and ANTP_AO21 twenty times, and the four kit partners of section Kit reference once at tt and ss. The dry run counts 2.68 s for a static cell's run, 0.21 s for a cell without arcs, 27.44 s for each passing state of an ANT cell's tables, 1.67 s for each case of a search (one state at one data slew) and 17.93 s for a kit partner's run. These are the means of ``make characterise`` with 2 workers on 2026-12-23, which took 482 s for the 137 runs and writes each run's time to build/characterise/seconds.txt. The kit partners' runs took 143.5 core-seconds of it, from 4.4 s (sg13g2_inv_2) to 42.0 s (sg13g2_buf_16). The estimate is 460 s against the 10 minutes of the characterisation line of the CI budget, 388 s of it for ugant's cells, and the tcltest case ``budget-dry-run`` holds it to that line.
 
 Loading the kit's models and the netlist takes 0.12 s of a search of 28 trials that runs 2.5 s (ANTP_BUF's rising-A setup at tt, three runs of each on 2026-12-22), so the searches of a cell and corner are left in processes of their own. Joining them would save about 13 of the 802 core-seconds. The time goes to the transient trials, 0.09 s each.
 
@@ -430,3 +430,58 @@ Results
      - 87.1, 164.8
 
 The CKINV2 figures are from lib/ugant_tt_1p20V_25C.lib as written by the run above, and the kit's from its typical library. A comparison of both cells after extraction, in the same benches, is in CKINV2 against the kit inverter.
+
+Kit reference
+-------------
+
+The characteriser also runs on the kit partners of the clock cells, so that its tables can be judged against the kit's own Liberty. The partners are rows of the cell table marked ``library kit``, which ``::cells::names`` and the Makefile's cell list leave out:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Ports in netlist order
+     - Function
+     - Area (um2), from the kit's LEF
+   * - sg13g2_inv_2
+     - Y A VDD VSS
+     - !A
+     - 7.2576
+   * - sg13g2_inv_8
+     - Y A VDD VSS
+     - !A
+     - 18.144
+   * - sg13g2_buf_4
+     - X A VDD VSS
+     - A
+     - 14.5152
+   * - sg13g2_buf_16
+     - X A VDD VSS
+     - A
+     - 45.36
+
+``signoff extract signoff/kit_reference.toml`` extracts them from the kit's layouts with their wiring capacitance (``parasitics = "c"``) into build/extracted/, and ``make characterise`` does so when the netlists are missing. The same ``make characterise`` then runs them among ugant's cells, on the same workers, at tt and ss only, the corners of the kit reference. Their libraries, kit_reference_tt and kit_reference_ss, are written to build/kit_reference/lib/ and never to build/lib/ or lib/.
+
+The decks are those of ugant's static cells, with the same straight ramp, thresholds and settling. Only the grid is finer. It holds the kit's 7 slews and 7 loads and adds the slew 0.0576 ns and the loads 0.0035, 0.0067, 0.0117 and 0.0234 pF, 88 points in all. On the kit's own index, signoff's check between grid points found sg13g2_inv_2 and sg13g2_inv_8 at ss up to 15.6% off ngspice, at loads below 0.0468 pF where the delay bends. A trial on 2026-12-23 that simulated the centre of every cell of the finer grid, for all four cells at tt and ss, put the worst interpolation at 0.68 of the allowance of 5% or 2 ps.
+
+You run the comparison with ``make signoff-kit``, which runs ``signoff run signoff/kit_reference.toml`` and is a step of the CI's signoff line. Its reference check compares every delay and slew entry with the kit's table of the same corner, interpolated where the grids differ, and the specification's limit on the median error is 10%.
+
+.. list-table:: Kit reference, from ``make characterise`` and ``make signoff-kit`` on 2026-12-23
+   :header-rows: 1
+
+   * - Corner
+     - Median error
+     - Entries
+     - Cell furthest off
+   * - tt
+     - 8.07%
+     - 1408
+     - sg13g2_buf_16, 9.30%
+   * - ss
+     - 7.26%
+     - 1408
+     - sg13g2_buf_16, 9.67%
+
+The logic, liberty and arcs checks of the same run passed as well. The 784 entries on ugant's 7 by 7 grid have a median error of 6.44% (tt) and 5.76% (ss), the 624 at the added points 10.6% and 9.3%. At the added points the kit's table is interpolated across the light-load interval where it bends, which is the error the added points take out of the characteriser's own tables.
+
+The characteriser's delays are shorter than the kit's. At 0.174 ns and 0.078 pF at tt, sg13g2_inv_2 has a cell_fall of 0.1718 ns against the kit's 0.1956 ns (-12.1%) and a cell_rise of 0.1912 ns against 0.2105 ns (-9.2%). The cause is the input edge. The release notes of the kit's standard cells (revision 0.1.0) state that they were characterised with an active driver, sg13g2_buf_1, on every input pin, and the edge of such a driver has a long tail above 80% of the swing. A trial deck on 2026-12-23, not part of the project, drove the extracted sg13g2_inv_2 from the kit's sg13g2_buf_1 with a capacitor on its output that made the 20% to 80% time 0.174 ns. It gave a cell_fall of 0.1949 ns and a cell_rise of 0.2095 ns, within 0.5% of the kit's. The straight ramp is kept, because it is the edge of ugant's libraries, which this reference is there to judge. Should the median ever miss, signoff's ``[models] waveform`` key can give both the decks and the check the driver's edge, provided that the decks take it up too.
