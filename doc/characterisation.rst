@@ -472,7 +472,7 @@ You run the comparison with ``make signoff-kit``, which runs ``signoff run signo
    * - Corner
      - Median error
      - Entries
-     - Cell furthest off
+     - Cell with the largest median
    * - tt
      - 8.07%
      - 1408
