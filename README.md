@@ -38,14 +38,14 @@ You need these on the PATH, with `PDK_ROOT` pointing at a folder that holds `ihp
 Two commands set up and check a fresh machine:
 
     make        # build every view from source into build/
-    make test   # run the project's checks and tests, then both signoff configurations
+    make test   # run the project's checks and tests, then the signoff configurations
 
 `make test` prints each step's wall time against its line of the CI budget. After a layout or characteriser change, `make update` copies the rebuilt LEF, Liberty and Verilog views over the committed ones in lef/, lib/ and verilog/. CI runs `bash .ci/run`, which installs the Debian packages it needs, calls `make test` and prints the open items.
 
 | Target | What it does |
 |---|---|
-| `make views` | GDS and LEF from Magic, the library LEF and the extracted netlists |
-| `make characterise` | Liberty and Verilog from ngspice into build/lib and build/verilog (`WORKERS=N` ngspice processes at once, 2 by default) |
+| `make views` | GDS and LEF from Magic, the library LEF and the extracted netlists, the kit partners' included |
+| `make characterise` | Liberty and Verilog from ngspice into build/lib and build/verilog (`WORKERS=N` ngspice processes at once, 2 by default), and the kit partners' Liberty at tt and ss into build/kit_reference/lib |
 | `make check` | the access check, the tests, the cross-check, the constraint check and the phase check |
 | `make access` | the Metal2 access check on the library LEF |
 | `make constraints` | the ANT setup, hold and pulse widths of each library simulated again at the shortest evaluating phase and the longest allowed half-period, and at the least and greatest data slew: each must work at its value and fail once moved toward its violating side |
@@ -57,5 +57,6 @@ Two commands set up and check a fresh machine:
 | `make tests` | every tcltest file, through tests/all.tcl |
 | `make signoff-central` | `signoff run signoff/central.toml` |
 | `make signoff-whole` | `signoff run signoff/ugant.toml` |
+| `make signoff-kit` | `signoff run signoff/kit_reference.toml`, the characteriser on the kit partners against the kit's own tables |
 
 A test case that fails and stays in is listed in tests/known_misses, which CI prints. It does not fail CI.
