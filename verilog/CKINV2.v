@@ -6,7 +6,7 @@ module CKINV2 (A, Y);
   input A;
   assign Y = ~A;
   specify
-    (A => Y) = (0.109378, 0.105478);
+    (A => Y) = (0.12244, 0.0957416);
   endspecify
 endmodule
 `endcelldefine
