@@ -11,6 +11,7 @@ CELL_LEFS := $(CELLS:%=build/lef/%.lef)
 CELL_GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/extracted/%.spice)
 LIBS := $(addprefix build/lib/,ugant_tt_1p20V_25C.lib ugant_ss_1p08V_125C.lib ugant_ss_1p08V_m40C.lib)
+CENTRAL_LIBS := $(LIBS:build/lib/%=build/lib/central/%)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 KIT_CELLS := $(shell tclsh scripts/cells.tcl names kit)
 KIT_NETLISTS := $(KIT_CELLS:%=build/extracted/%.spice)
@@ -46,7 +47,7 @@ $(KIT_NETLISTS) &: signoff/kit_reference.toml
 # partners' Liberty goes to build/kit_reference/lib/ only
 characterise: $(LIBS) $(KIT_LIBS)
 
-$(LIBS) $(KIT_LIBS) $(VERILOG) &: $(NETLISTS) $(KIT_NETLISTS) scripts/characterise.tcl
+$(LIBS) $(CENTRAL_LIBS) $(KIT_LIBS) $(VERILOG) &: $(NETLISTS) $(KIT_NETLISTS) scripts/characterise.tcl
 	tclsh scripts/characterise.tcl -workers $(WORKERS)
 
 # Hold time of the floating nodes, written to doc/hold_times.rst

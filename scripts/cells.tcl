@@ -12,11 +12,13 @@ namespace eval ::cells {
     # stops the slowest pass and the levels of the others) and its floating
     # nodes with the phase in which each floats. A row of library kit is a
     # kit partner of the clock cells, characterised for the kit reference
-    # only; every other row is ugant's own.
+    # only; every other row is ugant's own. The central cells, signed off
+    # first in a configuration of their own, are marked central.
     variable Table {
         CKINV2 {
             kind static ports {A Y VDD VSS} inputs {A} outputs {Y} function {!A}
             footprint ckinv arcs {{A Y negative_unate}} partner sg13g2_inv_2
+            central 1
         }
         CKINV8 {
             kind static ports {A Y VDD VSS} inputs {A} outputs {Y} function {!A}
@@ -32,7 +34,7 @@ namespace eval ::cells {
         }
         TAP {
             kind physical ports {VDD VSS} inputs {} outputs {} function {}
-            footprint tap arcs {}
+            footprint tap arcs {} central 1
         }
         FILL {
             kind physical ports {VDD VSS} inputs {} outputs {} function {}
@@ -45,19 +47,21 @@ namespace eval ::cells {
         ANTP_BUF {
             kind ant ports {CLK A X VDD VSS} clock CLK evaluate rise
             inputs {A} outputs {X} next_state A function IQ footprint antp_buf
+            central 1
             passes {{A 1}} stop {A 0} pulse {{A {}}}
             floating {X {CLK low} AP {CLK high, A low}}
         }
         ANTN_BUF {
             kind ant ports {CLK A Y VDD VSS} clock CLK evaluate fall
             inputs {A} outputs {Y} next_state A function IQN footprint antn_buf
+            central 1
             passes {{A 1}} stop {A 0} pulse {{A {}}}
             floating {Y {CLK high} AN {CLK low, A low}}
         }
         ANTP_AO21 {
             kind ant ports {CLK A1 A2 B1 X VDD VSS} clock CLK evaluate rise
             inputs {A1 A2 B1} outputs {X} next_state {B1 | (A1 & A2)} function IQ
-            footprint antp_ao21
+            footprint antp_ao21 central 1
             passes {{A1 1 A2 1 B1 0} {A1 1 A2 0 B1 1}} stop {A1 1 A2 0 B1 0}
             pulse {{A1 {A2 1 B1 0}} {A2 {A1 1 B1 0}}}
             floating {X {CLK low} AP {CLK high, N-block off}}
@@ -93,6 +97,14 @@ proc ::cells::names {{kind ""} {library ugant}} {
             continue
         }
         set name
+    }]
+}
+
+# The central cells, in the order of the table
+proc ::cells::central {} {
+    variable Table
+    return [lmap name [dict keys $Table] {
+        expr {[dict exists $Table $name central] && [dict get $Table $name central] ? $name : [continue]}
     }]
 }
 

@@ -1125,6 +1125,20 @@ proc ::char::main {argv} {
             }
         }
     }
+
+    # Write the central cells' libraries apart, for their own configuration
+    foreach cornername $corners {
+        set figures [dict create]
+        foreach name [::cells::central] {
+            if {$name in $cells} {
+                dict set figures $name [dict get $results $name $cornername]
+            }
+        }
+        if {[dict size $figures]} {
+            Write [file join $out lib central [library_name $cornername ugant].lib] [liberty $cornername $figures ugant]
+        }
+    }
+
     variable SpecifyCorner
     foreach name $cells {
         if {[::cells::library $name] eq "kit"} continue

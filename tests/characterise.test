@@ -477,6 +477,17 @@ test cells-kit-names {the kit partners stay out of ugant's names, and an unknown
         [lsearch -inline [::cells::names static] sg13g2_*] [problem {::cells::names "" nokit}]
 } -result {{} {sg13g2_inv_2 sg13g2_inv_8 sg13g2_buf_4 sg13g2_buf_16} {sg13g2_inv_2 sg13g2_inv_8 sg13g2_buf_4 sg13g2_buf_16} {} {cells: no library nokit}}
 
+test cells-central {the central cells are the five marked rows, in table order, and a row marked 0 drops out} -setup {
+    set saved $::cells::Table
+} -body {
+    set before [::cells::central]
+    dict set ::cells::Table TAP central 0
+    dict set ::cells::Table CKBUF4 central 1
+    list $before [::cells::central]
+} -cleanup {
+    set ::cells::Table $saved
+} -result {{CKINV2 TAP ANTP_BUF ANTN_BUF ANTP_AO21} {CKINV2 CKBUF4 ANTP_BUF ANTN_BUF ANTP_AO21}}
+
 test deck-kit-ports {a kit partner is instantiated in its netlist's port order, in the deck and the leakage circuit} -body {
     set deck [::char::deck sg13g2_inv_2 tt net.spice models.lib]
     set leak [::char::leak_deck sg13g2_inv_2 tt net.spice models.lib]
