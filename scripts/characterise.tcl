@@ -1,19 +1,22 @@
 # Cell characterisation
 
 namespace eval ::char {
-    # Input slews (20% to 80%, ns) and loads (pF), the kit's own index
-    variable Slews {0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074}
-    variable Loads {0.001 0.0468 0.078 0.1296 0.216 0.36 0.6}
+    # Input slews (20% to 80%, ns) and loads (pF) of every static table,
+    # ugant's and the kit partners'. The kit's index gains one slew and four
+    # loads where the light loads bend, because between the kit's points the
+    # delays were up to 18% off ngspice.
+    variable Slews {0.0186 0.0576 0.0966 0.174 0.3294 0.6408 1.263 2.5074}
+    variable Loads {0.001 0.0035 0.0067 0.0117 0.0234 0.0468 0.078 0.1296 0.216 0.36 0.6}
 
-    # Grid point of the Verilog specify delays: slew 0.0966 ns, load 0.0468 pF
-    variable SpecifyPoint {1 1}
+    # Grid point of the Verilog specify delays, by value: slew (ns) and load (pF)
+    variable SpecifyPoint {0.0966 0.0468}
     variable SpecifyCorner tt
 
     # Grid point whose input charge gives the pin capacitance
     variable CapPoint {0 0}
 
     # Mean wall time of an ngspice run of each kind with two at once, as CI
-    # runs them: a static cell's 49 points, a cell without arcs, an ANT
+    # runs them: a static cell's 88 points, a cell without arcs, an ANT
     # cell's 35 points in one passing state, one case of a constraint search
     # (one state at one data slew) and a kit partner's 88 points
     variable SecondsPerRun {static 2.68 empty 0.21 ant 27.44 search 1.67 kit 17.93}
@@ -29,12 +32,6 @@ namespace eval ::char {
     variable KitCorners {tt ss}
     variable KitLibrary kit_reference
     variable KitLef {ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_stdcell.lef}
-
-    # Index of the kit partners' tables: the kit's, with one more slew and
-    # four more loads where the light loads bend, because between the kit's
-    # points signoff's check found delays up to 16% off ngspice
-    variable KitSlews {0.0186 0.0576 0.0966 0.174 0.3294 0.6408 1.263 2.5074}
-    variable KitLoads {0.001 0.0035 0.0067 0.0117 0.0234 0.0468 0.078 0.1296 0.216 0.36 0.6}
 }
 
 set ::char::Root [file dirname [file dirname [file normalize [info script]]]]
@@ -93,14 +90,6 @@ proc ::char::library_name {cornername library} {
     return $name
 }
 
-# Slews and loads of a library's static tables: ugant's, or the kit partners'
-proc ::char::grid {library} {
-    if {$library eq "kit"} {
-        return [list $::char::KitSlews $::char::KitLoads]
-    }
-    return [list $::char::Slews $::char::Loads]
-}
-
 # Times of one grid point, in ns: input edges, settling and the end
 proc ::char::times {slew load vdd} {
     set ramp [expr {$slew / 0.6}]
@@ -114,6 +103,8 @@ proc ::char::times {slew load vdd} {
 
 # Number of ngspice runs and grid points for one cell at one corner
 proc ::char::runs {name} {
+    variable Slews
+    variable Loads
     variable AntSlews
     variable AntLoads
     set arcs [dict get [cell $name] arcs]
@@ -124,13 +115,13 @@ proc ::char::runs {name} {
         set runs [expr {1 + [dict get [::constraints::runs $name] runs]}]
         return [list runs $runs points [expr {[llength $AntSlews] * [llength $AntLoads]}]]
     }
-    lassign [grid [::cells::library $name]] slews loads
-    return [list runs 1 points [expr {[llength $arcs] * [llength $slews] * [llength $loads]}]]
+    return [list runs 1 points [expr {[llength $arcs] * [llength $Slews] * [llength $Loads]}]]
 }
 
 # The deck for one cell at one corner
 proc ::char::deck {name cornername netlist models} {
-    lassign [grid [::cells::library $name]] slews loads
+    variable Slews
+    variable Loads
     set cell [cell $name]
     set corner [corner $cornername]
     set vdd [dict get $corner vdd]
@@ -185,8 +176,8 @@ proc ::char::deck {name cornername netlist models} {
             set first rise
             set second fall
         }
-        foreach slew $slews {
-            foreach load $loads {
+        foreach slew $Slews {
+            foreach load $Loads {
                 set t [times $slew $load $vdd]
                 dict with t {}
                 set lo [expr {0.2 * $vdd}]
@@ -354,9 +345,10 @@ proc ::char::Known {line} {
 # Tables are keyed by output edge (rise, fall) and kind (delay, transition,
 # energy), a row a slew and a column a load. Delays and slews in ns, energies
 # in pJ, input capacitance in pF, leakage in pW.
-proc ::char::tables {parsed vdd {library ugant}} {
+proc ::char::tables {parsed vdd} {
+    variable Slews
+    variable Loads
     variable CapPoint
-    lassign [grid $library] Slews Loads
     set leak [dict get $parsed leak]
     if {![dict size $leak]} {
         error "characterise: no leakage state in the log"
@@ -422,10 +414,11 @@ proc ::char::tables {parsed vdd {library ugant}} {
     return $out
 }
 
-# Name of a library's static table template, by its size
-proc ::char::Template {kind library} {
-    lassign [grid $library] slews loads
-    return ${kind}_[llength $slews]x[llength $loads]
+# Name of a static table template, by its size
+proc ::char::Template {kind} {
+    variable Slews
+    variable Loads
+    return ${kind}_[llength $Slews]x[llength $Loads]
 }
 
 # Format a number for Liberty and Verilog
@@ -433,14 +426,11 @@ proc ::char::Format {value} {
     return [format %.6g $value]
 }
 
-# One Liberty table on the grid of ugant's static cells, of the kit partners or of ANT cells
+# One Liberty table on the grid of the static cells or of the ANT cells
 proc ::char::Table {kind template rows indent {grid static}} {
     if {$grid eq "static"} {
         set Slews $::char::Slews
         set Loads $::char::Loads
-    } elseif {$grid eq "kit"} {
-        set Slews $::char::KitSlews
-        set Loads $::char::KitLoads
     } else {
         set Slews $::char::AntSlews
         set Loads $::char::AntLoads
@@ -478,7 +468,8 @@ proc ::char::When {inputs state} {
 
 # The Liberty text of one corner from the figures of each cell
 proc ::char::liberty {cornername figures {library ugant}} {
-    lassign [grid $library] Slews Loads
+    variable Slews
+    variable Loads
     set corner [corner $cornername]
     set name [library_name $cornername $library]
     set vdd [dict get $corner vdd]
@@ -514,12 +505,12 @@ proc ::char::liberty {cornername figures {library ugant}} {
     lappend lines "  operating_conditions ($name) \{" "    process : 1;" \
         "    temperature : $temp;" "    voltage : $vdd;" "  \}" \
         "  default_operating_conditions : $name;"
-    lappend lines "  lu_table_template ([Template delay $library]) \{" \
+    lappend lines "  lu_table_template ([Template delay]) \{" \
         "    variable_1 : input_net_transition;" \
         "    variable_2 : total_output_net_capacitance;" \
         "    index_1 (\"[join $Slews {, }]\");" \
         "    index_2 (\"[join $Loads {, }]\");" "  \}"
-    lappend lines "  power_lut_template ([Template energy $library]) \{" \
+    lappend lines "  power_lut_template ([Template energy]) \{" \
         "    variable_1 : input_transition_time;" \
         "    variable_2 : total_output_net_capacitance;" \
         "    index_1 (\"[join $Slews {, }]\");" \
@@ -562,9 +553,8 @@ proc ::char::liberty {cornername figures {library ugant}} {
 
 # The Liberty lines of one cell
 proc ::char::LibertyCell {name figures} {
-    set library [::cells::library $name]
-    lassign [grid $library] Slews Loads
-    set grid [expr {$library eq "kit" ? "kit" : "static"}]
+    variable Slews
+    variable Loads
     set cell [cell $name]
     set inputs [dict get $cell inputs]
     set lines [list "  cell ($name) \{"]
@@ -598,11 +588,11 @@ proc ::char::LibertyCell {name figures} {
             lappend lines "      timing () \{" "        related_pin : \"$from\";" \
                 "        timing_sense : $sense;" "        timing_type : combinational;"
             foreach {kind key} {cell_rise rise,delay rise_transition rise,transition cell_fall fall,delay fall_transition fall,transition} {
-                lappend lines {*}[Table $kind [Template delay $library] [dict get $figures $key] "        " $grid]
+                lappend lines {*}[Table $kind [Template delay] [dict get $figures $key] "        "]
             }
             lappend lines "      \}" "      internal_power () \{" "        related_pin : \"$from\";"
             foreach {kind key} {rise_power rise,energy fall_power fall,energy} {
-                lappend lines {*}[Table $kind [Template energy $library] [dict get $figures $key] "        " $grid]
+                lappend lines {*}[Table $kind [Template energy] [dict get $figures $key] "        "]
             }
             lappend lines "      \}"
         }
@@ -633,7 +623,12 @@ proc ::char::verilog {name figures} {
     variable Slews
     variable Loads
     set cell [cell $name]
-    lassign $SpecifyPoint i j
+    lassign $SpecifyPoint slew load
+    set i [lsearch -exact -real $Slews $slew]
+    set j [lsearch -exact -real $Loads $load]
+    if {$i < 0 || $j < 0} {
+        error "characterise: the specify point, slew $slew ns and load $load pF, is not on the static index"
+    }
     set lib [dict get [corner $SpecifyCorner] lib]
     set ports [lmap port [dict get $cell ports] {
         expr {$port in {VDD VSS} ? [continue] : $port}
@@ -968,7 +963,7 @@ proc ::char::Collect {job run} {
         error "characterise: $name at $cornername: $points points, not [dict get [runs $name] points]"
     }
     if {$static} {
-        return [tables $parsed [dict get [corner $cornername] vdd] [::cells::library $name]]
+        return [tables $parsed [dict get [corner $cornername] vdd]]
     }
     return [ant_tables $name $parsed [dict get [corner $cornername] vdd]]
 }

@@ -119,7 +119,7 @@ test tables-edges-positive {a rising first edge lands in the rise tables} -body 
 
 test tables-missing-point {one missing grid point fails} -body {
     problem {::char::tables [grid skip {3 4}] 1.2}
-} -result {characterise: no point at slew 0.3294 ns, load 0.216 pF}
+} -result {characterise: no point at slew 0.174 ns, load 0.0234 pF}
 
 test tables-negative-leakage {a negative leakage fails} -body {
     problem {::char::tables [grid leak {0 75.0 1 -1.0}] 1.2}
@@ -142,7 +142,7 @@ test tables-energy {the rising output's energy is less the load's CV2} -body {
     set tables [::char::tables [grid leak {0 0.0 1 0.0} e1 1.0e-15 e2 -6.0e-15] 1.2]
     set rise [lindex [dict get $tables rise,energy] 0 1]
     set fall [lindex [dict get $tables fall,energy] 0 1]
-    list [near $rise [expr {6.0e-15 * 1.2 * 1e12 - 0.0468 * 1.44}]] [near $fall -0.0012]
+    list [near $rise [expr {6.0e-15 * 1.2 * 1e12 - 0.0035 * 1.44}]] [near $fall -0.0012]
 } -result {1 1}
 
 test tables-energy-leakage {leakage over the window comes off the energy} -body {
@@ -169,6 +169,14 @@ test liberty-cell {the library holds the cell, its states and its tables} -body 
         [regexp {when : "!A";} $text] [regexp {timing_sense : negative_unate;} $text] \
         [regexp -all {values \( \\} $text] [regexp {voltage : 1.2;} $text]
 } -result {1 1 1 1 6 1}
+
+test liberty-index {a static cell's tables use the 8 by 11 templates and index, with the last slew and load as its limits} -body {
+    set text [::char::liberty tt [dict create CKINV2 [::char::tables [grid] 1.2]]]
+    list [regexp {lu_table_template \(delay_8x11\)} $text] [regexp {power_lut_template \(energy_8x11\)} $text] \
+        [regexp -all {(cell|rise|fall)_(rise|fall|transition) \(delay_8x11\)} $text] [regexp -all {(rise|fall)_power \(energy_8x11\)} $text] \
+        [regexp -all {index_2 \("0.001, 0.0035, 0.0067, 0.0117, 0.0234, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6"\)} $text] \
+        [regexp {max_capacitance : 0.6;} $text] [regexp {max_transition : 2.5074;} $text] [regexp {7x7} $text]
+} -result {1 1 4 2 8 1 1 0}
 
 test liberty-tap {a cell with no arcs has area and leakage only} -body {
     set text [::char::liberty ss [dict create TAP [::char::tables [grid leak {0 0.0} points {}] 1.08]]]
@@ -204,27 +212,27 @@ cells: TIEHL output LO function '2' has '2', which is no input, constant or oper
 cells: TIEHL output LO function 'B' has 'B', which is no input, constant or operator
 cells: TIEHL output LO has no function
 cells: TIEHL output LO has no function}
-test liberty-kit {the kit partners' library has its own name, the finer grid and the kit's area} -body {
-    set figures [::char::tables [grid slews $::char::KitSlews loads $::char::KitLoads] 1.2 kit]
+test liberty-kit {the kit partners' library has its own name, the static index and the kit's area} -body {
+    set figures [::char::tables [grid] 1.2]
     set text [::char::liberty tt [dict create sg13g2_inv_2 $figures] kit]
     list [regexp {library \(kit_reference_tt\)} $text] [regexp {area : 7.2576;} $text] \
         [regexp -all {cell_rise \(delay_8x11\)} $text] [regexp {lu_table_template \(delay_8x11\)} $text] \
         [regexp {index_2 \("0.001, 0.0035, 0.0067, 0.0117,} $text] [regexp {ugant} $text]
 } -result {1 1 1 1 1 0}
 
-test liberty-kit-missing-point {a kit partner's run without one of its added points fails} -body {
-    problem {::char::tables [grid slews $::char::KitSlews loads $::char::KitLoads skip {1 2}] 1.2 kit}
+test liberty-added-point {a run without one of the points added to the kit's index fails} -body {
+    problem {::char::tables [grid skip {1 2}] 1.2}
 } -result {characterise: no point at slew 0.0576 ns, load 0.0067 pF}
 
 test liberty-short-row {a table row with one value missing fails} -body {
-    set rows [lrepeat 7 [lrepeat 7 0.1]]
-    lset rows 2 [lrange [lindex $rows 2] 0 5]
-    problem {::char::Table cell_rise delay_7x7 $rows ""}
-} -result {characterise: cell_rise row 3 has 6 values, not 7}
+    set rows [lrepeat 8 [lrepeat 11 0.1]]
+    lset rows 2 [lrange [lindex $rows 2] 0 9]
+    problem {::char::Table cell_rise delay_8x11 $rows ""}
+} -result {characterise: cell_rise row 3 has 10 values, not 11}
 
 test liberty-short-table {a table with one row missing fails} -body {
-    problem {::char::Table cell_rise delay_7x7 [lrepeat 6 [lrepeat 7 0.1]] ""}
-} -result {characterise: cell_rise has 6 rows, not 7}
+    problem {::char::Table cell_rise delay_8x11 [lrepeat 7 [lrepeat 11 0.1]] ""}
+} -result {characterise: cell_rise has 7 rows, not 8}
 
 test liberty-corner {a corner that is not characterised fails} -body {
     problem {::char::liberty nokit {}}
@@ -232,9 +240,18 @@ test liberty-corner {a corner that is not characterised fails} -body {
 
 test verilog-point {specify delays are cell_rise then cell_fall at the stated point} -body {
     set text [::char::verilog CKINV2 [::char::tables [grid] 1.2]]
-    list [regexp {\(A => Y\) = \(0\.041, 0\.021\);} $text] [regexp {assign Y = ~A;} $text] \
+    list [regexp {\(A => Y\) = \(0\.082, 0\.062\);} $text] [regexp {assign Y = ~A;} $text] \
         [string match "// Generated by scripts/characterise.tcl*0.0966 ns and 0.0468 pF*" $text]
 } -result {1 1 1}
+
+test verilog-point-off-index {a specify point that is not on the static index fails} -setup {
+    set saved $::char::SpecifyPoint
+    set ::char::SpecifyPoint {0.0966 0.05}
+} -body {
+    problem {::char::verilog CKINV2 [::char::tables [grid] 1.2]}
+} -cleanup {
+    set ::char::SpecifyPoint $saved
+} -result {characterise: the specify point, slew 0.0966 ns and load 0.05 pF, is not on the static index}
 
 test verilog-tap {a cell with no pins has an empty module} -body {
     set text [::char::verilog TAP [dict create]]
@@ -362,7 +379,7 @@ test ant-liberty {an ANT cell is a flip-flop with its setup, both holds, pulse w
         [regexp {min_pulse_width_low : 2.1;} $text] \
         [regexp {pin \(A\) \{\s+direction : input;\s+max_transition : 1.475;} $text] \
         [regexp {lu_table_template \(constraint_2\) \{\s+variable_1 : constrained_pin_transition;\s+index_1 \("0.02, 1.475"\);} $text] \
-        [regexp {timing_type : falling_edge;} $text] [regexp -all {index_1 \("0.0186, 0.0966, 0.174, 0.3294} $text]
+        [regexp {timing_type : falling_edge;} $text] [regexp -all {index_1 \("0.0186, 0.0576, 0.0966, 0.174, 0.3294} $text]
 } -result {1 1 1 1 1 1 1 1 8}
 
 test ant-liberty-missing-constraint {an ANT cell without its evaluating-edge hold, without its data slews or with a constraint of one value fails} -body {
@@ -463,10 +480,11 @@ test stages-keep {a hold or pulse width searched again keeps the worse of its tw
 
 test runs-count {one ngspice run a cell and corner} -body {
     list [::char::runs CKINV2] [::char::runs TAP] [::char::runs TIEHL]
-} -result {{runs 1 points 49} {runs 1 points 0} {runs 1 points 0}}
-test runs-count {one ngspice run a cell and corner, a kit partner on its finer grid} -body {
+} -result {{runs 1 points 88} {runs 1 points 0} {runs 1 points 0}}
+
+test runs-count-kit {one ngspice run a cell and corner, a kit partner on the same index} -body {
     list [::char::runs CKINV2] [::char::runs TAP] [::char::runs sg13g2_buf_16]
-} -result {{runs 1 points 49} {runs 1 points 0} {runs 1 points 88}}
+} -result {{runs 1 points 88} {runs 1 points 0} {runs 1 points 88}}
 
 test jobs-kit-corners {a kit partner runs at the kit reference's corners only} -body {
     ::char::jobs {CKINV2 sg13g2_inv_2} {tt ss ss_cold}
@@ -488,6 +506,13 @@ test deck-kit-ports {a kit partner is instantiated in its netlist's port order, 
         [regexp -line {^meas tran d1 trig v\(in\) val=0.54 rise=1 targ v\(out\) val=0.54 rise=1$} $buffer] \
         [regexp -all -line {^tran } $deck] [regexp -line {^source leak.sp$} $deck]
 } -result {1 1 1 1 1 88 1}
+
+test deck-index {a clock cell and its kit partner run the same 88 points} -body {
+    set own [::char::deck CKINV2 tt net.spice models.lib]
+    set kit [::char::deck sg13g2_inv_2 tt net.spice models.lib]
+    set points [lmap deck [list $own $kit] {lsearch -all -inline -regexp [split $deck \n] {^alterparam}}]
+    list [regexp -all -line {^tran } $own] [string equal [lindex $points 0] [lindex $points 1]]
+} -result {88 1}
 
 test jobs-unknown {an unknown cell or corner fails} -body {
     list [problem {::char::jobs {CKINV2} {nokit}}] [problem {::char::jobs {NOCELL} {tt}}]
@@ -524,7 +549,7 @@ test collect-points {a log with fewer points than the grid fails} -body {
     set folder [makeDirectory short_run]
     file copy -force [file join $cases one_point.out] [file join $folder run.log]
     problem {::char::Collect {CKINV2 tt} $folder}
-} -result {characterise: CKINV2 at tt: 1 points, not 49}
+} -result {characterise: CKINV2 at tt: 1 points, not 88}
 
 test collect-tie {a constant-output cell's log gives its one leakage state, and a log of two states fails} -body {
     set folder [makeDirectory tie_run]
