@@ -37,9 +37,11 @@ The fourth corner of the specification, ff_hot, is run by the benches only and h
 Measurements
 ------------
 
-The libraries use the kit's units and thresholds: ns, pF, pJ for internal energy and pW for leakage, delays at 50% of the supply and slews from 20% to 80% with a slew derate of 1. The tables have the kit's index of 7 input slews (0.0186 to 2.5074 ns) by 7 loads (0.001 to 0.6 pF). The input is a straight ramp whose 20% to 80% time is the table's slew, so the full ramp lasts the slew divided by 0.6.
+The libraries use the kit's units and thresholds: ns, pF, pJ for internal energy and pW for leakage, delays at 50% of the supply and slews from 20% to 80% with a slew derate of 1. Every static table, of ugant's cells and of the kit partners (section Kit reference) alike, has one index of 8 input slews (0.0186 to 2.5074 ns) by 11 loads (0.001 to 0.6 pF). It is the kit's index of 7 by 7 with the slew 0.0576 ns and the loads 0.0035, 0.0067, 0.0117 and 0.0234 pF added, because the delay bends at light loads and a timing tool interpolates straight between the points. The input is a straight ramp whose 20% to 80% time is the table's slew, so the full ramp lasts the slew divided by 0.6.
 
-Each cell and corner is one ngspice process in its own run folder under build/characterise/, with the kit's .spiceinit copied in and one thread. The 49 grid points of an arc share that process through ``alterparam`` and ``reset``. The number of processes at once is set by ``WORKERS`` (2 by default, the CI machine's cores), never by a time.
+The added points were first found for the kit partners, and a trial on 2026-12-23, not part of the project, showed the same for ugant's own tables. It simulated CKINV2 at the centre of every grid cell, where bilinear interpolation lies furthest from the grid points, and judged cell_rise, cell_fall, rise_transition and fall_transition by signoff's allowance of 5% or 2 ps. On the kit's index, in the committed libraries before the change, 6 of the 36 centres missed at each of tt, ss and ss_cold, every one of them between the loads 0.001 and 0.0468 pF, and 23, 20 and 19 of the 144 entries (four tables at 36 centres) lay outside the allowance. The worst was a cell_fall 17.4% short of ngspice at ss (17.2% at tt), at a slew of 1.8852 ns and a load of 0.0239 pF. On the finer index, from ``tclsh scripts/characterise.tcl -workers 2 -cells "CKINV2 CKBUF16" -out build/gridtrial`` on the same day, none of the 70 centres missed at any of the three corners, and the worst entry, a rise_transition between the two smallest slews, used 0.73 of the allowance at ss. Note that signoff's arcs check of a cell library simulates a table at one grid point and at its sharp bends only, so it does not show such an error between the points.
+
+Each cell and corner is one ngspice process in its own run folder under build/characterise/, with the kit's .spiceinit copied in and one thread. The 88 grid points of an arc share that process through ``alterparam`` and ``reset``. The number of processes at once is set by ``WORKERS`` (2 by default, the CI machine's cores), never by a time.
 
 Each grid point holds a rising and a falling input edge, each followed by a settling time that allows for the slowest output at ss. The figures are taken as follows:
 
@@ -390,7 +392,8 @@ The hold of falling A on ANTP_BUF's evaluating edge and the ``min_pulse_width_lo
 Run time
 --------
 
-``tclsh scripts/characterise.tcl -dry`` prints the number of ngspice runs of each cell and corner and an estimate of the wall time, stage by stage, because each stage waits for the one before. There are 137 runs at each of three corners: CKINV2, TAP and FILL once, ANTP_BUF and ANTN_BUF ten times (the tables, four setup and hold searches, the evaluating pulse width at each of two data slews, the precharge pulse width, and the closing-edge hold and precharge pulse width again at the short phase) and ANTP_AO21 twenty times, and the four kit partners of section Kit reference once at tt and ss. The dry run counts 2.68 s for a static cell's run, 0.21 s for a cell without arcs, 27.44 s for each passing state of an ANT cell's tables, 1.67 s for each case of a search (one state at one data slew) and 17.93 s for a kit partner's run. These are the means of ``make characterise`` with 2 workers on 2026-12-23, which took 482 s for the 137 runs and writes each run's time to build/characterise/seconds.txt. The kit partners' runs took 143.5 core-seconds of it, from 4.4 s (sg13g2_inv_2) to 42.0 s (sg13g2_buf_16). The estimate is 460 s against the 10 minutes of the characterisation line of the CI budget, 388 s of it for ugant's cells, and the tcltest case ``budget-dry-run`` holds it to that line.
+``tclsh scripts/characterise.tcl -dry`` prints the number of ngspice runs of each cell and corner and an estimate of the wall time, stage by stage, because each stage waits for the one before. There are 47 runs at each of three corners: CKINV2, CKINV8, CKBUF4, CKBUF16, TAP, FILL and TIEHL once, ANTP_BUF and ANTN_BUF ten times (the tables, four setup and hold searches, the evaluating pulse width at each of two data slews, the precharge pulse width, and the closing-edge hold and precharge pulse width again at the short phase) and ANTP_AO21 twenty times. The four kit partners of section Kit reference add one run each at tt and ss, 149 runs in all. The dry run counts 14.68 s for a static cell's run of 88 points, 0.20 s for a cell without arcs, 27.18 s for each passing state of an ANT cell's tables, 1.65 s for each case of a search (one state at one data slew) and 18.00 s for a kit partner's run. These are the means of ``tclsh scripts/characterise.tcl -workers 2 -out build/gridfull`` on 2026-12-23, which took 561 s for the 149 runs, 1,073 core-seconds, and writes each run's time to seconds.txt in its characterise folder. The machine was shared, with a load average between 1.6 and 6.0 on its 8 cores. The runs of ugant's four clock cells took 176 core-seconds of it, from 4.6 s (CKINV2) to 35.1 s (CKBUF16), and those of the kit partners 144, from 4.5 s (sg13g2_inv_2) to 42.2 s (sg13g2_buf_16). The estimate is 539 s against the 10 minutes of the characterisation line of the CI budget, 467 s of it for ugant's cells, and the tcltest case ``budget-dry-run`` holds it to that line. Note that the run itself took 22 s longer than the estimate, so the line has less than 40 s to spare.
+
 
 Loading the kit's models and the netlist takes 0.12 s of a search of 28 trials that runs 2.5 s (ANTP_BUF's rising-A setup at tt, three runs of each on 2026-12-22), so the searches of a cell and corner are left in processes of their own. Joining them would save about 13 of the 802 core-seconds. The time goes to the transient trials, 0.09 s each.
 
@@ -399,7 +402,7 @@ The same model counts what the twelve cells of the library will need, with the s
 Results
 -------
 
-``signoff run signoff/central.toml`` simulates the tables again at one grid point, between grid points and at the sharpest bends of each table, and compares pin capacitance, leakage and energy. In the run of 2026-12-22 every one of its 149 arcs items, 85 liberty items, 30 logic items and 14 rebuilt items passed for CKINV2, TAP, ANTP_BUF, ANTN_BUF and ANTP_AO21 at tt, ss and ss_cold. It notes that it does not simulate ``min_pulse_width`` or the constraints of cells run on ``vectors``, nor the energy of the ANT clock pins, which no allowed input sequence shows alone. The constraint bench covers the first two. The closing-edge energy of ANTP_BUF's clock pin is compared in ``make crosscheck`` (section Cross-checks), and those of ANTN_BUF and ANTP_AO21 with nothing else yet.
+``signoff run signoff/central.toml`` simulates the tables again at one grid point and at the sharpest bends of each table, but not between grid points, and compares pin capacitance, leakage and energy. In the run of 2026-12-22 every one of its 149 arcs items, 85 liberty items, 30 logic items and 14 rebuilt items passed for CKINV2, TAP, ANTP_BUF, ANTN_BUF and ANTP_AO21 at tt, ss and ss_cold. It notes that it does not simulate ``min_pulse_width`` or the constraints of cells run on ``vectors``, nor the energy of the ANT clock pins, which no allowed input sequence shows alone. The constraint bench covers the first two. The closing-edge energy of ANTP_BUF's clock pin is compared in ``make crosscheck`` (section Cross-checks), and those of ANTN_BUF and ANTP_AO21 with nothing else yet.
 
 .. list-table:: CKINV2 at tt against the kit's sg13g2_inv_2 Liberty, input slew 0.0966 ns, load 0.0468 pF
    :header-rows: 1
@@ -462,7 +465,7 @@ The characteriser also runs on the kit partners of the clock cells, so that its 
 
 ``signoff extract signoff/kit_reference.toml`` extracts them from the kit's layouts with their wiring capacitance (``parasitics = "c"``) into build/extracted/, and ``make characterise`` does so when the netlists are missing. The same ``make characterise`` then runs them among ugant's cells, on the same workers, at tt and ss only, the corners of the kit reference. Their libraries, kit_reference_tt and kit_reference_ss, are written to build/kit_reference/lib/ and never to build/lib/ or lib/.
 
-The decks are those of ugant's static cells, with the same straight ramp, thresholds and settling. Only the grid is finer. It holds the kit's 7 slews and 7 loads and adds the slew 0.0576 ns and the loads 0.0035, 0.0067, 0.0117 and 0.0234 pF, 88 points in all. On the kit's own index, signoff's check between grid points found sg13g2_inv_2 and sg13g2_inv_8 at ss up to 15.6% off ngspice, at loads below 0.0468 pF where the delay bends. A trial on 2026-12-23 that simulated the centre of every cell of the finer grid, for all four cells at tt and ss, put the worst interpolation at 0.68 of the allowance of 5% or 2 ps.
+The decks are those of ugant's static cells, with the same straight ramp, thresholds, settling and index of 88 points (section Measurements). On the kit's own index, signoff's check between grid points found sg13g2_inv_2 and sg13g2_inv_8 at ss up to 15.6% off ngspice, at loads below 0.0468 pF where the delay bends. A trial on 2026-12-23 that simulated the centre of every cell of the finer grid, for all four cells at tt and ss, put the worst interpolation at 0.68 of the allowance of 5% or 2 ps.
 
 You run the comparison with ``make signoff-kit``, which runs ``signoff run signoff/kit_reference.toml`` and is a step of the CI's signoff line. Its reference check compares every delay and slew entry with the kit's table of the same corner, interpolated where the grids differ, and the specification's limit on the median error is 10%.
 
@@ -482,6 +485,6 @@ You run the comparison with ``make signoff-kit``, which runs ``signoff run signo
      - 1408
      - sg13g2_buf_16, 9.67%
 
-The logic, liberty and arcs checks of the same run passed as well. The 784 entries on ugant's 7 by 7 grid have a median error of 6.44% (tt) and 5.76% (ss), the 624 at the added points 10.6% and 9.3%. At the added points the kit's table is interpolated across the light-load interval where it bends, which is the error the added points take out of the characteriser's own tables.
+The logic, liberty and arcs checks of the same run passed as well. The 784 entries on the kit's 7 by 7 points have a median error of 6.44% (tt) and 5.76% (ss), the 624 at the added points 10.6% and 9.3%. At the added points the kit's table is interpolated across the light-load interval where it bends, which is the error the added points take out of the characteriser's own tables.
 
 The characteriser's delays are shorter than the kit's. At 0.174 ns and 0.078 pF at tt, sg13g2_inv_2 has a cell_fall of 0.1718 ns against the kit's 0.1956 ns (-12.1%) and a cell_rise of 0.1912 ns against 0.2105 ns (-9.2%). The cause is the input edge. The release notes of the kit's standard cells (revision 0.1.0) state that they were characterised with an active driver, sg13g2_buf_1, on every input pin, and the edge of such a driver has a long tail above 80% of the swing. A trial deck on 2026-12-23, not part of the project, drove the extracted sg13g2_inv_2 from the kit's sg13g2_buf_1 with a capacitor on its output that made the 20% to 80% time 0.174 ns. It gave a cell_fall of 0.1949 ns and a cell_rise of 0.2095 ns, within 0.5% of the kit's. The straight ramp is kept, because it is the edge of ugant's libraries, which this reference is there to judge. Should the median ever miss, signoff's ``[models] waveform`` key can give both the decks and the check the driver's edge, provided that the decks take it up too.
