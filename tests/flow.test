@@ -20,13 +20,18 @@ proc case {name} {
 proc openroad_run {script settings} {
     set assignments [lmap {name value} $settings {string cat $name = $value}]
     set code 0
-    if {[catch {exec env {*}$assignments openroad -exit -no_init -threads 1 $script 2>@1} output options]} {
+    # Kill a run that hangs, as OpenROAD can on its way out after a failure, so that it reads as a crash
+    if {[catch {exec timeout -s KILL 60 env {*}$assignments openroad -exit -no_init -threads 1 $script 2>@1} output options]} {
         set status [lindex [dict get $options -errorcode] 0]
         if {$status ne "CHILDSTATUS"} {
             return [list crashed "" $output]
         }
         set code [lindex [dict get $options -errorcode] 2]
         regsub {\n?child process exited abnormally$} $output {} output
+        # timeout gives 128 and the signal for a run that a signal ended
+        if {$code >= 128} {
+            return [list crashed "" $output]
+        }
     }
     puts [join [regexp -all -inline -line {^(?:flow:|FLOW|before:|after:).*$} $output] \n]
     set last [lindex [split [string trimright $output \n] \n] end]
@@ -56,8 +61,10 @@ test flow-rules-missing {a missing rules file fails before placement} -body {
 } -result {1 {FLOW FAIL} 1}
 
 # OpenROAD crashes on exit after it fails to read a rules file, in the
-# destructor of its RC model, so the exit may be a crash. The flow must still
-# have said FLOW FAIL and written no block.
+# destructor of its RC model. Where the heap falls so that its crash handler
+# deadlocks, it hangs until the harness kills it. Either way the exit may be
+# a crash. The flow must still have said FLOW FAIL and
+# written no block.
 test flow-rules-garbled {a rules file that OpenRCX cannot read fails and writes no block} -body {
     set out [makeDirectory flow_rules_garbled]
     lassign [flow_run $out BLOCK_RC_RULES [case garbled.rules]] code last output
