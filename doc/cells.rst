@@ -31,6 +31,10 @@ Every cell uses the 1.2 V ``sg13_lv_nmos`` and ``sg13_lv_pmos`` devices with a d
      - none
      - 0.48 by 5.04
      - NWell tie to VDD and substrate tie to VSS, no device
+   * - FILL
+     - none
+     - 0.48 by 5.04
+     - rails, NWell and pSD bands only, no device
    * - TIEHL
      - HI, LO
      - 1.44 by 5.04
@@ -264,6 +268,83 @@ sg13g2_inv_8 has eight fingers of 0.74 um NMOS and 1.12 um PMOS. The row is tall
 The 1.28 and 1.58 um fingers were chosen, because they leave about a point of balance with the two currents about equally far from the kit's. On the final drawing the same command gives a fall of 51.3 ps, a rise of 49.3 ps, a balance of 4.0% and a drive error of 1.6%. At the other corners the balance is 4.0% (ss), 10.0% (ss_cold) and 1.8% (ff_hot), from the runs that gave the CKINV2 corner figures.
 
 The cell is seven sites wide (3.36 by 5.04 um, 16.9 um², against 18.1 um² for sg13g2_inv_8). From the left, the diffusion columns are source, Y, source, Y, source and Y, from x = 0.12 to 2.97. A has no strip beside the diffusion. It is a short Metal1 strip on the Metal2 track at x = 0.24, above the left end column in the gap between the NMOS and PMOS, and a poly contact joins it to the bar that links all five gates. For that reason the NMOS source contacts of the left column stay below y = 1.72, and A holds exactly two access points (y = 2.10 and 2.52). A Metal1 bar on the track at y = 2.52, 0.24 um tall, joins the three drain columns in the gap and gives Y four access points (x = 1.20, 1.68, 2.16 and 2.64). The drain strips keep the contact width of 0.16 um. A drain strip wide enough for a via would be over 0.30 um wide, and M1.e would then ask 0.22 um from the source strips beside it, which the finger pitch does not leave.
+
+CKBUF4 and CKBUF16
+------------------
+
+CKBUF4 and CKBUF16 are two-stage buffers. The first stage (gate A, drain AN) drives the output stage (gate AN, drain X), and every stage is a set of equal fingers on one diffusion strip.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - First stage fingers
+     - Output stage fingers
+     - Size (um)
+   * - CKBUF4
+     - 2 of NMOS 0.70 and PMOS 1.20 um
+     - 3 of NMOS 0.93 and PMOS 1.60 um
+     - 3.84 by 5.04 (8 sites)
+   * - CKBUF16
+     - 6 of NMOS 0.93 and PMOS 1.60 um
+     - 12 of NMOS 0.93 and PMOS 1.60 um
+     - 10.08 by 5.04 (21 sites)
+
+The output stage matches the drive of the kit's output stage of sg13g2_buf_4 and sg13g2_buf_16 (spec rows ``ckbuf4_drive`` and ``ckbuf16_drive``, within 10% at tt), with the drive taken as for the inverters: the whole buffer with its input at the rail that turns the output stage on and its output held at the other rail. The output fingers keep the P to N ratio of CKINV2's first sizes (1.7) rather than the kit's 1.51. CKBUF16's output stage is four times CKBUF4's, as sg13g2_buf_16's is four times sg13g2_buf_4's, so both buffers give the same drive error.
+
+The first stage was chosen for the least mean delay at a fanout of four. A schematic sweep at tt (ngspice, fingers as ng, run on 2026-12-23 and not kept in the project) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - First stage over output stage
+     - CKBUF4 mean delay (ps)
+     - CKBUF16 mean delay (ps)
+   * - 0.25
+     - 83.4
+     - 75.8
+   * - 0.375
+     - 71.9
+     - 67.5
+   * - 0.5
+     - 70.2
+     - 65.6
+   * - 0.75
+     - 72.9
+     - not run
+
+On the extracted cells, ``signoff sim signoff/ugant.toml clock_fo4 --corner tt`` of 2026-12-23 gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Rise (ps)
+     - Fall (ps)
+     - Balance (%)
+     - Drive error (%)
+     - Pull-down (%)
+     - Pull-up (%)
+   * - CKBUF4
+     - 67.9
+     - 66.6
+     - 1.96
+     - 0.66
+     - -4.1
+     - +6.5
+   * - CKBUF16
+     - 62.6
+     - 62.6
+     - 0.01
+     - 0.66
+     - -4.1
+     - +6.5
+
+The same command at the other corners gives a balance of 2.16% (ss), 2.29% (ss_cold) and 1.10% (ff_hot) for CKBUF4 and at most 0.04% for CKBUF16. Only the typical corner is bound.
+
+In each layout the two stages share a source column. CKBUF4's first stage is narrower than its output stage, so its diffusion steps at that column, 0.23 um from the gate (Act.c). X is a horizontal Metal1 bar between the NMOS and PMOS that joins the drain strips, with 13 access points in CKBUF4 and 10 in CKBUF16. CKBUF16's A pin is a vertical strip on the Metal2 track at x = 0.24 (x = 0.13 to 0.35, y = 1.95 to 3.09) with three access points. To leave room beside it, the left source column holds one of its two NMOS contacts and three of its four PMOS contacts.
+
+The planted fault tests/faults/ckbuf16_pin_off_track.patch moves that strip, its label, its gate contact and the end of the input poly bar 0.24 um to the right, across its track. The patched cell still passes signoff's drc and lvs checks, and ``make access`` then fails with ``access: CKBUF16/A 0 points FAIL (minimum 2)``. The fault entry in signoff/ugant.toml rebuilds the library LEF and runs that check. The block part of the fault, in the floorplanned CLA, comes with the CLA.
 
 ANTP_BUF and ANTN_BUF
 ---------------------
@@ -565,6 +646,13 @@ TAP
 TAP holds no device. It ties the NWell to VDD through an N+ strip under the VDD rail and the substrate to VSS through a P+ strip under the VSS rail, each the full cell width. Its NWell reaches 0.24 um past both sides.
 
 The netlist that signoff extracts holds the ties as wires, so a simulation cannot see them. The TAP bench (bench/tap.sp) shows instead that the cell keeps VDD and VSS apart. It sweeps the supply to 110% and must draw at most 1 pA (spec row ``tap_leakage``), and it prints the capacitance between the rails at 1 MHz, which equals the 0.058 fF of extracted wiring. The ties themselves are seen by the kit's latch-up rules LU.a and LU.b in signoff's drc check, which places every row cell between TAPs, and by signoff's routed check, which compares each transistor's body and comes with the first routed block.
+
+FILL
+----
+
+FILL is one site wide and holds no device, only the two rails, the NWell band (y = 2.52 to 5.43) and the pSD band of the row template. It closes the gaps that placement leaves, so that the NWell and pSD bands run unbroken along a row. Unlike TAP it ties nothing, so the tap policy still places a TAP at both row ends and at most every 30 um. Its LEF class is CORE SPACER.
+
+The FILL bench (bench/fill.sp) is that of TAP. It sweeps the supply to 110% and must draw at most 1 pA (spec row ``fill_leakage``). The gap placement of Central block shows FILL closing gaps of one, two and three sites in a routed block.
 
 TIEHL
 -----

@@ -87,10 +87,10 @@ Findings of the design review
        remaining run is ``signoff run signoff/central.toml --only routed`` on a
        placement with one-, two- and three-site gaps before filling.
      - covered: TAP fills every gap of the central block, which passes
-       signoff's routed check in CI; FILL fills the gap placement, with 11, 9
-       and 14 gaps of one, two and three sites, which CI judges with the
-       routed check of the library configuration (Central block, section Gap
-       placement)
+       signoff's routed check in CI; FILL fills the gaps of the gap placement,
+       which holds every row cell and gaps of one, two and three sites, and
+       CI runs the library configuration with it as the routed block, which
+       ends SIGNOFF PASS (Central block, section Gap placement)
    * - 4
      - Characterisation took about 31 minutes instead of 15.
      - high
@@ -200,7 +200,10 @@ Findings of the design review
        ``--only lvs`` and fail logic.
      - covered for ANTP_AO21: the g/G' patch edits both views, a patched copy
        passes ``--only lvs``, and signoff's faults check finds it caught by
-       logic; open for the CKBUF16 entry, which comes with CKBUF16
+       logic; covered for the cell part of CKBUF16: its A strip, a vertical
+       strip on a track, moves 0.24 um in x, the patched cell passes drc and
+       lvs, and signoff's faults check finds it caught by ``make access``;
+       open for the block part, which comes with the CLA
    * - 11
      - The double-height budget of the next release missed the generated
        nBuLay.
@@ -337,7 +340,9 @@ finding 7.
      - One fanout-of-four bench in which every load drives its own fanout of
        four gives every clock cell's balance and drive.
      - Balance spec rows of every clock cell.
-     - open, comes with the clock cells
+     - covered: bench/clock_fo4.sp gives the balance and drive of CKINV2,
+       CKINV8, CKBUF4 and CKBUF16 (spec rows at tt, 5% and 10%); CKINV2 gave
+       8.4% on it and was resized to 3.7% (Cells, section CKINV2)
    * - 20
      - Tied data pins failed the phase check.
      - low
@@ -358,6 +363,54 @@ finding 7.
        tt, limit 3%.
      - covered for those two states (Characterisation, section
        Cross-checks); ANTP_BUF ``!CLK&!A`` is compared by nothing
+
+Findings while the clock cells were built
+-----------------------------------------
+
+These points came up while the clock, tie and fill cells were drawn and characterised.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 13 6 26 22 22 10
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run
+     - Status
+   * - 22
+     - The static tables were too coarse between grid points.
+     - medium
+     - On the kit's 7 by 7 index, CKINV2 simulated at the centre of every
+       grid cell missed signoff's 5% or 2 ps at 6 of 36 centres at each of
+       tt, ss and ss_cold, worst cell_fall -17.2% between loads of 0.001 and
+       0.0468 pF. The kit partners failed signoff's between-points check of
+       the kit reference the same way. Signoff's arcs check of a cell library
+       tests grid points only, so it did not see this.
+     - Every static table, ugant's and the kit partners', uses one index of
+       8 slews and 11 loads, with one more slew and four more light loads.
+     - A probe of CKINV2 at every grid-cell centre on the new index, run on
+       2026-12-23 and not kept in the project, and the kit reference's
+       between-points check.
+     - covered for the static cells: no centre misses (worst 0.73 of the
+       allowance); the ANT tables (7 slews by 5 loads) are not probed
+   * - 23
+     - The kit's shipped tables and ugant's are not on one scale.
+     - medium
+     - The kit's typical table of sg13g2_inv_2 is slower than ngspice on its
+       extracted layout with straight ramps: at 0.174 ns and 0.078 pF,
+       cell_fall 171.8 ps against the table's 195.6 ps (-12.1%).
+     - The project's characteriser runs on the four kit partners of the clock
+       cells, extracted, and signoff's reference check compares its tables
+       with the kit's at tt and ss. The cause of the gap is the input edge:
+       the kit's cells were characterised behind an active driver. The
+       extracted sg13g2_inv_2 driven through the kit's sg13g2_buf_1 at the
+       same 0.174 ns slew gave 194.9 ps, within 0.5% of the kit's table, in
+       a trial of 2026-12-23 that is not kept in the project.
+     - ``signoff run signoff/kit_reference.toml`` in CI.
+     - covered: MEDIANS
 
 Cases from a second reading of the plan
 ---------------------------------------

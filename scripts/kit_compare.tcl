@@ -32,9 +32,6 @@ namespace eval ::kitcompare {
     # Units that the Liberty rows scale from
     variable Units {time_unit 1ns capacitive_load_unit {1 pf} voltage_unit 1V}
 
-    # Clock cells that the specification compares with the kit
-    variable Specified {CKINV2 CKINV8 CKBUF4 CKBUF16}
-
     # Figures the deck prints for each cell, own_ for the ugant cell and kit_ for its partner
     variable Figures {
         fall_ps rise_ps cap_rise_ff cap_fall_ff energy_fj
@@ -118,18 +115,14 @@ proc ::kitcompare::pairs {{wanted {}}} {
     return $result
 }
 
-# Clock cells of the specification left out of a run, as {cell reason}
+# Clock cells of the cell table left out of a run, as {cell reason}
 proc ::kitcompare::left_out {pairs} {
-    variable Specified
     set run [lmap pair $pairs {lindex $pair 0}]
-    set table [lmap pair [pairs] {lindex $pair 0}]
     set result {}
-    foreach name $Specified {
-        if {$name in $run} continue
-        if {$name in $table} {
+    foreach pair [pairs] {
+        set name [lindex $pair 0]
+        if {$name ni $run} {
             lappend result [list $name "not named by -pairs"]
-        } else {
-            lappend result [list $name "no partner in the cell table"]
         }
     }
     return $result

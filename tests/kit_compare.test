@@ -392,7 +392,7 @@ test kit_compare-8.4 {a cell table without partners fails} -setup {
     set ::cells::Table $saved
 } -returnCodes error -result {kit_compare: no cell of the cell table names a partner}
 
-test kit_compare-8.5 {clock cells of the specification left out, with their reasons} -setup {
+test kit_compare-8.5 {clock cells of the cell table left out of a run, with their reason} -setup {
     set saved $::cells::Table
     set ::cells::Table [buffer_table]
 } -body {
@@ -400,7 +400,7 @@ test kit_compare-8.5 {clock cells of the specification left out, with their reas
         [::kitcompare::left_out {{CKBUF4 sg13g2_buf_4} {CKINV2 sg13g2_inv_2}}]
 } -cleanup {
     set ::cells::Table $saved
-} -result {{{CKINV8 {no partner in the cell table}} {CKBUF4 {not named by -pairs}} {CKBUF16 {no partner in the cell table}}} {{CKINV8 {no partner in the cell table}} {CKBUF16 {no partner in the cell table}}}}
+} -result {{{CKBUF4 {not named by -pairs}}} {}}
 
 test kit_compare-8.6 {netlists of a pair} -body {
     lmap path [::kitcompare::pair_netlists {CKINV2 sg13g2_inv_2} [case own_extracted] [case kit_extracted]] {
