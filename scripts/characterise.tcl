@@ -977,6 +977,25 @@ proc ::char::Write {path text} {
     puts "characterise: wrote $path"
 }
 
+# Estimated seconds of one table job
+proc ::char::TableSeconds {name} {
+    variable SecondsPerRun
+    if {[is_ant $name]} {
+        return [expr {[dict get $SecondsPerRun ant] * [llength [PassStates $name]]}]
+    } elseif {[::cells::library $name] eq "kit"} {
+        return [dict get $SecondsPerRun kit]
+    } elseif {[llength [dict get [cell $name] arcs]]} {
+        return [dict get $SecondsPerRun static]
+    }
+    return [dict get $SecondsPerRun empty]
+}
+
+# Table jobs, the longest first, so that no long run starts last
+proc ::char::longest_first {jobs} {
+    set keyed [lmap job $jobs {list [TableSeconds [lindex $job 0]] $job}]
+    return [lmap entry [lsort -real -decreasing -index 0 $keyed] {lindex $entry 1}]
+}
+
 # Estimated seconds of every stage: tables, data constraints, pulse widths
 # and the closing-edge holds at the shortest evaluating phase
 #
@@ -987,8 +1006,8 @@ proc ::char::stages {cells corners} {
     set stages [dict create tables {} data {} clock {} close {}]
     foreach job [jobs $cells $corners] {
         lassign $job name cornername
+        dict lappend stages tables [TableSeconds $name]
         if {[is_ant $name]} {
-            dict lappend stages tables [expr {[dict get $SecondsPerRun ant] * [llength [PassStates $name]]}]
             foreach constraint [::constraints::jobs $name] {
                 lassign $constraint pin kind edge
                 set stage [expr {$kind in {pulse_high pulse_low} ? "clock" : "data"}]
@@ -1003,12 +1022,6 @@ proc ::char::stages {cells corners} {
                     dict lappend stages close $seconds
                 }
             }
-        } elseif {[::cells::library $name] eq "kit"} {
-            dict lappend stages tables [dict get $SecondsPerRun kit]
-        } elseif {[llength [dict get [cell $name] arcs]]} {
-            dict lappend stages tables [dict get $SecondsPerRun static]
-        } else {
-            dict lappend stages tables [dict get $SecondsPerRun empty]
         }
     }
     return $stages
@@ -1084,7 +1097,7 @@ proc ::char::main {argv} {
 
     # Tables first, then the data constraints at the slews that the ANT
     # outputs give, then the pulse widths with the data at its setup
-    set results [run_jobs [jobs $cells $corners] $workers $folder $netlists $models $spiceinit {}]
+    set results [run_jobs [longest_first [jobs $cells $corners]] $workers $folder $netlists $models $spiceinit {}]
     set slews {}
     if {[llength [lmap name $cells {expr {[is_ant $name] ? $name : [continue]}}]]} {
         set slews [data_slews $results $corners]

@@ -490,6 +490,11 @@ test jobs-kit-corners {a kit partner runs at the kit reference's corners only} -
     ::char::jobs {CKINV2 sg13g2_inv_2} {tt ss ss_cold}
 } -result {{CKINV2 tt} {sg13g2_inv_2 tt} {CKINV2 ss} {sg13g2_inv_2 ss} {CKINV2 ss_cold}}
 
+test jobs-longest-first {table jobs run the longest first, whatever order they come in} -body {
+    set jobs {{TAP tt} {CKINV2 tt} {sg13g2_inv_2 tt} {ANTP_AO21 tt} {ANTP_BUF tt}}
+    list [::char::longest_first $jobs] [::char::longest_first [lreverse $jobs]]
+} -result {{{ANTP_AO21 tt} {ANTP_BUF tt} {sg13g2_inv_2 tt} {CKINV2 tt} {TAP tt}} {{ANTP_AO21 tt} {ANTP_BUF tt} {sg13g2_inv_2 tt} {CKINV2 tt} {TAP tt}}}
+
 test cells-kit-names {the kit partners stay out of ugant's names, and an unknown library fails} -body {
     list [lsearch -all -inline [::cells::names] sg13g2_*] [::cells::names "" kit] [::cells::names static kit] \
         [lsearch -inline [::cells::names static] sg13g2_*] [problem {::cells::names "" nokit}]
