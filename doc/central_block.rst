@@ -76,7 +76,7 @@ scripts/block/flow.tcl keeps the row template's tracks in the block. The core or
 
 After detailed routing, OpenRCX extracts the block with the IHP SG13G2 rules of the OpenROAD flow scripts (``$FLOW_HOME/platforms/ihp-sg13g2/rcx_patterns.rules``, the rules file that the platform's config.mk names), and the flow writes build/central/central.spef beside the DEF and the database. You can point ``BLOCK_RC_RULES`` at another rules file. The flow fails if extraction stops or if any routed signal net is left without resistance or capacitance, and it writes no block in either case. tests/flow.test runs the flow with a missing and with a garbled rules file, and reads the routed DEF back to show that its 42 routed nets have no parasitics until they are extracted.
 
-.. list-table:: ``make block`` on 2026-12-22, one thread
+.. list-table:: ``make block`` on 2026-12-23, one thread
    :header-rows: 1
 
    * - Figure
@@ -88,11 +88,11 @@ After detailed routing, OpenRCX extracts the block with the IHP SG13G2 rules of 
    * - Instances
      - 32 cells, 14 end TAPs, 9 TAPs within rows, 222 filling TAPs
    * - Wire
-     - 590 um, 170 vias
+     - 589 um, 170 vias
    * - Detailed router
      - 0 violations
    * - Extraction
-     - 42 routed nets, 157 resistors, 160 coupling capacitors
+     - 42 routed nets, 115 resistors, 160 coupling capacitors
    * - Run time
      - 3.2 s for the flow, the GDS, both access checks and the clock rate
 
@@ -160,38 +160,38 @@ Another block is proven by naming its files in ``RATE_ARGS``, since sta passes n
         -phase lib/ugant_phase.txt -out FOLDER" \
         sta -no_init -no_splash -exit scripts/rate.tcl
 
-.. list-table:: ``make block`` on 2026-12-22 with the committed libraries, at the stated period of 4.99 ns
+.. list-table:: ``make block`` on 2026-12-23 with the committed libraries, at the stated period of 4.99 ns
    :header-rows: 1
 
    * - Figure
      - ss
      - ss_cold
    * - Worst half-cycle path, carry1_pass/Y to carry2_stage/A2
-     - 0.791 ns
-     - 1.876 ns
+     - 0.766 ns
+     - 1.852 ns
    * - Path figure
-     - 1.898 ns
-     - 4.503 ns
+     - 1.838 ns
+     - 4.446 ns
    * - Pulse-width figure, ANTN_BUF CLK low
-     - 2.141 ns (1.073 ns required)
-     - 4.769 ns (2.387 ns required)
+     - 2.136 ns (1.073 ns required)
+     - 4.762 ns (2.387 ns required)
    * - Least pulse-width slack of the second run
-     - 0.0045 ns at 2.15 ns
-     - 0.0005 ns at 4.77 ns
+     - 0.0020 ns at 2.14 ns
+     - 0.0038 ns at 4.77 ns
    * - Hold figure, p2_stage1/X to p2_stage2/A (rising to falling edge)
-     - 0.722 ns
-     - 3.704 ns
+     - 0.711 ns
+     - 3.685 ns
    * - Port figure, carry1_pass/Y to carry[1], output share 0
-     - 1.620 ns
-     - 4.989 ns
+     - 1.626 ns
+     - 4.987 ns
    * - Max slew
-     - passes, least slack 0.409 ns
+     - passes, least slack 0.412 ns
      - passes, least slack 0.246 ns
    * - Register hold slack
      - 0.222 ns
-     - 0.252 ns
+     - 0.250 ns
    * - Port setup slack
-     - 1.473 ns
+     - 1.495 ns
      - 0.001 ns, carry1_pass/Y to carry[1]
    * - Port hold slack
      - 1.092 ns

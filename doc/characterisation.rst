@@ -270,7 +270,7 @@ Cross-checks
 
 Figures of the tt library are compared in ``make check`` with sources that share no code with the characteriser. bench/crosscheck_ckinv2.sp is a second ngspice deck, written for one grid point (input slew 0.174 ns, load 0.078 pF) with a ``pulse`` source, a plain load capacitor and its own measures. The pin capacitance of A is calculated by hand in scripts/crosscheck.tcl from the kit's PSP model parameters of ``sg13_lv_nmos`` and ``sg13_lv_pmos`` and the wiring capacitance of A in the extracted netlist. The limits are 5% for delays and slews and 15% for capacitance, tight enough to catch a factor of 2 or a swapped edge.
 
-.. list-table:: ``make crosscheck`` (``tclsh scripts/crosscheck.tcl lib/ugant_tt_1p20V_25C.lib build/extracted/CKINV2.spice build/extracted/ANTP_BUF.spice build/extracted/ANTN_BUF.spice``), 2026-12-22
+.. list-table:: ``make crosscheck`` (``tclsh scripts/crosscheck.tcl lib/ugant_tt_1p20V_25C.lib build/extracted/CKINV2.spice build/extracted/ANTP_BUF.spice build/extracted/ANTN_BUF.spice``), 2026-12-23
    :header-rows: 1
 
    * - Figure
@@ -278,25 +278,25 @@ Figures of the tt library are compared in ``make check`` with sources that share
      - Cross-check
      - Difference
    * - cell_rise (ns)
-     - 0.183302
-     - 0.183326
-     - -0.01%
+     - 0.204396
+     - 0.204403
+     - -0.00%
    * - rise_transition (ns)
-     - 0.155673
-     - 0.155537
-     - +0.09%
+     - 0.182400
+     - 0.182223
+     - +0.10%
    * - cell_fall (ns)
-     - 0.177315
-     - 0.177333
+     - 0.161798
+     - 0.161807
      - -0.01%
    * - fall_transition (ns)
-     - 0.132143
-     - 0.131938
-     - +0.16%
+     - 0.114722
+     - 0.114513
+     - +0.18%
    * - capacitance of A (pF)
-     - 0.006440
-     - 0.006162
-     - +4.50%
+     - 0.006354
+     - 0.006060
+     - +4.85%
    * - ANTP_BUF CLK fall_power at 0.0186 ns (pJ)
      - 0.006478
      - 0.006830
@@ -310,29 +310,29 @@ The hand calculation adds, for each device type, the intrinsic gate capacitance 
    * - Term
      - fF
    * - PMOS intrinsic, 2 fingers
-     - 1.0334
+     - 0.8590
    * - PMOS overlap, 2 fingers, both sides
-     - 1.3627
+     - 1.1327
    * - PMOS fringe
-     - 0.4860
+     - 0.4060
    * - NMOS intrinsic, 2 fingers
-     - 0.8193
+     - 0.9577
    * - NMOS overlap, 2 fingers, both sides
-     - 0.8940
+     - 1.0451
    * - NMOS fringe
-     - 0.5520
+     - 0.6480
    * - Wiring on A, extracted
-     - 1.0147
+     - 1.0119
    * - Total
-     - 6.162
+     - 6.060
 
-Note that the model's effective channel length for gate charge is 25 nm (PMOS) and 37 nm (NMOS) rather than the drawn 0.13 um. The drawn gate area would give 12.6 fF, about twice the charge-over-swing figure. The Miller charge of the output and the bias dependence of the overlap are left out of the hand figure, which is why it lies below the Liberty value. The cross-check runs at tt only.
+Note that the model's effective channel length for gate charge is 25 nm (PMOS) and 37 nm (NMOS) rather than the drawn 0.13 um. The drawn gate area would give 12.1 fF, about twice the charge-over-swing figure. The Miller charge of the output and the bias dependence of the overlap are left out of the hand figure, which is why it lies below the Liberty value. The cross-check runs at tt only.
 
 The closing-edge energy of ANTP_BUF is checked with bench/crosscheck_antp_closing.sp, a second deck at tt (clock slew 0.0186 ns, 0.001 pF, 4 ns phases, limit 10%). It gives 11.70 fJ after a pass, when PM1P recharges AP, and 1.96 fJ after a stop. Its data rises again after the stop, which charges FOOT through NA and adds 0.68 fJ, while the characteriser holds A low there, so the table's mean lies 5.16% below the deck's. The hand estimate C_AP·VDD²/2 of 3.11 fJ, from 4.32 fF on AP, leaves out the short-circuit and coupled charge and is printed only.
 
 The leakage of ANTP_BUF in ``!CLK&A`` and of ANTN_BUF in ``CLK&!A``, which signoff does not compare at tt, is checked with bench/crosscheck_ant_leakage.sp. The deck brings each cell into its state as a pipeline does. It runs one evaluating phase of 4 ns, once passing and once stopping, moves A to the state's level as the closing edge ends, and then holds the clock in the precharge phase. After 10 ms of settling it averages the power drawn from VDD and from the pin held at VDD (A of ANTP_BUF, CLK of ANTN_BUF) over 20 ms. A run fails when the output did not evaluate or when the two halves of the window differ by more than 1%. The limit is 3%. A factor of 2 and every other state of each cell lie outside it, the nearest being ANTN_BUF ``!CLK&A`` at 6.36% below ``CLK&!A``, which is why the limit is tighter than the 5% of the delays. ANTP_BUF ``!CLK&!A``, which signoff does not compare either, is not part of this check.
 
-.. list-table:: ANT leakage in pW, from the ``make crosscheck`` run of 2026-12-22 above
+.. list-table:: ANT leakage in pW, from the ``make crosscheck`` run of 2026-12-23 above
    :header-rows: 1
 
    * - State
@@ -392,12 +392,12 @@ The hold of falling A on ANTP_BUF's evaluating edge and the ``min_pulse_width_lo
 Run time
 --------
 
-``tclsh scripts/characterise.tcl -dry`` prints the number of ngspice runs of each cell and corner and an estimate of the wall time, stage by stage, because each stage waits for the one before. There are 47 runs at each of three corners: CKINV2, CKINV8, CKBUF4, CKBUF16, TAP, FILL and TIEHL once, ANTP_BUF and ANTN_BUF ten times (the tables, four setup and hold searches, the evaluating pulse width at each of two data slews, the precharge pulse width, and the closing-edge hold and precharge pulse width again at the short phase) and ANTP_AO21 twenty times. The four kit partners of section Kit reference add one run each at tt and ss, 149 runs in all. The dry run counts 14.68 s for a static cell's run of 88 points, 0.20 s for a cell without arcs, 27.18 s for each passing state of an ANT cell's tables, 1.65 s for each case of a search (one state at one data slew) and 18.00 s for a kit partner's run. These are the means of ``tclsh scripts/characterise.tcl -workers 2 -out build/gridfull`` on 2026-12-23, which took 561 s for the 149 runs, 1,073 core-seconds, and writes each run's time to seconds.txt in its characterise folder. The machine was shared, with a load average between 1.6 and 6.0 on its 8 cores. The runs of ugant's four clock cells took 176 core-seconds of it, from 4.6 s (CKINV2) to 35.1 s (CKBUF16), and those of the kit partners 144, from 4.5 s (sg13g2_inv_2) to 42.2 s (sg13g2_buf_16). The estimate is 539 s against the 10 minutes of the characterisation line of the CI budget, 467 s of it for ugant's cells, and the tcltest case ``budget-dry-run`` holds it to that line. Note that the run itself took 22 s longer than the estimate, so the line has less than 40 s to spare.
+``tclsh scripts/characterise.tcl -dry`` prints the number of ngspice runs of each cell and corner and an estimate of the wall time, stage by stage, because each stage waits for the one before. There are 47 runs at each of three corners: CKINV2, CKINV8, CKBUF4, CKBUF16, TAP, FILL and TIEHL once, ANTP_BUF and ANTN_BUF ten times (the tables, four setup and hold searches, the evaluating pulse width at each of two data slews, the precharge pulse width, and the closing-edge hold and precharge pulse width again at the short phase) and ANTP_AO21 twenty times. The four kit partners of section Kit reference add one run each at tt and ss, 149 runs in all. The dry run counts 14.68 s for a static cell's run of 88 points, 0.20 s for a cell without arcs, 27.18 s for each passing state of an ANT cell's tables, 1.65 s for each case of a search (one state at one data slew) and 18.00 s for a kit partner's run. These are the means of ``tclsh scripts/characterise.tcl -workers 2 -out build/gridfull`` on 2026-12-23, which took 561 s for the 149 runs, 1,073 core-seconds, and writes each run's time to seconds.txt in its characterise folder. The machine was shared, with a load average between 1.6 and 6.0 on its 8 cores. The runs of ugant's four clock cells took 176 core-seconds of it, from 4.6 s (CKINV2) to 35.1 s (CKBUF16), and those of the kit partners 144, from 4.5 s (sg13g2_inv_2) to 42.2 s (sg13g2_buf_16). The estimate is 539 s against the 10 minutes of the characterisation line of the CI budget, 467 s of it for ugant's cells, and the tcltest case ``budget-dry-run`` holds it to that line. Note that the run itself took 22 s longer than the estimate, so the line has less than 40 s to spare. The ``make characterise`` run of the same day that wrote the committed libraries took 566.6 s for the 149 runs (9 min 28 s for the make step, the kit partners' extraction included). Since then the table jobs start longest first, so that a long run cannot be the last to start.
 
 
 Loading the kit's models and the netlist takes 0.12 s of a search of 28 trials that runs 2.5 s (ANTP_BUF's rising-A setup at tt, three runs of each on 2026-12-22), so the searches of a cell and corner are left in processes of their own. Joining them would save about 13 of the 802 core-seconds. The time goes to the transient trials, 0.09 s each.
 
-The same model counts what the twelve cells of the library will need, with the seven cells still to be drawn entered as rows of the cell table in a trial run of the dry-run procedures on 2026-12-22: 264 runs, 1,750 core-seconds, about 877 s on 2 workers, which is over the 600 s line. Most of the growth is the ANT tables of ANTN_AO21 and ANTP_XOR2 (two passing states each) and the searches of ANTP_XOR2, whose data pins each have a hold on both edges. Before those cells join, the line must be met by fewer or shorter runs, not by a longer line.
+The same model counted what the twelve cells of the library will need, in a trial run of the dry-run procedures on 2026-12-22 with the seven cells then still to be drawn entered as rows of the cell table: 264 runs and about 877 s on 2 workers, with the per-run figures of that day. The ten cells drawn now take 539 s by the estimate, which leaves 61 s of the line for ANTN_AO21 and ANTP_XOR2. Their ANT tables alone (two passing states each at three corners) count about 160 core-seconds each, so the line must be met by fewer or shorter runs before those cells join, not by a longer line.
 
 Results
 -------
