@@ -105,37 +105,37 @@ The block is checked in three ways beyond the flow itself:
 Gap placement
 -------------
 
-The gap placement shows that FILL closes gaps of one, two and three sites. ``make gaps`` runs the flow on the central netlist with ``BLOCK_GAPS="1 2 3"``, which repacks the cells of each row after detailed placement and opens gaps of one, two and three sites in turn between them, while the TAPs stay where the tap policy put them. The flow fails unless the histogram before filling holds a gap of every size asked for. It fills the gaps with FILL, routes and extracts the block, and writes build/gaps/gaps.odb, gaps.def and gaps.spef. Magic then writes build/gaps/gaps.gds, both access checks run, and signoff judges the block with::
+The gap placement shows that FILL closes gaps of one, two and three sites in a block that uses every row cell of the library. Its netlist, blocks/gaps/gaps.v, is the central carry pipeline clocked through a tree of all four clock cells (CKBUF16 at the root, CKINV8, CKBUF4 and two CKINV2 below it), with the carry input tied low by TIEHL. ``make gaps`` runs the flow on it at a utilization of 0.25 with ``BLOCK_GAPS="1 2 3"``, which repacks the cells of each row after detailed placement and opens gaps of one, two and three sites in turn between them, while the TAPs stay where the tap policy put them. The flow fails unless the histogram before filling holds a gap of every size asked for. It fills the gaps with FILL, routes and extracts the block, and writes build/gaps/gaps.odb, gaps.def and gaps.spef. Magic then writes build/gaps/gaps.gds, both access checks run, and ``make signoff-gaps`` judges the block with a whole run of the library configuration::
 
-    signoff run signoff/ugant.toml --only routed -D routed_block=gaps
+    signoff run signoff/ugant.toml -D routed_block=gaps
 
-The library configuration names its routed block through the variable ``routed_block``, which is ``cla`` unless it is set, and its run takes the name ugant-gaps. The pending row of the library's routed check must therefore name the CLA's run only (``ugant-cla:routed``). A row ``ugant:routed`` covers every variant, so it fails a passing gap placement as a row with nothing under it and would let a failing one pass as open. CI runs ``make gaps`` on the blocks line, after ``make block``.
+The library configuration names its routed block through the variable ``routed_block``, which is ``cla`` unless it is set, and its run takes the name ugant-gaps. The pending row of the library's routed check must therefore name the CLA's run only (``ugant-cla:routed``). A row ``ugant:routed`` covers every variant, so it fails a passing gap placement as a row with nothing under it and would let a failing one pass as open. CI runs ``make gaps`` on the blocks line, after ``make block``, and ``make signoff-gaps`` on the signoff line.
 
-.. list-table:: ``make gaps`` on 2026-12-23, one thread
+.. list-table:: ``make gaps`` and ``make signoff-gaps`` on 2026-12-23, one thread
    :header-rows: 1
 
    * - Figure
      - Value
    * - Gaps before filling, sites x count
-     - 1 x 11, 2 x 9, 3 x 14, 4 x 1, 8 x 1, 14 x 2, 15 x 1, 16 x 1, 20 x 1, 30 x 2
+     - 1 x 16, 2 x 5, 3 x 10, 6 x 1, 7 x 1, 9 x 1, 10 x 6, 13 x 1, 19 x 1, 22 x 1, 30 x 5, 32 x 1, 41 x 3, 42 x 1, 44 x 1, 52 x 1, 61 x 2
    * - Gaps after filling
      - none
    * - Instances
-     - 32 cells, 23 TAPs, 222 FILL
+     - 34 cells, 38 TAPs (20 at the row ends, 18 inside the rows), 757 FILL
    * - Wire
-     - 783 um, 197 vias
+     - 1612 um after global routing, 213 vias
    * - Detailed router
      - 0 violations
    * - Access checks
-     - 54 pins accessed with no failure, 348 points of 100 signal pins on track
-   * - Routed check
-     - 8 of 8 items, 248 devices matched, no DRC violation, with the pending row named ``ugant-cla:routed``
+     - 66 pins accessed with no failure, 374 points of 104 signal pins on track
+   * - Whole run of the library configuration
+     - SIGNOFF PASS, 14 checks; routed 12 of 12 items (every row cell used, 299 devices matched, no DRC violation)
    * - Run time
-     - 9.4 s, of which 6 s for the routed check
+     - 7.9 s for ``make gaps``, 87.8 s for ``make signoff-gaps``, of which 6.5 s for the routed check
 
 tests/gaps.test measures gaps in made-up rows, with a gap just one site wider or narrower than each size asked for, a single site left open, and cells off the site grid, overlapping or outside the row, which must fail. tests/flow.test runs the gap placement and expects gaps of one, two and three sites before filling and none after, and it fails a garbled gap list, a gap wider than a row, a filler missing from the LEF and a filler wider than the gaps.
 
-The routed check asks that the block use every row cell of the library configuration. When FILL was missing from a block, the check passed with the note ``FILL has no device and is not in the block``. A cell with devices that is added to the library and that the central netlist does not hold can therefore fail the gap placement until the CLA is built.
+The routed check asks that the block use every row cell of the library configuration. When FILL was missing from a block, the check passed with the note ``FILL has no device and is not in the block``. The gap placement therefore holds every row cell with devices; a cell added to the library must be added to blocks/gaps/gaps.v as well, or the gap placement fails until the CLA is built.
 
 Clock rate
 ----------

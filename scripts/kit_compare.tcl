@@ -587,8 +587,8 @@ cell over the kit cell. It is not given for the balance, and no limit applies to
     set text "The figures below were made by ``$command`` on [dict get $run date], with ngspice at the\
 corners [join $corners {, }]. No fast corner, other fanout or other input ramp was run."
     if {"CKINV2" in $cells} {
-        append text " The delays are longer than those of the CKINV2 sign-off bench, whose driver sees only\
-the cell measured and whose loads mostly drive nothing."
+        append text " The chain is the one of the clock cells' balance and drive bench (Cells, section\
+CKINV2), so ugant's delays here are its balance figures."
     }
     append text " You can run the comparison again with ``make kit-compare``, which needs\
 build/extracted/CELL.spice from signoff extract for every clock cell. ``-pairs CKINV2`` limits a run to\
