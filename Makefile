@@ -16,6 +16,7 @@ VERILOG := $(CELLS:%=build/verilog/%.v)
 KIT_CELLS := $(shell tclsh scripts/cells.tcl names kit)
 KIT_NETLISTS := $(KIT_CELLS:%=build/extracted/%.spice)
 KIT_LIBS := build/kit_reference/lib/kit_reference_tt.lib build/kit_reference/lib/kit_reference_ss.lib
+CHARACTERISER := $(addprefix scripts/,characterise.tcl characterise_ant.tcl constraints.tcl cells.tcl lef.tcl liberty.tcl hold_time.tcl)
 WORKERS ?= 2
 
 .PHONY: all views characterise check access tests crosscheck constraints phase block gaps kit-compare hold-time signoff-central signoff-whole signoff-gaps signoff-kit test update clean kit
@@ -47,7 +48,7 @@ $(KIT_NETLISTS) &: signoff/kit_reference.toml
 # partners' Liberty goes to build/kit_reference/lib/ only
 characterise: $(LIBS) $(KIT_LIBS)
 
-$(LIBS) $(CENTRAL_LIBS) $(KIT_LIBS) $(VERILOG) &: $(NETLISTS) $(KIT_NETLISTS) scripts/characterise.tcl
+$(LIBS) $(CENTRAL_LIBS) $(KIT_LIBS) $(VERILOG) &: $(NETLISTS) $(KIT_NETLISTS) $(CHARACTERISER)
 	tclsh scripts/characterise.tcl -workers $(WORKERS)
 
 # Hold time of the floating nodes, written to doc/hold_times.rst

@@ -61,7 +61,7 @@ ANT stages
 
 ANTP_BUF, ANTN_BUF and ANTP_AO21 are modelled as edge-triggered flip-flops. An ANTP cell is an ``ff`` with ``clocked_on : "CLK"`` and an ANTN cell one with ``clocked_on : "!CLK"``, and ``next_state`` is the function of the N-block (ANTN_BUF's Y is IQN). Each has a clock-to-output arc on its evaluating edge (``rising_edge`` or ``falling_edge``). Each data pin has its setup on the evaluating edge, the hold of a rising input on the closing edge and the hold of a falling input on the evaluating edge, and CLK has the minimum pulse widths of both phases. The cells, their pins, evaluating edges and passing states are rows of the cell table in scripts/cells.tcl, which the characteriser, the constraint bench, the hold-time script and the phase check all read.
 
-The clock-to-output tables have 7 clock slews (0.0186 to 0.6408 ns) by 5 loads (0.001 to 0.0312 pF). The slews hold two points more than the kit's at 0.2517 and 0.4851 ns, because signoff's check between grid points found the stop case of ANTP_BUF bending by up to 7.6% between the kit's points. The largest load is 0.0312 pF, because the ANTN pass case does not end inside a 4 ns phase at ss_cold with 0.0468 pF and a slow clock. Each grid point runs three evaluating phases of 4 ns in one transient: the first settles the output, the second gives the rising output edge and the third the falling one, so each edge starts from the other rail. Data moves right after each closing edge, as the stage of the other phase launches it. The output must lie within 10% of its rail at the closing edge, or the run fails.
+The clock-to-output tables have 7 clock slews (0.0186 to 0.6408 ns) by 5 loads (0.001 to 0.0312 pF). The slews hold two points more than the kit's at 0.2517 and 0.4851 ns, because signoff's check between grid points found the stop case of ANTP_BUF bending by up to 7.6% between the kit's points. The largest load is 0.0312 pF, because the ANTN pass case does not end inside a 4 ns phase at ss_cold with 0.0468 pF and a slow clock. Each grid point runs three evaluating phases of 4 ns in one transient, with a largest step of 10 ps: the first settles the output, the second gives the rising output edge and the third the falling one, so each edge starts from the other rail. Data moves right after each closing edge, as the stage of the other phase launches it. The output must lie within 10% of its rail at the closing edge, or the run fails. The largest step of 10 ps halves the run time against a thousandth of a phase (4 ps). Both steps were run on the ANTN_BUF deck at ss_cold on 2026-12-23 (31.0 s against 14.5 s), and every delay, slew and charge of its 35 points agreed within 0.32%. A step of 25 ps took 9.1 s but moved the clock charges of the fastest clock slew by up to 15%, so it was not taken.
 
 ANTP_AO21 has more than one passing state. The characteriser runs each candidate in the same ngspice process and writes, at each grid point and for each output edge, the state with the longer delay: the series pass (A1 and A2 high, B1 low) and the pass through B1 with MID joined to AP (A1 high, A2 low, B1 high). signoff found the second 5.2% slower than the first at ss_cold with a fast clock, and the slowest state its ``when`` allows is the one it compares with. The stopping state is A1 high with A2 and B1 low, in which MID shares its charge with the floating AP.
 
@@ -298,9 +298,9 @@ Figures of the tt library are compared in ``make check`` with sources that share
      - 0.006060
      - +4.85%
    * - ANTP_BUF CLK fall_power at 0.0186 ns (pJ)
-     - 0.006478
+     - 0.006475
      - 0.006830
-     - -5.16%
+     - -5.20%
 
 The hand calculation adds, for each device type, the intrinsic gate capacitance from the oxide capacitance and the model's effective channel size, the gate overlap capacitance on both sides and the fringe capacitance, and then the extracted wiring on A:
 
@@ -328,7 +328,7 @@ The hand calculation adds, for each device type, the intrinsic gate capacitance 
 
 Note that the model's effective channel length for gate charge is 25 nm (PMOS) and 37 nm (NMOS) rather than the drawn 0.13 um. The drawn gate area would give 12.1 fF, about twice the charge-over-swing figure. The Miller charge of the output and the bias dependence of the overlap are left out of the hand figure, which is why it lies below the Liberty value. The cross-check runs at tt only.
 
-The closing-edge energy of ANTP_BUF is checked with bench/crosscheck_antp_closing.sp, a second deck at tt (clock slew 0.0186 ns, 0.001 pF, 4 ns phases, limit 10%). It gives 11.70 fJ after a pass, when PM1P recharges AP, and 1.96 fJ after a stop. Its data rises again after the stop, which charges FOOT through NA and adds 0.68 fJ, while the characteriser holds A low there, so the table's mean lies 5.16% below the deck's. The hand estimate C_AP·VDD²/2 of 3.11 fJ, from 4.32 fF on AP, leaves out the short-circuit and coupled charge and is printed only.
+The closing-edge energy of ANTP_BUF is checked with bench/crosscheck_antp_closing.sp, a second deck at tt (clock slew 0.0186 ns, 0.001 pF, 4 ns phases, limit 10%). It gives 11.70 fJ after a pass, when PM1P recharges AP, and 1.96 fJ after a stop. Its data rises again after the stop, which charges FOOT through NA and adds 0.68 fJ, while the characteriser holds A low there, so the table's mean lies 5.20% below the deck's. The hand estimate C_AP·VDD²/2 of 3.11 fJ, from 4.32 fF on AP, leaves out the short-circuit and coupled charge and is printed only.
 
 The leakage of ANTP_BUF in ``!CLK&A`` and of ANTN_BUF in ``CLK&!A``, which signoff does not compare at tt, is checked with bench/crosscheck_ant_leakage.sp. The deck brings each cell into its state as a pipeline does. It runs one evaluating phase of 4 ns, once passing and once stopping, moves A to the state's level as the closing edge ends, and then holds the clock in the precharge phase. After 10 ms of settling it averages the power drawn from VDD and from the pin held at VDD (A of ANTP_BUF, CLK of ANTN_BUF) over 20 ms. A run fails when the output did not evaluate or when the two halves of the window differ by more than 1%. The limit is 3%. A factor of 2 and every other state of each cell lie outside it, the nearest being ANTN_BUF ``!CLK&A`` at 6.36% below ``CLK&!A``, which is why the limit is tighter than the 5% of the delays. ANTP_BUF ``!CLK&!A``, which signoff does not compare either, is not part of this check.
 
@@ -392,12 +392,12 @@ The hold of falling A on ANTP_BUF's evaluating edge and the ``min_pulse_width_lo
 Run time
 --------
 
-``tclsh scripts/characterise.tcl -dry`` prints the number of ngspice runs of each cell and corner and an estimate of the wall time, stage by stage, because each stage waits for the one before. There are 47 runs at each of three corners: CKINV2, CKINV8, CKBUF4, CKBUF16, TAP, FILL and TIEHL once, ANTP_BUF and ANTN_BUF ten times (the tables, four setup and hold searches, the evaluating pulse width at each of two data slews, the precharge pulse width, and the closing-edge hold and precharge pulse width again at the short phase) and ANTP_AO21 twenty times. The four kit partners of section Kit reference add one run each at tt and ss, 149 runs in all. The dry run counts 14.68 s for a static cell's run of 88 points, 0.20 s for a cell without arcs, 27.18 s for each passing state of an ANT cell's tables, 1.65 s for each case of a search (one state at one data slew) and 18.00 s for a kit partner's run. These are the means of ``tclsh scripts/characterise.tcl -workers 2 -out build/gridfull`` on 2026-12-23, which took 561 s for the 149 runs, 1,073 core-seconds, and writes each run's time to seconds.txt in its characterise folder. The machine was shared, with a load average between 1.6 and 6.0 on its 8 cores. The runs of ugant's four clock cells took 176 core-seconds of it, from 4.6 s (CKINV2) to 35.1 s (CKBUF16), and those of the kit partners 144, from 4.5 s (sg13g2_inv_2) to 42.2 s (sg13g2_buf_16). The estimate is 539 s against the 10 minutes of the characterisation line of the CI budget, 467 s of it for ugant's cells, and the tcltest case ``budget-dry-run`` holds it to that line. Note that the run itself took 22 s longer than the estimate, so the line has less than 40 s to spare. The ``make characterise`` run of the same day that wrote the committed libraries took 566.6 s for the 149 runs (9 min 28 s for the make step, the kit partners' extraction included). Since then the table jobs start longest first, so that a long run cannot be the last to start.
+``tclsh scripts/characterise.tcl -dry`` prints the number of ngspice runs of each cell and corner and an estimate of the wall time, stage by stage, because each stage waits for the one before. There are 47 runs at each of three corners: CKINV2, CKINV8, CKBUF4, CKBUF16, TAP, FILL and TIEHL once, ANTP_BUF and ANTN_BUF ten times (the tables, four setup and hold searches, the evaluating pulse width at each of two data slews, the precharge pulse width, and the closing-edge hold and precharge pulse width again at the short phase) and ANTP_AO21 twenty times. The four kit partners of section Kit reference add one run each at tt and ss, 149 runs in all. The dry run counts 14.68 s for a static cell's run of 88 points, 0.20 s for a cell without arcs, 13.68 s for each passing state of an ANT cell's tables, 1.65 s for each case of a search (one state at one data slew) and 18.00 s for a kit partner's run. The ANT figure is the mean of the ``make characterise`` run below, the others the means of ``tclsh scripts/characterise.tcl -workers 2 -out build/gridfull`` on 2026-12-23, which took 561 s for the 149 runs, 1,073 core-seconds, and writes each run's time to seconds.txt in its characterise folder. The machine was shared, with a load average between 1.6 and 6.0 on its 8 cores. The runs of ugant's four clock cells took 176 core-seconds of it, from 4.6 s (CKINV2) to 35.1 s (CKBUF16), and those of the kit partners 144, from 4.5 s (sg13g2_inv_2) to 42.2 s (sg13g2_buf_16). The table jobs start longest first, so that a long run cannot be the last to start. With the ANT tables at a step of 4 ps, the estimate was 539 s, ``make characterise`` took 566.6 s and the same step took 612 s in the CI run of 2026-12-23 on a clean clone, over the 10 minutes of the characterisation line of the CI budget. The ANT tables now run with a largest step of 10 ps, which halves their time (section ANT stages). The estimate is 458 s, and the tcltest case ``budget-dry-run`` holds it to that line. The ``make characterise`` run of 2026-12-23 that wrote the committed libraries took 519 s (8 min 39 s, 956 core-seconds) for the 149 runs, on a machine shared with other simulations at a load average near 1.9.
 
 
 Loading the kit's models and the netlist takes 0.12 s of a search of 28 trials that runs 2.5 s (ANTP_BUF's rising-A setup at tt, three runs of each on 2026-12-22), so the searches of a cell and corner are left in processes of their own. Joining them would save about 13 of the 802 core-seconds. The time goes to the transient trials, 0.09 s each.
 
-The same model counted what the twelve cells of the library will need, in a trial run of the dry-run procedures on 2026-12-22 with the seven cells then still to be drawn entered as rows of the cell table: 264 runs and about 877 s on 2 workers, with the per-run figures of that day. The ten cells drawn now take 539 s by the estimate, which leaves 61 s of the line for ANTN_AO21 and ANTP_XOR2. Their ANT tables alone (two passing states each at three corners) count about 160 core-seconds each, so the line must be met by fewer or shorter runs before those cells join, not by a longer line.
+The same model counted what the twelve cells of the library will need, in a trial run of the dry-run procedures on 2026-12-22 with the seven cells then still to be drawn entered as rows of the cell table: 264 runs and about 877 s on 2 workers, with the per-run figures of that day. The ten cells drawn now take 458 s by the estimate, which leaves 142 s of the line for ANTN_AO21 and ANTP_XOR2. Their ANT tables alone (two or three passing states each at three corners) count 82 to 123 core-seconds each, and their searches about as much again, so the line must be met by fewer or shorter runs before those cells join, not by a longer line.
 
 Results
 -------

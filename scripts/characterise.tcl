@@ -19,7 +19,7 @@ namespace eval ::char {
     # runs them: a static cell's 88 points, a cell without arcs, an ANT
     # cell's 35 points in one passing state, one case of a constraint search
     # (one state at one data slew) and a kit partner's 88 points
-    variable SecondsPerRun {static 14.68 empty 0.20 ant 27.18 search 1.65 kit 18.00}
+    variable SecondsPerRun {static 14.68 empty 0.20 ant 13.68 search 1.65 kit 18.00}
 
     # Liberty corners: model section, supply, temperature and library name
     variable Corners {

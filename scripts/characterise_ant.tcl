@@ -11,6 +11,11 @@ namespace eval ::char {
     variable Phase 4.0
     variable DataSlew 0.174
 
+    # Largest transient step of the ANT tables, ns. The default of a
+    # thousandth of a phase took twice the time, and the two gave the same
+    # delays, slews and charges within 0.32% on the ANTN_BUF deck at ss_cold.
+    variable AntStepLimit 0.01
+
     # Move each searched setup, hold and pulse width to its safe side by this
     # much, ns. A search ends within 1 ps of the failing value, and at the
     # other end of the phase range the push-out of a value found at 4 ns
@@ -64,6 +69,7 @@ proc ::char::FloatingStates {name} {
 proc ::char::ant_deck {name cornername netlist models} {
     variable AntSlews
     variable AntLoads
+    variable AntStepLimit
     variable Phase
     variable DataSlew
     set cell [cell $name]
@@ -175,7 +181,7 @@ proc ::char::ant_deck {name cornername netlist models} {
             set ramp [expr {$slew / 0.6}]
             set ph $Phase
             lappend lines "alterparam tr=${ramp}n" "alterparam cl=${load}p" "reset" \
-                "tran [format %.4g [expr {$ph / 1000.0}]]n [expr {8 * $ph}]n"
+                "tran [format %.4g [expr {$ph / 1000.0}]]n [expr {8 * $ph}]n 0 ${AntStepLimit}n"
             foreach {tag phase edge} {r 3 rise f 5 fall} {
                 set from [expr {$phase * $ph - $ramp}]
                 set to [expr {($phase + 1) * $ph - $ramp}]

@@ -493,7 +493,7 @@ test jobs-kit-corners {a kit partner runs at the kit reference's corners only} -
 test jobs-longest-first {table jobs run the longest first, whatever order they come in} -body {
     set jobs {{TAP tt} {CKINV2 tt} {sg13g2_inv_2 tt} {ANTP_AO21 tt} {ANTP_BUF tt}}
     list [::char::longest_first $jobs] [::char::longest_first [lreverse $jobs]]
-} -result {{{ANTP_AO21 tt} {ANTP_BUF tt} {sg13g2_inv_2 tt} {CKINV2 tt} {TAP tt}} {{ANTP_AO21 tt} {ANTP_BUF tt} {sg13g2_inv_2 tt} {CKINV2 tt} {TAP tt}}}
+} -result {{{ANTP_AO21 tt} {sg13g2_inv_2 tt} {CKINV2 tt} {ANTP_BUF tt} {TAP tt}} {{ANTP_AO21 tt} {sg13g2_inv_2 tt} {CKINV2 tt} {ANTP_BUF tt} {TAP tt}}}
 
 test cells-kit-names {the kit partners stay out of ugant's names, and an unknown library fails} -body {
     list [lsearch -all -inline [::cells::names] sg13g2_*] [::cells::names "" kit] [::cells::names static kit] \
@@ -529,6 +529,12 @@ test deck-index {a clock cell and its kit partner run the same 88 points} -body 
     set points [lmap deck [list $own $kit] {lsearch -all -inline -regexp [split $deck \n] {^alterparam}}]
     list [regexp -all -line {^tran } $own] [string equal [lindex $points 0] [lindex $points 1]]
 } -result {88 1}
+
+test ant-deck-step {every transient of an ANT deck carries the step limit, one a grid point and passing state} -body {
+    set deck [::char::ant_deck ANTP_AO21 ss_cold net.spice models.lib]
+    set trans [lsearch -all -inline -regexp [split $deck \n] {^tran }]
+    list [llength $trans] [llength [lsearch -all -inline -not -regexp $trans { 0 0\.01n$}]]
+} -result {70 0}
 
 test jobs-unknown {an unknown cell or corner fails} -body {
     list [problem {::char::jobs {CKINV2} {nokit}}] [problem {::char::jobs {NOCELL} {tt}}]

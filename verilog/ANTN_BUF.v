@@ -16,7 +16,7 @@ module ANTN_BUF (CLK, A, Y);
   assign Y = ~state;
 
   specify
-    (negedge CLK => (Y -: A)) = (0.301138, 0.285105);
+    (negedge CLK => (Y -: A)) = (0.301143, 0.284918);
     $setup(posedge A, negedge CLK, 0.391);
     $setup(negedge A, negedge CLK, 0.053);
     $hold(posedge CLK, posedge A, -0.072);

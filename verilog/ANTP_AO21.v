@@ -18,7 +18,7 @@ module ANTP_AO21 (CLK, A1, A2, B1, X);
   assign X = state;
 
   specify
-    (posedge CLK => (X +: B1 | (A1 & A2))) = (0.150327, 0.137241);
+    (posedge CLK => (X +: B1 | (A1 & A2))) = (0.150312, 0.137234);
     $setup(posedge A1, posedge CLK, 0.22);
     $setup(negedge A1, posedge CLK, -0.044);
     $hold(negedge CLK, posedge A1, -0.069);

@@ -16,7 +16,7 @@ module ANTP_BUF (CLK, A, X);
   assign X = state;
 
   specify
-    (posedge CLK => (X +: A)) = (0.147804, 0.136512);
+    (posedge CLK => (X +: A)) = (0.147795, 0.13649);
     $setup(posedge A, posedge CLK, 0.267);
     $setup(negedge A, posedge CLK, -0.04);
     $hold(negedge CLK, posedge A, -0.078);
