@@ -16,10 +16,15 @@ vclk clk 0 pulse(0 {vdd} {4n - half_ramp} {ramp} {ramp} {4n - ramp} 8n)
 * Every stop follows a pass and every pass follows a stop, so X always
 * starts from the other rail. The evaluations are: 4 ns all low, 12 ns
 * pass, 20 ns stop on A1 alone, 28 ns pass, 36 ns stop on A2 alone,
-* 44 ns pass, 52 ns stop with all low.
-va1 a1 0 pwl(0 0 10n 0 {10n + ramp} {vdd} 34n {vdd} {34n + ramp} 0 42n 0 {42n + ramp} {vdd} 50n {vdd} {50n + ramp} 0)
-va2 a2 0 pwl(0 0 10n 0 {10n + ramp} {vdd} 18n {vdd} {18n + ramp} 0 26n 0 {26n + ramp} {vdd} 50n {vdd} {50n + ramp} 0)
-vb1 b1 0 0
+* 44 ns pass, 52 ns stop with all low, then the passes through B1 alone
+* (60 ns), through B1 with A2 (76 ns), through both branches (92 ns) and
+* through B1 with A1 (108 ns), each followed by a stop with all low.
+va1 a1 0 pwl(0 0 10n 0 {10n + ramp} {vdd} 34n {vdd} {34n + ramp} 0 42n 0 {42n + ramp} {vdd} 50n {vdd} {50n + ramp} 0
++ 90n 0 {90n + ramp} {vdd} 98n {vdd} {98n + ramp} 0 106n 0 {106n + ramp} {vdd} 114n {vdd} {114n + ramp} 0)
+va2 a2 0 pwl(0 0 10n 0 {10n + ramp} {vdd} 18n {vdd} {18n + ramp} 0 26n 0 {26n + ramp} {vdd} 50n {vdd} {50n + ramp} 0
++ 74n 0 {74n + ramp} {vdd} 82n {vdd} {82n + ramp} 0 90n 0 {90n + ramp} {vdd} 98n {vdd} {98n + ramp} 0)
+vb1 b1 0 pwl(0 0 58n 0 {58n + ramp} {vdd} 66n {vdd} {66n + ramp} 0 74n 0 {74n + ramp} {vdd} 82n {vdd} {82n + ramp} 0
++ 90n 0 {90n + ramp} {vdd} 98n {vdd} {98n + ramp} 0 106n 0 {106n + ramp} {vdd} 114n {vdd} {114n + ramp} 0)
 
 * ANTP_AO21 into five ANTN inputs
 xao21 clk a1 a2 b1 x vdd vss ANTP_AO21
@@ -36,13 +41,19 @@ xload5 clk x_far load5 vdd vss ANTN_BUF
 set num_threads=1
 
 * Cap the step at 10 ps, as in the ANT evaluation testbench
-tran 1p 55n 0 10p
+tran 1p 119n 0 10p
 let half = 0.5 * v(vdd)[0]
 
 * Measure the passes through the series pair
 meas tran pass_from_low trig v(clk) val=$&half rise=1 td=11n targ v(x) val=$&half rise=1 td=11n
 meas tran pass_from_a1 trig v(clk) val=$&half rise=1 td=27n targ v(x) val=$&half rise=1 td=27n
 meas tran pass_from_a2 trig v(clk) val=$&half rise=1 td=43n targ v(x) val=$&half rise=1 td=43n
+
+* Measure the passes through B1 alone, B1 with A2, both branches, and B1 with A1
+meas tran pass_b1 trig v(clk) val=$&half rise=1 td=59n targ v(x) val=$&half rise=1 td=59n
+meas tran pass_b1_a2 trig v(clk) val=$&half rise=1 td=75n targ v(x) val=$&half rise=1 td=75n
+meas tran pass_both trig v(clk) val=$&half rise=1 td=91n targ v(x) val=$&half rise=1 td=91n
+meas tran pass_b1_a1 trig v(clk) val=$&half rise=1 td=107n targ v(x) val=$&half rise=1 td=107n
 
 * Measure the stops
 meas tran stop_a1 trig v(clk) val=$&half rise=1 td=19n targ v(x) val=$&half fall=1 td=19n
@@ -52,17 +63,24 @@ meas tran stop_low trig v(clk) val=$&half rise=1 td=51n targ v(x) val=$&half fal
 let antp_ao21_pass_from_low_ns = 1e9 * pass_from_low
 let antp_ao21_pass_from_a1_ns = 1e9 * pass_from_a1
 let antp_ao21_pass_from_a2_ns = 1e9 * pass_from_a2
+let antp_ao21_pass_b1_ns = 1e9 * pass_b1
+let antp_ao21_pass_b1_a2_ns = 1e9 * pass_b1_a2
+let antp_ao21_pass_both_ns = 1e9 * pass_both
+let antp_ao21_pass_b1_a1_ns = 1e9 * pass_b1_a1
 let antp_ao21_stop_a1_ns = 1e9 * stop_a1
 let antp_ao21_stop_a2_ns = 1e9 * stop_a2
 let antp_ao21_stop_low_ns = 1e9 * stop_low
 
 * Take the slowest pass, the slowest stop and the slower of the two
 define most(p, q) (p + q + abs(p - q)) / 2
-let antp_ao21_pass_ns = most(most(antp_ao21_pass_from_low_ns, antp_ao21_pass_from_a1_ns), antp_ao21_pass_from_a2_ns)
+let antp_ao21_series_ns = most(most(antp_ao21_pass_from_low_ns, antp_ao21_pass_from_a1_ns), antp_ao21_pass_from_a2_ns)
+let antp_ao21_branch_ns = most(most(antp_ao21_pass_b1_ns, antp_ao21_pass_b1_a2_ns), most(antp_ao21_pass_both_ns, antp_ao21_pass_b1_a1_ns))
+let antp_ao21_pass_ns = most(antp_ao21_series_ns, antp_ao21_branch_ns)
 let antp_ao21_stop_ns = most(most(antp_ao21_stop_a1_ns, antp_ao21_stop_a2_ns), antp_ao21_stop_low_ns)
 let antp_ao21_clk_to_x_ns = most(antp_ao21_pass_ns, antp_ao21_stop_ns)
 
 print antp_ao21_pass_from_low_ns antp_ao21_pass_from_a1_ns antp_ao21_pass_from_a2_ns
+print antp_ao21_pass_b1_ns antp_ao21_pass_b1_a2_ns antp_ao21_pass_both_ns antp_ao21_pass_b1_a1_ns
 print antp_ao21_stop_a1_ns antp_ao21_stop_a2_ns antp_ao21_stop_low_ns
 print antp_ao21_pass_ns antp_ao21_stop_ns antp_ao21_clk_to_x_ns
 .endc

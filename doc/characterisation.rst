@@ -63,7 +63,9 @@ ANTP_BUF, ANTN_BUF and ANTP_AO21 are modelled as edge-triggered flip-flops. An A
 
 The clock-to-output tables have 7 clock slews (0.0186 to 0.6408 ns) by 5 loads (0.001 to 0.0312 pF). The slews hold two points more than the kit's at 0.2517 and 0.4851 ns, because signoff's check between grid points found the stop case of ANTP_BUF bending by up to 7.6% between the kit's points. The largest load is 0.0312 pF, because the ANTN pass case does not end inside a 4 ns phase at ss_cold with 0.0468 pF and a slow clock. Each grid point runs three evaluating phases of 4 ns in one transient, with a largest step of 10 ps: the first settles the output, the second gives the rising output edge and the third the falling one, so each edge starts from the other rail. Data moves right after each closing edge, as the stage of the other phase launches it. The output must lie within 10% of its rail at the closing edge, or the run fails. The largest step of 10 ps halves the run time against a thousandth of a phase (4 ps). Both steps were run on the ANTN_BUF deck at ss_cold on 2026-12-23 (31.0 s against 14.5 s), and every delay, slew and charge of its 35 points agreed within 0.32%. A step of 25 ps took 9.1 s but moved the clock charges of the fastest clock slew by up to 15%, so it was not taken.
 
-ANTP_AO21 has more than one passing state. The characteriser runs each candidate in the same ngspice process and writes, at each grid point and for each output edge, the state with the longer delay: the series pass (A1 and A2 high, B1 low) and the pass through B1 with MID joined to AP (A1 high, A2 low, B1 high). signoff found the second 5.2% slower than the first at ss_cold with a fast clock, and the slowest state its ``when`` allows is the one it compares with. The stopping state is A1 high with A2 and B1 low, in which MID shares its charge with the floating AP.
+ANTP_AO21 has more than one passing state. The characteriser runs three of them in the same ngspice process: the series pass (A1 and A2 high, B1 low), the pass through B1 with MID joined to AP (A1 high, A2 low, B1 high), and the pass through both branches (all three high). At each grid point and for each output edge, the arc without a condition takes the state with the longer delay. signoff found the second 5.2% slower than the first at ss_cold with a fast clock, and the slowest state its ``when`` allows is the one it compares with. The stopping state is A1 high with A2 and B1 low, in which MID shares its charge with the floating AP.
+
+A cell of several passing states also has one clock-to-output arc a passing state, with that state as its ``when`` (for example ``A1&A2&B1``) and only the passing edge's tables (``cell_rise`` and ``rise_transition`` of an ANTP cell, ``cell_fall`` and ``fall_transition`` of an ANTN cell). OpenSTA uses every arc unless a case analysis rules one out, so a late (setup) path takes the slowest state and an early (hold) path the fastest, which is the earliest output movement that the skew race at the closing edge is checked against. The pass through both branches is there for that reason. The two passing states that are not characterised, B1 alone with A1 low and A2 low or high, discharge AP through NB1 without MID or with MID joined to FOOT, and lie between the pass through B1 with MID joined to AP and the pass through both branches. The stopping edge keeps one state, because X falls through NM4P whatever the N-block holds (the three stopping states of the evaluation testbench differ by less than 0.1 ps).
 
 The data pin capacitance is taken from two data edges in a settled precharge phase at the end of the run, and the clock pin's from the charge of its evaluating and closing edges. Energies are taken over the evaluating phase of each output edge, and the closing edge's energy is a ``fall_power`` (ANTP) or ``rise_power`` (ANTN) table on the clock pin. Leakage is given for the three states that a cell holds by itself. The fourth, a stopping N-block while the cell evaluates, only floats, and at ss_cold its DC operating point is a crowbar through the half-way internal node (0.5 uA in signoff's run of ANTP_BUF). The hold-time testbench bounds how long a cell may stay in that state.
 

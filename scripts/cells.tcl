@@ -7,7 +7,8 @@ namespace eval ::cells {
     # output with its function. An ANT cell names its clock pin, its
     # evaluating clock edge, next_state (the N-block passes when it is
     # true), the output's function of the stored state (IQ keeps the sense,
-    # IQN inverts it), the passing states whose slowest the tables take, the
+    # IQN inverts it), the passing states (the tables take the slowest, and
+    # a cell of several has an arc of each for its earliest output), the
     # stopping state of the tables, the pulse-width states (a data pin that
     # stops the slowest pass and the levels of the others) and its floating
     # nodes with the phase in which each floats. A row of library kit is a
@@ -62,7 +63,7 @@ namespace eval ::cells {
             kind ant ports {CLK A1 A2 B1 X VDD VSS} clock CLK evaluate rise
             inputs {A1 A2 B1} outputs {X} next_state {B1 | (A1 & A2)} function IQ
             footprint antp_ao21 central 1
-            passes {{A1 1 A2 1 B1 0} {A1 1 A2 0 B1 1}} stop {A1 1 A2 0 B1 0}
+            passes {{A1 1 A2 1 B1 0} {A1 1 A2 0 B1 1} {A1 1 A2 1 B1 1}} stop {A1 1 A2 0 B1 0}
             pulse {{A1 {A2 1 B1 0}} {A2 {A1 1 B1 0}}}
             floating {X {CLK low} AP {CLK high, N-block off}}
         }

@@ -280,6 +280,32 @@ proc ::char::ant_tables {name parsed vdd} {
         dict lappend out closing,energy [Mean [dict get $row closing,energy]]
     }
 
+    # Tables of the passing edge in each passing state, so that a timing
+    # analysis finds the earliest output movement of the fastest state
+    set passes [PassStates $name]
+    if {[llength $passes] > 1} {
+        set edge [expr {[::cells::inverts $name] ? "fall" : "rise"}]
+        set index 0
+        foreach state $passes {
+            set delays {}
+            set transitions {}
+            foreach slew $AntSlews {
+                set delay_row {}
+                set transition_row {}
+                foreach load $AntLoads {
+                    set p [dict get $points [list $slew $load] $index $edge]
+                    lappend delay_row [expr {[dict get $p delay] * 1e9}]
+                    lappend transition_row [expr {[dict get $p transition] * 1e9}]
+                }
+                lappend delays $delay_row
+                lappend transitions $transition_row
+            }
+            dict lappend out states [dict create when [StateWhen $name $state] edge $edge \
+                delay $delays transition $transitions]
+            incr index
+        }
+    }
+
     # Pin capacitance at the first grid point; each data pin's first toggle
     # leaves the level it had in the last evaluation
     set point [lindex [dict values [dict get $points [list [lindex $AntSlews 0] [lindex $AntLoads 0]]]] 0]
@@ -323,6 +349,18 @@ proc ::char::Slowest {candidates edge} {
     return $slowest
 }
 
+# Liberty condition of one passing state, its data pins in the table's order
+proc ::char::StateWhen {name state} {
+    set terms {}
+    foreach pin [dict get [cell $name] inputs] {
+        if {![dict exists $state $pin]} {
+            error "characterise: $name passing state '$state' has no level of $pin"
+        }
+        lappend terms [expr {[dict get $state $pin] ? $pin : "!$pin"}]
+    }
+    return [join $terms &]
+}
+
 # Mean of a list
 proc ::char::Mean {values} {
     if {![llength $values]} {
@@ -359,7 +397,20 @@ proc ::char::AntLibertyCell {name figures} {
     foreach {kind key} {cell_rise rise,delay rise_transition rise,transition cell_fall fall,delay fall_transition fall,transition} {
         lappend lines {*}[Table $kind clock_7x5 [dict get $figures $key] "        " ant]
     }
-    lappend lines "      \}" "      internal_power () \{" "        related_pin : \"$clock\";"
+    lappend lines "      \}"
+
+    # One arc more a passing state, its passing edge only
+    if {[dict exists $figures states]} {
+        foreach state [dict get $figures states] {
+            set edge [dict get $state edge]
+            lappend lines "      timing () \{" "        related_pin : \"$clock\";" \
+                "        timing_type : $type;" "        when : \"[dict get $state when]\";"
+            lappend lines {*}[Table cell_$edge clock_7x5 [dict get $state delay] "        " ant] \
+                {*}[Table ${edge}_transition clock_7x5 [dict get $state transition] "        " ant]
+            lappend lines "      \}"
+        }
+    }
+    lappend lines "      internal_power () \{" "        related_pin : \"$clock\";"
     foreach {kind key} {rise_power rise,energy fall_power fall,energy} {
         lappend lines {*}[Table $kind clock_energy_7x5 [dict get $figures $key] "        " ant]
     }

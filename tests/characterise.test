@@ -276,7 +276,7 @@ test verilog-icarus {Icarus compiles the committed models and the inverter inver
 
 # A parsed ANT run with every grid point; the slowest row and column grow
 proc ant_grid {args} {
-    set options [dict merge {leak {0 75.0 1 900.0 2 95.0 3 140.0} skip {} level 1.2 data {2.0e-15 -3.0e-15}} $args]
+    set options [dict merge {leak {0 75.0 1 900.0 2 95.0 3 140.0} skip {} level 1.2 data {2.0e-15 -3.0e-15} shifts {}} $args]
     set points [dict create]
     set i 0
     foreach slew $::char::AntSlews {
@@ -291,12 +291,34 @@ proc ant_grid {args} {
                     transition [expr {(40 + $i) * 1e-12}] supply 1.0e-16 clock -4.4e-15 \
                     level 0.0 closing_clock 5.0e-15 closing_supply -6.0e-15]
                 dict set points [list $slew $load] 0 $point
+                set candidate 0
+                foreach shift [dict get $options shifts] {
+                    set other $point
+                    foreach edge {rise fall} {
+                        dict set other $edge delay [expr {[dict get $point $edge delay] + $shift * 1e-12}]
+                        dict set other $edge transition [expr {[dict get $point $edge transition] + $shift * 1e-12}]
+                    }
+                    dict set points [list $slew $load] [incr candidate] $other
+                }
             }
             incr j
         }
         incr i
     }
     return [dict create leak [dict get $options leak] points {} apoints $points]
+}
+
+set ao21_data {2.0e-15 -3.0e-15 2.0e-15 -3.0e-15 2.0e-15 -3.0e-15}
+
+proc ant_constraints {name} {
+    set constraints [dict create pulse_high 1.0 pulse_low 1.0]
+    foreach job [::constraints::jobs $name] {
+        lassign $job pin kind edge
+        if {$kind ni {pulse_high pulse_low}} {
+            dict set constraints $kind $pin $edge {0.1 0.1}
+        }
+    }
+    return $constraints
 }
 
 test ant-parse {an ANT log gives four leakage states and the point} -body {
@@ -330,6 +352,49 @@ test ant-parse-state {a garbled state line fails the log} -body {
 test ant-parse-short {an ANT point that lacks a measure fails the log} -body {
     problem {::char::parse [log_of ant_short_point]}
 } -match glob -result {characterise: log line *: expected 19 fields and two a data pin*}
+
+test ant-states-faster-second {each passing state keeps its own rising edge when the second is faster} -body {
+    set tables [::char::ant_tables ANTP_AO21 [ant_grid shifts {-30 -40} data $::ao21_data] 1.2]
+    set states [dict get $tables states]
+    list [lmap state $states {dict get $state when}] [lmap state $states {dict get $state edge}] \
+        [lmap state $states {format %.4g [lindex [dict get $state delay] 0 0]}] \
+        [format %.4g [lindex [dict get $tables rise,delay] 0 0]]
+} -result {{A1&A2&!B1 A1&!A2&B1 A1&A2&B1} {rise rise rise} {0.1 0.07 0.06} 0.1}
+
+test ant-states-slower-second {the default arc takes the slower state in the other order too} -body {
+    set tables [::char::ant_tables ANTP_AO21 [ant_grid shifts {30 -40} data $::ao21_data] 1.2]
+    list [lmap state [dict get $tables states] {format %.4g [lindex [dict get $state transition] 0 0]}] \
+        [format %.4g [lindex [dict get $tables rise,delay] 0 0]]
+} -result {{0.05 0.08 0.01} 0.13}
+
+test ant-states-antn {an ANTN cell's passing edge is the output's fall} -body {
+    set saved $::cells::Table
+    dict set ::cells::Table ANTN_BUF passes {{A 1} {A 1}}
+    try {
+        lmap state [dict get [::char::ant_tables ANTN_BUF [ant_grid shifts 5] 1.2] states] {
+            list [dict get $state when] [dict get $state edge]
+        }
+    } finally {
+        set ::cells::Table $saved
+    }
+} -result {{A fall} {A fall}}
+
+test ant-states-one {a cell of one passing state has no state arcs} -body {
+    dict exists [::char::ant_tables ANTP_BUF [ant_grid] 1.2] states
+} -result 0
+
+test ant-state-when-missing {a passing state without a level of every data pin fails} -body {
+    problem {::char::StateWhen ANTP_AO21 {A1 1 B1 0}}
+} -result {characterise: ANTP_AO21 passing state 'A1 1 B1 0' has no level of A2}
+
+test ant-liberty-states {the Liberty of a cell of two passing states holds one conditional rising arc each} -body {
+    set figures [::char::ant_tables ANTP_AO21 [ant_grid shifts {-30 -40} data $::ao21_data] 1.2]
+    dict set figures constraints [ant_constraints ANTP_AO21]
+    dict set figures slews {0.05 0.3}
+    set text [join [::char::AntLibertyCell ANTP_AO21 $figures] \n]
+    list [regexp -all {when : "A1&A2&!B1";} $text] [regexp -all {when : "A1&!A2&B1";} $text] \
+        [regexp -all {when : "A1&A2&B1";} $text] [regexp -all {cell_rise} $text] [regexp -all {cell_fall} $text]
+} -result {1 1 1 4 1}
 
 test ant-tables-floating {the floating evaluation state stays out of the leakage} -body {
     set tables [::char::ant_tables ANTP_BUF [ant_grid] 1.2]
