@@ -65,7 +65,7 @@ The clock-to-output tables have 7 clock slews (0.0186 to 0.6408 ns) by 5 loads (
 
 ANTP_AO21 has more than one passing state. The characteriser runs three of them in the same ngspice process: the series pass (A1 and A2 high, B1 low), the pass through B1 with MID joined to AP (A1 high, A2 low, B1 high), and the pass through both branches (all three high). At each grid point and for each output edge, the arc without a condition takes the state with the longer delay. signoff found the second 5.2% slower than the first at ss_cold with a fast clock, and the slowest state its ``when`` allows is the one it compares with. The stopping state is A1 high with A2 and B1 low, in which MID shares its charge with the floating AP.
 
-A cell of several passing states also has one clock-to-output arc a passing state, with that state as its ``when`` (for example ``A1&A2&B1``) and only the passing edge's tables (``cell_rise`` and ``rise_transition`` of an ANTP cell, ``cell_fall`` and ``fall_transition`` of an ANTN cell). OpenSTA uses every arc unless a case analysis rules one out, so a late (setup) path takes the slowest state and an early (hold) path the fastest, which is the earliest output movement that the skew race at the closing edge is checked against. The pass through both branches is there for that reason. The two passing states that are not characterised, B1 alone with A1 low and A2 low or high, discharge AP through NB1 without MID or with MID joined to FOOT, and lie between the pass through B1 with MID joined to AP and the pass through both branches. The stopping edge keeps one state, because X falls through NM4P whatever the N-block holds (the three stopping states of the evaluation testbench differ by less than 0.1 ps).
+A cell of several passing states also has one clock-to-output arc a passing state, with that state as its ``when`` (for example ``A1&A2&B1``) and only the passing edge's tables (``cell_rise`` and ``rise_transition`` of an ANTP cell, ``cell_fall`` and ``fall_transition`` of an ANTN cell). OpenSTA uses every arc unless a case analysis rules one out, so a late (setup) path takes the slowest state and an early (hold) path the fastest, which is the earliest output movement that the skew race at the closing edge is checked against. In a trial on 2026-12-23, not kept in the project, OpenSTA 3.1.0 read a copy of the tt library with one conditional arc of ANTP_AO21 at half the delay of the arc without a condition, and ``report_checks -rise_to`` gave the halved delay (0.0335 ns) for the early path and the full one (0.0671 ns) for the late path. The pass through both branches is there for that reason. The two passing states that are not characterised, B1 alone with A1 low and A2 low or high, discharge AP through NB1 without MID or with MID joined to FOOT, and lie between the pass through B1 with MID joined to AP and the pass through both branches. The stopping edge keeps one state, because X falls through NM4P whatever the N-block holds (the three stopping states of the evaluation testbench differ by less than 0.1 ps).
 
 The data pin capacitance is taken from two data edges in a settled precharge phase at the end of the run, and the clock pin's from the charge of its evaluating and closing edges. Energies are taken over the evaluating phase of each output edge, and the closing edge's energy is a ``fall_power`` (ANTP) or ``rise_power`` (ANTN) table on the clock pin. Leakage is given for the three states that a cell holds by itself. The fourth, a stopping N-block while the cell evaluates, only floats, and at ss_cold its DC operating point is a crowbar through the half-way internal node (0.5 uA in signoff's run of ANTP_BUF). The hold-time testbench bounds how long a cell may stay in that state.
 
