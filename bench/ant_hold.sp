@@ -12,9 +12,9 @@ vss vss 0 0
 * ngspice reaches it through its transient fallback. Every measured node
 * is driven again before its floating phase.
 vclk_x clk_x 0 pwl(0 0 1n 0 {1n + ramp} {vdd} {close} {vdd} {close + ramp} 0)
-vclk_ap clk_ap 0 pwl(0 0 {close} 0 {close + ramp} {vdd})
+vclk_ap clk_ap 0 pwl(0 {vdd} 1n {vdd} {1n + ramp} 0 {close} 0 {close + ramp} {vdd})
 vclk_y clk_y 0 pwl(0 {vdd} 1n {vdd} {1n + ramp} 0 {close} 0 {close + ramp} {vdd})
-vclk_an clk_an 0 pwl(0 {vdd} {close} {vdd} {close + ramp} 0)
+vclk_an clk_an 0 pwl(0 0 1n 0 {1n + ramp} {vdd} {close} {vdd} {close + ramp} 0)
 
 * Ideal inputs, moving once the closing edge is over
 * Suffixes a0 and a1 give the level of A in the floating phase.
@@ -34,8 +34,16 @@ xload_x_low_a0 clk_x antp_x_low_a0 next_x_low_a0 vdd vss ANTN_BUF
 xload_x_low_a1 clk_x antp_x_low_a1 next_x_low_a1 vdd vss ANTN_BUF
 
 * ANTP AP floating high while CLK is high and A is low
-xantp_ap clk_ap a_low antp_ap_x vdd vss ANTP_BUF
+* A is the Y of an ANTN_BUF that passes on the same clock. The evaluating
+* edge of the ANTP is the closing edge of the ANTN, so A floats low from
+* then on, lifted by the edge and then by leakage, and drives nothing else.
+xdrive_ap clk_ap a_high antp_ap_a vdd vss ANTN_BUF
+xantp_ap clk_ap antp_ap_a antp_ap_x vdd vss ANTP_BUF
 xload_ap clk_ap antp_ap_x next_ap vdd vss ANTN_BUF
+
+* The same with A held at ground, for the hand calculation
+xantp_ap_ideal clk_ap a_low antp_ap_ideal_x vdd vss ANTP_BUF
+xload_ap_ideal clk_ap antp_ap_ideal_x next_ap_ideal vdd vss ANTN_BUF
 
 * ANTN Y floating while CLK is high, each loaded by one ANTP_BUF A input
 xantn_y_high_a0 clk_y a_low antn_y_high_a0 vdd vss ANTN_BUF
@@ -48,7 +56,11 @@ xload_y_low_a0 clk_y antn_y_low_a0 next_y_low_a0 vdd vss ANTP_BUF
 xload_y_low_a1 clk_y antn_y_low_a1 next_y_low_a1 vdd vss ANTP_BUF
 
 * ANTN AN floating low while CLK is low and A is low
-xantn_an clk_an a_low antn_an_y vdd vss ANTN_BUF
+* A is the X of an ANTP_BUF that stops on the same clock, so it floats low
+* after the ANTN's evaluating edge. The ANTP's own A rises once that edge
+* is over, which lifts X a little faster than a steady A.
+xdrive_an clk_an a_rise antn_an_a vdd vss ANTP_BUF
+xantn_an clk_an antn_an_a antn_an_y vdd vss ANTN_BUF
 xload_an clk_an antn_an_y next_an vdd vss ANTP_BUF
 
 .control
@@ -72,6 +84,7 @@ let antp_x_high_a1_wave = v(antp_x_high_a1)
 let antp_x_low_a0_wave = full - v(antp_x_low_a0)
 let antp_x_low_a1_wave = full - v(antp_x_low_a1)
 let antp_ap_wave = v(xantp_ap.ap)
+let antp_ap_ideal_wave = v(xantp_ap_ideal.ap)
 let antn_y_high_a0_wave = v(antn_y_high_a0)
 let antn_y_high_a1_wave = v(antn_y_high_a1)
 let antn_y_low_a0_wave = full - v(antn_y_low_a0)
@@ -82,7 +95,7 @@ let antn_an_wave = full - v(xantn_an.an)
 * A node pushed past its rail starts from the rail, because its return
 * to the rail loses no level. A node that never moves 10% of the supply
 * gets the run's length from the start, a lower bound.
-foreach node antp_x_high_a0 antp_x_high_a1 antp_x_low_a0 antp_x_low_a1 antp_ap antn_y_high_a0 antn_y_high_a1 antn_y_low_a0 antn_y_low_a1 antn_an
+foreach node antp_x_high_a0 antp_x_high_a1 antp_x_low_a0 antp_x_low_a1 antp_ap antp_ap_ideal antn_y_high_a0 antn_y_high_a1 antn_y_low_a0 antn_y_low_a1 antn_an
   let wave = {$node}_wave
   let after = time ge start_time
   let t1 = vecmin(time + 1e3 * (1 - after))
@@ -104,6 +117,29 @@ foreach node antp_x_high_a0 antp_x_high_a1 antp_x_low_a0 antp_x_low_a1 antp_ap a
   let {$node}_moved_pct = 100 * (level - vecmin(wave + 1e3 * (1 - after))) / full
 end
 
+* Sample the floating inputs of AP and AN at the start and where each hold ends
+* ngspice's meas would print each sample as a figure, so the samples are taken
+* from the vectors, as the hold times are.
+let antp_ap_stop_time = least(start_time + 1e-9 * antp_ap_hold_ns, end_time)
+let antn_an_stop_time = least(start_time + 1e-9 * antn_an_hold_ns, end_time)
+foreach node antp_ap antn_an
+  let wave = v({$node}_a)
+  let sample_time = start_time
+  let after = time ge sample_time
+  let t1 = vecmin(time + 1e3 * (1 - after))
+  let t0 = vecmax(time * (time lt t1))
+  let w1 = mean(wave * (time eq t1)) * length(wave)
+  let w0 = mean(wave * (time eq t0)) * length(wave)
+  let {$node}_input_start_pct = 100 * (w0 + (w1 - w0) * (sample_time - t0) / (t1 - t0)) / full
+  let sample_time = {$node}_stop_time
+  let after = time ge sample_time
+  let t1 = vecmin(time + 1e3 * (1 - after))
+  let t0 = vecmax(time * (time lt t1))
+  let w1 = mean(wave * (time eq t1)) * length(wave)
+  let w0 = mean(wave * (time eq t0)) * length(wave)
+  let {$node}_input_end_pct = 100 * (w0 + (w1 - w0) * (sample_time - t0) / (t1 - t0)) / full
+end
+
 * Take the worst input level, then the worst output level
 define most(p, q) (p + q + abs(p - q)) / 2
 let antp_x_high_hold_ns = least(antp_x_high_a0_hold_ns, antp_x_high_a1_hold_ns)
@@ -123,5 +159,7 @@ print antp_x_high_moved_pct antp_x_low_moved_pct antp_ap_moved_pct
 print antn_y_high_moved_pct antn_y_low_moved_pct antn_an_moved_pct
 print antp_x_high_a0_hold_ns antp_x_high_a1_hold_ns antp_x_low_a0_hold_ns antp_x_low_a1_hold_ns
 print antn_y_high_a0_hold_ns antn_y_high_a1_hold_ns antn_y_low_a0_hold_ns antn_y_low_a1_hold_ns
+print antp_ap_input_start_pct antp_ap_input_end_pct antn_an_input_start_pct antn_an_input_end_pct
+print antp_ap_ideal_hold_ns
 .endc
 .end

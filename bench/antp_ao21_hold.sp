@@ -1,19 +1,19 @@
 * ANTP_AO21 floating-node hold time, clock stopped in the floating phase
 .option trtol=1 reltol=1e-5
-.param ramp={0.174n / 0.6} close=5n settle=2n
+.param ramp={0.174n / 0.6} close=7n settle=2n
 .csparam start_time={close + ramp / 2 + settle}
 
 * Supplies
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* Clocks, each stopped after its closing edge at 5 ns
+* Clocks, each stopped after its closing edge at 7 ns
 * The operating point at 0 s leaves the precharging outputs floating, and
 * ngspice reaches it through its transient fallback. Every measured node
 * is driven again before its floating phase.
 vclk_x clk_x 0 pwl(0 0 1n 0 {1n + ramp} {vdd} {close} {vdd} {close + ramp} 0)
-vclk_ap clk_ap 0 pwl(0 0 {close} 0 {close + ramp} {vdd})
-vclk_share clk_share 0 pwl(0 0 1n 0 {1n + ramp} {vdd} 3n {vdd} {3n + ramp} 0 {close} 0 {close + ramp} {vdd})
+vclk_ap clk_ap 0 pwl(0 {vdd} 1n {vdd} {1n + ramp} 0 {close} 0 {close + ramp} {vdd})
+vclk_share clk_share 0 pwl(0 {vdd} 1n {vdd} {1n + ramp} 0 3n 0 {3n + ramp} {vdd} 5n {vdd} {5n + ramp} 0 {close} 0 {close + ramp} {vdd})
 
 * Ideal inputs, moving once the closing edge is over
 va_high a_high 0 {vdd}
@@ -22,10 +22,11 @@ va_fall a_fall 0 pwl(0 {vdd} {close + ramp} {vdd} {close + 2 * ramp} 0)
 va_rise a_rise 0 pwl(0 0 {close + ramp} 0 {close + 2 * ramp} {vdd})
 
 * Inputs of the charge-sharing start
-* The pass at 1 ns empties MID through NA2. A2 and B1 fall after that
+* The pass at 3 ns empties MID through NA2. A2 and B1 fall after that
 * evaluation closes, and A1 rises as late as the launch rule allows, so MID
-* is still low when A1 joins it to AP at the evaluating edge.
-va_early a_early 0 pwl(0 {vdd} {3n + ramp} {vdd} {3n + 2 * ramp} 0)
+* is still low when A1 joins it to AP at the evaluating edge. A1 stays an
+* ideal edge, because no ANTN output can rise later than that.
+va_share a_share 0 pwl(0 0 {3n + ramp} 0 {3n + 2 * ramp} {vdd})
 va_late a_late 0 pwl(0 0 {close - ramp} 0 {close} {vdd})
 
 * X floating while CLK is low, each loaded by one ANTN_BUF A input
@@ -42,11 +43,25 @@ xload_x_low_on clk_x x_low_on next_x_low_on vdd vss ANTN_BUF
 
 * AP floating high while CLK is high and the N-block is off
 * Three stop states hold their inputs from the start, and the fourth starts
-* with MID low and shared with AP.
-xao21_ap_a1 clk_ap a_high a_low a_low ap_a1_x vdd vss ANTP_AO21
-xao21_ap_a2 clk_ap a_low a_high a_low ap_a2_x vdd vss ANTP_AO21
-xao21_ap_low clk_ap a_low a_low a_low ap_low_x vdd vss ANTP_AO21
-xao21_ap_share clk_share a_late a_early a_early ap_share_x vdd vss ANTP_AO21
+* with MID low and shared with AP. Every input but the late A1 is the Y of
+* its own ANTN_BUF on the same clock, which floats after the evaluating
+* edge of the ANTP_AO21: low from a pass (A high) and high from a stop
+* (A low). Each driver has one input as its load.
+xdrive_a1_a1 clk_ap a_low ap_a1_a1 vdd vss ANTN_BUF
+xdrive_a1_a2 clk_ap a_high ap_a1_a2 vdd vss ANTN_BUF
+xdrive_a1_b1 clk_ap a_high ap_a1_b1 vdd vss ANTN_BUF
+xdrive_a2_a1 clk_ap a_high ap_a2_a1 vdd vss ANTN_BUF
+xdrive_a2_a2 clk_ap a_low ap_a2_a2 vdd vss ANTN_BUF
+xdrive_a2_b1 clk_ap a_high ap_a2_b1 vdd vss ANTN_BUF
+xdrive_low_a1 clk_ap a_high ap_low_a1 vdd vss ANTN_BUF
+xdrive_low_a2 clk_ap a_high ap_low_a2 vdd vss ANTN_BUF
+xdrive_low_b1 clk_ap a_high ap_low_b1 vdd vss ANTN_BUF
+xdrive_share_a2 clk_share a_share ap_share_a2 vdd vss ANTN_BUF
+xdrive_share_b1 clk_share a_share ap_share_b1 vdd vss ANTN_BUF
+xao21_ap_a1 clk_ap ap_a1_a1 ap_a1_a2 ap_a1_b1 ap_a1_x vdd vss ANTP_AO21
+xao21_ap_a2 clk_ap ap_a2_a1 ap_a2_a2 ap_a2_b1 ap_a2_x vdd vss ANTP_AO21
+xao21_ap_low clk_ap ap_low_a1 ap_low_a2 ap_low_b1 ap_low_x vdd vss ANTP_AO21
+xao21_ap_share clk_share a_late ap_share_a2 ap_share_b1 ap_share_x vdd vss ANTP_AO21
 xload_ap_a1 clk_ap ap_a1_x next_ap_a1 vdd vss ANTN_BUF
 xload_ap_a2 clk_ap ap_a2_x next_ap_a2 vdd vss ANTN_BUF
 xload_ap_low clk_ap ap_low_x next_ap_low vdd vss ANTN_BUF
@@ -106,6 +121,46 @@ foreach node antp_ao21_x_high_off antp_ao21_x_high_on antp_ao21_x_low_off antp_a
   let {$node}_start_pct = 100 * (full - level) / full
 end
 
+* Sample each driven low input at the start and where the AP hold of its state ends
+* ngspice's meas would print each sample as a figure, so the samples are taken
+* from the vectors, as the hold times are.
+let a1_a2_stop_time = least(start_time + 1e-9 * antp_ao21_ap_a1_hold_ns, end_time)
+let a1_b1_stop_time = least(start_time + 1e-9 * antp_ao21_ap_a1_hold_ns, end_time)
+let a2_a1_stop_time = least(start_time + 1e-9 * antp_ao21_ap_a2_hold_ns, end_time)
+let a2_b1_stop_time = least(start_time + 1e-9 * antp_ao21_ap_a2_hold_ns, end_time)
+let low_a1_stop_time = least(start_time + 1e-9 * antp_ao21_ap_low_hold_ns, end_time)
+let low_a2_stop_time = least(start_time + 1e-9 * antp_ao21_ap_low_hold_ns, end_time)
+let low_b1_stop_time = least(start_time + 1e-9 * antp_ao21_ap_low_hold_ns, end_time)
+let share_a2_stop_time = least(start_time + 1e-9 * antp_ao21_ap_share_hold_ns, end_time)
+let share_b1_stop_time = least(start_time + 1e-9 * antp_ao21_ap_share_hold_ns, end_time)
+foreach input a1_a2 a1_b1 a2_a1 a2_b1 low_a1 low_a2 low_b1 share_a2 share_b1
+  let wave = v(ap_{$input})
+  let sample_time = start_time
+  let after = time ge sample_time
+  let t1 = vecmin(time + 1e3 * (1 - after))
+  let t0 = vecmax(time * (time lt t1))
+  let w1 = mean(wave * (time eq t1)) * length(wave)
+  let w0 = mean(wave * (time eq t0)) * length(wave)
+  let {$input}_start = w0 + (w1 - w0) * (sample_time - t0) / (t1 - t0)
+  let sample_time = {$input}_stop_time
+  let after = time ge sample_time
+  let t1 = vecmin(time + 1e3 * (1 - after))
+  let t0 = vecmax(time * (time lt t1))
+  let w1 = mean(wave * (time eq t1)) * length(wave)
+  let w0 = mean(wave * (time eq t0)) * length(wave)
+  let {$input}_stop = w0 + (w1 - w0) * (sample_time - t0) / (t1 - t0)
+end
+
+* Take the highest low input of each state, as a share of the supply
+let antp_ao21_ap_a1_input_start_pct = 100 * most(a1_a2_start, a1_b1_start) / full
+let antp_ao21_ap_a1_input_end_pct = 100 * most(a1_a2_stop, a1_b1_stop) / full
+let antp_ao21_ap_a2_input_start_pct = 100 * most(a2_a1_start, a2_b1_start) / full
+let antp_ao21_ap_a2_input_end_pct = 100 * most(a2_a1_stop, a2_b1_stop) / full
+let antp_ao21_ap_low_input_start_pct = 100 * most(most(low_a1_start, low_a2_start), low_b1_start) / full
+let antp_ao21_ap_low_input_end_pct = 100 * most(most(low_a1_stop, low_a2_stop), low_b1_stop) / full
+let antp_ao21_ap_share_input_start_pct = 100 * most(share_a2_start, share_b1_start) / full
+let antp_ao21_ap_share_input_end_pct = 100 * most(share_a2_stop, share_b1_stop) / full
+
 * Take the worst N-block state, then the worst output level
 let antp_ao21_x_high_hold_ns = least(antp_ao21_x_high_off_hold_ns, antp_ao21_x_high_on_hold_ns)
 let antp_ao21_x_low_hold_ns = least(antp_ao21_x_low_off_hold_ns, antp_ao21_x_low_on_hold_ns)
@@ -122,5 +177,7 @@ print antp_ao21_ap_a1_hold_ns antp_ao21_ap_a2_hold_ns antp_ao21_ap_low_hold_ns a
 print antp_ao21_ap_a1_moved_pct antp_ao21_ap_a2_moved_pct antp_ao21_ap_low_moved_pct antp_ao21_ap_share_moved_pct
 print antp_ao21_ap_share_start_pct
 print antp_ao21_x_high_off_hold_ns antp_ao21_x_high_on_hold_ns antp_ao21_x_low_off_hold_ns antp_ao21_x_low_on_hold_ns
+print antp_ao21_ap_a1_input_start_pct antp_ao21_ap_a2_input_start_pct antp_ao21_ap_low_input_start_pct antp_ao21_ap_share_input_start_pct
+print antp_ao21_ap_a1_input_end_pct antp_ao21_ap_a2_input_end_pct antp_ao21_ap_low_input_end_pct antp_ao21_ap_share_input_end_pct
 .endc
 .end

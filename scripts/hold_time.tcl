@@ -45,9 +45,10 @@ namespace eval ::holdtime {
     # Move that ends a hold, as a fraction of the supply
     variable Swing 0.1
 
-    # Hand calculation of AP at one corner
+    # Hand calculation of AP at one corner, on the cell whose A is held at ground
     variable HandCorner ff_hot
     variable HandFigures {supply_v ap_leakage_na ap_leakage_low_na ap_cap_ff}
+    variable HandSimulated antp_ap_ideal_hold_ns
     variable HandLimit 30.0
 
     variable Folder build/hold_time
@@ -268,9 +269,12 @@ proc ::holdtime::share_start {figures} {
 # taken at the precharged level makes the time some 40% short. I is the
 # harmonic mean of the currents at the two ends of the swing, which is
 # what C dV / I gives when the time per volt is averaged over the swing.
+# A floating A moves the current while AP falls, so the simulated time it
+# is compared with is that of a cell whose A is held at ground.
 proc ::holdtime::hand {figures} {
     variable HandCorner
     variable HandFigures
+    variable HandSimulated
     variable Swing
     foreach name $HandFigures {
         set $name [figure $figures ant_hold_current $HandCorner $name]
@@ -278,7 +282,7 @@ proc ::holdtime::hand {figures} {
             error "hold_time: $name at $HandCorner is [set $name], not positive"
         }
     }
-    set simulated [figure $figures ant_hold $HandCorner antp_ap_hold_ns]
+    set simulated [figure $figures ant_hold $HandCorner $HandSimulated]
     set swing [expr {$Swing * $supply_v}]
     set current [expr {2.0 / (1.0 / $ap_leakage_na + 1.0 / $ap_leakage_low_na)}]
     set hand_ns [expr {$ap_cap_ff * 1e-15 * $swing / ($current * 1e-9) * 1e9}]
@@ -331,17 +335,26 @@ clock phase in which it floats must end long before the node loses its level. Th
 is the time for leakage to move it 10% of the supply away from the level it settled at." \
         "" \
         "The testbenches stop the clock in the floating phase and run for 1 s. Each output drives one A input\
-of a cell of the other phase (ANTP_BUF and ANTP_AO21 X an ANTN_BUF, ANTN_BUF Y an ANTP_BUF), and each input\
-is an ideal source. Both output levels are tried with the N-block off and on in the floating phase (A low\
-and high, or every input of ANTP_AO21 low and A1 with A2 high), and the least is kept. The start is 2 ns\
-after the 50% point of the closing edge, after the clock feedthrough and the load's own evaluation have\
-settled. A node that the load's evaluation or the feedthrough pushed past its\
+of a cell of the other phase (ANTP_BUF and ANTP_AO21 X an ANTN_BUF, ANTN_BUF Y an ANTP_BUF). Both output\
+levels are tried with the N-block off and on in the floating phase (A low and high, or every input of\
+ANTP_AO21 low and A1 with A2 high), with each input from an ideal source, and the least is kept. The start\
+is 2 ns after the 50% point of the closing edge, after the clock feedthrough and the load's own evaluation\
+have settled. A node that the load's evaluation or the feedthrough pushed past its\
 rail starts from that rail, because its return to the rail loses no level. A node that leakage holds within\
 10% of the supply for the whole run is shown as held." \
         "" \
+        "AP and AN float while their own cell evaluates, and the inputs of that cell are then the outputs of\
+the other phase, which float as well. Each input of a measured AP or AN is therefore the output of its own\
+cell of the other phase on the same clock (ANTN_BUF for ANTP_BUF and ANTP_AO21, ANTP_BUF for ANTN_BUF),\
+with that input as its only load. The driver's closing edge is the evaluating edge of the measured cell,\
+so a low input floats from that edge on. The edge lifts it a little, its own leakage lifts it further,\
+and the N-block below AP or above AN leaks more as it rises. Each driver's own input is held at the level\
+that lifts a low output fastest." \
+        "" \
         "ANTP_AO21 AP is tried in each stop state (A1 alone high, A2 alone high, every input low) and in a\
 charge-sharing start. In that start an evaluation through B1 and A2 leaves MID low, and A1 rises as late\
-as the launch rule allows, so it joins MID to AP at the evaluating edge. AP then starts up to\
+as the launch rule allows, so it joins MID to AP at the evaluating edge. A1 is an ideal edge there,\
+because no ANTN output can rise later. AP then starts up to\
 [format %.2g $share_pct]% below the supply (at $share_corner), and its hold time is counted from that\
 level. The least of the four starts is kept." \
         "" \
@@ -387,8 +400,9 @@ a fifth of it, is [format %.4g [dict get $summary half_period]] ns." ""
     # Hand calculation
     lappend lines {*}[Title "Hand calculation" -]
     lappend lines \
-        "The ANTP_BUF AP figure at [dict get $hand corner] is checked against C dV / I, where C is the capacitance\
-of AP with its load at 1 MHz, dV is 10% of the supply and I is the current that leaves AP when a source holds it\
+        "The ANTP_BUF AP measurement at [dict get $hand corner] is checked against C dV / I on a second ANTP_BUF\
+of the testbench whose A is held at ground, because a floating A changes the current while AP falls. C is\
+the capacitance of AP with its load at 1 MHz, dV is 10% of the supply and I is the current that leaves AP when a source holds it\
 at the supply and at 10% below. The leakage nearly halves over that swing, so I is the harmonic mean of the\
 two currents. The two times must agree within [format %g $HandLimit]%." \
         "" \
@@ -400,7 +414,7 @@ two currents. The two times must agree within [format %g $HandLimit]%." \
         "   * - I 10% below the supply (nA)" "     - [format %.4g [dict get $hand leakage_low_na]]" \
         "   * - I, harmonic mean (nA)" "     - [format %.4g [dict get $hand current_na]]" \
         "   * - C dV / I (ns)" "     - [format %.4g [dict get $hand hand_ns]]" \
-        "   * - Simulated (ns)" "     - [format %.4g [dict get $hand simulated_ns]]" \
+        "   * - Simulated, A at ground (ns)" "     - [format %.4g [dict get $hand simulated_ns]]" \
         "   * - Difference" "     - [format %+.1f%% $difference] ($verdict)" \
         "" \
         "With I taken at the supply alone, C dV / I is [format %.4g [dict get $hand top_ns]] ns." ""

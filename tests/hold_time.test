@@ -274,6 +274,21 @@ test hold_time-5.1 {AP at ff_hot by hand} -body {
     lmap key {capacitance_ff swing_v current_na hand_ns top_ns simulated_ns} {format %.4g [dict get $hand $key]}
 } -result {4.363 0.132 5.573 103.3 68.24 125.2}
 
+test hold_time-5.7 {the hand calculation is compared with AP on a grounded A, not the driven AP, in both orders} -body {
+    set figures [figures good]
+    dict set figures ant_hold,ff_hot antp_ap_hold_ns 22.3
+    dict set figures ant_hold,ff_hot antp_ap_ideal_hold_ns 130.5
+    set lower [dict get [::holdtime::hand $figures] simulated_ns]
+    dict set figures ant_hold,ff_hot antp_ap_hold_ns 140.0
+    list $lower [dict get [::holdtime::hand $figures] simulated_ns]
+} -result {130.5 130.5}
+
+test hold_time-5.8 {a missing grounded-A AP figure fails the hand calculation} -body {
+    set figures [figures good]
+    dict unset figures ant_hold,ff_hot antp_ap_ideal_hold_ns
+    ::holdtime::hand $figures
+} -returnCodes error -result {hold_time: ant_hold at ff_hot has no antp_ap_ideal_hold_ns}
+
 test hold_time-5.2 {a hand time 29.9% short passes} -body {
     lindex [::holdtime::compare 70.1 100.0 30.0] 1
 } -result PASS
