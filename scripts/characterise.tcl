@@ -421,6 +421,17 @@ proc ::char::Template {kind} {
     return ${kind}_[llength $Slews]x[llength $Loads]
 }
 
+# The max_capacitance of an ANT output in pF, the constraint bench's
+# largest load, which must lie on the tables' grid
+proc ::char::AntMaxLoad {} {
+    variable AntLoads
+    set load [::constraints::max_load]
+    if {$load > [lindex $AntLoads end]} {
+        error "characterise: the largest ANT load of $load pF lies past the tables' last load of [lindex $AntLoads end] pF"
+    }
+    return $load
+}
+
 # Format a number for Liberty and Verilog
 proc ::char::Format {value} {
     return [format %.6g $value]

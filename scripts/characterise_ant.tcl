@@ -328,7 +328,6 @@ proc ::char::Mean {values} {
 # The Liberty lines of one ANT cell after its area and leakage mean
 proc ::char::AntLibertyCell {name figures} {
     variable AntSlews
-    variable AntLoads
     variable Phase
     set cell [cell $name]
     set edges [AntEdges $name]
@@ -348,7 +347,7 @@ proc ::char::AntLibertyCell {name figures} {
     lassign [lindex [dict get $cell arcs] 0] from to type
     lappend lines "    pin ($to) \{" "      direction : output;" \
         "      function : \"[dict get $cell function]\";" \
-        "      max_capacitance : [lindex $AntLoads end];" \
+        "      max_capacitance : [Format [AntMaxLoad]];" \
         "      timing () \{" "        related_pin : \"$clock\";" "        timing_type : $type;"
     foreach {kind key} {cell_rise rise,delay rise_transition rise,transition cell_fall fall,delay fall_transition fall,transition} {
         lappend lines {*}[Table $kind clock_7x5 [dict get $figures $key] "        " ant]

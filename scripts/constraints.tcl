@@ -5,6 +5,11 @@ namespace eval ::constraints {
     variable Slew 0.174
     variable Load 0.0156
 
+    # Largest load of an ANT output in pF, five data inputs of the other phase
+    # and 20 um of Metal2 rounded up to the next fF. The characteriser writes it
+    # as the output's max_capacitance, and the evaluating pulse width runs at it.
+    variable MaxLoad 0.019
+
     # Phase width in ps of every search, and of the precharge phase when the
     # check runs at the shortest evaluating phase
     variable Phase 4000
@@ -14,6 +19,10 @@ namespace eval ::constraints {
 
     # Failure limits: final level and glitch as shares of VDD, push-out as a share of the reference delay
     variable LevelLimit 0.1
+
+    # Final level of the evaluating pulse width as a share of VDD, tighter,
+    # because the next stage reads an output that is no longer driven
+    variable EvaluateLevelLimit 0.05
     variable PushLimit 0.1
     variable GlitchLimit 0.5
 
@@ -230,6 +239,38 @@ proc ::constraints::Output {name pass} {
     return [expr {[dict get [cell $name] invert] ? !$pass : $pass}]
 }
 
+# The largest load of an ANT output in pF
+proc ::constraints::max_load {} {
+    variable MaxLoad
+    if {![info exists MaxLoad]} {
+        error "constraints: no largest ANT load (MaxLoad)"
+    }
+    if {![regexp {^([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $MaxLoad] || $MaxLoad <= 0} {
+        error "constraints: the largest ANT load '$MaxLoad' is not a positive number of pF"
+    }
+    return [expr {double($MaxLoad)}]
+}
+
+# Output load of a constraint in pF: the largest for the evaluating pulse
+# width, the measurement point for the others
+proc ::constraints::output_load {name kind} {
+    variable Load
+    if {$kind in {pulse_high pulse_low} && [Role $name $kind] eq "evaluate"} {
+        return [max_load]
+    }
+    return $Load
+}
+
+# Share of VDD within which the output must end at the closing edge
+proc ::constraints::level_limit {role} {
+    variable LevelLimit
+    variable EvaluateLevelLimit
+    if {$role eq "evaluate"} {
+        return $EvaluateLevelLimit
+    }
+    return $LevelLimit
+}
+
 # Ramp of the straight clock edges in ps
 proc ::constraints::ramp {} {
     variable Slew
@@ -276,10 +317,11 @@ proc ::constraints::Stimulus {options} {
 # test. Clock edges alternate from the precharge level. Each judged
 # evaluation names its evaluating edge (open), closing edge (close), the end
 # of its glitch window and the output level it must reach, from the other
-# rail. In each state (drives) the data waveform moves one pin, and the other
-# data pins stay at levels that leave the output to it. The data edge under
-# test has the data slew (ramp test); an edge that only prepares the state
-# has the clock's (ramp prepare), so that a slow data slew fits the phases.
+# rail, within a share of VDD (limit) at the closing edge. In each state
+# (drives) the data waveform moves one pin, and the other data pins stay at
+# levels that leave the output to it. The data edge under test has the data
+# slew (ramp test); an edge that only prepares the state has the clock's
+# (ramp prepare), so that a slow data slew fits the phases.
 proc ::constraints::scenario {name pin kind edge {options {}}} {
     variable Lead
     variable Gap
@@ -401,7 +443,7 @@ proc ::constraints::scenario {name pin kind edge {options {}}} {
     }
     return [dict create precharge $precharge clock $clock drives $drives data $data \
         evaluations $evaluations stop $stop bracket $bracket range $range \
-        ramps [dict create test $data_ramp prepare $clock_ramp]]
+        ramps [dict create test $data_ramp prepare $clock_ramp] limit [level_limit $role]]
 }
 
 # Stated values of one pin in ps, by edge, or a default where none is stated
@@ -648,6 +690,9 @@ proc ::constraints::TrialLines {scenario vdd} {
     set ramp [ramp]
     set low [Ps [expr {$LevelLimit * $vdd}]]
     set high [Ps [expr {(1.0 - $LevelLimit) * $vdd}]]
+    set limit [dict get $scenario limit]
+    set final_low [Ps [expr {$limit * $vdd}]]
+    set final_high [Ps [expr {(1.0 - $limit) * $vdd}]]
     set middle [Ps [expr {$GlitchLimit * $vdd}]]
     set lines [list "  alterparam shift = \$value" "  reset" "  let now = \$value"]
     lassign [dict get $scenario stop] base coef
@@ -667,13 +712,13 @@ proc ::constraints::TrialLines {scenario vdd} {
             "  meas tran level$j find v(out) at=\$&close$j"
         if {$level} {
             set startbad "start$j gt $low"
-            set levelbad "level$j lt $high"
+            set levelbad "level$j lt $final_high"
             set glitchbad "extreme$j lt $middle"
             set extreme min
             set direction rise
         } else {
             set startbad "start$j lt $high"
-            set levelbad "level$j gt $low"
+            set levelbad "level$j gt $final_low"
             set glitchbad "extreme$j gt $middle"
             set extreme max
             set direction fall
@@ -735,7 +780,6 @@ proc ::constraints::Count {scenarios} {
 # for the check. Options are those of the stimulus, with slews, a list of
 # data slews in ns.
 proc ::constraints::deck {name cornername pin kind edge netlist models {values {}} {options {}}} {
-    variable Load
     set cell [cell $name]
     set corner [corner $cornername]
     set edge [Edge $kind $edge]
@@ -763,7 +807,7 @@ proc ::constraints::deck {name cornername pin kind edge netlist models {values {
             error "constraints: $name has no port $pin"
         }
     }
-    lappend lines "xdut $nodes $name" "cload out 0 ${Load}p"
+    lappend lines "xdut $nodes $name" "cload out 0 [output_load $name $kind]p"
     lappend lines ".control" "set num_threads=1" "set noinit" "set numdgt=12"
 
     # One search or check a case, each announced in the log when there are several
@@ -964,12 +1008,20 @@ proc ::constraints::read_file {path} {
 # Judgement
 
 # Reasons why one evaluation failed, empty when it worked
-proc ::constraints::verdict {vdd expected measures reference} {
+#
+# The output must start within the level limit of the other rail and end
+# within limit (a share of VDD, the level limit when empty) of its own.
+proc ::constraints::verdict {vdd expected measures reference {limit ""}} {
     variable LevelLimit
     variable PushLimit
     variable GlitchLimit
+    if {$limit eq ""} {
+        set limit $LevelLimit
+    }
     set low [expr {$LevelLimit * $vdd}]
     set high [expr {(1.0 - $LevelLimit) * $vdd}]
+    set final_low [expr {$limit * $vdd}]
+    set final_high [expr {(1.0 - $limit) * $vdd}]
     set middle [expr {$GlitchLimit * $vdd}]
     foreach key {start level delay extreme} {
         if {![dict exists $measures $key]} {
@@ -980,11 +1032,11 @@ proc ::constraints::verdict {vdd expected measures reference} {
     set reasons {}
     if {$expected} {
         if {$start > $low} {lappend reasons start}
-        if {$level < $high} {lappend reasons level}
+        if {$level < $final_high} {lappend reasons level}
         if {$extreme < $middle} {lappend reasons glitch}
     } else {
         if {$start < $high} {lappend reasons start}
-        if {$level > $low} {lappend reasons level}
+        if {$level > $final_low} {lappend reasons level}
         if {$extreme > $middle} {lappend reasons glitch}
     }
     if {"start" ni $reasons && "level" ni $reasons} {
@@ -1004,7 +1056,7 @@ proc ::constraints::TrialVerdict {vdd scenario measures references} {
     set j 0
     foreach evaluation [dict get $scenario evaluations] measure $measures reference $references {
         incr j
-        foreach reason [verdict $vdd [dict get $evaluation level] $measure $reference] {
+        foreach reason [verdict $vdd [dict get $evaluation level] $measure $reference [dict get $scenario limit]] {
             lappend reasons $reason$j
         }
     }
@@ -1235,10 +1287,14 @@ proc ::constraints::Sample {wave time} {
 # The same measures as the deck's: the level when the clock starts to move,
 # the level at the closing edge, the delay from the evaluating edge to the
 # first mid-swing crossing toward the right rail, and the farthest excursion
-# toward the other rail between the closing edge and the window's end.
-proc ::constraints::measure {wave evaluation vdd} {
+# toward the other rail between the closing edge and the window's end. The
+# delay needs a final level within limit of the rail, as in verdict.
+proc ::constraints::measure {wave evaluation vdd {limit ""}} {
     variable LevelLimit
     variable GlitchLimit
+    if {$limit eq ""} {
+        set limit $LevelLimit
+    }
     set level [dict get $evaluation level]
     set open [dict get $evaluation open]
     set close [dict get $evaluation close]
@@ -1260,7 +1316,7 @@ proc ::constraints::measure {wave evaluation vdd} {
     set low [expr {$LevelLimit * $vdd}]
     set high [expr {(1.0 - $LevelLimit) * $vdd}]
     set middle [expr {$GlitchLimit * $vdd}]
-    if {$level ? ($start <= $low && $final >= $high) : ($start >= $high && $final <= $low)} {
+    if {$level ? ($start <= $low && $final >= (1.0 - $limit) * $vdd) : ($start >= $high && $final <= $limit * $vdd)} {
         foreach {t0 v0} $wave {t1 v1} [lrange $wave 2 end] {
             if {$t1 eq "" || $t1 < $begin} continue
             set crossed [expr {$level ? ($v0 < $middle && $v1 >= $middle) : ($v0 > $middle && $v1 <= $middle)}]
@@ -1326,7 +1382,7 @@ proc ::constraints::Outcome {scenario cornername folder stated moved trials stat
         }
         set wave [read_wave [file join $folder [Wave $state $number $states]]]
         set measures [lmap evaluation [Evaluations $scenario $value] {
-            measure $wave $evaluation $vdd
+            measure $wave $evaluation $vdd [dict get $scenario limit]
         }]
         if {$number == 0} {
             set reasons [TrialVerdict $vdd $scenario $measures [lrepeat $count ""]]

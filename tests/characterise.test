@@ -392,6 +392,44 @@ test ant-liberty-missing-constraint {an ANT cell without its evaluating-edge hol
         [problem {::char::liberty tt [dict create ANTP_BUF $garbled]}]
 } -match glob -result {{key "hold_evaluate" not known in dictionary*} {key "slews" not known in dictionary*} {characterise: ANTP_BUF A setup rise has 1 values, not one a data slew}}
 
+# ANT Liberty of one cell with its constraints
+proc ant_liberty {name} {
+    set figures [::char::ant_tables $name [ant_grid] 1.2]
+    dict set figures constraints {setup {A {rise {0.01 0.3} fall {0.02 0.1}}} hold {A {rise {-0.1 -0.2}}} hold_evaluate {A {fall {1.5 2.8}}} pulse_high 0.3 pulse_low 2.1}
+    dict set figures slews {0.02 1.475}
+    return [::char::liberty tt [dict create $name $figures]]
+}
+
+test ant-max-capacitance {an ANT output's max_capacitance is the constraint bench's largest load, inside the tables' grid} -body {
+    lmap name {ANTP_BUF ANTN_BUF} {
+        regexp -inline {max_capacitance : \S+;} [ant_liberty $name]
+    }
+} -result {{{max_capacitance : 0.019;}} {{max_capacitance : 0.019;}}}
+
+test ant-max-capacitance-read {max_capacitance follows MaxLoad, up to the last grid load and not 0.1 fF past it} -setup {
+    set saved $::constraints::MaxLoad
+} -body {
+    set ::constraints::MaxLoad 0.0234
+    set middle [regexp -inline {max_capacitance : \S+;} [ant_liberty ANTP_BUF]]
+    set ::constraints::MaxLoad 0.0312
+    set last [regexp -inline {max_capacitance : \S+;} [ant_liberty ANTP_BUF]]
+    set ::constraints::MaxLoad 0.0313
+    list $middle $last [problem {ant_liberty ANTP_BUF}]
+} -cleanup {
+    set ::constraints::MaxLoad $saved
+} -result {{{max_capacitance : 0.0234;}} {{max_capacitance : 0.0312;}} {characterise: the largest ANT load of 0.0313 pF lies past the tables' last load of 0.0312 pF}}
+
+test ant-max-capacitance-garbled {a missing or garbled largest load fails the ANT Liberty} -setup {
+    set saved $::constraints::MaxLoad
+} -body {
+    set ::constraints::MaxLoad 0.0l9
+    set garbled [problem {ant_liberty ANTN_BUF}]
+    unset ::constraints::MaxLoad
+    list $garbled [problem {ant_liberty ANTN_BUF}]
+} -cleanup {
+    set ::constraints::MaxLoad $saved
+} -result {{constraints: the largest ANT load '0.0l9' is not a positive number of pF} {constraints: no largest ANT load (MaxLoad)}}
+
 test ant-verilog-writer {an ANT model stores A on its evaluating edge with the tt checks} -body {
     set figures [::char::ant_tables ANTN_BUF [ant_grid] 1.2]
     dict set figures constraints {setup {A {rise 0.011 fall -0.07}} hold {A {rise -0.2}} hold_evaluate {A {fall 0.6}} pulse_high 0.3 pulse_low 0.6}
