@@ -68,7 +68,8 @@ set num_threads=1
 
 * Run one second in a single pass
 * The tight trtol and reltol at the top keep the steps after the edges
-* short, so the figures at ff_hot agree with a 5 ps step run within 0.3%.
+* short. At ff_hot the figures agree with a run of 5 ps steps within 0.1%,
+* except AP with its floating A, which comes out 0.8% shorter.
 tran 1p 1 0 1m
 define least(p, q) (p + q - abs(p - q)) / 2
 let full = v(vdd)[0]

@@ -70,11 +70,13 @@ xload_ap_share clk_share ap_share_x next_ap_share vdd vss ANTN_BUF
 .control
 set num_threads=1
 
-* Run one second in a single pass, with the step capped at 0.5 ms
-* With the 1 ms cap of the ANT hold-time testbench, the run stops on a time
-* step too small at ss_cold (X floating high, near 0.55 ms). The figures at
-* ff_hot agree with a 5 ps step run within 0.2%.
-tran 1p 1 0 0.5m
+* Run one second in a single pass, with the step capped at 0.25 ms
+* With a cap of 1 ms the run stops on a time step too small at ss_cold (X
+* floating high, near 0.55 ms), and with 0.5 ms it stops near 2.2 ms on an
+* input driver floating high (ap_a1_a1). At ff_hot the figures agree with a
+* run of 5 ps steps within 0.1%, except AP with its floating inputs, which
+* comes out up to 1.1% shorter.
+tran 1p 1 0 0.25m
 define least(p, q) (p + q - abs(p - q)) / 2
 define most(p, q) (p + q + abs(p - q)) / 2
 let full = v(vdd)[0]
