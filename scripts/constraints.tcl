@@ -808,7 +808,11 @@ proc ::constraints::deck {name cornername pin kind edge netlist models {values {
         }
     }
     lappend lines "xdut $nodes $name" "cload out 0 [output_load $name $kind]p"
-    lappend lines ".control" "set num_threads=1" "set noinit" "set numdgt=12"
+
+    # Echo the measures with 12 digits, because the script judges each trial
+    # again from the log, and at echo's default of 6 a level that ngspice
+    # found just short of its limit reads as exactly on it
+    lappend lines ".control" "set num_threads=1" "set noinit" "set numdgt=12" "set csnumprec=12"
 
     # One search or check a case, each announced in the log when there are several
     set count [Count $scenarios]
