@@ -519,6 +519,29 @@ The ANTN pass case at ss_cold is 7.1 times slower than at tt and 4.3 times slowe
 
 Note that the testbench drives A from an ideal source. Driven from a real ANTP_BUF, A floats high during the ANTN evaluation and NA's channel lifts it above VDD (to 1.48 V at ss_cold on the schematic), which shortened the ANTN pass case there from 1.54 ns to 0.44 ns. The ideal source gives the slower figure. How far a floating high level droops by leakage at ff_hot is not measured yet (signoff/pending, library:case:antn_floating_high).
 
+The internal node of a stop (AP of ANTP_BUF, AN of ANTN_BUF) floats while its cell evaluates, which is when the cell's input, an output of the other phase, floats too. The hold-time testbench (bench/ant_hold.sp) therefore drives that input from a real cell of the other phase on the same clock, whose closing edge is the evaluating edge of the cell measured, and the low input rises by its own leakage while AP or AN floats. The N-block leaks more as its gate rises, so both nodes lose their level far sooner than with an ideal input. ``make hold-time`` of 2026-12-23 gave, against the ideal inputs of the run of 2026-12-22:
+
+.. list-table:: Hold time of AP and AN in ns, ideal input and floating input from a cell of the other phase
+   :header-rows: 1
+
+   * - Node
+     - Ideal, ss
+     - Floating, ss
+     - Ideal, ff_hot
+     - Floating, ff_hot
+   * - ANTP_BUF AP
+     - 4188
+     - 1072
+     - 122.3
+     - 22.29
+   * - ANTN_BUF AN
+     - 4921
+     - 1049
+     - 130.2
+     - 49.73
+
+At ff_hot A of ANTP_BUF starts 2.0% of the supply above ground, 2 ns after the edge, and has risen to 8.9% when AP has lost 10%. X of the ANTP_BUF that drives ANTN_BUF goes from 3.0% below ground to 10.9%. Both spec rows (``antp_ap_hold`` and ``antn_an_hold``, at least 12.5 ns) still hold at every corner. The testbench keeps a second ANTP_BUF with A held at ground for the hand calculation of Hold time of the floating nodes.
+
 ANTP_AO21
 ---------
 
@@ -607,7 +630,7 @@ The order of the series pair does not change the worst charge sharing, because t
 
 The layout is 8 sites wide. The NMOS share one diffusion strip (X, NM4P, BP, NM2P, VSS, NM1P, FOOT, NM3P, AP, NB1, FOOT, NA2, MID, NA1, AP), and FOOT and MID carry no contact and no Metal1, so their wiring is 0.06 fF and 0.02 fF. The characteriser takes both the series pass and the pass through B1 with MID joined to AP (A1 high, A2 low), and writes the slower at each grid point, because signoff found the second one 5.2% slower at ss_cold.
 
-.. list-table:: ANTP_AO21 on the extracted cell, into five ANTN inputs and 20 um of Metal2 (bench/antp_ao21_eval.sp and bench/antp_ao21_hold.sp, signoff sim of 2026-12-22)
+.. list-table:: ANTP_AO21 on the extracted cell, into five ANTN inputs and 20 um of Metal2 (bench/antp_ao21_eval.sp, signoff sim of 2026-12-22, and bench/antp_ao21_hold.sp, ``make hold-time`` of 2026-12-23)
    :header-rows: 1
 
    * - Corner
@@ -618,27 +641,55 @@ The layout is 8 sites wide. The NMOS share one diffusion strip (X, NM4P, BP, NM2
    * - tt
      - 0.141
      - 0.120
-     - 11148
-     - 10249
+     - 11057
+     - 4046
    * - ss
      - 0.209
      - 0.155
      - 1118
-     - 1664
+     - 677.4
    * - ss_cold
      - 0.217
      - 0.176
-     - 370110
-     - 58926
+     - 369620
+     - 57916
    * - ff_hot
      - 0.102
      - 0.082
      - 47.1
-     - 61.6
+     - 17.2
 
-The slowest pass follows a stop with all inputs low. The three stopping states differ by less than 0.1 ps, because X falls through NM4P and NM2P whatever the N-block does. AP leaks about twice as fast as in ANTP_BUF (61.6 against 122.3 ns at ff_hot), worst with A2 alone high, and the charge-sharing start, counted from the level AP settles at 2 ns after the edge (3.6% to 5.4% below the supply), is the worst at tt, ss and ss_cold. The spec rows ``antp_ao21_clk_to_x`` (at most 2.0 ns), ``antp_ao21_x_hold`` and ``antp_ao21_ap_hold`` (at least 12.5 ns) hold at every corner.
+The slowest pass follows a stop with all inputs low. The three stopping states differ by less than 0.1 ps, because X falls through NM4P and NM2P whatever the N-block does. As in ANTP_BUF, every input of the AP hold is the floating Y of an ANTN_BUF on the same clock, except A1 of the charge-sharing start, which is an ideal edge at the latest time the launch rule allows. AP leaks faster than in ANTP_BUF (17.2 against 22.3 ns at ff_hot). The charge-sharing start, counted from the level AP settles at 2 ns after the edge (3.3% to 5.8% below the supply), is the worst at tt, ss and ff_hot, and A1 alone high is the worst at ss_cold. With ideal inputs (signoff sim of 2026-12-22) AP held 61.6 ns at ff_hot and 1664 ns at ss. The AP hold at ff_hot is the least hold time of the library, so it sets the longest half-period, 3.433 ns. The spec rows ``antp_ao21_clk_to_x`` (at most 2.0 ns), ``antp_ao21_x_hold`` and ``antp_ao21_ap_hold`` (at least 12.5 ns) hold at every corner.
 
 The planted fault of the logic check (tests/faults/antp_ao21_g_swap.patch) exchanges the B1 and A2 labels on their pin strips in mag/ANTP_AO21.mag and the gates of NA2 and NB1 in cdl/ANTP_AO21.cdl. Layout and schematic still agree, so a patched copy passes ``signoff run ... --only lvs`` (10 devices and 7 ports matched), and only the logic check catches it.
+
+ANT output load
+---------------
+
+In the CLA an ANT output drives at most five data inputs of the other phase and 20 um of Metal2, the evaluation load of bench/ant_eval.sp. The largest such load is the ``max_capacitance`` of every ANT output in the Liberty, and the evaluating pulse width is searched and checked at it (Characterisation, section Constraints of the ANT stages). It is set once, as ``MaxLoad`` in scripts/constraints.tcl, which the characteriser reads as well. It is worked out as
+
+    C = 5 C_in + C_wire
+
+and rounded up to the next whole fF. C_in is the largest data-pin capacitance of any ANT cell at any corner, taken from ``capacitance``, ``rise_capacitance`` and ``fall_capacitance`` of the committed libraries (``make characterise`` of 2026-12-22, in lib/). C_wire is the 20 um Metal2 wire of bench/ant_eval.sp, 0.20 um wide, with the area and edge capacitance of the technology LEF (1.81E-05 pF/um² and 4.47E-05 pF/um on each side).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Quantity
+     - Value (pF)
+   * - C_in, ANTN_BUF pin A ``fall_capacitance`` at tt
+     - 0.00333112
+   * - 5 C_in
+     - 0.0166556
+   * - C_wire
+     - 0.00187828
+   * - C
+     - 0.0185339
+   * - ``MaxLoad``, rounded up
+     - 0.019
+
+One value serves every ANT output. An ANTN output drives ANTP inputs, whose largest capacitance is 0.00154542 pF (ANTP_AO21 pin A2 at tt), so its own load would be 0.0096 pF. When a new cell brings a larger data pin, only C_in changes, and 0.019 pF holds while C_in stays below 0.00342 pF. The clock-to-output tables keep their loads up to 0.0312 pF, so ``max_capacitance`` lies inside them, and the characteriser fails a ``MaxLoad`` past the last table load.
 
 TAP
 ---

@@ -61,7 +61,7 @@ ANT stages
 
 ANTP_BUF, ANTN_BUF and ANTP_AO21 are modelled as edge-triggered flip-flops. An ANTP cell is an ``ff`` with ``clocked_on : "CLK"`` and an ANTN cell one with ``clocked_on : "!CLK"``, and ``next_state`` is the function of the N-block (ANTN_BUF's Y is IQN). Each has a clock-to-output arc on its evaluating edge (``rising_edge`` or ``falling_edge``). Each data pin has its setup on the evaluating edge, the hold of a rising input on the closing edge and the hold of a falling input on the evaluating edge, and CLK has the minimum pulse widths of both phases. The cells, their pins, evaluating edges and passing states are rows of the cell table in scripts/cells.tcl, which the characteriser, the constraint bench, the hold-time script and the phase check all read.
 
-The clock-to-output tables have 7 clock slews (0.0186 to 0.6408 ns) by 5 loads (0.001 to 0.0312 pF). The slews hold two points more than the kit's at 0.2517 and 0.4851 ns, because signoff's check between grid points found the stop case of ANTP_BUF bending by up to 7.6% between the kit's points. The largest load is 0.0312 pF, because the ANTN pass case does not end inside a 4 ns phase at ss_cold with 0.0468 pF and a slow clock. Each grid point runs three evaluating phases of 4 ns in one transient: the first settles the output, the second gives the rising output edge and the third the falling one, so each edge starts from the other rail. Data moves right after each closing edge, as the stage of the other phase launches it. The output must lie within 10% of its rail at the closing edge, or the run fails.
+The clock-to-output tables have 7 clock slews (0.0186 to 0.6408 ns) by 5 loads (0.001 to 0.0312 pF). The slews hold two points more than the kit's at 0.2517 and 0.4851 ns, because signoff's check between grid points found the stop case of ANTP_BUF bending by up to 7.6% between the kit's points. The largest load is 0.0312 pF, because the ANTN pass case does not end inside a 4 ns phase at ss_cold with 0.0468 pF and a slow clock. The ``max_capacitance`` of an ANT output is lower, 0.019 pF, the largest load that the CLA gives it (Cells, section ANT output load), so the tables reach past it. Each grid point runs three evaluating phases of 4 ns in one transient: the first settles the output, the second gives the rising output edge and the third the falling one, so each edge starts from the other rail. Data moves right after each closing edge, as the stage of the other phase launches it. The output must lie within 10% of its rail at the closing edge, or the run fails.
 
 ANTP_AO21 has more than one passing state. The characteriser runs each candidate in the same ngspice process and writes, at each grid point and for each output edge, the state with the longer delay: the series pass (A1 and A2 high, B1 low) and the pass through B1 with MID joined to AP (A1 high, A2 low, B1 high). signoff found the second 5.2% slower than the first at ss_cold with a fast clock, and the slowest state its ``when`` allows is the one it compares with. The stopping state is A1 high with A2 and B1 low, in which MID shares its charge with the floating AP.
 
@@ -73,6 +73,8 @@ Constraints of the ANT stages
 -----------------------------
 
 The constraints are searched by the constraint bench (scripts/constraints.tcl), by bisection to 1 ps inside an ngspice control loop, at a clock slew of 0.174 ns and a load of 0.0156 pF. A trial fails when the output ends more than 10% of the supply from the right level at the closing edge, when the clock-to-output is pushed out by more than 10% against the same run with the data far on its safe side, or when the output moves more than half the swing after the closing edge. A glitch before the closing edge does not count, because the next stage is precharging then.
+
+The evaluating pulse width is searched and checked at the outputs' ``max_capacitance`` of 0.019 pF instead, and its output must end within 5% of its rail at the closing edge. After that edge nothing drives the output, so a level short of its rail stays short, and the next stage's setup was measured with a full-rail ramp. The output must still start within 10% of the other rail, because it floats through the precharge phase before the evaluating edge. The other constraints keep 0.0156 pF and 10%.
 
 Each constraint is stated on the clock edge at which the effect it guards happens, so that its value does not move with the length of the phase.
 
@@ -93,7 +95,7 @@ Each constraint is stated on the clock edge at which the effect it guards happen
      - A pass is cut short before NM3P (ANTP) or PM3N (ANTN) has latched it.
    * - Minimum pulse width of the evaluating phase
      - ``min_pulse_width_high``, ``min_pulse_width_low``
-     - The output is not within 10% of its rail at the closing edge, with the data at its stated setup.
+     - The output is not within 5% of its rail at the closing edge, at its ``max_capacitance`` and with the data at its stated setup.
    * - Minimum pulse width of the precharge phase
      - ``min_pulse_width_low``, ``min_pulse_width_high``
      - AP and BP (ANTP) or AN and BN (ANTN) are not restored in time for a stop.
@@ -131,7 +133,7 @@ ANTP_AO21 has setup and hold on each data pin. A pin is searched with the other 
 Checking the constraints
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make constraints`` simulates every stated value of each library again on the extracted netlists, at both ends of the phase range. The short end is the shortest evaluating phase, the stated minimum pulse width, after a 4 ns precharge phase. The long end is the longest half-period the library allows, on both phases (9.038 ns, a fifth of the least floating-node hold time, read from lib/ugant_phase.txt, which scripts/hold_time.tcl writes). A table runs at each of its two data slews and at the middle between them, where its interpolated value must work. An evaluating pulse width runs at each data slew with the setups stated there. The value must work in every state at both ends. Moved toward its violating side by the larger of 30% of its size and 5 ps, it must fail at one end at least, because one value true over a range of phases is tight only at the end that sets it. The violating side is later data for setup, an earlier change for either hold and a shorter phase for a pulse width, so negative values are judged correctly. A library without a data pin's max_transition, without ANT output transitions, or without the half-period file fails every row it touches.
+``make constraints`` simulates every stated value of each library again on the extracted netlists, at both ends of the phase range. The short end is the shortest evaluating phase, the stated minimum pulse width, after a 4 ns precharge phase. The long end is the longest half-period the library allows, on both phases (a fifth of the least floating-node hold time, read from lib/ugant_phase.txt, which scripts/hold_time.tcl writes). It was 9.038 ns in the run below, and it is 3.433 ns since the hold-time testbenches drive AP and AN from floating inputs (``make hold-time`` of 2026-12-23), shorter than the 4 ns phases of the searches. A table runs at each of its two data slews and at the middle between them, where its interpolated value must work. An evaluating pulse width runs at each data slew with the setups stated there. The value must work in every state at both ends. Moved toward its violating side by the larger of 30% of its size and 5 ps, it must fail at one end at least, because one value true over a range of phases is tight only at the end that sets it. The violating side is later data for setup, an earlier change for either hold and a shorter phase for a pulse width, so negative values are judged correctly. A library without a data pin's max_transition, without ANT output transitions, or without the half-period file fails every row it touches.
 
 In the run of ``make constraints`` on 2026-12-22 all 201 rows passed at tt, ss and ss_cold. Every moved value failed at both ends, except ANTN_BUF's hold of rising A at tt and ss, which binds at the short end only (-0.072 ns at tt and the least data slew, which moved to -0.094 ns still works at the long end). The tcltest cases ``ngspice-end-short``, ``ngspice-end-long`` and ``ngspice-end-phase`` show that phase dependence on the schematic: each end's own value works there and fails 2 ps past it, and the long end's value fails at the short end.
 
@@ -265,6 +267,69 @@ The values below are those of the committed libraries, each given at the least a
      - 0.357
      - 0.38
 
+Evaluating pulse width at the largest load
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pulse widths in the tables above were searched at 0.0156 pF with the output within 10% of its rail. The evaluating pulse widths below were searched at 0.019 pF within 5%, as the constraint bench now does, on the extracted netlists of ``signoff extract signoff/ugant.toml`` and with the setups and data slews of the committed libraries. They were run on 2026-12-23, one ngspice process at a time, by a script that is not kept in the project and that calls the constraint bench's ``run_options``, ``prepare`` and ``values`` the way the characteriser's clock stage does, with the same 3 ps margin. The same script at 0.0156 pF and 10% gave back every committed value to the ps, so the differences come from the load and the limit alone. ``make characterise`` writes the new values into the libraries.
+
+.. list-table:: Evaluating pulse width in ns: committed, then at 0.019 pF within 5% at the least and the greatest data slew, and the value stated
+   :header-rows: 1
+
+   * - Cell and corner
+     - Committed
+     - Least slew
+     - Greatest slew
+     - Stated
+   * - ANTP_BUF, tt
+     - 0.385
+     - 0.353
+     - none
+     - none
+   * - ANTP_BUF, ss
+     - 0.508
+     - 0.483
+     - 0.881
+     - 0.881
+   * - ANTP_BUF, ss_cold
+     - 0.508
+     - 0.479
+     - 0.792
+     - 0.792
+   * - ANTN_BUF, tt
+     - 0.704
+     - 0.922
+     - 0.943
+     - 0.943
+   * - ANTN_BUF, ss
+     - 1.073
+     - 1.428
+     - 1.447
+     - 1.447
+   * - ANTN_BUF, ss_cold
+     - 2.387
+     - 2.553
+     - 2.558
+     - 2.558
+   * - ANTP_AO21, tt
+     - 0.413
+     - 0.354
+     - none
+     - none
+   * - ANTP_AO21, ss
+     - 0.555
+     - 0.490
+     - none
+     - none
+   * - ANTP_AO21, ss_cold
+     - 0.649
+     - 0.487
+     - 1.721
+     - 1.721
+
+At the greatest data slew the ANTP widths grow most, because a falling input at its stated setup still conducts early in the evaluation. AP is left part-way down, and X then falls slowly through NM2P against PM2P. In three searches it never gets within 5% of ground: X stays at 7.0% of the supply (ANTP_BUF at tt), 7.6% (ANTP_AO21 at tt) and 8.0% (ANTP_AO21 with A2 falling, at ss) even after a 4 ns phase, so the reference trial fails and no width exists. The setup search accepts those levels, because it allows 10%. ``make characterise`` stops on these three searches until the falling setups leave X within 5% as well (signoff/pending, library:case:cut_off_transition). In a trial of the same script in which the falling setups at the greatest slew were searched within 5%, they moved by 0 to 10 ps (ANTP_BUF at tt from -0.102 to -0.094 ns, ANTP_AO21 A2 at ss from -0.166 to -0.156 ns), and the evaluating pulse widths came out at 0.511 ns (ANTP_BUF, tt), 0.558 ns (ANTP_AO21, tt) and 1.074 ns (ANTP_AO21, ss).
+
+The check of a stated value runs at the same load and limit. ``tclsh scripts/constraints.tcl check -workers 1`` of 2026-12-23 on a copy of the ss_cold library with ANTN_BUF's ``min_pulse_width_low`` set to 2.558 ns passed all 14 rows of ANTN_BUF, and on the committed library the 2.387 ns row fails at both ends of the phase range.
+
 Cross-checks
 ------------
 
@@ -371,7 +436,7 @@ The output floats in both states. Its operating point is where the leakage of it
 
 The Liberty values are therefore those of a clock stopped long enough for the output to settle (the deck allows 10 ms), and a running stage leaks up to a third more or a fifth less in these states, depending on its output.
 
-The hold of falling A on ANTP_BUF's evaluating edge and the ``min_pulse_width_low`` of ANTN_BUF, which signoff does not simulate, are run again by bench/crosscheck_antp_hold.sp and bench/crosscheck_antn_pulse.sp at the constraint bench's clock slew of 0.174 ns and load of 0.0156 pF, once at the Liberty value and once at half of it. The value must work and its half must fail, so a value 2 times too large or too small fails the check. A run works when the output is within 10% of its rail at the closing edge and, for the hold, when its clock-to-X is pushed out by no more than 10% against a run in which A falls after the closing edge. The hold is read from the ``fall_constraint`` of the ``hold_rising`` group of pin A at the least data slew, which is what catches a swapped edge, because a library that states it on the closing edge has no such group and fails. The pulse width is run with A rising at its setup and also with A falling at its setup, because Y of the pass reaches ground long before the closing edge, and the stop is what sets the width.
+The hold of falling A on ANTP_BUF's evaluating edge and the ``min_pulse_width_low`` of ANTN_BUF, which signoff does not simulate, are run again by bench/crosscheck_antp_hold.sp and bench/crosscheck_antn_pulse.sp at the constraint bench's clock slew of 0.174 ns and load of 0.0156 pF, once at the Liberty value and once at half of it. The value must work and its half must fail, so a value 2 times too large or too small fails the check. A run works when the output is within 10% of its rail at the closing edge and, for the hold, when its clock-to-X is pushed out by no more than 10% against a run in which A falls after the closing edge. The hold is read from the ``fall_constraint`` of the ``hold_rising`` group of pin A at the least data slew, which is what catches a swapped edge, because a library that states it on the closing edge has no such group and fails. The pulse width is run with A rising at its setup and also with A falling at its setup, because Y of the pass reaches ground long before the closing edge, and the stop is what sets the width. Note that the pulse-width deck still runs at 0.0156 pF and 10%, while the constraint bench now searches that width at 0.019 pF and 5%. The new value at tt, 0.943 ns against 0.704 ns, is longer, so it works in the deck, and the deck then only shows that half of it fails.
 
 .. list-table:: Hold and pulse width at tt, from ``make crosscheck`` on 2026-12-22 (same command as above)
    :header-rows: 1
