@@ -416,9 +416,10 @@ These points came up while the clock, tie and fill cells were drawn and characte
 Cases from a second reading of the plan
 ---------------------------------------
 
-Each of the four cases below holds as reasoning on the plan. None of them has
-been simulated yet. Each is open and listed in signoff/pending, and the rule
-given is carried by the part named.
+Each of the four cases below was found as reasoning on the plan. Cases 1 and 2
+have since been simulated on the extracted cells, and their figures follow
+them. Cases 3 and 4 have not been simulated yet. Each open case is listed in
+signoff/pending, and the rule given is carried by the part named.
 
 **1. Internal-node hold time with the raised low level of real inputs.** The
 inputs of an ANTP are ANTN outputs, and these float while the ANTP evaluates.
@@ -428,8 +429,20 @@ AP then discharges far sooner than a bench with ideal inputs shows, while the
 hold-time rule keeps a margin of five only. The AP and AN hold-time bench must
 therefore drive each input from a real ANT cell of the opposite phase, floating
 after that cell's closing edge, or hold the input at the worst floating level
-measured for that cell. Status is open, listed in signoff/pending, and the
-bench comes with ANTP_BUF and ANTN_BUF.
+measured for that cell.
+
+The AP and AN parts of bench/ant_hold.sp and bench/antp_ao21_hold.sp now drive
+each input from a real cell of the other phase on the same clock, which floats
+at its stopping level from its closing edge on (Hold time of the floating
+nodes). In ``make hold-time`` of 2026-12-23 the low input of ANTP_BUF rose
+from 2.0% to 8.9% of the supply at ff_hot while AP lost its 10%. The hold
+time of ANTP_BUF AP fell from 122.3 ns to 22.29 ns at ff_hot (4188 ns to
+1072 ns at ss), that of ANTN_BUF AN from 130.2 ns to 49.73 ns, and that of
+ANTP_AO21 AP from 61.57 ns to 17.16 ns. ANTP_AO21 AP now sets the least hold
+time of the library, 17.16 ns instead of 45.19 ns (ANTN_BUF Y), so the longest
+half-period falls from 9.038 ns to 3.433 ns. Every hold spec row (at least
+12.5 ns) still holds at every corner. Status is covered for the cells, and the
+CLA's half-period is held to the new limit by its rate proof.
 
 **2. An output cut off partway through its transition.** An ANT output is no
 longer driven after its closing edge. The flip-flop model checks only its 50%
@@ -439,8 +452,22 @@ full-rail ramp. For example, a loaded ANTP output at ss that crosses 50% at
 1.2 ns. The minimum pulse width of the evaluating phase must therefore be
 measured at the largest load and requires the output within 5% of its rail at
 the closing edge. The pulse-width check of OpenSTA becomes part of the clock
-rate proof of the CLA. Status is open, listed in signoff/pending, and the rule
-comes with ANTP_BUF and ANTN_BUF and with the CLA.
+rate proof of the CLA.
+
+The constraint bench now searches and checks the evaluating pulse width at the
+outputs' ``max_capacitance`` of 0.019 pF (five inputs of the other phase and
+20 um of Metal2, Cells, section ANT output load) with the output within 5% of
+its rail at the closing edge. The searches of 2026-12-23 with the committed
+setups give, for example, 2.558 ns for ANTN_BUF at ss_cold against 2.387 ns,
+and 1.721 ns for ANTP_AO21 at ss_cold against 0.649 ns (Characterisation,
+section Evaluating pulse width at the largest load). Three searches find no
+width. With A falling at its stated setup and the greatest data slew, X of
+ANTP_BUF at tt and of ANTP_AO21 at tt and ss stays 7.0% to 8.0% of the supply
+from ground, because the setup search allows 10%. At 2.558 ns the ANTN_BUF
+low phase alone asks about 5.12 ns of the central block, above its stated
+4.99 ns. Status is open, listed in signoff/pending: the falling setups must
+leave X within 5% before ``make characterise`` can write the new widths, and
+the CLA's pulse-width check comes with the CLA.
 
 **3. ANTN sized and characterised with full-rail inputs it never gets.** At
 ss_cold the high input of an ANTN is a floating ANTP output, coupled down
