@@ -19,12 +19,12 @@ namespace eval ::constraints {
 
     # Failure limits: final level and glitch as shares of VDD, push-out as a share of the reference delay
     variable LevelLimit 0.1
+    variable PushLimit 0.1
+    variable GlitchLimit 0.5
 
     # Final level of the evaluating pulse width as a share of VDD, tighter,
     # because the next stage reads an output that is no longer driven
     variable EvaluateLevelLimit 0.05
-    variable PushLimit 0.1
-    variable GlitchLimit 0.5
 
     # Move of a stated value toward its violating side: a share of its size, at least this many ns
     variable MoveShare 0.3
