@@ -423,9 +423,9 @@ proc ::char::Template {kind} {
 
 # The max_capacitance of an ANT output in pF, the constraint bench's
 # largest load, which must lie on the tables' grid
-proc ::char::AntMaxLoad {} {
+proc ::char::AntMaxLoad {name} {
     variable AntLoads
-    set load [::constraints::max_load]
+    set load [::constraints::max_load $name]
     if {$load > [lindex $AntLoads end]} {
         error "characterise: the largest ANT load of $load pF lies past the tables' last load of [lindex $AntLoads end] pF"
     }

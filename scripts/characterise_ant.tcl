@@ -391,7 +391,7 @@ proc ::char::AntLibertyCell {name figures} {
     lassign [lindex [dict get $cell arcs] 0] from to type
     lappend lines "    pin ($to) \{" "      direction : output;" \
         "      function : \"[dict get $cell function]\";" \
-        "      max_capacitance : [Format [AntMaxLoad]];" \
+        "      max_capacitance : [Format [AntMaxLoad $name]];" \
         "      timing () \{" "        related_pin : \"$clock\";" "        timing_type : $type;"
     foreach {kind key} {cell_rise rise,delay rise_transition rise,transition cell_fall fall,delay fall_transition fall,transition} {
         lappend lines {*}[Table $kind clock_7x5 [dict get $figures $key] "        " ant]

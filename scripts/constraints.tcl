@@ -5,10 +5,12 @@ namespace eval ::constraints {
     variable Slew 0.174
     variable Load 0.0156
 
-    # Largest load of an ANT output in pF, five data inputs of the other phase
-    # and 20 um of Metal2 rounded up to the next fF. The characteriser writes it
-    # as the output's max_capacitance, and the evaluating pulse width runs at it.
-    variable MaxLoad 0.019
+    # Largest load of an ANT output in pF by the cell's evaluating edge, five
+    # data inputs of the other phase and 20 um of Metal2 rounded up to the
+    # next fF: an ANTP output (rise) drives ANTN inputs, an ANTN output (fall)
+    # ANTP inputs. The characteriser writes it as the output's
+    # max_capacitance, and the evaluating pulse width runs at it.
+    variable MaxLoad {rise 0.019 fall 0.010}
 
     # Phase width in ps of every search, and of the precharge phase when the
     # check runs at the shortest evaluating phase
@@ -22,8 +24,11 @@ namespace eval ::constraints {
     variable PushLimit 0.1
     variable GlitchLimit 0.5
 
-    # Final level of the evaluating pulse width as a share of VDD, tighter,
-    # because the next stage reads an output that is no longer driven
+    # Final level of the evaluating pulse width and of the setups as a share
+    # of VDD, tighter, because the next stage reads an output that is no
+    # longer driven. The setups take it too, because the pulse width is
+    # searched with the data at its stated setup, and a setup found at 10%
+    # left X of ANTP_BUF at 7% with any phase.
     variable EvaluateLevelLimit 0.05
 
     # Move of a stated value toward its violating side: a share of its size, at least this many ns
@@ -239,16 +244,17 @@ proc ::constraints::Output {name pass} {
     return [expr {[dict get [cell $name] invert] ? !$pass : $pass}]
 }
 
-# The largest load of an ANT output in pF
-proc ::constraints::max_load {} {
+# The largest load of an ANT cell's output in pF
+proc ::constraints::max_load {name} {
     variable MaxLoad
-    if {![info exists MaxLoad]} {
-        error "constraints: no largest ANT load (MaxLoad)"
+    set edge [dict get [cell $name] evaluate]
+    if {![info exists MaxLoad] || [catch {dict get $MaxLoad $edge} load]} {
+        error "constraints: no largest ANT load (MaxLoad) of a cell evaluating on $edge"
     }
-    if {![regexp {^([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $MaxLoad] || $MaxLoad <= 0} {
-        error "constraints: the largest ANT load '$MaxLoad' is not a positive number of pF"
+    if {![regexp {^([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $load] || $load <= 0} {
+        error "constraints: the largest ANT load '$load' is not a positive number of pF"
     }
-    return [expr {double($MaxLoad)}]
+    return [expr {double($load)}]
 }
 
 # Output load of a constraint in pF: the largest for the evaluating pulse
@@ -256,7 +262,7 @@ proc ::constraints::max_load {} {
 proc ::constraints::output_load {name kind} {
     variable Load
     if {$kind in {pulse_high pulse_low} && [Role $name $kind] eq "evaluate"} {
-        return [max_load]
+        return [max_load $name]
     }
     return $Load
 }
@@ -265,7 +271,7 @@ proc ::constraints::output_load {name kind} {
 proc ::constraints::level_limit {role} {
     variable LevelLimit
     variable EvaluateLevelLimit
-    if {$role eq "evaluate"} {
+    if {$role in {evaluate setup}} {
         return $EvaluateLevelLimit
     }
     return $LevelLimit

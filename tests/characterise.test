@@ -469,16 +469,16 @@ test ant-max-capacitance {an ANT output's max_capacitance is the constraint benc
     lmap name {ANTP_BUF ANTN_BUF} {
         regexp -inline {max_capacitance : \S+;} [ant_liberty $name]
     }
-} -result {{{max_capacitance : 0.019;}} {{max_capacitance : 0.019;}}}
+} -result {{{max_capacitance : 0.019;}} {{max_capacitance : 0.01;}}}
 
 test ant-max-capacitance-read {max_capacitance follows MaxLoad, up to the last grid load and not 0.1 fF past it} -setup {
     set saved $::constraints::MaxLoad
 } -body {
-    set ::constraints::MaxLoad 0.0234
+    set ::constraints::MaxLoad {rise 0.0234 fall 0.010}
     set middle [regexp -inline {max_capacitance : \S+;} [ant_liberty ANTP_BUF]]
-    set ::constraints::MaxLoad 0.0312
+    set ::constraints::MaxLoad {rise 0.0312 fall 0.010}
     set last [regexp -inline {max_capacitance : \S+;} [ant_liberty ANTP_BUF]]
-    set ::constraints::MaxLoad 0.0313
+    set ::constraints::MaxLoad {rise 0.0313 fall 0.010}
     list $middle $last [problem {ant_liberty ANTP_BUF}]
 } -cleanup {
     set ::constraints::MaxLoad $saved
@@ -487,13 +487,13 @@ test ant-max-capacitance-read {max_capacitance follows MaxLoad, up to the last g
 test ant-max-capacitance-garbled {a missing or garbled largest load fails the ANT Liberty} -setup {
     set saved $::constraints::MaxLoad
 } -body {
-    set ::constraints::MaxLoad 0.0l9
+    set ::constraints::MaxLoad {rise 0.019 fall 0.0l9}
     set garbled [problem {ant_liberty ANTN_BUF}]
     unset ::constraints::MaxLoad
     list $garbled [problem {ant_liberty ANTN_BUF}]
 } -cleanup {
     set ::constraints::MaxLoad $saved
-} -result {{constraints: the largest ANT load '0.0l9' is not a positive number of pF} {constraints: no largest ANT load (MaxLoad)}}
+} -result {{constraints: the largest ANT load '0.0l9' is not a positive number of pF} {constraints: no largest ANT load (MaxLoad) of a cell evaluating on fall}}
 
 test ant-verilog-writer {an ANT model stores A on its evaluating edge with the tt checks} -body {
     set figures [::char::ant_tables ANTN_BUF [ant_grid] 1.2]
@@ -637,7 +637,7 @@ test ant-deck-step {every transient of an ANT deck carries the step limit, one a
     set deck [::char::ant_deck ANTP_AO21 ss_cold net.spice models.lib]
     set trans [lsearch -all -inline -regexp [split $deck \n] {^tran }]
     list [llength $trans] [llength [lsearch -all -inline -not -regexp $trans { 0 0\.01n$}]]
-} -result {70 0}
+} -result {105 0}
 
 test jobs-unknown {an unknown cell or corner fails} -body {
     list [problem {::char::jobs {CKINV2} {nokit}}] [problem {::char::jobs {NOCELL} {tt}}]
