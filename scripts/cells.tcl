@@ -66,6 +66,14 @@ namespace eval ::cells {
             pulse {{A1 {A2 1 B1 0}} {A2 {A1 1 B1 0}}}
             floating {X {CLK low} AP {CLK high, N-block off}}
         }
+        ANTP_XOR2 {
+            kind ant ports {CLK A B X VDD VSS} clock CLK evaluate rise
+            inputs {A B} outputs {X} next_state {(A & !B) | (!A & B)} function IQ
+            footprint antp_xor2
+            passes {{A 1 B 0} {A 0 B 1}} stop {A 1 B 1}
+            pulse {{A {B 0}} {B {A 0}}}
+            floating {X {CLK low} AP {CLK high, N-block off} S1 {A low and B high} S2 {A high and B low}}
+        }
         sg13g2_inv_2 {
             library kit kind static ports {Y A VDD VSS} inputs {A} outputs {Y} function {!A}
             footprint inv arcs {{A Y negative_unate}}
