@@ -70,9 +70,9 @@ namespace eval ::cells {
             kind ant ports {CLK A B X VDD VSS} clock CLK evaluate rise
             inputs {A B} outputs {X} next_state {(A & !B) | (!A & B)} function IQ
             footprint antp_xor2
-            passes {{A 1 B 0} {A 0 B 1}} stop {A 1 B 1}
+            passes {{A 1 B 0} {A 0 B 1}} stop {A 0 B 0}
             pulse {{A {B 0}} {B {A 0}}}
-            floating {X {CLK low} AP {CLK high, N-block off} S1 {A low and B high} S2 {A high and B low}}
+            floating {X {CLK low} AP {CLK high, N-block off} S1 {CLK high or low, A low and B high} S2 {CLK high or low, A high and B low}}
         }
         sg13g2_inv_2 {
             library kit kind static ports {Y A VDD VSS} inputs {A} outputs {Y} function {!A}
