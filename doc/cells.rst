@@ -51,6 +51,10 @@ Every cell uses the 1.2 V ``sg13_lv_nmos`` and ``sg13_lv_pmos`` devices with a d
      - CLK, A1, A2, B1, X
      - 3.84 by 5.04
      - X takes B1 | (A1 & A2) while CLK is high, and holds it while CLK is low
+   * - ANTP_XOR2
+     - CLK, A, B, X
+     - 5.76 by 5.04
+     - X takes A ^ B while CLK is high, and holds it while CLK is low
 
 CKINV2
 ------
@@ -639,6 +643,170 @@ The layout is 8 sites wide. The NMOS share one diffusion strip (X, NM4P, BP, NM2
 The slowest pass follows a stop with all inputs low. The three stopping states differ by less than 0.1 ps, because X falls through NM4P and NM2P whatever the N-block does. AP leaks about twice as fast as in ANTP_BUF (61.6 against 122.3 ns at ff_hot), worst with A2 alone high, and the charge-sharing start, counted from the level AP settles at 2 ns after the edge (3.6% to 5.4% below the supply), is the worst at tt, ss and ss_cold. The spec rows ``antp_ao21_clk_to_x`` (at most 2.0 ns), ``antp_ao21_x_hold`` and ``antp_ao21_ap_hold`` (at least 12.5 ns) hold at every corner.
 
 The planted fault of the logic check (tests/faults/antp_ao21_g_swap.patch) exchanges the B1 and A2 labels on their pin strips in mag/ANTP_AO21.mag and the gates of NA2 and NB1 in cdl/ANTP_AO21.cdl. Layout and schematic still agree, so a patched copy passes ``signoff run ... --only lvs`` (10 devices and 7 ports matched), and only the logic check catches it.
+
+ANTP_XOR2
+---------
+
+ANTP_XOR2 is the ANTP stage with an N-block of two series branches in parallel between AP and FOOT: NA (gate A, at AP) with NBN (gate B_N, at FOOT), joined at S1, and NAN (gate A_N, at AP) with NB (gate B, at FOOT), joined at S2. Two static inverters inside the cell make A_N and B_N, so X takes A ^ B and the cell has the pins of a two-input gate. The other devices keep the names and sizes of ANTP_AO21.
+
+.. list-table:: ANTP_XOR2
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - W (um)
+     - Gate
+     - Drain, source
+   * - PIA
+     - sg13_lv_pmos
+     - 0.50
+     - A
+     - A_N, VDD
+   * - NIA
+     - sg13_lv_nmos
+     - 0.30
+     - A
+     - A_N, VSS
+   * - PIB
+     - sg13_lv_pmos
+     - 0.50
+     - B
+     - B_N, VDD
+   * - NIB
+     - sg13_lv_nmos
+     - 0.30
+     - B
+     - B_N, VSS
+   * - PM1P
+     - sg13_lv_pmos
+     - 0.50
+     - CLK
+     - AP, VDD
+   * - NA
+     - sg13_lv_nmos
+     - 1.00
+     - A
+     - AP, S1
+   * - NBN
+     - sg13_lv_nmos
+     - 1.00
+     - B_N
+     - S1, FOOT
+   * - NAN
+     - sg13_lv_nmos
+     - 1.00
+     - A_N
+     - AP, S2
+   * - NB
+     - sg13_lv_nmos
+     - 1.00
+     - B
+     - S2, FOOT
+   * - NM1P
+     - sg13_lv_nmos
+     - 1.60
+     - CLK
+     - FOOT, VSS
+   * - NM3P
+     - sg13_lv_nmos
+     - 0.40
+     - BP
+     - AP, FOOT
+   * - PM2P
+     - sg13_lv_pmos
+     - 1.00
+     - AP
+     - X, VDD
+   * - PM3P
+     - sg13_lv_pmos
+     - 0.30
+     - AP
+     - BP, VDD
+   * - NM4P
+     - sg13_lv_nmos
+     - 0.80
+     - CLK
+     - X, BP
+   * - NM2P
+     - sg13_lv_nmos
+     - 0.80
+     - AP
+     - BP, VSS
+
+Every passing state of the N-block is a series pair, so the slowest pass is set by the pair and by NM1P, which keeps the 1.6 um of ANTP_AO21. The series width was swept on the schematic (a copy of cdl/ANTP_XOR2.cdl with its widths as parameters, the testbench bench/antp_xor2_eval.sp, ngspice on 2026-12-23, not kept in the project). The slowest pass at ss and ss_cold, in ps, with the inverters of the table:
+
+.. list-table::
+   :header-rows: 1
+
+   * - NA, NBN, NAN, NB (um)
+     - ss
+     - ss_cold
+   * - 0.6
+     - 243.3
+     - 252.1
+   * - 0.8
+     - 231.1
+     - 238.8
+   * - 1.0
+     - 226.4
+     - 232.9
+   * - 1.2
+     - 225.2
+     - 230.2
+   * - 1.4
+     - 226.0
+     - 229.8
+
+Every width meets the specification's clock-to-output limit of 2.0 ns by a factor of about eight. The pair was set at 1.0 um, 1.2% slower than 1.2 um at ss_cold, because NAN and NB stand above the FOOT strip of the layout and must end at y = 1.82 um to leave room for the contact of B_N above them, and because the narrower pair puts less diffusion on S1, S2 and AP, which share charge, and less capacitance on A and B. The inverters are near the smallest devices that take a contact (0.30 um NMOS, 0.50 um PMOS). They switch only in the precharge phase, and their delay adds to the setup of A and B, which the characterisation of the cell gives.
+
+At tt, ss and ss_cold the slowest pass follows the stop with both inputs low and passes with A high. The two stopping states differ by less than 0.04 ps at every corner, because X falls through NM4P and NM2P whatever the N-block does. Both inputs low is the slower one at tt, ss and ff_hot and both high at ss_cold, so the cell table gives both inputs low as the stopping state of the characterisation. The pulse-width states of the cell table each start from the pass with the other input low, because the constraint testbench expects the moving pin to pass when high.
+
+No input sequence leaves S1 or S2 low in a floating state. When B moves, NB and NBN conduct together for a moment, and AP charges the node through the other branch and FOOT. A series node can still go down to VSS by leakage in a run of passes that leave it floating between AP and FOOT at VSS, so the charge-sharing testbench (bench/antp_xor2_share.sp, spec row ``antp_xor2_share``, limit 10%) starts S1 and S2 at VSS by an initial condition. It passes at 4 ns with the node floating, then moves A as late as the launch rule allows, so that the stop at 12 ns joins S1 to AP through NA with both inputs high, or S2 through NAN, a gate delay after A, with both inputs low. AP droops by 5.3% (ff_hot) to 8.5% (ss). X leaves its rail by 5.87% (tt), 5.37% (ss), 5.74% (ss_cold) and 4.47% (ff_hot) on the extracted cell, measured from either rail, and never switches.
+
+The hold-time testbench (bench/antp_xor2_hold.sp) uses the method of ANTP_AO21. X is tried high and low with the N-block on and off in the floating phase, and AP in both stop states and in two charge-sharing starts, where S1 or S2 starts at VSS and A moves as late as the launch rule allows. S1 floats with A low and B high, and S2 with A high and B low, in either clock phase. Each is tried high, left by a stop state before A moves, and low, started at VSS, in a pass and in the precharge phase. The least is a high series node in a pass, where AP and FOOT are both at VSS and both off devices leak toward them. It starts 49% (tt) to 67% (ss_cold) of the supply below VDD, because it was charged through NA or NAN and is pulled down further as AP and FOOT fall.
+
+.. list-table:: ANTP_XOR2 on the extracted cell, into five ANTN inputs and 20 um of Metal2 for the evaluation and one ANTN input for the hold times (bench/antp_xor2_eval.sp and bench/antp_xor2_hold.sp, ``signoff sim signoff/ugant.toml`` of 2026-12-23)
+   :header-rows: 1
+
+   * - Corner
+     - Slowest pass (ns)
+     - Slowest stop (ns)
+     - X hold (ns)
+     - AP hold (ns)
+     - S1 hold (ns)
+     - S2 hold (ns)
+   * - tt
+     - 0.147
+     - 0.120
+     - 11147
+     - 9526
+     - 5188
+     - 5192
+   * - ss
+     - 0.222
+     - 0.155
+     - 1120
+     - 1550
+     - 608
+     - 608
+   * - ss_cold
+     - 0.230
+     - 0.177
+     - 369564
+     - 65033
+     - 416386
+     - 416549
+   * - ff_hot
+     - 0.107
+     - 0.082
+     - 47.0
+     - 59.1
+     - 18.9
+     - 19.0
+
+The spec rows ``antp_xor2_clk_to_x`` (at most 2.0 ns), ``antp_xor2_x_hold``, ``antp_xor2_ap_hold``, ``antp_xor2_s1_hold`` and ``antp_xor2_s2_hold`` (at least 12.5 ns) hold at every corner. The series nodes leave the least margin, 18.9 ns at ff_hot. AP holds longest in the two stop states and least in the charge-sharing starts, which settle 1.3% to 4.3% below the supply.
+
+The layout is 12 sites wide (5.76 by 5.04 um, 29.03 um²). The left part repeats the arrangement of ANTP_AO21, with one NMOS strip (X, NM4P, BP, NM2P, VSS, NM1P, FOOT, NM3P, AP) and the strip of the first series pair, NAN, S2 and NB, running on to a second FOOT region. A diffusion strip below NM3P, AP, NAN and NB joins the two FOOT regions, so FOOT carries no contact. The second pair, NBN, S1 and NA, ends on a contacted AP, and a Metal1 bar joins the two AP contacts. The inverters form one more NMOS and PMOS pair of strips at the right edge (B_N, NIB, VSS, NIA, A_N), with gates that run through from NMOS to PMOS. A crosses under the other NMOS as a poly bar below the devices, from NA to the gate of NIA. B and A_N run as poly above the NMOS, B in the gap and A_N in the PMOS band above the inverters, and B_N runs in Metal1 from the contact on the gate of NBN, above FOOT, to the inverter. Every pin is a Metal1 strip on a Metal2 track: X (7 access points), CLK, A and B (2 each, ``make access``).
 
 TAP
 ---
