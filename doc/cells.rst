@@ -647,7 +647,7 @@ The planted fault of the logic check (tests/faults/antp_ao21_g_swap.patch) excha
 ANTP_XOR2
 ---------
 
-ANTP_XOR2 is the ANTP stage with an N-block of two series branches in parallel between AP and FOOT: NA (gate A, at AP) with NBN (gate B_N, at FOOT), joined at S1, and NAN (gate A_N, at AP) with NB (gate B, at FOOT), joined at S2. Two static inverters inside the cell make A_N and B_N, so X takes A ^ B and the cell has the pins of a two-input gate. The other devices keep the names and sizes of ANTP_AO21.
+ANTP_XOR2 is the ANTP stage with an N-block of two series branches in parallel between AP and FOOT: NA (gate A, at AP) with NBN (gate B_N, at FOOT), joined at S1, and NAN (gate A_N, at AP) with NB (gate B, at FOOT), joined at S2. Two static inverters inside the cell make A_N and B_N, so X takes A ^ B. The other devices keep the names and sizes of ANTP_AO21.
 
 .. list-table:: ANTP_XOR2
    :header-rows: 1
@@ -806,7 +806,7 @@ The hold-time testbench (bench/antp_xor2_hold.sp) uses the method of ANTP_AO21. 
 
 The spec rows ``antp_xor2_clk_to_x`` (at most 2.0 ns), ``antp_xor2_x_hold``, ``antp_xor2_ap_hold``, ``antp_xor2_s1_hold`` and ``antp_xor2_s2_hold`` (at least 12.5 ns) hold at every corner. The series nodes leave the least margin, 18.9 ns at ff_hot. AP holds longest in the two stop states and least in the charge-sharing starts, which settle 1.3% to 4.3% below the supply.
 
-The layout is 12 sites wide (5.76 by 5.04 um, 29.03 um²). The left part repeats the arrangement of ANTP_AO21, with one NMOS strip (X, NM4P, BP, NM2P, VSS, NM1P, FOOT, NM3P, AP) and the strip of the first series pair, NAN, S2 and NB, running on to a second FOOT region. A diffusion strip below NM3P, AP, NAN and NB joins the two FOOT regions, so FOOT carries no contact. The second pair, NBN, S1 and NA, ends on a contacted AP, and a Metal1 bar joins the two AP contacts. The inverters form one more NMOS and PMOS pair of strips at the right edge (B_N, NIB, VSS, NIA, A_N), with gates that run through from NMOS to PMOS. A crosses under the other NMOS as a poly bar below the devices, from NA to the gate of NIA. B and A_N run as poly above the NMOS, B in the gap and A_N in the PMOS band above the inverters, and B_N runs in Metal1 from the contact on the gate of NBN, above FOOT, to the inverter. Every pin is a Metal1 strip on a Metal2 track: X (7 access points), CLK, A and B (2 each, ``make access``).
+The layout is 12 sites wide (5.76 by 5.04 um, 29.03 um²). The NMOS of the stage share one diffusion strip, as in ANTP_AO21 (X, NM4P, BP, NM2P, VSS, NM1P, FOOT, NM3P, AP, NAN, S2, NB, FOOT, NBN, S1, NA, AP). A diffusion strip below NM3P, AP, NAN and NB joins the two FOOT regions, so FOOT carries no contact, and a Metal1 bar joins the two AP contacts. The inverters are one NMOS and one PMOS strip at the right edge (B_N, NIB, VSS, NIA, A_N), with gates that run through from NMOS to PMOS. A runs from NA to the gate of NIA as a poly bar below the NMOS (y = 0.28 to 0.41 um), under AP and the B half of the inverter strip, whose devices start at y = 0.77 um to leave it room. B and A_N run as poly above the NMOS, B in the gap and A_N in the PMOS band above the inverters, and B_N runs in Metal1 from the contact on the gate of NBN to the inverter. An arrangement of 11 sites, with the inverter NMOS turned into columns beside the final AP, was considered and dropped, because A, B and their complements must cross one another between the series pairs and the inverters, and the columns left no room for the change of layer at each crossing. Every pin is a Metal1 strip on a Metal2 track: X (7 access points), CLK, A and B (2 each, ``make access``).
 
 TAP
 ---
