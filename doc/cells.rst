@@ -53,7 +53,7 @@ Every cell uses the 1.2 V ``sg13_lv_nmos`` and ``sg13_lv_pmos`` devices with a d
      - X takes B1 | (A1 & A2) while CLK is high, and holds it while CLK is low
    * - ANTP_XOR2
      - CLK, A, B, X
-     - 5.76 by 5.04
+     - 5.28 by 5.04
      - X takes A ^ B while CLK is high, and holds it while CLK is low
 
 CKINV2
@@ -759,11 +759,11 @@ Every passing state of the N-block is a series pair, so the slowest pass is set 
 
 Every width meets the specification's clock-to-output limit of 2.0 ns by a factor of about eight. The pair was set at 1.0 um, 1.2% slower than 1.2 um at ss_cold, because NAN and NB stand above the FOOT strip of the layout and must end at y = 1.82 um to leave room for the contact of B_N above them, and because the narrower pair puts less diffusion on S1, S2 and AP, which share charge, and less capacitance on A and B. The inverters are near the smallest devices that take a contact (0.30 um NMOS, 0.50 um PMOS). They switch only in the precharge phase, and their delay adds to the setup of A and B, which the characterisation of the cell gives.
 
-At tt, ss and ss_cold the slowest pass follows the stop with both inputs low and passes with A high. The two stopping states differ by less than 0.04 ps at every corner, because X falls through NM4P and NM2P whatever the N-block does. Both inputs low is the slower one at tt, ss and ff_hot and both high at ss_cold, so the cell table gives both inputs low as the stopping state of the characterisation. The pulse-width states of the cell table each start from the pass with the other input low, because the constraint testbench expects the moving pin to pass when high.
+At tt, ss and ss_cold the slowest pass follows the stop with both inputs low and passes with A high. The two stopping states differ by less than 0.05 ps at every corner, because X falls through NM4P and NM2P whatever the N-block does. Both inputs low is the slower one at tt, ss and ff_hot and both high at ss_cold, so the cell table gives both inputs low as the stopping state of the characterisation. The pulse-width states of the cell table each start from the pass with the other input low, because the constraint testbench expects the moving pin to pass when high.
 
-No input sequence leaves S1 or S2 low in a floating state. When B moves, NB and NBN conduct together for a moment, and AP charges the node through the other branch and FOOT. A series node can still go down to VSS by leakage in a run of passes that leave it floating between AP and FOOT at VSS, so the charge-sharing testbench (bench/antp_xor2_share.sp, spec row ``antp_xor2_share``, limit 10%) starts S1 and S2 at VSS by an initial condition. It passes at 4 ns with the node floating, then moves A as late as the launch rule allows, so that the stop at 12 ns joins S1 to AP through NA with both inputs high, or S2 through NAN, a gate delay after A, with both inputs low. AP droops by 5.3% (ff_hot) to 8.5% (ss). X leaves its rail by 5.87% (tt), 5.37% (ss), 5.74% (ss_cold) and 4.47% (ff_hot) on the extracted cell, measured from either rail, and never switches.
+No input sequence leaves S1 or S2 low in a floating state. When B moves, NB and NBN conduct together for a moment, and AP charges the node through the other branch and FOOT. A series node can still go down to VSS by leakage in a run of passes that leave it floating between AP and FOOT at VSS, so the charge-sharing testbench (bench/antp_xor2_share.sp, spec row ``antp_xor2_share``, limit 10%) starts S1 and S2 at VSS by an initial condition. It passes at 4 ns with the node floating, then moves A as late as the launch rule allows, so that the stop at 12 ns joins S1 to AP through NA with both inputs high, or S2 through NAN, a gate delay after A, with both inputs low. AP droops by 5.3% (ff_hot) to 8.4% (ss). X leaves its rail by 5.87% (tt), 5.37% (ss), 5.74% (ss_cold) and 4.47% (ff_hot) on the extracted cell, measured from either rail, and never switches.
 
-The hold-time testbench (bench/antp_xor2_hold.sp) uses the method of ANTP_AO21. X is tried high and low with the N-block on and off in the floating phase, and AP in both stop states and in two charge-sharing starts, where S1 or S2 starts at VSS and A moves as late as the launch rule allows. S1 floats with A low and B high, and S2 with A high and B low, in either clock phase. Each is tried high, left by a stop state before A moves, and low, started at VSS, in a pass and in the precharge phase. The least is a high series node in a pass, where AP and FOOT are both at VSS and both off devices leak toward them. It starts 49% (tt) to 67% (ss_cold) of the supply below VDD, because it was charged through NA or NAN and is pulled down further as AP and FOOT fall.
+The hold-time testbench (bench/antp_xor2_hold.sp) uses the method of ANTP_AO21. X is tried high and low with the N-block on and off in the floating phase, and AP in both stop states and in two charge-sharing starts, where S1 or S2 starts at VSS and A moves as late as the launch rule allows. S1 floats with A low and B high, and S2 with A high and B low, in either clock phase. Each is tried high, left by a stop state before A moves, and low, started at VSS, in a pass and in the precharge phase. The least is a high series node in a pass, where AP and FOOT are both at VSS and both off devices leak toward them. It starts 49% (tt) to 68% (ss_cold) of the supply below VDD, because it was charged through NA or NAN and is pulled down further as AP and FOOT fall.
 
 .. list-table:: ANTP_XOR2 on the extracted cell, into five ANTN inputs and 20 um of Metal2 for the evaluation and one ANTN input for the hold times (bench/antp_xor2_eval.sp and bench/antp_xor2_hold.sp, ``signoff sim signoff/ugant.toml`` of 2026-12-23)
    :header-rows: 1
@@ -778,35 +778,35 @@ The hold-time testbench (bench/antp_xor2_hold.sp) uses the method of ANTP_AO21. 
    * - tt
      - 0.147
      - 0.120
-     - 11147
-     - 9526
-     - 5188
-     - 5192
+     - 11134
+     - 9536
+     - 5210
+     - 5215
    * - ss
-     - 0.222
+     - 0.221
      - 0.155
-     - 1120
-     - 1550
+     - 1119
+     - 1540
      - 608
      - 608
    * - ss_cold
      - 0.230
      - 0.177
-     - 369564
-     - 65033
-     - 416386
-     - 416549
+     - 372030
+     - 65249
+     - 424097
+     - 424250
    * - ff_hot
      - 0.107
      - 0.082
-     - 47.0
-     - 59.1
+     - 46.9
+     - 58.9
      - 18.9
      - 19.0
 
-The spec rows ``antp_xor2_clk_to_x`` (at most 2.0 ns), ``antp_xor2_x_hold``, ``antp_xor2_ap_hold``, ``antp_xor2_s1_hold`` and ``antp_xor2_s2_hold`` (at least 12.5 ns) hold at every corner. The series nodes leave the least margin, 18.9 ns at ff_hot. AP holds longest in the two stop states and least in the charge-sharing starts, which settle 1.3% to 4.3% below the supply.
+The spec rows ``antp_xor2_clk_to_x`` (at most 2.0 ns), ``antp_xor2_x_hold``, ``antp_xor2_ap_hold``, ``antp_xor2_s1_hold`` and ``antp_xor2_s2_hold`` (at least 12.5 ns) hold at every corner. The series nodes leave the least margin, 18.9 ns at ff_hot. AP holds longest in the two stop states and least in the charge-sharing starts, which settle 1.9% to 4.2% below the supply.
 
-The layout is 12 sites wide (5.76 by 5.04 um, 29.03 um²). The NMOS of the stage share one diffusion strip, as in ANTP_AO21 (X, NM4P, BP, NM2P, VSS, NM1P, FOOT, NM3P, AP, NAN, S2, NB, FOOT, NBN, S1, NA, AP). A diffusion strip below NM3P, AP, NAN and NB joins the two FOOT regions, so FOOT carries no contact, and a Metal1 bar joins the two AP contacts. The inverters are one NMOS and one PMOS strip at the right edge (B_N, NIB, VSS, NIA, A_N), with gates that run through from NMOS to PMOS. A runs from NA to the gate of NIA as a poly bar below the NMOS (y = 0.28 to 0.41 um), under AP and the B half of the inverter strip, whose devices start at y = 0.77 um to leave it room. B and A_N run as poly above the NMOS, B in the gap and A_N in the PMOS band above the inverters, and B_N runs in Metal1 from the contact on the gate of NBN to the inverter. An arrangement of 11 sites, with the inverter NMOS turned into columns beside the final AP, was considered and dropped, because A, B and their complements must cross one another between the series pairs and the inverters, and the columns left no room for the change of layer at each crossing. Every pin is a Metal1 strip on a Metal2 track: X (7 access points), CLK, A and B (2 each, ``make access``).
+The layout is 11 sites wide (5.28 by 5.04 um, 26.61 um²). The NMOS of the stage share one diffusion strip, as in ANTP_AO21 (X, NM4P, BP, NM2P, VSS, NM1P, FOOT, NM3P, AP, NAN, S2, NB, FOOT, NBN, S1, NA, AP). A diffusion strip below NM3P, AP, NAN and NB joins the two FOOT regions, so FOOT carries no contact, and a Metal1 bar joins the two AP contacts. The inverters are one NMOS strip at the top of the NMOS region (B_N, NIB, VSS, NIA, A_N, y = 1.91 to 2.21 um) and one PMOS strip at the bottom of the PMOS region, with gates that run through from NMOS to PMOS. The NMOS strip starts above the last AP of the stage, 0.37 um higher, which saves a site. It cannot start further left, because it must keep 0.07 um from the poly of the contact on the gate of NBN. A runs from NA to the gate of NIA as a poly bar below the NMOS (y = 0.28 to 0.41 um), under AP, and rises beside the VSS contact of the inverters. B and A_N run as poly above the NMOS, B in the gap and A_N in the PMOS region above the inverters, and B_N runs in Metal1 from the contact on the gate of NBN to the inverter. Every pin is a Metal1 strip on a Metal2 track: X (7 access points), CLK, A and B (2 each, ``make access``). The A pin lies below the inverters, on the bar that rises to NIA.
 
 TAP
 ---
