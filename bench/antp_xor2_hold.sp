@@ -168,15 +168,19 @@ let antp_xor2_s2_high_hold_ns = least(antp_xor2_s2_high_eval_hold_ns, antp_xor2_
 let antp_xor2_s2_low_hold_ns = least(antp_xor2_s2_low_pre_hold_ns, antp_xor2_s2_low_eval_hold_ns)
 let antp_xor2_s2_hold_ns = least(antp_xor2_s2_high_hold_ns, antp_xor2_s2_low_hold_ns)
 
+* Take the worse level of each pair for the moves and the charge-sharing start
+let antp_xor2_ap_share_moved_pct = most(antp_xor2_ap_share_s1_moved_pct, antp_xor2_ap_share_s2_moved_pct)
+let antp_xor2_ap_share_start_pct = most(antp_xor2_ap_share_s1_start_pct, antp_xor2_ap_share_s2_start_pct)
+let antp_xor2_s1_high_moved_pct = most(antp_xor2_s1_high_eval_moved_pct, antp_xor2_s1_high_pre_moved_pct)
+let antp_xor2_s1_low_moved_pct = most(antp_xor2_s1_low_pre_moved_pct, antp_xor2_s1_low_eval_moved_pct)
+let antp_xor2_s2_high_moved_pct = most(antp_xor2_s2_high_eval_moved_pct, antp_xor2_s2_high_pre_moved_pct)
+let antp_xor2_s2_low_moved_pct = most(antp_xor2_s2_low_pre_moved_pct, antp_xor2_s2_low_eval_moved_pct)
+
 print antp_xor2_x_hold_ns antp_xor2_ap_hold_ns antp_xor2_s1_hold_ns antp_xor2_s2_hold_ns
 print antp_xor2_x_high_hold_ns antp_xor2_x_low_hold_ns antp_xor2_x_high_moved_pct antp_xor2_x_low_moved_pct
-print antp_xor2_x_high_on_hold_ns antp_xor2_x_high_off_hold_ns antp_xor2_x_low_off_hold_ns antp_xor2_x_low_on_hold_ns
-print antp_xor2_ap_00_hold_ns antp_xor2_ap_11_hold_ns antp_xor2_ap_share_s1_hold_ns antp_xor2_ap_share_s2_hold_ns
-print antp_xor2_ap_00_moved_pct antp_xor2_ap_11_moved_pct antp_xor2_ap_share_s1_moved_pct antp_xor2_ap_share_s2_moved_pct
-print antp_xor2_ap_share_s1_start_pct antp_xor2_ap_share_s2_start_pct
-print antp_xor2_s1_high_eval_hold_ns antp_xor2_s1_high_pre_hold_ns antp_xor2_s1_low_pre_hold_ns antp_xor2_s1_low_eval_hold_ns
-print antp_xor2_s2_high_eval_hold_ns antp_xor2_s2_high_pre_hold_ns antp_xor2_s2_low_pre_hold_ns antp_xor2_s2_low_eval_hold_ns
-print antp_xor2_s1_high_eval_start_pct antp_xor2_s1_high_pre_start_pct antp_xor2_s1_low_pre_start_pct antp_xor2_s1_low_eval_start_pct
-print antp_xor2_s2_high_eval_start_pct antp_xor2_s2_high_pre_start_pct antp_xor2_s2_low_pre_start_pct antp_xor2_s2_low_eval_start_pct
+print antp_xor2_ap_00_hold_ns antp_xor2_ap_11_hold_ns antp_xor2_ap_share_hold_ns
+print antp_xor2_ap_00_moved_pct antp_xor2_ap_11_moved_pct antp_xor2_ap_share_moved_pct antp_xor2_ap_share_start_pct
+print antp_xor2_s1_high_hold_ns antp_xor2_s1_low_hold_ns antp_xor2_s2_high_hold_ns antp_xor2_s2_low_hold_ns
+print antp_xor2_s1_high_moved_pct antp_xor2_s1_low_moved_pct antp_xor2_s2_high_moved_pct antp_xor2_s2_low_moved_pct
 .endc
 .end

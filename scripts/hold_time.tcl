@@ -5,10 +5,10 @@ source [file join [file dirname [file normalize [info script]]] cells.tcl]
 namespace eval ::holdtime {
     variable Root [file dirname [file dirname [file normalize [info script]]]]
     variable Corners {tt ss ss_cold ff_hot}
-    variable Benches {ant_hold antp_ao21_hold ant_hold_current}
+    variable Benches {ant_hold antp_ao21_hold antp_xor2_hold ant_hold_current}
 
     # Hold testbench of each cell
-    variable CellBench {ANTP_BUF ant_hold ANTN_BUF ant_hold ANTP_AO21 antp_ao21_hold}
+    variable CellBench {ANTP_BUF ant_hold ANTN_BUF ant_hold ANTP_AO21 antp_ao21_hold ANTP_XOR2 antp_xor2_hold}
 
     # Nodes: figure, cell and node; the phase in which it floats is the cell table's
     variable Nodes {
@@ -18,6 +18,10 @@ namespace eval ::holdtime {
         antn_an_hold_ns {cell ANTN_BUF node AN}
         antp_ao21_x_hold_ns  {cell ANTP_AO21 node X}
         antp_ao21_ap_hold_ns {cell ANTP_AO21 node AP}
+        antp_xor2_x_hold_ns  {cell ANTP_XOR2 node X}
+        antp_xor2_ap_hold_ns {cell ANTP_XOR2 node AP}
+        antp_xor2_s1_hold_ns {cell ANTP_XOR2 node S1}
+        antp_xor2_s2_hold_ns {cell ANTP_XOR2 node S2}
     }
 
     # Levels: figure, how far it moved, the node it belongs to and its label
@@ -34,6 +38,15 @@ namespace eval ::holdtime {
         antp_ao21_ap_a2_hold_ns    {moved antp_ao21_ap_a2_moved_pct    node antp_ao21_ap_hold_ns label "ANTP_AO21 AP high, A2 alone"}
         antp_ao21_ap_low_hold_ns   {moved antp_ao21_ap_low_moved_pct   node antp_ao21_ap_hold_ns label "ANTP_AO21 AP high, inputs low"}
         antp_ao21_ap_share_hold_ns {moved antp_ao21_ap_share_moved_pct node antp_ao21_ap_hold_ns label "ANTP_AO21 AP high, MID shared"}
+        antp_xor2_x_high_hold_ns     {moved antp_xor2_x_high_moved_pct     node antp_xor2_x_hold_ns  label "ANTP_XOR2 X high"}
+        antp_xor2_x_low_hold_ns      {moved antp_xor2_x_low_moved_pct      node antp_xor2_x_hold_ns  label "ANTP_XOR2 X low"}
+        antp_xor2_ap_00_hold_ns      {moved antp_xor2_ap_00_moved_pct      node antp_xor2_ap_hold_ns label "ANTP_XOR2 AP high, inputs low"}
+        antp_xor2_ap_11_hold_ns      {moved antp_xor2_ap_11_moved_pct      node antp_xor2_ap_hold_ns label "ANTP_XOR2 AP high, inputs high"}
+        antp_xor2_ap_share_hold_ns   {moved antp_xor2_ap_share_moved_pct   node antp_xor2_ap_hold_ns label "ANTP_XOR2 AP high, series node shared"}
+        antp_xor2_s1_high_hold_ns    {moved antp_xor2_s1_high_moved_pct    node antp_xor2_s1_hold_ns label "ANTP_XOR2 S1 high"}
+        antp_xor2_s1_low_hold_ns     {moved antp_xor2_s1_low_moved_pct     node antp_xor2_s1_hold_ns label "ANTP_XOR2 S1 low"}
+        antp_xor2_s2_high_hold_ns    {moved antp_xor2_s2_high_moved_pct    node antp_xor2_s2_hold_ns label "ANTP_XOR2 S2 high"}
+        antp_xor2_s2_low_hold_ns     {moved antp_xor2_s2_low_moved_pct     node antp_xor2_s2_hold_ns label "ANTP_XOR2 S2 low"}
     }
 
     # Level of ANTP_AO21 AP after the charge-sharing start, below the supply
@@ -505,7 +518,7 @@ proc ::holdtime::main {arguments} {
     variable Root
     variable Folder
     variable HandLimit
-    set options [dict create -config signoff/central.toml -schematic 0 -figures "" -doc doc/hold_times.rst -limit lib/ugant_phase.txt]
+    set options [dict create -config signoff/ugant.toml -schematic 0 -figures "" -doc doc/hold_times.rst -limit lib/ugant_phase.txt]
     while {[llength $arguments]} {
         set arguments [lassign $arguments option]
         switch -- $option {

@@ -1,9 +1,10 @@
 // Gap placement: the central carry pipeline on a clock tree of every clock cell, with a tied carry input
-module gaps (clk, g, p, carry);
+module gaps (clk, g, p, carry, sum1, group_n);
   input clk;
   input [3:0] g;
   input [3:0] p;
   output [3:0] carry;
+  output sum1, group_n;
 
   wire clk_root, clk_n, clock_carry, clock_delay2, clock_delay3;
   wire carry_in, tie_high;
@@ -62,4 +63,8 @@ module gaps (clk, g, p, carry);
   // Bit 3, inverted carry
   ANTP_AO21 carry3_stage (.CLK(clock_carry), .A1(g3_5_n), .A2(carry2_n), .B1(p3_5_n), .X(carry3_n));
   ANTN_BUF carry3_pass (.CLK(clock_carry), .A(carry3_n), .Y(carry[3]));
+
+  // Sum of bit 1 and a group term, so that every ANT cell is placed
+  ANTP_XOR2 sum1_stage (.CLK(clock_carry), .A(p1_1_n), .B(carry0_n), .X(sum1));
+  ANTN_AO21 group_stage (.CLK(clock_delay2), .A1(g2_3_n), .A2(p2_3_n), .B1(carry1_n), .Y(group_n));
 endmodule
