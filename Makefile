@@ -18,7 +18,7 @@ KIT_NETLISTS := $(KIT_CELLS:%=build/extracted/%.spice)
 KIT_LIBS := build/kit_reference/lib/kit_reference_tt.lib build/kit_reference/lib/kit_reference_ss.lib
 WORKERS ?= 2
 
-.PHONY: all views characterise check access tests crosscheck constraints phase block gaps kit-compare hold-time signoff-central signoff-whole signoff-gaps signoff-kit test update clean kit
+.PHONY: all views characterise check access tests crosscheck constraints phase block gaps kit-compare hold-time antn-ao21-sweep signoff-central signoff-whole signoff-gaps signoff-kit test update clean kit
 
 all: views characterise
 
@@ -57,6 +57,15 @@ hold-time: $(NETLISTS)
 # Clock cells against their kit partners, written to doc/kit_comparison.rst
 kit-compare: $(NETLISTS)
 	tclsh scripts/kit_compare.tcl
+
+# ANTN_AO21 sizing sweep on the schematic at ss and ss_cold, one point a line
+ANTN_AO21_SWEEP := build/antn_ao21_sweep
+
+antn-ao21-sweep: kit
+	mkdir -p $(ANTN_AO21_SWEEP)
+	cd $(ANTN_AO21_SWEEP) && PDK=ihp-sg13g2 SPICE_USERINIT_DIR=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice \
+		ngspice -b $(CURDIR)/bench/antn_ao21_sweep.sp > sweep.log
+	grep -E '^(corner|125|-40) ' $(ANTN_AO21_SWEEP)/sweep.log
 
 # Project checks and tests
 check: access tests crosscheck constraints phase
