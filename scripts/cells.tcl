@@ -66,6 +66,14 @@ namespace eval ::cells {
             pulse {{A1 {A2 1 B1 0}} {A2 {A1 1 B1 0}}}
             floating {X {CLK low} AP {CLK high, N-block off}}
         }
+        ANTN_AO21 {
+            kind ant ports {CLK A1 A2 B1 Y VDD VSS} clock CLK evaluate fall
+            inputs {A1 A2 B1} outputs {Y} next_state {B1 | (A1 & A2)} function IQN
+            footprint antn_ao21
+            passes {{A1 1 A2 1 B1 0} {A1 0 A2 1 B1 1} {A1 1 A2 1 B1 1}} stop {A1 0 A2 1 B1 0}
+            pulse {{A1 {A2 1 B1 0}} {A2 {A1 1 B1 0}} {B1 {A1 0 A2 1}}}
+            floating {Y {CLK high} AN {CLK low, N-block off} MID {CLK low, N-block off}}
+        }
         sg13g2_inv_2 {
             library kit kind static ports {Y A VDD VSS} inputs {A} outputs {Y} function {!A}
             footprint inv arcs {{A Y negative_unate}}
