@@ -70,7 +70,7 @@ namespace eval ::cells {
             kind ant ports {CLK A1 A2 B1 Y VDD VSS} clock CLK evaluate fall
             inputs {A1 A2 B1} outputs {Y} next_state {B1 | (A1 & A2)} function IQN
             footprint antn_ao21
-            passes {{A1 1 A2 1 B1 0} {A1 0 A2 1 B1 1} {A1 1 A2 1 B1 1}} stop {A1 0 A2 1 B1 0}
+            passes {{A1 1 A2 1 B1 0} {A1 0 A2 1 B1 1} {A1 1 A2 1 B1 1}} stop {A1 1 A2 0 B1 0}
             pulse {{A1 {A2 1 B1 0}} {A2 {A1 1 B1 0}} {B1 {A1 0 A2 1}}}
             floating {Y {CLK high} AN {CLK low, N-block off} MID {CLK low, N-block off}}
         }
