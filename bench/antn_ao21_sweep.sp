@@ -70,15 +70,15 @@ define most(p, q) (p + q + abs(p - q)) / 2
 define least(p, q) (p + q - abs(p - q)) / 2
 
 * Points, one a column, widths in um and bulk as above
-compose pairs values 2.4 3.2 4.0 4.8 4.8 4.8 4.8 4.8 4.8 4.8 4.0 3.2 4.8 6.4 4.8 2.4 3.2
-compose nb1s values 2.4 2.4 2.4 2.4 2.4 2.4 2.4 2.4 2.4 1.6 1.6 1.6 1.6 1.6 1.6 2.4 1.6
-compose nm3ns values 2.4 2.4 2.4 2.4 3.2 3.2 3.2 3.2 2.4 1.6 1.6 1.6 1.6 1.6 1.6 2.4 1.6
-compose nm2ns values 0.7 0.7 0.7 0.7 0.7 0.7 0.7 0.7 1.6 3.2 3.2 3.2 3.2 3.2 4.8 0.7 3.2
-compose pm1ns values 1.6 1.6 1.6 1.6 1.6 1.6 1.6 1.6 1.6 1.6 1.6 1.6 2.4 1.6 1.6 1.6 1.6
-compose pm2ns values 0.22 0.22 0.22 0.22 0.22 0.3 0.4 0.22 0.22 0.22 0.22 0.22 0.22 0.22 0.22 0.22 0.22
-compose pm3ns values 0.4 0.4 0.4 0.4 0.4 0.4 0.4 0.6 0.4 0.4 0.4 0.4 0.4 0.4 0.4 0.4 0.4
-compose pm4ns values 1.2 1.2 1.2 1.2 1.2 1.2 1.2 1.2 0.6 0.6 0.6 0.6 0.6 0.6 0.6 1.2 0.6
-compose bulks values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1
+compose pairs values 2.4 3.2 4.0 4.8 4.8 4.8 4.8 4.8 4.8 4.8 4.8 4.0 3.2 4.8 6.4 4.8 2.4 3.2
+compose nb1s values 2.4 2.4 2.4 2.4 2.4 2.4 2.4 2.4 2.4 2.4 1.6 1.6 1.6 1.6 1.6 1.6 2.4 1.6
+compose nm3ns values 2.4 2.4 2.4 2.4 3.2 3.2 3.2 3.2 2.4 2.4 1.6 1.6 1.6 1.6 1.6 1.6 2.4 1.6
+compose nm2ns values 0.7 0.7 0.7 0.7 0.7 0.7 0.7 0.7 1.6 3.2 3.2 3.2 3.2 3.2 3.2 4.8 0.7 3.2
+compose pm1ns values 1.6 1.6 1.6 1.6 1.6 1.6 1.6 1.6 1.6 1.6 1.6 1.6 1.6 2.4 1.6 1.6 1.6 1.6
+compose pm2ns values 0.22 0.22 0.22 0.22 0.22 0.3 0.4 0.22 0.22 0.22 0.22 0.22 0.22 0.22 0.22 0.22 0.22 0.22
+compose pm3ns values 0.4 0.4 0.4 0.4 0.4 0.4 0.4 0.6 0.4 0.4 0.4 0.4 0.4 0.4 0.4 0.4 0.4 0.4
+compose pm4ns values 1.2 1.2 1.2 1.2 1.2 1.2 1.2 1.2 0.6 0.6 0.6 0.6 0.6 0.6 0.6 0.6 1.2 0.6
+compose bulks values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1
 let points = length(pairs)
 
 echo "corner pair nb1 nm3n nm2n pm1n pm2n pm3n pm4n bulk pass_series_ns pass_b1_ns stop_ns clk_to_y_ns"
