@@ -51,6 +51,10 @@ Every cell uses the 1.2 V ``sg13_lv_nmos`` and ``sg13_lv_pmos`` devices with a d
      - CLK, A1, A2, B1, X
      - 3.84 by 5.04
      - X takes B1 | (A1 & A2) while CLK is high, and holds it while CLK is low
+   * - ANTN_AO21
+     - CLK, A1, A2, B1, Y
+     - 6.24 by 5.04
+     - Y takes !(B1 | (A1 & A2)) while CLK is low, and holds it while CLK is high
 
 CKINV2
 ------
@@ -639,6 +643,395 @@ The layout is 8 sites wide. The NMOS share one diffusion strip (X, NM4P, BP, NM2
 The slowest pass follows a stop with all inputs low. The three stopping states differ by less than 0.1 ps, because X falls through NM4P and NM2P whatever the N-block does. AP leaks about twice as fast as in ANTP_BUF (61.6 against 122.3 ns at ff_hot), worst with A2 alone high, and the charge-sharing start, counted from the level AP settles at 2 ns after the edge (3.6% to 5.4% below the supply), is the worst at tt, ss and ss_cold. The spec rows ``antp_ao21_clk_to_x`` (at most 2.0 ns), ``antp_ao21_x_hold`` and ``antp_ao21_ap_hold`` (at least 12.5 ns) hold at every corner.
 
 The planted fault of the logic check (tests/faults/antp_ao21_g_swap.patch) exchanges the B1 and A2 labels on their pin strips in mag/ANTP_AO21.mag and the gates of NA2 and NB1 in cdl/ANTP_AO21.cdl. Layout and schematic still agree, so a patched copy passes ``signoff run ... --only lvs`` (10 devices and 7 ports matched), and only the logic check catches it.
+
+ANTN_AO21
+---------
+
+ANTN_AO21 is the ANTN stage with an N-block of NB1 (gate B1, from TOP to AN) in parallel with the series pair NA1 (gate A1, at TOP) and NA2 (gate A2, at AN), joined at MID. Its other devices keep the names of ANTN_BUF, and the output stage is sized again below. In an inverting carry stage Y = !(G_hi | T_hi & G_lo), B1 is G_hi, A1 is T_hi and A2 is G_lo.
+
+.. list-table:: ANTN_AO21
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - W (um)
+     - Gate
+     - Drain, source
+   * - PM1N
+     - sg13_lv_pmos
+     - 2.40, two fingers
+     - CLK
+     - TOP, VDD
+   * - NB1
+     - sg13_lv_nmos
+     - 1.60
+     - B1
+     - TOP, AN
+   * - NA1
+     - sg13_lv_nmos
+     - 4.80, three fingers
+     - A1
+     - TOP, MID
+   * - NA2
+     - sg13_lv_nmos
+     - 4.80, three fingers
+     - A2
+     - MID, AN
+   * - NM1N
+     - sg13_lv_nmos
+     - 1.00
+     - CLK
+     - AN, VSS
+   * - PM2N
+     - sg13_lv_pmos
+     - 0.22
+     - AN
+     - BN, VDD
+   * - PM4N
+     - sg13_lv_pmos
+     - 0.60
+     - CLK
+     - Y, BN
+   * - NM2N
+     - sg13_lv_nmos
+     - 3.20, two fingers
+     - AN
+     - Y, VSS
+   * - NM3N
+     - sg13_lv_nmos
+     - 1.60
+     - AN
+     - BN, VSS
+   * - PM3N
+     - sg13_lv_pmos
+     - 0.40
+     - BN
+     - AN, VDD
+
+The sizes were chosen with the schematic sweep bench/antn_ao21_sweep.sp (``make antn-ao21-sweep``, run on 2026-12-23). It drives ANTN_AO21 from ideal sources into five ANTP_BUF inputs and 20 um of Metal2, as the evaluation testbench does, and prints the series pass (A1 and A2 high, B1 low), the slowest pass through B1 (alone, with A2 and with A1), the slowest stop and the slower of all at ss (125 C) and ss_cold (-40 C). Each device takes as few fingers as the row allows, at most 1.65 um for an NMOS and 1.70 um for a PMOS. The last two points tie the N-block bulks to the sources, the switched bulk of the next release, and are shown for comparison only.
+
+.. list-table:: Schematic sweep, widths in um, delays in ns (``make antn-ao21-sweep`` of 2026-12-23)
+   :header-rows: 1
+
+   * - Point
+     - NA1, NA2
+     - NB1
+     - NM3N
+     - NM2N
+     - PM1N
+     - PM2N
+     - PM3N
+     - PM4N
+     - ss, slower
+     - ss_cold, series pass
+     - ss_cold, pass through B1
+     - ss_cold, stop
+     - ss_cold, slower
+   * - 1
+     - 2.4
+     - 2.4
+     - 2.4
+     - 0.70
+     - 1.6
+     - 0.22
+     - 0.40
+     - 1.2
+     - 0.560
+     - 2.939
+     - 1.832
+     - 0.295
+     - 2.939
+   * - 2
+     - 3.2
+     - 2.4
+     - 2.4
+     - 0.70
+     - 1.6
+     - 0.22
+     - 0.40
+     - 1.2
+     - 0.526
+     - 2.519
+     - 1.907
+     - 0.297
+     - 2.519
+   * - 3
+     - 4.0
+     - 2.4
+     - 2.4
+     - 0.70
+     - 1.6
+     - 0.22
+     - 0.40
+     - 1.2
+     - 0.516
+     - 2.430
+     - 1.948
+     - 0.298
+     - 2.430
+   * - 4
+     - 4.8
+     - 2.4
+     - 2.4
+     - 0.70
+     - 1.6
+     - 0.22
+     - 0.40
+     - 1.2
+     - 0.505
+     - 2.230
+     - 2.010
+     - 0.300
+     - 2.230
+   * - 5
+     - 4.8
+     - 2.4
+     - 3.2
+     - 0.70
+     - 1.6
+     - 0.22
+     - 0.40
+     - 1.2
+     - 0.490
+     - 2.076
+     - 1.867
+     - 0.294
+     - 2.076
+   * - 6
+     - 4.8
+     - 2.4
+     - 3.2
+     - 0.70
+     - 1.6
+     - 0.30
+     - 0.40
+     - 1.2
+     - 0.499
+     - 2.124
+     - 1.901
+     - 0.257
+     - 2.124
+   * - 7
+     - 4.8
+     - 2.4
+     - 3.2
+     - 0.70
+     - 1.6
+     - 0.40
+     - 0.40
+     - 1.2
+     - 0.508
+     - 2.180
+     - 1.940
+     - 0.226
+     - 2.180
+   * - 8
+     - 4.8
+     - 2.4
+     - 3.2
+     - 0.70
+     - 1.6
+     - 0.22
+     - 0.60
+     - 1.2
+     - 0.490
+     - 2.059
+     - 1.851
+     - 0.292
+     - 2.059
+   * - 9
+     - 4.8
+     - 2.4
+     - 2.4
+     - 1.6
+     - 1.6
+     - 0.22
+     - 0.40
+     - 0.60
+     - 0.446
+     - 1.925
+     - 1.724
+     - 0.369
+     - 1.925
+   * - 10
+     - 4.8
+     - 2.4
+     - 2.4
+     - 3.2
+     - 1.6
+     - 0.22
+     - 0.40
+     - 0.60
+     - 0.400
+     - 1.725
+     - 1.537
+     - 0.415
+     - 1.725
+   * - 11
+     - 4.8
+     - 1.6
+     - 1.6
+     - 3.2
+     - 1.6
+     - 0.22
+     - 0.40
+     - 0.60
+     - 0.439
+     - 1.704
+     - 1.712
+     - 0.417
+     - 1.712
+   * - 12
+     - 4.0
+     - 1.6
+     - 1.6
+     - 3.2
+     - 1.6
+     - 0.22
+     - 0.40
+     - 0.60
+     - 0.419
+     - 1.875
+     - 1.660
+     - 0.416
+     - 1.875
+   * - 13
+     - 3.2
+     - 1.6
+     - 1.6
+     - 3.2
+     - 1.6
+     - 0.22
+     - 0.40
+     - 0.60
+     - 0.414
+     - 1.958
+     - 1.624
+     - 0.416
+     - 1.958
+   * - 14
+     - 4.8
+     - 1.6
+     - 1.6
+     - 3.2
+     - 2.4
+     - 0.22
+     - 0.40
+     - 0.60
+     - 0.410
+     - 1.659
+     - 1.679
+     - 0.417
+     - 1.679
+   * - 15
+     - 6.4
+     - 1.6
+     - 1.6
+     - 3.2
+     - 1.6
+     - 0.22
+     - 0.40
+     - 0.60
+     - 0.473
+     - 1.573
+     - 1.803
+     - 0.417
+     - 1.803
+   * - 16
+     - 4.8
+     - 1.6
+     - 1.6
+     - 4.8
+     - 1.6
+     - 0.22
+     - 0.40
+     - 0.60
+     - 0.435
+     - 1.637
+     - 1.651
+     - 0.481
+     - 1.651
+   * - 17, bulk at source
+     - 2.4
+     - 2.4
+     - 2.4
+     - 0.70
+     - 1.6
+     - 0.22
+     - 0.40
+     - 1.2
+     - 0.411
+     - 1.513
+     - 1.058
+     - 0.337
+     - 1.513
+   * - 18, bulk at source
+     - 3.2
+     - 1.6
+     - 1.6
+     - 3.2
+     - 1.6
+     - 0.22
+     - 0.40
+     - 0.60
+     - 0.427
+     - 1.030
+     - 0.951
+     - 0.491
+     - 1.030
+
+At the sizes of ANTN_BUF (point 1) the series pass takes 2.94 ns at ss_cold. AN stalls one body-affected threshold below VDD, so a wider pair only brings AN there sooner, and a pair of 4.8 um (point 4) still needs 2.23 ns. NM3N, PM2N and PM3N (points 5 to 8) move the pass by less than 0.16 ns, and a wider PM2N slows the pass while it speeds the stop. Most of the time is spent while NM2N, whose gate is the stalled AN, pulls Y down against PM4N and PM2N. A wider NM2N with a narrower PM4N (points 9 and 10) brings the series pass down to 1.73 ns. With NM2N at 3.2 um the output no longer waits for BN, so NM3N and NB1 drop to a single finger of 1.6 um (point 11) without slowing the cell, although the pass through B1 becomes as slow as the series pass.
+
+Point 14 is the chosen one. Its pair is the narrowest that leaves room for extraction, which makes the cell 11% slower at ss_cold than its schematic (1.870 against 1.679 ns), so the pairs of 4.0 and 3.2 um (points 12 and 13) would come to about 2.08 and 2.17 ns on the extracted cell. PM1N at 2.4 um (point 14 against point 11) costs no area, because the PMOS row is shorter than the NMOS strip. A wider NM2N (point 16) or pair (point 15) would add at least one site, and the pair of 6.4 um is slower through B1, because MID and NA2 then load AN. A1 and A2 each present 4.8 um of gate, twice the A input of ANTN_BUF, and B1 presents 1.6 um.
+
+With the N-block bulks at the sources (points 17 and 18) the series pass at ss_cold takes about half as long, 1.51 against 2.94 ns at the sizes of ANTN_BUF and 1.03 against 1.96 ns with a pair of 3.2 um (point 13). The switched bulk of the next release would therefore meet 2.0 ns with a pair of 3.2 um or less.
+
+The layout is 13 sites wide (6.24 um). The NMOS share one diffusion strip (AN, NB1, TOP, NA1, MID, NA1, TOP, NA1, MID, NA2, AN, NA2, MID, NA2, AN, NM1N, VSS, NM2N, Y, NM2N, VSS, NM3N, BN). The three MID diffusions are contacted and joined on Metal1 along the bottom of the strip, and the AN line above them joins the three AN diffusions. The fingers of NA1, those of NA2 and the AN gates of NM2N and NM3N are each joined by poly below the strip. The strip narrows to 1.0 um at NM1N, whose gate carries the poly contact of the CLK pin above it. The PMOS of the output stage lie above NM1N to NM3N in one strip (Y, PM4N, BN, PM2N, VDD, PM3N, AN), where PM4N's gate continues NM1N's and PM2N's gate continues that of NM2N. CLK reaches the two fingers of PM1N on a poly line across the cell, and BN from NM3N crosses the AN riser on the gate poly of PM3N. The extracted wiring is 0.88 fF on MID and 2.51 fF on AN. Pins are Metal1 strips on Metal2 tracks with two access points each (``make access``). ``signoff run signoff/ugant.toml --only drc,lvs,lef,abutment,original,pex`` of 2026-12-23 passes every item of these checks for the whole library.
+
+.. list-table:: ANTN_AO21 on the extracted cell (bench/antn_ao21_eval.sp, bench/antn_ao21_hold.sp and bench/antn_ao21_share.sp, ``signoff run signoff/ugant.toml --only spec`` of 2026-12-23)
+   :header-rows: 1
+
+   * - Corner
+     - Slowest pass (ns)
+     - Slowest stop (ns)
+     - Y hold (ns)
+     - AN hold (ns)
+     - MID hold (ns)
+     - Y after sharing (%)
+   * - tt
+     - 0.261
+     - 0.295
+     - 9381
+     - 18570
+     - 65893
+     - 15.36
+   * - ss
+     - 0.433
+     - 0.463
+     - 1147
+     - 6510
+     - 4564
+     - 13.85
+   * - ss_cold
+     - 1.870
+     - 0.510
+     - 996449
+     - 279894
+     - 35311500
+     - 12.74
+   * - ff_hot
+     - 0.110
+     - 0.187
+     - 38.0
+     - 198.8
+     - 169.1
+     - 13.02
+
+The evaluation testbench measures the pass in all five passing states, each after a stop. The series pass is the slowest at ss_cold (1.870 ns after a stop on A2 alone, against 1.854 ns through B1 with A2), and the pass through B1 with A2 high is the slowest at tt, ss and ff_hot, because MID and NA2 then add to AN. Both are passing states of the cell table, which also holds the pass with every input high, the fastest at tt, ss and ss_cold, and B1 with A1 low and A2 high is a pulse-width state. The stop with A1 alone high is the slowest stop at every corner, by 0.3% (ff_hot) to 3.8% (ss_cold), and is the stopping state of the table. The spec row ``antn_ao21_clk_to_y`` (at most 2.0 ns) holds at every corner.
+
+Y leaks fastest when it floats high, through the 3.2 um of NM2N, and its 38.0 ns at ff_hot is the least hold time of the library, below ANTN_BUF's 45.19 ns, so the longest half-period the library allows falls to 7.6 ns. MID floating high with A1 alone is held by NA1 and never moves 10% of the supply, so the MID figure is that of MID floating low with every input low, which rises through NA1. The spec rows ``antn_ao21_y_hold``, ``antn_ao21_an_hold`` and ``antn_ao21_mid_hold`` (at least 12.5 ns) hold at every corner.
+
+The spec row ``antn_ao21_share`` (at most 10%) is not met, and the figure comes from the ANTP_BUF load rather than from MID. The charge-sharing testbench charges MID through NA1 in a stop with A1 alone, then lets A2 rise as late as the launch rule allows. A2 then joins MID to AN before the evaluating edge, while NM1N still holds AN, so AN rises by no more than 2.9% of the supply in any instance. An instance with every input low, which shares nothing, leaves Y as far from VDD (12.7% to 15.3%) within 0.2%. After the closing edge the load's NA turns on under its floating gate as AP and FOOT fall, and its channel takes its charge from Y. In a scratch run of 2026-12-23, not kept in the project, a 2 fF capacitor in place of the load kept Y at or above VDD (the closing edge lifts it by up to 7.6%), and ANTN_BUF's Y with the same load moved by 10.2% (ff_hot) to 17.8% (tt). The row stays open.
 
 TAP
 ---
