@@ -116,6 +116,14 @@ foreach temperature 125 -40
     meas tran stop_a2 trig v(clk) val=$&half fall=1 td=55n targ v(y) val=$&half rise=1 td=55n
     meas tran pass_b1_a1 trig v(clk) val=$&half fall=1 td=63n targ v(y) val=$&half fall=1 td=63n
 
+    * Mark a crossing in a later phase as missing too
+    foreach crossing pass_series pass_b1_alone pass_b1_a2 pass_b1_a1 stop_a1 stop_low stop_a2
+      let value = {$crossing}
+      if value > 3.8e-9
+        let {$crossing} = -1e-9
+      end
+    end
+
     * Take the slowest of each kind, rounded to 1 ps
     let series_ns = floor(1e12 * pass_series + 0.5) / 1000
     let b1_ns = floor(1e12 * most(most(pass_b1_alone, pass_b1_a2), pass_b1_a1) + 0.5) / 1000
