@@ -58,6 +58,10 @@ xxor_load3 clk xor_five_far xor_y3 vdd vss ANTN_BUF
 xxor_load4 clk xor_five_far xor_y4 vdd vss ANTN_BUF
 xxor_load5 clk xor_five_far xor_y5 vdd vss ANTN_BUF
 
+* ANTP_BUF into the series pair of one ANTN_AO21 that stops (A2 and B1 low)
+xbuf_stop clk d buf_stop vdd vss ANTP_BUF
+xbuf_stop_load clk buf_stop low low buf_stop_y vdd vss ANTN_AO21
+
 .control
 set num_threads=1
 
@@ -68,7 +72,7 @@ let float_from = 13n + 0.174n / 0.6
 let float_to = 13n + 10n
 
 * Take the lowest and highest level at each ANTN input while it evaluates
-foreach node buf_one buf_five_far ao_one ao_five_far xor_one xor_five_far
+foreach node buf_one buf_five_far ao_one ao_five_far xor_one xor_five_far buf_stop
   meas tran {$node}_low min v({$node}) from=$&float_from to=$&float_to
   meas tran {$node}_high max v({$node}) from=$&float_from to=$&float_to
   meas tran {$node}_start find v({$node}) at=12.9n
@@ -77,15 +81,15 @@ end
 * Report the worst high level as a share of the supply and as its drop
 define least(p, q) (p + q - abs(p - q)) / 2
 define most(p, q) (p + q + abs(p - q)) / 2
-let antp_float_low_v = least(least(least(buf_one_low, buf_five_far_low), least(ao_one_low, ao_five_far_low)), least(xor_one_low, xor_five_far_low))
-let antp_float_peak_v = most(most(most(buf_one_high, buf_five_far_high), most(ao_one_high, ao_five_far_high)), most(xor_one_high, xor_five_far_high))
+let antp_float_low_v = least(least(least(buf_one_low, buf_five_far_low), least(ao_one_low, ao_five_far_low)), least(least(xor_one_low, xor_five_far_low), buf_stop_low))
+let antp_float_peak_v = most(most(most(buf_one_high, buf_five_far_high), most(ao_one_high, ao_five_far_high)), most(most(xor_one_high, xor_five_far_high), buf_stop_high))
 let antp_float_high_pct = 100 * antp_float_low_v / full
 let antp_float_drop_v = full - antp_float_low_v
 let antp_float_lift_v = antp_float_peak_v - full
 
-print buf_one_start buf_five_far_start ao_one_start ao_five_far_start xor_one_start xor_five_far_start
-print buf_one_low buf_five_far_low ao_one_low ao_five_far_low xor_one_low xor_five_far_low
-print buf_one_high buf_five_far_high ao_one_high ao_five_far_high xor_one_high xor_five_far_high
+print buf_stop_start
+print buf_one_low buf_five_far_low ao_one_low ao_five_far_low xor_one_low xor_five_far_low buf_stop_low
+print buf_one_high buf_five_far_high ao_one_high ao_five_far_high xor_one_high xor_five_far_high buf_stop_high
 print antp_float_low_v antp_float_high_pct antp_float_drop_v antp_float_peak_v antp_float_lift_v
 .endc
 .end

@@ -5,10 +5,10 @@ source [file join [file dirname [file normalize [info script]]] cells.tcl]
 namespace eval ::holdtime {
     variable Root [file dirname [file dirname [file normalize [info script]]]]
     variable Corners {tt ss ss_cold ff_hot}
-    variable Benches {ant_hold antp_ao21_hold antp_xor2_hold ant_hold_current}
+    variable Benches {ant_hold antp_ao21_hold antp_xor2_hold antn_ao21_hold ant_hold_current}
 
     # Hold testbench of each cell
-    variable CellBench {ANTP_BUF ant_hold ANTN_BUF ant_hold ANTP_AO21 antp_ao21_hold ANTP_XOR2 antp_xor2_hold}
+    variable CellBench {ANTP_BUF ant_hold ANTN_BUF ant_hold ANTP_AO21 antp_ao21_hold ANTP_XOR2 antp_xor2_hold ANTN_AO21 antn_ao21_hold}
 
     # Nodes: figure, cell and node; the phase in which it floats is the cell table's
     variable Nodes {
@@ -22,6 +22,9 @@ namespace eval ::holdtime {
         antp_xor2_ap_hold_ns {cell ANTP_XOR2 node AP}
         antp_xor2_s1_hold_ns {cell ANTP_XOR2 node S1}
         antp_xor2_s2_hold_ns {cell ANTP_XOR2 node S2}
+        antn_ao21_y_hold_ns   {cell ANTN_AO21 node Y}
+        antn_ao21_an_hold_ns  {cell ANTN_AO21 node AN}
+        antn_ao21_mid_hold_ns {cell ANTN_AO21 node MID}
     }
 
     # Levels: figure, how far it moved, the node it belongs to and its label
@@ -47,6 +50,14 @@ namespace eval ::holdtime {
         antp_xor2_s1_low_hold_ns     {moved antp_xor2_s1_low_moved_pct     node antp_xor2_s1_hold_ns label "ANTP_XOR2 S1 low"}
         antp_xor2_s2_high_hold_ns    {moved antp_xor2_s2_high_moved_pct    node antp_xor2_s2_hold_ns label "ANTP_XOR2 S2 high"}
         antp_xor2_s2_low_hold_ns     {moved antp_xor2_s2_low_moved_pct     node antp_xor2_s2_hold_ns label "ANTP_XOR2 S2 low"}
+        antn_ao21_y_high_hold_ns   {moved antn_ao21_y_high_moved_pct   node antn_ao21_y_hold_ns   label "ANTN_AO21 Y high"}
+        antn_ao21_y_low_hold_ns    {moved antn_ao21_y_low_moved_pct    node antn_ao21_y_hold_ns   label "ANTN_AO21 Y low"}
+        antn_ao21_an_a1_hold_ns    {moved antn_ao21_an_a1_moved_pct    node antn_ao21_an_hold_ns  label "ANTN_AO21 AN low, A1 alone"}
+        antn_ao21_an_a2_hold_ns    {moved antn_ao21_an_a2_moved_pct    node antn_ao21_an_hold_ns  label "ANTN_AO21 AN low, A2 alone"}
+        antn_ao21_an_low_hold_ns   {moved antn_ao21_an_low_moved_pct   node antn_ao21_an_hold_ns  label "ANTN_AO21 AN low, inputs low"}
+        antn_ao21_an_share_hold_ns {moved antn_ao21_an_share_moved_pct node antn_ao21_an_hold_ns  label "ANTN_AO21 AN low, MID shared"}
+        antn_ao21_mid_high_hold_ns {moved antn_ao21_mid_high_moved_pct node antn_ao21_mid_hold_ns label "ANTN_AO21 MID high, A1 alone"}
+        antn_ao21_mid_low_hold_ns  {moved antn_ao21_mid_low_moved_pct  node antn_ao21_mid_hold_ns label "ANTN_AO21 MID low, inputs low"}
     }
 
     # Level of ANTP_AO21 AP after the charge-sharing start, below the supply

@@ -48,10 +48,10 @@ proc run_script {args} {
 
 # Reading signoff sim output
 
-test hold_time-1.1 {a good output gives every corner of the three benches} -body {
+test hold_time-1.1 {a good output gives every corner of every bench} -body {
     set result [parsed good]
     list [dict get $result netlists] [lsort [dict keys [dict get $result figures]]]
-} -result {{Schematic of ANTP_BUF, ANTN_BUF, ANTP_AO21} {ant_hold,ff_hot ant_hold,ss ant_hold,ss_cold ant_hold,tt ant_hold_current,ff_hot ant_hold_current,ss ant_hold_current,ss_cold ant_hold_current,tt antp_ao21_hold,ff_hot antp_ao21_hold,ss antp_ao21_hold,ss_cold antp_ao21_hold,tt}}
+} -result {{Schematic of ANTP_BUF, ANTN_BUF, ANTP_AO21} {ant_hold,ff_hot ant_hold,ss ant_hold,ss_cold ant_hold,tt ant_hold_current,ff_hot ant_hold_current,ss ant_hold_current,ss_cold ant_hold_current,tt antn_ao21_hold,ff_hot antn_ao21_hold,ss antn_ao21_hold,ss_cold antn_ao21_hold,tt antp_ao21_hold,ff_hot antp_ao21_hold,ss antp_ao21_hold,ss_cold antp_ao21_hold,tt antp_xor2_hold,ff_hot antp_xor2_hold,ss antp_xor2_hold,ss_cold antp_xor2_hold,tt}}
 
 test hold_time-1.2 {figures are read as numbers} -body {
     set values [dict get [figures good] ant_hold,ff_hot]
@@ -156,15 +156,15 @@ test hold_time-2.10 {a charge-sharing start level of the whole supply fails} -bo
 
 test hold_time-3.1 {the least at the last corner, on the third node} -body {
     picks good
-} -result {{antp_x_hold_ns 41.641 ff_hot antp_ap_hold_ns 125.21 ff_hot antn_y_hold_ns 32.412 ff_hot antn_an_hold_ns 116.0 ff_hot antp_ao21_x_hold_ns 41.551 ff_hot antp_ao21_ap_hold_ns 59.354 ff_hot} antn_y_hold_ns ff_hot 6.4824}
+} -result {{antp_x_hold_ns 41.641 ff_hot antp_ap_hold_ns 125.21 ff_hot antn_y_hold_ns 32.412 ff_hot antn_an_hold_ns 116.0 ff_hot antp_ao21_x_hold_ns 41.551 ff_hot antp_ao21_ap_hold_ns 59.354 ff_hot antp_xor2_x_hold_ns 46942.0 ff_hot antp_xor2_ap_hold_ns 58949.0 ff_hot antp_xor2_s1_hold_ns 18936.0 ff_hot antp_xor2_s2_hold_ns 18950.0 ff_hot antn_ao21_y_hold_ns 37995.0 ff_hot antn_ao21_an_hold_ns 198810.0 ff_hot antn_ao21_mid_hold_ns 169140.0 ff_hot} antn_y_hold_ns ff_hot 6.4824}
 
 test hold_time-3.2 {the least at the first corner, on the first node} -body {
     picks least_first
-} -result {{antp_x_hold_ns 20.5 tt antp_ap_hold_ns 60.25 tt antn_y_hold_ns 30.75 tt antn_an_hold_ns 50.125 tt antp_ao21_x_hold_ns 41.551 ff_hot antp_ao21_ap_hold_ns 59.354 ff_hot} antp_x_hold_ns tt 4.1}
+} -result {{antp_x_hold_ns 20.5 tt antp_ap_hold_ns 60.25 tt antn_y_hold_ns 30.75 tt antn_an_hold_ns 50.125 tt antp_ao21_x_hold_ns 41.551 ff_hot antp_ao21_ap_hold_ns 59.354 ff_hot antp_xor2_x_hold_ns 46942.0 ff_hot antp_xor2_ap_hold_ns 58949.0 ff_hot antp_xor2_s1_hold_ns 18936.0 ff_hot antp_xor2_s2_hold_ns 18950.0 ff_hot antn_ao21_y_hold_ns 37995.0 ff_hot antn_ao21_an_hold_ns 198810.0 ff_hot antn_ao21_mid_hold_ns 169140.0 ff_hot} antp_x_hold_ns tt 4.1}
 
-test hold_time-3.3 {the least at the last corner, on the last node} -body {
+test hold_time-3.3 {the least at the last corner, on the last node of ANTP_AO21} -body {
     picks least_last
-} -result {{antp_x_hold_ns 41.641 ff_hot antp_ap_hold_ns 125.21 ff_hot antn_y_hold_ns 32.412 ff_hot antn_an_hold_ns 116.0 ff_hot antp_ao21_x_hold_ns 41.551 ff_hot antp_ao21_ap_hold_ns 12.5 ff_hot} antp_ao21_ap_hold_ns ff_hot 2.5}
+} -result {{antp_x_hold_ns 41.641 ff_hot antp_ap_hold_ns 125.21 ff_hot antn_y_hold_ns 32.412 ff_hot antn_an_hold_ns 116.0 ff_hot antp_ao21_x_hold_ns 41.551 ff_hot antp_ao21_ap_hold_ns 12.5 ff_hot antp_xor2_x_hold_ns 46942.0 ff_hot antp_xor2_ap_hold_ns 58949.0 ff_hot antp_xor2_s1_hold_ns 18936.0 ff_hot antp_xor2_s2_hold_ns 18950.0 ff_hot antn_ao21_y_hold_ns 37995.0 ff_hot antn_ao21_an_hold_ns 198810.0 ff_hot antn_ao21_mid_hold_ns 169140.0 ff_hot} antp_ao21_ap_hold_ns ff_hot 2.5}
 
 test hold_time-3.4 {the value at ss is kept apart from the least} -body {
     set rows [dict get [::holdtime::summary [figures good]] rows]
