@@ -59,13 +59,13 @@ A run that fails stops the characterisation, and no library is written. That is 
 ANT stages
 ----------
 
-ANTP_BUF, ANTN_BUF and ANTP_AO21 are modelled as edge-triggered flip-flops. An ANTP cell is an ``ff`` with ``clocked_on : "CLK"`` and an ANTN cell one with ``clocked_on : "!CLK"``, and ``next_state`` is the function of the N-block (ANTN_BUF's Y is IQN). Each has a clock-to-output arc on its evaluating edge (``rising_edge`` or ``falling_edge``). Each data pin has its setup on the evaluating edge, the hold of a rising input on the closing edge and the hold of a falling input on the evaluating edge, and CLK has the minimum pulse widths of both phases. The cells, their pins, evaluating edges and passing states are rows of the cell table in scripts/cells.tcl, which the characteriser, the constraint bench, the hold-time script and the phase check all read.
+ANTP_BUF, ANTN_BUF, ANTP_AO21, ANTN_AO21 and ANTP_XOR2 are modelled as edge-triggered flip-flops. An ANTP cell is an ``ff`` with ``clocked_on : "CLK"`` and an ANTN cell one with ``clocked_on : "!CLK"``, and ``next_state`` is the function of the N-block (the Y of an ANTN cell is IQN). Each has a clock-to-output arc on its evaluating edge (``rising_edge`` or ``falling_edge``). Each data pin has its setup on the evaluating edge, the hold of a rising input on the closing edge and the hold of a falling input on the evaluating edge, and CLK has the minimum pulse widths of both phases. The cells, their pins, evaluating edges and passing states are rows of the cell table in scripts/cells.tcl, which the characteriser, the constraint bench, the hold-time script and the phase check all read.
 
 The clock-to-output tables have 7 clock slews (0.0186 to 0.6408 ns) by 5 loads (0.001 to 0.0312 pF). The slews hold two points more than the kit's at 0.2517 and 0.4851 ns, because signoff's check between grid points found the stop case of ANTP_BUF bending by up to 7.6% between the kit's points. The largest load is 0.0312 pF, because the ANTN pass case does not end inside a 4 ns phase at ss_cold with 0.0468 pF and a slow clock. The ``max_capacitance`` of an ANT output is lower, 0.019 pF, the largest load that the CLA gives it (Cells, section ANT output load), so the tables reach past it. Each grid point runs three evaluating phases of 4 ns in one transient, with a largest step of 10 ps: the first settles the output, the second gives the rising output edge and the third the falling one, so each edge starts from the other rail. Data moves right after each closing edge, as the stage of the other phase launches it. The output must lie within 10% of its rail at the closing edge, or the run fails. The largest step of 10 ps halves the run time against a thousandth of a phase (4 ps). Both steps were run on the ANTN_BUF deck at ss_cold on 2026-12-23 (31.0 s against 14.5 s), and every delay, slew and charge of its 35 points agreed within 0.32%. A step of 25 ps took 9.1 s but moved the clock charges of the fastest clock slew by up to 15%, so it was not taken.
 
-ANTP_AO21 has more than one passing state. The characteriser runs three of them in the same ngspice process: the series pass (A1 and A2 high, B1 low), the pass through B1 with MID joined to AP (A1 high, A2 low, B1 high), and the pass through both branches (all three high). At each grid point and for each output edge, the arc without a condition takes the state with the longer delay. signoff found the second 5.2% slower than the first at ss_cold with a fast clock, and the slowest state its ``when`` allows is the one it compares with. The stopping state is A1 high with A2 and B1 low, in which MID shares its charge with the floating AP.
+ANTP_AO21 has more than one passing state. The characteriser runs three of them in the same ngspice process: the series pass (A1 and A2 high, B1 low), the pass through B1 with MID joined to AP (A1 high, A2 low, B1 high), and the pass through both branches (all three high). At each grid point and for each output edge, the arc without a condition takes the state with the longer delay. signoff found the second 5.2% slower than the first at ss_cold with a fast clock, and the slowest state its ``when`` allows is the one it compares with. The stopping state is A1 high with A2 and B1 low, in which MID shares its charge with the floating AP. ANTN_AO21 runs the same three kinds of pass (A1 and A2 high with B1 low, B1 with A1 low and A2 high, which joins MID and NA2 to AN, and all three high) and stops with A1 alone high. ANTP_XOR2 runs both of its passing states (A high with B low, and A low with B high) and stops with both inputs low.
 
-A cell of several passing states also has one clock-to-output arc a passing state, with that state as its ``when`` (for example ``A1&A2&B1``) and only the passing edge's tables (``cell_rise`` and ``rise_transition`` of an ANTP cell, ``cell_fall`` and ``fall_transition`` of an ANTN cell). OpenSTA uses every arc unless a case analysis rules one out, so a late (setup) path takes the slowest state and an early (hold) path the fastest, which is the earliest output movement that the skew race at the closing edge is checked against. In a trial on 2026-12-23, not kept in the project, OpenSTA 3.1.0 read a copy of the tt library with one conditional arc of ANTP_AO21 at half the delay of the arc without a condition, and ``report_checks -rise_to`` gave the halved delay (0.0335 ns) for the early path and the full one (0.0671 ns) for the late path. The pass through both branches is there for that reason. The two passing states that are not characterised, B1 alone with A1 low and A2 low or high, discharge AP through NB1 without MID or with MID joined to FOOT, and lie between the pass through B1 with MID joined to AP and the pass through both branches. The stopping edge keeps one state, because X falls through NM4P whatever the N-block holds (the three stopping states of the evaluation testbench differ by less than 0.1 ps).
+A cell of several passing states also has one clock-to-output arc a passing state, with that state as its ``when`` (for example ``A1&A2&B1``) and only the passing edge's tables (``cell_rise`` and ``rise_transition`` of an ANTP cell, ``cell_fall`` and ``fall_transition`` of an ANTN cell). OpenSTA uses every arc unless a case analysis rules one out, so a late (setup) path takes the slowest state and an early (hold) path the fastest, which is the earliest output movement that the skew race at the closing edge is checked against. In a trial on 2026-12-23, not kept in the project, OpenSTA 3.1.0 read a copy of the tt library with one conditional arc of ANTP_AO21 at half the delay of the arc without a condition, and ``report_checks -rise_to`` gave the halved delay (0.0335 ns) for the early path and the full one (0.0671 ns) for the late path. The pass through both branches is there for that reason. The passing states of ANTP_AO21 that are not characterised, B1 alone with A1 low and A2 low or high, discharge AP through NB1 without MID or with MID joined to FOOT. Its evaluation testbench measures all five passing states at every corner, and the two lie between the pass through B1 with MID joined to AP and the pass through both branches there. The stopping edge keeps one state, because X falls through NM4P whatever the N-block holds (the three stopping states of the evaluation testbench differ by less than 0.1 ps).
 
 The data pin capacitance is taken from two data edges in a settled precharge phase at the end of the run, and the clock pin's from the charge of its evaluating and closing edges. Energies are taken over the evaluating phase of each output edge, and the closing edge's energy is a ``fall_power`` (ANTP) or ``rise_power`` (ANTN) table on the clock pin. Leakage is given for the three states that a cell holds by itself. The fourth, a stopping N-block while the cell evaluates, only floats, and at ss_cold its DC operating point is a crowbar through the half-way internal node (0.5 uA in signoff's run of ANTP_BUF). The hold-time testbench bounds how long a cell may stay in that state.
 

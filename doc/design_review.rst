@@ -418,7 +418,7 @@ Cases from a second reading of the plan
 
 Each of the four cases below was found as reasoning on the plan. Cases 1 and 2
 have since been simulated on the extracted cells, and their figures follow
-them. Cases 3 and 4 have not been simulated yet. Each open case is listed in
+them. Cases 3 and 4 have been built since, and their figures follow them. Each open case is listed in
 signoff/pending, and the rule given is carried by the part named.
 
 **1. Internal-node hold time with the raised low level of real inputs.** The
@@ -477,6 +477,20 @@ the Liberty, the constraints and the logic vectors must set the high data level
 to the worst floating level of an ANTP output at that corner. Status is open,
 listed in signoff/pending, and the rule comes with ANTN_BUF.
 
+bench/ant_float_level.sp measures it. ANTP_BUF, ANTP_AO21 and ANTP_XOR2 each
+evaluate high and then float from their closing edge into one ANTN_BUF input,
+into five ANTN_BUF inputs behind 20 um of Metal2, and, for ANTP_BUF, into the
+series pair of an ANTN_AO21 that stops. In ``signoff sim`` of 2026-12-23 the
+coupling through NM4P did not pull any output down by 0.2 V. An output whose
+loads pass is lifted instead, because each load's NA turns on under its gate
+and bootstraps it, by up to 0.45 V above VDD at ss_cold. Into the stopping
+ANTN_AO21 the output droops by at most 11 mV (99.17% of VDD at ff_hot, 99.54%
+at tt) and stays at or above VDD at ss and ss_cold. The worst floating high
+level therefore lies within 1% of the rail, and the full-rail inputs of the
+tables, constraints and logic vectors are its low end. Two parts stay open in
+signoff/pending: no run drives the ANTN inputs at that level, and the lift
+speeds an ANTN pass beyond its fastest arc, which is not simulated.
+
 **4. The skew race checked with the slowest clock-to-output.** The Liberty arc
 is taken from the slowest input state. For ANTP_AO21 used as the t cell, that
 state is b alone through the series pair, and it hides the earlier output when
@@ -485,3 +499,12 @@ not have. Each ANT cell must carry a second clock-to-output arc from its
 fastest input state, which OpenSTA uses for hold, and the CLA proofs gain a row
 that requires non-negative hold slack at each Liberty corner. Status is open,
 listed in signoff/pending, and the rule comes with ANTP_AO21 and the CLA.
+
+Every cell of several passing states now carries one more clock-to-output arc
+a passing state, with the state as its ``when`` and the passing edge's tables
+only (Characterisation, section ANT stages). ANTP_AO21 and ANTN_AO21 are
+characterised in the pass through both branches as well, the fastest state of
+their evaluation testbenches at tt, ss and ss_cold, and ANTP_XOR2 in both of
+its passing states. OpenSTA takes the slowest arc for a late path and the
+fastest for an early one. Status is covered for the cells, and the CLA's row of
+non-negative hold slack comes with the CLA.

@@ -9,8 +9,10 @@ namespace eval ::constraints {
     # data inputs of the other phase and 20 um of Metal2 rounded up to the
     # next fF: an ANTP output (rise) drives ANTN inputs, an ANTN output (fall)
     # ANTP inputs. The characteriser writes it as the output's
-    # max_capacitance, and the evaluating pulse width runs at it.
-    variable MaxLoad {rise 0.019 fall 0.010}
+    # max_capacitance, and the evaluating pulse width runs at it. Five
+    # ANTN_AO21 inputs make 0.034 pF, so the ANTP value stops at the tables'
+    # last load.
+    variable MaxLoad {rise 0.0312 fall 0.016}
 
     # Phase width in ps of every search, and of the precharge phase when the
     # check runs at the shortest evaluating phase

@@ -18,10 +18,10 @@ The layouts are drawn by hand in Magic (mag/) and the schematics written by hand
 | ANTP_BUF | CLK, A, X | X takes A, evaluates while CLK is high | drawn and characterised, every check passes |
 | ANTN_BUF | CLK, A, Y | Y takes !A, evaluates while CLK is low | drawn and characterised, every check passes |
 | ANTP_AO21 | CLK, A1, A2, B1, X | X takes B1 \| (A1 & A2), evaluates while CLK is high | drawn and characterised, every check passes |
-| ANTN_AO21 | CLK, A1, A2, B1, Y | Y takes !(B1 \| (A1 & A2)), evaluates while CLK is low | drawn and benched, not characterised yet; its charge-sharing row is not met |
-| ANTP_XOR2 | CLK, A, B, X | X takes A ^ B, evaluates while CLK is high | not drawn yet |
+| ANTN_AO21 | CLK, A1, A2, B1, Y | Y takes !(B1 \| (A1 & A2)), evaluates while CLK is low | drawn and characterised; its charge-sharing row is not met (signoff/pending) |
+| ANTP_XOR2 | CLK, A, B, X | X takes A ^ B, evaluates while CLK is high | drawn and characterised, every check passes |
 
-The central cells (CKINV2, TAP, ANTP_BUF, ANTN_BUF and ANTP_AO21) are signed off first in signoff/central.toml, with a central block that uses only them: a carry chain placed and routed with OpenROAD and described in Central block. Its clock-rate proof states a period of 4.99 ns from the committed libraries and the block's extracted parasitics, and ends RATE PASS. `signoff run signoff/central.toml` ends SIGNOFF PASS. signoff/ugant.toml holds every drawn cell. It ends SIGNOFF OPEN, open only for its routed block, the CLA, and with the gap placement of Central block as its routed block (`-D routed_block=gaps`) it ends SIGNOFF PASS. signoff/kit_reference.toml runs the project's characteriser on the clock cells' kit partners and ends SIGNOFF PASS. The two ANT cells still to draw, the CLA block and the other open items are listed in signoff/pending.
+The central cells (CKINV2, TAP, ANTP_BUF, ANTN_BUF and ANTP_AO21) are signed off first in signoff/central.toml, with a central block that uses only them: a carry chain placed and routed with OpenROAD and described in Central block. Its clock-rate proof states a period of 4.99 ns from the committed libraries and the block's extracted parasitics, and ends RATE PASS. `signoff run signoff/central.toml` ends SIGNOFF PASS. signoff/ugant.toml holds all twelve cells. It ends SIGNOFF OPEN, open for its routed block, the CLA, and for the charge-sharing row of ANTN_AO21, and with the gap placement of Central block as its routed block (`-D routed_block=gaps`) it is open for that row only. signoff/kit_reference.toml runs the project's characteriser on the clock cells' kit partners and ends SIGNOFF PASS. The CLA block, the charge-sharing row of ANTN_AO21 and the other open items are listed in signoff/pending.
 
 ## Tools
 
@@ -58,6 +58,7 @@ Two commands set up and check a fresh machine:
 | `make constraints` | the ANT setup, hold and pulse widths of each library simulated again at the shortest evaluating phase and the longest allowed half-period, and at the least and greatest data slew: each must work at its value and fail once moved toward its violating side |
 | `make hold-time` | the hold time of the floating ANT nodes at every corner, written to doc/hold_times.rst, and the longest half-period the library allows, written to lib/ugant_phase.txt |
 | `make phase` | the launch edge of every path into an ANT cell of the central block, by OpenSTA |
+| `make antn-ao21-sweep` | the sizing sweep of ANTN_AO21 on its schematic at ss and ss_cold, one line a point (Cells, section ANTN_AO21) |
 | `make block` | the central block placed, routed and extracted by OpenROAD, its GDS by Magic, its pin-access and Metal2 access checks, and its clock rate by OpenSTA |
 | `make crosscheck` | CKINV2 at tt (slew 0.174 ns, load 0.078 pF) and its pin A capacitance against a second ngspice deck and a hand calculation, the ANTP_BUF CLK closing-edge energy (slew 0.0186 ns) against a second deck, limit 10%, the ANT leakage in ANTP_BUF `!CLK&A` and ANTN_BUF `CLK&!A` against a settled transient, limit 3%, and the ANTP_BUF hold of falling A and the ANTN_BUF `min_pulse_width_low` against second decks, each of which must work at its value and fail at half of it |
 | `make kit-compare` | the four clock cells against their kit partners after extraction at tt, ss and ss_cold, and ugant's Liberty beside the kit partners' at one grid point, written to doc/kit_comparison.rst |
