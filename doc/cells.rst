@@ -1227,30 +1227,30 @@ The spec row ``antn_ao21_share`` (at most 10%) is not met, and the figure comes 
 ANT output load
 ---------------
 
-In the CLA an ANT output drives at most five data inputs of the other phase and 20 um of Metal2, the evaluation load of bench/ant_eval.sp. The largest such load is the ``max_capacitance`` of every ANT output in the Liberty, and the evaluating pulse width is searched and checked at it (Characterisation, section Constraints of the ANT stages). It is set once, as ``MaxLoad`` in scripts/constraints.tcl, which the characteriser reads as well. It is worked out as
+In the CLA an ANT output drives at most five data inputs of the other phase and 20 um of Metal2, the evaluation load of bench/ant_eval.sp. An ANTP output drives ANTN inputs and an ANTN output ANTP inputs, so the largest load depends on the phase. It is the ``max_capacitance`` of the output in the Liberty, and the evaluating pulse width is searched and checked at it (Characterisation, section Constraints of the ANT stages). Both values are set once, as ``MaxLoad`` in scripts/constraints.tcl, which the characteriser reads as well. Each is worked out as
 
     C = 5 C_in + C_wire
 
-and rounded up to the next whole fF. C_in is the largest data-pin capacitance of any ANT cell at any corner, taken from ``capacitance``, ``rise_capacitance`` and ``fall_capacitance`` of the committed libraries (``make characterise`` of 2026-12-22, in lib/). C_wire is the 20 um Metal2 wire of bench/ant_eval.sp, 0.20 um wide, with the area and edge capacitance of the technology LEF (1.81E-05 pF/um² and 4.47E-05 pF/um on each side).
+and rounded up to the next whole fF. C_in is the largest data-pin capacitance of any ANT cell of the other phase, here from the data charges of the tables' first grid point at tt in ``make characterise`` of 2026-12-23. C_wire is the 20 um Metal2 wire of bench/ant_eval.sp, 0.20 um wide, with the area and edge capacitance of the technology LEF (1.81E-05 pF/um² and 4.47E-05 pF/um on each side), 0.00187828 pF.
 
 .. list-table::
    :header-rows: 1
-   :widths: 60 40
+   :widths: 40 30 30
 
    * - Quantity
-     - Value (pF)
-   * - C_in, ANTN_BUF pin A ``fall_capacitance`` at tt
-     - 0.00333112
-   * - 5 C_in
-     - 0.0166556
-   * - C_wire
-     - 0.00187828
-   * - C
-     - 0.0185339
-   * - ``MaxLoad``, rounded up
-     - 0.019
+     - ANTP output (pF)
+     - ANTN output (pF)
+   * - C_in
+     - 0.00642, ANTN_AO21 pin A2
+     - 0.00282, ANTP_XOR2 pin A
+   * - 5 C_in + C_wire
+     - 0.0340
+     - 0.0160
+   * - ``MaxLoad``
+     - 0.0312, the tables' last load
+     - 0.016
 
-One value serves every ANT output. An ANTN output drives ANTP inputs, whose largest capacitance is 0.00154542 pF (ANTP_AO21 pin A2 at tt), so its own load would be 0.0096 pF. When a new cell brings a larger data pin, only C_in changes, and 0.019 pF holds while C_in stays below 0.00342 pF. The clock-to-output tables keep their loads up to 0.0312 pF, so ``max_capacitance`` lies inside them, and the characteriser fails a ``MaxLoad`` past the last table load.
+The ANTP value does not fit. Five ANTN_AO21 inputs, whose series pair is 4.8 um wide, and the wire make 0.034 pF, past the last load of the clock-to-output tables, 0.0312 pF, which the ANTN pass case at ss_cold needs to end inside a 4 ns phase. ANTP outputs are therefore characterised and searched at 0.0312 pF, and this stays open in signoff/pending: the CLA must keep each ANTP output below it, or the tables must grow. The characteriser fails a ``MaxLoad`` past the last table load.
 
 TAP
 ---

@@ -449,9 +449,21 @@ proc ::constraints::scenario {name pin kind edge {options {}}} {
             set range [list 0 [expr {2 * $tp}]]
         }
     }
+
+    # Mark each state in which the data edge moves the other way, toward a
+    # stop where the first state's moves toward a pass; a binate pin (ANTP_XOR2)
+    # has both, and its evaluations there end at the other level
+    set flips [lrepeat [llength $drives] 0]
+    if {$role in {setup hold hold_evaluate}} {
+        set final [expr {$edge eq "rise"}]
+        set first [::cells::passes $name [dict replace [lindex $drives 0 1] $pin $final]]
+        set flips [lmap drive $drives {
+            expr {[::cells::passes $name [dict replace [lindex $drive 1] $pin $final]] != $first}
+        }]
+    }
     return [dict create precharge $precharge clock $clock drives $drives data $data \
         evaluations $evaluations stop $stop bracket $bracket range $range \
-        ramps [dict create test $data_ramp prepare $clock_ramp] limit [level_limit $role]]
+        ramps [dict create test $data_ramp prepare $clock_ramp] limit [level_limit $role] flips $flips]
 }
 
 # Stated values of one pin in ps, by edge, or a default where none is stated
@@ -825,8 +837,10 @@ proc ::constraints::deck {name cornername pin kind edge netlist models {values {
     # One search or check a case, each announced in the log when there are several
     set count [Count $scenarios]
     set number 0
-    foreach case $scenarios {
+    set cases [Cases $scenarios]
+    foreach scenario $scenarios {
         foreach parameters [dict get $sources states] {
+            set case [lindex $cases $number]
             incr number
             if {$count > 1} {
                 lappend lines "echo STATE $number" "alterparam dramp = [dict get $case ramps test]"
@@ -1138,12 +1152,22 @@ proc ::constraints::Of {trials state} {
     }]
 }
 
-# The scenario of each case, in the order of the deck
+# The scenario of each case, in the order of the deck, its evaluations
+# ending at the other level in a state whose data edge moves the other way
 proc ::constraints::Cases {scenarios} {
     set cases {}
     foreach scenario $scenarios {
+        set flips [expr {[dict exists $scenario flips] ? [dict get $scenario flips] : {}}]
+        set index 0
         foreach drive [dict get $scenario drives] {
-            lappend cases $scenario
+            set case $scenario
+            if {[lindex $flips $index] == 1} {
+                dict set case evaluations [lmap evaluation [dict get $scenario evaluations] {
+                    dict set evaluation level [expr {![dict get $evaluation level]}]
+                }]
+            }
+            lappend cases $case
+            incr index
         }
     }
     return $cases
