@@ -1247,10 +1247,10 @@ and rounded up to the next whole fF. C_in is the largest data-pin capacitance of
      - 0.0340
      - 0.0160
    * - ``MaxLoad``
-     - 0.0312, the tables' last load
+     - 0.019, five ANTN_BUF inputs (0.00333 pF) and the wire
      - 0.016
 
-The ANTP value does not fit. Five ANTN_AO21 inputs, whose series pair is 4.8 um wide, and the wire make 0.034 pF, past the last load of the clock-to-output tables, 0.0312 pF, which the ANTN pass case at ss_cold needs to end inside a 4 ns phase. ANTP outputs are therefore characterised and searched at 0.0312 pF, and this stays open in signoff/pending: the CLA must keep each ANTP output below it, or the tables must grow. The characteriser fails a ``MaxLoad`` past the last table load.
+The ANTP value does not fit. Five ANTN_AO21 inputs, whose series pair is 4.8 um wide, and the wire make 0.034 pF, past the last load of the clock-to-output tables, 0.0312 pF, which the ANTN pass case at ss_cold needs to end inside a 4 ns phase. At 0.0312 pF the evaluating pulse-width search of ANTP_BUF and ANTP_AO21 at ss found no width within 4 ns at the greatest data slew (``make characterise`` of 2026-12-23). ANTP outputs are therefore characterised and searched at 0.019 pF, the load of five ANTN_BUF inputs and the wire, and this stays open in signoff/pending: the CLA must keep each ANTP output below it. The characteriser fails a ``MaxLoad`` past the last table load.
 
 TAP
 ---

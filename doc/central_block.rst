@@ -105,7 +105,7 @@ The block is checked in three ways beyond the flow itself:
 Gap placement
 -------------
 
-The gap placement shows that FILL closes gaps of one, two and three sites in a block that uses every row cell of the library. Its netlist, blocks/gaps/gaps.v, is the central carry pipeline clocked through a tree of all four clock cells (CKBUF16 at the root, CKINV8, CKBUF4 and two CKINV2 below it), with the carry input tied low by TIEHL. ``make gaps`` runs the flow on it at a utilization of 0.25 with ``BLOCK_GAPS="1 2 3"``, which repacks the cells of each row after detailed placement and opens gaps of one, two and three sites in turn between them, while the TAPs stay where the tap policy put them. The flow fails unless the histogram before filling holds a gap of every size asked for. It fills the gaps with FILL, routes and extracts the block, and writes build/gaps/gaps.odb, gaps.def and gaps.spef. Magic then writes build/gaps/gaps.gds, both access checks run, and ``make signoff-gaps`` judges the block with a whole run of the library configuration::
+The gap placement shows that FILL closes gaps of one, two and three sites in a block that uses every row cell of the library. Its netlist, blocks/gaps/gaps.v, is the central carry pipeline clocked through a tree of all four clock cells (CKBUF16 at the root, CKINV8, CKBUF4 and two CKINV2 below it), with the carry input tied low by TIEHL, and an ANTP_XOR2 and an ANTN_AO21 on its signals so that every ANT cell is placed. ``make gaps`` runs the flow on it at a utilization of 0.25 with ``BLOCK_GAPS="1 2 3"``, which repacks the cells of each row after detailed placement and opens gaps of one, two and three sites in turn between them, while the TAPs stay where the tap policy put them. The flow fails unless the histogram before filling holds a gap of every size asked for. It fills the gaps with FILL, routes and extracts the block, and writes build/gaps/gaps.odb, gaps.def and gaps.spef. Magic then writes build/gaps/gaps.gds, both access checks run, and ``make signoff-gaps`` judges the block with a whole run of the library configuration::
 
     signoff run signoff/ugant.toml -D routed_block=gaps
 
@@ -117,17 +117,17 @@ The library configuration names its routed block through the variable ``routed_b
    * - Figure
      - Value
    * - Gaps before filling, sites x count
-     - 1 x 16, 2 x 5, 3 x 10, 6 x 1, 7 x 1, 9 x 1, 10 x 6, 13 x 1, 19 x 1, 22 x 1, 30 x 5, 32 x 1, 41 x 3, 42 x 1, 44 x 1, 52 x 1, 61 x 2
+     - 1 x 10, 2 x 10, 3 x 10, 4 x 2, 5 x 1, 7 x 1, 10 x 1, 17 x 1, 18 x 1, 20 x 6, 22 x 1, 30 x 5, 43 x 1, 44 x 2, 51 x 2, 61 x 3
    * - Gaps after filling
      - none
    * - Instances
-     - 34 cells, 38 TAPs (20 at the row ends, 18 inside the rows), 757 FILL
+     - 36 cells, 38 TAPs (20 at the row ends, 18 inside the rows), 833 FILL
    * - Wire
-     - 1612 um after global routing, 213 vias
+     - 1827 um after global routing, 233 vias
    * - Detailed router
      - 0 violations
    * - Access checks
-     - 66 pins accessed with no failure, 374 points of 104 signal pins on track
+     - 79 pins accessed with no failure, 397 points of 113 signal pins on track
    * - Whole run of the library configuration
      - SIGNOFF PASS, 14 checks; routed 12 of 12 items (every row cell used, 299 devices matched, no DRC violation)
    * - Run time

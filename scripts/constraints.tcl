@@ -9,10 +9,11 @@ namespace eval ::constraints {
     # data inputs of the other phase and 20 um of Metal2 rounded up to the
     # next fF: an ANTP output (rise) drives ANTN inputs, an ANTN output (fall)
     # ANTP inputs. The characteriser writes it as the output's
-    # max_capacitance, and the evaluating pulse width runs at it. Five
-    # ANTN_AO21 inputs make 0.034 pF, so the ANTP value stops at the tables'
-    # last load.
-    variable MaxLoad {rise 0.0312 fall 0.016}
+    # max_capacitance, and the evaluating pulse width runs at it. The ANTP
+    # value takes five ANTN_BUF inputs: five ANTN_AO21 inputs make 0.034 pF,
+    # past the tables, and at their last load of 0.0312 pF an ANTP output at
+    # ss misses 5% of its rail after a 4 ns phase at the greatest data slew.
+    variable MaxLoad {rise 0.019 fall 0.016}
 
     # Phase width in ps of every search, and of the precharge phase when the
     # check runs at the shortest evaluating phase

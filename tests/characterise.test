@@ -469,7 +469,7 @@ test ant-max-capacitance {an ANT output's max_capacitance is the constraint benc
     lmap name {ANTP_BUF ANTN_BUF} {
         regexp -inline {max_capacitance : \S+;} [ant_liberty $name]
     }
-} -result {{{max_capacitance : 0.0312;}} {{max_capacitance : 0.016;}}}
+} -result {{{max_capacitance : 0.019;}} {{max_capacitance : 0.016;}}}
 
 test ant-max-capacitance-read {max_capacitance follows MaxLoad, up to the last grid load and not 0.1 fF past it} -setup {
     set saved $::constraints::MaxLoad
