@@ -295,7 +295,7 @@ finding 7.
        and port checks pass; port delays are shares of the half-period.
      - scripts/rate.tcl in ``make block`` with tests/rate.test.
      - covered for the central block: 4.99 ns, bound by its output port path
-       at ss_cold, with the pulse width at 4.77 ns (Central block, section
+       at ss_cold, with the pulse width at 4.85 ns (Central block, section
        Clock rate); open for the CLA, which comes with it
    * - 16
      - The data constraints assumed a 0.174 ns data slew.
@@ -416,10 +416,10 @@ These points came up while the clock, tie and fill cells were drawn and characte
 Cases from a second reading of the plan
 ---------------------------------------
 
-Each of the four cases below was found as reasoning on the plan. Cases 1 and 2
-have since been simulated on the extracted cells, and their figures follow
-them. Cases 3 and 4 have been built since, and their figures follow them. Each open case is listed in
-signoff/pending, and the rule given is carried by the part named.
+Each of the four cases below was found as reasoning on the plan. Each has
+since been built or simulated on the extracted cells, and its figures follow
+it. Each part still open is listed in signoff/pending, and the rule given is
+carried by the part named.
 
 **1. Internal-node hold time with the raised low level of real inputs.** The
 inputs of an ANTP are ANTN outputs, and these float while the ANTP evaluates.
@@ -455,19 +455,21 @@ the closing edge. The pulse-width check of OpenSTA becomes part of the clock
 rate proof of the CLA.
 
 The constraint bench now searches and checks the evaluating pulse width at the
-outputs' ``max_capacitance`` of 0.019 pF (five inputs of the other phase and
-20 um of Metal2, Cells, section ANT output load) with the output within 5% of
-its rail at the closing edge. The searches of 2026-12-23 with the committed
-setups give, for example, 2.558 ns for ANTN_BUF at ss_cold against 2.387 ns,
-and 1.721 ns for ANTP_AO21 at ss_cold against 0.649 ns (Characterisation,
-section Evaluating pulse width at the largest load). Three searches find no
-width. With A falling at its stated setup and the greatest data slew, X of
-ANTP_BUF at tt and of ANTP_AO21 at tt and ss stays 7.0% to 8.0% of the supply
-from ground, because the setup search allows 10%. At 2.558 ns the ANTN_BUF
-low phase alone asks about 5.12 ns of the central block, above its stated
-4.99 ns. Status is open, listed in signoff/pending: the falling setups must
-leave X within 5% before ``make characterise`` can write the new widths, and
-the CLA's pulse-width check comes with the CLA.
+output's ``max_capacitance`` with the output within 5% of its rail at the
+closing edge, and the setups are searched to the same 5%, since a setup found
+at 10% left X of ANTP_BUF 7% from ground after any phase. The largest load
+depends on the phase (Cells, section ANT output load): 0.016 pF for an ANTN
+output (five ANTP_XOR2 inputs and 20 um of Metal2) and 0.019 pF for an ANTP
+output (five ANTN_BUF inputs and the wire). Five ANTN_AO21 inputs would make
+0.034 pF, past the tables' last load of 0.0312 pF, and at 0.0312 pF the ANTP
+search at ss found no width within 4 ns at the greatest data slew, so that part
+stays open in signoff/pending. In ``make characterise`` of 2026-12-23 the
+evaluating pulse widths at ss_cold became 2.426 ns for ANTN_BUF (2.388 ns
+before), 0.969 ns for ANTP_BUF (0.508 ns) and 1.296 ns for ANTP_AO21
+(0.651 ns); ANTN_AO21 needs 2.832 ns and ANTP_XOR2 0.456 ns. The central block
+still states 4.99 ns, bound by its output port path, with the ANTN_BUF low
+phase at 4.85 ns (Central block, section Clock rate). Status is covered for the
+cells except the ANTP load, and the CLA's pulse-width check comes with the CLA.
 
 **3. ANTN sized and characterised with full-rail inputs it never gets.** At
 ss_cold the high input of an ANTN is a floating ANTP output, coupled down

@@ -17,12 +17,12 @@ module ANTN_BUF (CLK, A, Y);
 
   specify
     (negedge CLK => (Y -: A)) = (0.301143, 0.284918);
-    $setup(posedge A, negedge CLK, 0.391);
-    $setup(negedge A, negedge CLK, 0.053);
-    $hold(posedge CLK, posedge A, -0.072);
-    $hold(negedge CLK, negedge A, 0.726);
+    $setup(posedge A, negedge CLK, 0.614);
+    $setup(negedge A, negedge CLK, 0.126);
+    $hold(posedge CLK, posedge A, -0.091);
+    $hold(negedge CLK, negedge A, 0.951);
     $width(posedge CLK, 0.244);
-    $width(negedge CLK, 0.704);
+    $width(negedge CLK, 0.828);
   endspecify
 endmodule
 `endcelldefine

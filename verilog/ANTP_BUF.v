@@ -17,11 +17,11 @@ module ANTP_BUF (CLK, A, X);
 
   specify
     (posedge CLK => (X +: A)) = (0.147795, 0.13649);
-    $setup(posedge A, posedge CLK, 0.267);
+    $setup(posedge A, posedge CLK, 0.412);
     $setup(negedge A, posedge CLK, -0.04);
-    $hold(negedge CLK, posedge A, -0.078);
-    $hold(posedge CLK, negedge A, 0.441);
-    $width(posedge CLK, 0.385);
+    $hold(negedge CLK, posedge A, -0.079);
+    $hold(posedge CLK, negedge A, 0.594);
+    $width(posedge CLK, 0.457);
     $width(negedge CLK, 0.233);
   endspecify
 endmodule

@@ -4,9 +4,9 @@
 # The period is the one that scripts/rate.tcl states for the routed block. In the run of
 # `make block` on 2026-12-23 the output port path at ss_cold binds: carry1_pass/Y, an
 # ANTN_BUF, drives carry[1] and its load with no output budget and needs a period of
-# 4.984 ns. The ANTN_BUF low pulse width at ss_cold comes next (4.765 ns), then the worst
-# half-cycle path at ss_cold (carry1_pass/Y to carry2_stage/A2, 1.851 ns, twice plus 20%
-# is 4.441 ns).
+# 4.984 ns. The ANTN_BUF low pulse width at ss_cold comes next (4.841 ns), then the worst
+# half-cycle path at ss_cold (carry1_pass/Y to carry2_stage/A2, 1.867 ns, twice plus 20%
+# is 4.480 ns).
 set period 4.99
 set half_period [expr {$period / 2.0}]
 create_clock -name clk -period $period [get_ports clk]
