@@ -1874,12 +1874,12 @@ proc ::constraints::Netlist {name options} {
 proc ::constraints::Options {argv} {
     variable Slew
     set options [dict create schematic 0 netlists build/extracted workers 2 out build/constraints \
-        fragment "" phase lib/ugant_phase.txt slews $Slew]
+        fragment "" phase lib/ugant_phase.txt slews $Slew pending signoff/pending]
     while {[llength $argv] && [string index [lindex $argv 0] 0] eq "-"} {
         set argv [lassign $argv option]
         switch -- $option {
             -schematic {dict set options schematic 1}
-            -netlists - -workers - -out - -fragment - -phase - -slews {
+            -netlists - -workers - -out - -fragment - -phase - -slews - -pending {
                 if {![llength $argv]} {
                     error "constraints: $option needs a value"
                 }
@@ -1894,6 +1894,57 @@ proc ::constraints::Options {argv} {
         error "constraints: -workers needs a whole number of at least 1"
     }
     return [list $options $argv]
+}
+
+# Rows of the check that are open: the keys of library:constraints: rows of
+# the pending list, each CELL/CORNER/PIN/KIND/EDGE/POINT
+proc ::constraints::open_rows {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "constraints: cannot read the pending list $path"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set keys {}
+    set number 0
+    foreach line $lines {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {![regexp {^(\S+:\S+)\s+\S} $line -> key]} {
+            error "constraints: $path line $number: expected KEY REASON"
+        }
+        if {[regexp {^library:constraints:(.+)$} $key -> row]} {
+            if {[llength [split $row /]] != 6} {
+                error "constraints: $path line $number: expected library:constraints:CELL/CORNER/PIN/KIND/EDGE/POINT"
+            }
+            lappend keys $row
+        }
+    }
+    return $keys
+}
+
+# Key of one row of the check, its point the first word of its slew label
+proc ::constraints::row_key {name cornername pin kind edge label} {
+    set point [lindex $label 0]
+    return [join [list $name $cornername $pin $kind $edge [expr {$point eq "" ? "-" : $point}]] /]
+}
+
+# The verdict of a printed row against the open rows: its line and whether it
+# passes the check. A listed row that fails is open, and one that passes is
+# stale, which fails the check until its row goes.
+proc ::constraints::listed {line key open} {
+    set listed [expr {$key in $open}]
+    if {[string match *PASS $line]} {
+        if {$listed} {
+            return [list "$line, but listed as open in the pending list ($key)" 0]
+        }
+        return [list $line 1]
+    }
+    if {$listed} {
+        return [list "$line, OPEN in the pending list ($key)" 1]
+    }
+    return [list $line 0]
 }
 
 # The longest allowed half-period in ps from the hold-time script's file
@@ -2019,6 +2070,7 @@ proc ::constraints::main_check {argv} {
     }
     set cells [lassign $argv path cornername]
     corner $cornername
+    set open [open_rows [dict get $options pending]]
     if {![llength $cells]} {
         set cells [::cells::names ant]
     }
@@ -2141,7 +2193,8 @@ proc ::constraints::main_check {argv} {
             dict set fails $end [expr {[dict get $fails $end] || [dict get $judged fails]}]
         }
         set line [row $name $pin $kind $edge $value $moved [dict values $works] [dict values $fails] $problem $label $tight]
-        if {![string match *PASS $line]} {
+        lassign [listed $line [row_key $name $cornername $pin $kind $edge $label] $open] line good
+        if {!$good} {
             set pass 0
         }
         puts $line
