@@ -76,7 +76,9 @@ Constraints of the ANT stages
 
 The constraints are searched by the constraint bench (scripts/constraints.tcl), by bisection to 1 ps inside an ngspice control loop, at a clock slew of 0.174 ns and a load of 0.0156 pF. A trial fails when the output ends more than 10% of the supply from the right level at the closing edge, when the clock-to-output is pushed out by more than 10% against the same run with the data far on its safe side, or when the output moves more than half the swing after the closing edge. A glitch before the closing edge does not count, because the next stage is precharging then.
 
-The evaluating pulse width is searched and checked at the outputs' ``max_capacitance`` of 0.019 pF instead, and its output must end within 5% of its rail at the closing edge. After that edge nothing drives the output, so a level short of its rail stays short, and the next stage's setup was measured with a full-rail ramp. The output must still start within 10% of the other rail, because it floats through the precharge phase before the evaluating edge. The other constraints keep 0.0156 pF and 10%.
+The evaluating pulse width is searched and checked at the output's ``max_capacitance`` instead, 0.019 pF for an ANTP output and 0.016 pF for an ANTN output (Cells, section ANT output load), and its output must end within 5% of its rail at the closing edge. After that edge nothing drives the output, so a level short of its rail stays short, and the next stage's setup was measured with a full-rail ramp. The output must still start within 10% of the other rail, because it floats through the precharge phase before the evaluating edge. The setups are searched to the same 5%, because the pulse width runs with the data at its stated setup, and a setup found at 10% left X of ANTP_BUF 7% from ground after any phase. The holds and the precharge pulse width keep 0.0156 pF and 10%.
+
+A data pin of ANTP_XOR2 is binate: with the other input low its rising edge moves the N-block toward a pass, and with it high toward a stop. The constraint bench runs every sensitive state of the other pins, and in a state whose edge moves the other way than in the first state its evaluations end at the other level.
 
 Each constraint is stated on the clock edge at which the effect it guards happens, so that its value does not move with the length of the phase.
 
@@ -205,6 +207,8 @@ The values below are those of the committed libraries, each given at the least a
      - 1.073
      - 2.387
 
+The table above and the one below are those of the run of 2026-12-22. The committed libraries hold the values of ``make characterise`` of 2026-12-23, with the setups and the evaluating pulse widths searched to 5% of the rail, and their pulse widths follow in section Evaluating pulse width at the largest load.
+
 .. list-table:: ANTP_AO21 constraints in ns, least and greatest data slew, from ``make characterise`` on 2026-12-22
    :header-rows: 1
 
@@ -272,65 +276,37 @@ The values below are those of the committed libraries, each given at the least a
 Evaluating pulse width at the largest load
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The pulse widths in the tables above were searched at 0.0156 pF with the output within 10% of its rail. The evaluating pulse widths below were searched at 0.019 pF within 5%, as the constraint bench now does, on the extracted netlists of ``signoff extract signoff/ugant.toml`` and with the setups and data slews of the committed libraries. They were run on 2026-12-23, one ngspice process at a time, by a script that is not kept in the project and that calls the constraint bench's ``run_options``, ``prepare`` and ``values`` the way the characteriser's clock stage does, with the same 3 ps margin. The same script at 0.0156 pF and 10% gave back every committed value to the ps, so the differences come from the load and the limit alone. ``make characterise`` writes the new values into the libraries.
+The evaluating pulse widths of the committed libraries were searched at the largest load of each output within 5% of the rail, with the setups searched to 5% as well, in ``make characterise`` of 2026-12-23. Before, they were searched at 0.0156 pF within 10%.
 
-.. list-table:: Evaluating pulse width in ns: committed, then at 0.019 pF within 5% at the least and the greatest data slew, and the value stated
+.. list-table:: Evaluating pulse width in ns, before and after
    :header-rows: 1
 
-   * - Cell and corner
-     - Committed
-     - Least slew
-     - Greatest slew
-     - Stated
-   * - ANTP_BUF, tt
-     - 0.385
-     - 0.353
-     - none
-     - none
-   * - ANTP_BUF, ss
-     - 0.508
-     - 0.483
-     - 0.881
-     - 0.881
-   * - ANTP_BUF, ss_cold
-     - 0.508
-     - 0.479
-     - 0.792
-     - 0.792
-   * - ANTN_BUF, tt
-     - 0.704
-     - 0.922
-     - 0.943
-     - 0.943
-   * - ANTN_BUF, ss
-     - 1.073
-     - 1.428
-     - 1.447
-     - 1.447
-   * - ANTN_BUF, ss_cold
-     - 2.387
-     - 2.553
-     - 2.558
-     - 2.558
-   * - ANTP_AO21, tt
-     - 0.413
-     - 0.354
-     - none
-     - none
-   * - ANTP_AO21, ss
-     - 0.555
-     - 0.490
-     - none
-     - none
-   * - ANTP_AO21, ss_cold
-     - 0.649
-     - 0.487
-     - 1.721
-     - 1.721
+   * - Cell
+     - tt
+     - ss
+     - ss_cold
+   * - ANTP_BUF (0.019 pF)
+     - 0.385, now 0.457
+     - 0.508, now 0.696
+     - 0.508, now 0.969
+   * - ANTP_AO21 (0.019 pF)
+     - 0.413, now 0.486
+     - 0.555, now 0.770
+     - 0.651, now 1.296
+   * - ANTP_XOR2 (0.019 pF)
+     - 0.324
+     - 0.454
+     - 0.456
+   * - ANTN_BUF (0.016 pF)
+     - 0.704, now 0.828
+     - 1.073, now 1.267
+     - 2.388, now 2.426
+   * - ANTN_AO21 (0.016 pF)
+     - 1.222
+     - 1.975
+     - 2.832
 
-At the greatest data slew the ANTP widths grow most, because a falling input at its stated setup still conducts early in the evaluation. AP is left part-way down, and X then falls slowly through NM2P against PM2P. In three searches it never gets within 5% of ground: X stays at 7.0% of the supply (ANTP_BUF at tt), 7.6% (ANTP_AO21 at tt) and 8.0% (ANTP_AO21 with A2 falling, at ss) even after a 4 ns phase, so the reference trial fails and no width exists. The setup search accepts those levels, because it allows 10%. ``make characterise`` stops on these three searches until the falling setups leave X within 5% as well (signoff/pending, library:case:cut_off_transition). In a trial of the same script in which the falling setups at the greatest slew were searched within 5%, they moved by 0 to 10 ps (ANTP_BUF at tt from -0.102 to -0.094 ns, ANTP_AO21 A2 at ss from -0.166 to -0.156 ns), and the evaluating pulse widths came out at 0.511 ns (ANTP_BUF, tt), 0.558 ns (ANTP_AO21, tt) and 1.074 ns (ANTP_AO21, ss).
-
-The check of a stated value runs at the same load and limit. ``tclsh scripts/constraints.tcl check -workers 1`` of 2026-12-23 on a copy of the ss_cold library with ANTN_BUF's ``min_pulse_width_low`` set to 2.558 ns passed all 14 rows of ANTN_BUF, and on the committed library the 2.387 ns row fails at both ends of the phase range.
+At the greatest data slew the ANTP widths grow most, because a falling input at its stated setup still conducts early in the evaluation. AP is left part-way down, and X then falls slowly through NM2P against PM2P. With the setups found at 10%, X of ANTP_BUF at tt and of ANTP_AO21 at tt and ss stayed 7.0% to 8.0% of the supply from ground after a 4 ns phase, so no width existed. At an ANTP load of 0.0312 pF, the tables' last load, the searches of ANTP_BUF and ANTP_AO21 at ss found no width within 4 ns at the greatest data slew even with the setups at 5%, which is why ANTP outputs stop at 0.019 pF (signoff/pending, library:case:cut_off_transition).
 
 Cross-checks
 ------------
@@ -438,9 +414,9 @@ The output floats in both states. Its operating point is where the leakage of it
 
 The Liberty values are therefore those of a clock stopped long enough for the output to settle (the deck allows 10 ms), and a running stage leaks up to a third more or a fifth less in these states, depending on its output.
 
-The hold of falling A on ANTP_BUF's evaluating edge and the ``min_pulse_width_low`` of ANTN_BUF, which signoff does not simulate, are run again by bench/crosscheck_antp_hold.sp and bench/crosscheck_antn_pulse.sp at the constraint bench's clock slew of 0.174 ns and load of 0.0156 pF, once at the Liberty value and once at half of it. The value must work and its half must fail, so a value 2 times too large or too small fails the check. A run works when the output is within 10% of its rail at the closing edge and, for the hold, when its clock-to-X is pushed out by no more than 10% against a run in which A falls after the closing edge. The hold is read from the ``fall_constraint`` of the ``hold_rising`` group of pin A at the least data slew, which is what catches a swapped edge, because a library that states it on the closing edge has no such group and fails. The pulse width is run with A rising at its setup and also with A falling at its setup, because Y of the pass reaches ground long before the closing edge, and the stop is what sets the width. Note that the pulse-width deck still runs at 0.0156 pF and 10%, while the constraint bench now searches that width at 0.019 pF and 5%. The new value at tt, 0.943 ns against 0.704 ns, is longer, so it works in the deck, and the deck then only shows that half of it fails.
+The hold of falling A on ANTP_BUF's evaluating edge and the ``min_pulse_width_low`` of ANTN_BUF, which signoff does not simulate, are run again by bench/crosscheck_antp_hold.sp and bench/crosscheck_antn_pulse.sp at the constraint bench's clock slew of 0.174 ns and load of 0.0156 pF, once at the Liberty value and once at half of it. The value must work and its half must fail, so a value 2 times too large or too small fails the check. A run works when the output is within 10% of its rail at the closing edge and, for the hold, when its clock-to-X is pushed out by no more than 10% against a run in which A falls after the closing edge. The hold is read from the ``fall_constraint`` of the ``hold_rising`` group of pin A at the least data slew, which is what catches a swapped edge, because a library that states it on the closing edge has no such group and fails. The pulse width is run with A rising at its setup and also with A falling at its setup, because Y of the pass reaches ground long before the closing edge, and the stop is what sets the width. Note that the pulse-width deck still runs at 0.0156 pF and 10%, while the constraint bench now searches that width at 0.016 pF and 5%. The committed value at tt, 0.828 ns, works in the deck and half of it fails (``make crosscheck`` of 2026-12-23 on the committed libraries).
 
-.. list-table:: Hold and pulse width at tt, from ``make crosscheck`` on 2026-12-22 (same command as above)
+.. list-table:: Hold and pulse width at tt, from ``make crosscheck`` on 2026-12-23 with the committed libraries
    :header-rows: 1
 
    * - Figure
@@ -451,15 +427,15 @@ The hold of falling A on ANTP_BUF's evaluating edge and the ``min_pulse_width_lo
      - 0.1
      - works, X at 1.197 V, clock-to-X 0.155 ns, +5.3% against 0.148 ns
      - fails, X at -0.013 V
-   * - ANTN_BUF CLK ``min_pulse_width_low``, A at its setups of -0.093 ns (rising) and -0.062 ns (falling)
-     - 0.704
-     - works, Y at 0.001 V (pass) and 1.099 V (stop)
-     - fails, Y at 0.326 V (pass) and 0.547 V (stop)
+   * - ANTN_BUF CLK ``min_pulse_width_low``, A at its setups
+     - 0.828
+     - works, Y at 0.001 V (pass) and 1.162 V (stop)
+     - fails, Y at 0.033 V (pass) and 0.679 V (stop)
 
 Run time
 --------
 
-``tclsh scripts/characterise.tcl -dry`` prints the number of ngspice runs of each cell and corner and an estimate of the wall time, stage by stage, because each stage waits for the one before. There are 47 runs at each of three corners: CKINV2, CKINV8, CKBUF4, CKBUF16, TAP, FILL and TIEHL once, ANTP_BUF and ANTN_BUF ten times (the tables, four setup and hold searches, the evaluating pulse width at each of two data slews, the precharge pulse width, and the closing-edge hold and precharge pulse width again at the short phase) and ANTP_AO21 twenty times. The four kit partners of section Kit reference add one run each at tt and ss, 149 runs in all. The dry run counts 14.68 s for a static cell's run of 88 points, 0.20 s for a cell without arcs, 13.68 s for each passing state of an ANT cell's tables, 1.65 s for each case of a search (one state at one data slew) and 18.00 s for a kit partner's run. The ANT figure is the mean of the ``make characterise`` run below, the others the means of ``tclsh scripts/characterise.tcl -workers 2 -out build/gridfull`` on 2026-12-23, which took 561 s for the 149 runs, 1,073 core-seconds, and writes each run's time to seconds.txt in its characterise folder. The machine was shared, with a load average between 1.6 and 6.0 on its 8 cores. The runs of ugant's four clock cells took 176 core-seconds of it, from 4.6 s (CKINV2) to 35.1 s (CKBUF16), and those of the kit partners 144, from 4.5 s (sg13g2_inv_2) to 42.2 s (sg13g2_buf_16). The table jobs start longest first, so that a long run cannot be the last to start. With the ANT tables at a step of 4 ps, the estimate was 539 s, ``make characterise`` took 566.6 s and the same step took 612 s in the CI run of 2026-12-23 on a clean clone, over the 10 minutes of the characterisation line of the CI budget. The ANT tables now run with a largest step of 10 ps, which halves their time (section ANT stages). The estimate is 458 s, and the tcltest case ``budget-dry-run`` holds it to that line. The ``make characterise`` run of 2026-12-23 that wrote the committed libraries took 519 s (8 min 39 s, 956 core-seconds) for the 149 runs, on a machine shared with other simulations at a load average near 1.9.
+``tclsh scripts/characterise.tcl -dry`` prints the number of ngspice runs of each cell and corner and an estimate of the wall time, stage by stage, because each stage waits for the one before. There are 47 runs at each of three corners: CKINV2, CKINV8, CKBUF4, CKBUF16, TAP, FILL and TIEHL once, ANTP_BUF and ANTN_BUF ten times (the tables, four setup and hold searches, the evaluating pulse width at each of two data slews, the precharge pulse width, and the closing-edge hold and precharge pulse width again at the short phase) and ANTP_AO21 twenty times. The four kit partners of section Kit reference add one run each at tt and ss, 149 runs in all. The dry run counts 14.68 s for a static cell's run of 88 points, 0.20 s for a cell without arcs, 13.68 s for each passing state of an ANT cell's tables, 1.65 s for each case of a search (one state at one data slew) and 18.00 s for a kit partner's run. The ANT figure is the mean of the ``make characterise`` run below, the others the means of ``tclsh scripts/characterise.tcl -workers 2 -out build/gridfull`` on 2026-12-23, which took 561 s for the 149 runs, 1,073 core-seconds, and writes each run's time to seconds.txt in its characterise folder. The machine was shared, with a load average between 1.6 and 6.0 on its 8 cores. The runs of ugant's four clock cells took 176 core-seconds of it, from 4.6 s (CKINV2) to 35.1 s (CKBUF16), and those of the kit partners 144, from 4.5 s (sg13g2_inv_2) to 42.2 s (sg13g2_buf_16). The table jobs start longest first, so that a long run cannot be the last to start. With the ANT tables at a step of 4 ps, the estimate was 539 s, ``make characterise`` took 566.6 s and the same step took 612 s in the CI run of 2026-12-23 on a clean clone, over the 10 minutes of the characterisation line of the CI budget. The ANT tables now run with a largest step of 10 ps, which halves their time (section ANT stages). The estimate is 458 s, and the tcltest case ``budget-dry-run`` holds it to that line. The ``make characterise`` run of 2026-12-23 that wrote the committed libraries took 519 s (8 min 39 s, 956 core-seconds) for the 149 runs, on a machine shared with other simulations at a load average near 1.9. With ANTN_AO21 and ANTP_XOR2 in the table and a third passing state for ANTP_AO21, the dry run counts 272 runs and about 853 s, over the line, and the ``make characterise`` run of 2026-12-23 that wrote the libraries of all twelve cells took 19 min 12 s on the same shared machine. The tcltest case ``budget-dry-run`` fails and is a listed miss, and the line is open in signoff/pending.
 
 
 Loading the kit's models and the netlist takes 0.12 s of a search of 28 trials that runs 2.5 s (ANTP_BUF's rising-A setup at tt, three runs of each on 2026-12-22), so the searches of a cell and corner are left in processes of their own. Joining them would save about 13 of the 802 core-seconds. The time goes to the transient trials, 0.09 s each.
