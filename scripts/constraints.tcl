@@ -69,6 +69,7 @@ set ::constraints::Root [file dirname [file dirname [file normalize [info script
 source [file join $::constraints::Root scripts cells.tcl]
 source [file join $::constraints::Root scripts liberty.tcl]
 source [file join $::constraints::Root scripts hold_time.tcl]
+source [file join $::constraints::Root scripts steps.tcl]
 
 # Tables
 
@@ -1899,29 +1900,16 @@ proc ::constraints::Options {argv} {
 # Rows of the check that are open: the keys of library:constraints: rows of
 # the pending list, each CELL/CORNER/PIN/KIND/EDGE/POINT
 proc ::constraints::open_rows {path} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "constraints: cannot read the pending list $path"
-    }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
-    set keys {}
-    set number 0
-    foreach line $lines {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
-        if {![regexp {^(\S+:\S+)\s+\S} $line -> key]} {
-            error "constraints: $path line $number: expected KEY REASON"
-        }
+    set rows {}
+    foreach key [::steps::read_pending $path] {
         if {[regexp {^library:constraints:(.+)$} $key -> row]} {
             if {[llength [split $row /]] != 6} {
-                error "constraints: $path line $number: expected library:constraints:CELL/CORNER/PIN/KIND/EDGE/POINT"
+                error "constraints: $path: $key is not library:constraints:CELL/CORNER/PIN/KIND/EDGE/POINT"
             }
-            lappend keys $row
+            lappend rows $row
         }
     }
-    return $keys
+    return $rows
 }
 
 # Key of one row of the check, its point the first word of its slew label
