@@ -137,7 +137,7 @@ ANTP_AO21 has setup and hold on each data pin. A pin is searched with the other 
 Checking the constraints
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make constraints`` simulates every stated value of each library again on the extracted netlists, at both ends of the phase range. The short end is the shortest evaluating phase, the stated minimum pulse width, after a 4 ns precharge phase. The long end is the longest half-period the library allows, on both phases (a fifth of the least floating-node hold time, read from lib/ugant_phase.txt, which scripts/hold_time.tcl writes). It was 9.038 ns in the run below, and it is 3.433 ns since the hold-time testbenches drive AP and AN from floating inputs (``make hold-time`` of 2026-12-23), shorter than the 4 ns phases of the searches. A table runs at each of its two data slews and at the middle between them, where its interpolated value must work. An evaluating pulse width runs at each data slew with the setups stated there. The value must work in every state at both ends. Moved toward its violating side by the larger of 30% of its size and 5 ps, it must fail at one end at least, because one value true over a range of phases is tight only at the end that sets it. The violating side is later data for setup, an earlier change for either hold and a shorter phase for a pulse width, so negative values are judged correctly. A library without a data pin's max_transition, without ANT output transitions, or without the half-period file fails every row it touches. A failing row whose key stands in signoff/pending as ``library:constraints:CELL/CORNER/PIN/KIND/EDGE/POINT`` (POINT being ``mid``, a data slew, or ``both`` for a scalar) is printed as open and does not fail the check, and a listed row that passes fails it until its row goes. The two rows listed so far are the interpolated setups of falling A and B of ANTP_XOR2 at tt, whose internal inverters make the setup grow faster than linearly with the data slew.
+``make constraints`` simulates every stated value of each library again on the extracted netlists, at both ends of the phase range. The short end is the shortest evaluating phase, the stated minimum pulse width, after a 4 ns precharge phase. The long end is the longest half-period the library allows, on both phases (a fifth of the least floating-node hold time, read from lib/ugant_phase.txt, which scripts/hold_time.tcl writes). It was 9.038 ns in the run below, and it is 3.433 ns since the hold-time testbenches drive AP and AN from floating inputs (``make hold-time`` of 2026-12-23), shorter than the 4 ns phases of the searches. A table runs at each of its two data slews and at the middle between them, where its interpolated value must work. An evaluating pulse width runs at each data slew with the setups stated there. The value must work in every state at both ends. Moved toward its violating side by the larger of 30% of its size and 5 ps, it must fail at one end at least, because one value true over a range of phases is tight only at the end that sets it. The violating side is later data for setup, an earlier change for either hold and a shorter phase for a pulse width, so negative values are judged correctly. A library without a data pin's max_transition, without ANT output transitions, or without the half-period file fails every row it touches. A failing row whose key stands in signoff/pending as ``library:constraints:CELL/CORNER/PIN/KIND/EDGE/POINT`` (POINT being ``mid``, a data slew, or ``both`` for a scalar) is printed as open and does not fail the check, which then ends CONSTRAINTS OPEN instead of CONSTRAINTS PASS, and a listed row that passes fails it until its row goes. The two rows listed so far are the interpolated setups of falling A and B of ANTP_XOR2 at tt, whose internal inverters make the setup grow faster than linearly with the data slew.
 
 In the run of ``make constraints`` on 2026-12-22 all 201 rows passed at tt, ss and ss_cold. Every moved value failed at both ends, except ANTN_BUF's hold of rising A at tt and ss, which binds at the short end only (-0.072 ns at tt and the least data slew, which moved to -0.094 ns still works at the long end). The tcltest cases ``ngspice-end-short``, ``ngspice-end-long`` and ``ngspice-end-phase`` show that phase dependence on the schematic: each end's own value works there and fails 2 ps past it, and the long end's value fails at the short end.
 

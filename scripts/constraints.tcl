@@ -2159,6 +2159,7 @@ proc ::constraints::main_check {argv} {
         set outcomes [run_all $folders [dict get $options workers]]
     }
     set pass 1
+    set opened 0
     puts [format "%-9s %-4s %-13s %-4s %-12s %10s %10s  %-7s %-7s %s" cell pin kind edge slew stated moved works fails verdict]
     foreach entry $rows {
         lassign $entry name pin kind edge label value moved problem runs tight
@@ -2185,9 +2186,20 @@ proc ::constraints::main_check {argv} {
         if {!$good} {
             set pass 0
         }
+        if {[string match {*OPEN in the pending list*} $line]} {
+            incr opened
+        }
         puts $line
     }
-    puts [expr {$pass ? "CONSTRAINTS PASS" : "CONSTRAINTS FAIL"}]
+
+    # Say OPEN rather than PASS while a listed row fails
+    if {!$pass} {
+        puts "CONSTRAINTS FAIL"
+    } elseif {$opened} {
+        puts "CONSTRAINTS OPEN ($opened rows listed in the pending list)"
+    } else {
+        puts "CONSTRAINTS PASS"
+    }
     return $pass
 }
 
