@@ -19,7 +19,7 @@ KIT_LIBS := build/kit_reference/lib/kit_reference_tt.lib build/kit_reference/lib
 CHARACTERISER := $(addprefix scripts/,characterise.tcl characterise_ant.tcl constraints.tcl cells.tcl lef.tcl liberty.tcl hold_time.tcl)
 WORKERS ?= 2
 
-.PHONY: all views characterise check access tests crosscheck constraints phase block gaps kit-compare hold-time antn-ao21-sweep signoff-central signoff-whole signoff-gaps signoff-kit test update clean kit
+.PHONY: all views characterise check access tests crosscheck resim constraints phase block gaps kit-compare hold-time antn-ao21-sweep signoff-central signoff-whole signoff-gaps signoff-kit test update clean kit
 
 all: views characterise
 
@@ -69,7 +69,7 @@ antn-ao21-sweep: kit
 	grep -E '^(corner|125|-40) ' $(ANTN_AO21_SWEEP)/sweep.log
 
 # Project checks and tests
-check: access tests crosscheck constraints phase
+check: access tests crosscheck resim constraints phase
 
 access: build/lef/ugant.lef
 	tclsh scripts/access.tcl build/lef/ugant.lef
@@ -80,6 +80,10 @@ tests:
 # CKINV2, the ANTP_BUF closing-edge energy, the ANT leakage, one ANT hold and one pulse width at tt against second decks and hand calculations
 crosscheck: lib/ugant_tt_1p20V_25C.lib $(NETLISTS)
 	tclsh scripts/crosscheck.tcl lib/ugant_tt_1p20V_25C.lib build/extracted/CKINV2.spice build/extracted/ANTP_BUF.spice build/extracted/ANTN_BUF.spice
+
+# Chosen grid points of the committed libraries against second ngspice decks
+resim: lib/ugant_tt_1p20V_25C.lib lib/ugant_ss_1p08V_m40C.lib $(NETLISTS)
+	tclsh scripts/resim.tcl
 
 # ANT setup, hold and pulse widths against ngspice at each Liberty corner
 constraints: $(LIBS) $(NETLISTS)

@@ -1900,13 +1900,10 @@ proc ::constraints::Options {argv} {
 # Rows of the check that are open: the keys of library:constraints: rows of
 # the pending list, each CELL/CORNER/PIN/KIND/EDGE/POINT
 proc ::constraints::open_rows {path} {
-    set rows {}
-    foreach key [::steps::read_pending $path] {
-        if {[regexp {^library:constraints:(.+)$} $key -> row]} {
-            if {[llength [split $row /]] != 6} {
-                error "constraints: $path: $key is not library:constraints:CELL/CORNER/PIN/KIND/EDGE/POINT"
-            }
-            lappend rows $row
+    set rows [::steps::open_rows $path constraints]
+    foreach row $rows {
+        if {[llength [split $row /]] != 6} {
+            error "constraints: $path: library:constraints:$row is not library:constraints:CELL/CORNER/PIN/KIND/EDGE/POINT"
         }
     }
     return $rows
@@ -1918,21 +1915,9 @@ proc ::constraints::row_key {name cornername pin kind edge label} {
     return [join [list $name $cornername $pin $kind $edge [expr {$point eq "" ? "-" : $point}]] /]
 }
 
-# The verdict of a printed row against the open rows: its line and whether it
-# passes the check. A listed row that fails is open, and one that passes is
-# stale, which fails the check until its row goes.
+# The verdict of a printed row against the open rows
 proc ::constraints::listed {line key open} {
-    set listed [expr {$key in $open}]
-    if {[string match *PASS $line]} {
-        if {$listed} {
-            return [list "$line, but listed as open in the pending list ($key)" 0]
-        }
-        return [list $line 1]
-    }
-    if {$listed} {
-        return [list "$line, OPEN in the pending list ($key)" 1]
-    }
-    return [list $line 0]
+    return [::steps::listed $line $key $open]
 }
 
 # The longest allowed half-period in ps from the hold-time script's file

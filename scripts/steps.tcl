@@ -53,6 +53,35 @@ proc ::steps::read_pending {path} {
     return $keys
 }
 
+# Items of the pending list that one check holds open: the ITEM of each
+# library:CHECK:ITEM key
+proc ::steps::open_rows {path check} {
+    set rows {}
+    foreach key [read_pending $path] {
+        if {[string match "library:$check:?*" $key]} {
+            lappend rows [string range $key [string length "library:$check:"] end]
+        }
+    }
+    return $rows
+}
+
+# The verdict of a printed row against the open rows: its line and whether it
+# passes the check. A listed row that fails is open, and one that passes is
+# stale, which fails the check until its row goes.
+proc ::steps::listed {line key open} {
+    set listed [expr {$key in $open}]
+    if {[string match *PASS $line]} {
+        if {$listed} {
+            return [list "$line, but listed as open in the pending list ($key)" 0]
+        }
+        return [list $line 1]
+    }
+    if {$listed} {
+        return [list "$line, OPEN in the pending list ($key)" 1]
+    }
+    return [list $line 0]
+}
+
 # Judge the time spent on each line against its budget
 proc ::steps::judge {budget spent pending} {
     set verdicts {}

@@ -41,6 +41,28 @@ test pending-missing "a missing pending list fails" -body {
     ::steps::read_pending [file join $cases none.pending]
 } -returnCodes error -match glob -result "pending: cannot read *"
 
+# Open rows of one check
+test open-rows-check "each check holds the items of its own library rows" -body {
+    set path [file join $cases checks.pending]
+    list [::steps::open_rows $path resim] [::steps::open_rows $path constraints] [::steps::open_rows $path phase]
+} -result {ANTN_AO21/ss_cold/rise_transition/0.6408/0.0156 ANTP_XOR2/tt/A/setup/fall/mid {}}
+
+test open-rows-missing "a missing pending list fails" -body {
+    ::steps::open_rows [file join $cases none.pending] resim
+} -returnCodes error -match glob -result "pending: cannot read *"
+
+test listed-failing "a listed failing row is open and passes the check" -body {
+    ::steps::listed "row FAIL" A/B {A/B C/D}
+} -result {{row FAIL, OPEN in the pending list (A/B)} 1}
+
+test listed-passing "a listed passing row is stale and fails the check" -body {
+    ::steps::listed "row PASS" C/D {A/B C/D}
+} -result {{row PASS, but listed as open in the pending list (C/D)} 0}
+
+test listed-unlisted "an unlisted row keeps its verdict" -body {
+    list [::steps::listed "row FAIL" A/B {}] [::steps::listed "row PASS" A/B {}]
+} -result {{{row FAIL} 0} {{row PASS} 1}}
+
 # Judging the lines
 set budget {views 180 signoff 1680 margin 420}
 
