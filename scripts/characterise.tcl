@@ -8,6 +8,13 @@ namespace eval ::char {
     variable Slews {0.0186 0.0576 0.0966 0.174 0.3294 0.6408 1.263 2.5074}
     variable Loads {0.001 0.0035 0.0067 0.0117 0.0234 0.0468 0.078 0.1296 0.216 0.36 0.6}
 
+    # Largest transient step of the static tables, ns, where a thousandth
+    # of the run is longer, and their truncation-error control. ngspice's
+    # default control took 63 ps steps across an output edge of 0.18 ns,
+    # and a largest step alone left 2% errors on the fastest edges.
+    variable StepLimit 0.01
+    variable StepOptions {trtol=0.2 reltol=1e-4}
+
     # Grid point of the Verilog specify delays, by value: slew (ns) and load (pF)
     variable SpecifyPoint {0.0966 0.0468}
     variable SpecifyCorner tt
@@ -17,9 +24,10 @@ namespace eval ::char {
 
     # Mean wall time of an ngspice run of each kind with two at once, as CI
     # runs them: a static cell's 88 points, a cell without arcs, an ANT
-    # cell's 35 points in one passing state, one case of a constraint search
+    # cell's 35 points in one passing state at one data start, its launch
+    # run's 14 points in one passing state, one case of a constraint search
     # (one state at one data slew) and a kit partner's 88 points
-    variable SecondsPerRun {static 14.68 empty 0.20 ant 13.68 search 1.65 kit 18.00}
+    variable SecondsPerRun {static 14.68 empty 0.20 ant 13.68 launch 5.50 search 1.65 kit 18.00}
 
     # Liberty corners: model section, supply, temperature and library name
     variable Corners {
@@ -112,7 +120,7 @@ proc ::char::runs {name} {
         return {runs 1 points 0}
     }
     if {[is_ant $name]} {
-        set runs [expr {1 + [dict get [::constraints::runs $name] runs]}]
+        set runs [expr {2 + [dict get [::constraints::runs $name] runs]}]
         return [list runs $runs points [expr {[llength $AntSlews] * [llength $AntLoads]}]]
     }
     return [list runs 1 points [expr {[llength $arcs] * [llength $Slews] * [llength $Loads]}]]
@@ -122,6 +130,7 @@ proc ::char::runs {name} {
 proc ::char::deck {name cornername netlist models} {
     variable Slews
     variable Loads
+    variable StepOptions
     set cell [cell $name]
     set corner [corner $cornername]
     set vdd [dict get $corner vdd]
@@ -129,7 +138,7 @@ proc ::char::deck {name cornername netlist models} {
     lappend lines ".lib \"$models\" mos_[dict get $corner process]"
     lappend lines ".include \"$netlist\"" ".temp [dict get $corner temp]"
     lappend lines ".param vdd=$vdd ta=0.05n ramp=0.031n tb=1n cl=1f"
-    lappend lines "vss vss 0 0"
+    lappend lines "vss vss 0 0" ".option $StepOptions"
     set states [expr {1 << [llength [dict get $cell inputs]]}]
 
     # Timing: the arc's input switches, side inputs hold their enabling level
@@ -186,7 +195,7 @@ proc ::char::deck {name cornername netlist models} {
                 lappend lines \
                     "alterparam ta=${ta}n" "alterparam ramp=${ramp}n" \
                     "alterparam tb=${tb}n" "alterparam cl=${load}p" "reset" \
-                    "tran [format %.4g [expr {$tend / 1000.0}]]n ${tend}n" \
+                    "tran [StaticStep $tend]" \
                     "meas tran d1 trig v(in) val=$mid rise=1 targ v(out) val=$mid $first=1" \
                     "meas tran d2 trig v(in) val=$mid fall=1 targ v(out) val=$mid $second=1" \
                     "meas tran s1 trig v(out) val=[expr {$first eq "rise" ? $lo : $hi}] $first=1 targ v(out) val=[expr {$first eq "rise" ? $hi : $lo}] $first=1" \
@@ -201,6 +210,18 @@ proc ::char::deck {name cornername netlist models} {
     }
     lappend lines "quit" ".endc" ".end"
     return [join $lines \n]\n
+}
+
+# The transient of one static grid point that ends at a time in ns: about
+# a thousandth of the run or the step limit, whichever is less, as its step
+# and largest step. The run holds a whole number of steps and a half, because
+# where the last full step ended a hair before the end, ngspice stopped
+# with "timestep too small" at the end.
+proc ::char::StaticStep {tend} {
+    variable StepLimit
+    set count [expr {max(1000, int(ceil($tend / $StepLimit)))}]
+    set step [format %.4g [expr {$tend / ($count + 0.5)}]]
+    return "${step}n ${tend}n 0 ${step}n"
 }
 
 # The leakage circuit of one cell at one corner, which the deck sources:
@@ -676,7 +697,7 @@ proc ::char::estimate {seconds workers} {
         return 0
     }
     set total [tcl::mathop::+ 0 {*}$seconds]
-    return [expr {max(int(ceil(double($total) / $workers)), [tcl::mathfunc::max {*}$seconds])}]
+    return [expr {int(ceil(max(double($total) / $workers, [tcl::mathfunc::max {*}$seconds])))}]
 }
 # Judge an estimate against its budget line
 proc ::char::verdict {seconds limit} {
@@ -697,6 +718,47 @@ proc ::char::jobs {cells corners} {
         }
     }
     return $jobs
+}
+
+# Launch runs at some corners: every ANT cell of an edge on which a cell
+# of the list does not evaluate, because that cell's data comes from them
+proc ::char::launch_jobs {cells corners} {
+    set edges [lsort -unique [lmap name $cells {
+        expr {[is_ant $name] ? [dict get [AntEdges $name] close] : [continue]}
+    }]]
+    set jobs {}
+    foreach cornername $corners {
+        corner $cornername
+        foreach name [::cells::names ant] {
+            if {[dict get [AntEdges $name] evaluate] in $edges} {
+                lappend jobs [list $name $cornername "" launch "" {}]
+            }
+        }
+    }
+    return $jobs
+}
+
+# Table jobs with the data starts of each ANT cell, from the launch windows
+# of the cells that evaluate on its closing edge at the same corner
+proc ::char::start_jobs {jobs windows} {
+    return [lmap job $jobs {
+        lassign $job name cornername
+        if {![is_ant $name]} {
+            set job
+        } else {
+            set close [dict get [AntEdges $name] close]
+            set others [dict create]
+            dict for {other byCorner} $windows {
+                if {[is_ant $other] && [dict get [AntEdges $other] evaluate] eq $close && [dict exists $byCorner $cornername]} {
+                    dict set others $other [dict get $byCorner $cornername]
+                }
+            }
+            if {[catch {starts $others} starts]} {
+                error "characterise: $name at $cornername: [regsub {^characterise: } $starts {}]"
+            }
+            list $name $cornername "" "" "" $starts
+        }
+    }]
 }
 
 # Constraint jobs of one stage
@@ -805,7 +867,7 @@ proc ::char::Start {job folder netlists models spiceinit} {
     }
 
     # Constraint searches run in the constraint bench's own decks
-    if {$kind ne ""} {
+    if {$kind ni {"" launch}} {
         set run [file join $folder [::constraints::Folder $name $cornername $pin $kind $edge]]
         if {$kind in {pulse_high pulse_low} && [::constraints::Role $name $kind] eq "evaluate"} {
             append run _at[dict get $options slews]
@@ -820,13 +882,16 @@ proc ::char::Start {job folder netlists models spiceinit} {
         set ::char::Log($pipe) ""
         return [list $pipe $run [clock milliseconds]]
     }
-    set run [file join $folder ${name}_$cornername]
+    set run [file join $folder ${name}_$cornername[expr {$kind eq "launch" ? "_launch" : ""}]]
     file delete -force $run
     file mkdir $run
     file copy $spiceinit [file join $run .spiceinit]
     set channel [open [file join $run deck.sp] w]
-    if {[is_ant $name]} {
-        puts -nonewline $channel [ant_deck $name $cornername $netlist $models]
+    if {$kind eq "launch"} {
+        variable AntLoads
+        puts -nonewline $channel [ant_deck $name $cornername $netlist $models [list [lindex $AntLoads 0] [AntMaxLoad $name]]]
+    } elseif {[is_ant $name]} {
+        puts -nonewline $channel [ant_deck $name $cornername $netlist $models "" $options]
     } else {
         puts -nonewline $channel [deck $name $cornername $netlist $models]
         set leak [open [file join $run leak.sp] w]
@@ -835,6 +900,10 @@ proc ::char::Start {job folder netlists models spiceinit} {
     }
     close $channel
     set points [dict get [runs $name] points]
+    if {$kind eq "launch"} {
+        variable AntSlews
+        set points "launch window, [expr {2 * [llength $AntSlews]}]"
+    }
     puts "characterise: $name at $cornername, $points points, in $run"
     set command [list sh -c "cd [list $run] && exec ngspice -b deck.sp 2>&1"]
     set pipe [open |$command r]
@@ -871,8 +940,9 @@ proc ::char::run_jobs {jobs workers folder netlists models spiceinit results} {
         lassign [dict get $running $pipe] job run start
         dict unset running $pipe
         lassign $job name cornername pin kind edge
-        set log [expr {$kind eq "" ? "run.log" : "run.out"}]
-        if {$kind eq ""} {
+        set table [expr {$kind in {"" launch}}]
+        set log [expr {$table ? "run.log" : "run.out"}]
+        if {$table} {
             set channel [open [file join $run run.log] w]
             puts -nonewline $channel $::char::Log($pipe)
             close $channel
@@ -890,8 +960,9 @@ proc ::char::run_jobs {jobs workers folder netlists models spiceinit results} {
             lappend failures "$figures (see $run/$log)"
             continue
         }
-        if {$kind eq ""} {
-            puts [format "characterise: %s at %s done in %.1f s" $name $cornername $seconds]
+        if {$table} {
+            puts [format "characterise: %s at %s%s done in %.1f s" $name $cornername \
+                [expr {$kind eq "launch" ? ", launch window," : ""}] $seconds]
             dict set results $name $cornername $figures
         } else {
             puts [format "characterise: %s at %s, %s %s %s %s ns, done in %.1f s" $name $cornername \
@@ -948,7 +1019,7 @@ proc ::char::LeakagePins {name} {
 proc ::char::Collect {job run} {
     variable ConstraintMargin
     lassign $job name cornername pin kind edge options
-    if {$kind ne ""} {
+    if {$kind ni {"" launch}} {
         set channel [open [file join $run run.out] r]
         set log [read $channel]
         close $channel
@@ -970,13 +1041,18 @@ proc ::char::Collect {job run} {
     }
     set static [expr {![is_ant $name]}]
     set points [dict size [dict get $parsed [expr {$static ? "points" : "apoints"}]]]
+    if {$kind eq "launch"} {
+        return [launch_window $name $parsed]
+    }
     if {$points != [dict get [runs $name] points]} {
         error "characterise: $name at $cornername: $points points, not [dict get [runs $name] points]"
     }
     if {$static} {
         return [tables $parsed [dict get [corner $cornername] vdd]]
     }
-    return [ant_tables $name $parsed [dict get [corner $cornername] vdd]]
+    variable AntSlews
+    set starts [llength [dict get $options [lindex $AntSlews 0]]]
+    return [ant_tables $name $parsed [dict get [corner $cornername] vdd] $starts]
 }
 
 # Write a file, making its folder
@@ -988,11 +1064,13 @@ proc ::char::Write {path text} {
     puts "characterise: wrote $path"
 }
 
-# Estimated seconds of one table job
-proc ::char::TableSeconds {name} {
+# Estimated seconds of one table job, or of an ANT cell's launch run
+proc ::char::TableSeconds {name {kind ""}} {
     variable SecondsPerRun
-    if {[is_ant $name]} {
-        return [expr {[dict get $SecondsPerRun ant] * [llength [PassStates $name]]}]
+    if {$kind eq "launch"} {
+        return [expr {[dict get $SecondsPerRun launch] * [llength [PassStates $name]]}]
+    } elseif {[is_ant $name]} {
+        return [expr {[dict get $SecondsPerRun ant] * [llength [PassStates $name]] * 2}]
     } elseif {[::cells::library $name] eq "kit"} {
         return [dict get $SecondsPerRun kit]
     } elseif {[llength [dict get [cell $name] arcs]]} {
@@ -1003,21 +1081,25 @@ proc ::char::TableSeconds {name} {
 
 # Table jobs, the longest first, so that no long run starts last
 proc ::char::longest_first {jobs} {
-    set keyed [lmap job $jobs {list [TableSeconds [lindex $job 0]] $job}]
+    set keyed [lmap job $jobs {list [TableSeconds [lindex $job 0] [lindex $job 3]] $job}]
     return [lmap entry [lsort -real -decreasing -index 0 $keyed] {lindex $entry 1}]
 }
 
-# Estimated seconds of every stage: tables, data constraints, pulse widths
-# and the closing-edge holds at the shortest evaluating phase
+# Estimated seconds of every stage: the launch runs with the static
+# tables, the ANT tables, data constraints, pulse widths and the
+# closing-edge holds at the shortest evaluating phase
 #
 # A search counts its cases, each a state of the other data pins at a data
 # slew; the values of the slews do not change the count.
 proc ::char::stages {cells corners} {
     variable SecondsPerRun
-    set stages [dict create tables {} data {} clock {} close {}]
+    set stages [dict create launch {} tables {} data {} clock {} close {}]
+    foreach job [launch_jobs $cells $corners] {
+        dict lappend stages launch [TableSeconds [lindex $job 0] launch]
+    }
     foreach job [jobs $cells $corners] {
         lassign $job name cornername
-        dict lappend stages tables [TableSeconds $name]
+        dict lappend stages [expr {[is_ant $name] ? "tables" : "launch"}] [TableSeconds $name]
         if {[is_ant $name]} {
             foreach constraint [::constraints::jobs $name] {
                 lassign $constraint pin kind edge
@@ -1106,9 +1188,31 @@ proc ::char::main {argv} {
     set folder [file join $out characterise]
     set Seconds {}
 
-    # Tables first, then the data constraints at the slews that the ANT
-    # outputs give, then the pulse widths with the data at its setup
-    set results [run_jobs [longest_first [jobs $cells $corners]] $workers $folder $netlists $models $spiceinit {}]
+    # Launch windows with the static tables first, then the ANT tables
+    # with their data starts, then the data constraints at the slews that
+    # the ANT outputs give, then the pulse widths with the data at its setup
+    set tables [jobs $cells $corners]
+    set first [run_jobs [longest_first [concat [launch_jobs $cells $corners] \
+        [lmap job $tables {expr {[is_ant [lindex $job 0]] ? [continue] : $job}}]]] \
+        $workers $folder $netlists $models $spiceinit {}]
+    set results [dict create]
+    set windows [dict create]
+    dict for {name byCorner} $first {
+        if {[is_ant $name]} {
+            dict set windows $name $byCorner
+        } else {
+            dict set results $name $byCorner
+        }
+    }
+    set ant [start_jobs [lmap job $tables {expr {[is_ant [lindex $job 0]] ? $job : [continue]}}] $windows]
+    foreach job $ant {
+        lassign $job name cornername - - - starts
+        dict for {slew pair} $starts {
+            puts [format "characterise: %s at %s, data starts at clock slew %s ns: %s" $name $cornername $slew \
+                [join [lmap launch $pair {format "%.4g ns (%.4g ns)" {*}$launch}] " and "]]
+        }
+    }
+    set results [run_jobs [longest_first $ant] $workers $folder $netlists $models $spiceinit $results]
     set slews {}
     if {[llength [lmap name $cells {expr {[is_ant $name] ? $name : [continue]}}]]} {
         set slews [data_slews $results $corners]
@@ -1172,10 +1276,13 @@ proc ::char::Timing {seconds path} {
     foreach entry $seconds {
         lassign $entry job time
         lassign $job name cornername pin kind edge options
-        if {$kind eq ""} {
+        if {$kind eq "launch"} {
+            set kindname launch
+            set count [llength [PassStates $name]]
+        } elseif {$kind eq ""} {
             if {[is_ant $name]} {
                 set kindname ant
-                set count [llength [PassStates $name]]
+                set count [expr {[llength [PassStates $name]] * [llength [dict get $options [lindex $::char::AntSlews 0]]]}]
             } elseif {[::cells::library $name] eq "kit"} {
                 set kindname kit
                 set count 1
@@ -1194,7 +1301,7 @@ proc ::char::Timing {seconds path} {
         dict incr sums $kindname,count $count
         lappend lines [format "%-9s %-7s %-4s %-13s %-4s %3d %8.2f" $name $cornername $pin $kind $edge $count $time]
     }
-    foreach kindname {static empty ant search kit} {
+    foreach kindname {static empty ant launch search kit} {
         if {[dict exists $sums $kindname,count]} {
             lappend lines [format "# %s: %.2f s per unit over %d units" $kindname \
                 [expr {[dict get $sums $kindname,time] / 1000.0 / [dict get $sums $kindname,count]}] \

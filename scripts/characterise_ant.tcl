@@ -7,9 +7,15 @@ namespace eval ::char {
     variable AntSlews {0.0186 0.0966 0.174 0.2517 0.3294 0.4851 0.6408}
     variable AntLoads {0.001 0.0078 0.0156 0.0234 0.0312}
 
-    # Phase length and data slew of every ANT run, ns
+    # Phase length of every ANT run, and the data slew of the pin
+    # capacitance toggles and of the launch runs, ns
     variable Phase 4.0
     variable DataSlew 0.174
+
+    # Start of the data in the launch runs, ns after the closing edge. By
+    # then every passing N-block has emptied its internal nodes into the
+    # footer, which gives the slowest stop and so the latest launch.
+    variable LaunchDelay 1.0
 
     # Largest transient step of the ANT tables, ns. The default of a
     # thousandth of a phase took twice the time, and the two gave the same
@@ -65,21 +71,34 @@ proc ::char::FloatingStates {name} {
 #
 # Each grid point runs three evaluating phases: the first settles the output,
 # the second gives the output's rising edge and the third its falling edge.
-# Data moves only in a precharge phase.
-proc ::char::ant_deck {name cornername netlist models} {
+# Data moves only in a precharge phase, at each start in turn: a dict of
+# clock slew to a list of {delay transition} in ns, the data's 50% point
+# after the closing edge's and its 20% to 80% time. Without starts every
+# slew has the one start of a launch run.
+proc ::char::ant_deck {name cornername netlist models {loads ""} {starts ""}} {
     variable AntSlews
     variable AntLoads
     variable AntStepLimit
     variable Phase
     variable DataSlew
+    variable LaunchDelay
     set cell [cell $name]
     set corner [corner $cornername]
     set vdd [dict get $corner vdd]
     set edges [AntEdges $name]
+    if {$loads eq ""} {
+        set loads $AntLoads
+    }
+    if {$starts eq ""} {
+        foreach slew $AntSlews {
+            dict set starts $slew [list [list $LaunchDelay $DataSlew]]
+        }
+    }
+    set count [CheckStarts $name $starts]
     set lines [list "* $name at $cornername, written by scripts/characterise.tcl"]
     lappend lines ".lib \"$models\" mos_[dict get $corner process]"
     lappend lines ".include \"$netlist\"" ".temp [dict get $corner temp]"
-    lappend lines ".param vdd=$vdd ph=${Phase}n tr=0.031n dr=[expr {$DataSlew / 0.6}]n cl=1f"
+    lappend lines ".param vdd=$vdd ph=${Phase}n tr=0.031n dr=[expr {$DataSlew / 0.6}]n cl=1f ld=0 lr=0.29n"
     lappend lines "vss vss 0 0"
 
     # Integrate with Gear and relaxed step control, because the default steps
@@ -109,13 +128,13 @@ proc ::char::ant_deck {name cornername netlist models} {
 
     # Data: the N-block stops, passes, then stops (ANTP) or passes, stops, passes (ANTN),
     # in the slowest stopping and passing input states. Move data as the stage before
-    # launches it, once the closing edge has ended, then toggle each pin twice in turn
-    # in a settled last precharge phase for its capacitance.
+    # launches it, its 50% point ld after the closing edge's and its ramp lr long, then
+    # toggle each pin twice in turn in a settled last precharge phase for its capacitance.
     # The passing state is a parameter a pin, so that each candidate state runs in turn.
     set passes [PassStates $name]
     set stop [dict get $cell stop]
     lappend lines ".param [join [lmap pin $inputs {string cat lp_$pin=[dict get [lindex $passes 0] $pin]}] { }]"
-    set count [llength $inputs]
+    set pincount [llength $inputs]
     set index 0
     foreach pin $inputs {
         set pass "{lp_$pin*vdd}"
@@ -129,9 +148,9 @@ proc ::char::ant_deck {name cornername netlist models} {
             set two $stopped
             set other "{(1-lp_$pin)*vdd}"
         }
-        set up [expr {7 + (2 * $index + 0.1) / (2.0 * $count)}]
-        set back [expr {7 + (2 * $index + 1.1) / (2.0 * $count)}]
-        lappend lines "vd_$pin d_$pin 0 dc {dc_$pin} pwl(0 $one {2*ph+tr/2} $one {2*ph+tr/2+dr} $two {4*ph+tr/2} $two {4*ph+tr/2+dr} $one {$up*ph} $one {$up*ph+dr} $other {$back*ph} $other {$back*ph+dr} $one)"
+        set up [expr {7 + (2 * $index + 0.1) / (2.0 * $pincount)}]
+        set back [expr {7 + (2 * $index + 1.1) / (2.0 * $pincount)}]
+        lappend lines "vd_$pin d_$pin 0 dc {dc_$pin} pwl(0 $one {2*ph+ld-lr/2} $one {2*ph+ld+lr/2} $two {4*ph+ld-lr/2} $two {4*ph+ld+lr/2} $one {$up*ph} $one {$up*ph+dr} $other {$back*ph} $other {$back*ph+dr} $one)"
         incr index
     }
     set nodes {}
@@ -174,10 +193,13 @@ proc ::char::ant_deck {name cornername netlist models} {
       foreach pin $inputs {
           lappend lines "alterparam lp_$pin=[dict get $state $pin]"
       }
-      lappend lines "echo STATE $candidate"
-      incr candidate
-      foreach slew $AntSlews {
-        foreach load $AntLoads {
+      for {set start 0} {$start < $count} {incr start} {
+        lappend lines "echo STATE $candidate"
+        incr candidate
+        foreach slew $AntSlews {
+          lassign [lindex [dict get $starts $slew] $start] delay transition
+          lappend lines "alterparam ld=${delay}n" "alterparam lr=[expr {$transition / 0.6}]n"
+          foreach load $loads {
             set ramp [expr {$slew / 0.6}]
             set ph $Phase
             lappend lines "alterparam tr=${ramp}n" "alterparam cl=${load}p" "reset" \
@@ -200,11 +222,50 @@ proc ::char::ant_deck {name cornername netlist models} {
             lappend lines \
                 {*}[CapacitanceMeasures $inputs $ph] \
                 "echo APOINT $slew $load rise \$&dr \$&sr \$&er \$&qr \$&vr \$&kr \$&gr fall \$&df \$&sf \$&ef \$&qf \$&vf \$&kf \$&gf [join [lmap pin $inputs {string cat "\$&c_${pin}_1 \$&c_${pin}_2"}] { }]"
+          }
         }
       }
     }
     lappend lines "quit" ".endc" ".end"
     return [join $lines \n]\n
+}
+
+# The number of starts a slew, the same at every clock slew of the tables.
+# A data ramp must begin after its closing clock edge begins and end a
+# quarter phase before the next evaluating edge, or it is no launch.
+proc ::char::CheckStarts {name starts} {
+    variable AntSlews
+    variable Phase
+    set count ""
+    foreach slew $AntSlews {
+        if {![dict exists $starts $slew]} {
+            error "characterise: $name has no data start at clock slew $slew ns"
+        }
+        set list [dict get $starts $slew]
+        if {$count eq ""} {
+            set count [llength $list]
+        } elseif {[llength $list] != $count} {
+            error "characterise: $name has [llength $list] data starts at clock slew $slew ns, not $count"
+        }
+        foreach start $list {
+            lassign $start delay transition
+            if {[llength $start] != 2 || ![string is double -strict $delay] || ![string is double -strict $transition] || $transition <= 0} {
+                error "characterise: $name data start '$start' at clock slew $slew ns is not a delay and a positive transition"
+            }
+            # Allow a femtosecond of rounding, where a start was placed at a bound
+            set ramp [expr {$transition / 0.6}]
+            if {$delay - $ramp / 2.0 < -$slew / 1.2 - 1e-6} {
+                error [format "characterise: %s data start of %g ns with a %g ns transition begins before the closing clock edge at clock slew %g ns" $name $delay $transition $slew]
+            }
+            if {$delay + $ramp / 2.0 > 0.75 * $Phase + 1e-6} {
+                error [format "characterise: %s data start of %g ns with a %g ns transition ends within a quarter phase of the evaluating edge" $name $delay $transition]
+            }
+        }
+    }
+    if {$count eq "" || $count < 1} {
+        error "characterise: $name has no data start"
+    }
+    return $count
 }
 
 # Measures of each data pin's charge as it toggles in the last precharge phase
@@ -229,7 +290,7 @@ proc ::char::CapacitanceMeasures {inputs ph} {
 # Energies are taken over the evaluating phase of each output edge, less
 # leakage, and less the load's CV2 where the output rises. The closing edge's
 # energy goes to the clock pin.
-proc ::char::ant_tables {name parsed vdd} {
+proc ::char::ant_tables {name parsed vdd {starts 1}} {
     variable AntSlews
     variable AntLoads
     variable Phase
@@ -250,8 +311,9 @@ proc ::char::ant_tables {name parsed vdd} {
                 error "characterise: $name has no point at slew $slew ns, load $load pF"
             }
             set candidates [dict get $points [list $slew $load]]
-            if {[dict size $candidates] != [llength [PassStates $name]]} {
-                error "characterise: $name has [dict size $candidates] passing states at slew $slew ns, load $load pF, not [llength [PassStates $name]]"
+            set want [expr {[llength [PassStates $name]] * $starts}]
+            if {[dict size $candidates] != $want} {
+                error "characterise: $name has [dict size $candidates] runs of its passing states and data starts at slew $slew ns, load $load pF, not $want"
             }
             foreach edge {rise fall} {
                 set p [Slowest $candidates $edge]
@@ -280,8 +342,9 @@ proc ::char::ant_tables {name parsed vdd} {
         dict lappend out closing,energy [Mean [dict get $row closing,energy]]
     }
 
-    # Tables of the passing edge in each passing state, so that a timing
-    # analysis finds the earliest output movement of the fastest state
+    # Tables of the passing edge in each passing state, the slowest of its
+    # data starts, so that a timing analysis finds the earliest output
+    # movement of the fastest state
     set passes [PassStates $name]
     if {[llength $passes] > 1} {
         set edge [expr {[::cells::inverts $name] ? "fall" : "rise"}]
@@ -293,7 +356,9 @@ proc ::char::ant_tables {name parsed vdd} {
                 set delay_row {}
                 set transition_row {}
                 foreach load $AntLoads {
-                    set p [dict get $points [list $slew $load] $index $edge]
+                    set p [Slowest [dict filter [dict get $points [list $slew $load]] script {candidate -} {
+                        expr {$candidate / $starts == $index}
+                    }] $edge]
                     lappend delay_row [expr {[dict get $p delay] * 1e9}]
                     lappend transition_row [expr {[dict get $p transition] * 1e9}]
                 }
@@ -335,6 +400,91 @@ proc ::char::ant_tables {name parsed vdd} {
         }
     }
     return $out
+}
+
+# The launch window that one ANT cell gives the other phase at each clock
+# slew: its fastest clock-to-output at the least load and its slowest at
+# the greater load, over its passing states and both output edges, each
+# as {delay transition} in ns
+proc ::char::launch_window {name parsed} {
+    variable AntSlews
+    set points [dict get $parsed apoints]
+    set loads [lsort -unique -real [lmap point [dict keys $points] {lindex $point 1}]]
+    if {[llength $loads] != 2} {
+        error "characterise: $name launch run has [llength $loads] loads, not its least and its largest"
+    }
+    set window [dict create]
+    foreach slew $AntSlews {
+        set ends {}
+        foreach load $loads pick {least greatest} {
+            if {![dict exists $points [list $slew $load]]} {
+                error "characterise: $name launch run has no point at slew $slew ns, load $load pF"
+            }
+            set found ""
+            dict for {candidate point} [dict get $points [list $slew $load]] {
+                foreach edge {rise fall} {
+                    set delay [expr {[dict get $point $edge delay] * 1e9}]
+                    set transition [expr {[dict get $point $edge transition] * 1e9}]
+                    if {$delay <= 0 || $transition <= 0} {
+                        error "characterise: $name launch $edge at slew $slew ns, load $load pF is not positive"
+                    }
+                    if {$found eq "" || ($pick eq "least" ? $delay < [lindex $found 0] : $delay > [lindex $found 0])} {
+                        set found [list $delay $transition]
+                    }
+                }
+            }
+            lappend ends $found
+        }
+        dict set window $slew $ends
+    }
+    return $window
+}
+
+# A data start kept inside the precharge phase: its ramp begins no earlier
+# than the closing clock ramp at a clock slew and ends a quarter phase
+# before the next evaluating edge. A later launch stops the cell as the
+# latest kept one does, because the N-block's internal nodes have emptied
+# by then, and data still moving at the evaluating edge is a setup case.
+proc ::char::Placed {start slew} {
+    variable Phase
+    lassign $start delay transition
+    set half [expr {$transition / 0.6 / 2.0}]
+    set earliest [expr {$half - $slew / 1.2}]
+    set latest [expr {0.75 * $Phase - $half}]
+    if {$earliest > $latest} {
+        error [format "characterise: a data transition of %g ns does not fit the precharge phase at clock slew %g ns" $transition $slew]
+    }
+    return [list [expr {min(max($delay, $earliest), $latest)}] $transition]
+}
+
+# Data starts of the cells that evaluate on one edge: per clock slew the
+# earliest and the latest launch of the cells of the other edge, from
+# their launch windows, a dict of cell to window, each kept inside the
+# precharge phase
+proc ::char::starts {windows} {
+    variable AntSlews
+    if {![dict size $windows]} {
+        error "characterise: no launch window of the other phase"
+    }
+    set starts [dict create]
+    foreach slew $AntSlews {
+        set earliest ""
+        set latest ""
+        dict for {name window} $windows {
+            if {![dict exists $window $slew]} {
+                error "characterise: $name has no launch window at clock slew $slew ns"
+            }
+            lassign [dict get $window $slew] least greatest
+            if {$earliest eq "" || [lindex $least 0] < [lindex $earliest 0]} {
+                set earliest $least
+            }
+            if {$latest eq "" || [lindex $greatest 0] > [lindex $latest 0]} {
+                set latest $greatest
+            }
+        }
+        dict set starts $slew [list [Placed $earliest $slew] [Placed $latest $slew]]
+    }
+    return $starts
 }
 
 # The edge of the passing state with the longest delay

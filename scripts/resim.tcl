@@ -7,6 +7,7 @@ namespace eval ::resim {
     # grid point of the cell's tables
     variable Points {
         ANTN_AO21 ss_cold 0.0186 0.0156
+        ANTN_AO21 ss_cold 0.0186 0.0078
         ANTN_AO21 ss_cold 0.0186 0.001
         ANTN_AO21 ss_cold 0.6408 0.001
         ANTN_AO21 ss_cold 0.6408 0.0156

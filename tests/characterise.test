@@ -343,7 +343,7 @@ test ant-missing-state {a grid point that lacks one passing state fails} -body {
     set result [problem {::char::ant_tables ANTP_BUF [ant_grid] 1.2}]
     set ::cells::Table $saved
     set result
-} -result {characterise: ANTP_BUF has 1 passing states at slew 0.0186 ns, load 0.001 pF, not 2}
+} -result {characterise: ANTP_BUF has 1 runs of its passing states and data starts at slew 0.0186 ns, load 0.001 pF, not 2}
 
 test ant-parse-state {a garbled state line fails the log} -body {
     problem {::char::parse "STATE x"}
@@ -541,24 +541,25 @@ test stages-jobs {the data stage searches every setup and hold at both slews, th
         [problem {::char::constraint_jobs {ANTP_BUF} tt clock $slews {}}]
 } -result {{{A setup rise} {A setup fall} {A hold rise} {A hold_evaluate fall}} {{0.02 1.0}} {{pulse_high {slews 0.02 setups {A {rise 20.0 fall -50.0}}}} {pulse_high {slews 1.0 setups {A {rise 300.0 fall 10.0}}}} {pulse_low {slews 0.02 hold {A {fall 100.0}}}}} {constraints: no stated setup rise of A for the pulse_high run}}
 
-test stages-estimate {the estimate counts every case of every stage} -setup {
+test stages-estimate {the estimate counts every case of every stage, the other phase's launch runs with the static tables} -setup {
     set saved $::char::SecondsPerRun
-    set ::char::SecondsPerRun {static 11 empty 1 ant 31 search 2 kit 17}
+    set ::char::SecondsPerRun {static 11 empty 1 ant 31 launch 5 search 2 kit 17}
 } -body {
     set stages [::char::stages {ANTP_BUF CKINV2 TAP sg13g2_buf_4} {tt}]
-    list [dict get $stages tables] [dict get $stages data] [dict get $stages clock] [dict get $stages close]
+    list [dict get $stages launch] [dict get $stages tables] [dict get $stages data] [dict get $stages clock] [dict get $stages close]
 } -cleanup {
     set ::char::SecondsPerRun $saved
-} -result {{31 11 1 17} {4 4 4 4} {2 2 2} {4 2}}
+} -result {{5 15 11 1 17} 62 {4 4 4 4} {2 2 2} {4 2}}
 
 test stages-kit {the estimate counts a kit partner's tables at tt and ss, none at ss_cold} -setup {
     set saved $::char::SecondsPerRun
-    set ::char::SecondsPerRun {static 11 empty 1 ant 31 search 2 kit 17}
+    set ::char::SecondsPerRun {static 11 empty 1 ant 31 launch 5 search 2 kit 17}
 } -body {
-    dict get [::char::stages {CKINV2 sg13g2_inv_8} {tt ss ss_cold}] tables
+    set stages [::char::stages {CKINV2 sg13g2_inv_8} {tt ss ss_cold}]
+    list [dict get $stages launch] [dict get $stages tables]
 } -cleanup {
     set ::char::SecondsPerRun $saved
-} -result {11 17 11 17 11}
+} -result {{11 17 11 17 11} {}}
 
 test stages-close {the closing-edge holds and the precharge pulse width run again at the evaluating pulse width, and fail without one} -body {
     set results [dict create ANTN_BUF [dict create ss_cold [dict create constraints \
@@ -596,7 +597,12 @@ test jobs-kit-corners {a kit partner runs at the kit reference's corners only} -
 test jobs-longest-first {table jobs run the longest first, whatever order they come in} -body {
     set jobs {{TAP tt} {CKINV2 tt} {sg13g2_inv_2 tt} {ANTP_AO21 tt} {ANTP_BUF tt}}
     list [::char::longest_first $jobs] [::char::longest_first [lreverse $jobs]]
-} -result {{{ANTP_AO21 tt} {sg13g2_inv_2 tt} {CKINV2 tt} {ANTP_BUF tt} {TAP tt}} {{ANTP_AO21 tt} {sg13g2_inv_2 tt} {CKINV2 tt} {ANTP_BUF tt} {TAP tt}}}
+} -result {{{ANTP_AO21 tt} {ANTP_BUF tt} {sg13g2_inv_2 tt} {CKINV2 tt} {TAP tt}} {{ANTP_AO21 tt} {ANTP_BUF tt} {sg13g2_inv_2 tt} {CKINV2 tt} {TAP tt}}}
+
+test jobs-longest-first-launch {a launch run counts its passing states at the launch run's seconds} -body {
+    set jobs {{CKINV2 tt} {ANTN_AO21 tt {} launch {} {}} {ANTP_BUF tt {} launch {} {}}}
+    list [::char::longest_first $jobs] [::char::longest_first [lreverse $jobs]]
+} -result {{{ANTN_AO21 tt {} launch {} {}} {CKINV2 tt} {ANTP_BUF tt {} launch {} {}}} {{ANTN_AO21 tt {} launch {} {}} {CKINV2 tt} {ANTP_BUF tt {} launch {} {}}}}
 
 test cells-kit-names {the kit partners stay out of ugant's names, and an unknown library fails} -body {
     list [lsearch -all -inline [::cells::names] sg13g2_*] [::cells::names "" kit] [::cells::names static kit] \
@@ -639,6 +645,134 @@ test ant-deck-step {every transient of an ANT deck carries the step limit, one a
     list [llength $trans] [llength [lsearch -all -inline -not -regexp $trans { 0 0\.01n$}]]
 } -result {105 0}
 
+test ant-deck-starts {each data start moves the data at its delay with its ramp, a transient each grid point, passing state and start} -body {
+    set starts [dict create]
+    foreach slew $::char::AntSlews {
+        dict set starts $slew {{0.03 0.02} {0.2 0.15}}
+    }
+    set deck [split [::char::ant_deck ANTN_AO21 ss_cold net.spice models.lib "" $starts] \n]
+    set moves [lsearch -all -inline -regexp $deck {^alterparam l[dr]=}]
+    list [llength [lsearch -all -inline -regexp $deck {^tran }]] [lrange $moves 0 1] [lrange $moves end-1 end] \
+        [regexp {\{2\*ph\+ld-lr/2\} \S+ \{2\*ph\+ld\+lr/2\}} [lsearch -inline -regexp $deck {^vd_A1 }]] \
+        [llength [lsearch -all -inline -regexp $deck {^echo STATE }]]
+} -result {210 {{alterparam ld=0.03n} {alterparam lr=0.03333333333333333n}} {{alterparam ld=0.2n} {alterparam lr=0.25n}} 1 6}
+
+test ant-deck-launch {a launch run moves the data a quarter phase after the closing edge at the two loads given} -body {
+    set deck [split [::char::ant_deck ANTP_BUF tt net.spice models.lib {0.001 0.019}] \n]
+    list [lsort -unique [lsearch -all -inline -regexp $deck {^alterparam l[dr]=}]] \
+        [lsort -unique [lsearch -all -inline -regexp $deck {^alterparam cl=}]]
+} -result {{{alterparam ld=1.0n} {alterparam lr=0.29n}} {{alterparam cl=0.001p} {alterparam cl=0.019p}}}
+
+test ant-starts-bounds {a data ramp may begin with the closing clock ramp and end a quarter phase before the next edge, not past either} -body {
+    set slews $::char::AntSlews
+    proc at {start} {
+        set starts [dict create]
+        foreach slew $::char::AntSlews {
+            dict set starts $slew [list $start]
+        }
+        return $starts
+    }
+    # The first clock slew is 0.0186 ns, so its ramp begins 0.0155 ns before the edge
+    list [::char::CheckStarts ANTP_BUF [at {0.0 0.0186}]] \
+        [problem {::char::CheckStarts ANTP_BUF [at {-0.0001 0.0186}]}] \
+        [::char::CheckStarts ANTP_BUF [at {2.85 0.18}]] \
+        [problem {::char::CheckStarts ANTP_BUF [at {2.851 0.18}]}] \
+        [problem {::char::CheckStarts ANTP_BUF [at {0.2 0}]}] \
+        [problem {::char::CheckStarts ANTP_BUF [at {0.2 x}]}] \
+        [problem {::char::CheckStarts ANTP_BUF [dict remove [at {0.2 0.1}] 0.174]}] \
+        [problem {::char::CheckStarts ANTP_BUF [dict replace [at {0.2 0.1}] 0.174 {{0.2 0.1} {0.3 0.1}}]}]
+} -result {1 {characterise: ANTP_BUF data start of -0.0001 ns with a 0.0186 ns transition begins before the closing clock edge at clock slew 0.0186 ns} 1 {characterise: ANTP_BUF data start of 2.851 ns with a 0.18 ns transition ends within a quarter phase of the evaluating edge} {characterise: ANTP_BUF data start '0.2 0' at clock slew 0.0186 ns is not a delay and a positive transition} {characterise: ANTP_BUF data start '0.2 x' at clock slew 0.0186 ns is not a delay and a positive transition} {characterise: ANTP_BUF has no data start at clock slew 0.174 ns} {characterise: ANTP_BUF has 2 data starts at clock slew 0.174 ns, not 1}}
+
+# A parsed launch run at two loads with one point a passing state: the
+# rise of each state's values and the fall 10 ps later
+proc launch_grid {rises {transitions {}}} {
+    set points [dict create]
+    foreach slew $::char::AntSlews {
+        foreach load {0.001 0.019} scale {1 3} {
+            set candidate 0
+            foreach rise $rises transition $transitions {
+                if {$transition eq ""} {
+                    set transition [expr {$rise / 2.0}]
+                }
+                dict set points [list $slew $load] $candidate [dict create \
+                    rise [dict create delay [expr {$rise * $scale * 1e-12}] transition [expr {$transition * $scale * 1e-12}]] \
+                    fall [dict create delay [expr {($rise + 10) * $scale * 1e-12}] transition [expr {$transition * $scale * 1e-12}]]]
+                incr candidate
+            }
+        }
+    }
+    return [dict create leak {} points {} apoints $points]
+}
+
+test launch-window-picks {the window is the fastest edge at the least load and the slowest at the greater, over the states in both orders} -body {
+    lmap rises {{20 30} {30 20}} transitions {{8 12} {12 8}} {
+        lmap value [dict get [::char::launch_window ANTP_AO21 [launch_grid $rises $transitions]] 0.0186] {
+            lmap number $value {format %.4g $number}
+        }
+    }
+} -result {{{0.02 0.008} {0.12 0.036}} {{0.02 0.008} {0.12 0.036}}}
+
+test launch-window-garbled {a launch run without a point, with a third load or with a delay of zero fails} -body {
+    set grid [launch_grid {20}]
+    set missing [dict remove [dict get $grid apoints] {0.174 0.019}]
+    set extra [dict get $grid apoints]
+    dict set extra {0.174 0.0312} [dict get $extra {0.174 0.019}]
+    set zero [dict get $grid apoints]
+    dict set zero {0.174 0.001} 0 rise delay 0.0
+    lmap points [list $missing $extra $zero] {problem {::char::launch_window ANTP_BUF [dict create apoints $points]}}
+} -result {{characterise: ANTP_BUF launch run has no point at slew 0.174 ns, load 0.019 pF} {characterise: ANTP_BUF launch run has 3 loads, not its least and its largest} {characterise: ANTP_BUF launch rise at slew 0.174 ns, load 0.001 pF is not positive}}
+
+test launch-starts {the starts are the earliest and the latest launch of the other phase's cells, in both orders} -body {
+    set fast [::char::launch_window ANTP_BUF [launch_grid {20} {8}]]
+    set slow [::char::launch_window ANTP_AO21 [launch_grid {40} {16}]]
+    lmap windows [list [dict create ANTP_BUF $fast ANTP_AO21 $slow] [dict create ANTP_AO21 $slow ANTP_BUF $fast]] {
+        lmap start [dict get [::char::starts $windows] 0.4851] {lmap number $start {format %.4g $number}}
+    }
+} -result {{{0.02 0.008} {0.15 0.048}} {{0.02 0.008} {0.15 0.048}}}
+
+test launch-starts-placed {a start is kept inside the precharge phase: an early ramp moves to the closing clock ramp's beginning, a late one to a quarter phase before the evaluating edge, each just past its bound} -body {
+    list [::char::Placed {0.0 0.06} 0.0186] [::char::Placed {-0.0001 0.0186} 0.0186] \
+        [::char::Placed {2.85 0.18} 0.0186] [::char::Placed {2.851 0.18} 0.0186] \
+        [::char::Placed {2.45 1.39} 0.6408] \
+        [problem {::char::Placed {1.0 3.0} 0.0186}] \
+        [::char::CheckStarts ANTP_BUF [dict map {slew -} [dict create {*}[join [lmap slew $::char::AntSlews {list $slew {}}]]] {
+            list [::char::Placed {0.0 0.535746} $slew] [::char::Placed {3.0 1.39} $slew]
+        }]]
+} -result {{0.0345 0.06} {0.0 0.0186} {2.85 0.18} {2.85 0.18} {1.8416666666666668 1.39} {characterise: a data transition of 3 ns does not fit the precharge phase at clock slew 0.0186 ns} 2}
+
+test launch-starts-missing {no window of the other phase, or a window without a clock slew, fails} -body {
+    set window [dict remove [::char::launch_window ANTP_BUF [launch_grid {20}]] 0.2517]
+    list [problem {::char::starts {}}] [problem {::char::starts [dict create ANTP_BUF $window]}]
+} -result {{characterise: no launch window of the other phase} {characterise: ANTP_BUF has no launch window at clock slew 0.2517 ns}}
+
+test launch-jobs {an ANTN cell's data comes from the launch runs of every ANTP cell, and a static cell needs none} -body {
+    list [lmap job [::char::launch_jobs {ANTN_AO21 CKINV2} {tt}] {lrange $job 0 3}] [::char::launch_jobs {CKINV2} {tt ss}]
+} -result {{{ANTP_BUF tt {} launch} {ANTP_AO21 tt {} launch} {ANTP_XOR2 tt {} launch}} {}}
+
+test launch-start-jobs {an ANT table job takes the windows of the other phase at its own corner; without one it fails} -body {
+    set fast [::char::launch_window ANTP_BUF [launch_grid {20}]]
+    set other [::char::launch_window ANTN_BUF [launch_grid {500}]]
+    set windows [dict create ANTP_BUF [dict create tt $fast] ANTN_BUF [dict create tt $other ss $other]]
+    set jobs [::char::start_jobs {{ANTN_AO21 tt} {CKINV2 tt}} $windows]
+    list [format %.4g [lindex [dict get [lindex $jobs 0 5] 0.0186] 1 0]] [lindex $jobs 1] \
+        [problem {::char::start_jobs {{ANTN_AO21 ss}} $windows}]
+} -result {0.09 {CKINV2 tt} {characterise: ANTN_AO21 at ss: no launch window of the other phase}}
+
+test ant-tables-starts {each edge takes the slowest run over passing states and starts, and a state arc the slowest of its own starts} -body {
+    # Candidates 0 and 1 are the first state's two starts, 2 and 3 the second's
+    set tables [::char::ant_tables ANTP_XOR2 [ant_grid shifts {25 -40 -30} data {2.0e-15 -3.0e-15 2.0e-15 -3.0e-15}] 1.2 2]
+    list [format %.4g [lindex [dict get $tables rise,delay] 0 0]] \
+        [lmap state [dict get $tables states] {format %.4g [lindex [dict get $state delay] 0 0]}] \
+        [problem {::char::ant_tables ANTP_XOR2 [ant_grid shifts {25 -40} data {2.0e-15 -3.0e-15 2.0e-15 -3.0e-15}] 1.2 2}]
+} -result {0.125 {0.125 0.07} {characterise: ANTP_XOR2 has 3 runs of its passing states and data starts at slew 0.0186 ns, load 0.001 pF, not 4}}
+
+test static-step {a static transient's step and largest step are at most the step limit and about a thousandth of the run, a whole number of them and a half to its end, and the deck tightens the step control} -body {
+    set steps [lmap tend {63.124 14.89 2.296 10.0 10.01} {::char::StaticStep $tend}]
+    list $steps [lmap tend {63.124 14.89 2.296 10.0 10.01} step $steps {
+        format %.2f [expr {$tend / [string trimright [lindex $step 0] n]}]
+    }] [lsearch -inline -regexp [split [::char::deck CKBUF16 tt net.spice models.lib] \n] {^\.option}]
+} -result {{{0.009998n 63.124n 0 0.009998n} {0.009997n 14.89n 0 0.009997n} {0.002295n 2.296n 0 0.002295n} {0.009995n 10.0n 0 0.009995n} {0.009995n 10.01n 0 0.009995n}} {6313.66 1489.45 1000.44 1000.50 1001.50} {.option trtol=0.2 reltol=1e-4}}
+
 test jobs-unknown {an unknown cell or corner fails} -body {
     list [problem {::char::jobs {CKINV2} {nokit}}] [problem {::char::jobs {NOCELL} {tt}}]
 } -result {{characterise: no Liberty corner nokit} {characterise: no cell NOCELL}}
@@ -646,8 +780,9 @@ test jobs-unknown {an unknown cell or corner fails} -body {
 test estimate-workers {runs share the workers, and the longest run bounds the time} -body {
     list [::char::estimate {11 11 11 11 11} 2] [::char::estimate {11 11 11 11 11} 5] \
         [::char::estimate {4 31} 2] [::char::estimate {31 4} 2] [::char::estimate {} 2] \
+        [::char::estimate {5.5 16.5} 6] \
         [problem {::char::estimate {11} 0}]
-} -result {28 11 31 31 0 {characterise: 0 workers}}
+} -result {28 11 31 31 0 17 {characterise: 0 workers}}
 
 test budget-verdict {an estimate just past its line is over} -body {
     list [::char::verdict 600 600] [::char::verdict 601 600]

@@ -192,8 +192,8 @@ test resim-5.2 {a static cell gives its four entries} -body {
 } -result {cell_rise 0.458414 rise_transition 0.189041 cell_fall 0.384262 fall_transition 0.167802}
 
 test resim-5.3 {a point off the grid fails} -body {
-    ::resim::entries [library libs/ugant_ss_1p08V_m40C.lib] ANTN_AO21 0.6408 0.0078
-} -returnCodes error -match glob -result {liberty: * cell_rise index_2 does not hold 0.0078}
+    ::resim::entries [library libs/ugant_ss_1p08V_m40C.lib] ANTN_AO21 0.6408 0.0117
+} -returnCodes error -match glob -result {liberty: * cell_rise index_2 does not hold 0.0117}
 
 # Deck
 

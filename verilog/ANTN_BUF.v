@@ -16,13 +16,13 @@ module ANTN_BUF (CLK, A, Y);
   assign Y = ~state;
 
   specify
-    (negedge CLK => (Y -: A)) = (0.301143, 0.284918);
-    $setup(posedge A, negedge CLK, 0.614);
-    $setup(negedge A, negedge CLK, 0.126);
+    (negedge CLK => (Y -: A)) = (0.300928, 0.285022);
+    $setup(posedge A, negedge CLK, 0.587);
+    $setup(negedge A, negedge CLK, 0.116);
     $hold(posedge CLK, posedge A, -0.091);
-    $hold(negedge CLK, negedge A, 0.951);
+    $hold(negedge CLK, negedge A, 0.923);
     $width(posedge CLK, 0.244);
-    $width(negedge CLK, 0.828);
+    $width(negedge CLK, 0.827);
   endspecify
 endmodule
 `endcelldefine

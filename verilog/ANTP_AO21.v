@@ -18,20 +18,20 @@ module ANTP_AO21 (CLK, A1, A2, B1, X);
   assign X = state;
 
   specify
-    (posedge CLK => (X +: B1 | (A1 & A2))) = (0.150312, 0.137256);
-    $setup(posedge A1, posedge CLK, 0.353);
+    (posedge CLK => (X +: B1 | (A1 & A2))) = (0.150339, 0.13745);
+    $setup(posedge A1, posedge CLK, 0.336);
     $setup(negedge A1, posedge CLK, -0.044);
     $hold(negedge CLK, posedge A1, -0.069);
-    $hold(posedge CLK, negedge A1, 0.588);
-    $setup(posedge A2, posedge CLK, 0.365);
+    $hold(posedge CLK, negedge A1, 0.57);
+    $setup(posedge A2, posedge CLK, 0.349);
     $setup(negedge A2, posedge CLK, -0.036);
     $hold(negedge CLK, posedge A2, -0.076);
-    $hold(posedge CLK, negedge A2, 0.541);
-    $setup(posedge B1, posedge CLK, 0.516);
+    $hold(posedge CLK, negedge A2, 0.524);
+    $setup(posedge B1, posedge CLK, 0.494);
     $setup(negedge B1, posedge CLK, -0.039);
     $hold(negedge CLK, posedge B1, -0.069);
-    $hold(posedge CLK, negedge B1, 0.705);
-    $width(posedge CLK, 0.486);
+    $hold(posedge CLK, negedge B1, 0.681);
+    $width(posedge CLK, 0.494);
     $width(negedge CLK, 0.272);
   endspecify
 endmodule

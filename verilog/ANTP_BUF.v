@@ -16,12 +16,12 @@ module ANTP_BUF (CLK, A, X);
   assign X = state;
 
   specify
-    (posedge CLK => (X +: A)) = (0.147795, 0.13649);
-    $setup(posedge A, posedge CLK, 0.412);
+    (posedge CLK => (X +: A)) = (0.147811, 0.13662);
+    $setup(posedge A, posedge CLK, 0.394);
     $setup(negedge A, posedge CLK, -0.04);
     $hold(negedge CLK, posedge A, -0.079);
-    $hold(posedge CLK, negedge A, 0.594);
-    $width(posedge CLK, 0.457);
+    $hold(posedge CLK, negedge A, 0.575);
+    $width(posedge CLK, 0.463);
     $width(negedge CLK, 0.233);
   endspecify
 endmodule

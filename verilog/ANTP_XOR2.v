@@ -17,19 +17,19 @@ module ANTP_XOR2 (CLK, A, B, X);
   assign X = state;
 
   specify
-    (posedge CLK => (X +: (A & !B) | (!A & B))) = (0.153166, 0.137243);
-    $setup(posedge A, posedge CLK, 0.386);
-    $setup(negedge A, posedge CLK, 0.15);
+    (posedge CLK => (X +: (A & !B) | (!A & B))) = (0.15321, 0.137354);
+    $setup(posedge A, posedge CLK, 0.368);
+    $setup(negedge A, posedge CLK, 0.146);
     $hold(negedge CLK, posedge A, -0.064);
     $hold(negedge CLK, negedge A, -0.097);
-    $hold(posedge CLK, posedge A, 0.135);
-    $hold(posedge CLK, negedge A, 0.625);
-    $setup(posedge B, posedge CLK, 0.357);
-    $setup(negedge B, posedge CLK, 0.148);
+    $hold(posedge CLK, posedge A, 0.132);
+    $hold(posedge CLK, negedge A, 0.605);
+    $setup(posedge B, posedge CLK, 0.338);
+    $setup(negedge B, posedge CLK, 0.145);
     $hold(negedge CLK, posedge B, -0.071);
     $hold(negedge CLK, negedge B, -0.105);
-    $hold(posedge CLK, posedge B, 0.129);
-    $hold(posedge CLK, negedge B, 0.569);
+    $hold(posedge CLK, posedge B, 0.126);
+    $hold(posedge CLK, negedge B, 0.551);
     $width(posedge CLK, 0.324);
     $width(negedge CLK, 0.279);
   endspecify

@@ -6,7 +6,7 @@ module CKBUF16 (A, X);
   input A;
   assign X = A;
   specify
-    (A => X) = (0.0813251, 0.0835005);
+    (A => X) = (0.0812068, 0.083437);
   endspecify
 endmodule
 `endcelldefine

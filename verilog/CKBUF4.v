@@ -6,7 +6,7 @@ module CKBUF4 (A, X);
   input A;
   assign X = A;
   specify
-    (A => X) = (0.107155, 0.107102);
+    (A => X) = (0.107086, 0.107068);
   endspecify
 endmodule
 `endcelldefine

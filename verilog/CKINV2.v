@@ -6,7 +6,7 @@ module CKINV2 (A, Y);
   input A;
   assign Y = ~A;
   specify
-    (A => Y) = (0.12244, 0.0957416);
+    (A => Y) = (0.122441, 0.0957349);
   endspecify
 endmodule
 `endcelldefine

@@ -6,7 +6,7 @@ module CKINV8 (A, Y);
   input A;
   assign Y = ~A;
   specify
-    (A => Y) = (0.0660872, 0.0545946);
+    (A => Y) = (0.0661174, 0.0546157);
   endspecify
 endmodule
 `endcelldefine

@@ -21,34 +21,34 @@ library (ugant_ss_1p08V_m40C) {
         timing_type : falling_edge;
         cell_rise (table) {
           index_1 ("0.0186, 0.6408");
-          index_2 ("0.001, 0.0156");
+          index_2 ("0.001, 0.0078, 0.0156");
           values ( \
-            "0.189, 0.644", \
-            "0.446, 0.955" \
+            "0.189, 0.416, 0.644", \
+            "0.446, 0.701, 0.955" \
           );
         }
         rise_transition (table) {
           index_1 ("0.0186, 0.6408");
-          index_2 ("0.001, 0.0156");
+          index_2 ("0.001, 0.0078, 0.0156");
           values ( \
-            "0.185, 0.798", \
-            "0.243, 0.917" \
+            "0.185, 0.492, 0.798", \
+            "0.243, 0.580, 0.917" \
           );
         }
         cell_fall (table) {
           index_1 ("0.0186, 0.6408");
-          index_2 ("0.001, 0.0156");
+          index_2 ("0.001, 0.0078, 0.0156");
           values ( \
-            "1.298, 2.218", \
-            "1.497, 2.445" \
+            "1.298, 1.758, 2.218", \
+            "1.497, 1.971, 2.445" \
           );
         }
         fall_transition (table) {
           index_1 ("0.0186, 0.6408");
-          index_2 ("0.001, 0.0156");
+          index_2 ("0.001, 0.0078, 0.0156");
           values ( \
-            "0.999, 1.391", \
-            "1.000, 1.392" \
+            "0.999, 1.195, 1.391", \
+            "1.000, 1.196, 1.392" \
           );
         }
       }
