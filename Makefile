@@ -83,13 +83,13 @@ crosscheck: lib/ugant_tt_1p20V_25C.lib $(NETLISTS)
 
 # Chosen grid points of the committed libraries against second ngspice decks
 resim: lib/ugant_tt_1p20V_25C.lib lib/ugant_ss_1p08V_m40C.lib $(NETLISTS)
-	tclsh scripts/resim.tcl
+	tclsh scripts/resim.tcl -workers $(WORKERS)
 
 # ANT setup, hold and pulse widths against ngspice at each Liberty corner
 constraints: $(LIBS) $(NETLISTS)
-	tclsh scripts/constraints.tcl check build/lib/ugant_tt_1p20V_25C.lib tt
-	tclsh scripts/constraints.tcl check build/lib/ugant_ss_1p08V_125C.lib ss
-	tclsh scripts/constraints.tcl check build/lib/ugant_ss_1p08V_m40C.lib ss_cold
+	tclsh scripts/constraints.tcl check -workers $(WORKERS) build/lib/ugant_tt_1p20V_25C.lib tt
+	tclsh scripts/constraints.tcl check -workers $(WORKERS) build/lib/ugant_ss_1p08V_125C.lib ss
+	tclsh scripts/constraints.tcl check -workers $(WORKERS) build/lib/ugant_ss_1p08V_m40C.lib ss_cold
 
 # Central block, placed, routed, extracted and written to GDS, then its clock rate
 # Fill its gaps with TAP, because the routed check of signoff/central.toml refuses a cell that is not one of its five.

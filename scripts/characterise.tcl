@@ -27,7 +27,7 @@ namespace eval ::char {
     # cell's 35 points in one passing state at one data start, its launch
     # run's 14 points in one passing state, one case of a constraint search
     # (one state at one data slew) and a kit partner's 88 points
-    variable SecondsPerRun {static 14.68 empty 0.20 ant 13.68 launch 5.50 search 1.65 kit 18.00}
+    variable SecondsPerRun {static 54.86 empty 0.45 ant 37.27 launch 15.76 search 4.63 kit 75.14}
 
     # Liberty corners: model section, supply, temperature and library name
     variable Corners {

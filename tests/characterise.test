@@ -594,14 +594,24 @@ test jobs-kit-corners {a kit partner runs at the kit reference's corners only} -
     ::char::jobs {CKINV2 sg13g2_inv_2} {tt ss ss_cold}
 } -result {{CKINV2 tt} {sg13g2_inv_2 tt} {CKINV2 ss} {sg13g2_inv_2 ss} {CKINV2 ss_cold}}
 
-test jobs-longest-first {table jobs run the longest first, whatever order they come in} -body {
+test jobs-longest-first {table jobs run the longest first, whatever order they come in} -setup {
+    set saved $::char::SecondsPerRun
+    set ::char::SecondsPerRun {static 14 empty 0.2 ant 13 launch 5 search 1.6 kit 18}
+} -body {
     set jobs {{TAP tt} {CKINV2 tt} {sg13g2_inv_2 tt} {ANTP_AO21 tt} {ANTP_BUF tt}}
     list [::char::longest_first $jobs] [::char::longest_first [lreverse $jobs]]
+} -cleanup {
+    set ::char::SecondsPerRun $saved
 } -result {{{ANTP_AO21 tt} {ANTP_BUF tt} {sg13g2_inv_2 tt} {CKINV2 tt} {TAP tt}} {{ANTP_AO21 tt} {ANTP_BUF tt} {sg13g2_inv_2 tt} {CKINV2 tt} {TAP tt}}}
 
-test jobs-longest-first-launch {a launch run counts its passing states at the launch run's seconds} -body {
+test jobs-longest-first-launch {a launch run counts its passing states at the launch run's seconds} -setup {
+    set saved $::char::SecondsPerRun
+    set ::char::SecondsPerRun {static 14 empty 0.2 ant 13 launch 5 search 1.6 kit 18}
+} -body {
     set jobs {{CKINV2 tt} {ANTN_AO21 tt {} launch {} {}} {ANTP_BUF tt {} launch {} {}}}
     list [::char::longest_first $jobs] [::char::longest_first [lreverse $jobs]]
+} -cleanup {
+    set ::char::SecondsPerRun $saved
 } -result {{{ANTN_AO21 tt {} launch {} {}} {CKINV2 tt} {ANTP_BUF tt {} launch {} {}}} {{ANTN_AO21 tt {} launch {} {}} {CKINV2 tt} {ANTP_BUF tt {} launch {} {}}}}
 
 test cells-kit-names {the kit partners stay out of ugant's names, and an unknown library fails} -body {

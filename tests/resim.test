@@ -245,40 +245,40 @@ test resim-6.6 {the static deck runs at both largest steps with the kit's defaul
 # Log
 
 test resim-7.1 {the runs of a log are read} -body {
-    dict get [parsed ant.log] runs
+    dict get [parsed ant.out] runs
 } -result {{0 earliest} {9.02578e-10 8.10748e-10 -0.0568315 1.07958} {0 latest} {9.02869e-10 8.10712e-10 -0.0571395 1.07958}}
 
 test resim-7.2 {a garbled number fails} -body {
-    parsed ant_garbled.log
+    parsed ant_garbled.out
 } -returnCodes error -result {resim: log line 47: '8.10712E-1O' is not a number}
 
 test resim-7.3 {a failed measure fails} -body {
-    parsed ant_failed_measure.log
+    parsed ant_failed_measure.out
 } -returnCodes error -match glob -result {resim: log line 41: meas tran delay * failed!}
 
 test resim-7.4 {a run that stopped for a timestep too small fails} -body {
-    parsed ant_aborted.log
+    parsed ant_aborted.out
 } -returnCodes error -match glob -result {resim: log line *: unparsed line 'doAnalyses: TRAN:  Timestep too small*'}
 
 test resim-7.5 {an unknown line fails} -body {
-    parsed ant_unknown.log
+    parsed ant_unknown.out
 } -returnCodes error -result {resim: log line 16: unparsed line 'Warning: vd_A2: no DC value, transient time 0 value used'}
 
 test resim-7.6 {a run line without one figure fails} -body {
-    parsed ant_short.log
+    parsed ant_short.out
 } -returnCodes error -result {resim: log line 47: expected RUN STATE START DELAY SLOPE BEFORE AFTER, got 'RUN 0 latest 9.02869E-10 8.10712E-10 -0.0571395'}
 
 test resim-7.7 {a log without a run of the deck fails} -body {
-    ::resim::ant_figures [parsed ant_missing_run.log] [ant_runs 2]
+    ::resim::ant_figures [parsed ant_missing_run.out] [ant_runs 2]
 } -returnCodes error -result {resim: the log has no run of state 0, latest start}
 
 test resim-7.8 {the static log gives each step's figures in ns} -body {
-    set figures [::resim::static_figures [parsed static.log]]
+    set figures [::resim::static_figures [parsed static.out]]
     lmap step {1 0.5} {format %.6f [dict get $figures $step rise_transition]}
 } -result {0.177601 0.177609}
 
 test resim-7.9 {a static log without the fine step fails} -body {
-    ::resim::static_figures [parsed static_no_step.log]
+    ::resim::static_figures [parsed static_no_step.out]
 } -returnCodes error -result {resim: the log has no run at a largest step of 0.5 ps}
 
 # Rails of the stop run
@@ -301,17 +301,17 @@ test resim-8.3 {a falling stop starts at VDD or above it and ends at ground or b
 # Rows of a point
 
 test resim-9.1 {an ANT point is judged by its slowest run} -body {
-    verdicts [::resim::point_rows [ant_job ant.log [ant_runs 2]]]
+    verdicts [::resim::point_rows [ant_job ant.out [ant_runs 2]]]
 } -output {*slowest: state A1=0 A2=0 B1=1, latest start, delay 0.902869 ns, transition 0.810712 ns*} -match glob \
     -result {FAIL FAIL}
 
 test resim-9.2 {a static point is judged at the fine step} -body {
-    verdicts [::resim::point_rows [static_job static.log]]
+    verdicts [::resim::point_rows [static_job static.out]]
 } -output {*rise_transition   0.177601 ns at 1 ps,  0.177609 ns at 0.5 ps, moved 0.005%*} -match glob \
     -result {PASS FAIL PASS FAIL}
 
 test resim-9.3 {a move of 0.11% between the steps fails the row} -body {
-    verdicts [::resim::point_rows [static_job static_moved.log]]
+    verdicts [::resim::point_rows [static_job static_moved.out]]
 } -output {*moved 0.110%*} -match glob -result {PASS {FAIL (the step still moves the figure)} PASS FAIL}
 
 test resim-9.4 {a move of 0.09% passes and of 0.11% fails} -body {
@@ -319,7 +319,7 @@ test resim-9.4 {a move of 0.09% passes and of 0.11% fails} -body {
 } -result {{} {the step still moves the figure}}
 
 test resim-9.5 {a point whose ngspice failed fails} -body {
-    ::resim::point_rows [dict replace [ant_job ant.log [ant_runs 2]] problem "resim: ngspice failed (exit 1)"]
+    ::resim::point_rows [dict replace [ant_job ant.out [ant_runs 2]] problem "resim: ngspice failed (exit 1)"]
 } -returnCodes error -result {resim: ngspice failed (exit 1)}
 
 # Pending list and the last line
