@@ -160,43 +160,43 @@ Another block is proven by naming its files in ``RATE_ARGS``, since sta passes n
         -phase lib/ugant_phase.txt -out FOLDER" \
         sta -no_init -no_splash -exit scripts/rate.tcl
 
-.. list-table:: ``make block`` on 2026-12-23 with the committed libraries, at the stated period of 4.99 ns
+.. list-table:: ``make block`` on 2026-12-23 with the committed libraries, at the SDC period of 4.99 ns
    :header-rows: 1
 
    * - Figure
      - ss
      - ss_cold
    * - Worst half-cycle path, carry1_pass/Y to carry2_stage/A2
-     - 0.776 ns
-     - 1.867 ns
+     - 0.771 ns
+     - 1.858 ns
    * - Path figure
-     - 1.862 ns
-     - 4.480 ns
+     - 1.850 ns
+     - 4.460 ns
    * - Pulse-width figure, ANTN_BUF CLK low
-     - 2.524 ns (1.267 ns required)
-     - 4.841 ns (2.426 ns required)
+     - 2.517 ns (1.265 ns required)
+     - 4.837 ns (2.426 ns required)
    * - Least pulse-width slack of the second run
-     - 0.0030 ns at 2.53 ns
-     - 0.0048 ns at 4.85 ns
+     - 0.0017 ns at 2.52 ns
+     - 0.0013 ns at 4.84 ns
    * - Hold figure, p2_stage1/X to p2_stage2/A (rising to falling edge)
-     - 0.713 ns
-     - 3.686 ns
+     - 0.709 ns
+     - 3.683 ns
    * - Port figure, carry1_pass/Y to carry[1], output share 0
-     - 1.626 ns
-     - 4.984 ns
+     - 1.620 ns
+     - 4.978 ns
    * - Max slew
      - passes, least slack 0.439 ns
-     - passes, least slack 0.436 ns
+     - passes, least slack 0.370 ns
    * - Register hold slack
      - 0.217 ns
      - 0.249 ns
    * - Port setup slack
-     - 1.493 ns
-     - 0.003 ns, carry1_pass/Y to carry[1]
+     - 1.494 ns
+     - 0.006 ns, carry1_pass/Y to carry[1]
    * - Port hold slack
-     - 1.079 ns
-     - 1.111 ns
+     - 1.082 ns
+     - 1.113 ns
 
-The port figure at ss_cold binds, and the stated period is 4.99 ns, a half-period of 2.495 ns against a limit of 3.433 ns. The SDC states this period and the run ends RATE PASS. The output carry[1] leaves carry1_pass, an ANTN_BUF, which drives the port load of 0.0156 pF and its wire in the slow ANTN pass case at ss_cold with no output budget. The pulse width of the ANTN_BUF low phase comes next at 4.85 ns, searched at the largest load of an ANTN output within 5% of the rail, which is the period of a block whose ANTN outputs drive only ANT inputs. The hold figure at ss_cold comes from the hold of falling A of p2_stage2, an ANTN_BUF, stated on its evaluating edge; it is met when the half-period exceeds that hold less the clock-to-output of p2_stage1. When the libraries change, a rerun of ``make block`` makes every figure of this table again.
+The port figure at ss_cold binds, and the stated period is 4.98 ns. The SDC keeps 4.99 ns, which lies within the 0.01 ns that the proof allows above the stated period, a half-period of 2.495 ns against a limit of 3.433 ns, and the run ends RATE PASS. The output carry[1] leaves carry1_pass, an ANTN_BUF, which drives the port load of 0.0156 pF and its wire in the slow ANTN pass case at ss_cold with no output budget. The pulse width of the ANTN_BUF low phase comes next at 4.84 ns, searched at the largest load of an ANTN output within 5% of the rail, which is the period of a block whose ANTN outputs drive only ANT inputs. The hold figure at ss_cold comes from the hold of falling A of p2_stage2, an ANTN_BUF, stated on its evaluating edge; it is met when the half-period exceeds that hold less the clock-to-output of p2_stage1. When the libraries change, a rerun of ``make block`` makes every figure of this table again.
 
 tests/rate.test judges small figure files (tests/cases/rate) just inside and just outside each limit, picks the worst path and the worse corner in both orders, and fails a missing corner, a missing figure, a garbled line and a missing file. It also runs OpenSTA on the committed netlist and SDC with the SPEF of this run (tests/fixtures/rate/central.spef), and its case ``sta-central`` expects RATE PASS.

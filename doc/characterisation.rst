@@ -41,6 +41,8 @@ The libraries use the kit's units and thresholds: ns, pF, pJ for internal energy
 
 The added points were first found for the kit partners, and a trial on 2026-12-23, not part of the project, showed the same for ugant's own tables. It simulated CKINV2 at the centre of every grid cell, where bilinear interpolation lies furthest from the grid points, and judged cell_rise, cell_fall, rise_transition and fall_transition by signoff's allowance of 5% or 2 ps. On the kit's index, in the committed libraries before the change, 6 of the 36 centres missed at each of tt, ss and ss_cold, every one of them between the loads 0.001 and 0.0468 pF, and 23, 20 and 19 of the 144 entries (four tables at 36 centres) lay outside the allowance. The worst was a cell_fall 17.4% short of ngspice at ss (17.2% at tt), at a slew of 1.8852 ns and a load of 0.0239 pF. On the finer index, from ``tclsh scripts/characterise.tcl -workers 2 -cells "CKINV2 CKBUF16" -out build/gridtrial`` on the same day, none of the 70 centres missed at any of the three corners, and the worst entry, a rise_transition between the two smallest slews, used 0.73 of the allowance at ss. Note that signoff's arcs check of a cell library simulates a table at one grid point and at its sharp bends only, so it does not show such an error between the points.
 
+Each grid point is one transient whose step and largest step are a thousandth of its run, or 10 ps where that is less, with ngspice's truncation-error control tightened to ``trtol=0.2`` and ``reltol=1e-4``. With a thousandth of the run alone, ngspice takes 63 ps steps across the 0.18 ns output edge of CKBUF16 at an input slew of 2.5074 ns and 0.6 pF, and its rise_transition comes out 6.4% long. The run holds a whole number of steps and a half, because ngspice stops with "timestep too small" at the very end of a run whose last full step ends a hair before it. In a trial of 2026-12-23, not kept in the project, every static cell and kit partner ran at each of its corners again with a largest step of 5 ps, ``trtol=0.1`` and ``reltol=1e-5``. Against that finer run no delay or slew of the committed settings moved by more than 0.50 ps, a quarter of the specification's 2 ps floor, or by more than 2.3% on an edge shorter than 10 ps, 1.3% on one shorter than 50 ps and 1.0% on a longer one, and no energy by more than 0.2 fJ.
+
 Each cell and corner is one ngspice process in its own run folder under build/characterise/, with the kit's .spiceinit copied in and one thread. The 88 grid points of an arc share that process through ``alterparam`` and ``reset``. The number of processes at once is set by ``WORKERS`` (2 by default, the CI machine's cores), never by a time.
 
 Each grid point holds a rising and a falling input edge, each followed by a settling time that allows for the slowest output at ss. The figures are taken as follows:
@@ -61,7 +63,11 @@ ANT stages
 
 ANTP_BUF, ANTN_BUF, ANTP_AO21, ANTN_AO21 and ANTP_XOR2 are modelled as edge-triggered flip-flops. An ANTP cell is an ``ff`` with ``clocked_on : "CLK"`` and an ANTN cell one with ``clocked_on : "!CLK"``, and ``next_state`` is the function of the N-block (the Y of an ANTN cell is IQN). Each has a clock-to-output arc on its evaluating edge (``rising_edge`` or ``falling_edge``). Each data pin has its setup on the evaluating edge, the hold of a rising input on the closing edge and the hold of a falling input on the evaluating edge, and CLK has the minimum pulse widths of both phases. The cells, their pins, evaluating edges and passing states are rows of the cell table in scripts/cells.tcl, which the characteriser, the constraint bench, the hold-time script and the phase check all read.
 
-The clock-to-output tables have 7 clock slews (0.0186 to 0.6408 ns) by 5 loads (0.001 to 0.0312 pF). The slews hold two points more than the kit's at 0.2517 and 0.4851 ns, because signoff's check between grid points found the stop case of ANTP_BUF bending by up to 7.6% between the kit's points. The largest load is 0.0312 pF, because the ANTN pass case does not end inside a 4 ns phase at ss_cold with 0.0468 pF and a slow clock. The ``max_capacitance`` of an ANT output is lower, 0.019 pF, the largest load that the CLA gives it (Cells, section ANT output load), so the tables reach past it. Each grid point runs three evaluating phases of 4 ns in one transient, with a largest step of 10 ps: the first settles the output, the second gives the rising output edge and the third the falling one, so each edge starts from the other rail. Data moves right after each closing edge, as the stage of the other phase launches it. The output must lie within 10% of its rail at the closing edge, or the run fails. The largest step of 10 ps halves the run time against a thousandth of a phase (4 ps). Both steps were run on the ANTN_BUF deck at ss_cold on 2026-12-23 (31.0 s against 14.5 s), and every delay, slew and charge of its 35 points agreed within 0.32%. A step of 25 ps took 9.1 s but moved the clock charges of the fastest clock slew by up to 15%, so it was not taken.
+The clock-to-output tables have 7 clock slews (0.0186 to 0.6408 ns) by 5 loads (0.001 to 0.0312 pF). The slews hold two points more than the kit's at 0.2517 and 0.4851 ns, because signoff's check between grid points found the stop case of ANTP_BUF bending by up to 7.6% between the kit's points. The largest load is 0.0312 pF, because the ANTN pass case does not end inside a 4 ns phase at ss_cold with 0.0468 pF and a slow clock. The ``max_capacitance`` of an ANT output is lower, 0.019 pF, the largest load that the CLA gives it (Cells, section ANT output load), so the tables reach past it. Each grid point runs three evaluating phases of 4 ns in one transient, with a largest step of 10 ps: the first settles the output, the second gives the rising output edge and the third the falling one, so each edge starts from the other rail. The output must lie within 10% of its rail at the closing edge, or the run fails.
+
+Data moves after each closing edge where a stage of the other phase launches it. Its 50% point lies one clock-to-output of that stage after the clock's 50% point, and its 20% to 80% time is that stage's output transition. Each grid point runs twice, with the earliest and with the latest launch at its clock slew, and each edge takes the slower run. The earliest launch is the fastest clock-to-output of any cell of the other phase at its least load, and the latest the slowest at its ``max_capacitance``, over their passing states and both output edges. A start is kept inside the precharge phase, so that its ramp begins no earlier than the closing clock ramp and ends a quarter phase before the next evaluating edge. The start matters for a stop that follows a pass, because the internal nodes of the N-block empty through the footer only while the passing data still holds. ANTN_AO21 at ss_cold, with a clock slew of 0.0186 ns and 0.0156 pF, stops in 0.644 ns when the data moves 0.16 ns after the closing edge and in 0.684 ns when it moves 0.45 ns or later, in a trial of 2026-12-23 not kept in the project, while no delay or slew of the ANTP cells moved by more than 1.3% with the start.
+
+The launch windows come from a launch run of every ANT cell at each corner, at its least load and its ``max_capacitance``, which runs before the tables with its data 1 ns after the closing edge, where every stop is slowest. The characteriser prints the starts of each cell and clock slew. ``make resim`` simulates the stop of ANTN_AO21 at ss_cold again with its own deck, after each of its five passing states and with the launch window that it reads from the library (section Cross-checks). The largest step of 10 ps halves the run time against a thousandth of a phase (4 ps). Both steps were run on the ANTN_BUF deck at ss_cold on 2026-12-23 (31.0 s against 14.5 s), and every delay, slew and charge of its 35 points agreed within 0.32%. A step of 25 ps took 9.1 s but moved the clock charges of the fastest clock slew by up to 15%, so it was not taken.
 
 ANTP_AO21 has more than one passing state. The characteriser runs three of them in the same ngspice process: the series pass (A1 and A2 high, B1 low), the pass through B1 with MID joined to AP (A1 high, A2 low, B1 high), and the pass through both branches (all three high). At each grid point and for each output edge, the arc without a condition takes the state with the longer delay. signoff found the second 5.2% slower than the first at ss_cold with a fast clock, and the slowest state its ``when`` allows is the one it compares with. The stopping state is A1 high with A2 and B1 low, in which MID shares its charge with the floating AP. ANTN_AO21 runs the same three kinds of pass (A1 and A2 high with B1 low, B1 with A1 low and A2 high, which joins MID and NA2 to AN, and all three high) and stops with A1 alone high. ANTP_XOR2 runs both of its passing states (A high with B low, and A low with B high) and stops with both inputs low.
 
@@ -111,21 +117,21 @@ Data slews
 
 Every setup and hold is a table over the constrained pin's transition with two points, the least and the greatest output transition in the ANT cells' own clock-to-output tables at that corner, and the max_transition of every ANT data pin is that greatest slew. A data edge under test is a straight ramp whose 20% to 80% time is the slew, and the edges that only prepare the state keep the clock's slew, so that a slow data edge still fits the phases. Each point is the worst over the states of the other data pins in which the pin alone sets the output. OpenSTA interpolates between the two points, and the check below runs the middle of the table too.
 
-.. list-table:: Data slews of the tables in ns, from ``make characterise`` on 2026-12-22
+.. list-table:: Data slews of the tables in ns, from ``make characterise`` on 2026-12-23
    :header-rows: 1
 
    * - Corner
      - Least
      - Greatest, the data pins' max_transition
    * - tt
-     - 0.0132481
-     - 0.696
+     - 0.0132424
+     - 0.951
    * - ss
-     - 0.0216468
-     - 1.092
+     - 0.0216327
+     - 1.588
    * - ss_cold
-     - 0.0196287
-     - 1.475
+     - 0.0196041
+     - 1.599
 
 Phases and order of the searches
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -276,7 +282,7 @@ The table above and the one below are those of the run of 2026-12-22. The commit
 Evaluating pulse width at the largest load
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The evaluating pulse widths of the committed libraries were searched at the largest load of each output within 5% of the rail, with the setups searched to 5% as well, in ``make characterise`` of 2026-12-23. Before, they were searched at 0.0156 pF within 10%.
+The evaluating pulse widths of the committed libraries are searched at the largest load of each output within 5% of the rail, with the setups searched to 5% as well (``make characterise`` of 2026-12-23). The first column holds the widths once searched at 0.0156 pF within 10%.
 
 .. list-table:: Evaluating pulse width in ns, before and after
    :header-rows: 1
@@ -286,20 +292,20 @@ The evaluating pulse widths of the committed libraries were searched at the larg
      - ss
      - ss_cold
    * - ANTP_BUF (0.019 pF)
-     - 0.385, now 0.457
-     - 0.508, now 0.696
-     - 0.508, now 0.969
+     - 0.385, now 0.463
+     - 0.508, now 0.717
+     - 0.508, now 0.901
    * - ANTP_AO21 (0.019 pF)
-     - 0.413, now 0.486
-     - 0.555, now 0.770
-     - 0.651, now 1.296
+     - 0.413, now 0.494
+     - 0.555, now 0.783
+     - 0.651, now 1.374
    * - ANTP_XOR2 (0.019 pF)
      - 0.324
      - 0.454
      - 0.456
    * - ANTN_BUF (0.016 pF)
-     - 0.704, now 0.828
-     - 1.073, now 1.267
+     - 0.704, now 0.827
+     - 1.073, now 1.265
      - 2.388, now 2.426
    * - ANTN_AO21 (0.016 pF)
      - 1.222
@@ -321,29 +327,29 @@ Figures of the tt library are compared in ``make check`` with sources that share
      - Cross-check
      - Difference
    * - cell_rise (ns)
-     - 0.204396
+     - 0.204381
      - 0.204403
-     - -0.00%
+     - -0.01%
    * - rise_transition (ns)
-     - 0.182400
+     - 0.182366
      - 0.182223
-     - +0.10%
+     - +0.08%
    * - cell_fall (ns)
-     - 0.161798
+     - 0.161786
      - 0.161807
      - -0.01%
    * - fall_transition (ns)
-     - 0.114722
+     - 0.114713
      - 0.114513
-     - +0.18%
+     - +0.17%
    * - capacitance of A (pF)
-     - 0.006354
+     - 0.006374
      - 0.006060
-     - +4.85%
+     - +5.17%
    * - ANTP_BUF CLK fall_power at 0.0186 ns (pJ)
-     - 0.006475
+     - 0.006599
      - 0.006830
-     - -5.20%
+     - -3.39%
 
 The hand calculation adds, for each device type, the intrinsic gate capacitance from the oxide capacitance and the model's effective channel size, the gate overlap capacitance on both sides and the fringe capacitance, and then the extracted wiring on A:
 
@@ -371,7 +377,7 @@ The hand calculation adds, for each device type, the intrinsic gate capacitance 
 
 Note that the model's effective channel length for gate charge is 25 nm (PMOS) and 37 nm (NMOS) rather than the drawn 0.13 um. The drawn gate area would give 12.1 fF, about twice the charge-over-swing figure. The Miller charge of the output and the bias dependence of the overlap are left out of the hand figure, which is why it lies below the Liberty value. The cross-check runs at tt only.
 
-The closing-edge energy of ANTP_BUF is checked with bench/crosscheck_antp_closing.sp, a second deck at tt (clock slew 0.0186 ns, 0.001 pF, 4 ns phases, limit 10%). It gives 11.70 fJ after a pass, when PM1P recharges AP, and 1.96 fJ after a stop. Its data rises again after the stop, which charges FOOT through NA and adds 0.68 fJ, while the characteriser holds A low there, so the table's mean lies 5.20% below the deck's. The hand estimate C_AP·VDD²/2 of 3.11 fJ, from 4.32 fF on AP, leaves out the short-circuit and coupled charge and is printed only.
+The closing-edge energy of ANTP_BUF is checked with bench/crosscheck_antp_closing.sp, a second deck at tt (clock slew 0.0186 ns, 0.001 pF, 4 ns phases, limit 10%). It gives 11.70 fJ after a pass, when PM1P recharges AP, and 1.96 fJ after a stop. Its data rises again after the stop, which charges FOOT through NA and adds 0.68 fJ (0.34 fJ to the mean), while the characteriser holds A low there. The table's mean lies 3.39% (0.23 fJ) below the deck's. The hand estimate C_AP·VDD²/2 of 3.11 fJ, from 4.32 fF on AP, leaves out the short-circuit and coupled charge and is printed only.
 
 The leakage of ANTP_BUF in ``!CLK&A`` and of ANTN_BUF in ``CLK&!A``, which signoff does not compare at tt, is checked with bench/crosscheck_ant_leakage.sp. The deck brings each cell into its state as a pipeline does. It runs one evaluating phase of 4 ns, once passing and once stopping, moves A to the state's level as the closing edge ends, and then holds the clock in the precharge phase. After 10 ms of settling it averages the power drawn from VDD and from the pin held at VDD (A of ANTP_BUF, CLK of ANTN_BUF) over 20 ms. A run fails when the output did not evaluate or when the two halves of the window differ by more than 1%. The limit is 3%. A factor of 2 and every other state of each cell lie outside it, the nearest being ANTN_BUF ``!CLK&A`` at 6.36% below ``CLK&!A``, which is why the limit is tighter than the 5% of the delays. ANTP_BUF ``!CLK&!A``, which signoff does not compare either, is not part of this check.
 
@@ -414,7 +420,7 @@ The output floats in both states. Its operating point is where the leakage of it
 
 The Liberty values are therefore those of a clock stopped long enough for the output to settle (the deck allows 10 ms), and a running stage leaks up to a third more or a fifth less in these states, depending on its output.
 
-The hold of falling A on ANTP_BUF's evaluating edge and the ``min_pulse_width_low`` of ANTN_BUF, which signoff does not simulate, are run again by bench/crosscheck_antp_hold.sp and bench/crosscheck_antn_pulse.sp at the constraint bench's clock slew of 0.174 ns and load of 0.0156 pF, once at the Liberty value and once at half of it. The value must work and its half must fail, so a value 2 times too large or too small fails the check. A run works when the output is within 10% of its rail at the closing edge and, for the hold, when its clock-to-X is pushed out by no more than 10% against a run in which A falls after the closing edge. The hold is read from the ``fall_constraint`` of the ``hold_rising`` group of pin A at the least data slew, which is what catches a swapped edge, because a library that states it on the closing edge has no such group and fails. The pulse width is run with A rising at its setup and also with A falling at its setup, because Y of the pass reaches ground long before the closing edge, and the stop is what sets the width. Note that the pulse-width deck still runs at 0.0156 pF and 10%, while the constraint bench now searches that width at 0.016 pF and 5%. The committed value at tt, 0.828 ns, works in the deck and half of it fails (``make crosscheck`` of 2026-12-23 on the committed libraries).
+The hold of falling A on ANTP_BUF's evaluating edge and the ``min_pulse_width_low`` of ANTN_BUF, which signoff does not simulate, are run again by bench/crosscheck_antp_hold.sp and bench/crosscheck_antn_pulse.sp at the constraint bench's clock slew of 0.174 ns and load of 0.0156 pF, once at the Liberty value and once at half of it. The value must work and its half must fail, so a value 2 times too large or too small fails the check. A run works when the output is within 10% of its rail at the closing edge and, for the hold, when its clock-to-X is pushed out by no more than 10% against a run in which A falls after the closing edge. The hold is read from the ``fall_constraint`` of the ``hold_rising`` group of pin A at the least data slew, which is what catches a swapped edge, because a library that states it on the closing edge has no such group and fails. The pulse width is run with A rising at its setup and also with A falling at its setup, because Y of the pass reaches ground long before the closing edge, and the stop is what sets the width. Note that the pulse-width deck still runs at 0.0156 pF and 10%, while the constraint bench now searches that width at 0.016 pF and 5%. The committed value at tt, 0.827 ns, works in the deck and half of it fails (``make crosscheck`` of 2026-12-23 on the committed libraries).
 
 .. list-table:: Hold and pulse width at tt, from ``make crosscheck`` on 2026-12-23 with the committed libraries
    :header-rows: 1
@@ -423,24 +429,68 @@ The hold of falling A on ANTP_BUF's evaluating edge and the ``min_pulse_width_lo
      - Liberty (ns)
      - At the value
      - At half of it
-   * - ANTP_BUF A ``hold_rising`` ``fall_constraint``, data slew 0.0132481 ns
+   * - ANTP_BUF A ``hold_rising`` ``fall_constraint``, data slew 0.0132424 ns
      - 0.1
      - works, X at 1.197 V, clock-to-X 0.155 ns, +5.3% against 0.148 ns
      - fails, X at -0.013 V
    * - ANTN_BUF CLK ``min_pulse_width_low``, A at its setups
-     - 0.828
+     - 0.827
      - works, Y at 0.001 V (pass) and 1.162 V (stop)
-     - fails, Y at 0.033 V (pass) and 0.679 V (stop)
+     - fails, Y at 0.034 V (pass) and 0.678 V (stop)
+
+Re-simulation of chosen points
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make resim`` (scripts/resim.tcl) simulates chosen grid points of the committed libraries again with decks of its own and compares each entry with the specification's allowance of 5% or 2 ps. A row listed in signoff/pending as ``library:resim:CELL/CORNER/TABLE/SLEW/LOAD`` is open, as in the constraint check. The points are the stop of ANTN_AO21, which depends on when its data moves, and the fast output edge of CKBUF16 under its slowest input at its largest load.
+
+The stop of ANTN_AO21 at ss_cold runs at clock slews of 0.0186 ns and 0.6408 ns and loads of 0.001, 0.0078 (signoff's point) and 0.0156 pF. It reads its launch window from the same library: the least clock-to-output of the ANTP cells at the clock slew and their least load, and the greatest at their ``max_capacitance``, interpolated, each with its transition. Its deck stops, passes and stops again in 4 ns phases, once for each of the five passing states, not only the three that the characteriser runs, and once for each end of the window. The slowest run gives cell_rise and rise_transition, and the output must start at or below 10% of the supply and end within 10% of VDD. CKBUF16 runs at tt at an input slew of 2.5074 ns and 0.6 pF, twice, with largest steps of 1 ps and 0.5 ps, which must agree within 0.1%, and the finer run is compared.
+
+.. list-table:: ``make resim`` of 2026-12-23 on the committed libraries, ns
+   :header-rows: 1
+
+   * - Row
+     - Table
+     - ngspice
+     - Difference
+   * - ANTN_AO21 ss_cold cell_rise, 0.0186 ns, 0.0156 pF
+     - 0.6647
+     - 0.6648
+     - -0.01%
+   * - ANTN_AO21 ss_cold rise_transition, 0.0186 ns, 0.0156 pF
+     - 0.8362
+     - 0.8364
+     - -0.02%
+   * - ANTN_AO21 ss_cold rise_transition, 0.0186 ns, 0.0078 pF
+     - 0.4951
+     - 0.4951
+     - -0.01%
+   * - ANTN_AO21 ss_cold rise_transition, 0.6408 ns, 0.001 pF
+     - 0.2230
+     - 0.2227
+     - +0.13%
+   * - ANTN_AO21 ss_cold rise_transition, 0.6408 ns, 0.0156 pF
+     - 0.8264
+     - 0.8266
+     - -0.02%
+   * - CKBUF16 tt rise_transition, 2.5074 ns, 0.6 pF
+     - 0.1779
+     - 0.1776
+     - +0.14%
+   * - CKBUF16 tt fall_transition, 2.5074 ns, 0.6 pF
+     - 0.1598
+     - 0.1595
+     - +0.18%
+
+All 14 rows pass, and the other seven lie within 0.04%. At 0.0186 ns and 0.0078 pF the earliest start gives a rise_transition of 0.458 to 0.468 ns over the passing states and the latest 0.464 to 0.495 ns. signoff's arcs check moves the data together with the closing clock edge, the early end of the window, and finds 0.462 ns there against the table's 0.4951 ns (+7.2%), so its item stays open in signoff/pending with this row standing in.
 
 Run time
 --------
 
-``tclsh scripts/characterise.tcl -dry`` prints the number of ngspice runs of each cell and corner and an estimate of the wall time, stage by stage, because each stage waits for the one before. There are 47 runs at each of three corners: CKINV2, CKINV8, CKBUF4, CKBUF16, TAP, FILL and TIEHL once, ANTP_BUF and ANTN_BUF ten times (the tables, four setup and hold searches, the evaluating pulse width at each of two data slews, the precharge pulse width, and the closing-edge hold and precharge pulse width again at the short phase) and ANTP_AO21 twenty times. The four kit partners of section Kit reference add one run each at tt and ss, 149 runs in all. The dry run counts 14.68 s for a static cell's run of 88 points, 0.20 s for a cell without arcs, 13.68 s for each passing state of an ANT cell's tables, 1.65 s for each case of a search (one state at one data slew) and 18.00 s for a kit partner's run. The ANT figure is the mean of the ``make characterise`` run below, the others the means of ``tclsh scripts/characterise.tcl -workers 2 -out build/gridfull`` on 2026-12-23, which took 561 s for the 149 runs, 1,073 core-seconds, and writes each run's time to seconds.txt in its characterise folder. The machine was shared, with a load average between 1.6 and 6.0 on its 8 cores. The runs of ugant's four clock cells took 176 core-seconds of it, from 4.6 s (CKINV2) to 35.1 s (CKBUF16), and those of the kit partners 144, from 4.5 s (sg13g2_inv_2) to 42.2 s (sg13g2_buf_16). The table jobs start longest first, so that a long run cannot be the last to start. With the ANT tables at a step of 4 ps, the estimate was 539 s, ``make characterise`` took 566.6 s and the same step took 612 s in the CI run of 2026-12-23 on a clean clone, over the 10 minutes of the characterisation line of the CI budget. The ANT tables now run with a largest step of 10 ps, which halves their time (section ANT stages). The estimate is 458 s, and the tcltest case ``budget-dry-run`` holds it to that line. The ``make characterise`` run of 2026-12-23 that wrote the committed libraries took 519 s (8 min 39 s, 956 core-seconds) for the 149 runs, on a machine shared with other simulations at a load average near 1.9. With ANTN_AO21 and ANTP_XOR2 in the table and a third passing state for ANTP_AO21, the dry run counts 272 runs and about 853 s, over the line, and the ``make characterise`` run of 2026-12-23 that wrote the libraries of all twelve cells took 19 min 12 s on the same shared machine. The tcltest case ``budget-dry-run`` fails and is a listed miss, and the line is open in signoff/pending.
+``tclsh scripts/characterise.tcl -dry`` prints the number of ngspice runs of each cell and corner and an estimate of the wall time, stage by stage, because each stage waits for the one before. A static cell runs once at each corner. An ANT cell runs its launch run, its tables and its constraint searches, 8 runs at each corner for ANTP_BUF and ANTN_BUF and 16 for the others. The four kit partners of section Kit reference add one run each at tt and ss, 287 runs in all. The first stage holds the launch runs and the static tables, the second the ANT tables, and the table jobs of a stage start longest first, so that a long run cannot be the last to start.
 
+The dry run counts, for a run with two at once, 54.86 s for a static cell's 88 points, 0.45 s for a cell without arcs, 37.27 s for each passing state and data start of an ANT cell's tables, 15.76 s for each passing state of a launch run, 4.63 s for each case of a search (one state at one data slew) and 75.14 s for a kit partner's run. These are the means of the characterisation of the CI run of 2026-12-23 on a clean clone with 2 workers, which took 3406 s for the 287 runs and writes each run's time to seconds.txt in its characterise folder. The estimate is 3350 s, over the 10 minutes of the characterisation line of the CI budget. The tcltest case ``budget-dry-run`` fails and is a listed miss, and the line is open in signoff/pending. The bounded static step costs 1.9 times the step of a thousandth of the run alone on CKBUF16 and 1.7 times on CKINV2 (tt, in the step trial of section Measurements), and the two data starts double the ANT tables. Note that this machine ran the static deck before the bounded step 2.1 times slower than the per-run figures that the dry run held before (CKBUF16 at tt in 73.9 s alone, against at most 35.1 s at any corner with two at once). ``bash .ci/run`` runs one ngspice process a core.
 
 Loading the kit's models and the netlist takes 0.12 s of a search of 28 trials that runs 2.5 s (ANTP_BUF's rising-A setup at tt, three runs of each on 2026-12-22), so the searches of a cell and corner are left in processes of their own. Joining them would save about 13 of the 802 core-seconds. The time goes to the transient trials, 0.09 s each.
-
-The same model counted what the twelve cells of the library will need, in a trial run of the dry-run procedures on 2026-12-22 with the seven cells then still to be drawn entered as rows of the cell table: 264 runs and about 877 s on 2 workers, with the per-run figures of that day. The ten cells drawn now take 458 s by the estimate, which leaves 142 s of the line for ANTN_AO21 and ANTP_XOR2. Their ANT tables alone (two or three passing states each at three corners) count 82 to 123 core-seconds each, and their searches about as much again, so the line must be met by fewer or shorter runs before those cells join, not by a longer line.
 
 Results
 -------
@@ -454,28 +504,28 @@ Results
      - CKINV2
      - sg13g2_inv_2
    * - cell_rise (ns)
-     - 0.1094
+     - 0.1224
      - 0.1267
    * - cell_fall (ns)
-     - 0.1055
+     - 0.0957
      - 0.1172
    * - rise_transition (ns)
-     - 0.0943
+     - 0.1111
      - 0.1093
    * - fall_transition (ns)
-     - 0.0798
+     - 0.0688
      - 0.0883
    * - rise_power plus fall_power (pJ)
-     - 0.00570
+     - 0.00560
      - 0.00610
    * - Input capacitance (pF)
-     - 0.00644
+     - 0.00637
      - 0.00567
    * - Leakage, A low and A high (pW)
-     - 75.2, 160.0
+     - 76.1, 154.1
      - 87.1, 164.8
 
-The CKINV2 figures are from lib/ugant_tt_1p20V_25C.lib as written by the run above, and the kit's from its typical library. A comparison of both cells after extraction, in the same benches, is in CKINV2 against the kit inverter.
+The CKINV2 figures are from lib/ugant_tt_1p20V_25C.lib as written by ``make characterise`` on 2026-12-23, and the kit's from its typical library. A comparison of both cells after extraction, in the same benches, is in CKINV2 against the kit inverter.
 
 Kit reference
 -------------
@@ -520,14 +570,14 @@ You run the comparison with ``make signoff-kit``, which runs ``signoff run signo
      - Entries
      - Cell with the largest median
    * - tt
-     - 8.07%
+     - 8.34%
      - 1408
-     - sg13g2_buf_16, 9.30%
+     - sg13g2_buf_16, 9.73%
    * - ss
-     - 7.26%
+     - 7.33%
      - 1408
-     - sg13g2_buf_16, 9.67%
+     - sg13g2_buf_16, 9.71%
 
-The logic, liberty and arcs checks of the same run passed as well. The 784 entries on the kit's 7 by 7 points have a median error of 6.44% (tt) and 5.76% (ss), the 624 at the added points 10.6% and 9.3%. At the added points the kit's table is interpolated across the light-load interval where it bends, which is the error the added points take out of the characteriser's own tables.
+The logic, liberty and arcs checks of the same run passed as well. The 784 entries on the kit's 7 by 7 points have a median error of 6.77% (tt) and 5.81% (ss), the 624 at the added points 10.7% and 9.4%. At the added points the kit's table is interpolated across the light-load interval where it bends, which is the error the added points take out of the characteriser's own tables.
 
 The characteriser's delays are shorter than the kit's. At 0.174 ns and 0.078 pF at tt, sg13g2_inv_2 has a cell_fall of 0.1718 ns against the kit's 0.1956 ns (-12.1%) and a cell_rise of 0.1912 ns against 0.2105 ns (-9.2%). The cause is the input edge. The release notes of the kit's standard cells (revision 0.1.0) state that they were characterised with an active driver, sg13g2_buf_1, on every input pin, and the edge of such a driver has a long tail above 80% of the swing. A trial deck on 2026-12-23, not part of the project, drove the extracted sg13g2_inv_2 from the kit's sg13g2_buf_1 with a capacitor on its output that made the 20% to 80% time 0.174 ns. It gave a cell_fall of 0.1949 ns and a cell_rise of 0.2095 ns, within 0.5% of the kit's. The straight ramp is kept, because it is the edge of ugant's libraries, which this reference is there to judge. Should the median ever miss, signoff's ``[models] waveform`` key can give both the decks and the check the driver's edge, provided that the decks take it up too.

@@ -294,8 +294,8 @@ finding 7.
        periods at which OpenSTA's pulse-width, max slew, opposite-edge hold
        and port checks pass; port delays are shares of the half-period.
      - scripts/rate.tcl in ``make block`` with tests/rate.test.
-     - covered for the central block: 4.99 ns, bound by its output port path
-       at ss_cold, with the pulse width at 4.85 ns (Central block, section
+     - covered for the central block: 4.98 ns, bound by its output port path
+       at ss_cold, with the pulse width at 4.84 ns (Central block, section
        Clock rate); open for the CLA, which comes with it
    * - 16
      - The data constraints assumed a 0.174 ns data slew.
@@ -410,8 +410,15 @@ These points came up while the clock, tie and fill cells were drawn and characte
        same 0.174 ns slew gave 194.9 ps, within 0.5% of the kit's table, in
        a trial of 2026-12-23 that is not kept in the project.
      - ``signoff run signoff/kit_reference.toml`` in CI.
-     - covered: SIGNOFF PASS, median error 8.07% at tt and 7.26% at ss
+     - covered: SIGNOFF PASS, median error 8.34% at tt and 7.33% at ss
        against the limit of 10% (``make signoff-kit``, 2026-12-23)
+   * - 24
+     - Two tables missed re-simulation at their own points.
+     - medium
+     - ANTN_AO21 stop slew +11% at ss_cold, CKBUF16 rise_transition +6.4% at tt.
+     - Data launched at the other phase's clock-to-output; static steps bounded.
+     - ``make resim``
+     - covered
 
 Cases from a second reading of the plan
 ---------------------------------------
@@ -465,10 +472,10 @@ output (five ANTN_BUF inputs and the wire). Five ANTN_AO21 inputs would make
 search at ss found no width within 4 ns at the greatest data slew, so that part
 stays open in signoff/pending. In ``make characterise`` of 2026-12-23 the
 evaluating pulse widths at ss_cold became 2.426 ns for ANTN_BUF (2.388 ns
-before), 0.969 ns for ANTP_BUF (0.508 ns) and 1.296 ns for ANTP_AO21
+before), 0.901 ns for ANTP_BUF (0.508 ns) and 1.374 ns for ANTP_AO21
 (0.651 ns); ANTN_AO21 needs 2.832 ns and ANTP_XOR2 0.456 ns. The central block
-still states 4.99 ns, bound by its output port path, with the ANTN_BUF low
-phase at 4.85 ns (Central block, section Clock rate). Status is covered for the
+states 4.98 ns, bound by its output port path, with the ANTN_BUF low
+phase at 4.84 ns (Central block, section Clock rate). Status is covered for the
 cells except the ANTP load, and the CLA's pulse-width check comes with the CLA.
 
 **3. ANTN sized and characterised with full-rail inputs it never gets.** At

@@ -18,10 +18,10 @@ The layouts are drawn by hand in Magic (mag/) and the schematics written by hand
 | ANTP_BUF | CLK, A, X | X takes A, evaluates while CLK is high | drawn and characterised, every check passes |
 | ANTN_BUF | CLK, A, Y | Y takes !A, evaluates while CLK is low | drawn and characterised, every check passes |
 | ANTP_AO21 | CLK, A1, A2, B1, X | X takes B1 \| (A1 & A2), evaluates while CLK is high | drawn and characterised, every check passes |
-| ANTN_AO21 | CLK, A1, A2, B1, Y | Y takes !(B1 \| (A1 & A2)), evaluates while CLK is low | drawn and characterised; its charge-sharing row, its logic at ff_hot and two stop slews are not met (signoff/pending) |
+| ANTN_AO21 | CLK, A1, A2, B1, Y | Y takes !(B1 \| (A1 & A2)), evaluates while CLK is low | drawn and characterised; its charge-sharing row, its logic at ff_hot and, in signoff's arcs check, its stop slew at ss_cold are not met (signoff/pending) |
 | ANTP_XOR2 | CLK, A, B, X | X takes A ^ B, evaluates while CLK is high | drawn and characterised, every check passes |
 
-The central cells (CKINV2, TAP, ANTP_BUF, ANTN_BUF and ANTP_AO21) are signed off first in signoff/central.toml, with a central block that uses only them: a carry chain placed and routed with OpenROAD and described in Central block. Its clock-rate proof states a period of 4.99 ns from the committed libraries and the block's extracted parasitics, and ends RATE PASS. `signoff run signoff/central.toml` ends SIGNOFF PASS. signoff/ugant.toml holds all twelve cells. It ends SIGNOFF OPEN, open for its routed block, the CLA, and for three items of ANTN_AO21 (its charge-sharing row, its logic at ff_hot and the stop slew of two tables), and with the gap placement of Central block as its routed block (`-D routed_block=gaps`) it is open for those items of ANTN_AO21 only. signoff/kit_reference.toml runs the project's characteriser on the clock cells' kit partners and ends SIGNOFF PASS. The CLA block, the open items of ANTN_AO21 and the other open items are listed in signoff/pending.
+The central cells (CKINV2, TAP, ANTP_BUF, ANTN_BUF and ANTP_AO21) are signed off first in signoff/central.toml, with a central block that uses only them: a carry chain placed and routed with OpenROAD and described in Central block. Its clock-rate proof states a period of 4.98 ns from the committed libraries and the block's extracted parasitics, and ends RATE PASS. `signoff run signoff/central.toml` ends SIGNOFF PASS. signoff/ugant.toml holds all twelve cells. It ends SIGNOFF OPEN, open for its routed block, the CLA, and for three items of ANTN_AO21 (its charge-sharing row, its logic at ff_hot and the stop slew of its ss_cold table), and with the gap placement of Central block as its routed block (`-D routed_block=gaps`) it is open for those items of ANTN_AO21 only. signoff/kit_reference.toml runs the project's characteriser on the clock cells' kit partners and ends SIGNOFF PASS. The CLA block, the open items of ANTN_AO21 and the other open items are listed in signoff/pending.
 
 ## Tools
 
@@ -47,7 +47,7 @@ Two commands set up and check a fresh machine:
     make        # build every view from source into build/
     make test   # run the project's checks and tests, then the signoff configurations
 
-`make test` prints each step's wall time against its line of the CI budget. After a layout or characteriser change, `make update` copies the rebuilt LEF, Liberty and Verilog views over the committed ones in lef/, lib/ and verilog/. CI runs `bash .ci/run`, which installs the Debian packages it needs, calls `make test` and prints the open items.
+`make test` prints each step's wall time against its line of the CI budget. After a layout or characteriser change, `make update` copies the rebuilt LEF, Liberty and Verilog views over the committed ones in lef/, lib/ and verilog/. CI runs `bash .ci/run`, which installs the Debian packages it needs, calls `make test` with one ngspice process a core (`WORKERS`, which the characteriser, the re-simulation check and the constraint check take) and prints the open items.
 
 | Target | What it does |
 |---|---|
