@@ -206,6 +206,28 @@ proc ::cells::passes {name levels} {
     return [expr [subst $text]]
 }
 
+# Every combination of levels of some pins, each a dict, the first pin the highest bit
+proc ::cells::levels {pins} {
+    set all {}
+    for {set state 0} {$state < (1 << [llength $pins])} {incr state} {
+        set levels [dict create]
+        set bit [llength $pins]
+        foreach pin $pins {
+            incr bit -1
+            dict set levels $pin [expr {($state >> $bit) & 1}]
+        }
+        lappend all $levels
+    }
+    return $all
+}
+
+# Every state of the data pins in which the N-block of an ANT cell passes
+proc ::cells::passing_states {name} {
+    return [lmap levels [levels [get $name inputs]] {
+        expr {[passes $name $levels] ? $levels : [continue]}
+    }]
+}
+
 # The states of the other data pins in which one data pin alone sets the output
 proc ::cells::sensitive {name pin} {
     set inputs [get $name inputs]
@@ -213,19 +235,9 @@ proc ::cells::sensitive {name pin} {
         error "cells: $name has no data pin '$pin'"
     }
     set others [lsearch -all -inline -not -exact $inputs $pin]
-    set states {}
-    for {set state 0} {$state < (1 << [llength $others])} {incr state} {
-        set levels [dict create]
-        set bit [llength $others]
-        foreach other $others {
-            incr bit -1
-            dict set levels $other [expr {($state >> $bit) & 1}]
-        }
-        if {[passes $name [dict replace $levels $pin 0]] != [passes $name [dict replace $levels $pin 1]]} {
-            lappend states $levels
-        }
-    }
-    return $states
+    return [lmap levels [levels $others] {
+        expr {[passes $name [dict replace $levels $pin 0]] != [passes $name [dict replace $levels $pin 1]] ? $levels : [continue]}
+    }]
 }
 
 # Print the names of the cells, for the Makefile

@@ -1042,7 +1042,7 @@ proc ::char::Collect {job run} {
     set static [expr {![is_ant $name]}]
     set points [dict size [dict get $parsed [expr {$static ? "points" : "apoints"}]]]
     if {$kind eq "launch"} {
-        return [launch_window $name $parsed]
+        return [launch_window $name $parsed [dict get [corner $cornername] vdd]]
     }
     if {$points != [dict get [runs $name] points]} {
         error "characterise: $name at $cornername: $points points, not [dict get [runs $name] points]"

@@ -405,8 +405,9 @@ proc ::char::ant_tables {name parsed vdd {starts 1}} {
 # The launch window that one ANT cell gives the other phase at each clock
 # slew: its fastest clock-to-output at the least load and its slowest at
 # the greater load, over its passing states and both output edges, each
-# as {delay transition} in ns
-proc ::char::launch_window {name parsed} {
+# as {delay transition} in ns. Each output must reach its rail, as in the
+# tables.
+proc ::char::launch_window {name parsed vdd} {
     variable AntSlews
     set points [dict get $parsed apoints]
     set loads [lsort -unique -real [lmap point [dict keys $points] {lindex $point 1}]]
@@ -420,13 +421,21 @@ proc ::char::launch_window {name parsed} {
             if {![dict exists $points [list $slew $load]]} {
                 error "characterise: $name launch run has no point at slew $slew ns, load $load pF"
             }
+            set candidates [dict get $points [list $slew $load]]
+            if {[dict size $candidates] != [llength [PassStates $name]]} {
+                error "characterise: $name launch run has [dict size $candidates] passing states at slew $slew ns, load $load pF, not [llength [PassStates $name]]"
+            }
             set found ""
-            dict for {candidate point} [dict get $points [list $slew $load]] {
+            dict for {candidate point} $candidates {
                 foreach edge {rise fall} {
                     set delay [expr {[dict get $point $edge delay] * 1e9}]
                     set transition [expr {[dict get $point $edge transition] * 1e9}]
                     if {$delay <= 0 || $transition <= 0} {
                         error "characterise: $name launch $edge at slew $slew ns, load $load pF is not positive"
+                    }
+                    set level [dict get $point $edge level]
+                    if {($edge eq "rise" && $level < 0.9 * $vdd) || ($edge eq "fall" && $level > 0.1 * $vdd)} {
+                        error "characterise: $name launch $edge at slew $slew ns, load $load pF ends at $level V at the closing edge"
                     }
                     if {$found eq "" || ($pick eq "least" ? $delay < [lindex $found 0] : $delay > [lindex $found 0])} {
                         set found [list $delay $transition]

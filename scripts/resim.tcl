@@ -53,19 +53,7 @@ source [file join $::resim::Root scripts steps.tcl]
 
 # Stopping state and every passing state of an ANT cell
 proc ::resim::states {name} {
-    set inputs [::cells::get $name inputs]
-    set passes {}
-    for {set code 0} {$code < (1 << [llength $inputs])} {incr code} {
-        set levels [dict create]
-        set bit [llength $inputs]
-        foreach pin $inputs {
-            incr bit -1
-            dict set levels $pin [expr {($code >> $bit) & 1}]
-        }
-        if {[::cells::passes $name $levels]} {
-            lappend passes $levels
-        }
-    }
+    set passes [::cells::passing_states $name]
     set stop [::cells::get $name stop]
     if {[::cells::passes $name $stop]} {
         error "resim: the stopping state of $name ($stop) passes"
