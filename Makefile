@@ -82,7 +82,7 @@ crosscheck: lib/ugant_tt_1p20V_25C.lib $(NETLISTS)
 	tclsh scripts/crosscheck.tcl lib/ugant_tt_1p20V_25C.lib build/extracted/CKINV2.spice build/extracted/ANTP_BUF.spice build/extracted/ANTN_BUF.spice
 
 # Chosen grid points of the committed libraries against second ngspice decks
-resim: lib/ugant_tt_1p20V_25C.lib lib/ugant_ss_1p08V_m40C.lib $(NETLISTS)
+resim: lib/ugant_tt_1p20V_25C.lib lib/ugant_ss_1p08V_125C.lib lib/ugant_ss_1p08V_m40C.lib $(NETLISTS)
 	tclsh scripts/resim.tcl -workers $(WORKERS)
 
 # ANT setup, hold and pulse widths against ngspice at each Liberty corner

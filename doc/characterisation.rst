@@ -441,9 +441,9 @@ The hold of falling A on ANTP_BUF's evaluating edge and the ``min_pulse_width_lo
 Re-simulation of chosen points
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make resim`` (scripts/resim.tcl) simulates chosen grid points of the committed libraries again with decks of its own and compares each entry with the specification's allowance of 5% or 2 ps. A row listed in signoff/pending as ``library:resim:CELL/CORNER/TABLE/SLEW/LOAD`` is open, as in the constraint check. The points are the stop of ANTN_AO21, which depends on when its data moves, and the fast output edge of CKBUF16 under its slowest input at its largest load.
+``make resim`` (scripts/resim.tcl) simulates chosen grid points of the committed libraries again with decks of its own and compares each entry with the specification's allowance of 5% or 2 ps. A row listed in signoff/pending as ``library:resim:CELL/CORNER/TABLE/SLEW/LOAD``, with ``/earliest`` or ``/latest`` after an ANT row, is open, as in the constraint check. The points are the stop of ANTN_AO21, which depends on when its data moves, and the fast output edge of CKBUF16 under its slowest input at its largest load.
 
-The stop of ANTN_AO21 at ss_cold runs at clock slews of 0.0186 ns and 0.6408 ns and loads of 0.001, 0.0078 (signoff's point) and 0.0156 pF. It reads its launch window from the same library: the least clock-to-output of the ANTP cells at the clock slew and their least load, and the greatest at their ``max_capacitance``, interpolated, each with its transition. Its deck stops, passes and stops again in 4 ns phases, once for each of the five passing states, not only the three that the characteriser runs, and once for each end of the window. The slowest run gives cell_rise and rise_transition, and the output must start at or below 10% of the supply and end within 10% of VDD. CKBUF16 runs at tt at an input slew of 2.5074 ns and 0.6 pF, twice, with largest steps of 1 ps and 0.5 ps, which must agree within 0.1%, and the finer run is compared.
+The stop of ANTN_AO21 runs at tt at clock slews of 0.0186 and 0.0966 ns and 0.0156 pF, at ss at 0.0966 and 0.174 ns and 0.0156 pF, and at ss_cold at 0.0186 ns and 0.001, 0.0078 (signoff's point) and 0.0156 pF, at 0.0966 ns and 0.001 and 0.0078 pF, at 0.174 ns and 0.0156 pF and at 0.6408 ns and 0.001 and 0.0156 pF. It reads its launch window from the same library: the least clock-to-output of the ANTP cells at the clock slew and their least load, and the greatest at their ``max_capacitance``, interpolated, each with its transition. Its deck stops, passes and stops again in 4 ns phases, once for each of the five passing states, not only the three that the characteriser runs, and once for each end of the window. At each end of the window the slowest passing state gives cell_rise and rise_transition, and each entry is compared with both, so a table that holds the slowest stop of the window but lies too far from the stop of an early launch fails. The output must start at or below 10% of the supply and end within 10% of VDD. CKBUF16 runs at tt at an input slew of 2.5074 ns and 0.6 pF, twice, with largest steps of 1 ps and 0.5 ps, which must agree within 0.1%, and the finer run is compared.
 
 .. list-table:: ``make resim`` of 2026-12-23 on the committed libraries, ns
    :header-rows: 1

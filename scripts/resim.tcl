@@ -6,9 +6,16 @@ namespace eval ::resim {
     # Points: cell, corner, input or clock slew (ns) and load (pF), each a
     # grid point of the cell's tables
     variable Points {
+        ANTN_AO21 tt      0.0186 0.0156
+        ANTN_AO21 tt      0.0966 0.0156
+        ANTN_AO21 ss      0.0966 0.0156
+        ANTN_AO21 ss      0.174  0.0156
         ANTN_AO21 ss_cold 0.0186 0.0156
         ANTN_AO21 ss_cold 0.0186 0.0078
         ANTN_AO21 ss_cold 0.0186 0.001
+        ANTN_AO21 ss_cold 0.0966 0.001
+        ANTN_AO21 ss_cold 0.0966 0.0078
+        ANTN_AO21 ss_cold 0.174  0.0156
         ANTN_AO21 ss_cold 0.6408 0.001
         ANTN_AO21 ss_cold 0.6408 0.0156
         CKBUF16   tt      2.5074 0.6
@@ -75,8 +82,13 @@ proc ::resim::tables {name} {
     return {cell_rise rise_transition cell_fall fall_transition}
 }
 
-proc ::resim::row_key {name cornername table slew load} {
-    return [join [list $name $cornername $table $slew $load] /]
+# Key of a row; an ANT row names the start of the data as well
+proc ::resim::row_key {name cornername table slew load {start ""}} {
+    set parts [list $name $cornername $table $slew $load]
+    if {$start ne ""} {
+        lappend parts $start
+    }
+    return [join $parts /]
 }
 
 # Liberty
@@ -387,6 +399,20 @@ proc ::resim::slowest {figures} {
     return $slowest
 }
 
+# The slowest run at each start of the window, a dict of start to run
+proc ::resim::slowest_by_start {figures} {
+    variable Starts
+    set result [dict create]
+    foreach start $Starts {
+        set runs [lmap figure $figures {expr {[dict get $figure start] eq $start ? $figure : [continue]}}]
+        if {![llength $runs]} {
+            error "resim: no run at the $start start"
+        }
+        dict set result $start [slowest $runs]
+    }
+    return $result
+}
+
 # Static run
 
 # Times of the static run in ns: lead, ramp, the falling input edge and the end
@@ -594,7 +620,7 @@ proc ::resim::row_line {key table ngspice {note ""}} {
     if {$note ne ""} {
         set verdict "FAIL ($note)"
     }
-    return [format "%-46s liberty %9.6f ns  ngspice %9.6f ns  diff %+7.2f%%  %s" $key $table $ngspice $difference $verdict]
+    return [format "%-52s liberty %9.6f ns  ngspice %9.6f ns  diff %+7.2f%%  %s" $key $table $ngspice $difference $verdict]
 }
 
 # Print each row against the open rows and the verdict; the exit code
@@ -636,12 +662,15 @@ proc ::resim::report {rows open problems} {
     return 0
 }
 
-# Rows of the check that are open, each CELL/CORNER/TABLE/SLEW/LOAD
+# Rows of the check that are open, each CELL/CORNER/TABLE/SLEW/LOAD, and
+# an ANT row with the start of its data after them
 proc ::resim::open_rows {path} {
+    variable Starts
     set rows [::steps::open_rows $path resim]
     foreach row $rows {
-        if {[llength [split $row /]] != 5} {
-            error "resim: $path: library:resim:$row is not library:resim:CELL/CORNER/TABLE/SLEW/LOAD"
+        set parts [split $row /]
+        if {[llength $parts] != 5 && ([llength $parts] != 6 || [lindex $parts end] ni $Starts)} {
+            error "resim: $path: library:resim:$row is not library:resim:CELL/CORNER/TABLE/SLEW/LOAD or CELL/CORNER/TABLE/SLEW/LOAD/START"
         }
     }
     return $rows
@@ -804,15 +833,16 @@ proc ::resim::point_rows {job} {
                 [dict get $figure transition] [dict get $figure before] [dict get $figure after]]
             lappend problems {*}[rail_problems $figure $vdd $edge]
         }
-        set slowest [slowest $figures]
-        puts [format "resim:   slowest: state %s, %s start, delay %.6f ns, transition %.6f ns" \
-            [Levels [dict get $slowest levels]] [dict get $slowest start] [dict get $slowest delay] [dict get $slowest transition]]
         if {[llength $problems]} {
             error [join [lmap problem $problems {string cat "resim: $name at $corner, slew $slew ns, load $load pF, $problem"}] \n]
         }
-        foreach table [tables $name] figure {delay transition} {
-            set key [row_key $name $corner $table $slew $load]
-            lappend rows [list $key [row_line $key [dict get $entries $table] [dict get $slowest $figure]]]
+        dict for {start slowest} [slowest_by_start $figures] {
+            puts [format "resim:   slowest at the %s start: state %s, delay %.6f ns, transition %.6f ns" \
+                $start [Levels [dict get $slowest levels]] [dict get $slowest delay] [dict get $slowest transition]]
+            foreach table [tables $name] figure {delay transition} {
+                set key [row_key $name $corner $table $slew $load $start]
+                lappend rows [list $key [row_line $key [dict get $entries $table] [dict get $slowest $figure]]]
+            }
         }
         return $rows
     }

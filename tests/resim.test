@@ -106,9 +106,10 @@ test resim-1.2 {an IQN cell stops on the rising output, an IQ cell on the fallin
     list [::resim::tables ANTN_AO21] [::resim::tables ANTP_BUF] [::resim::tables CKBUF16]
 } -result {{cell_rise rise_transition} {cell_fall fall_transition} {cell_rise rise_transition cell_fall fall_transition}}
 
-test resim-1.3 {a row's key names the cell, corner, table, slew and load} -body {
-    ::resim::row_key ANTN_AO21 ss_cold rise_transition 0.0186 0.0156
-} -result {ANTN_AO21/ss_cold/rise_transition/0.0186/0.0156}
+test resim-1.3 {a row's key names the cell, corner, table, slew and load, and an ANT row its start} -body {
+    list [::resim::row_key CKBUF16 tt cell_rise 2.5074 0.6] \
+        [::resim::row_key ANTN_AO21 ss_cold rise_transition 0.0186 0.0156 earliest]
+} -result {CKBUF16/tt/cell_rise/2.5074/0.6 ANTN_AO21/ss_cold/rise_transition/0.0186/0.0156/earliest}
 
 # Judging
 
@@ -147,6 +148,22 @@ test resim-3.2 {no run to pick from fails} -body {
     ::resim::slowest {}
 } -returnCodes error -result {resim: no run to take the slowest of}
 
+test resim-3.3 {each start takes its own slowest run, in either order} -body {
+    set early [dict replace [figure 0.90 0.85] state 1]
+    set earlier [dict replace [figure 0.88 0.90] state 2]
+    set late [dict replace [figure 0.91 0.80] start latest]
+    set later [dict replace [figure 0.92 0.70] start latest state 3]
+    lmap runs [list [list $early $earlier $late $later] [list $later $late $earlier $early]] {
+        dict map {start run} [::resim::slowest_by_start $runs] {
+            list [dict get $run state] [dict get $run delay] [dict get $run transition]
+        }
+    }
+} -result {{earliest {1 0.90 0.85} latest {3 0.92 0.70}} {earliest {1 0.90 0.85} latest {3 0.92 0.70}}}
+
+test resim-3.4 {a start without a run fails} -body {
+    ::resim::slowest_by_start [list [figure 0.90 0.85]]
+} -returnCodes error -result {resim: no run at the latest start}
+
 # Launch window
 
 test resim-4.1 {the least delay comes from the first ANTP cell and the greatest from the second} -body {
@@ -178,8 +195,8 @@ test resim-4.6 {an output without max_capacitance fails} -body {
 } -returnCodes error -match glob -result {liberty: */no_max_capacitance.lib line * pin (X) has no max_capacitance}
 
 test resim-4.7 {a clock slew off the launching tables fails} -body {
-    ::resim::window [library libs/ugant_ss_1p08V_m40C.lib] ANTN_AO21 0.174
-} -returnCodes error -match glob -result {liberty: * index_1 does not hold 0.174}
+    ::resim::window [library libs/ugant_ss_1p08V_m40C.lib] ANTN_AO21 0.2517
+} -returnCodes error -match glob -result {liberty: * index_1 does not hold 0.2517}
 
 # Table entries
 
@@ -300,10 +317,13 @@ test resim-8.3 {a falling stop starts at VDD or above it and ends at ground or b
 
 # Rows of a point
 
-test resim-9.1 {an ANT point is judged by its slowest run} -body {
-    verdicts [::resim::point_rows [ant_job ant.out [ant_runs 2]]]
-} -output {*slowest: state A1=0 A2=0 B1=1, latest start, delay 0.902869 ns, transition 0.810712 ns*} -match glob \
-    -result {FAIL FAIL}
+test resim-9.1 {an ANT point is judged by the slowest run at each start} -body {
+    lmap row [::resim::point_rows [ant_job ant.out [ant_runs 2]]] {
+        list [lindex $row 0] [lindex [verdicts [list $row]] 0]
+    }
+} -output {*slowest at the earliest start: state A1=0 A2=0 B1=1, delay 0.902578 ns, transition 0.810748 ns
+*slowest at the latest start: state A1=0 A2=0 B1=1, delay 0.902869 ns, transition 0.810712 ns*} -match glob \
+    -result {{ANTN_AO21/ss_cold/cell_rise/0.6408/0.0156/earliest FAIL} {ANTN_AO21/ss_cold/rise_transition/0.6408/0.0156/earliest FAIL} {ANTN_AO21/ss_cold/cell_rise/0.6408/0.0156/latest FAIL} {ANTN_AO21/ss_cold/rise_transition/0.6408/0.0156/latest FAIL}}
 
 test resim-9.2 {a static point is judged at the fine step} -body {
     verdicts [::resim::point_rows [static_job static.out]]
@@ -324,17 +344,17 @@ test resim-9.5 {a point whose ngspice failed fails} -body {
 
 # Pending list and the last line
 
-set key ANTN_AO21/ss_cold/rise_transition/0.6408/0.0156
+set key ANTN_AO21/ss_cold/rise_transition/0.6408/0.0156/earliest
 set failing [list $key "$key  liberty  0.917436 ns  ngspice  0.826569 ns  diff  +10.99%  FAIL"]
 set passing [list $key "$key  liberty  0.917436 ns  ngspice  0.900000 ns  diff   +1.94%  PASS"]
 
 test resim-10.1 {the open rows are the resim rows of the pending list} -body {
     ::resim::open_rows [case pending.txt]
-} -result {ANTN_AO21/ss_cold/rise_transition/0.6408/0.0156}
+} -result {ANTN_AO21/ss_cold/rise_transition/0.6408/0.0156/earliest CKBUF16/tt/cell_fall/2.5074/0.6}
 
 test resim-10.2 {a resim row without its point fails} -body {
     ::resim::open_rows [case pending_short_key.txt]
-} -returnCodes error -match glob -result {resim: *: library:resim:ANTN_AO21/ss_cold/rise_transition is not library:resim:CELL/CORNER/TABLE/SLEW/LOAD}
+} -returnCodes error -match glob -result {resim: *: library:resim:ANTN_AO21/ss_cold/rise_transition is not library:resim:CELL/CORNER/TABLE/SLEW/LOAD or CELL/CORNER/TABLE/SLEW/LOAD/START}
 
 test resim-10.3 {a listed failing row is open} -body {
     ::resim::report [list $failing] [list $key] {}
@@ -361,6 +381,10 @@ test resim-10.8 {a listed row that the check does not hold fails it} -body {
 } -output "*library:resim:ANTN_AO21/ss_cold/cell_rise/0.0186/0.001 is listed in the pending list but is no row of the check\nRESIM FAIL\n" \
     -match glob -result 1
 
+test resim-10.9 {a resim row whose sixth part is not a start fails} -body {
+    ::resim::open_rows [case pending_bad_start.txt]
+} -returnCodes error -match glob -result {resim: *: library:resim:ANTN_AO21/ss_cold/rise_transition/0.6408/0.0156/middle is not *}
+
 # Netlists
 
 test resim-11.1 {a netlist with the cell table's ports is taken} -body {
@@ -378,7 +402,7 @@ test resim-11.2 {ports in another order, another cell or no file fail} -body {
 
 test resim-12.1 {a missing library gives RESIM FAIL} -body {
     run_check {*}[inputs] -libs [case none]
-} -match glob -result {1 {resim: error: liberty: cannot read */none/ugant_ss_1p08V_m40C.lib} {RESIM FAIL}}
+} -match glob -result {1 {resim: error: liberty: cannot read */none/ugant_tt_1p20V_25C.lib} {RESIM FAIL}}
 
 test resim-12.2 {a missing netlist gives RESIM FAIL} -body {
     run_check {*}[inputs] -netlists [case none]

@@ -61,7 +61,7 @@ Two commands set up and check a fresh machine:
 | `make antn-ao21-sweep` | the sizing sweep of ANTN_AO21 on its schematic at ss and ss_cold, one line a point (Cells, section ANTN_AO21) |
 | `make block` | the central block placed, routed and extracted by OpenROAD, its GDS by Magic, its pin-access and Metal2 access checks, and its clock rate by OpenSTA |
 | `make crosscheck` | CKINV2 at tt (slew 0.174 ns, load 0.078 pF) and its pin A capacitance against a second ngspice deck and a hand calculation, the ANTP_BUF CLK closing-edge energy (slew 0.0186 ns) against a second deck, limit 10%, the ANT leakage in ANTP_BUF `!CLK&A` and ANTN_BUF `CLK&!A` against a settled transient, limit 3%, and the ANTP_BUF hold of falling A and the ANTN_BUF `min_pulse_width_low` against second decks, each of which must work at its value and fail at half of it |
-| `make resim` | chosen grid points of the committed libraries simulated again with second ngspice decks, each table entry within 5% or 2 ps of ngspice: the stop of ANTN_AO21 at ss_cold after every passing state, its data launched at the earliest and latest clock-to-output of the ANTP cells, and CKBUF16 at tt at largest steps of 1 ps and 0.5 ps, which must agree within 0.1% |
+| `make resim` | chosen grid points of the committed libraries simulated again with second ngspice decks, each table entry within 5% or 2 ps of ngspice: the stop of ANTN_AO21 at tt, ss and ss_cold after every passing state, its data launched at the earliest and at the latest clock-to-output of the ANTP cells, each entry against the slowest state at each start, and CKBUF16 at tt at largest steps of 1 ps and 0.5 ps, which must agree within 0.1% |
 | `make kit-compare` | the four clock cells against their kit partners after extraction at tt, ss and ss_cold, and ugant's Liberty beside the kit partners' at one grid point, written to doc/kit_comparison.rst |
 | `make gaps` | the gap placement: every row cell on the central pipeline, with gaps of one, two and three sites filled with FILL, placed, routed and written to GDS, with both access checks |
 | `make tests` | every tcltest file, through tests/all.tcl |
