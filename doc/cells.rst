@@ -1224,7 +1224,9 @@ Y leaks fastest when it floats high, through the 3.2 um of NM2N, and its 38.0 ns
 
 The spec row ``antn_ao21_share`` (at most 10%) is not met, and the figure comes from the ANTP_BUF load rather than from MID. The charge-sharing testbench charges MID through NA1 in a stop with A1 alone, then lets A2 rise as late as the launch rule allows. A2 then joins MID to AN before the evaluating edge, while NM1N still holds AN, so AN rises by no more than 2.9% of the supply in any instance. An instance with every input low, which shares nothing, leaves Y as far from VDD (12.7% to 15.3%) within 0.2%. After the closing edge the load's NA turns on under its floating gate as AP and FOOT fall, and its channel takes its charge from Y. In a scratch run of 2026-12-23, not kept in the project, a 2 fF capacitor in place of the load kept Y at or above VDD (the closing edge lifts it by up to 7.6%), and ANTN_BUF's Y with the same load moved by 10.2% (ff_hot) to 17.8% (tt). The row stays open.
 
-Two more items of ``signoff run signoff/ugant.toml`` of 2026-12-23 fail for ANTN_AO21 and stay open in signoff/pending. Its logic check at ff_hot finds Y, floating high after a stop with A1 alone, at 0.833 V 5.4 ns after A2 rises in the precharge phase, where the model holds 1. MID, charged through NA1 in the stop, may share into AN through NA2 while the 1.0 um NM1N holds AN and the 3.2 um NM2N turns on, but this has not been simulated apart, and the cell has not been resized for it. Its arcs check finds the stop's rise slew of the ss_cold table 7.2% above its own simulation (495.1 against 462 ps at 0.0186 ns and 7.8 fF), against 5% allowed. The stop depends on when the data of the preceding pass moves, because the N-block's internal nodes empty through NM1N only while the passing data holds. The table takes the slowest stop over the launch window of the ANTP cells, and signoff moves the data with the closing edge, the early end of that window (Characterisation, section Re-simulation of chosen points).
+One more item of ``signoff run signoff/ugant.toml`` of 2026-12-23 fails for ANTN_AO21 and stays open in signoff/pending. Its logic check at ff_hot finds Y, floating high after a stop with A1 alone, at 0.833 V 5.4 ns after A2 rises in the precharge phase, where the model holds 1. MID, charged through NA1 in the stop, may share into AN through NA2 while the 1.0 um NM1N holds AN and the 3.2 um NM2N turns on, but this has not been simulated apart, and the cell has not been resized for it.
+
+The stop depends on when the data of the preceding pass moves, because the N-block's internal nodes empty through NM1N only while the passing data holds. At the two least clock slews its rise slew after a launch at the late end of the ANTP cells' window is up to 6.1% above the slew after one at the early end. The rise_transition entries there lie between the two, within 5% or 2 ps of both (Characterisation, section Re-simulation of chosen points). signoff's arcs check, which moves the data with the closing edge, finds 459.5 to 462 ps against the table's 480.9 ps at ss_cold, 0.0186 ns and 7.8 fF, and passes.
 
 ANT output load
 ---------------

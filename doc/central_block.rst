@@ -173,10 +173,10 @@ Another block is proven by naming its files in ``RATE_ARGS``, since sta passes n
      - 1.850 ns
      - 4.460 ns
    * - Pulse-width figure, ANTN_BUF CLK low
-     - 2.517 ns (1.265 ns required)
+     - 2.515 ns (1.264 ns required)
      - 4.837 ns (2.426 ns required)
    * - Least pulse-width slack of the second run
-     - 0.0017 ns at 2.52 ns
+     - 0.0027 ns at 2.52 ns
      - 0.0013 ns at 4.84 ns
    * - Hold figure, p2_stage1/X to p2_stage2/A (rising to falling edge)
      - 0.709 ns

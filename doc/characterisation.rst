@@ -65,13 +65,13 @@ ANTP_BUF, ANTN_BUF, ANTP_AO21, ANTN_AO21 and ANTP_XOR2 are modelled as edge-trig
 
 The clock-to-output tables have 7 clock slews (0.0186 to 0.6408 ns) by 5 loads (0.001 to 0.0312 pF). The slews hold two points more than the kit's at 0.2517 and 0.4851 ns, because signoff's check between grid points found the stop case of ANTP_BUF bending by up to 7.6% between the kit's points. The largest load is 0.0312 pF, because the ANTN pass case does not end inside a 4 ns phase at ss_cold with 0.0468 pF and a slow clock. The ``max_capacitance`` of an ANT output is lower, 0.019 pF, the largest load that the CLA gives it (Cells, section ANT output load), so the tables reach past it. Each grid point runs three evaluating phases of 4 ns in one transient, with a largest step of 10 ps: the first settles the output, the second gives the rising output edge and the third the falling one, so each edge starts from the other rail. The output must lie within 10% of its rail at the closing edge, or the run fails.
 
-Data moves after each closing edge where a stage of the other phase launches it. Its 50% point lies one clock-to-output of that stage after the clock's 50% point, and its 20% to 80% time is that stage's output transition. Each grid point runs twice, with the earliest and with the latest launch at its clock slew, and each edge takes the slower run. The earliest launch is the fastest clock-to-output of any cell of the other phase at its least load, and the latest the slowest at its ``max_capacitance``, over their passing states and both output edges. A start is kept inside the precharge phase, so that its ramp begins no earlier than the closing clock ramp and ends a quarter phase before the next evaluating edge. The start matters for a stop that follows a pass, because the internal nodes of the N-block empty through the footer only while the passing data still holds. ANTN_AO21 at ss_cold, with a clock slew of 0.0186 ns and 0.0156 pF, stops in 0.644 ns when the data moves 0.16 ns after the closing edge and in 0.684 ns when it moves 0.45 ns or later, in a trial of 2026-12-23 not kept in the project, while no delay or slew of the ANTP cells moved by more than 1.3% with the start.
+Data moves after each closing edge where a stage of the other phase launches it. Its 50% point lies one clock-to-output of that stage after the clock's 50% point, and its 20% to 80% time is that stage's output transition. Each grid point runs twice, with the earliest and with the latest launch at its clock slew, and each edge takes the slower run. Its delay and transition must also re-simulate at both starts, because a stop after an early launch can have a faster edge than the slowest run. An entry of the arc without a condition that lies more than 5% or 2 ps from the slowest passing state at either start is therefore moved to the middle of the values that lie within that allowance of both, and the characteriser prints every entry that it moves. The characterisation fails where no such value exists. The earliest launch is the fastest clock-to-output of any cell of the other phase at its least load, and the latest the slowest at its ``max_capacitance``, over their passing states and both output edges. A start is kept inside the precharge phase, so that its ramp begins no earlier than the closing clock ramp and ends a quarter phase before the next evaluating edge. The start matters for a stop that follows a pass, because the internal nodes of the N-block empty through the footer only while the passing data still holds. ANTN_AO21 at ss_cold, with a clock slew of 0.0186 ns and 0.0156 pF, stops in 0.644 ns when the data moves 0.16 ns after the closing edge and in 0.684 ns when it moves 0.45 ns or later, in a trial of 2026-12-23 not kept in the project, while no delay or slew of the ANTP cells moved by more than 1.3% with the start.
 
-The launch windows come from a launch run of every ANT cell at each corner, at its least load and its ``max_capacitance``, which runs before the tables with its data 1 ns after the closing edge, where every stop is slowest. The characteriser prints the starts of each cell and clock slew. ``make resim`` simulates the stop of ANTN_AO21 at ss_cold again with its own deck, after each of its five passing states and with the launch window that it reads from the library (section Cross-checks). The largest step of 10 ps halves the run time against a thousandth of a phase (4 ps). Both steps were run on the ANTN_BUF deck at ss_cold on 2026-12-23 (31.0 s against 14.5 s), and every delay, slew and charge of its 35 points agreed within 0.32%. A step of 25 ps took 9.1 s but moved the clock charges of the fastest clock slew by up to 15%, so it was not taken.
+The launch windows come from a launch run of every ANT cell at each corner, at its least load and its ``max_capacitance``, which runs before the tables with its data 1 ns after the closing edge, where every stop is slowest. The characteriser prints the starts of each cell and clock slew. ``make resim`` simulates the stop of ANTN_AO21 at tt, ss and ss_cold again with its own deck, after each of its five passing states and with the launch window that it reads from the library (section Cross-checks). The largest step of 10 ps halves the run time against a thousandth of a phase (4 ps). Both steps were run on the ANTN_BUF deck at ss_cold on 2026-12-23 (31.0 s against 14.5 s), and every delay, slew and charge of its 35 points agreed within 0.32%. A step of 25 ps took 9.1 s but moved the clock charges of the fastest clock slew by up to 15%, so it was not taken.
 
 ANTP_AO21 has more than one passing state. The characteriser runs three of them in the same ngspice process: the series pass (A1 and A2 high, B1 low), the pass through B1 with MID joined to AP (A1 high, A2 low, B1 high), and the pass through both branches (all three high). At each grid point and for each output edge, the arc without a condition takes the state with the longer delay. signoff found the second 5.2% slower than the first at ss_cold with a fast clock, and the slowest state its ``when`` allows is the one it compares with. The stopping state is A1 high with A2 and B1 low, in which MID shares its charge with the floating AP. ANTN_AO21 runs the same three kinds of pass (A1 and A2 high with B1 low, B1 with A1 low and A2 high, which joins MID and NA2 to AN, and all three high) and stops with A1 alone high. ANTP_XOR2 runs both of its passing states (A high with B low, and A low with B high) and stops with both inputs low.
 
-A cell of several passing states also has one clock-to-output arc a passing state, with that state as its ``when`` (for example ``A1&A2&B1``) and only the passing edge's tables (``cell_rise`` and ``rise_transition`` of an ANTP cell, ``cell_fall`` and ``fall_transition`` of an ANTN cell). OpenSTA uses every arc unless a case analysis rules one out, so a late (setup) path takes the slowest state and an early (hold) path the fastest, which is the earliest output movement that the skew race at the closing edge is checked against. In a trial on 2026-12-23, not kept in the project, OpenSTA 3.1.0 read a copy of the tt library with one conditional arc of ANTP_AO21 at half the delay of the arc without a condition, and ``report_checks -rise_to`` gave the halved delay (0.0335 ns) for the early path and the full one (0.0671 ns) for the late path. The pass through both branches is there for that reason. The passing states of ANTP_AO21 that are not characterised, B1 alone with A1 low and A2 low or high, discharge AP through NB1 without MID or with MID joined to FOOT. Its evaluation testbench measures all five passing states at every corner, and the two lie between the pass through B1 with MID joined to AP and the pass through both branches there. The stopping edge keeps one state, because X falls through NM4P whatever the N-block holds (the three stopping states of the evaluation testbench differ by less than 0.1 ps).
+A cell of several passing states also has one clock-to-output arc a passing state, with that state as its ``when`` (for example ``A1&A2&B1``) and only the passing edge's tables (``cell_rise`` and ``rise_transition`` of an ANTP cell, ``cell_fall`` and ``fall_transition`` of an ANTN cell). Each takes the slower of its state's two starts, without moving an entry. OpenSTA uses every arc unless a case analysis rules one out, so a late (setup) path takes the slowest state and an early (hold) path the fastest, which is the earliest output movement that the skew race at the closing edge is checked against. In a trial on 2026-12-23, not kept in the project, OpenSTA 3.1.0 read a copy of the tt library with one conditional arc of ANTP_AO21 at half the delay of the arc without a condition, and ``report_checks -rise_to`` gave the halved delay (0.0335 ns) for the early path and the full one (0.0671 ns) for the late path. The pass through both branches is there for that reason. The passing states of ANTP_AO21 that are not characterised, B1 alone with A1 low and A2 low or high, discharge AP through NB1 without MID or with MID joined to FOOT. Its evaluation testbench measures all five passing states at every corner, and the two lie between the pass through B1 with MID joined to AP and the pass through both branches there. The stopping edge keeps one state, because X falls through NM4P whatever the N-block holds (the three stopping states of the evaluation testbench differ by less than 0.1 ps).
 
 The data pin capacitance is taken from two data edges in a settled precharge phase at the end of the run, and the clock pin's from the charge of its evaluating and closing edges. Energies are taken over the evaluating phase of each output edge, and the closing edge's energy is a ``fall_power`` (ANTP) or ``rise_power`` (ANTN) table on the clock pin. Leakage is given for the three states that a cell holds by itself. The fourth, a stopping N-block while the cell evaluates, only floats, and at ss_cold its DC operating point is a crowbar through the half-way internal node (0.5 uA in signoff's run of ANTP_BUF). The hold-time testbench bounds how long a cell may stay in that state.
 
@@ -128,7 +128,7 @@ Every setup and hold is a table over the constrained pin's transition with two p
      - 0.951
    * - ss
      - 0.0216327
-     - 1.588
+     - 1.574
    * - ss_cold
      - 0.0196041
      - 1.599
@@ -143,7 +143,7 @@ ANTP_AO21 has setup and hold on each data pin. A pin is searched with the other 
 Checking the constraints
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make constraints`` simulates every stated value of each library again on the extracted netlists, at both ends of the phase range. The short end is the shortest evaluating phase, the stated minimum pulse width, after a 4 ns precharge phase. The long end is the longest half-period the library allows, on both phases (a fifth of the least floating-node hold time, read from lib/ugant_phase.txt, which scripts/hold_time.tcl writes). It was 9.038 ns in the run below, and it is 3.433 ns since the hold-time testbenches drive AP and AN from floating inputs (``make hold-time`` of 2026-12-23), shorter than the 4 ns phases of the searches. A table runs at each of its two data slews and at the middle between them, where its interpolated value must work. An evaluating pulse width runs at each data slew with the setups stated there. The value must work in every state at both ends. Moved toward its violating side by the larger of 30% of its size and 5 ps, it must fail at one end at least, because one value true over a range of phases is tight only at the end that sets it. The violating side is later data for setup, an earlier change for either hold and a shorter phase for a pulse width, so negative values are judged correctly. A library without a data pin's max_transition, without ANT output transitions, or without the half-period file fails every row it touches. A failing row whose key stands in signoff/pending as ``library:constraints:CELL/CORNER/PIN/KIND/EDGE/POINT`` (POINT being ``mid``, a data slew, or ``both`` for a scalar) is printed as open and does not fail the check, which then ends CONSTRAINTS OPEN instead of CONSTRAINTS PASS, and a listed row that passes fails it until its row goes. The two rows listed so far are the interpolated setups of falling A and B of ANTP_XOR2 at tt, whose internal inverters make the setup grow faster than linearly with the data slew.
+``make constraints`` simulates every stated value of each library again on the extracted netlists, at both ends of the phase range. The short end is the shortest evaluating phase, the stated minimum pulse width, after a 4 ns precharge phase. The long end is the longest half-period the library allows, on both phases (a fifth of the least floating-node hold time, read from lib/ugant_phase.txt, which scripts/hold_time.tcl writes). It was 9.038 ns in the run below, and it is 3.433 ns since the hold-time testbenches drive AP and AN from floating inputs (``make hold-time`` of 2026-12-23), shorter than the 4 ns phases of the searches. A table runs at each of its two data slews and at the middle between them, where its interpolated value must work. An evaluating pulse width runs at each data slew with the setups stated there. The value must work in every state at both ends. Moved toward its violating side by the larger of 30% of its size and 5 ps, it must fail at one end at least, because one value true over a range of phases is tight only at the end that sets it. The violating side is later data for setup, an earlier change for either hold and a shorter phase for a pulse width, so negative values are judged correctly. A library without a data pin's max_transition, without ANT output transitions, or without the half-period file fails every row it touches. A failing row whose key stands in signoff/pending as ``library:constraints:CELL/CORNER/PIN/KIND/EDGE/POINT`` (POINT being ``mid``, a data slew, or ``both`` for a scalar) is printed as open and does not fail the check, which then ends CONSTRAINTS OPEN instead of CONSTRAINTS PASS, and a listed row that passes fails it until its row goes. The rows listed now are the interpolated setups of falling A and B of ANTP_XOR2 at every corner, whose internal inverters make the setup grow faster than linearly with the data slew, the setups of rising inputs of ANTP_AO21 and ANTP_XOR2 at the greatest data slew and ANTP_AO21's evaluating pulse width at ss and ss_cold, which do not work at the long end of 3.433 ns, and the holds of falling inputs of ANTN_AO21 at ss_cold, which do not work at the short end (2, 8 and 13 rows at tt, ss and ss_cold).
 
 In the run of ``make constraints`` on 2026-12-22 all 201 rows passed at tt, ss and ss_cold. Every moved value failed at both ends, except ANTN_BUF's hold of rising A at tt and ss, which binds at the short end only (-0.072 ns at tt and the least data slew, which moved to -0.094 ns still works at the long end). The tcltest cases ``ngspice-end-short``, ``ngspice-end-long`` and ``ngspice-end-phase`` show that phase dependence on the schematic: each end's own value works there and fails 2 ps past it, and the long end's value fails at the short end.
 
@@ -293,11 +293,11 @@ The evaluating pulse widths of the committed libraries are searched at the large
      - ss_cold
    * - ANTP_BUF (0.019 pF)
      - 0.385, now 0.463
-     - 0.508, now 0.717
+     - 0.508, now 0.722
      - 0.508, now 0.901
    * - ANTP_AO21 (0.019 pF)
      - 0.413, now 0.494
-     - 0.555, now 0.783
+     - 0.555, now 0.796
      - 0.651, now 1.374
    * - ANTP_XOR2 (0.019 pF)
      - 0.324
@@ -305,7 +305,7 @@ The evaluating pulse widths of the committed libraries are searched at the large
      - 0.456
    * - ANTN_BUF (0.016 pF)
      - 0.704, now 0.827
-     - 1.073, now 1.265
+     - 1.073, now 1.264
      - 2.388, now 2.426
    * - ANTN_AO21 (0.016 pF)
      - 1.222
@@ -445,43 +445,75 @@ Re-simulation of chosen points
 
 The stop of ANTN_AO21 runs at tt at clock slews of 0.0186 and 0.0966 ns and 0.0156 pF, at ss at 0.0966 and 0.174 ns and 0.0156 pF, and at ss_cold at 0.0186 ns and 0.001, 0.0078 (signoff's point) and 0.0156 pF, at 0.0966 ns and 0.001 and 0.0078 pF, at 0.174 ns and 0.0156 pF and at 0.6408 ns and 0.001 and 0.0156 pF. It reads its launch window from the same library: the least clock-to-output of the ANTP cells at the clock slew and their least load, and the greatest at their ``max_capacitance``, interpolated, each with its transition. Its deck stops, passes and stops again in 4 ns phases, once for each of the five passing states, not only the three that the characteriser runs, and once for each end of the window. At each end of the window the slowest passing state gives cell_rise and rise_transition, and each entry is compared with both, so a table that holds the slowest stop of the window but lies too far from the stop of an early launch fails. The output must start at or below 10% of the supply and end within 10% of VDD. CKBUF16 runs at tt at an input slew of 2.5074 ns and 0.6 pF, twice, with largest steps of 1 ps and 0.5 ps, which must agree within 0.1%, and the finer run is compared.
 
-.. list-table:: ``make resim`` of 2026-12-23 on the committed libraries, ns
+.. list-table:: ``make resim`` of 2026-12-23 on the committed libraries, ns, with the table's difference from each start's slowest state
    :header-rows: 1
 
    * - Row
      - Table
-     - ngspice
-     - Difference
+     - Earliest start
+     - Latest start
+   * - ANTN_AO21 tt rise_transition, 0.0186 ns, 0.0156 pF
+     - 0.5058
+     - 0.4931 (+2.56%)
+     - 0.5197 (-2.67%)
+   * - ANTN_AO21 tt rise_transition, 0.0966 ns, 0.0156 pF
+     - 0.5221
+     - 0.5036 (+3.68%)
+     - 0.5221 (+0.00%)
+   * - ANTN_AO21 ss rise_transition, 0.0966 ns, 0.0156 pF
+     - 0.8498
+     - 0.8289 (+2.52%)
+     - 0.8731 (-2.66%)
+   * - ANTN_AO21 ss rise_transition, 0.174 ns, 0.0156 pF
+     - 0.8655
+     - 0.8345 (+3.71%)
+     - 0.8656 (-0.01%)
    * - ANTN_AO21 ss_cold cell_rise, 0.0186 ns, 0.0156 pF
      - 0.6647
-     - 0.6648
-     - -0.01%
+     - 0.6463 (+2.85%)
+     - 0.6648 (-0.01%)
    * - ANTN_AO21 ss_cold rise_transition, 0.0186 ns, 0.0156 pF
-     - 0.8362
-     - 0.8364
-     - -0.02%
+     - 0.8122
+     - 0.7906 (+2.73%)
+     - 0.8364 (-2.89%)
    * - ANTN_AO21 ss_cold rise_transition, 0.0186 ns, 0.0078 pF
-     - 0.4951
-     - 0.4951
-     - -0.01%
+     - 0.4809
+     - 0.4681 (+2.73%)
+     - 0.4951 (-2.87%)
+   * - ANTN_AO21 ss_cold rise_transition, 0.0186 ns, 0.001 pF
+     - 0.1894
+     - 0.1843 (+2.79%)
+     - 0.1950 (-2.88%)
+   * - ANTN_AO21 ss_cold rise_transition, 0.0966 ns, 0.001 pF
+     - 0.1954
+     - 0.1905 (+2.57%)
+     - 0.2008 (-2.70%)
+   * - ANTN_AO21 ss_cold rise_transition, 0.0966 ns, 0.0078 pF
+     - 0.4927
+     - 0.4806 (+2.51%)
+     - 0.5062 (-2.68%)
+   * - ANTN_AO21 ss_cold rise_transition, 0.174 ns, 0.0156 pF
+     - 0.8453
+     - 0.8166 (+3.52%)
+     - 0.8455 (-0.02%)
    * - ANTN_AO21 ss_cold rise_transition, 0.6408 ns, 0.001 pF
      - 0.2230
-     - 0.2227
-     - +0.13%
+     - 0.2210 (+0.91%)
+     - 0.2227 (+0.13%)
    * - ANTN_AO21 ss_cold rise_transition, 0.6408 ns, 0.0156 pF
      - 0.8264
-     - 0.8266
-     - -0.02%
+     - 0.8254 (+0.13%)
+     - 0.8266 (-0.02%)
    * - CKBUF16 tt rise_transition, 2.5074 ns, 0.6 pF
      - 0.1779
-     - 0.1776
-     - +0.14%
+     - 0.1776 (+0.14%)
+     - no data start
    * - CKBUF16 tt fall_transition, 2.5074 ns, 0.6 pF
      - 0.1598
-     - 0.1595
-     - +0.18%
+     - 0.1595 (+0.18%)
+     - no data start
 
-All 14 rows pass, and the other seven lie within 0.04%. At 0.0186 ns and 0.0078 pF the earliest start gives a rise_transition of 0.458 to 0.468 ns over the passing states and the latest 0.464 to 0.495 ns. signoff's arcs check moves the data together with the closing clock edge, the early end of the window, and finds 0.462 ns there against the table's 0.4951 ns (+7.2%), so its item stays open in signoff/pending with this row standing in.
+All 52 rows pass. Every cell_rise entry lies within 2.9% of both starts, and the largest difference is +3.71%, in the rise_transition at ss, 0.174 ns and 0.0156 pF against the earliest start. At the clock slews of 0.0186 and 0.0966 ns the stop's slew after a late launch is up to 6.1% above the slew after an early one (ss, 0.0186 ns, 0.0312 pF), so ``make characterise`` of 2026-12-23 moved 22 of ANTN_AO21's rise_transition entries between the two, 4 at tt, 8 at ss and 10 at ss_cold, and no entry of another cell (section ANT stages). At 0.0186 ns and 0.0078 pF, signoff's point at ss_cold, the table's 0.4809 ns lies 2.7% above the earliest start and 2.9% below the latest.
 
 Run time
 --------

@@ -419,6 +419,13 @@ These points came up while the clock, tie and fill cells were drawn and characte
      - Data launched at the other phase's clock-to-output; static steps bounded.
      - ``make resim``
      - covered
+   * - 25
+     - ANTN_AO21's stop slews held the late launch only.
+     - low
+     - rise_transition up to 5.8% above an early launch's.
+     - Entries moved within 5% or 2 ps of both starts.
+     - ``make resim``, both starts
+     - covered
 
 Cases from a second reading of the plan
 ---------------------------------------

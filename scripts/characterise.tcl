@@ -1052,7 +1052,17 @@ proc ::char::Collect {job run} {
     }
     variable AntSlews
     set starts [llength [dict get $options [lindex $AntSlews 0]]]
-    return [ant_tables $name $parsed [dict get [corner $cornername] vdd] $starts]
+    set tables [ant_tables $name $parsed [dict get [corner $cornername] vdd] $starts]
+
+    # Report each entry that the starts moved from the slowest run
+    if {[dict exists $tables moved]} {
+        foreach move [dict get $tables moved] {
+            lassign $move edge figure slew load slowest value values
+            puts [format "characterise: %s at %s, %s %s at slew %s ns, load %s pF: %.6g ns for the slowest run, %.6g ns within each start's (%s ns)" \
+                $name $cornername $edge $figure $slew $load $slowest $value [join [lmap other $values {format %.6g $other}] {, }]]
+        }
+    }
+    return $tables
 }
 
 # Write a file, making its folder

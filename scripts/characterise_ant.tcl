@@ -28,6 +28,11 @@ namespace eval ::char {
     # differs by a fraction of a ps. The check moves a value by 5 ps at
     # least, which then still lies 2 ps past the searched boundary.
     variable ConstraintMargin 0.003
+
+    # Allowance of a clock-to-output entry against the slowest run at each
+    # data start, a share of that run's value or a floor in ns
+    variable EntryShare 0.05
+    variable EntryFloor 0.002
 }
 
 # Edges of an ANT cell: evaluating clock edge, closing edge and the data level
@@ -322,6 +327,20 @@ proc ::char::ant_tables {name parsed vdd {starts 1}} {
                 if {$delay <= 0 || $transition <= 0} {
                     error "characterise: $name $edge at slew $slew ns, load $load pF is not positive"
                 }
+                set runs [lmap start [Indices $starts] {
+                    Slowest [dict filter $candidates script {candidate -} {expr {$candidate % $starts == $start}}] $edge
+                }]
+                foreach figure {delay transition} {
+                    set values [lmap run $runs {expr {[dict get $run $figure] * 1e9}}]
+                    set slowest [set $figure]
+                    if {[catch {Fit $slowest $values} fitted]} {
+                        error "characterise: $name $edge $figure at slew $slew ns, load $load pF: $fitted"
+                    }
+                    if {$fitted != $slowest} {
+                        dict lappend out moved [list $edge $figure $slew $load $slowest $fitted $values]
+                    }
+                    set $figure $fitted
+                }
                 set level [dict get $p level]
                 if {($edge eq "rise" && $level < 0.9 * $vdd) || ($edge eq "fall" && $level > 0.1 * $vdd)} {
                     error "characterise: $name output $edge at slew $slew ns, load $load pF ends at $level V at the closing edge"
@@ -494,6 +513,43 @@ proc ::char::starts {windows} {
         dict set starts $slew [list [Placed $earliest $slew] [Placed $latest $slew]]
     }
     return $starts
+}
+
+# A clock-to-output entry that re-simulates at every data start: the
+# slowest run's value where it lies within the allowance of each start's
+# slowest run, else the middle of the values that do. The data of a fast
+# launch can stop the cell with a faster edge than the latest launch, so
+# the slowest run alone may lie outside.
+proc ::char::Fit {value values} {
+    variable EntryShare
+    variable EntryFloor
+    if {![llength $values]} {
+        error "no start to fit"
+    }
+    set low -Inf
+    set high Inf
+    foreach other $values {
+        set allowed [expr {max($EntryShare * $other, $EntryFloor)}]
+        set low [expr {max($low, $other - $allowed)}]
+        set high [expr {min($high, $other + $allowed)}]
+    }
+    if {$low > $high} {
+        error [format "no value lies within %g%% or %g ns of every start's slowest run (%s ns)" \
+            [expr {100 * $EntryShare}] $EntryFloor [join [lmap other $values {format %.6g $other}] {, }]]
+    }
+    if {$value >= $low && $value <= $high} {
+        return $value
+    }
+    return [expr {($low + $high) / 2.0}]
+}
+
+# Indices from 0 to one less than a count
+proc ::char::Indices {count} {
+    set indices {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend indices $index
+    }
+    return $indices
 }
 
 # The edge of the passing state with the longest delay
