@@ -327,9 +327,10 @@ proc ::char::ant_tables {name parsed vdd {starts 1}} {
                 if {$delay <= 0 || $transition <= 0} {
                     error "characterise: $name $edge at slew $slew ns, load $load pF is not positive"
                 }
-                set runs [lmap start [Indices $starts] {
-                    Slowest [dict filter $candidates script {candidate -} {expr {$candidate % $starts == $start}}] $edge
-                }]
+                set runs {}
+                for {set start 0} {$start < $starts} {incr start} {
+                    lappend runs [Slowest [dict filter $candidates script {candidate -} {expr {$candidate % $starts == $start}}] $edge]
+                }
                 foreach figure {delay transition} {
                     set values [lmap run $runs {expr {[dict get $run $figure] * 1e9}}]
                     set slowest [set $figure]
@@ -541,15 +542,6 @@ proc ::char::Fit {value values} {
         return $value
     }
     return [expr {($low + $high) / 2.0}]
-}
-
-# Indices from 0 to one less than a count
-proc ::char::Indices {count} {
-    set indices {}
-    for {set index 0} {$index < $count} {incr index} {
-        lappend indices $index
-    }
-    return $indices
 }
 
 # The edge of the passing state with the longest delay
