@@ -9,9 +9,10 @@ namespace eval ::cells {
     # true), the output's function of the stored state (IQ keeps the sense,
     # IQN inverts it), the passing states (the tables take the slowest, and
     # a cell of several has an arc of each for its earliest output), the
-    # stopping state of the tables, the pulse-width states (a data pin that
-    # stops the slowest pass and the levels of the others) and its floating
-    # nodes with the phase in which each floats. A row of library kit is a
+    # stopping states of the tables (every passing state stops in the first,
+    # and the first passing state in each other as well), the pulse-width
+    # states (a data pin that stops the slowest pass and the levels of the
+    # others) and its floating nodes with the phase in which each floats. A row of library kit is a
     # kit partner of the clock cells, characterised for the kit reference
     # only; every other row is ugant's own. The central cells, signed off
     # first in a configuration of their own, are marked central.
@@ -49,21 +50,21 @@ namespace eval ::cells {
             kind ant ports {CLK A X VDD VSS} clock CLK evaluate rise
             inputs {A} outputs {X} next_state A function IQ footprint antp_buf
             central 1
-            passes {{A 1}} stop {A 0} pulse {{A {}}}
+            passes {{A 1}} stops {{A 0}} pulse {{A {}}}
             floating {X {CLK low} AP {CLK high, A low}}
         }
         ANTN_BUF {
             kind ant ports {CLK A Y VDD VSS} clock CLK evaluate fall
             inputs {A} outputs {Y} next_state A function IQN footprint antn_buf
             central 1
-            passes {{A 1}} stop {A 0} pulse {{A {}}}
+            passes {{A 1}} stops {{A 0}} pulse {{A {}}}
             floating {Y {CLK high} AN {CLK low, A low}}
         }
         ANTP_AO21 {
             kind ant ports {CLK A1 A2 B1 X VDD VSS} clock CLK evaluate rise
             inputs {A1 A2 B1} outputs {X} next_state {B1 | (A1 & A2)} function IQ
             footprint antp_ao21 central 1
-            passes {{A1 1 A2 1 B1 0} {A1 1 A2 0 B1 1} {A1 1 A2 1 B1 1}} stop {A1 1 A2 0 B1 0}
+            passes {{A1 1 A2 1 B1 0} {A1 1 A2 0 B1 1} {A1 1 A2 1 B1 1}} stops {{A1 1 A2 0 B1 0}}
             pulse {{A1 {A2 1 B1 0}} {A2 {A1 1 B1 0}}}
             floating {X {CLK low} AP {CLK high, N-block off}}
         }
@@ -71,7 +72,7 @@ namespace eval ::cells {
             kind ant ports {CLK A B X VDD VSS} clock CLK evaluate rise
             inputs {A B} outputs {X} next_state {(A & !B) | (!A & B)} function IQ
             footprint antp_xor2
-            passes {{A 1 B 0} {A 0 B 1}} stop {A 0 B 0}
+            passes {{A 1 B 0} {A 0 B 1}} stops {{A 0 B 0}}
             pulse {{A {B 0}} {B {A 0}}}
             floating {X {CLK low} AP {CLK high, N-block off} S1 {CLK high or low, A low and B high} S2 {CLK high or low, A high and B low}}
         }
@@ -79,7 +80,8 @@ namespace eval ::cells {
             kind ant ports {CLK A1 A2 B1 Y VDD VSS} clock CLK evaluate fall
             inputs {A1 A2 B1} outputs {Y} next_state {B1 | (A1 & A2)} function IQN
             footprint antn_ao21
-            passes {{A1 1 A2 1 B1 0} {A1 0 A2 1 B1 1} {A1 1 A2 1 B1 1}} stop {A1 1 A2 0 B1 0}
+            passes {{A1 1 A2 1 B1 0} {A1 0 A2 1 B1 1} {A1 1 A2 1 B1 1}}
+            stops {{A1 1 A2 0 B1 0} {A1 0 A2 1 B1 0} {A1 0 A2 0 B1 0}}
             pulse {{A1 {A2 1 B1 0}} {A2 {A1 1 B1 0}} {B1 {A1 0 A2 1}}}
             floating {Y {CLK high} AN {CLK low, N-block off} MID {CLK low, N-block off}}
         }
@@ -226,6 +228,29 @@ proc ::cells::passing_states {name} {
     return [lmap levels [levels [get $name inputs]] {
         expr {[passes $name $levels] ? $levels : [continue]}
     }]
+}
+
+# Runs of an ANT cell's stop, each {PASS STOP}: every passing state given
+# (the table's by default) followed by the first stopping state, then the
+# table's first passing state followed by each other stopping state
+proc ::cells::stop_runs {name {passes ""}} {
+    set stops [get $name stops]
+    if {![llength $stops]} {
+        error "cells: $name has no stopping state"
+    }
+    foreach stop $stops {
+        if {[passes $name $stop]} {
+            error "cells: the stopping state of $name ($stop) passes"
+        }
+    }
+    if {$passes eq ""} {
+        set passes [get $name passes]
+    }
+    set runs [lmap pass $passes {list $pass [lindex $stops 0]}]
+    foreach stop [lrange $stops 1 end] {
+        lappend runs [list [lindex [get $name passes] 0] $stop]
+    }
+    return $runs
 }
 
 # The states of the other data pins in which one data pin alone sets the output

@@ -137,7 +137,7 @@ proc ::char::ant_deck {name cornername netlist models {loads ""} {starts ""}} {
     # toggle each pin twice in turn in a settled last precharge phase for its capacitance.
     # The passing state is a parameter a pin, so that each candidate state runs in turn.
     set passes [PassStates $name]
-    set stop [dict get $cell stop]
+    set stop [lindex [dict get $cell stops] 0]
     lappend lines ".param [join [lmap pin $inputs {string cat lp_$pin=[dict get [lindex $passes 0] $pin]}] { }]"
     set pincount [llength $inputs]
     set index 0
@@ -400,7 +400,7 @@ proc ::char::ant_tables {name parsed vdd {starts 1}} {
     if {[dict get $cell evaluate] eq "rise"} {
         dict set out clock_rise [expr {$evaluate / $vdd * 1e12}]
         dict set out clock_fall [expr {$closing / $vdd * 1e12}]
-        set last [dict get $cell stop]
+        set last [lindex [dict get $cell stops] 0]
     } else {
         dict set out clock_fall [expr {$evaluate / $vdd * 1e12}]
         dict set out clock_rise [expr {$closing / $vdd * 1e12}]

@@ -7,14 +7,19 @@ namespace eval ::resim {
     # grid point of the cell's tables
     variable Points {
         ANTN_AO21 tt      0.0186 0.0156
+        ANTN_AO21 tt      0.0966 0.0078
         ANTN_AO21 tt      0.0966 0.0156
         ANTN_AO21 ss      0.0966 0.0156
+        ANTN_AO21 ss      0.174  0.0078
         ANTN_AO21 ss      0.174  0.0156
         ANTN_AO21 ss_cold 0.0186 0.0156
         ANTN_AO21 ss_cold 0.0186 0.0078
         ANTN_AO21 ss_cold 0.0186 0.001
         ANTN_AO21 ss_cold 0.0966 0.001
         ANTN_AO21 ss_cold 0.0966 0.0078
+        ANTN_AO21 ss_cold 0.0966 0.0156
+        ANTN_AO21 ss_cold 0.174  0.001
+        ANTN_AO21 ss_cold 0.174  0.0078
         ANTN_AO21 ss_cold 0.174  0.0156
         ANTN_AO21 ss_cold 0.6408 0.001
         ANTN_AO21 ss_cold 0.6408 0.0156
@@ -58,14 +63,12 @@ source [file join $::resim::Root scripts steps.tcl]
 
 # Cells
 
-# Stopping state and every passing state of an ANT cell
+# Every passing state of an ANT cell, its stopping states, and the runs of
+# its stop, each {PASS STOP}
 proc ::resim::states {name} {
     set passes [::cells::passing_states $name]
-    set stop [::cells::get $name stop]
-    if {[::cells::passes $name $stop]} {
-        error "resim: the stopping state of $name ($stop) passes"
-    }
-    return [dict create stop $stop passes $passes]
+    return [dict create passes $passes stops [::cells::get $name stops] \
+        runs [::cells::stop_runs $name $passes]]
 }
 
 # Output edge of an ANT cell's stop: rise when the output inverts the N-block
@@ -216,19 +219,20 @@ proc ::resim::data_ramp {closing clock_slew delay transition} {
     return [list $begin $middle [expr {$middle + $ramp / 2.0}]]
 }
 
-# Runs of one ANT point: every passing state with both starts of the window
+# Runs of one ANT point: each run of the cell's stop at both starts of the window
 proc ::resim::ant_runs {name slew window} {
     variable Phase
     variable Starts
     set runs {}
     set index 0
-    foreach state [dict get [states $name] passes] {
+    foreach pair [dict get [states $name] runs] {
+        lassign $pair state stop
         foreach start $Starts {
             set launch [dict get $window $start]
             set ramps [lmap closing [list [expr {2 * $Phase}] [expr {4 * $Phase}]] {
                 data_ramp $closing $slew [dict get $launch delay] [dict get $launch transition]
             }]
-            lappend runs [dict create state $index levels $state start $start ramps $ramps]
+            lappend runs [dict create state $index levels $state stop $stop start $start ramps $ramps]
         }
         incr index
     }
@@ -267,7 +271,6 @@ proc ::resim::ant_deck {name cornername slew load netlist models runs} {
     set corner [::char::corner $cornername]
     set vdd [dict get $corner vdd]
     set inputs [::cells::get $name inputs]
-    set stop [dict get [states $name] stop]
     set ramp [expr {$slew / 0.6}]
     set lines [list "* $name stop at $cornername, slew $slew ns, load $load pF, written by scripts/resim.tcl"]
     lappend lines ".lib \"$models\" mos_[dict get $corner process]" ".include \"$netlist\"" \
@@ -278,14 +281,14 @@ proc ::resim::ant_deck {name cornername slew load netlist models runs} {
     # the least clock slew stops with a timestep too small at the closing edge
     lappend lines ".option method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1.2e-9"
 
-    # Set the first run's data edges and passing state
+    # Set the first run's data edges, passing and stopping state
     set first [lindex $runs 0]
     lappend lines ".param vdd=$vdd [RunParameters $inputs $first]"
     lappend lines "vss vss 0 0" "vdd vdd 0 {vdd}" "vclk clk 0 pwl([join [Clock $name $vdd $ramp] { }])"
 
     # Drive the stopping state, then the passing one after the second closing edge
     foreach pin $inputs {
-        set level [expr {[dict get $stop $pin] ? $vdd : 0}]
+        set level "{ls_$pin*vdd}"
         set pass "{lp_$pin*vdd}"
         lappend lines "vd_$pin d_$pin 0 pwl(0 $level {t2a} $level {t2b} $pass {t4a} $pass {t4b} $level)"
     }
@@ -331,9 +334,12 @@ proc ::resim::ant_deck {name cornername slew load netlist models runs} {
     return [join $lines \n]\n
 }
 
-# Parameters of one run as NAME=VALUE words: the passing levels and the data edges
+# Parameters of one run as NAME=VALUE words: the passing and stopping levels and the data edges
 proc ::resim::RunParameters {inputs run} {
-    set words [lmap pin $inputs {string cat lp_$pin=[dict get $run levels $pin]}]
+    set words {}
+    foreach pin $inputs {
+        lappend words lp_$pin=[dict get $run levels $pin] ls_$pin=[dict get $run stop $pin]
+    }
     foreach ramp [dict get $run ramps] edge {t2 t4} {
         lassign $ramp begin middle end
         lappend words ${edge}a=[Ns $begin] ${edge}b=[Ns $end]
@@ -368,7 +374,7 @@ proc ::resim::rail_problems {figure vdd edge} {
     variable RailShare
     set own [expr {$edge eq "rise" ? $vdd : 0.0}]
     set other [expr {$edge eq "rise" ? 0.0 : $vdd}]
-    set where "state [Levels [dict get $figure levels]], [dict get $figure start] start"
+    set where "[Run $figure], [dict get $figure start] start"
     set problems {}
     foreach {name rail moment} [list before $other "the third evaluating edge" after $own "the closing edge"] {
         set level [dict get $figure $name]
@@ -383,6 +389,11 @@ proc ::resim::rail_problems {figure vdd edge} {
 
 proc ::resim::Levels {levels} {
     return [join [lmap {pin level} $levels {string cat $pin=$level}] " "]
+}
+
+# A run's passing state and the stopping state that follows it
+proc ::resim::Run {figure} {
+    return "state [Levels [dict get $figure levels]] stop [Levels [dict get $figure stop]]"
 }
 
 # The run of the greatest delay, which gives both figures
@@ -828,8 +839,8 @@ proc ::resim::point_rows {job} {
         set figures [ant_figures $parsed $runs]
         set problems {}
         foreach figure $figures {
-            puts [format "resim:   state %-17s %-8s start  delay %9.6f ns  transition %9.6f ns  output %7.4f V before, %7.4f V at the close" \
-                [Levels [dict get $figure levels]] [dict get $figure start] [dict get $figure delay] \
+            puts [format "resim:   %-44s %-8s start  delay %9.6f ns  transition %9.6f ns  output %7.4f V before, %7.4f V at the close" \
+                [Run $figure] [dict get $figure start] [dict get $figure delay] \
                 [dict get $figure transition] [dict get $figure before] [dict get $figure after]]
             lappend problems {*}[rail_problems $figure $vdd $edge]
         }
@@ -837,8 +848,8 @@ proc ::resim::point_rows {job} {
             error [join [lmap problem $problems {string cat "resim: $name at $corner, slew $slew ns, load $load pF, $problem"}] \n]
         }
         dict for {start slowest} [slowest_by_start $figures] {
-            puts [format "resim:   slowest at the %s start: state %s, delay %.6f ns, transition %.6f ns" \
-                $start [Levels [dict get $slowest levels]] [dict get $slowest delay] [dict get $slowest transition]]
+            puts [format "resim:   slowest at the %s start: %s, delay %.6f ns, transition %.6f ns" \
+                $start [Run $slowest] [dict get $slowest delay] [dict get $slowest transition]]
             foreach table [tables $name] figure {delay transition} {
                 set key [row_key $name $corner $table $slew $load $start]
                 lappend rows [list $key [row_line $key [dict get $entries $table] [dict get $slowest $figure]]]
@@ -881,7 +892,8 @@ proc ::resim::main {argv} {
                 puts [format "resim:   %-8s delay %9.6f ns  transition %9.6f ns  (%s at %g pF)" $start \
                     [dict get $launch delay] [dict get $launch transition] [dict get $launch source] [dict get $launch load]]
             }
-            puts "resim:   [llength [dict get $job runs]] runs: [llength [dict get [states $name] passes]] passing states, each at both starts"
+            set states [states $name]
+            puts "resim:   [llength [dict get $job runs]] runs: [llength [dict get $states passes]] passing states and [llength [dict get $states stops]] stopping states, each at both starts"
         }
         lappend jobs $job
     }

@@ -50,8 +50,8 @@ proc ant_runs {count {slew 0.6408}} {
 }
 
 proc figure {delay transition {before 0.0} {after 1.08}} {
-    return [dict create state 0 levels {A1 1 A2 1 B1 0} start earliest delay $delay transition $transition \
-        before $before after $after]
+    return [dict create state 0 levels {A1 1 A2 1 B1 0} stop {A1 1 A2 0 B1 0} start earliest \
+        delay $delay transition $transition before $before after $after]
 }
 
 proc verdict {table ngspice} {
@@ -96,11 +96,30 @@ proc inputs {} {
 
 # Cell facts
 
-test resim-1.1 {ANTN_AO21 gives all five passing states and the cell table's stopping state} -body {
+test resim-1.1 {ANTN_AO21 gives all five passing states and the cell table's three stopping states} -body {
     set states [::resim::states ANTN_AO21]
     list [llength [dict get $states passes]] [dict get $states passes] \
-        [dict get $states stop] [expr {[dict get $states stop] eq [::cells::get ANTN_AO21 stop]}]
-} -result {5 {{A1 0 A2 0 B1 1} {A1 0 A2 1 B1 1} {A1 1 A2 0 B1 1} {A1 1 A2 1 B1 0} {A1 1 A2 1 B1 1}} {A1 1 A2 0 B1 0} 1}
+        [dict get $states stops] [expr {[dict get $states stops] eq [::cells::get ANTN_AO21 stops]}]
+} -result {5 {{A1 0 A2 0 B1 1} {A1 0 A2 1 B1 1} {A1 1 A2 0 B1 1} {A1 1 A2 1 B1 0} {A1 1 A2 1 B1 1}} {{A1 1 A2 0 B1 0} {A1 0 A2 1 B1 0} {A1 0 A2 0 B1 0}} 1}
+
+test resim-1.4 {every passing state stops with A1 alone, and the A1 and A2 pass also stops with A2 alone and with every input low} -body {
+    lmap run [dict get [::resim::states ANTN_AO21] runs] {
+        lassign $run pass stop
+        list [::resim::Levels $pass] [::resim::Levels $stop]
+    }
+} -result {{{A1=0 A2=0 B1=1} {A1=1 A2=0 B1=0}} {{A1=0 A2=1 B1=1} {A1=1 A2=0 B1=0}} {{A1=1 A2=0 B1=1} {A1=1 A2=0 B1=0}} {{A1=1 A2=1 B1=0} {A1=1 A2=0 B1=0}} {{A1=1 A2=1 B1=1} {A1=1 A2=0 B1=0}} {{A1=1 A2=1 B1=0} {A1=0 A2=1 B1=0}} {{A1=1 A2=1 B1=0} {A1=0 A2=0 B1=0}}}
+
+test resim-1.5 {a stopping state that passes, or none, fails} -body {
+    set saved $::cells::Table
+    set result {}
+    foreach stops {{{A1 1 A2 0 B1 0} {A1 0 A2 0 B1 1}} {}} {
+        dict set ::cells::Table ANTN_AO21 stops $stops
+        catch {::resim::states ANTN_AO21} message
+        lappend result $message
+    }
+    set ::cells::Table $saved
+    set result
+} -result {{cells: the stopping state of ANTN_AO21 (A1 0 A2 0 B1 1) passes} {cells: ANTN_AO21 has no stopping state}}
 
 test resim-1.2 {an IQN cell stops on the rising output, an IQ cell on the falling one, a static cell checks four tables} -body {
     list [::resim::tables ANTN_AO21] [::resim::tables ANTP_BUF] [::resim::tables CKBUF16]
@@ -224,10 +243,11 @@ test resim-6.2 {a ramp that begins with the clock ramp is taken, one that begins
         [catch {::resim::data_ramp 8.0 0.6 0.0 0.61} message] $message
 } -result {7.5000 1 {resim: a data ramp of 0.6100 ns transition launched 0.0000 ns after the closing edge would begin at 7.4917 ns, before the clock ramp at 7.5000 ns}}
 
-test resim-6.3 {every passing state runs at both starts} -body {
+test resim-6.3 {each run of the stop runs at both starts} -body {
     set runs [::resim::ant_runs ANTN_AO21 0.0186 [::resim::window [library libs/ugant_ss_1p08V_m40C.lib] ANTN_AO21 0.0186]]
-    list [llength $runs] [lmap run [lrange $runs 0 3] {list [dict get $run state] [dict get $run start]}]
-} -result {10 {{0 earliest} {0 latest} {1 earliest} {1 latest}}}
+    list [llength $runs] [lmap run [lrange $runs 0 3] {list [dict get $run state] [dict get $run start]}] \
+        [lmap run [lrange $runs end-1 end] {list [dict get $run state] [dict get $run start] [dict get $run levels] [dict get $run stop]}]
+} -result {14 {{0 earliest} {0 latest} {1 earliest} {1 latest}} {{6 earliest {A1 1 A2 1 B1 0} {A1 0 A2 0 B1 0}} {6 latest {A1 1 A2 1 B1 0} {A1 0 A2 0 B1 0}}}}
 
 test resim-6.4 {the deck moves the data at both closing edges plus the first run's delay} -body {
     set runs [ant_runs 1 0.0186]
@@ -240,8 +260,15 @@ test resim-6.4 {the deck moves the data at both closing edges plus the first run
     }
     list [format %.6f [expr {([dict get $values t2a] + [dict get $values t2b]) / 2.0}]] \
         [format %.6f [expr {([dict get $values t4a] + [dict get $values t4b]) / 2.0}]] \
-        [dict get $values lp_A1] [dict get $values lp_A2] [dict get $values lp_B1]
-} -result {8.030000 16.030000 0 0 1}
+        [lmap pin {A1 A2 B1} {dict get $values lp_$pin}] [lmap pin {A1 A2 B1} {dict get $values ls_$pin}] \
+        [regexp -line {^vd_A2 d_A2 0 pwl\(0 \{ls_A2\*vdd\} \{t2a\} \{ls_A2\*vdd\} \{t2b\} \{lp_A2\*vdd\} \{t4a\} \{lp_A2\*vdd\} \{t4b\} \{ls_A2\*vdd\}\)$} $deck]
+} -result {8.030000 16.030000 {0 0 1} {1 0 0} 1}
+
+test resim-6.7 {the deck sets each run's stopping state before it runs} -body {
+    set runs [lrange [ant_runs 14 0.0186] end-1 end]
+    set deck [split [::resim::ant_deck ANTN_AO21 ss_cold 0.0186 0.0156 netlist.spice models.lib $runs] \n]
+    lsort -unique [lsearch -all -inline -regexp $deck {^alterparam l[ps]_}]
+} -result {{alterparam lp_A1=1} {alterparam lp_A2=1} {alterparam lp_B1=0} {alterparam ls_A1=0} {alterparam ls_A2=0} {alterparam ls_B1=0}}
 
 test resim-6.5 {the clock starts high, the largest step is 2 ps and the run has one thread} -body {
     set deck [::resim::ant_deck ANTN_AO21 ss_cold 0.0186 0.0156 netlist.spice models.lib [ant_runs 1 0.0186]]
@@ -307,7 +334,7 @@ test resim-8.1 {the output just inside 10% of ground before the third evaluation
 test resim-8.2 {the output just inside 10% of VDD at the closing edge is taken, just outside it fails} -body {
     list [::resim::rail_problems [figure 0.9 0.8 0.0 0.973] 1.08 rise] \
         [::resim::rail_problems [figure 0.9 0.8 0.0 0.971] 1.08 rise]
-} -result {{} {{state A1=1 A2=1 B1=0, earliest start: the output is at 0.9710 V before the closing edge, not within 10% of 1.08 V or beyond it, so the run does not test the stop}}}
+} -result {{} {{state A1=1 A2=1 B1=0 stop A1=1 A2=0 B1=0, earliest start: the output is at 0.9710 V before the closing edge, not within 10% of 1.08 V or beyond it, so the run does not test the stop}}}
 
 test resim-8.3 {a falling stop starts at VDD or above it and ends at ground or below it} -body {
     list [llength [::resim::rail_problems [figure 0.9 0.8 1.0 0.05] 1.08 fall]] \
@@ -321,8 +348,8 @@ test resim-9.1 {an ANT point is judged by the slowest run at each start} -body {
     lmap row [::resim::point_rows [ant_job ant.out [ant_runs 2]]] {
         list [lindex $row 0] [lindex [verdicts [list $row]] 0]
     }
-} -output {*slowest at the earliest start: state A1=0 A2=0 B1=1, delay 0.902578 ns, transition 0.810748 ns
-*slowest at the latest start: state A1=0 A2=0 B1=1, delay 0.902869 ns, transition 0.810712 ns*} -match glob \
+} -output {*slowest at the earliest start: state A1=0 A2=0 B1=1 stop A1=1 A2=0 B1=0, delay 0.902578 ns, transition 0.810748 ns
+*slowest at the latest start: state A1=0 A2=0 B1=1 stop A1=1 A2=0 B1=0, delay 0.902869 ns, transition 0.810712 ns*} -match glob \
     -result {{ANTN_AO21/ss_cold/cell_rise/0.6408/0.0156/earliest FAIL} {ANTN_AO21/ss_cold/rise_transition/0.6408/0.0156/earliest FAIL} {ANTN_AO21/ss_cold/cell_rise/0.6408/0.0156/latest FAIL} {ANTN_AO21/ss_cold/rise_transition/0.6408/0.0156/latest FAIL}}
 
 test resim-9.2 {a static point is judged at the fine step} -body {
