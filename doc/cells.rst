@@ -1218,7 +1218,7 @@ The layout is 13 sites wide (6.24 um). The NMOS share one diffusion strip (AN, N
      - 169.1
      - 13.02
 
-The evaluation testbench measures the pass in all five passing states, each after a stop. The series pass is the slowest at ss_cold (1.870 ns after a stop on A2 alone, against 1.854 ns through B1 with A2), and the pass through B1 with A2 high is the slowest at tt, ss and ff_hot, because MID and NA2 then add to AN. Both are passing states of the cell table, which also holds the pass with every input high, the fastest at tt, ss and ss_cold, and B1 with A1 low and A2 high is a pulse-width state. The stop with A1 alone high is the slowest stop at every corner, by 0.3% (ff_hot) to 3.8% (ss_cold), and is the stopping state of the table. The spec row ``antn_ao21_clk_to_y`` (at most 2.0 ns) holds at every corner.
+The evaluation testbench measures the pass in all five passing states, each after a stop. The series pass is the slowest at ss_cold (1.870 ns after a stop on A2 alone, against 1.854 ns through B1 with A2), and the pass through B1 with A2 high is the slowest at tt, ss and ff_hot, because MID and NA2 then add to AN. Both are passing states of the cell table, which also holds the pass with every input high, the fastest at tt, ss and ss_cold, and B1 with A1 low and A2 high is a pulse-width state. In this testbench the stop with A1 alone high is the slowest stop at every corner, by 0.3% (ff_hot) to 3.8% (ss_cold). The cell table holds all three stopping states, because after a series pass whose data moves early the stop with A2 alone high is the slowest (below). The spec row ``antn_ao21_clk_to_y`` (at most 2.0 ns) holds at every corner.
 
 Y leaks fastest when it floats high, through the 3.2 um of NM2N, and its 38.0 ns at ff_hot is the least hold time of the library, below ANTN_BUF's 45.19 ns, so the longest half-period the library allows falls to 7.6 ns. MID floating high with A1 alone is held by NA1 and never moves 10% of the supply, so the MID figure is that of MID floating low with every input low, which rises through NA1. The spec rows ``antn_ao21_y_hold``, ``antn_ao21_an_hold`` and ``antn_ao21_mid_hold`` (at least 12.5 ns) hold at every corner.
 
@@ -1226,7 +1226,7 @@ The spec row ``antn_ao21_share`` (at most 10%) is not met, and the figure comes 
 
 One more item of ``signoff run signoff/ugant.toml`` of 2026-12-23 fails for ANTN_AO21 and stays open in signoff/pending. Its logic check at ff_hot finds Y, floating high after a stop with A1 alone, at 0.833 V 5.4 ns after A2 rises in the precharge phase, where the model holds 1. MID, charged through NA1 in the stop, may share into AN through NA2 while the 1.0 um NM1N holds AN and the 3.2 um NM2N turns on, but this has not been simulated apart, and the cell has not been resized for it.
 
-The stop depends on when the data of the preceding pass moves, because the N-block's internal nodes empty through NM1N only while the passing data holds. At the two least clock slews its rise slew after a launch at the late end of the ANTP cells' window is up to 6.1% above the slew after one at the early end. The rise_transition entries there lie between the two, within 5% or 2 ps of both (Characterisation, section Re-simulation of chosen points). signoff's arcs check, which moves the data with the closing edge, finds 459.5 to 462 ps against the table's 480.9 ps at ss_cold, 0.0186 ns and 7.8 fF, and passes.
+The stop depends on when the data of the preceding pass moves, because the N-block's internal nodes empty through NM1N only while the passing data holds. After a launch at the early end of the ANTP cells' window the stop with A2 alone high that follows the series pass is the slowest at most points, and at the clock slews up to 0.2517 ns the slowest stop's rise slew after a launch at the late end lies up to 8.8% above it. The characteriser runs the stop in all three stopping states, and the rise_transition entries there lie between the two ends, within 5% or 2 ps of the slowest stop at both (Characterisation, section Re-simulation of chosen points). signoff's arcs check, which moves the data with the closing edge, finds 459.5 to 462.4 ps against the table's 476.4 ps at ss_cold, 0.0186 ns and 7.8 fF, and passes (``signoff run signoff/ugant.toml`` of 2026-12-24).
 
 ANT output load
 ---------------

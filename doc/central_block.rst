@@ -76,7 +76,7 @@ scripts/block/flow.tcl keeps the row template's tracks in the block. The core or
 
 After detailed routing, OpenRCX extracts the block with the IHP SG13G2 rules of the OpenROAD flow scripts (``$FLOW_HOME/platforms/ihp-sg13g2/rcx_patterns.rules``, the rules file that the platform's config.mk names), and the flow writes build/central/central.spef beside the DEF and the database. You can point ``BLOCK_RC_RULES`` at another rules file. The flow fails if extraction stops or if any routed signal net is left without resistance or capacitance, and it writes no block in either case. tests/flow.test runs the flow with a missing and with a garbled rules file, and reads the routed DEF back to show that its 42 routed nets have no parasitics until they are extracted.
 
-.. list-table:: ``make block`` on 2026-12-23, one thread
+.. list-table:: ``make block`` on 2026-12-24, one thread
    :header-rows: 1
 
    * - Figure
@@ -160,23 +160,23 @@ Another block is proven by naming its files in ``RATE_ARGS``, since sta passes n
         -phase lib/ugant_phase.txt -out FOLDER" \
         sta -no_init -no_splash -exit scripts/rate.tcl
 
-.. list-table:: ``make block`` on 2026-12-23 with the committed libraries, at the SDC period of 4.99 ns
+.. list-table:: ``make block`` on 2026-12-24 with the committed libraries, at the SDC period of 4.99 ns
    :header-rows: 1
 
    * - Figure
      - ss
      - ss_cold
    * - Worst half-cycle path, carry1_pass/Y to carry2_stage/A2
-     - 0.771 ns
+     - 0.770 ns
      - 1.858 ns
    * - Path figure
-     - 1.850 ns
+     - 1.848 ns
      - 4.460 ns
    * - Pulse-width figure, ANTN_BUF CLK low
-     - 2.515 ns (1.264 ns required)
+     - 2.513 ns (1.263 ns required)
      - 4.837 ns (2.426 ns required)
    * - Least pulse-width slack of the second run
-     - 0.0027 ns at 2.52 ns
+     - 0.0037 ns at 2.52 ns
      - 0.0013 ns at 4.84 ns
    * - Hold figure, p2_stage1/X to p2_stage2/A (rising to falling edge)
      - 0.709 ns
@@ -186,9 +186,9 @@ Another block is proven by naming its files in ``RATE_ARGS``, since sta passes n
      - 4.978 ns
    * - Max slew
      - passes, least slack 0.439 ns
-     - passes, least slack 0.370 ns
+     - passes, least slack 0.369 ns
    * - Register hold slack
-     - 0.217 ns
+     - 0.218 ns
      - 0.249 ns
    * - Port setup slack
      - 1.494 ns

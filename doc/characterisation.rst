@@ -65,11 +65,11 @@ ANTP_BUF, ANTN_BUF, ANTP_AO21, ANTN_AO21 and ANTP_XOR2 are modelled as edge-trig
 
 The clock-to-output tables have 7 clock slews (0.0186 to 0.6408 ns) by 5 loads (0.001 to 0.0312 pF). The slews hold two points more than the kit's at 0.2517 and 0.4851 ns, because signoff's check between grid points found the stop case of ANTP_BUF bending by up to 7.6% between the kit's points. The largest load is 0.0312 pF, because the ANTN pass case does not end inside a 4 ns phase at ss_cold with 0.0468 pF and a slow clock. The ``max_capacitance`` of an ANT output is lower, 0.019 pF, the largest load that the CLA gives it (Cells, section ANT output load), so the tables reach past it. Each grid point runs three evaluating phases of 4 ns in one transient, with a largest step of 10 ps: the first settles the output, the second gives the rising output edge and the third the falling one, so each edge starts from the other rail. The output must lie within 10% of its rail at the closing edge, or the run fails.
 
-Data moves after each closing edge where a stage of the other phase launches it. Its 50% point lies one clock-to-output of that stage after the clock's 50% point, and its 20% to 80% time is that stage's output transition. Each grid point runs twice, with the earliest and with the latest launch at its clock slew, and each edge takes the slower run. Its delay and transition must also re-simulate at both starts, because a stop after an early launch can have a faster edge than the slowest run. An entry of the arc without a condition that lies more than 5% or 2 ps from the slowest passing state at either start is therefore moved to the middle of the values that lie within that allowance of both, and the characteriser prints every entry that it moves. The characterisation fails where no such value exists. The earliest launch is the fastest clock-to-output of any cell of the other phase at its least load, and the latest the slowest at its ``max_capacitance``, over their passing states and both output edges. A start is kept inside the precharge phase, so that its ramp begins no earlier than the closing clock ramp and ends a quarter phase before the next evaluating edge. The start matters for a stop that follows a pass, because the internal nodes of the N-block empty through the footer only while the passing data still holds. ANTN_AO21 at ss_cold, with a clock slew of 0.0186 ns and 0.0156 pF, stops in 0.644 ns when the data moves 0.16 ns after the closing edge and in 0.684 ns when it moves 0.45 ns or later, in a trial of 2026-12-23 not kept in the project, while no delay or slew of the ANTP cells moved by more than 1.3% with the start.
+Data moves after each closing edge where a stage of the other phase launches it. Its 50% point lies one clock-to-output of that stage after the clock's 50% point, and its 20% to 80% time is that stage's output transition. Each grid point runs twice, with the earliest and with the latest launch at its clock slew, and each edge takes the slower run. Its delay and transition must also re-simulate at both starts, because a stop after an early launch can have a faster edge than the slowest run. An entry of the arc without a condition that lies more than 5% or 2 ps from the slowest run at either start is therefore moved to the middle of the values that lie within that allowance of both, and the characteriser prints every entry that it moves. The characterisation fails where no such value exists. The earliest launch is the fastest clock-to-output of any cell of the other phase at its least load, and the latest the slowest at its ``max_capacitance``, over their passing states and both output edges. A start is kept inside the precharge phase, so that its ramp begins no earlier than the closing clock ramp and ends a quarter phase before the next evaluating edge. The start matters for a stop that follows a pass, because the internal nodes of the N-block empty through the footer only while the passing data still holds. ANTN_AO21 at ss_cold, with a clock slew of 0.0186 ns and 0.0156 pF, stops in 0.644 ns when the data moves 0.16 ns after the closing edge and in 0.684 ns when it moves 0.45 ns or later, in a trial of 2026-12-23 not kept in the project, while no delay or slew of the ANTP cells moved by more than 1.3% with the start.
 
-The launch windows come from a launch run of every ANT cell at each corner, at its least load and its ``max_capacitance``, which runs before the tables with its data 1 ns after the closing edge, where every stop is slowest. The characteriser prints the starts of each cell and clock slew. ``make resim`` simulates the stop of ANTN_AO21 at tt, ss and ss_cold again with its own deck, after each of its five passing states and with the launch window that it reads from the library (section Cross-checks). The largest step of 10 ps halves the run time against a thousandth of a phase (4 ps). Both steps were run on the ANTN_BUF deck at ss_cold on 2026-12-23 (31.0 s against 14.5 s), and every delay, slew and charge of its 35 points agreed within 0.32%. A step of 25 ps took 9.1 s but moved the clock charges of the fastest clock slew by up to 15%, so it was not taken.
+The launch windows come from a launch run of every ANT cell at each corner, at its least load and its ``max_capacitance``, which runs before the tables with its data 1 ns after the closing edge, where every stop is slowest. The characteriser prints the starts of each cell and clock slew. ``make resim`` simulates the stop of ANTN_AO21 at tt, ss and ss_cold again with its own deck, in each of its three stopping states and with the launch window that it reads from the library (section Cross-checks). The largest step of 10 ps halves the run time against a thousandth of a phase (4 ps). Both steps were run on the ANTN_BUF deck at ss_cold on 2026-12-23 (31.0 s against 14.5 s), and every delay, slew and charge of its 35 points agreed within 0.32%. A step of 25 ps took 9.1 s but moved the clock charges of the fastest clock slew by up to 15%, so it was not taken.
 
-ANTP_AO21 has more than one passing state. The characteriser runs three of them in the same ngspice process: the series pass (A1 and A2 high, B1 low), the pass through B1 with MID joined to AP (A1 high, A2 low, B1 high), and the pass through both branches (all three high). At each grid point and for each output edge, the arc without a condition takes the state with the longer delay. signoff found the second 5.2% slower than the first at ss_cold with a fast clock, and the slowest state its ``when`` allows is the one it compares with. The stopping state is A1 high with A2 and B1 low, in which MID shares its charge with the floating AP. ANTN_AO21 runs the same three kinds of pass (A1 and A2 high with B1 low, B1 with A1 low and A2 high, which joins MID and NA2 to AN, and all three high) and stops with A1 alone high. ANTP_XOR2 runs both of its passing states (A high with B low, and A low with B high) and stops with both inputs low.
+ANTP_AO21 has more than one passing state. The characteriser runs three of them in the same ngspice process: the series pass (A1 and A2 high, B1 low), the pass through B1 with MID joined to AP (A1 high, A2 low, B1 high), and the pass through both branches (all three high). At each grid point and for each output edge, the arc without a condition takes the state with the longer delay. signoff found the second 5.2% slower than the first at ss_cold with a fast clock, and the slowest state its ``when`` allows is the one it compares with. The stopping state is A1 high with A2 and B1 low, in which MID shares its charge with the floating AP. ANTN_AO21 runs the same three kinds of pass (A1 and A2 high with B1 low, B1 with A1 low and A2 high, which joins MID and NA2 to AN, and all three high). Each pass is followed by the stop with A1 alone high, and the series pass also by the stop with A2 alone high and by the stop with every input low, five runs in all. After an early launch the stop with A2 alone high that follows the series pass is the slowest at most points of ``make resim`` of 2026-12-24, by up to 6.2 ps, and its rise slew is up to 3.3% faster than that of the slowest stop with A1 alone, so each entry is fitted over all five runs. ANTP_XOR2 runs both of its passing states (A high with B low, and A low with B high) and stops with both inputs low.
 
 A cell of several passing states also has one clock-to-output arc a passing state, with that state as its ``when`` (for example ``A1&A2&B1``) and only the passing edge's tables (``cell_rise`` and ``rise_transition`` of an ANTP cell, ``cell_fall`` and ``fall_transition`` of an ANTN cell). Each takes the slower of its state's two starts, without moving an entry. OpenSTA uses every arc unless a case analysis rules one out, so a late (setup) path takes the slowest state and an early (hold) path the fastest, which is the earliest output movement that the skew race at the closing edge is checked against. In a trial on 2026-12-23, not kept in the project, OpenSTA 3.1.0 read a copy of the tt library with one conditional arc of ANTP_AO21 at half the delay of the arc without a condition, and ``report_checks -rise_to`` gave the halved delay (0.0335 ns) for the early path and the full one (0.0671 ns) for the late path. The pass through both branches is there for that reason. The passing states of ANTP_AO21 that are not characterised, B1 alone with A1 low and A2 low or high, discharge AP through NB1 without MID or with MID joined to FOOT. Its evaluation testbench measures all five passing states at every corner, and the two lie between the pass through B1 with MID joined to AP and the pass through both branches there. The stopping edge keeps one state, because X falls through NM4P whatever the N-block holds (the three stopping states of the evaluation testbench differ by less than 0.1 ps).
 
@@ -117,7 +117,7 @@ Data slews
 
 Every setup and hold is a table over the constrained pin's transition with two points, the least and the greatest output transition in the ANT cells' own clock-to-output tables at that corner, and the max_transition of every ANT data pin is that greatest slew. A data edge under test is a straight ramp whose 20% to 80% time is the slew, and the edges that only prepare the state keep the clock's slew, so that a slow data edge still fits the phases. Each point is the worst over the states of the other data pins in which the pin alone sets the output. OpenSTA interpolates between the two points, and the check below runs the middle of the table too.
 
-.. list-table:: Data slews of the tables in ns, from ``make characterise`` on 2026-12-23
+.. list-table:: Data slews of the tables in ns, from ``make characterise`` on 2026-12-24
    :header-rows: 1
 
    * - Corner
@@ -125,13 +125,13 @@ Every setup and hold is a table over the constrained pin's transition with two p
      - Greatest, the data pins' max_transition
    * - tt
      - 0.0132424
-     - 0.951
+     - 0.933
    * - ss
      - 0.0216327
-     - 1.574
+     - 1.539
    * - ss_cold
-     - 0.0196041
-     - 1.599
+     - 0.019604
+     - 1.598
 
 Phases and order of the searches
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -213,7 +213,7 @@ The values below are those of the committed libraries, each given at the least a
      - 1.073
      - 2.387
 
-The table above and the one below are those of the run of 2026-12-22. The committed libraries hold the values of ``make characterise`` of 2026-12-23, with the setups and the evaluating pulse widths searched to 5% of the rail, and their pulse widths follow in section Evaluating pulse width at the largest load.
+The table above and the one below are those of the run of 2026-12-22. The committed libraries hold the values of ``make characterise`` of 2026-12-24, with the setups and the evaluating pulse widths searched to 5% of the rail, and their pulse widths follow in section Evaluating pulse width at the largest load.
 
 .. list-table:: ANTP_AO21 constraints in ns, least and greatest data slew, from ``make characterise`` on 2026-12-22
    :header-rows: 1
@@ -282,7 +282,7 @@ The table above and the one below are those of the run of 2026-12-22. The commit
 Evaluating pulse width at the largest load
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The evaluating pulse widths of the committed libraries are searched at the largest load of each output within 5% of the rail, with the setups searched to 5% as well (``make characterise`` of 2026-12-23). The first column holds the widths once searched at 0.0156 pF within 10%.
+The evaluating pulse widths of the committed libraries are searched at the largest load of each output within 5% of the rail, with the setups searched to 5% as well (``make characterise`` of 2026-12-24). The first column holds the widths once searched at 0.0156 pF within 10%.
 
 .. list-table:: Evaluating pulse width in ns, before and after
    :header-rows: 1
@@ -292,20 +292,20 @@ The evaluating pulse widths of the committed libraries are searched at the large
      - ss
      - ss_cold
    * - ANTP_BUF (0.019 pF)
-     - 0.385, now 0.463
-     - 0.508, now 0.722
-     - 0.508, now 0.901
+     - 0.385, now 0.471
+     - 0.508, now 0.731
+     - 0.508, now 0.903
    * - ANTP_AO21 (0.019 pF)
-     - 0.413, now 0.494
-     - 0.555, now 0.796
-     - 0.651, now 1.374
+     - 0.413, now 0.499
+     - 0.555, now 0.804
+     - 0.651, now 1.386
    * - ANTP_XOR2 (0.019 pF)
      - 0.324
      - 0.454
      - 0.456
    * - ANTN_BUF (0.016 pF)
-     - 0.704, now 0.827
-     - 1.073, now 1.264
+     - 0.704, now 0.826
+     - 1.073, now 1.263
      - 2.388, now 2.426
    * - ANTN_AO21 (0.016 pF)
      - 1.222
@@ -420,9 +420,9 @@ The output floats in both states. Its operating point is where the leakage of it
 
 The Liberty values are therefore those of a clock stopped long enough for the output to settle (the deck allows 10 ms), and a running stage leaks up to a third more or a fifth less in these states, depending on its output.
 
-The hold of falling A on ANTP_BUF's evaluating edge and the ``min_pulse_width_low`` of ANTN_BUF, which signoff does not simulate, are run again by bench/crosscheck_antp_hold.sp and bench/crosscheck_antn_pulse.sp at the constraint bench's clock slew of 0.174 ns and load of 0.0156 pF, once at the Liberty value and once at half of it. The value must work and its half must fail, so a value 2 times too large or too small fails the check. A run works when the output is within 10% of its rail at the closing edge and, for the hold, when its clock-to-X is pushed out by no more than 10% against a run in which A falls after the closing edge. The hold is read from the ``fall_constraint`` of the ``hold_rising`` group of pin A at the least data slew, which is what catches a swapped edge, because a library that states it on the closing edge has no such group and fails. The pulse width is run with A rising at its setup and also with A falling at its setup, because Y of the pass reaches ground long before the closing edge, and the stop is what sets the width. Note that the pulse-width deck still runs at 0.0156 pF and 10%, while the constraint bench now searches that width at 0.016 pF and 5%. The committed value at tt, 0.827 ns, works in the deck and half of it fails (``make crosscheck`` of 2026-12-23 on the committed libraries).
+The hold of falling A on ANTP_BUF's evaluating edge and the ``min_pulse_width_low`` of ANTN_BUF, which signoff does not simulate, are run again by bench/crosscheck_antp_hold.sp and bench/crosscheck_antn_pulse.sp at the constraint bench's clock slew of 0.174 ns and load of 0.0156 pF, once at the Liberty value and once at half of it. The value must work and its half must fail, so a value 2 times too large or too small fails the check. A run works when the output is within 10% of its rail at the closing edge and, for the hold, when its clock-to-X is pushed out by no more than 10% against a run in which A falls after the closing edge. The hold is read from the ``fall_constraint`` of the ``hold_rising`` group of pin A at the least data slew, which is what catches a swapped edge, because a library that states it on the closing edge has no such group and fails. The pulse width is run with A rising at its setup and also with A falling at its setup, because Y of the pass reaches ground long before the closing edge, and the stop is what sets the width. Note that the pulse-width deck still runs at 0.0156 pF and 10%, while the constraint bench now searches that width at 0.016 pF and 5%. The committed value at tt, 0.826 ns, works in the deck and half of it fails (``make crosscheck`` of 2026-12-24 on the committed libraries).
 
-.. list-table:: Hold and pulse width at tt, from ``make crosscheck`` on 2026-12-23 with the committed libraries
+.. list-table:: Hold and pulse width at tt, from ``make crosscheck`` on 2026-12-24 with the committed libraries
    :header-rows: 1
 
    * - Figure
@@ -434,18 +434,18 @@ The hold of falling A on ANTP_BUF's evaluating edge and the ``min_pulse_width_lo
      - works, X at 1.197 V, clock-to-X 0.155 ns, +5.3% against 0.148 ns
      - fails, X at -0.013 V
    * - ANTN_BUF CLK ``min_pulse_width_low``, A at its setups
-     - 0.827
+     - 0.826
      - works, Y at 0.001 V (pass) and 1.162 V (stop)
-     - fails, Y at 0.034 V (pass) and 0.678 V (stop)
+     - fails, Y at 0.034 V (pass) and 0.677 V (stop)
 
 Re-simulation of chosen points
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make resim`` (scripts/resim.tcl) simulates chosen grid points of the committed libraries again with decks of its own and compares each entry with the specification's allowance of 5% or 2 ps. A row listed in signoff/pending as ``library:resim:CELL/CORNER/TABLE/SLEW/LOAD``, with ``/earliest`` or ``/latest`` after an ANT row, is open, as in the constraint check. The points are the stop of ANTN_AO21, which depends on when its data moves, and the fast output edge of CKBUF16 under its slowest input at its largest load.
 
-The stop of ANTN_AO21 runs at tt at clock slews of 0.0186 and 0.0966 ns and 0.0156 pF, at ss at 0.0966 and 0.174 ns and 0.0156 pF, and at ss_cold at 0.0186 ns and 0.001, 0.0078 (signoff's point) and 0.0156 pF, at 0.0966 ns and 0.001 and 0.0078 pF, at 0.174 ns and 0.0156 pF and at 0.6408 ns and 0.001 and 0.0156 pF. It reads its launch window from the same library: the least clock-to-output of the ANTP cells at the clock slew and their least load, and the greatest at their ``max_capacitance``, interpolated, each with its transition. Its deck stops, passes and stops again in 4 ns phases, once for each of the five passing states, not only the three that the characteriser runs, and once for each end of the window. At each end of the window the slowest passing state gives cell_rise and rise_transition, and each entry is compared with both, so a table that holds the slowest stop of the window but lies too far from the stop of an early launch fails. The output must start at or below 10% of the supply and end within 10% of VDD. CKBUF16 runs at tt at an input slew of 2.5074 ns and 0.6 pF, twice, with largest steps of 1 ps and 0.5 ps, which must agree within 0.1%, and the finer run is compared.
+The stop of ANTN_AO21 runs at tt at clock slews of 0.0186 ns and 0.0156 pF and of 0.0966 ns and 0.0078 and 0.0156 pF, at ss at 0.0966 ns and 0.0156 pF and at 0.174 ns and 0.0078 and 0.0156 pF, and at ss_cold at 0.0186 ns and 0.001, 0.0078 (signoff's point) and 0.0156 pF, at 0.0966 and 0.174 ns and each of 0.001, 0.0078 and 0.0156 pF, and at 0.6408 ns and 0.001 and 0.0156 pF. It reads its launch window from the same library: the least clock-to-output of the ANTP cells at the clock slew and their least load, and the greatest at their ``max_capacitance``, interpolated, each with its transition. Its deck stops, passes and stops again in 4 ns phases. Each of the five passing states, not only the three that the characteriser runs, is followed by the stop with A1 alone high, and the series pass also by the stops with A2 alone high and with every input low, each at both ends of the window. At each end of the window the slowest of these stops gives cell_rise and rise_transition, and each entry is compared with both, so a table that holds the slowest stop of the window but lies too far from the stop of an early launch fails. The output must start at or below 10% of the supply and end within 10% of VDD. CKBUF16 runs at tt at an input slew of 2.5074 ns and 0.6 pF, twice, with largest steps of 1 ps and 0.5 ps, which must agree within 0.1%, and the finer run is compared.
 
-.. list-table:: ``make resim`` of 2026-12-23 on the committed libraries, ns, with the table's difference from each start's slowest state
+.. list-table:: ``make resim`` of 2026-12-24 on the committed libraries, ns, with the table's difference from each start's slowest stop
    :header-rows: 1
 
    * - Row
@@ -456,53 +456,69 @@ The stop of ANTN_AO21 runs at tt at clock slews of 0.0186 and 0.0966 ns and 0.01
      - 0.5058
      - 0.4931 (+2.56%)
      - 0.5197 (-2.67%)
+   * - ANTN_AO21 tt rise_transition, 0.0966 ns, 0.0078 pF
+     - 0.3000
+     - 0.2924 (+2.61%)
+     - 0.3083 (-2.70%)
    * - ANTN_AO21 tt rise_transition, 0.0966 ns, 0.0156 pF
-     - 0.5221
-     - 0.5036 (+3.68%)
-     - 0.5221 (+0.00%)
+     - 0.5070
+     - 0.4934 (+2.77%)
+     - 0.5221 (-2.89%)
    * - ANTN_AO21 ss rise_transition, 0.0966 ns, 0.0156 pF
-     - 0.8498
-     - 0.8289 (+2.52%)
-     - 0.8731 (-2.66%)
+     - 0.8398
+     - 0.8100 (+3.69%)
+     - 0.8731 (-3.80%)
+   * - ANTN_AO21 ss rise_transition, 0.174 ns, 0.0078 pF
+     - 0.4971
+     - 0.4833 (+2.86%)
+     - 0.5124 (-2.99%)
    * - ANTN_AO21 ss rise_transition, 0.174 ns, 0.0156 pF
-     - 0.8655
-     - 0.8345 (+3.71%)
-     - 0.8656 (-0.01%)
-   * - ANTN_AO21 ss_cold cell_rise, 0.0186 ns, 0.0156 pF
-     - 0.6647
-     - 0.6463 (+2.85%)
-     - 0.6648 (-0.01%)
+     - 0.8382
+     - 0.8135 (+3.03%)
+     - 0.8656 (-3.16%)
    * - ANTN_AO21 ss_cold rise_transition, 0.0186 ns, 0.0156 pF
-     - 0.8122
-     - 0.7906 (+2.73%)
-     - 0.8364 (-2.89%)
+     - 0.8045
+     - 0.7759 (+3.69%)
+     - 0.8364 (-3.81%)
    * - ANTN_AO21 ss_cold rise_transition, 0.0186 ns, 0.0078 pF
-     - 0.4809
-     - 0.4681 (+2.73%)
-     - 0.4951 (-2.87%)
+     - 0.4764
+     - 0.4594 (+3.69%)
+     - 0.4951 (-3.79%)
    * - ANTN_AO21 ss_cold rise_transition, 0.0186 ns, 0.001 pF
-     - 0.1894
-     - 0.1843 (+2.79%)
-     - 0.1950 (-2.88%)
+     - 0.1818
+     - 0.1816 (+0.07%)
+     - 0.1833 (-0.80%)
    * - ANTN_AO21 ss_cold rise_transition, 0.0966 ns, 0.001 pF
-     - 0.1954
-     - 0.1905 (+2.57%)
-     - 0.2008 (-2.70%)
+     - 0.1923
+     - 0.1846 (+4.20%)
+     - 0.2008 (-4.23%)
    * - ANTN_AO21 ss_cold rise_transition, 0.0966 ns, 0.0078 pF
-     - 0.4927
-     - 0.4806 (+2.51%)
-     - 0.5062 (-2.68%)
+     - 0.4847
+     - 0.4655 (+4.13%)
+     - 0.5062 (-4.24%)
+   * - ANTN_AO21 ss_cold rise_transition, 0.0966 ns, 0.0156 pF
+     - 0.8175
+     - 0.7855 (+4.07%)
+     - 0.8534 (-4.21%)
+   * - ANTN_AO21 ss_cold rise_transition, 0.174 ns, 0.001 pF
+     - 0.1918
+     - 0.1852 (+3.58%)
+     - 0.1989 (-3.57%)
+   * - ANTN_AO21 ss_cold rise_transition, 0.174 ns, 0.0078 pF
+     - 0.4837
+     - 0.4677 (+3.42%)
+     - 0.5013 (-3.52%)
    * - ANTN_AO21 ss_cold rise_transition, 0.174 ns, 0.0156 pF
-     - 0.8453
-     - 0.8166 (+3.52%)
-     - 0.8455 (-0.02%)
+     - 0.8159
+     - 0.7893 (+3.37%)
+     - 0.8455 (-3.50%)
    * - ANTN_AO21 ss_cold rise_transition, 0.6408 ns, 0.001 pF
-     - 0.2230
-     - 0.2210 (+0.91%)
-     - 0.2227 (+0.13%)
+     - 0.2146
+     - 0.2210 (-2.88%)
+     - 0.2143 (+0.15%)
    * - ANTN_AO21 ss_cold rise_transition, 0.6408 ns, 0.0156 pF
      - 0.8264
-     - 0.8254 (+0.13%)
+     - 0.7953 (+3.92%)
      - 0.8266 (-0.02%)
    * - CKBUF16 tt rise_transition, 2.5074 ns, 0.6 pF
      - 0.1779
@@ -513,14 +529,14 @@ The stop of ANTN_AO21 runs at tt at clock slews of 0.0186 and 0.0966 ns and 0.01
      - 0.1595 (+0.18%)
      - no data start
 
-All 52 rows pass. Every cell_rise entry lies within 2.9% of both starts, and the largest difference is +3.71%, in the rise_transition at ss, 0.174 ns and 0.0156 pF against the earliest start. At the clock slews of 0.0186 and 0.0966 ns the stop's slew after a late launch is up to 6.1% above the slew after an early one (ss, 0.0186 ns, 0.0312 pF), so ``make characterise`` of 2026-12-23 moved 22 of ANTN_AO21's rise_transition entries between the two, 4 at tt, 8 at ss and 10 at ss_cold, and no entry of another cell (section ANT stages). At 0.0186 ns and 0.0078 pF, signoff's point at ss_cold, the table's 0.4809 ns lies 2.7% above the earliest start and 2.9% below the latest.
+All 72 rows pass. Every cell_rise entry lies within 2.5% of both starts, and the largest difference is -4.24%, in the rise_transition at ss_cold, 0.0966 ns and 0.0078 pF against the latest start. At the clock slews of 0.0186 to 0.2517 ns the slowest stop's slew after a late launch lies up to 8.8% above that after an early one (ss_cold, 0.0966 ns, 0.001 pF), so ``make characterise`` of 2026-12-24 moved 40 of ANTN_AO21's rise_transition entries between the two, 8 at tt, 13 at ss and 19 at ss_cold, and no entry of another cell (section ANT stages). At 0.0186 ns and 0.0078 pF, signoff's point at ss_cold, the table's 0.4764 ns lies 3.69% above the earliest start and 3.79% below the latest.
 
 Run time
 --------
 
 ``tclsh scripts/characterise.tcl -dry`` prints the number of ngspice runs of each cell and corner and an estimate of the wall time, stage by stage, because each stage waits for the one before. A static cell runs once at each corner. An ANT cell runs its launch run, its tables and its constraint searches, 8 runs at each corner for ANTP_BUF and ANTN_BUF and 16 for the others. The four kit partners of section Kit reference add one run each at tt and ss, 287 runs in all. The first stage holds the launch runs and the static tables, the second the ANT tables, and the table jobs of a stage start longest first, so that a long run cannot be the last to start.
 
-The dry run counts, for a run with two at once, 54.86 s for a static cell's 88 points, 0.45 s for a cell without arcs, 37.27 s for each passing state and data start of an ANT cell's tables, 15.76 s for each passing state of a launch run, 4.63 s for each case of a search (one state at one data slew) and 75.14 s for a kit partner's run. These are the means of the characterisation of the CI run of 2026-12-23 on a clean clone with 2 workers, which took 3406 s for the 287 runs and writes each run's time to seconds.txt in its characterise folder. The estimate is 3350 s, over the 10 minutes of the characterisation line of the CI budget. The tcltest case ``budget-dry-run`` fails and is a listed miss, and the line is open in signoff/pending. The bounded static step costs 1.9 times the step of a thousandth of the run alone on CKBUF16 and 1.7 times on CKINV2 (tt, in the step trial of section Measurements), and the two data starts double the ANT tables. Note that this machine ran the static deck before the bounded step 2.1 times slower than the per-run figures that the dry run held before (CKBUF16 at tt in 73.9 s alone, against at most 35.1 s at any corner with two at once). ``bash .ci/run`` runs one ngspice process a core.
+The dry run counts, for a run with two at once, 54.86 s for a static cell's 88 points, 0.45 s for a cell without arcs, 37.27 s for each run of a passing and a stopping state at each data start of an ANT cell's tables, 15.76 s for each such run of a launch run, 4.63 s for each case of a search (one state at one data slew) and 75.14 s for a kit partner's run. These are the means of the characterisation of the CI run of 2026-12-23 on a clean clone with 2 workers, which took 3406 s for the 287 runs and writes each run's time to seconds.txt in its characterise folder. The estimate is 3620 s, over the 10 minutes of the characterisation line of the CI budget. The tcltest case ``budget-dry-run`` fails and is a listed miss, and the line is open in signoff/pending. The bounded static step costs 1.9 times the step of a thousandth of the run alone on CKBUF16 and 1.7 times on CKINV2 (tt, in the step trial of section Measurements), and the two data starts double the ANT tables. Note that this machine ran the static deck before the bounded step 2.1 times slower than the per-run figures that the dry run held before (CKBUF16 at tt in 73.9 s alone, against at most 35.1 s at any corner with two at once). ``bash .ci/run`` runs one ngspice process a core.
 
 Loading the kit's models and the netlist takes 0.12 s of a search of 28 trials that runs 2.5 s (ANTP_BUF's rising-A setup at tt, three runs of each on 2026-12-22), so the searches of a cell and corner are left in processes of their own. Joining them would save about 13 of the 802 core-seconds. The time goes to the transient trials, 0.09 s each.
 

@@ -420,11 +420,11 @@ These points came up while the clock, tie and fill cells were drawn and characte
      - ``make resim``
      - covered
    * - 25
-     - ANTN_AO21's stop slews held the late launch only.
+     - ANTN_AO21's stop slews held the late launch and one stopping state only.
      - low
-     - rise_transition up to 5.8% above an early launch's.
-     - Entries moved within 5% or 2 ps of both starts.
-     - ``make resim``, both starts
+     - rise_transition up to 7.4% above the early launch's slowest stop, A2 alone high.
+     - All three stopping states run; entries moved within 5% or 2 ps of both starts.
+     - ``make resim``, both starts, three stops
      - covered
 
 Cases from a second reading of the plan
@@ -477,9 +477,9 @@ output (five ANTP_XOR2 inputs and 20 um of Metal2) and 0.019 pF for an ANTP
 output (five ANTN_BUF inputs and the wire). Five ANTN_AO21 inputs would make
 0.034 pF, past the tables' last load of 0.0312 pF, and at 0.0312 pF the ANTP
 search at ss found no width within 4 ns at the greatest data slew, so that part
-stays open in signoff/pending. In ``make characterise`` of 2026-12-23 the
-evaluating pulse widths at ss_cold became 2.426 ns for ANTN_BUF (2.388 ns
-before), 0.901 ns for ANTP_BUF (0.508 ns) and 1.374 ns for ANTP_AO21
+stays open in signoff/pending. In ``make characterise`` of 2026-12-24 the
+evaluating pulse widths at ss_cold are 2.426 ns for ANTN_BUF (2.388 ns
+before), 0.903 ns for ANTP_BUF (0.508 ns) and 1.386 ns for ANTP_AO21
 (0.651 ns); ANTN_AO21 needs 2.832 ns and ANTP_XOR2 0.456 ns. The central block
 states 4.98 ns, bound by its output port path, with the ANTN_BUF low
 phase at 4.84 ns (Central block, section Clock rate). Status is covered for the

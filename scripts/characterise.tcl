@@ -1078,9 +1078,9 @@ proc ::char::Write {path text} {
 proc ::char::TableSeconds {name {kind ""}} {
     variable SecondsPerRun
     if {$kind eq "launch"} {
-        return [expr {[dict get $SecondsPerRun launch] * [llength [PassStates $name]]}]
+        return [expr {[dict get $SecondsPerRun launch] * [llength [Runs $name]]}]
     } elseif {[is_ant $name]} {
-        return [expr {[dict get $SecondsPerRun ant] * [llength [PassStates $name]] * 2}]
+        return [expr {[dict get $SecondsPerRun ant] * [llength [Runs $name]] * 2}]
     } elseif {[::cells::library $name] eq "kit"} {
         return [dict get $SecondsPerRun kit]
     } elseif {[llength [dict get [cell $name] arcs]]} {
@@ -1288,11 +1288,11 @@ proc ::char::Timing {seconds path} {
         lassign $job name cornername pin kind edge options
         if {$kind eq "launch"} {
             set kindname launch
-            set count [llength [PassStates $name]]
+            set count [llength [Runs $name]]
         } elseif {$kind eq ""} {
             if {[is_ant $name]} {
                 set kindname ant
-                set count [expr {[llength [PassStates $name]] * [llength [dict get $options [lindex $::char::AntSlews 0]]]}]
+                set count [expr {[llength [Runs $name]] * [llength [dict get $options [lindex $::char::AntSlews 0]]]}]
             } elseif {[::cells::library $name] eq "kit"} {
                 set kindname kit
                 set count 1

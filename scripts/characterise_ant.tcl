@@ -46,6 +46,12 @@ proc ::char::PassStates {name} {
     return [dict get [cell $name] passes]
 }
 
+# Runs of a cell's tables, each {PASS STOP}: a passing state and the
+# stopping state that follows it
+proc ::char::Runs {name} {
+    return [::cells::stop_runs $name]
+}
+
 # Whether the N-block of a cell passes at the given pin levels
 proc ::char::Passes {name levels} {
     return [::cells::passes $name $levels]
@@ -131,23 +137,23 @@ proc ::char::ant_deck {name cornername netlist models {loads ""} {starts ""}} {
     lappend points "{8*ph} $low"
     lappend lines "vclk clk 0 dc {dc_[dict get $cell clock]} pwl([join $points { }])"
 
-    # Data: the N-block stops, passes, then stops (ANTP) or passes, stops, passes (ANTN),
-    # in the slowest stopping and passing input states. Move data as the stage before
-    # launches it, its 50% point ld after the closing edge's and its ramp lr long, then
-    # toggle each pin twice in turn in a settled last precharge phase for its capacitance.
-    # The passing state is a parameter a pin, so that each candidate state runs in turn.
-    set passes [PassStates $name]
-    set stop [lindex [dict get $cell stops] 0]
-    lappend lines ".param [join [lmap pin $inputs {string cat lp_$pin=[dict get [lindex $passes 0] $pin]}] { }]"
+    # Data: the N-block stops, passes, then stops (ANTP) or passes, stops, passes (ANTN).
+    # Move data as the stage before launches it, its 50% point ld after the closing
+    # edge's and its ramp lr long, then toggle each pin twice in turn in a settled last
+    # precharge phase for its capacitance. The passing and stopping states are
+    # parameters a pin, so that each run of the cell table runs in turn.
+    set runs [Runs $name]
+    lassign [lindex $runs 0] pass stop
+    lappend lines ".param [join [lmap pin $inputs {string cat "lp_$pin=[dict get $pass $pin] ls_$pin=[dict get $stop $pin]"}] { }]"
     set pincount [llength $inputs]
     set index 0
     foreach pin $inputs {
         set pass "{lp_$pin*vdd}"
-        set stopped [expr {[dict get $stop $pin] ? "{vdd}" : 0}]
+        set stopped "{ls_$pin*vdd}"
         if {[dict get $cell evaluate] eq "rise"} {
             set one $stopped
             set two $pass
-            set other [expr {[dict get $stop $pin] ? 0 : "{vdd}"}]
+            set other "{(1-ls_$pin)*vdd}"
         } else {
             set one $pass
             set two $stopped
@@ -194,9 +200,10 @@ proc ::char::ant_deck {name cornername netlist models {loads ""} {starts ""}} {
     set hi [expr {0.8 * $vdd}]
     set clock [dict get $edges evaluate]
     set candidate 0
-    foreach state $passes {
+    foreach run $runs {
+      lassign $run pass stop
       foreach pin $inputs {
-          lappend lines "alterparam lp_$pin=[dict get $state $pin]"
+          lappend lines "alterparam lp_$pin=[dict get $pass $pin]" "alterparam ls_$pin=[dict get $stop $pin]"
       }
       for {set start 0} {$start < $count} {incr start} {
         lappend lines "echo STATE $candidate"
@@ -316,9 +323,9 @@ proc ::char::ant_tables {name parsed vdd {starts 1}} {
                 error "characterise: $name has no point at slew $slew ns, load $load pF"
             }
             set candidates [dict get $points [list $slew $load]]
-            set want [expr {[llength [PassStates $name]] * $starts}]
+            set want [expr {[llength [Runs $name]] * $starts}]
             if {[dict size $candidates] != $want} {
-                error "characterise: $name has [dict size $candidates] runs of its passing states and data starts at slew $slew ns, load $load pF, not $want"
+                error "characterise: $name has [dict size $candidates] runs of its passing and stopping states and data starts at slew $slew ns, load $load pF, not $want"
             }
             foreach edge {rise fall} {
                 set p [Slowest $candidates $edge]
@@ -363,13 +370,14 @@ proc ::char::ant_tables {name parsed vdd {starts 1}} {
     }
 
     # Tables of the passing edge in each passing state, the slowest of its
-    # data starts, so that a timing analysis finds the earliest output
-    # movement of the fastest state
+    # runs and data starts, so that a timing analysis finds the earliest
+    # output movement of the fastest state
     set passes [PassStates $name]
     if {[llength $passes] > 1} {
         set edge [expr {[::cells::inverts $name] ? "fall" : "rise"}]
-        set index 0
+        set runs [Runs $name]
         foreach state $passes {
+            set mine [lsearch -all -exact [lmap run $runs {lindex $run 0}] $state]
             set delays {}
             set transitions {}
             foreach slew $AntSlews {
@@ -377,7 +385,7 @@ proc ::char::ant_tables {name parsed vdd {starts 1}} {
                 set transition_row {}
                 foreach load $AntLoads {
                     set p [Slowest [dict filter [dict get $points [list $slew $load]] script {candidate -} {
-                        expr {$candidate / $starts == $index}
+                        expr {$candidate / $starts in $mine}
                     }] $edge]
                     lappend delay_row [expr {[dict get $p delay] * 1e9}]
                     lappend transition_row [expr {[dict get $p transition] * 1e9}]
@@ -387,12 +395,11 @@ proc ::char::ant_tables {name parsed vdd {starts 1}} {
             }
             dict lappend out states [dict create when [StateWhen $name $state] edge $edge \
                 delay $delays transition $transitions]
-            incr index
         }
     }
 
-    # Pin capacitance at the first grid point; each data pin's first toggle
-    # leaves the level it had in the last evaluation
+    # Pin capacitance at the first grid point, from the first run; each data
+    # pin's first toggle leaves the level it had in the last evaluation
     set point [lindex [dict values [dict get $points [list [lindex $AntSlews 0] [lindex $AntLoads 0]]]] 0]
     set evaluate [Mean [lmap edge {rise fall} {expr {abs([dict get $point $edge clock])}}]]
     set closing [Mean [lmap edge {rise fall} {expr {abs([dict get $point $edge closing_clock])}}]]
@@ -400,11 +407,11 @@ proc ::char::ant_tables {name parsed vdd {starts 1}} {
     if {[dict get $cell evaluate] eq "rise"} {
         dict set out clock_rise [expr {$evaluate / $vdd * 1e12}]
         dict set out clock_fall [expr {$closing / $vdd * 1e12}]
-        set last [lindex [dict get $cell stops] 0]
+        set last [lindex [Runs $name] 0 1]
     } else {
         dict set out clock_fall [expr {$evaluate / $vdd * 1e12}]
         dict set out clock_rise [expr {$closing / $vdd * 1e12}]
-        set last [lindex [dict get $cell passes] 0]
+        set last [lindex [Runs $name] 0 0]
     }
     set data [dict get $point data]
     if {[llength $data] != 2 * [llength [dict get $cell inputs]]} {
@@ -442,8 +449,8 @@ proc ::char::launch_window {name parsed vdd} {
                 error "characterise: $name launch run has no point at slew $slew ns, load $load pF"
             }
             set candidates [dict get $points [list $slew $load]]
-            if {[dict size $candidates] != [llength [PassStates $name]]} {
-                error "characterise: $name launch run has [dict size $candidates] passing states at slew $slew ns, load $load pF, not [llength [PassStates $name]]"
+            if {[dict size $candidates] != [llength [Runs $name]]} {
+                error "characterise: $name launch run has [dict size $candidates] runs of its passing and stopping states at slew $slew ns, load $load pF, not [llength [Runs $name]]"
             }
             set found ""
             dict for {candidate point} $candidates {
@@ -544,7 +551,7 @@ proc ::char::Fit {value values} {
     return [expr {($low + $high) / 2.0}]
 }
 
-# The edge of the passing state with the longest delay
+# The edge of the run with the longest delay
 proc ::char::Slowest {candidates edge} {
     set slowest ""
     dict for {state point} $candidates {

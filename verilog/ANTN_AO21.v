@@ -19,18 +19,18 @@ module ANTN_AO21 (CLK, A1, A2, B1, Y);
 
   specify
     (negedge CLK => (Y -: B1 | (A1 & A2))) = (0.442472, 0.309795);
-    $setup(posedge A1, negedge CLK, 0.548);
-    $setup(negedge A1, negedge CLK, 0.025);
+    $setup(posedge A1, negedge CLK, 0.534);
+    $setup(negedge A1, negedge CLK, 0.022);
     $hold(posedge CLK, posedge A1, -0.083);
-    $hold(negedge CLK, negedge A1, 0.905);
-    $setup(posedge A2, negedge CLK, 0.528);
-    $setup(negedge A2, negedge CLK, 0.004);
+    $hold(negedge CLK, negedge A1, 0.891);
+    $setup(posedge A2, negedge CLK, 0.514);
+    $setup(negedge A2, negedge CLK, 0.001);
     $hold(posedge CLK, posedge A2, -0.045);
-    $hold(negedge CLK, negedge A2, 0.941);
-    $setup(posedge B1, negedge CLK, 0.597);
-    $setup(negedge B1, negedge CLK, 0.012);
+    $hold(negedge CLK, negedge A2, 0.927);
+    $setup(posedge B1, negedge CLK, 0.583);
+    $setup(negedge B1, negedge CLK, 0.01);
     $hold(posedge CLK, posedge B1, -0.076);
-    $hold(negedge CLK, negedge B1, 0.953);
+    $hold(negedge CLK, negedge B1, 0.94);
     $width(posedge CLK, 0.279);
     $width(negedge CLK, 1.222);
   endspecify

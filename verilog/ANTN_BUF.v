@@ -17,12 +17,12 @@ module ANTN_BUF (CLK, A, Y);
 
   specify
     (negedge CLK => (Y -: A)) = (0.300928, 0.285022);
-    $setup(posedge A, negedge CLK, 0.587);
-    $setup(negedge A, negedge CLK, 0.116);
+    $setup(posedge A, negedge CLK, 0.573);
+    $setup(negedge A, negedge CLK, 0.112);
     $hold(posedge CLK, posedge A, -0.091);
-    $hold(negedge CLK, negedge A, 0.923);
+    $hold(negedge CLK, negedge A, 0.908);
     $width(posedge CLK, 0.244);
-    $width(negedge CLK, 0.827);
+    $width(negedge CLK, 0.826);
   endspecify
 endmodule
 `endcelldefine

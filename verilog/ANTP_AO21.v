@@ -19,19 +19,19 @@ module ANTP_AO21 (CLK, A1, A2, B1, X);
 
   specify
     (posedge CLK => (X +: B1 | (A1 & A2))) = (0.150339, 0.13745);
-    $setup(posedge A1, posedge CLK, 0.336);
+    $setup(posedge A1, posedge CLK, 0.328);
     $setup(negedge A1, posedge CLK, -0.044);
     $hold(negedge CLK, posedge A1, -0.069);
-    $hold(posedge CLK, negedge A1, 0.57);
-    $setup(posedge A2, posedge CLK, 0.349);
+    $hold(posedge CLK, negedge A1, 0.56);
+    $setup(posedge A2, posedge CLK, 0.341);
     $setup(negedge A2, posedge CLK, -0.036);
     $hold(negedge CLK, posedge A2, -0.076);
-    $hold(posedge CLK, negedge A2, 0.524);
-    $setup(posedge B1, posedge CLK, 0.494);
+    $hold(posedge CLK, negedge A2, 0.515);
+    $setup(posedge B1, posedge CLK, 0.483);
     $setup(negedge B1, posedge CLK, -0.039);
     $hold(negedge CLK, posedge B1, -0.069);
-    $hold(posedge CLK, negedge B1, 0.681);
-    $width(posedge CLK, 0.494);
+    $hold(posedge CLK, negedge B1, 0.67);
+    $width(posedge CLK, 0.499);
     $width(negedge CLK, 0.272);
   endspecify
 endmodule

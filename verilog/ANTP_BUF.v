@@ -17,11 +17,11 @@ module ANTP_BUF (CLK, A, X);
 
   specify
     (posedge CLK => (X +: A)) = (0.147811, 0.13662);
-    $setup(posedge A, posedge CLK, 0.394);
+    $setup(posedge A, posedge CLK, 0.385);
     $setup(negedge A, posedge CLK, -0.04);
     $hold(negedge CLK, posedge A, -0.079);
-    $hold(posedge CLK, negedge A, 0.575);
-    $width(posedge CLK, 0.463);
+    $hold(posedge CLK, negedge A, 0.565);
+    $width(posedge CLK, 0.471);
     $width(negedge CLK, 0.233);
   endspecify
 endmodule

@@ -18,18 +18,18 @@ module ANTP_XOR2 (CLK, A, B, X);
 
   specify
     (posedge CLK => (X +: (A & !B) | (!A & B))) = (0.15321, 0.137354);
-    $setup(posedge A, posedge CLK, 0.368);
-    $setup(negedge A, posedge CLK, 0.146);
+    $setup(posedge A, posedge CLK, 0.359);
+    $setup(negedge A, posedge CLK, 0.145);
     $hold(negedge CLK, posedge A, -0.064);
     $hold(negedge CLK, negedge A, -0.097);
-    $hold(posedge CLK, posedge A, 0.132);
-    $hold(posedge CLK, negedge A, 0.605);
-    $setup(posedge B, posedge CLK, 0.338);
-    $setup(negedge B, posedge CLK, 0.145);
+    $hold(posedge CLK, posedge A, 0.131);
+    $hold(posedge CLK, negedge A, 0.595);
+    $setup(posedge B, posedge CLK, 0.328);
+    $setup(negedge B, posedge CLK, 0.143);
     $hold(negedge CLK, posedge B, -0.071);
     $hold(negedge CLK, negedge B, -0.105);
-    $hold(posedge CLK, posedge B, 0.126);
-    $hold(posedge CLK, negedge B, 0.551);
+    $hold(posedge CLK, posedge B, 0.125);
+    $hold(posedge CLK, negedge B, 0.542);
     $width(posedge CLK, 0.324);
     $width(negedge CLK, 0.279);
   endspecify

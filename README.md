@@ -21,7 +21,7 @@ The layouts are drawn by hand in Magic (mag/) and the schematics written by hand
 | ANTN_AO21 | CLK, A1, A2, B1, Y | Y takes !(B1 \| (A1 & A2)), evaluates while CLK is low | drawn and characterised; its charge-sharing row and its logic at ff_hot are not met (signoff/pending) |
 | ANTP_XOR2 | CLK, A, B, X | X takes A ^ B, evaluates while CLK is high | drawn and characterised, every check passes |
 
-The central cells (CKINV2, TAP, ANTP_BUF, ANTN_BUF and ANTP_AO21) are signed off first in signoff/central.toml, with a central block that uses only them: a carry chain placed and routed with OpenROAD and described in Central block. Its clock-rate proof states a period of 4.98 ns from the committed libraries and the block's extracted parasitics, and ends RATE PASS. `signoff run signoff/central.toml` ends SIGNOFF PASS. signoff/ugant.toml holds all twelve cells. It ends SIGNOFF OPEN, open for its routed block, the CLA, and for three items of ANTN_AO21 (its charge-sharing row, its logic at ff_hot and the stop slew of its ss_cold table), and with the gap placement of Central block as its routed block (`-D routed_block=gaps`) it is open for those items of ANTN_AO21 only. signoff/kit_reference.toml runs the project's characteriser on the clock cells' kit partners and ends SIGNOFF PASS. The CLA block, the open items of ANTN_AO21 and the other open items are listed in signoff/pending.
+The central cells (CKINV2, TAP, ANTP_BUF, ANTN_BUF and ANTP_AO21) are signed off first in signoff/central.toml, with a central block that uses only them: a carry chain placed and routed with OpenROAD and described in Central block. Its clock-rate proof states a period of 4.98 ns from the committed libraries and the block's extracted parasitics, and ends RATE PASS. `signoff run signoff/central.toml` ends SIGNOFF PASS. signoff/ugant.toml holds all twelve cells. In its run of 2026-12-24 it ends SIGNOFF OPEN, open for its routed block, the CLA, and for two items of ANTN_AO21 (its charge-sharing row and its logic at ff_hot), and every item of its arcs check passes. With the gap placement of Central block as its routed block (`-D routed_block=gaps`) it is open for those items of ANTN_AO21 only. signoff/kit_reference.toml runs the project's characteriser on the clock cells' kit partners and ends SIGNOFF PASS. The CLA block, the open items of ANTN_AO21 and the other open items are listed in signoff/pending.
 
 ## Tools
 
@@ -61,7 +61,7 @@ Two commands set up and check a fresh machine:
 | `make antn-ao21-sweep` | the sizing sweep of ANTN_AO21 on its schematic at ss and ss_cold, one line a point (Cells, section ANTN_AO21) |
 | `make block` | the central block placed, routed and extracted by OpenROAD, its GDS by Magic, its pin-access and Metal2 access checks, and its clock rate by OpenSTA |
 | `make crosscheck` | CKINV2 at tt (slew 0.174 ns, load 0.078 pF) and its pin A capacitance against a second ngspice deck and a hand calculation, the ANTP_BUF CLK closing-edge energy (slew 0.0186 ns) against a second deck, limit 10%, the ANT leakage in ANTP_BUF `!CLK&A` and ANTN_BUF `CLK&!A` against a settled transient, limit 3%, and the ANTP_BUF hold of falling A and the ANTN_BUF `min_pulse_width_low` against second decks, each of which must work at its value and fail at half of it |
-| `make resim` | chosen grid points of the committed libraries simulated again with second ngspice decks, each table entry within 5% or 2 ps of ngspice: the stop of ANTN_AO21 at tt, ss and ss_cold after every passing state, its data launched at the earliest and at the latest clock-to-output of the ANTP cells, each entry against the slowest state at each start, and CKBUF16 at tt at largest steps of 1 ps and 0.5 ps, which must agree within 0.1% |
+| `make resim` | chosen grid points of the committed libraries simulated again with second ngspice decks, each table entry within 5% or 2 ps of ngspice: the stop of ANTN_AO21 at tt, ss and ss_cold with A1 alone high after every passing state and with A2 alone high and every input low after the series pass, its data launched at the earliest and at the latest clock-to-output of the ANTP cells, each entry against the slowest stop at each start, and CKBUF16 at tt at largest steps of 1 ps and 0.5 ps, which must agree within 0.1% |
 | `make kit-compare` | the four clock cells against their kit partners after extraction at tt, ss and ss_cold, and ugant's Liberty beside the kit partners' at one grid point, written to doc/kit_comparison.rst |
 | `make gaps` | the gap placement: every row cell on the central pipeline, with gaps of one, two and three sites filled with FILL, placed, routed and written to GDS, with both access checks |
 | `make tests` | every tcltest file, through tests/all.tcl |
