@@ -529,7 +529,7 @@ The stop of ANTN_AO21 runs at tt at clock slews of 0.0186 ns and 0.0156 pF and o
      - 0.1595 (+0.18%)
      - no data start
 
-All 72 rows pass. Every cell_rise entry lies within 2.5% of both starts, and the largest difference is -4.24%, in the rise_transition at ss_cold, 0.0966 ns and 0.0078 pF against the latest start. At the clock slews of 0.0186 to 0.2517 ns the slowest stop's slew after a late launch lies up to 8.8% above that after an early one (ss_cold, 0.0966 ns, 0.001 pF), so ``make characterise`` of 2026-12-24 moved 40 of ANTN_AO21's rise_transition entries between the two, 8 at tt, 13 at ss and 19 at ss_cold, and no entry of another cell (section ANT stages). At 0.0186 ns and 0.0078 pF, signoff's point at ss_cold, the table's 0.4764 ns lies 3.69% above the earliest start and 3.79% below the latest.
+All 72 rows pass. Every cell_rise entry lies within 2.5% of both starts, and the largest difference is -4.24%, in the rise_transition at ss_cold, 0.0966 ns and 0.0078 pF against the latest start. At the clock slews of 0.0186 to 0.2517 ns the slowest stop's slew after a late launch lies up to 8.8% above that after an early one (ss_cold, 0.0966 ns, 0.001 pF), so ``make characterise`` of 2026-12-24 moved 40 of ANTN_AO21's rise_transition entries between the two, 8 at tt, 13 at ss and 19 at ss_cold, and the rule moved no entry of another cell (section ANT stages). At 0.0186 ns and 0.0078 pF, signoff's point at ss_cold, the table's 0.4764 ns lies 3.69% above the earliest start and 3.79% below the latest.
 
 Run time
 --------

@@ -423,7 +423,7 @@ These points came up while the clock, tie and fill cells were drawn and characte
      - ANTN_AO21's stop slews held the late launch and one stopping state only.
      - low
      - rise_transition up to 7.4% above the early launch's slowest stop, A2 alone high.
-     - All three stopping states run; entries moved within 5% or 2 ps of both starts.
+     - All three stopping states run, and entries lie within 5% or 2 ps of both starts.
      - ``make resim``, both starts, three stops
      - covered
 
