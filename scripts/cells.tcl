@@ -12,10 +12,11 @@ namespace eval ::cells {
     # stopping states of the tables (every passing state stops in the first,
     # and the first passing state in each other as well), the pulse-width
     # states (a data pin that stops the slowest pass and the levels of the
-    # others) and its floating nodes with the phase in which each floats. A row of library kit is a
-    # kit partner of the clock cells, characterised for the kit reference
-    # only; every other row is ugant's own. The central cells, signed off
-    # first in a configuration of their own, are marked central.
+    # others) and its floating nodes with the phase in which each floats. A
+    # row of library kit is a kit partner of the clock cells, characterised
+    # for the kit reference only; every other row is ugant's own. The central
+    # cells, signed off first in a configuration of their own, are marked
+    # central.
     variable Table {
         CKINV2 {
             kind static ports {A Y VDD VSS} inputs {A} outputs {Y} function {!A}

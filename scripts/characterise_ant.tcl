@@ -316,6 +316,7 @@ proc ::char::ant_tables {name parsed vdd {starts 1}} {
     set leakmean [dict get $out leakmean]
     set points [dict get $parsed apoints]
     set leakage [expr {$leakmean * $Phase * 1e-9}]
+    set runs [Runs $name]
     foreach slew $AntSlews {
         set row [dict create]
         foreach load $AntLoads {
@@ -323,7 +324,7 @@ proc ::char::ant_tables {name parsed vdd {starts 1}} {
                 error "characterise: $name has no point at slew $slew ns, load $load pF"
             }
             set candidates [dict get $points [list $slew $load]]
-            set want [expr {[llength [Runs $name]] * $starts}]
+            set want [expr {[llength $runs] * $starts}]
             if {[dict size $candidates] != $want} {
                 error "characterise: $name has [dict size $candidates] runs of its passing and stopping states and data starts at slew $slew ns, load $load pF, not $want"
             }
@@ -334,12 +335,12 @@ proc ::char::ant_tables {name parsed vdd {starts 1}} {
                 if {$delay <= 0 || $transition <= 0} {
                     error "characterise: $name $edge at slew $slew ns, load $load pF is not positive"
                 }
-                set runs {}
+                set start_runs {}
                 for {set start 0} {$start < $starts} {incr start} {
-                    lappend runs [Slowest [dict filter $candidates script {candidate -} {expr {$candidate % $starts == $start}}] $edge]
+                    lappend start_runs [Slowest [dict filter $candidates script {candidate -} {expr {$candidate % $starts == $start}}] $edge]
                 }
                 foreach figure {delay transition} {
-                    set values [lmap run $runs {expr {[dict get $run $figure] * 1e9}}]
+                    set values [lmap run $start_runs {expr {[dict get $run $figure] * 1e9}}]
                     set slowest [set $figure]
                     if {[catch {Fit $slowest $values} fitted]} {
                         error "characterise: $name $edge $figure at slew $slew ns, load $load pF: $fitted"
@@ -375,7 +376,6 @@ proc ::char::ant_tables {name parsed vdd {starts 1}} {
     set passes [PassStates $name]
     if {[llength $passes] > 1} {
         set edge [expr {[::cells::inverts $name] ? "fall" : "rise"}]
-        set runs [Runs $name]
         foreach state $passes {
             set mine [lsearch -all -exact [lmap run $runs {lindex $run 0}] $state]
             set delays {}
@@ -407,11 +407,11 @@ proc ::char::ant_tables {name parsed vdd {starts 1}} {
     if {[dict get $cell evaluate] eq "rise"} {
         dict set out clock_rise [expr {$evaluate / $vdd * 1e12}]
         dict set out clock_fall [expr {$closing / $vdd * 1e12}]
-        set last [lindex [Runs $name] 0 1]
+        set last [lindex $runs 0 1]
     } else {
         dict set out clock_fall [expr {$evaluate / $vdd * 1e12}]
         dict set out clock_rise [expr {$closing / $vdd * 1e12}]
-        set last [lindex [Runs $name] 0 0]
+        set last [lindex $runs 0 0]
     }
     set data [dict get $point data]
     if {[llength $data] != 2 * [llength [dict get $cell inputs]]} {
@@ -437,6 +437,7 @@ proc ::char::ant_tables {name parsed vdd {starts 1}} {
 proc ::char::launch_window {name parsed vdd} {
     variable AntSlews
     set points [dict get $parsed apoints]
+    set runs [Runs $name]
     set loads [lsort -unique -real [lmap point [dict keys $points] {lindex $point 1}]]
     if {[llength $loads] != 2} {
         error "characterise: $name launch run has [llength $loads] loads, not its least and its largest"
@@ -449,8 +450,8 @@ proc ::char::launch_window {name parsed vdd} {
                 error "characterise: $name launch run has no point at slew $slew ns, load $load pF"
             }
             set candidates [dict get $points [list $slew $load]]
-            if {[dict size $candidates] != [llength [Runs $name]]} {
-                error "characterise: $name launch run has [dict size $candidates] runs of its passing and stopping states at slew $slew ns, load $load pF, not [llength [Runs $name]]"
+            if {[dict size $candidates] != [llength $runs]} {
+                error "characterise: $name launch run has [dict size $candidates] runs of its passing and stopping states at slew $slew ns, load $load pF, not [llength $runs]"
             }
             set found ""
             dict for {candidate point} $candidates {
